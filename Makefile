@@ -1,0 +1,26 @@
+# ==============================================================================
+# Makefile    lane, tests and design runs of hurdlerx
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/hurdlerx.toml
+
+.PHONY: lane test signoff headroom channel clean
+
+lane:
+	signoff sim $(CONFIG) lane --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG) -j 8
+
+headroom:
+	$(PYTHON) -m hurdlerx.headroom --corner slow_cold fast
+
+channel:
+	$(PYTHON) -m hurdlerx.channel
+
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,62 @@
+* ==============================================================================
+* lane_front.sp    pads, CTLE, clock tree and slicers of the lane
+* ==============================================================================
+* Top-level netlist, included by the lane decks after the cells.
+* Every block takes its supplies from a net of its own (vcc_BLOCK, vdd_BLOCK),
+* which the bench ties to vcc or vdd through a 0 V source to read its power.
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+xbias      iref vbt vcc_bias vss                            bias
+
+* ------------------------------------------------------------------------------
+* Pads and termination
+* ------------------------------------------------------------------------------
+xpadp      rxpadp corep vcc_term vss                        rx_pad
+xpadn      rxpadn coren vcc_term vss                        rx_pad
+xwpadp     corep vss                                        cparasitic c=6f
+xwpadn     coren vss                                        cparasitic c=6f
+xterm      corep coren vcm vbt vcc_term vss                 rx_term
+
+* ------------------------------------------------------------------------------
+* CTLE
+* ------------------------------------------------------------------------------
+xhf        corep coren hfp hfn hf2 hf1 hf0 vbt vcc_ctle_hf vdd_ctle vss      ctle_hf
+xwhfp      hfp vss                                          cparasitic c=20f
+xwhfn      hfn vss                                          cparasitic c=20f
+xlf        hfp hfn out0p out0n out1p out1n lf1 lf0 mute vbt vcc_ctle_lf vdd_ctle vss ctle_lf
+xwout0p    out0p vss                                        cparasitic c=20f
+xwout0n    out0n vss                                        cparasitic c=20f
+xwout1p    out1p vss                                        cparasitic c=20f
+xwout1n    out1n vss                                        cparasitic c=20f
+
+* ------------------------------------------------------------------------------
+* Clock input and tree
+* ------------------------------------------------------------------------------
+xckin      ckp ckn ckip ckin vbt vcc_clock vss              clk_in
+xtree      ckip ckin c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n dvp dvn vbt vcc_clock vss clk_tree
+xwc0p      c0p vss                                          cparasitic c=40f
+xwc0n      c0n vss                                          cparasitic c=40f
+xwc1p      c1p vss                                          cparasitic c=40f
+xwc1n      c1n vss                                          cparasitic c=40f
+xwc2p      c2p vss                                          cparasitic c=40f
+xwc2n      c2n vss                                          cparasitic c=40f
+xwc3p      c3p vss                                          cparasitic c=40f
+xwc3n      c3n vss                                          cparasitic c=40f
+xwc4p      c4p vss                                          cparasitic c=40f
+xwc4n      c4n vss                                          cparasitic c=40f
+xwc5p      c5p vss                                          cparasitic c=40f
+xwc5n      c5n vss                                          cparasitic c=40f
+
+* ------------------------------------------------------------------------------
+* Slicers
+* ------------------------------------------------------------------------------
+* Thresholds come from the code nets th0_*, th1_*, th2_* and the pedestal
+* nets of the bench. Phase 1 takes its clock with p and n swapped.
+xs00  out0p out0n c0p c0n t00p t00n th0_5 th0_4 th0_3 th0_2 th0_1 th0_0 zero  ped  vbt vcc_slicer vdd_slicer vss slicer
+xs01  out0p out0n c1p c1n t01p t01n th1_5 th1_4 th1_3 th1_2 th1_1 th1_0 zero  zero vbt vcc_slicer vdd_slicer vss slicer
+xs02  out0p out0n c2p c2n t02p t02n th2_5 th2_4 th2_3 th2_2 th2_1 th2_0 ped   zero vbt vcc_slicer vdd_slicer vss slicer
+xs10  out1p out1n c3n c3p t10p t10n th0_5 th0_4 th0_3 th0_2 th0_1 th0_0 zero  ped  vbt vcc_slicer vdd_slicer vss slicer
+xs11  out1p out1n c4n c4p t11p t11n th1_5 th1_4 th1_3 th1_2 th1_1 th1_0 zero  zero vbt vcc_slicer vdd_slicer vss slicer
+xs12  out1p out1n c5n c5p t12p t12n th2_5 th2_4 th2_3 th2_2 th2_1 th2_0 ped   zero vbt vcc_slicer vdd_slicer vss slicer

@@ -1,0 +1,91 @@
+thr_dac steps over all codes
+* ==============================================================================
+* slicer_dac_steps.sp    thr_dac output current at every code
+* ==============================================================================
+.include cells/bias.sp
+.include cells/thr_dac.sp
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+vcc       vcc   0     2.5
+vdd       vdd   0     1.2
+iref      vcc   iref  500u
+rrefout   vcc   iref  100k
+xbias     iref  vbt   vcc   0    bias
+
+* ------------------------------------------------------------------------------
+* DAC into the preamp load common mode
+* ------------------------------------------------------------------------------
+vload     nload 0     2.3
+vdacp     nload dacp  0
+vdacn     nload dacn  0
+vcode5    c5    0     0
+vcode4    c4    0     0
+vcode3    c3    0     0
+vcode2    c2    0     0
+vcode1    c1    0     0
+vcode0    c0    0     0
+xdac      c5 c4 c3 c2 c1 c0 dacp dacn vbt vcc vdd 0 thr_dac
+
+.control
+set noaskquit
+let delta     = vector(64)
+let word      = 0
+let index     = 0
+let step      = 0
+let mean_step = 0
+let step_min  = 100
+let step_max  = -100
+
+* ------------------------------------------------------------------------------
+* Steps over all 64 codes
+* ------------------------------------------------------------------------------
+* The step is the change of ip - in from one code to the next, in units of
+* the mean step. Monotonic means every step above zero.
+while word < 64
+  let b5 = 1.2*floor(word/32)
+  let b4 = 1.2*(floor(word/16) - 2*floor(word/32))
+  let b3 = 1.2*(floor(word/8) - 2*floor(word/16))
+  let b2 = 1.2*(floor(word/4) - 2*floor(word/8))
+  let b1 = 1.2*(floor(word/2) - 2*floor(word/4))
+  let b0 = 1.2*(word - 2*floor(word/2))
+  alter vcode5 dc=$&b5
+  alter vcode4 dc=$&b4
+  alter vcode3 dc=$&b3
+  alter vcode2 dc=$&b2
+  alter vcode1 dc=$&b1
+  alter vcode0 dc=$&b0
+  op
+  let index = word + 32
+  if word > 31
+    let index = word - 32
+  end
+  let delta[index] = i(vdacp) - i(vdacn)
+  let word = word + 1
+end
+let mean_step = (delta[63] - delta[0])/63
+let index = 1
+while index < 64
+  let step = (delta[index] - delta[index - 1])/mean_step
+  if step < step_min
+    let step_min = step
+  end
+  if step > step_max
+    let step_max = step
+  end
+  let index = index + 1
+end
+let lsb_ua = 1e6*mean_step/2
+echo "dac_lsb_current_ua = $&lsb_ua"
+echo "dac_step_min_lsb = $&step_min"
+echo "dac_step_max_lsb = $&step_max"
+
+* supply currents at the last code: the output pair from the load, the
+* divider and reference from vcc and vdd (bias block excluded)
+let dac_out_ua = -1e6*i(vload)
+let dac_vdd_ua = -1e6*i(vdd)
+echo "dac_output_ua = $&dac_out_ua"
+echo "dac_vdd_ua = $&dac_vdd_ua"
+.endc
+.end

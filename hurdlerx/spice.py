@@ -1,0 +1,95 @@
+# ==============================================================================
+# spice.py    ngspice runs at a corner of the specification
+# ==============================================================================
+"""Corner headers and batch ngspice runs for design benches outside signoff."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "hurdlerx.limits.toml"
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def corners():
+    return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def header(name, seed=None):
+    corner = corners()[name]
+    folder = Path(os.environ["PDK_ROOT"], MODELS)
+    end = "_mismatch" if seed else ""
+    process = corner["process"]
+    sections = [
+        ("MOSlv", f"mos_{process}{end}"),
+        ("MOShv", f"mos_{process}{end}"),
+        ("RES", f"res_{corner.get('res', 'typ')}{end}"),
+        ("CAP", f"cap_{corner.get('cap', 'typ')}{end}"),
+        ("HBT", f"hbt_{corner.get('hbt', 'typ')}{end}"),
+        ("DIO", f"dio_{process if process in ('ss', 'ff') else 'tt'}"),
+    ]
+    lines = [f".lib {folder}/corner{kind}.lib {section}" for kind, section in sections]
+    lines += [f".include {folder}/sg13g2_bondpad.lib", f".option seed={seed or 1}", f".temp {corner['temp']}",
+              f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def absolute_includes(text, base):
+    def fix(match):
+        name = match[2]
+        for place in (base / name, ROOT / name):
+            if place.exists():
+                return f"{match[1]}{place.resolve()}"
+        return match[0]
+
+    return re.sub(r"(?im)^(\.include\s+)['\"]?([^'\"\s]+)['\"]?", fix, text)
+
+
+def prepare(deck, folder, corner, seed=None):
+    """Write the corner's header and the deck, with its includes made absolute, into folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / "header.spice").write_text(header(corner, seed))
+    lines = deck.read_text().split("\n")
+    body = absolute_includes("\n".join(lines[1:]), deck.parent)
+    (folder / deck.name).write_text(f"{lines[0]}\n.include {folder.resolve()}/header.spice\n{body}")
+    return folder / deck.name
+
+
+def run(path, folder):
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    failed = done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted", log)
+    return log, bool(failed)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run an ngspice deck at a corner of the specification.")
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--corner", default="tt", choices=sorted(corners()))
+    parser.add_argument("--dir", type=Path)
+    parser.add_argument("--seed", type=int)
+    arguments = parser.parse_args()
+    folder = arguments.dir or ROOT / "build" / "runs" / f"{arguments.deck.stem}_{arguments.corner}"
+    log, failed = run(prepare(arguments.deck, folder, arguments.corner, arguments.seed), folder)
+    print(log)
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
