@@ -89,7 +89,8 @@ xmin    muteb mute  vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p 
 xmip    muteb mute  vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 xrtw    vcc   tw    vss        rppd w=1u l=4.8u          ; 1.3 kohm, 0.63 V at one unit
-xqtw    tw    vbt   etw   vss  npn13G2 Nx=1              ; one unit
+xrtwc   tw    ctw   vss        rppd w=1u l=3.6u          ; 1 kohm, keeps Vce of the sink under 1.6 V at fast
+xqtw    ctw   vbt   etw   vss  npn13G2 Nx=1              ; one unit
 xrtw2   etw   stw   vss        rsil w=1u l=25u           ; 180 ohm, plus the switch makes one unit
 xmtw    stw   muteb vss   vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u     ; 41 ohm
 xctw    tw    vss              cap_cmim w=26u l=26u      ; 1 pF, quiet twin bases

@@ -12,9 +12,11 @@
 * ------------------------------------------------------------------------------
 xqfolp    vcc   t2p   f2p   vss  npn13G2 Nx=1                   ; 0.25 mA
 xqfoln    vcc   t2n   f2n   vss  npn13G2 Nx=1                   ; 0.25 mA
-xqfolsp   f2p   vbt   fep   vss  npn13G2 Nx=1                   ; half unit, 0.25 mA into four bases
+xrfolcp   f2p   cfp   vss        rppd w=1u l=3.6u               ; 1 kohm, keeps Vce of the sink under 1.6 V at fast
+xqfolsp   cfp   vbt   fep   vss  npn13G2 Nx=1                   ; half unit, 0.25 mA into four bases
 xrfolsp   fep   vss   vss        rsil w=1u l=61.6u              ; two unit resistors
-xqfolsn   f2n   vbt   fen   vss  npn13G2 Nx=1                   ; half unit
+xrfolcn   f2n   cfn   vss        rppd w=1u l=3.6u               ; 1 kohm
+xqfolsn   cfn   vbt   fen   vss  npn13G2 Nx=1                   ; half unit
 xrfolsn   fen   vss   vss        rsil w=1u l=61.6u              ; two unit resistors
 
 * ------------------------------------------------------------------------------

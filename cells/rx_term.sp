@@ -19,7 +19,8 @@ xrtn    inn   vcm   vss        rppd w=20u l=3.6u         ; 50.3 ohm
 * Centre tap
 * ------------------------------------------------------------------------------
 xrup    vcc   vcm   vss        rppd w=1u l=4.3u          ; 1.17 kohm, 0.6 V at one unit
-xqsink  vcm   vbt   esink vss  npn13G2 Nx=1              ; one unit, 0.49 mA
+xrsinkc vcm   csink vss        rppd w=1u l=4.3u          ; 1.17 kohm, keeps Vce of the sink under 1.6 V at fast
+xqsink  csink vbt   esink vss  npn13G2 Nx=1              ; one unit, 0.49 mA
 xrsink  esink vss   vss        rsil w=1u l=30.8u
 xcvcm   vcm   vss              cap_cmim w=50u l=50u      ; 3.8 pF, holds the tap for common-mode steps
 xcvcm2  vcm   vcc              cap_cmim w=50u l=50u      ; 3.8 pF, same to vcc so the tap follows supply steps

@@ -58,6 +58,7 @@ clk_in       ``ckp ckn outp outn vbt vcc vss``
 clk_tree     ``inp inn c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n dp dn vbt vcc vss``
 div2         ``clkp clkn ip in qp qn vbt vcc vss``
 demux2       ``dp dn clkp clkn o0p o0n o1p o1n vbt vcc vss``
+clk_buf      ``inp inn outp outn vbt vcc vss``
 cml2cmos     ``inp inn out vbt vcc vdd vss``
 des8         ``d clk1g clk500 clk250 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss``
 cmos_div     ``clk1g clk500 clk250 vdd vss``
@@ -66,15 +67,40 @@ cmos_div     ``clk1g clk500 clk250 vdd vss``
 The slicer's threshold is ``4 mV x code`` (two's complement, ``code5`` the
 sign) plus +118 mV with ``ped_up`` high or -118 mV with ``ped_down`` high,
 and its output is high when the differential input lies above the
-threshold. Phase-0 slicers sample on the rising edge of ``clkp`` at 8 GHz.
+threshold. The pedestal is set to 113 mV at DC, which gives the 118 mV
+decision at 8 GHz on the slicer bench (see the failure notes). Phase-0 slicers sample on the rising edge of ``clkp`` at 8 GHz.
 Phase-1 slicers get the same clock with ``p`` and ``n`` swapped.
+
+The termination's centre tap ``vcm`` is held by an rppd pull-up and a
+one-unit sink, because a follower cannot sit 0.6 V below its collector
+supply. ``cml2cmos`` biases its level shift from a replica leg of its own
+and leaves ``vbt`` unconnected.
 
 Clock outputs of ``clk_tree`` and ``div2`` are at L2, and data outputs of
 ``slicer``, ``gray_dec`` and ``demux2`` are at L1. The CMOS 1:8 takes its
 500 MHz and 250 MHz clocks from one shared ``cmos_div``, so that all sixteen
 branches start with one word boundary.
 
-1.4 Wire loads
+1.4 Divider chain and demux clocks
+----------------------------------
+
+The three dividers form one chain (8 to 4, 4 to 2 and 2 to 1 GHz), each
+clocked by the I output of the one before. The demux banks take their clocks
+as listed below, where a bar means p and n swapped.
+
+=========================== ===================== =====================
+bank                        4 GHz level (c4)      2 GHz level (c2)
+=========================== ===================== =====================
+phase 0, MSB and LSB        I of the 4 GHz div2   Q of the 2 GHz div2
+phase 1, MSB and LSB        Q of the 4 GHz div2   I-bar of the 2 GHz div2
+=========================== ===================== =====================
+
+Output k of the bank of phase p then carries symbol n = n0 + 2(4m + k) + p,
+with one n0 for all four banks. The des8 word holds eight consecutive bits of
+its stream with q0 the earliest, and every q changes 246 ps after the rising
+edge of clk250 (tt), so the logic captures on the falling edge.
+
+1.5 Wire loads
 --------------
 
 Inter-block nets carry 0.2 fF/um of ``cparasitic`` in the assemblies, never

@@ -36,42 +36,66 @@ def read_raw(path):
     return voltages
 
 
+def operating_point(folder, name, env, body):
+    text = "\n".join([f"* lane operating point, {name}", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+                      f".include {ROOT}/benches/channel.sp", *body, ".control", "set filetype=ascii", "op",
+                      f"write {name}.raw", "quit", ".endc", ".end", ""])
+    lane.simulate(folder, name, text, {"SPICE_USERINIT_DIR": str(folder.resolve())})
+    return read_raw(folder / f"{name}.raw")
+
+
 def check(corner, folder):
+    """Operating points of the CML lane and of the CMOS branch, each device against the rules.
+
+    The whole lane has no DC solution that ngspice finds, so the CMOS branch
+    and its loads are solved on their own, with every CML input at full swing.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
     (folder / "header.spice").write_text(spice.header(corner))
     (folder / "cells.spice").write_text(lane.cell_text())
     env = {"SIGNOFF_HEADER": str((folder / "header.spice").resolve()),
            "SIGNOFF_NETLIST": str((folder / "cells.spice").resolve())}
-    body = lane.lane_body(symbols=None)
-    text = "\n".join(["* lane operating point", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-                      f".include {ROOT}/benches/channel.sp", *body, ".control", "set filetype=ascii", "op",
-                      "write op.raw", "quit", ".endc", ".end", ""])
-    lane.simulate(folder, "op", text, {"SPICE_USERINIT_DIR": str(folder.resolve())})
-    voltages = read_raw(folder / "op.raw")
+    vcc = spice.corners()[corner]["params"]["vcc"]
+    *cml_files, cmos_file = lane.assembly_files()
 
-    subcircuits, top = netlist.read([folder / "cells.spice", *lane.assembly_files()])
+    voltages = operating_point(folder, "cml", env, lane.lane_body(None, vcc=vcc, files=cml_files))
+    drive = ["vvbt vbt 0 0.95"]
+    for key in lane.STREAMS:
+        node = lane.stream_node(key)
+        drive += [f"vd{node}p {node}p 0 {{vcc}}", f"vd{node}n {node}n 0 {{vcc-0.25}}"]
+    drive += ["vdi1p i1p 0 {vcc-0.9}", "vdi1n i1n 0 {vcc-1.15}", f".include {cmos_file}"]
+    cmos = operating_point(folder, "cmos", env, lane.supply_lines(("branch", "cmos_clock", "loads")) + drive)
+
     tails, stress, broken = [], [], []
-    for instance, model, pins in netlist.flatten(top, subcircuits):
-        try:
-            volts = {pin: voltages[node] for pin, node in pins.items()}
-        except KeyError as missing:
-            raise SystemExit(f"headroom: no voltage for node {missing} of {instance}")
-        if model == "npn13g2":
-            vce = volts["c"] - volts["e"]
-            stress.append((vce, instance, "Vce", NPN_VCE_MAX))
-            if pins["b"] == "vbt":
-                tails.append((volts["c"], vce, instance))
-        else:
-            worst = max(abs(volts[a] - volts[b]) for a in "dgsb" for b in "dgsb")
-            stress.append((worst, instance, "MOS", MOS_MAX))
+    for files, voltages in ((cml_files, voltages), ([cmos_file], cmos)):
+        subcircuits, top = netlist.read([folder / "cells.spice", *files])
+        for instance, model, pins in netlist.flatten(top, subcircuits):
+            try:
+                volts = {pin: voltages[node] for pin, node in pins.items()}
+            except KeyError as missing:
+                raise SystemExit(f"headroom: no voltage for node {missing} of {instance}")
+            if model == "npn13g2":
+                vce = volts["c"] - volts["e"]
+                stress.append((vce, instance, "Vce", NPN_VCE_MAX))
+                if pins["b"] == "vbt":
+                    tails.append((volts["c"], vce, instance))
+            else:
+                worst = max(abs(volts[a] - volts[b]) for a in "dgsb" for b in "dgsb")
+                stress.append((worst, instance, "MOS", MOS_MAX))
 
     print(f"corner = {corner}")
-    print("tail                                        collector_v  vce_v")
-    for collector, vce, instance in sorted(tails):
+    print("block       tails  lowest_tail_v  vce_v  device")
+    lowest = {}
+    for collector, vce, instance in tails:
+        block = instance.split(".")[0]
+        count, worst = lowest.get(block, (0, None))
+        lowest[block] = (count + 1, min(worst, (collector, vce, instance)) if worst else (collector, vce, instance))
+    for block, (count, (collector, vce, instance)) in sorted(lowest.items()):
         flag = "  BROKEN" if collector < TAIL_MIN else ""
-        print(f"{instance:42s} {collector:10.3f} {vce:7.3f}{flag}")
-        if flag:
+        print(f"{block:11s} {count:5d} {collector:13.3f} {vce:6.3f}  {instance}{flag}")
+    for collector, vce, instance in tails:
+        if collector < TAIL_MIN:
             broken.append(f"{instance} tail at {collector:.3f} V, rule {TAIL_MIN} V")
     blocks = {}
     for value, instance, kind, limit in stress:

@@ -5,6 +5,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -18,6 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 CLOCK = 8e9
 STEP = 1e-12
+LANE_STEP = 2e-12
+RAMP = 0.5e-9
 
 # ------------------------------------------------------------------------------
 # Stand-in codes
@@ -34,7 +37,7 @@ DAC_CODES = (0, 0, 0)
 # ------------------------------------------------------------------------------
 PULSE_START = 2.0e-9
 PULSE_STOP = 5.5e-9
-LANE_SYMBOLS = 312
+LANE_SYMBOLS = 296
 SETTLE = 3.0e-9
 FOOT_FRACTIONS = (0.002, 0.001, 0.005)
 
@@ -47,7 +50,7 @@ BLOCKS = {
     "demux": ["vcc"], "branch": ["vcc", "vdd"], "cmos_clock": ["vcc", "vdd"], "loads": ["vcc", "vdd"],
 }
 FRONT_BLOCKS = ("bias", "term", "ctle_hf", "ctle_lf", "ctle", "clock", "slicer")
-ASSEMBLIES = ("lane_front.sp", "lane_back.sp", "demux4.sp")
+ASSEMBLIES = ("lane_front.sp", "demux4.sp", "lane_back.sp", "lane_cmos.sp")
 
 
 def environment():
@@ -58,12 +61,15 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def supply_lines(blocks):
-    lines = ["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+def supply_lines(blocks, ramp=False):
+    if ramp:
+        lines = [f"vvcc vcc 0 pwl(0 0 {RAMP} {{vcc}})", f"vvdd vdd 0 pwl(0 0 {RAMP} {{vdd}})", "vvss vss 0 0"]
+    else:
+        lines = ["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
     for block in blocks:
         for rail in BLOCKS[block]:
             lines.append(f"v{rail}_{block} {rail} {rail}_{block} 0")
-    lines.append("iiref vcc_bias iref 500u")
+    lines.append(f"iiref vcc_bias iref pwl(0 0 {RAMP} 500u)" if ramp else "iiref vcc_bias iref 500u")
     lines.append("riref vcc_bias iref 100k")
     return lines
 
@@ -161,34 +167,44 @@ def assembly_files():
     return [ROOT / "assemblies" / name for name in ASSEMBLIES]
 
 
-# A latch at its metastable point stalls the operating point of the whole
-# lane, so every latch starts from one definite state.
+# A latch at its metastable point stalls the operating point, so every latch
+# is held in one definite state while the operating point is found. .nodeset
+# alone does not get the CML lane to converge.
 LATCH_NODES = {"slicer": ("mp", "mn", "outp", "outn"), "div2_latch": ("qp", "qn"), "demux2_latch": ("qp", "qn")}
 
 
-def latch_nodesets(files, vcc):
+def latch_states(files, vcc):
     subcircuits, top = netlist.read([ROOT / "cells" / f"{name}.sp" for name in ("slicer", "div2", "demux2")] + files)
     lines = []
     for path, model, ports in netlist.instances(top, subcircuits):
         nodes = [ports.get(node, f"{path}.{node}") for node in LATCH_NODES.get(model, ())]
         for high, low in zip(nodes[0::2], nodes[1::2]):
-            lines.append(f".nodeset v({high})={vcc:.4g} v({low})={vcc - 0.25:.4g}")
+            lines.append(f".ic v({high})={vcc:.4g} v({low})={vcc - 0.25:.4g}")
     return lines
 
 
-def lane_body(symbols, phase=0.0, cm=1.9, front_only=False, vcc=2.5):
-    """Top-level lines of the lane: supplies, codes, transmitter, channel, clock and assemblies."""
+def lane_body(symbols, phase=0.0, cm=1.9, front_only=False, vcc=2.5, ramp=False, files=None):
+    """Top-level lines of the lane: supplies, codes, transmitter, channel, clock and assemblies.
+
+    With ramp the supplies, the reference current and the common mode of the
+    transmitter and clock rise from zero, for a run that starts with uic.
+    """
     blocks = FRONT_BLOCKS if front_only else tuple(BLOCKS)
-    body = supply_lines(blocks) + code_lines()
+    body = supply_lines(blocks, ramp) + code_lines()
     if symbols is None:
         body += ["vtxp txp 0 {vcc-0.6}", "vtxn txn 0 {vcc-0.6}", "vckp ckp 0 {vcc-0.6}", "vckn ckn 0 {vcc-0.6}"]
     else:
-        body += sources.tx_lines(symbols, UI, 0.0, cm)
-        body += sources.clock_lines(CLOCK, phase, cm)
+        signals = sources.tx_lines(symbols, UI, 0.0, cm) + sources.clock_lines(CLOCK, phase, cm)
+        if ramp:
+            signals = [re.sub(r"^(V\S+ \S+) 0 ", r"\1 ramp ", line) for line in signals]
+            signals.append(f"vramp ramp 0 pwl(0 {-cm:.4g} {RAMP} 0)")
+        body += signals
     body.append("xchannel txp txn rxpadp rxpadn channel")
-    files = assembly_files()[:1] if front_only else assembly_files()
+    files = files or (assembly_files()[:1] if front_only else assembly_files())
     body += [f".include {path}" for path in files]
-    body += latch_nodesets(files, vcc) + [".option rshunt=1e10"]
+    if not ramp:
+        body += latch_states(files, vcc)
+    body.append(".option rshunt=1e10")
     return body
 
 
@@ -213,7 +229,7 @@ def pulse_run(env, folder, cm):
     for name, level in (("pulse", 3), ("baseline", 0)):
         symbols = np.zeros(count, dtype=int)
         symbols[mark] = level
-        body = lane_body(symbols, 0.0, cm, front_only=True)
+        body = lane_body(symbols, 0.0, cm, front_only=True, vcc=cm + 0.6)
         simulate(folder, name, deck(f"* lane {name} run", env, body, f".tran {STEP} {PULSE_STOP}", saves, f"{name}.txt"))
         runs[name] = waves.read(folder / f"{name}.txt", saves)
     data, base = runs["pulse"], runs["baseline"]
@@ -243,8 +259,8 @@ def lane_run(env, folder, symbols, phase, cm):
     saves += [f"v({stream_node(key)}{side})" for key in STREAMS for side in "pn"]
     saves += [f"v(bq{bit})" for bit in range(8)]
     saves += current_vectors(BLOCKS)
-    body = lane_body(symbols, phase, cm)
-    simulate(folder, "lane", deck("* lane PRBS7 run", env, body, f".tran {STEP} {stop}", saves, "lane.txt"))
+    body = lane_body(symbols, phase, cm, ramp=True)
+    simulate(folder, "lane", deck("* lane PRBS7 run", env, body, f".tran {LANE_STEP} {stop} uic", saves, "lane.txt"))
     return waves.read(folder / "lane.txt", saves), stop
 
 

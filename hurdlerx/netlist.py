@@ -49,7 +49,11 @@ def read(paths):
         for line in logical_lines(text):
             words = re.sub(r"\s*=\s*", "=", line).split()
             first = words[0].lower()
-            if first == ".subckt":
+            if first == ".include":
+                more, extra = read([words[1].strip("'\"")])
+                subcircuits.update(more)
+                top.extend(extra)
+            elif first == ".subckt":
                 inside = Subcircuit(words[1].lower(), [word.lower() for word in words[2:] if "=" not in word])
             elif first.startswith(".ends"):
                 subcircuits[inside.name] = inside
