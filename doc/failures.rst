@@ -122,3 +122,26 @@ The 4 GHz divider has only 19 ps of delay, so its I and Q edges lie about
 30 ps from the middle of the 125 ps bits. Choosing I or Q per phase gives 34
 and 21 ps of hold margin at tt. This is below the 30 ps that the plan asks for
 on phase 1 and is still open.
+
+1.16 No operating point of the whole lane
+-----------------------------------------
+
+ngspice found no operating point of the whole lane. gmin stepping, source
+stepping and the transient operating point all failed or ran for many
+minutes, while the front end with the CML back end, and the CMOS branch on
+its own, each converged within seconds. The AC-coupled clock is balanced at
+DC, so every clock pair, divider and clocked CMOS stage sits at its
+metastable point in the DC solution. The lane run now starts with uic from
+a 0.5 ns ramp of the supplies, the reference current and the common modes of
+the transmitter and clock. Operating points of parts (pulse run, headroom)
+hold every latch in one state with .ic.
+
+1.17 CMOS clock dead at L2
+--------------------------
+
+The first lane run carried every CML bit right, but the CMOS branch never
+toggled. The 1 GHz clock came from a divider output at L2, one Vbe below the
+L1 input that cml2cmos is designed for, so its level shift drove the sinks
+below ground. clk_buf, one current-switching stage, now brings the 1 GHz clock
+back to L1. Its input pair holds 1.78 V across it at slow_cold, above the
+1.6 V rule, which is listed as open.
