@@ -145,3 +145,18 @@ L1 input that cml2cmos is designed for, so its level shift drove the sinks
 below ground. clk_buf, one current-switching stage, now brings the 1 GHz clock
 back to L1. Its input pair holds 1.78 V across it at slow_cold, above the
 1.6 V rule, which is listed as open.
+
+1.18 Lane runs stop at the slow corners
+---------------------------------------
+
+At slow the pulse run stops with timestep too small in a slicer latch at
+1.98 ns, where the transmitter's first edge begins, and at slow_cold the lane
+run stops at 0.5 ns, the end of the supply ramp, in the termination sink.
+Both are corners of piecewise-linear sources. This is still open.
+
+1.19 CMOS branch errors at fast
+-------------------------------
+
+At fast the lane carries every CML bit, but 2 of the 24 bits at the CMOS
+branch are wrong. The des8 data delay and the phase of the 1 GHz clock
+against the demux outputs were set at tt only. This is still open.
