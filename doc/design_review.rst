@@ -37,7 +37,7 @@ says so and names the part of the work that will.
    * - R4
      - high
      - A 320-bit lane run is too short for 254 compared bits and two whole des8 words.
-     - The lane sends 296 symbols (592 bits) of unbroken PRBS7.
+     - The lane sends 280 symbols (560 bits) of unbroken PRBS7.
      - lane bench: 464 bits at the CML outputs and 24 at the CMOS branch at tt (rows lane_bits, lane_branch_bits).
    * - R5
      - medium

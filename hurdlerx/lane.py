@@ -3,6 +3,7 @@
 # ==============================================================================
 """The lane bench of signoff (bench lane), also run by `make lane`."""
 
+import concurrent.futures
 import math
 import os
 import re
@@ -37,7 +38,7 @@ DAC_CODES = (0, 0, 0)
 # ------------------------------------------------------------------------------
 PULSE_START = 2.0e-9
 PULSE_STOP = 5.5e-9
-LANE_SYMBOLS = 296
+LANE_SYMBOLS = 280
 SETTLE = 3.0e-9
 FOOT_FRACTIONS = (0.002, 0.001, 0.005)
 
@@ -225,13 +226,17 @@ def pulse_run(env, folder, cm):
     count = int(round(PULSE_STOP / UI))
     mark = int(round(PULSE_START / UI))
     saves = ["v(out0p)", "v(out0n)", "v(ckp)", "v(ckn)", "v(c0p)", "v(c0n)", "v(vcm)"]
-    runs = {}
+    jobs = []
     for name, level in (("pulse", 3), ("baseline", 0)):
         symbols = np.zeros(count, dtype=int)
         symbols[mark] = level
         body = lane_body(symbols, 0.0, cm, front_only=True, vcc=cm + 0.6)
-        simulate(folder, name, deck(f"* lane {name} run", env, body, f".tran {STEP} {PULSE_STOP}", saves, f"{name}.txt"))
-        runs[name] = waves.read(folder / f"{name}.txt", saves)
+        jobs.append((folder, name, deck(f"* lane {name} run", env, body, f".tran {STEP} {PULSE_STOP}", saves, f"{name}.txt")))
+
+    # the two runs are independent, one ngspice thread each
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda job: simulate(*job), jobs))
+    runs = {name: waves.read(folder / f"{name}.txt", saves) for _, name, _ in jobs}
     data, base = runs["pulse"], runs["baseline"]
     if not np.array_equal(data["time"], base["time"]):
         raise SystemExit("lane: pulse and baseline runs have different time grids")

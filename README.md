@@ -115,7 +115,7 @@ configuration) works in three steps at each corner.
    that lies below 0.2 % of the peak, on a 1 ps grid, so that
    h(ts - T) = 0. The same run gives the delay from the clock pins to the
    slicer clock.
-2. The whole lane runs 296 symbols (592 bits) of unbroken Gray-coded PRBS7
+2. The whole lane runs 280 symbols (560 bits) of unbroken Gray-coded PRBS7
    with the clock source phased so that the slicers' clock edges fall at ts.
    The supplies, the reference current and the source common modes ramp up
    in 0.5 ns and the run starts with `uic`, because ngspice finds no
