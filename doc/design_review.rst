@@ -38,7 +38,7 @@ says so and names the part of the work that will.
      - high
      - A 320-bit lane run is too short for 254 compared bits and two whole des8 words.
      - The lane sends 280 symbols (560 bits) of unbroken PRBS7.
-     - lane bench: 464 bits at the CML outputs and 24 at the CMOS branch at tt (rows lane_bits, lane_branch_bits).
+     - lane bench: 432 bits at the CML outputs and 24 at the CMOS branch at tt (rows lane_bits, lane_branch_bits).
    * - R5
      - medium
      - 1024 symbols are not a whole number of PRBS7 periods, so in-eye counts wander by as much as one ISI pattern moves them.

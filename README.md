@@ -22,7 +22,7 @@ wire them with their estimated wire loads.
  (200 fF)  (100 ohm)  (code 3b)  (code 2b, |                 (thr_dac each)                           |     |
                                   mute)    +=> out1 -> slicer x3 (phase 1) -> gray_dec -> demux4 x2 -+     +-> cml2cmos -> des8 (one branch on
                                                          ^                                  ^                  transistors, fifteen as loads)
- 8 GHz clock -> clk_in -> clk_tree ----------------------+-> div2 (4 GHz I/Q) -> div2 (2 GHz I/Q) -> div2 (1 GHz) -> cml2cmos -> cmos_div
+ 8 GHz clock -> clk_in -> clk_tree ----------------------+-> div2 (4 GHz I/Q) -> div2 (2 GHz I/Q) -> div2 (1 GHz) -> clk_buf -> cml2cmos -> cmos_div
  bias: one reference current in, one tail line (vbt) out to every block
 ```
 
@@ -32,22 +32,22 @@ The block ports and the levels between blocks are listed in
 ## 2. Results
 
 The table below gives the figures of the lane as built now, each with the
-run that made it. Every figure comes from schematics with estimated wire
+run that made it, all from one sign-off run of this version. Every figure comes from schematics with estimated wire
 loads. Nothing is drawn or extracted yet.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | errors, 16 CML outputs and the CMOS branch | 0 | 0 | lane bench, tt |
-| bits compared at the CML outputs | 464 | at least 254 | lane bench, tt |
+| bits compared at the CML outputs | 432 | at least 254 | lane bench, tt |
 | bits compared at the CMOS branch | 24 | at least 15 | lane bench, tt |
 | worst eye height at the CTLE output, at ts | 68.9 mV | at least 30 mV at slow | lane bench, tt |
-| worst eye width at the CTLE output | 0.337 UI | at least 0.25 UI at slow | lane bench, tt |
-| eye height with the foot at 0.1 % / 0.5 % of the peak | 17.9 / 87.6 mV | none | lane bench, tt |
+| worst eye width at the CTLE output | 0.348 UI | at least 0.25 UI at slow | lane bench, tt |
+| eye height with the foot at 0.1 % / 0.5 % of the peak | 17.9 / 88.9 mV | none | lane bench, tt |
 | ts before the pulse peak | 0.23 UI | none | lane bench, tt |
-| energy per bit, both supplies, CMOS branch counted sixteen times | 8.13 pJ/bit | at most 14 (stretch 9) | lane bench, tt |
+| energy per bit, both supplies, CMOS branch counted sixteen times | 8.14 pJ/bit | at most 14 (stretch 9) | lane bench, tt |
 | CTLE peaking at 8 GHz over DC, top code | 12.52 dB | at least 9 dB | ctle bench, slow |
 | CTLE peaking at 8 GHz over DC, lowest code | 2.52 dB | at most 3 dB | ctle bench, slow |
-| errors at fast | 2 of 24 branch bits, 0 of 464 CML bits | 0 | lane bench, fast |
+| errors at fast | 2 of 24 branch bits, 0 of 432 CML bits | 0 | lane bench, fast |
 | lane at slow and slow_cold | no result, ngspice stops | | lane bench |
 
 The power of each block group at tt, from the same lane run, is given below.
@@ -58,14 +58,14 @@ The power of each block group at tt, from the same lane run, is given below.
 | rx_term and pads | 1.3 | div2 chain | 27.7 |
 | ctle_hf | 15.0 | demux4 x4 | 54.8 |
 | ctle_lf | 21.5 | gray_dec x2 | 17.9 |
-| slicer x6 with DACs | 64.5 | CMOS branch (cml2cmos, des8) | 1.5 |
-| clk_buf, clock cml2cmos, cmos_div | 3.5 | other fifteen cml2cmos and clock pins | 17.2 |
+| slicer x6 with DACs | 64.6 | CMOS branch (cml2cmos, des8) | 1.5 |
+| clk_buf, clock cml2cmos, cmos_div | 3.5 | other fifteen cml2cmos and clock pins | 17.3 |
 
-The total counted for the energy figure is 260 mW: every block above,
+The total counted for the energy figure is 260.5 mW: every block above,
 less the fifteen load branches, plus sixteen times the CMOS branch. Each lane
-run takes about 25 CPU minutes (1472 CPU seconds at tt), and a whole sign-off
-run about 31 minutes of wall time on 8 cores, above the 30 minutes that CI
-aims at.
+run takes about 22 to 30 CPU minutes (1325 CPU seconds at tt), and the whole
+sign-off run took 1580 s of wall time on 8 cores in the CI run of this
+version.
 
 The specification's limits are locked in `signoff/hurdlerx.limits.toml`.
 Every row that is not met, and every part of the specification that is not
@@ -126,6 +126,10 @@ configuration) works in three steps at each corner.
    compared at the same alignment. The eye is measured on the CTLE output
    at ts (height) and at each eye's mid-level (width), and the supply
    current of every block group gives the power table.
+
+The lane was assembled directly from the transistor blocks, each first run
+on a bench of its own in `benches/`. No behavioural version of the lane was
+built.
 
 The codes are a stand-in until the training logic exists: the CTLE runs at
 its top HF code (7) and LF code 1, and every threshold DAC sits at code 0,
