@@ -217,6 +217,14 @@ def differential(data, node):
 # Runs
 # ------------------------------------------------------------------------------
 
+PULSE_SAVES = ["v(out0p)", "v(out0n)", "v(ckp)", "v(ckn)", "v(c0p)", "v(c0n)", "v(vcm)"]
+
+
+def pulse_response(data, base):
+    """Response to one outer-level pulse: the pulse run less the baseline run, per unit of the step."""
+    return (differential(data, "out0") - differential(base, "out0")) / 2
+
+
 def pulse_run(env, folder, cm):
     """Single outer pulse on a low baseline through channel, pads, CTLE and the slicer loads.
 
@@ -225,7 +233,7 @@ def pulse_run(env, folder, cm):
     """
     count = int(round(PULSE_STOP / UI))
     mark = int(round(PULSE_START / UI))
-    saves = ["v(out0p)", "v(out0n)", "v(ckp)", "v(ckn)", "v(c0p)", "v(c0n)", "v(vcm)"]
+    saves = PULSE_SAVES
     jobs = []
     for name, level in (("pulse", 3), ("baseline", 0)):
         symbols = np.zeros(count, dtype=int)
@@ -240,7 +248,7 @@ def pulse_run(env, folder, cm):
     data, base = runs["pulse"], runs["baseline"]
     if not np.array_equal(data["time"], base["time"]):
         raise SystemExit("lane: pulse and baseline runs have different time grids")
-    response = (differential(data, "out0") - differential(base, "out0")) / 2
+    response = pulse_response(data, base)
     source = checker.crossing_times(data["time"], differential(data, "ck"), "rising")
     arrival = checker.crossing_times(data["time"], differential(data, "c0"), "rising")
     late = arrival[arrival > 1e-9]
@@ -258,12 +266,16 @@ def stream_node(key):
     return f"s{p}{b[0]}{k}"
 
 
-def lane_run(env, folder, symbols, phase, cm):
-    stop = len(symbols) * UI
+def lane_saves():
     saves = ["v(out0p)", "v(out0n)", "v(c0p)", "v(c0n)", "v(clk250)"]
     saves += [f"v({stream_node(key)}{side})" for key in STREAMS for side in "pn"]
     saves += [f"v(bq{bit})" for bit in range(8)]
-    saves += current_vectors(BLOCKS)
+    return saves + current_vectors(BLOCKS)
+
+
+def lane_run(env, folder, symbols, phase, cm):
+    stop = len(symbols) * UI
+    saves = lane_saves()
     body = lane_body(symbols, phase, cm, ramp=True)
     simulate(folder, "lane", deck("* lane PRBS7 run", env, body, f".tran {LANE_STEP} {stop} uic", saves, "lane.txt"))
     return waves.read(folder / "lane.txt", saves), stop

@@ -14,16 +14,6 @@ import numpy as np
 
 from hurdlerx import lane, prbs, waves
 
-PULSE_SAVES = ["v(out0p)", "v(out0n)", "v(ckp)", "v(ckn)", "v(c0p)", "v(c0n)", "v(vcm)"]
-
-
-def lane_saves():
-    saves = ["v(out0p)", "v(out0n)", "v(c0p)", "v(c0n)", "v(clk250)"]
-    saves += [f"v({lane.stream_node(key)}{side})" for key in lane.STREAMS for side in "pn"]
-    saves += [f"v(bq{bit})" for bit in range(8)]
-    return saves + lane.current_vectors(lane.BLOCKS)
-
-
 def main():
     parser = argparse.ArgumentParser(description="Pulse and eye plot of a lane run folder.")
     parser.add_argument("folder", type=Path)
@@ -31,13 +21,13 @@ def main():
     parser.add_argument("--title", default="tt, schematic")
     arguments = parser.parse_args()
 
-    pulse = waves.read(arguments.folder / "pulse.txt", PULSE_SAVES)
-    base = waves.read(arguments.folder / "baseline.txt", PULSE_SAVES)
-    response = (lane.differential(pulse, "out0") - lane.differential(base, "out0")) / 2
+    pulse = waves.read(arguments.folder / "pulse.txt", lane.PULSE_SAVES)
+    base = waves.read(arguments.folder / "baseline.txt", lane.PULSE_SAVES)
+    response = lane.pulse_response(pulse, base)
     start = round(lane.PULSE_START / lane.UI) * lane.UI
     ts, peak_time, _ = lane.sampling_time(pulse["time"], response, lane.FOOT_FRACTIONS[0])
 
-    data = waves.read(arguments.folder / "lane.txt", lane_saves())
+    data = waves.read(arguments.folder / "lane.txt", lane.lane_saves())
     symbols = np.resize(prbs.pattern(), lane.LANE_SYMBOLS)
     offset = ts - start
     time_axis, eye_diff = data["time"], lane.differential(data, "out0")
