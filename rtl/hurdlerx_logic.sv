@@ -180,15 +180,16 @@ module hurdlerx_logic (
     assign step_start = trim_step || search_step;
 
     symbol_counter u_counter (
-        .clk       (clk125),
-        .rst_n     (rst125_n),
-        .start     (step_start),
-        .symbols   (symbols_q),
-        .expected  (expected_q),
-        .position  (position_q),
-        .done      (step_done),
-        .measured  (measured),
-        .reference (reference)
+        .clk         (clk125),
+        .rst_n       (rst125_n),
+        .start       (step_start),
+        .thermometer (search_busy),
+        .symbols     (symbols_q),
+        .expected    (expected_q),
+        .position    (position_q),
+        .done        (step_done),
+        .measured    (measured),
+        .reference   (reference)
     );
 
     // ---------------------------------------------------------------------------

@@ -3,9 +3,10 @@
 // =============================================================================
 
 // Counts symbols above each slicer, as the Gray word shows them, and the same
-// count on the expected symbols. Slicer i = 3p + k reads the LSB for k = 0
-// (t2 parked high), the MSB for k = 1 and the inverted LSB for k = 2 (t0
-// parked low).
+// count on the expected symbols. In trim, t0 is the LSB with t2 parked high
+// and t2 the inverted LSB with t0 parked low. In the search the thresholds
+// stay in order, so t0 and t2 are read from the thermometer decode of the
+// Gray word, which stays right when a large symbol passes a parked slicer.
 
 module symbol_counter #(
     parameter int SETTLE_WORDS = 10
@@ -13,6 +14,7 @@ module symbol_counter #(
     input  logic         clk,
     input  logic         rst_n,
     input  logic         start,
+    input  logic         thermometer,
     input  logic [255:0] symbols,
     input  logic [255:0] expected,
     input  logic [6:0]   position,
@@ -80,9 +82,18 @@ module symbol_counter #(
                 expected_msb = expected[2*n+1];
                 expected_lsb = expected[2*n];
                 case (level)
-                    0:       begin bit_seen = lsb;  bit_wanted = expected_msb | expected_lsb;  end
-                    1:       begin bit_seen = msb;  bit_wanted = expected_msb;                 end
-                    default: begin bit_seen = ~lsb; bit_wanted = expected_msb & ~expected_lsb; end
+                    0:       begin
+                        bit_seen   = thermometer ? (msb | lsb) : lsb;
+                        bit_wanted = expected_msb | expected_lsb;
+                    end
+                    1:       begin
+                        bit_seen   = msb;
+                        bit_wanted = expected_msb;
+                    end
+                    default: begin
+                        bit_seen   = thermometer ? (msb & ~lsb) : ~lsb;
+                        bit_wanted = expected_msb & ~expected_lsb;
+                    end
                 endcase
                 seen   = seen   + 11'(bit_seen   & mask[n]);
                 wanted = wanted + 11'(bit_wanted & mask[n]);

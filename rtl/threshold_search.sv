@@ -104,6 +104,8 @@ module threshold_search (
     // Limits, band and codes
     // ---------------------------------------------------------------------------
 
+    // Pass A counts t0 and t1 with t2 parked at +31, pass B counts t2 with t0
+    // and t1 parked at -32, so the three thresholds stay in order.
     assign active = pass_b ? 6'b100_100 : 6'b011_011;
 
     function automatic logic signed [6:0] clamp(input logic signed [7:0] value);
@@ -128,9 +130,9 @@ module threshold_search (
     always_comb begin
         for (int i = 0; i < 6; i++) begin
             logic signed [6:0] written;
-            if (active[i] && busy)        written = clamp(8'(code[i]) + 8'(trim[i]));
+            if (active[i] && busy)          written = clamp(8'(code[i]) + 8'(trim[i]));
             else if (i % 3 == 2 && !pass_b) written = 7'sd31;
-            else if (i % 3 == 0 && pass_b)  written = -7'sd32;
+            else if (pass_b)                written = -7'sd32;
             else                            written = clamp(8'(centre[i]) + 8'(trim[i]));
             codes[6*i +: 6] = 6'(written);
         end
