@@ -21,6 +21,8 @@ NOMINAL_CODE  = 29
 TRAINING_US   = 1000.0
 RESIDUAL_MV   = 8.0
 WINDOW        = 1024
+PRE_TAPS      = 4               # taps of the model's slicer input before and after ts
+POST_TAPS     = 128
 BAND          = 4
 ICARUS        = "/usr/local/bin/iverilog"
 VVP           = "/usr/local/bin/vvp"
@@ -71,6 +73,13 @@ def read_slicers(path):
         if not np.isfinite(slicer.dac).all() or not np.isfinite(slicer[:6]).all():
             raise ValueError(f"{path}: slicer {index} holds a value that is not finite")
     return levels, slicers
+
+
+def unit_interval(path):
+    records = [line.split() for line in Path(path).read_text().splitlines() if line.startswith("ui")]
+    if len(records) != 1 or len(records[0]) < 2:
+        raise ValueError(f"{path}: one ui record is required")
+    return float(records[0][1])
 
 
 def dac_volts(slicer, code):
@@ -161,12 +170,13 @@ def model_samples(params, folder, code):
     t, h = rxmodel.pulse(params, code, folder)
     t, h = np.asarray(t, dtype=float), np.asarray(h, dtype=float)
     instant = rxmodel.sampling_time(t, h)
-    ui = 62.5e-12
+    ui = unit_interval(params)
     pattern = prbs.pattern()
     values = np.asarray(levels)[pattern]
-    taps = np.interp(instant + ui * np.arange(-8, 120), t, h, left=0.0, right=0.0)
+    shifts = range(-PRE_TAPS, POST_TAPS + 1)
+    taps = np.interp(instant + ui * np.asarray(shifts), t, h, left=0.0, right=0.0)
     samples = np.zeros(prbs.PERIOD)
-    for shift, tap in zip(range(-8, 120), taps):
+    for shift, tap in zip(shifts, taps):
         samples += tap * np.roll(values, shift)
     return samples, pattern
 
