@@ -1,0 +1,162 @@
+// =============================================================================
+// pulse_model.sv    pulse, bench clock phase and symbol-rate taps
+// =============================================================================
+`timescale 1ns / 1ps
+
+module pulse_model;
+    import model_params::*;
+
+    // -------------------------------------------------------------------------
+    // Grid and taps
+    // -------------------------------------------------------------------------
+    localparam int  FINE = 250;       // points per UI, 0.25 ps
+    localparam int  SPAN = 160;       // UI of pulse from the grid start
+    localparam int  PRE  = PRE_TAPS;
+    localparam int  POST = POST_TAPS;
+    localparam int  TAPS = PRE + POST + 1;
+    localparam real FOOT = 0.002;
+
+    channel u_channel ();
+    ctle    u_ctle ();
+
+    real    step;
+    longint first;
+    real    channel_sample [];
+    real    channel_mean [];
+    bit     prepared = 0;
+
+    real    pulse [];
+    int     pulse_code = -1;
+    int     ts_index;
+    bit     ready         [CODES];
+    real    sampling_time [CODES];
+    real    peak_time     [CODES];
+    real    tap           [CODES][TAPS];
+    real    slope         [CODES][TAPS];
+
+    function automatic real time_at(input int index);
+        return real'(first + index) * step;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Transmitted unit pulse
+    // -------------------------------------------------------------------------
+    // One UI at LEVELS unit 1 (2 tx_swing V differential open circuit), with
+    // linear edges of tx_edge / 0.6 centred on the symbol boundaries, sent at
+    // chan_delay so that the grid carries the channel's delay exactly.
+    function automatic real rise(input real t);
+        real ramp = tx_edge / 0.6;
+        if (t <= -ramp / 2) return 0.0;
+        if (t >= ramp / 2) return 1.0;
+        return (t + ramp / 2) / ramp;
+    endfunction
+
+    function automatic real rise_integral(input real t);
+        real ramp = tx_edge / 0.6;
+        if (t <= -ramp / 2) return 0.0;
+        if (t >= ramp / 2) return t;
+        return (t + ramp / 2) * (t + ramp / 2) / (2.0 * ramp);
+    endfunction
+
+    function automatic real unit_pulse(input real t);
+        return 2.0 * tx_swing * (rise(t - chan_delay) - rise(t - chan_delay - ui));
+    endfunction
+
+    function automatic real unit_pulse_mean(input real t);
+        real start = t - chan_delay;
+        return 2.0 * tx_swing * (rise_integral(start + step) - rise_integral(start)
+                                 - rise_integral(start + step - ui) + rise_integral(start - ui)) / step;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Channel response, once
+    // -------------------------------------------------------------------------
+    function automatic void prepare();
+        real drive_sample [], drive_mean [];
+        if (prepared) return;
+        require(loaded, "parameters not loaded");
+        step  = ui / FINE;
+        first = longint'($floor((chan_delay - ui) / step));
+        drive_sample = new[SPAN * FINE + 1];
+        drive_mean   = new[SPAN * FINE + 1];
+        foreach (drive_sample[n]) begin
+            drive_sample[n] = unit_pulse(time_at(n));
+            drive_mean[n]   = unit_pulse_mean(time_at(n));
+        end
+        u_channel.filter(step, drive_sample, drive_mean, channel_sample);
+        lti_sections::step_means(channel_sample, channel_mean);
+        prepared = 1;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Pulse at one CTLE code
+    // -------------------------------------------------------------------------
+    function automatic void compute(input int code);
+        int  peak, foot, index;
+        real highest;
+        prepare();
+        u_ctle.filter(code, step, channel_sample, channel_mean, pulse);
+        pulse_code = code;
+
+        peak = 0;
+        foreach (pulse[n]) begin
+            require(finite(pulse[n]), $sformatf("ctle code %0d: pulse not finite at %g s", code, time_at(n)));
+            if (pulse[n] > pulse[peak]) peak = n;
+        end
+        highest = pulse[peak];
+        require(highest > 0, $sformatf("ctle code %0d: the pulse has no positive peak", code));
+
+        // bench clock: h(ts - T) = 0 at the last point of the foot
+        foot = -1;
+        for (int n = 0; n < peak; n++)
+            if (pulse[n] < FOOT * highest) foot = n;
+        require(foot >= 0, $sformatf("ctle code %0d: the pulse has no foot before its peak", code));
+        ts_index = foot + FINE;
+        require(ts_index + POST * FINE + 1 < pulse.size(),
+                $sformatf("ctle code %0d: ts at %g s leaves too little of the pulse for its taps", code,
+                          time_at(ts_index)));
+
+        sampling_time[code] = time_at(ts_index);
+        peak_time[code]     = time_at(peak);
+        for (int k = -PRE; k <= POST; k++) begin
+            index = ts_index + k * FINE;
+            if (index < 1) begin
+                tap[code][k + PRE]   = 0.0;
+                slope[code][k + PRE] = 0.0;
+            end else begin
+                tap[code][k + PRE]   = pulse[index];
+                slope[code][k + PRE] = (pulse[index + 1] - pulse[index - 1]) / (2.0 * step);
+            end
+        end
+        ready[code] = 1;
+    endfunction
+
+    function automatic void select(input int code);
+        if (code < 0 || code >= CODES) $fatal(1, "model: ctle code %0d outside 0..31", code);
+        if (!ready[code]) compute(code);
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Pulse file
+    // -------------------------------------------------------------------------
+    function automatic void write(input int code, input string path);
+        int file;
+        compute(code);
+        file = $fopen(path, "w");
+        require(file != 0, $sformatf("cannot write %s", path));
+        $fdisplay(file, "# corner %s", corner);
+        $fdisplay(file, "# ctle %0d", code);
+        $fdisplay(file, "# ts %.9e", sampling_time[code]);
+        $fdisplay(file, "# peak_time %.9e", peak_time[code]);
+        $fdisplay(file, "# peak %.12e", peak_value());
+        foreach (pulse[n]) $fdisplay(file, "%.9e %.12e", time_at(n), pulse[n]);
+        $fclose(file);
+    endfunction
+
+    function automatic real peak_value();
+        real highest = pulse[0];
+        foreach (pulse[n]) if (pulse[n] > highest) highest = pulse[n];
+        return highest;
+    endfunction
+
+endmodule
