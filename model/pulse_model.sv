@@ -149,6 +149,7 @@ module pulse_model;
         $fdisplay(file, "# ts %.9e", sampling_time[code]);
         $fdisplay(file, "# peak_time %.9e", peak_time[code]);
         $fdisplay(file, "# peak %.12e", peak_value());
+        for (int k = -PRE; k <= POST; k++) $fdisplay(file, "# tap %0d %.12e", k, tap[code][k + PRE]);
         foreach (pulse[n]) $fdisplay(file, "%.9e %.12e", time_at(n), pulse[n]);
         $fclose(file);
     endfunction

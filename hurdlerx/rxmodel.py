@@ -1,0 +1,299 @@
+# ==============================================================================
+# rxmodel.py    build and run the SystemVerilog lane model
+# ==============================================================================
+"""Verilator builds of rx_model, its pulse and codeword runs, and eyes by superposition."""
+
+import hashlib
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from hurdlerx import eye, prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+MODEL_FILES = [MODEL / name for name in (
+    "model_params.sv", "lti_sections.sv", "channel.sv", "ctle.sv", "tx_prbs7.sv",
+    "pulse_model.sv", "slicer.sv", "gray_demux.sv", "rx_model.sv")]
+BENCH = MODEL / "model_bench.sv"
+
+UI               = 62.5e-12
+FINE             = 250           # pulse points per UI
+FOOT             = 0.002         # of the peak, for h(ts - T) = 0
+CODEWORD_SYMBOLS = 2720          # RS(544,514), 5440 bits
+BUILD_SECONDS    = 1800
+RUN_SECONDS      = 3600
+LONG_KEYS        = ("symbols", "symbol_errors", "bit_errors", "codewords",
+                    "rs_symbol_errors", "worst_codeword_symbol_errors")
+
+# Loops are not unrolled, because the word loops of the model hold long tap
+# sums and unrolled copies of them take minutes to compile.
+VERILATOR_FLAGS = ["--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                   "--unroll-count", "4", "-O3"]
+
+
+class ModelError(RuntimeError):
+    """A build or run of the model that failed."""
+
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+def verilator():
+    path = shutil.which("verilator") or "/usr/local/bin/verilator"
+    if not Path(path).exists():
+        raise ModelError("verilator is not installed")
+    return path
+
+
+def build(folder, top_files=(BENCH,), top="model_bench"):
+    """Verilator binary of the model files plus top_files with top as its top module, built in folder.
+
+    The build is skipped when the sources, the top and the flags are unchanged.
+    """
+    folder = Path(folder).resolve()
+    sources = []
+    for path in [*MODEL_FILES, *map(Path, top_files)]:
+        path = path.resolve()
+        if not path.is_file():
+            raise ModelError(f"missing source {path}")
+        if path not in sources:
+            sources.append(path)
+    objects = folder / "obj"
+    binary = objects / f"V{top}"
+    command = [verilator(), *VERILATOR_FLAGS, "--build-jobs", str(min(4, os.cpu_count() or 1)),
+               "--top-module", top, "-Mdir", str(objects), *map(str, sources)]
+
+    digest = hashlib.sha256(" ".join(command).encode())
+    for path in sources:
+        digest.update(path.read_bytes())
+    stamp = folder / f"{top}.stamp"
+    if binary.exists() and stamp.exists() and stamp.read_text() == digest.hexdigest():
+        return binary
+
+    objects.mkdir(parents=True, exist_ok=True)
+    stamp.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=BUILD_SECONDS)
+    except subprocess.TimeoutExpired as error:
+        raise ModelError(f"verilator build of {top} timed out after {BUILD_SECONDS} s") from error
+    (folder / f"{top}.build.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not binary.exists():
+        raise ModelError(f"verilator build of {top} failed:\n{(result.stdout + result.stderr)[-3000:]}")
+    stamp.write_text(digest.hexdigest())
+    return binary
+
+
+def run(binary, arguments, folder):
+    """Run a built binary with plusargs in folder and return its standard output."""
+    try:
+        result = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True,
+                                timeout=RUN_SECONDS)
+    except subprocess.TimeoutExpired as error:
+        raise ModelError(f"model run timed out after {RUN_SECONDS} s") from error
+    if result.returncode != 0:
+        raise ModelError(f"model run failed:\n{(result.stdout + result.stderr)[-3000:]}")
+    return result.stdout
+
+
+def _params(params):
+    path = Path(params).resolve()
+    if not path.is_file():
+        raise ModelError(f"missing parameter file {path}")
+    return path
+
+
+def _ctle(code):
+    if not isinstance(code, (int, np.integer)) or not 0 <= code <= 31:
+        raise ValueError(f"ctle code {code!r} outside 0..31")
+    return int(code)
+
+
+# ------------------------------------------------------------------------------
+# Pulse
+# ------------------------------------------------------------------------------
+
+def read_pulse(path):
+    """Time, pulse and header of a pulse file of the model (ts, peak, taps)."""
+    header, rows = {"tap": {}}, []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if fields[0] == "#":
+                if fields[1] == "tap" and len(fields) == 4:
+                    header["tap"][int(fields[2])] = float(fields[3])
+                elif len(fields) == 3:
+                    header[fields[1]] = fields[2] if fields[1] == "corner" else float(fields[2])
+                else:
+                    raise ValueError
+            elif len(fields) == 2:
+                rows.append((float(fields[0]), float(fields[1])))
+            else:
+                raise ValueError
+        except (ValueError, IndexError) as error:
+            raise ModelError(f"{path} line {number}: cannot read '{line}'") from error
+    if len(rows) < 2 * FINE or "ts" not in header:
+        raise ModelError(f"{path}: no pulse or no ts")
+    data = np.array(rows)
+    if not np.isfinite(data).all():
+        raise ModelError(f"{path}: pulse not finite")
+    return data[:, 0], data[:, 1], header
+
+
+def pulse(params, ctle_code, folder):
+    """Model pulse (t, h) on the 0.25 ps grid, V at the CTLE output per LEVELS unit."""
+    time_axis, response, _ = pulse_with_header(params, ctle_code, folder)
+    return time_axis, response
+
+
+def pulse_with_header(params, ctle_code, folder):
+    folder = Path(folder).resolve()
+    code = _ctle(ctle_code)
+    binary = build(folder)
+    output = folder / f"pulse_{code}.txt"
+    output.unlink(missing_ok=True)
+    run(binary, [f"+params={_params(params)}", "+mode=pulse", f"+ctle={code}", f"+out={output}"], folder)
+    return read_pulse(output)
+
+
+def _uniform_step(time_axis, response):
+    time_axis = np.asarray(time_axis, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if time_axis.ndim != 1 or time_axis.size < 3 or response.shape != time_axis.shape:
+        raise ValueError("need matching 1-D time and pulse arrays of three points or more")
+    if not (np.isfinite(time_axis).all() and np.isfinite(response).all()):
+        raise ValueError("pulse holds NaN or infinite values")
+    steps = np.diff(time_axis)
+    step = float(np.median(steps))
+    if step <= 0 or np.abs(steps - step).max() > 1e-6 * step:
+        raise ValueError("pulse grid is not uniform and rising")
+    return time_axis, response, step
+
+
+def sampling_time(time_axis, response, fraction=FOOT):
+    """ts by the lane's rule: one UI after the last point before the peak below fraction of it."""
+    time_axis, response, _ = _uniform_step(time_axis, response)
+    peak = int(np.argmax(response))
+    if response[peak] <= 0:
+        raise ValueError("the pulse has no positive peak")
+    below = np.nonzero(response[:peak] < fraction * response[peak])[0]
+    if below.size == 0:
+        raise ValueError("the pulse has no foot before its peak")
+    return float(time_axis[below[-1]] + UI)
+
+
+# ------------------------------------------------------------------------------
+# Eyes by superposition over the pattern
+# ------------------------------------------------------------------------------
+
+def _pattern(pattern):
+    symbols = prbs.pattern() if pattern is None else np.asarray(pattern)
+    if symbols.ndim != 1 or symbols.size < 2 or not np.isin(symbols, (0, 1, 2, 3)).all():
+        raise ValueError("pattern must be a 1-D array of level indices 0..3")
+    return symbols
+
+
+def periodic_wave(time_axis, response, pattern=None):
+    """One period of the waveform of the repeated pattern: (origin, step, wave).
+
+    wave[j] is the CTLE output at origin + j step (modulo the period), where
+    symbol m of the pattern starts at m UI on the pulse's own time axis.
+    """
+    time_axis, response, step = _uniform_step(time_axis, response)
+    symbols = _pattern(pattern)
+    per_ui = UI / step
+    if abs(per_ui - round(per_ui)) > 1e-6 * per_ui:
+        raise ValueError(f"pulse step {step:.4g} s does not divide the UI")
+    per_ui = int(round(per_ui))
+    points = symbols.size * per_ui
+
+    folded = np.zeros(points)
+    np.add.at(folded, np.arange(response.size) % points, response)
+    drive = np.zeros(points)
+    drive[np.arange(symbols.size) * per_ui] = np.asarray(prbs.LEVELS)[symbols]
+    wave = np.fft.irfft(np.fft.rfft(drive) * np.fft.rfft(folded), points)
+    return float(time_axis[0]), step, wave
+
+
+def eye_at(time_axis, response, instant, pattern=None):
+    """Heights (V) at instant and widths (UI) at mid-level of the three eyes, as eye.eye gives them."""
+    symbols = _pattern(pattern)
+    origin, step, wave = periodic_wave(time_axis, response, symbols)
+    period = wave.size * step
+    first = origin + period + np.mod(instant - origin, period)
+    times = origin + np.arange(3 * wave.size) * step
+    return eye.eye(times, np.tile(wave, 3), first, UI, symbols, 0, symbols.size)
+
+
+def eye_scan(time_axis, response, start, pattern=None):
+    """Worst eye height against sampling phase over one UI from start, and the phase of the widest."""
+    symbols = _pattern(pattern)
+    origin, step, wave = periodic_wave(time_axis, response, symbols)
+    per_ui = int(round(UI / step))
+    phases = start + np.arange(per_ui) * step
+    positions = (phases[:, None] - origin) / step + np.arange(symbols.size)[None, :] * per_ui
+    values = np.interp(np.mod(positions, wave.size), np.arange(wave.size + 1), np.append(wave, wave[0]))
+
+    worst = np.full(per_ui, np.inf)
+    for level in range(3):
+        upper = values[:, symbols > level].min(axis=1)
+        lower = values[:, symbols <= level].max(axis=1)
+        worst = np.minimum(worst, upper - lower)
+    widest = int(np.argmax(worst))
+    return {"phase": phases, "worst_height": worst,
+            "widest_phase": float(phases[widest]), "widest_height": float(worst[widest])}
+
+
+# ------------------------------------------------------------------------------
+# Codeword run
+# ------------------------------------------------------------------------------
+
+def long_run(params, ctle_code, thr_codes, symbols, seed, folder, offsets="mismatch", noise=True, flips=None):
+    """Symbol errors in each RS(544,514) codeword of a run of PRBS7 symbols through the model.
+
+    flips, a file of symbol indices, inverts the received LSB of those
+    symbols to give a known error pattern.
+    """
+    folder = Path(folder).resolve()
+    code = _ctle(ctle_code)
+    codes = [int(value) for value in thr_codes]
+    if len(codes) != 6 or any(not -32 <= value <= 31 for value in codes):
+        raise ValueError(f"need six threshold codes in -32..31, got {thr_codes}")
+    if offsets not in ("lane", "mismatch"):
+        raise ValueError(f"offsets {offsets!r}, expected lane or mismatch")
+    if int(symbols) < 1 or int(seed) < 0:
+        raise ValueError(f"bad symbol count {symbols} or seed {seed}")
+
+    arguments = [f"+params={_params(params)}", "+mode=long", f"+ctle={code}",
+                 f"+thr={','.join(map(str, codes))}", f"+symbols={int(symbols)}", f"+seed={int(seed)}",
+                 f"+offsets={offsets}", f"+noise={1 if noise else 0}"]
+    if flips is not None:
+        if not Path(flips).is_file():
+            raise ModelError(f"missing flip file {flips}")
+        arguments.append(f"+flips={Path(flips).resolve()}")
+    output = run(build(folder), arguments, folder)
+    return parse_long(output)
+
+
+def parse_long(text):
+    """Figures of a codeword run from its 'name = value' lines; every count must be there."""
+    figures = {}
+    for line in text.splitlines():
+        name, sign, value = line.partition(" = ")
+        if sign and name.strip().replace("_", "").isalnum():
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError as error:
+                raise ModelError(f"cannot read '{line}'") from error
+    missing = [key for key in LONG_KEYS if key not in figures]
+    if missing:
+        raise ModelError(f"codeword run printed no {', '.join(missing)}")
+    for key in LONG_KEYS:
+        figures[key] = int(figures[key])
+    return figures

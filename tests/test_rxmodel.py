@@ -1,0 +1,272 @@
+# ==============================================================================
+# test_rxmodel.py    SystemVerilog model against closed-form answers
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from hurdlerx import prbs, rxmodel
+from hurdlerx.rxmodel import UI
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
+CASE = CASES / "model_two_poles.txt"
+
+# ------------------------------------------------------------------------------
+# Two real poles: channel at 10 GHz, CTLE flat but for fp2 at 20 GHz
+# ------------------------------------------------------------------------------
+TX_SWING     = 0.4
+TX_EDGE      = 20e-12
+DELAY        = 0.3e-9
+CHANNEL_POLE = 2 * np.pi * 10e9
+CTLE_POLE    = 2 * np.pi * 20e9
+PEDESTAL     = 0.14
+LSB          = 5e-3
+MISMATCH     = (3e-3, -2e-3, 1e-3, -4e-3, 2.5e-3, -1.5e-3)
+CODE         = 5
+
+
+def ctle_gain(code):
+    return 0.25 * (1 + code / 31)
+
+
+def case_text():
+    lines = ["# Two real poles with a closed-form pulse; written by case_text() in tests/test_rxmodel.py",
+             "corner     tt", "ui         62.5e-12", f"tx_swing   {TX_SWING}", f"tx_edge    {TX_EDGE}",
+             "levels     -1 -0.35 0.35 1", f"chan_delay {DELAY}", "chan_d     0",
+             f"chan_pole  {-CHANNEL_POLE:.12g} 0 {CHANNEL_POLE:.12g} 0"]
+    for code in range(32):
+        lines.append(f"ctle {code} {ctle_gain(code):.12g} 0 10e9 10e9 20e9 0 0.3e9")
+    for index in range(6):
+        lines.append(f"slicer {index} {LSB} {PEDESTAL} 0 {MISMATCH[index]} 0.7e-3 0")
+    for index in range(6):
+        lines.append(f"dac {index} " + " ".join(f"{LSB * code:.6g}" for code in range(-32, 32)))
+    lines += ["clock_to_sample 20e-12", "noise_ctle 1e-3", "jitter_tx 0.3e-12", "jitter_clk 0.3e-12"]
+    return "\n".join(lines) + "\n"
+
+
+def closed_form(t, code=CODE):
+    """Pulse of K ab / ((s + a)(s + b)) for a one-UI pulse of 2 tx_swing with linear edges."""
+    a, b = CHANNEL_POLE, CTLE_POLE
+
+    def ramp_response(x):
+        x = np.maximum(x, 0.0)
+        return x - (b / a * (1 - np.exp(-a * x)) - a / b * (1 - np.exp(-b * x))) / (b - a)
+
+    ramp = TX_EDGE / 0.6
+
+    def edge(centre):
+        return (ramp_response(t - centre + ramp / 2) - ramp_response(t - centre - ramp / 2)) / ramp
+
+    return 2 * TX_SWING * ctle_gain(code) * (edge(DELAY) - edge(DELAY + UI))
+
+
+@pytest.fixture(scope="session")
+def folder(tmp_path_factory):
+    path = tmp_path_factory.mktemp("rxmodel")
+    rxmodel.build(path)
+    return path
+
+
+def test_case_file_matches_its_generator():
+    assert CASE.read_text() == case_text()
+
+
+# ------------------------------------------------------------------------------
+# Pulse, ts and taps
+# ------------------------------------------------------------------------------
+
+def test_pulse_matches_closed_form(folder):
+    t, h, header = rxmodel.pulse_with_header(CASE, CODE, folder)
+    assert np.allclose(np.diff(t), 0.25e-12, rtol=1e-6)
+    reference = closed_form(t)
+    assert np.abs(h - reference).max() < 1e-3 * reference.max()
+    assert header["peak"] == pytest.approx(reference.max(), rel=1e-3)
+
+
+def test_other_code_scales_the_pulse(folder):
+    t, h = rxmodel.pulse(CASE, 31, folder)
+    reference = closed_form(t, 31)
+    assert np.abs(h - reference).max() < 1e-3 * reference.max()
+
+
+def test_sampling_time_and_taps(folder):
+    t, h, header = rxmodel.pulse_with_header(CASE, CODE, folder)
+    ts = rxmodel.sampling_time(t, h)
+    assert ts == pytest.approx(header["ts"], abs=1e-16)
+    assert abs(ts - rxmodel.sampling_time(t, closed_form(t))) <= 0.25e-12 + 1e-16
+    peak = h.max()
+    for k in (-2, -1, 0, 1, 2, 3, 10):
+        expected = closed_form(np.array([ts + k * UI]))[0]
+        assert header["tap"][k] == pytest.approx(expected, abs=1e-3 * peak), k
+    assert header["tap"][0] > 0.9 * peak
+    assert abs(header["tap"][-1]) < 0.002 * peak
+
+
+# ------------------------------------------------------------------------------
+# Codeword counts
+# ------------------------------------------------------------------------------
+
+CLEAN = (0, 0, 0, 0, 0, 0)
+RUN   = 3 * rxmodel.CODEWORD_SYMBOLS + 1000
+
+
+def test_clean_run_has_no_errors(folder):
+    figures = rxmodel.long_run(CASE, CODE, CLEAN, 200_000, 7, folder)
+    assert figures["symbols"] == 200_000
+    assert figures["codewords"] == 200_000 // rxmodel.CODEWORD_SYMBOLS
+    assert figures["symbol_errors"] == 0
+    assert figures["worst_codeword_symbol_errors"] == 0
+
+
+@pytest.mark.parametrize("name, worst, total", [("model_flips_rising.txt", 16, 19),
+                                                ("model_flips_falling.txt", 16, 19)])
+def test_codeword_counter_on_known_errors(folder, name, worst, total):
+    flips = [line for line in (CASES / name).read_text().splitlines() if not line.startswith("#")]
+    figures = rxmodel.long_run(CASE, CODE, CLEAN, RUN, 1, folder, noise=False, flips=CASES / name)
+    assert figures["symbols"] == RUN
+    assert figures["symbol_errors"] == len(flips)
+    assert figures["bit_errors"] == len(flips)
+    assert figures["codewords"] == 3
+    assert figures["rs_symbol_errors"] == total
+    assert figures["worst_codeword_symbol_errors"] == worst
+
+
+def expected_slicer_errors(level, count):
+    """Symbols of phase 0 at one level, which a t1 slicer of phase 0 set past them gets wrong."""
+    symbols = np.resize(prbs.pattern(), count)
+    return int(((symbols == level) & (np.arange(count) % 2 == 0)).sum())
+
+
+@pytest.mark.parametrize("code, level", [(31, 2), (-32, 1)])
+def test_misplaced_threshold_errors(folder, code, level):
+    codes = [0, code, 0, 0, 0, 0]
+    figures = rxmodel.long_run(CASE, CODE, codes, RUN, 1, folder, noise=False)
+    assert figures["symbol_errors"] == expected_slicer_errors(level, RUN)
+    assert figures["bit_errors"] == figures["symbol_errors"]
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled inputs
+# ------------------------------------------------------------------------------
+
+MUTATIONS = {
+    "missing record":     lambda text: text.replace("jitter_clk 0.3e-12\n", ""),
+    "word not a number":  lambda text: text.replace("tx_swing   0.4", "tx_swing   abc"),
+    "trailing letters":   lambda text: text.replace("tx_swing   0.4", "tx_swing   0.4x"),
+    "nan":                lambda text: text.replace("tx_swing   0.4", "tx_swing   nan"),
+    "extra value":        lambda text: text.replace("tx_edge    2e-11", "tx_edge    2e-11 3"),
+    "duplicate code":     lambda text: text.replace("ctle 7 ", "ctle 6 "),
+    "short dac":          lambda text: text.replace(" 0.155\ndac 1", "\ndac 1"),
+    "unknown record":     lambda text: text + "chan_zero 1\n",
+    "unstable pole":      lambda text: text.replace(f"chan_pole  {-CHANNEL_POLE:.12g}",
+                                                    f"chan_pole  {CHANNEL_POLE:.12g}"),
+}
+
+
+def test_missing_parameter_file_fails(folder, tmp_path):
+    with pytest.raises(rxmodel.ModelError):
+        rxmodel.pulse(tmp_path / "absent.txt", CODE, folder)
+    with pytest.raises(rxmodel.ModelError):
+        rxmodel.run(rxmodel.build(folder), ["+mode=pulse", "+ctle=5", f"+out={tmp_path / 'p.txt'}"], folder)
+
+
+@pytest.mark.parametrize("mutation", sorted(MUTATIONS))
+def test_garbled_parameter_file_fails(folder, tmp_path, mutation):
+    text = MUTATIONS[mutation](case_text())
+    assert text != case_text()
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(text)
+    with pytest.raises(rxmodel.ModelError):
+        rxmodel.pulse(garbled, CODE, folder)
+
+
+def test_garbled_plusarg_fails(folder, tmp_path):
+    arguments = [f"+params={CASE}", "+mode=long", "+ctle=5", "+symbols=100", "+thr=0,0,0,0,0,0"]
+    with pytest.raises(rxmodel.ModelError):
+        rxmodel.run(rxmodel.build(folder), [*arguments, "+offsets=both"], folder)
+    with pytest.raises(rxmodel.ModelError):
+        rxmodel.run(rxmodel.build(folder), [*arguments[:-1], "+thr=0,0,0,0,0"], folder)
+
+
+def test_garbled_run_output_fails():
+    with pytest.raises(rxmodel.ModelError):
+        rxmodel.parse_long("symbols = 100\nsymbol_errors = 0\n")
+    with pytest.raises(rxmodel.ModelError):
+        rxmodel.parse_long("symbols = 100\nsymbol_errors = x\n")
+
+
+# ------------------------------------------------------------------------------
+# Eyes by superposition
+# ------------------------------------------------------------------------------
+STEP = 0.25e-12
+
+
+def triangle(amplitude=0.2, centre=200e-12):
+    """Pulse whose symbol-spaced samples have no ISI and whose waveform is linear between symbols."""
+    t = np.arange(0, 1e-9, STEP)
+    return t, amplitude * np.clip(1 - np.abs(t - centre) / UI, 0, None)
+
+
+def test_eye_at_on_a_triangle():
+    t, h = triangle()
+    result = rxmodel.eye_at(t, h, 200e-12)
+    assert result.heights == pytest.approx([0.65 * 0.2, 0.7 * 0.2, 0.65 * 0.2], abs=1e-9)
+    # eye 1 closes where (1 - d) 0.35 = d, eyes 0 and 2 where 1 - 2d = 0.675
+    assert result.widths == pytest.approx([0.325, 2 * 0.35 / 1.35, 0.325], abs=2e-3)
+
+
+def test_eye_at_with_a_postcursor():
+    t = np.arange(0, 1e-9, STEP)
+    main, post = 0.2, 0.03
+    h = np.where((t >= 100e-12) & (t < 100e-12 + UI), main, 0.0)
+    h += np.where((t >= 100e-12 + UI) & (t < 100e-12 + 2 * UI), post, 0.0)
+    heights = rxmodel.eye_at(t, h, 130e-12).heights
+    assert heights == pytest.approx([0.65 * main - 2 * post, 0.7 * main - 2 * post, 0.65 * main - 2 * post],
+                                    abs=1e-9)
+
+
+def test_eye_scan_finds_the_widest_phase():
+    for centre in (200e-12, 231.5e-12):
+        t, h = triangle(centre=centre)
+        scan = rxmodel.eye_scan(t, h, centre - UI / 2)
+        assert scan["phase"][0] == pytest.approx(centre - UI / 2)
+        assert scan["widest_phase"] == pytest.approx(centre, abs=STEP / 2)
+        assert scan["widest_height"] == pytest.approx(0.65 * 0.2, abs=1e-9)
+        # eyes 0 and 2 fall by 2.65 of the amplitude per UI away from the centre
+        for index in (40, 200):
+            offset = abs(scan["phase"][index] - centre) / UI
+            assert scan["worst_height"][index] == pytest.approx(0.2 * (0.65 - 2.65 * offset), abs=1e-9)
+
+
+def test_eye_functions_refuse_garbled_pulses():
+    t, h = triangle()
+    with pytest.raises(ValueError):
+        rxmodel.eye_at(t, np.where(t > 3e-10, np.nan, h), 200e-12)
+    with pytest.raises(ValueError):
+        rxmodel.eye_at(t[::3][:-1] * 1.1, h[::3][:-1], 200e-12)
+    with pytest.raises(ValueError):
+        rxmodel.eye_scan(t, h[:-1], 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Sampling-time rule
+# ------------------------------------------------------------------------------
+
+def test_sampling_time_on_a_ramp():
+    t = np.arange(0, 1e-9, STEP)
+    h = np.clip((t - 100e-12) / 80e-12, 0, None) * (t < 180e-12) + (t >= 180e-12) * np.exp(-(t - 180e-12) / 50e-12)
+    # last point below 0.2 % of the peak lies 0.16 ps after the start of the ramp
+    assert rxmodel.sampling_time(t, h) == pytest.approx(100e-12 + UI, abs=STEP / 2)
+    assert rxmodel.sampling_time(t, h, 0.5) == pytest.approx(140e-12 - STEP + UI, abs=STEP / 2)
+
+
+def test_sampling_time_refuses_a_pulse_without_peak_or_foot():
+    t = np.arange(0, 1e-9, STEP)
+    with pytest.raises(ValueError):
+        rxmodel.sampling_time(t, -np.ones_like(t))
+    with pytest.raises(ValueError):
+        rxmodel.sampling_time(t, np.exp(-t / 1e-10))
+    with pytest.raises(ValueError):
+        rxmodel.sampling_time(t, np.full_like(t, np.nan))
