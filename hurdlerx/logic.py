@@ -21,8 +21,6 @@ NOMINAL_CODE  = 29
 TRAINING_US   = 1000.0
 RESIDUAL_MV   = 8.0
 WINDOW        = 1024
-PRE_TAPS      = 4               # taps of the model's slicer input before and after ts
-POST_TAPS     = 128
 BAND          = 4
 ICARUS        = "/usr/local/bin/iverilog"
 VVP           = "/usr/local/bin/vvp"
@@ -73,13 +71,6 @@ def read_slicers(path):
         if not np.isfinite(slicer.dac).all() or not np.isfinite(slicer[:6]).all():
             raise ValueError(f"{path}: slicer {index} holds a value that is not finite")
     return levels, slicers
-
-
-def unit_interval(path):
-    records = [line.split() for line in Path(path).read_text().splitlines() if line.startswith("ui")]
-    if len(records) != 1 or len(records[0]) < 2:
-        raise ValueError(f"{path}: one ui record is required")
-    return float(records[0][1])
 
 
 def dac_volts(slicer, code):
@@ -165,19 +156,14 @@ def predicted_nominal_edges(samples, levels_index, slicer, index, trim):
 
 
 def model_samples(params, folder, code):
-    """Noiseless slicer inputs of one PRBS7 period from the model's pulse at its sampling instant."""
-    levels, _ = read_slicers(params)
+    """Noiseless slicer inputs of one PRBS7 period, from the model's pulse at its sampling instant."""
     t, h = rxmodel.pulse(params, code, folder)
-    t, h = np.asarray(t, dtype=float), np.asarray(h, dtype=float)
     instant = rxmodel.sampling_time(t, h)
-    ui = unit_interval(params)
     pattern = prbs.pattern()
-    values = np.asarray(levels)[pattern]
-    shifts = range(-PRE_TAPS, POST_TAPS + 1)
-    taps = np.interp(instant + ui * np.asarray(shifts), t, h, left=0.0, right=0.0)
-    samples = np.zeros(prbs.PERIOD)
-    for shift, tap in zip(shifts, taps):
-        samples += tap * np.roll(values, shift)
+    origin, step, wave = rxmodel.periodic_wave(t, h, pattern)
+    per_ui = int(round(rxmodel.UI / step))
+    first = int(round((instant - origin) / step))
+    samples = wave[(first + per_ui * np.arange(pattern.size)) % wave.size]
     return samples, pattern
 
 
