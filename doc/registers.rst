@@ -137,15 +137,18 @@ first run of in-band codes gives each slicer's low and high edge. The other
 31 codes follow in the order 28, 30, 31, then HF 6 down to HF 0 with each
 row taken in the direction that keeps consecutive codes adjacent (27 to 24,
 20 to 23, 19 to 16, and so on). At each of them every slicer starts at the
-previous open code's centre. If a slicer is out of band there, the code
+previous open code's centres. If a slicer is out of band there, the code
 scores a width of zero and the search moves on. Otherwise each edge is
 found by stepping outward until the count leaves its band. An edge still in
 band at the end of the range is held there and flagged. The width of an eye
 is ``high - low + 1`` codes and its centre ``(low + high) / 2``, rounded
 down.
 
-The code with the widest worst eye of the six is kept, the earlier on a
-tie, and its centres plus the trims are applied in ``APPLY``. If the kept
+A code whose worst eye is narrower than three codes scores zero as well.
+Inside a closed eye the misreads of both directions can cancel, which
+leaves the count in band at one or two codes. The code with the widest
+worst eye of the six is kept, the earlier on a tie, and its centres plus
+the trims are applied in ``APPLY``. If the kept
 code has a flagged edge, training ends in ``TIMEOUT_SEARCH`` with the
 slicer's index, and if no code has an open worst eye it ends in
 ``ERROR_NO_EYE``. A typical search takes 128 steps at the nominal code and

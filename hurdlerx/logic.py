@@ -287,6 +287,20 @@ def check_search_range(values, context):
     return misses
 
 
+def check_all_closed(values, context):
+    misses = []
+    _ends_in(values, misses, "ERROR_NO_SYNC", flags=(5,))
+    return misses
+
+
+def check_outer_closed(values, context):
+    misses = []
+    _ends_in(values, misses, "ERROR_NO_EYE", flags=(4,))
+    if values["synced"] != 1:
+        misses.append("the checker never synchronised on the open middle eye")
+    return misses
+
+
 def check_zero_from_reset(values, context):
     misses = []
     _ends_in(values, misses, "TIMEOUT_TRIM", slicer=0, flags=(0, 1))
@@ -321,6 +335,8 @@ CASES = (
     Case("trim_residual",       "logic_nominal.txt",      dict(offsets="mismatch", seed=2), check_trim),
     Case("trim_residual_flip",  "logic_flipped.txt",      dict(offsets="mismatch", seed=3), check_trim),
     Case("closed_low_codes",    "logic_closed.txt",       dict(offsets="mismatch"), check_closed),
+    Case("all_codes_closed",    "logic_all_closed.txt",   dict(offsets="mismatch"), check_all_closed),
+    Case("outer_eyes_closed",   "logic_outer_closed.txt", dict(offsets="mismatch"), check_outer_closed),
     Case("count_window",        "logic_nominal.txt",      dict(offsets="lane", noise=False), check_window),
     Case("trim_out_of_range",   "logic_trim_range.txt",   dict(offsets="mismatch"), check_trim_range),
     Case("search_out_of_range", "logic_search_range.txt", dict(offsets="mismatch"), check_search_range),

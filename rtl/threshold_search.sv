@@ -30,7 +30,8 @@ module threshold_search (
     output logic [5:0]  nominal_open
 );
 
-    localparam int BAND = 4;
+    localparam int BAND      = 4;
+    localparam int MIN_WIDTH = 3;
 
     typedef enum logic [3:0] {
         IDLE,
@@ -74,6 +75,14 @@ module threshold_search (
     logic [5:0]        active;
     logic              pass_b;
     logic [6:0]        worst;
+    logic [6:0]        score;
+    logic              outside;
+    logic              down_done;
+    logic              up_done;
+    logic              low_at_limit;
+    logic              high_at_limit;
+    logic              kept_out_of_range;
+    logic [2:0]        kept_out_slicer;
 
     // ---------------------------------------------------------------------------
     // CTLE code order
@@ -143,6 +152,37 @@ module threshold_search (
         for (int i = 0; i < 6; i++)
             if (width[i] < worst) worst = width[i];
         if (closed) worst = 7'd0;
+    end
+
+    // Inside a closed eye, misreads of both directions can cancel and leave
+    // the count in band at one or two codes, so narrower eyes score zero.
+    assign score = (worst < 7'(MIN_WIDTH)) ? 7'd0 : worst;
+
+    // Step decisions: a slicer is done stepping when it leaves its band or
+    // reaches its limit; a pass setup is done when every origin sits at a limit.
+    always_comb begin
+        outside           = 1'b0;
+        down_done         = 1'b1;
+        up_done           = 1'b1;
+        low_at_limit      = 1'b1;
+        high_at_limit     = 1'b1;
+        kept_out_of_range = 1'b0;
+        kept_out_slicer   = '0;
+        for (int i = 0; i < 6; i++) begin
+            if (active[i]) begin
+                if (!in_band[i]) outside = 1'b1;
+                if (!finished[i] && in_band[i] && code[i] != limit_low[i])  down_done = 1'b0;
+                if (!finished[i] && in_band[i] && code[i] != limit_high[i]) up_done   = 1'b0;
+                if (origin[i] != limit_low[i])  low_at_limit  = 1'b0;
+                if (origin[i] != limit_high[i]) high_at_limit = 1'b0;
+            end
+        end
+        for (int i = 5; i >= 0; i--) begin
+            if (kept_low_full[i] || kept_high_full[i]) begin
+                kept_out_of_range = 1'b1;
+                kept_out_slicer   = 3'(i);
+            end
+        end
     end
 
     assign step_start = (state == REQUEST);
@@ -244,10 +284,6 @@ module threshold_search (
                             end
 
                             AT_CENTRE: begin
-                                logic outside;
-                                outside = 1'b0;
-                                for (int i = 0; i < 6; i++)
-                                    if (active[i] && !in_band[i]) outside = 1'b1;
                                 if (outside) begin
                                     closed <= 1'b1;
                                     state  <= SCORE;
@@ -257,8 +293,6 @@ module threshold_search (
                             end
 
                             DOWN: begin
-                                logic all_finished;
-                                all_finished = 1'b1;
                                 for (int i = 0; i < 6; i++) begin
                                     if (active[i] && !finished[i]) begin
                                         if (!in_band[i]) begin
@@ -270,18 +304,15 @@ module threshold_search (
                                             low_full[i] <= 1'b1;
                                             finished[i] <= 1'b1;
                                         end else begin
-                                            code[i]      <= code[i] - 7'sd1;
-                                            all_finished = 1'b0;
+                                            code[i]     <= code[i] - 7'sd1;
                                         end
                                     end
                                 end
-                                if (all_finished) state <= UP_SETUP;
-                                else              state <= REQUEST;
+                                if (down_done) state <= UP_SETUP;
+                                else           state <= REQUEST;
                             end
 
                             default: begin
-                                logic all_finished;
-                                all_finished = 1'b1;
                                 for (int i = 0; i < 6; i++) begin
                                     if (active[i] && !finished[i]) begin
                                         if (!in_band[i]) begin
@@ -294,20 +325,17 @@ module threshold_search (
                                             finished[i]  <= 1'b1;
                                         end else begin
                                             code[i]      <= code[i] + 7'sd1;
-                                            all_finished = 1'b0;
                                         end
                                     end
                                 end
-                                if (all_finished) state <= PASS_END;
-                                else              state <= REQUEST;
+                                if (up_done) state <= PASS_END;
+                                else         state <= REQUEST;
                             end
                         endcase
                     end
                 end
 
                 DOWN_SETUP: begin
-                    logic all_finished;
-                    all_finished = 1'b1;
                     phase <= DOWN;
                     for (int i = 0; i < 6; i++) begin
                         if (active[i]) begin
@@ -319,17 +347,14 @@ module threshold_search (
                             end else begin
                                 code[i]     <= origin[i] - 7'sd1;
                                 finished[i] <= 1'b0;
-                                all_finished = 1'b0;
                             end
                         end
                     end
-                    if (all_finished) state <= UP_SETUP;
+                    if (low_at_limit) state <= UP_SETUP;
                     else              state <= REQUEST;
                 end
 
                 UP_SETUP: begin
-                    logic all_finished;
-                    all_finished = 1'b1;
                     phase <= UP;
                     for (int i = 0; i < 6; i++) begin
                         if (active[i]) begin
@@ -340,12 +365,11 @@ module threshold_search (
                             end else begin
                                 code[i]     <= origin[i] + 7'sd1;
                                 finished[i] <= 1'b0;
-                                all_finished = 1'b0;
                             end
                         end
                     end
-                    if (all_finished) state <= PASS_END;
-                    else              state <= REQUEST;
+                    if (high_at_limit) state <= PASS_END;
+                    else               state <= REQUEST;
                 end
 
                 PASS_END: begin
@@ -371,9 +395,9 @@ module threshold_search (
                 end
 
                 SCORE: begin
-                    if (worst > kept_width) begin
+                    if (score > kept_width) begin
                         kept_code  <= ctle_code;
-                        kept_width <= worst;
+                        kept_width <= score;
                         for (int i = 0; i < 6; i++) begin
                             kept_centre[7*i +: 7] <= 7'((8'(low[i]) + 8'(high[i])) >>> 1);
                             kept_low[7*i +: 7]    <= low[i];
@@ -383,7 +407,7 @@ module threshold_search (
                         end
                     end
                     for (int i = 0; i < 6; i++) begin
-                        if ((order == 5'd0 && entered[i]) || (order != 5'd0 && !closed))
+                        if ((order == 5'd0 && entered[i]) || (order != 5'd0 && score != 7'd0))
                             centre[i] <= 7'((8'(low[i]) + 8'(high[i])) >>> 1);
                         if (order == 5'd0) begin
                             nominal_low[7*i +: 7]  <= low[i];
@@ -411,23 +435,13 @@ module threshold_search (
                 end
 
                 FINISH: begin
-                    logic       out_of_range;
-                    logic [2:0] slicer;
-                    out_of_range = 1'b0;
-                    slicer       = '0;
-                    for (int i = 5; i >= 0; i--) begin
-                        if (kept_low_full[i] || kept_high_full[i]) begin
-                            out_of_range = 1'b1;
-                            slicer       = 3'(i);
-                        end
-                    end
                     if (kept_width == 7'd0) begin
                         fail        <= 1'b1;
                         fail_no_eye <= 1'b1;
                         fail_slicer <= '0;
-                    end else if (out_of_range) begin
+                    end else if (kept_out_of_range) begin
                         fail        <= 1'b1;
-                        fail_slicer <= slicer;
+                        fail_slicer <= kept_out_slicer;
                     end else begin
                         done <= 1'b1;
                     end

@@ -34,6 +34,10 @@ module trim_loop (
     logic [10:0] last_count    [6];
     logic [5:0]  trial         [6];
     logic [5:0]  active;
+    logic [5:0]  chosen        [6];
+    logic [5:0]  out_of_range;
+    logic        failed;
+    logic [2:0]  failed_slicer;
 
     // ---------------------------------------------------------------------------
     // Trial codes
@@ -62,6 +66,35 @@ module trim_loop (
                 codes[6*i +: 6] = -6'sd32;
             else
                 codes[6*i +: 6] = trims[6*i +: 6];
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Nearest code after the neighbour step
+    // ---------------------------------------------------------------------------
+
+    // The binary search leaves either its code (kept, count above 512) or the
+    // code above it (not kept) measured, and the neighbour step counts the other.
+    always_comb begin
+        failed        = 1'b0;
+        failed_slicer = '0;
+        for (int i = 5; i >= 0; i--) begin
+            logic [10:0] count_low, count_high, distance_low, distance_high;
+            count_low       = kept[i] ? last_count[i] : measured[11*i +: 11];
+            count_high      = kept[i] ? measured[11*i +: 11] : last_count[i];
+            out_of_range[i] = (kept[i] && approximation[i] == 6'd63) ||
+                              (kept[i] && approximation[i] == 6'd62 && count_high > HALF) ||
+                              (!kept[i] && approximation[i] == 6'd0 && count_low <= HALF);
+            distance_low    = (count_low  > HALF) ? count_low - HALF  : HALF - count_low;
+            distance_high   = (count_high > HALF) ? count_high - HALF : HALF - count_high;
+            if (distance_high < distance_low && approximation[i] != 6'd63)
+                chosen[i] = approximation[i] + 6'd1;
+            else
+                chosen[i] = approximation[i];
+            if (active[i] && out_of_range[i]) begin
+                failed        = 1'b1;
+                failed_slicer = 3'(i);
+            end
         end
     end
 
@@ -118,34 +151,8 @@ module trim_loop (
                             else                   bit_index <= bit_index - 3'd1;
                             state <= REQUEST;
                         end else begin
-                            logic        failed;
-                            logic [2:0]  failed_slicer;
-                            failed        = 1'b0;
-                            failed_slicer = '0;
-                            for (int i = 5; i >= 0; i--) begin
-                                if (active[i]) begin
-                                    logic [10:0] count_low, count_high;
-                                    logic [5:0]  code_low;
-                                    logic        out_of_range;
-                                    logic [11:0] distance_low, distance_high;
-                                    code_low     = approximation[i];
-                                    count_low    = kept[i] ? last_count[i] : measured[11*i +: 11];
-                                    count_high   = kept[i] ? measured[11*i +: 11] : last_count[i];
-                                    out_of_range = (kept[i] && approximation[i] == 6'd63) ||
-                                                   (kept[i] && approximation[i] == 6'd62 && count_high > HALF) ||
-                                                   (!kept[i] && approximation[i] == 6'd0 && count_low <= HALF);
-                                    distance_low  = (count_low  > HALF) ? 12'(count_low - HALF)  : 12'(HALF - count_low);
-                                    distance_high = (count_high > HALF) ? 12'(count_high - HALF) : 12'(HALF - count_high);
-                                    if (out_of_range) begin
-                                        failed        = 1'b1;
-                                        failed_slicer = 3'(i);
-                                    end
-                                    if (distance_high < distance_low && code_low != 6'd63)
-                                        trims[6*i +: 6] <= (code_low + 6'd1) ^ 6'b100000;
-                                    else
-                                        trims[6*i +: 6] <= code_low ^ 6'b100000;
-                                end
-                            end
+                            for (int i = 0; i < 6; i++)
+                                if (active[i]) trims[6*i +: 6] <= chosen[i] ^ 6'b100000;
                             if (failed) begin
                                 fail        <= 1'b1;
                                 fail_slicer <= failed_slicer;

@@ -51,7 +51,8 @@ def dac_volts(index, code, lsb):
 # File
 # ------------------------------------------------------------------------------
 
-def text(corner, pole1=3e9, pole2=14e9, mismatch=OFFSET_MISMATCH, lsb=LSB, generator_note=""):
+def text(corner, pole1=3e9, pole2=14e9, mismatch=OFFSET_MISMATCH, lsb=LSB, levels="-1 -0.35 0.35 1",
+         generator_note=""):
     p1, p2 = -2 * math.pi * pole1, -2 * math.pi * pole2
     r1 = CHANNEL_GAIN * p1 * p2 / (p1 - p2)
     r2 = CHANNEL_GAIN * p1 * p2 / (p2 - p1)
@@ -61,7 +62,7 @@ def text(corner, pole1=3e9, pole2=14e9, mismatch=OFFSET_MISMATCH, lsb=LSB, gener
         "ui         62.5e-12",
         "tx_swing   0.4",
         "tx_edge    20e-12",
-        "levels     -1 -0.35 0.35 1",
+        f"levels     {levels}",
         "chan_delay 0.2e-9",
         "chan_d     0",
         f"chan_pole  {p1:.6e} 0 {r1:.6e} 0",
@@ -96,6 +97,9 @@ CASES = {
     "logic_flipped.txt":      dict(mismatch=tuple(-value for value in OFFSET_MISMATCH),
                                    generator_note="mismatch offsets of the opposite signs"),
     "logic_closed.txt":       dict(pole1=2.2e9, generator_note="lossier channel, eyes closed up to HF code 4"),
+    "logic_all_closed.txt":   dict(pole1=1.2e9, generator_note="channel so lossy that every CTLE code leaves its eyes closed"),
+    "logic_outer_closed.txt": dict(levels="-1 -0.85 0.85 1",
+                                   generator_note="inner levels near the outer ones, outer eyes closed at every code"),
     "logic_trim_range.txt":   dict(mismatch=OFFSET_MISMATCH[:4] + (0.2,) + OFFSET_MISMATCH[5:],
                                    generator_note="slicer 4 offset of 200 mV, beyond the DAC range"),
     "logic_search_range.txt": dict(mismatch=OFFSET_MISMATCH[:5] + (-0.15,),
