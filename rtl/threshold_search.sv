@@ -158,8 +158,8 @@ module threshold_search (
     // the count in band at one or two codes, so narrower eyes score zero.
     assign score = (worst < 7'(MIN_WIDTH)) ? 7'd0 : worst;
 
-    // Step decisions: a slicer is done stepping when it leaves its band or
-    // reaches its limit; a pass setup is done when every origin sits at a limit.
+    // A slicer stops stepping when it leaves its band or reaches its limit, and
+    // a pass needs no step when every origin already sits at a limit.
     always_comb begin
         outside           = 1'b0;
         down_done         = 1'b1;
