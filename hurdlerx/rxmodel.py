@@ -162,6 +162,40 @@ def pulse_with_header(params, ctle_code, folder):
     return read_pulse(output)
 
 
+def waveform(params, ctle_code, symbols, folder, per_ui=16):
+    """CTLE output (t, v) of the repeated PRBS7 pattern, noise-free, stepped at per_ui points a UI.
+
+    Symbol n is sent at n UI on the same time axis as the pulse, so symbol n
+    is sampled at ts + n UI. The step error falls as the square of the step
+    (about 1 to 5 % of the peak at 16 points a UI on a pulse that rises in
+    one UI), so eyes are taken from the fine pulse with eye_at.
+    """
+    folder = Path(folder).resolve()
+    code = _ctle(ctle_code)
+    if not 1 <= int(symbols) <= 1_000_000 or not 1 <= int(per_ui) <= 256:
+        raise ValueError(f"symbol count {symbols} or points per UI {per_ui} out of range")
+    output = folder / f"wave_{code}.txt"
+    output.unlink(missing_ok=True)
+    run(build(folder), [f"+params={_params(params)}", "+mode=wave", f"+ctle={code}",
+                        f"+symbols={int(symbols)}", f"+per_ui={int(per_ui)}", f"+out={output}"], folder)
+    rows = []
+    for number, line in enumerate(output.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] == "#":
+            continue
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            rows.append((float(fields[0]), float(fields[1])))
+        except ValueError as error:
+            raise ModelError(f"{output} line {number}: cannot read '{line}'") from error
+    data = np.array(rows)
+    points = int(symbols) * int(per_ui) + 1
+    if data.shape != (points, 2) or not np.isfinite(data).all():
+        raise ModelError(f"{output}: expected {points} finite points")
+    return data[:, 0], data[:, 1]
+
+
 def _uniform_step(time_axis, response):
     time_axis = np.asarray(time_axis, dtype=float)
     response = np.asarray(response, dtype=float)

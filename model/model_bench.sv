@@ -110,14 +110,16 @@ module model_bench;
     // rx_model loads the parameters at time zero
     initial begin
         #1;
-        require($value$plusargs("mode=%s", mode), "+mode=pulse|long is required");
+        require($value$plusargs("mode=%s", mode), "+mode=pulse|wave|long is required");
         code = whole("ctle", 0, CODES - 1);
         {hf_code, lf_code} = 5'(code);
         thr_codes = '0;
 
-        require(mode == "pulse" || mode == "long", $sformatf("+mode=%s, expected pulse or long", mode));
-        if (mode == "pulse") pulse_run();
-        else long_run();
+        require(mode == "pulse" || mode == "wave" || mode == "long",
+                $sformatf("+mode=%s, expected pulse, wave or long", mode));
+        if (mode == "pulse")     pulse_run();
+        else if (mode == "wave") wave_run();
+        else                     long_run();
         $finish;
     end
 
@@ -128,6 +130,17 @@ module model_bench;
         require($value$plusargs("out=%s", path), "+out=PATH is required");
         dut.u_pulse.write(code, path);
         $display("ts = %.9e", dut.u_pulse.sampling_time[code]);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Waveform run
+    // -------------------------------------------------------------------------
+    task automatic wave_run();
+        real pattern [];
+        require($value$plusargs("out=%s", path), "+out=PATH is required");
+        pattern = new[127];
+        foreach (pattern[n]) pattern[n] = levels[dut.u_tx.period_symbol(n)];
+        dut.u_pulse.write_wave(code, pattern, whole("symbols", 1, 1000000), whole("per_ui", 1, 256), path);
     endtask
 
     // -------------------------------------------------------------------------

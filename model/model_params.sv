@@ -324,10 +324,7 @@ package model_params;
             require(slicer_lsb[slicer] > 0, $sformatf("slicer %0d: LSB must be positive", slicer));
             require(slicer_ped[slicer] >= 0, $sformatf("slicer %0d: PED must not be negative", slicer));
             require(slicer_noise[slicer] >= 0, $sformatf("slicer %0d: NOISE must not be negative", slicer));
-            require(dac[slicer][32] == 0.0, $sformatf("dac %0d: V(0) must be 0", slicer));
-            for (int code = 1; code < DAC_CODES; code++)
-                require(dac[slicer][code] > dac[slicer][code - 1],
-                        $sformatf("dac %0d: not rising at code %0d", slicer, code - 32));
+            require(dac[slicer][32] > -1e-9 && dac[slicer][32] < 1e-9, $sformatf("dac %0d: V(0) must be 0", slicer));
         end
 
         require(noise_ctle >= 0 && jitter_tx >= 0 && jitter_clk >= 0, "noise and jitter must not be negative");

@@ -31,6 +31,7 @@ module pulse_model;
     bit     ready         [CODES];
     real    sampling_time [CODES];
     real    peak_time     [CODES];
+    real    tail          [CODES];
     real    tap           [CODES][TAPS];
     real    slope         [CODES][TAPS];
 
@@ -116,6 +117,14 @@ module pulse_model;
                 $sformatf("ctle code %0d: ts at %g s leaves too little of the pulse for its taps", code,
                           time_at(ts_index)));
 
+        // ISI beyond the window is lost, so a pulse still ringing there is refused
+        tail[code] = 0.0;
+        for (int n = pulse.size() - 8 * FINE; n < pulse.size(); n++)
+            if (pulse[n] > tail[code] || -pulse[n] > tail[code]) tail[code] = pulse[n] > 0 ? pulse[n] : -pulse[n];
+        require(tail[code] < 0.01 * highest,
+                $sformatf("ctle code %0d: the pulse is still %g of its peak %0d UI after its start", code,
+                          tail[code] / highest, SPAN));
+
         sampling_time[code] = time_at(ts_index);
         peak_time[code]     = time_at(peak);
         for (int k = -PRE; k <= POST; k++) begin
@@ -137,6 +146,61 @@ module pulse_model;
     endfunction
 
     // -------------------------------------------------------------------------
+    // Waveform of the repeated pattern, 16 samples per UI by default
+    // -------------------------------------------------------------------------
+    localparam int WARMUP = 256;    // UI sent ahead of time zero, for the LF shelf and slow poles
+
+    // Sent level at TX time t, and its mean over one step, with symbol n of
+    // the repeated pattern starting at n UI.
+    function automatic int wrap(input longint n, input int size);
+        return int'(((n % size) + size) % size);
+    endfunction
+
+    function automatic real sent_level(input real pattern [], input real t, input real width);
+        real    ramp, value, change;
+        longint last;
+        ramp  = tx_edge / 0.6;
+        last  = longint'($floor((t - ramp / 2) / ui));
+        value = pattern[wrap(last, pattern.size())];
+        for (longint n = last + 1; n <= last + 2; n++) begin
+            change = pattern[wrap(n, pattern.size())] - pattern[wrap(n - 1, pattern.size())];
+            if (width > 0) value += change * (rise_integral(t + width - n * ui) - rise_integral(t - n * ui)) / width;
+            else           value += change * rise(t - n * ui);
+        end
+        return value;
+    endfunction
+
+    function automatic void write_wave(input int code, input real pattern [], input int symbols, input int per_ui,
+                                       input string path);
+        real    coarse = ui / per_ui;
+        real    drive_sample [], drive_mean [], channel_out [], channel_out_mean [], wave [];
+        longint start = -longint'(WARMUP) * per_ui;
+        int     file;
+        require(loaded, "parameters not loaded");
+        if (code < 0 || code >= CODES) $fatal(1, "model: ctle code %0d outside 0..31", code);
+
+        drive_sample = new[(WARMUP + symbols) * per_ui + 1];
+        drive_mean   = new[drive_sample.size()];
+        foreach (drive_sample[n]) begin
+            drive_sample[n] = 2.0 * tx_swing * sent_level(pattern, real'(start + n) * coarse - chan_delay, 0.0);
+            drive_mean[n]   = 2.0 * tx_swing * sent_level(pattern, real'(start + n) * coarse - chan_delay, coarse);
+        end
+        u_channel.filter(coarse, drive_sample, drive_mean, channel_out);
+        lti_sections::step_means(channel_out, channel_out_mean);
+        u_ctle.filter(code, coarse, channel_out, channel_out_mean, wave);
+
+        file = $fopen(path, "w");
+        require(file != 0, $sformatf("cannot write %s", path));
+        $fdisplay(file, "# corner %s", corner);
+        $fdisplay(file, "# ctle %0d", code);
+        for (int n = WARMUP * per_ui; n < wave.size(); n++) begin
+            require(finite(wave[n]), $sformatf("ctle code %0d: waveform not finite", code));
+            $fdisplay(file, "%.9e %.12e", real'(start + n) * coarse, wave[n]);
+        end
+        $fclose(file);
+    endfunction
+
+    // -------------------------------------------------------------------------
     // Pulse file
     // -------------------------------------------------------------------------
     function automatic void write(input int code, input string path);
@@ -149,6 +213,7 @@ module pulse_model;
         $fdisplay(file, "# ts %.9e", sampling_time[code]);
         $fdisplay(file, "# peak_time %.9e", peak_time[code]);
         $fdisplay(file, "# peak %.12e", peak_value());
+        $fdisplay(file, "# tail %.12e", tail[code]);
         for (int k = -PRE; k <= POST; k++) $fdisplay(file, "# tap %0d %.12e", k, tap[code][k + PRE]);
         foreach (pulse[n]) $fdisplay(file, "%.9e %.12e", time_at(n), pulse[n]);
         $fclose(file);

@@ -21,12 +21,11 @@ module slicer #(
     logic [5:0]      code_now;
     logic            ped_now;
     longint unsigned noise_state;
-    real             offset, threshold, lowest, highest, value;
+    real             offset, threshold, lowest, highest, value;  // lowest, highest: DAC table span
 
     // thr = OFF + ped_sign ped_en PED + dac(I, code) + SPEED
-    function automatic real threshold_at(input logic [5:0] dac_code, input logic pedestal);
-        return offset + PED_SIGN * (pedestal ? 1.0 : 0.0) * slicer_ped[INDEX]
-               + dac[INDEX][$signed(dac_code) + 32] + slicer_speed[INDEX];
+    function automatic real base_at(input logic pedestal);
+        return offset + PED_SIGN * (pedestal ? 1.0 : 0.0) * slicer_ped[INDEX] + slicer_speed[INDEX];
     endfunction
 
     // The code is held one word so that it meets the CTLE code in the same
@@ -39,11 +38,16 @@ module slicer #(
             require(loaded, "parameters not loaded");
             offset      = mismatch_offsets ? offset_mismatch[INDEX] : offset_lane[INDEX];
             noise_state = stream_seed(1 + INDEX);
+            lowest      = dac[INDEX][0];
+            highest     = dac[INDEX][0];
+            for (int code = 1; code < DAC_CODES; code++) begin
+                lowest  = dac[INDEX][code] < lowest ? dac[INDEX][code] : lowest;
+                highest = dac[INDEX][code] > highest ? dac[INDEX][code] : highest;
+            end
         end else begin
-            threshold = threshold_at(code_now, ped_now);
-            lowest    = threshold_at(6'b100000, ped_now);
-            highest   = threshold_at(6'b011111, ped_now);
-            require(finite(threshold) && threshold >= lowest && threshold <= highest,
+            threshold = base_at(ped_now) + dac[INDEX][$signed(code_now) + 32];
+            require(finite(threshold) && threshold >= base_at(ped_now) + lowest
+                    && threshold <= base_at(ped_now) + highest,
                     $sformatf("slicer %0d: threshold %g V outside its DAC range", INDEX, threshold));
 
             for (int m = 0; m < 32; m++) begin

@@ -270,3 +270,92 @@ def test_sampling_time_refuses_a_pulse_without_peak_or_foot():
         rxmodel.sampling_time(t, np.exp(-t / 1e-10))
     with pytest.raises(ValueError):
         rxmodel.sampling_time(t, np.full_like(t, np.nan))
+
+
+# ------------------------------------------------------------------------------
+# Complex pair, direct term and a peaking CTLE, against product residues
+# ------------------------------------------------------------------------------
+PAIR_CASE = CASES / "model_pair.txt"
+PAIR_CHANNEL = {"d": 0.05, "poles": [(-2 * np.pi * 3e9, 0.0, 2 * np.pi * 1.5e9, 0.0),
+                                     (-2 * np.pi * 8e9, 2 * np.pi * 6e9, 2 * np.pi * 3e9, -2 * np.pi * 1e9)]}
+PAIR_CTLE = (1.0, -6.0, 3e9, 16e9, 25e9, -3.0, 0.4e9)      # K GDC_DB FZ FP1 FP2 GDC2_DB FLF
+PAIR_EDGE = 18e-12                                         # ramp of 30 ps
+
+
+def pair_text():
+    text = case_text().replace("Two real poles with a closed-form pulse", "Complex pair and peaking CTLE")
+    text = text.replace(f"tx_edge    {TX_EDGE}", f"tx_edge    {PAIR_EDGE}")
+    text = text.replace("chan_d     0\n", f"chan_d     {PAIR_CHANNEL['d']}\n")
+    pole_lines = "".join(f"chan_pole  {' '.join(f'{value:.12g}' for value in pole)}\n"
+                         for pole in PAIR_CHANNEL["poles"])
+    text = text.replace(f"chan_pole  {-CHANNEL_POLE:.12g} 0 {CHANNEL_POLE:.12g} 0\n", pole_lines)
+    code_line = "ctle 9 " + " ".join(f"{value:.12g}" for value in PAIR_CTLE)
+    return text.replace(f"ctle 9 {ctle_gain(9):.12g} 0 10e9 10e9 20e9 0 0.3e9", code_line)
+
+
+def pair_reference(t):
+    """Pulse from the residues of the product H_ch H_ctle, each term's ramp response in closed form."""
+    gain, gdc, fz, fp1, fp2, gdc2, flf = PAIR_CTLE
+    g, g2 = 10 ** (gdc / 20), 10 ** (gdc2 / 20)
+    wz, wp1, wp2, wlf = (2 * np.pi * f for f in (fz, fp1, fp2, flf))
+
+    def ctle(s):
+        return gain * (g + s / wz) / ((1 + s / wp1) * (1 + s / wp2)) * (g2 + s / wlf) / (1 + s / wlf)
+
+    channel_poles = []
+    for re, im, rre, rim in PAIR_CHANNEL["poles"]:
+        channel_poles.append((complex(re, im), complex(rre, rim)))
+        if im > 0:
+            channel_poles.append((complex(re, -im), complex(rre, -rim)))
+
+    def channel(s):
+        return PAIR_CHANNEL["d"] + sum(r / (s - p) for p, r in channel_poles)
+
+    # residue at -w of a factor 1/(1 + s/w) is w times the rest at s = -w
+    terms = [(p, r * ctle(p)) for p, r in channel_poles]
+    corners = (wp1, wp2, wlf)
+    for corner in corners:
+        q = -corner
+        rest = gain * (g + q / wz) * (g2 + q / wlf)
+        for other in corners:
+            if other != corner:
+                rest /= 1 + q / other
+        terms.append((q, corner * rest * channel(q)))
+
+    def ramp_response(x):
+        x = np.maximum(x, 0.0)
+        return sum((r * (np.exp(p * x) - 1 - p * x) / p ** 2) for p, r in terms).real
+
+    ramp = PAIR_EDGE / 0.6
+
+    def edge(centre):
+        return (ramp_response(t - centre + ramp / 2) - ramp_response(t - centre - ramp / 2)) / ramp
+
+    return 2 * TX_SWING * (edge(DELAY) - edge(DELAY + UI))
+
+
+def test_pair_case_file_matches_its_generator():
+    assert PAIR_CASE.read_text() == pair_text()
+
+
+def test_pair_pulse_matches_product_residues(folder):
+    t, h = rxmodel.pulse(PAIR_CASE, 9, folder)
+    reference = pair_reference(t)
+    assert np.abs(h - reference).max() < 1e-3 * reference.max()
+
+
+# ------------------------------------------------------------------------------
+# Waveform against superposition of the pulse
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("per_ui, tolerance", [(16, 0.02), (250, 2e-4)])
+def test_waveform_matches_superposed_pulse(folder, per_ui, tolerance):
+    t, h = rxmodel.pulse(CASE, CODE, folder)
+    times, wave = rxmodel.waveform(CASE, CODE, 254, folder, per_ui)
+    assert times[1] - times[0] == pytest.approx(UI / per_ui)
+    origin, step, periodic = rxmodel.periodic_wave(t, h)
+
+    # instants on both grids: every half UI
+    half = np.arange(0, times.size, per_ui // 2 if per_ui % 2 == 0 else per_ui)
+    index = np.rint((times[half] - origin) / step).astype(int) % periodic.size
+    assert np.abs(wave[half] - periodic[index]).max() < tolerance * h.max()
