@@ -333,31 +333,34 @@ package model_params;
     // -------------------------------------------------------------------------
     // Seeded Gaussian noise
     // -------------------------------------------------------------------------
-    // splitmix64 for the streams and their seeds, Box-Muller for the shape
-    function automatic longint unsigned mix(inout longint unsigned state);
+    // Counter-based splitmix64, so that a stream is a key and a draw count.
+    // The callers keep the count in a plain variable, because Verilator lost
+    // the write-back of an inout state held in a module variable.
+    localparam longint unsigned GOLDEN = 64'h9E3779B97F4A7C15;
+
+    function automatic longint unsigned finalise(input longint unsigned z);
         /* verilator no_inline_task */
-        longint unsigned z;
-        state = state + 64'h9E3779B97F4A7C15;
-        z = state;
         z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
         z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
         return z ^ (z >> 31);
     endfunction
 
-    function automatic real uniform(inout longint unsigned state);
+    function automatic real uniform(input longint unsigned key);
         /* verilator no_inline_task */
-        return (real'(mix(state) >> 11) + 0.5) / 9007199254740992.0;
+        return (real'(finalise(key) >> 11) + 0.5) / 9007199254740992.0;
     endfunction
 
-    function automatic real gaussian(inout longint unsigned state);
+    function automatic real gaussian(input longint unsigned stream, input longint unsigned draw);
         /* verilator no_inline_task */
-        real radius = $sqrt(-2.0 * $ln(uniform(state)));
-        return radius * $cos(6.283185307179586 * uniform(state));
+        longint unsigned key;
+        real             radius;
+        key    = stream + (2 * draw + 1) * GOLDEN;
+        radius = $sqrt(-2.0 * $ln(uniform(key)));
+        return radius * $cos(6.283185307179586 * uniform(key + GOLDEN));
     endfunction
 
     function automatic longint unsigned stream_seed(input int stream);
-        longint unsigned state = seed * 64'd1000003 + longint'(stream);
-        return mix(state);
+        return finalise(seed * 64'd1000003 + longint'(stream) * GOLDEN);
     endfunction
 
 endpackage

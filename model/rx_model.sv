@@ -50,7 +50,7 @@ module rx_model (
     // -------------------------------------------------------------------------
     real             history [HISTORY];
     longint          words;
-    longint unsigned noise_state;
+    longint unsigned noise_stream, draws;
     real             jitter, last_edge;
     bit              clocked;
 
@@ -78,7 +78,8 @@ module rx_model (
         if (!rst_n) begin
             jitter = $sqrt(jitter_tx * jitter_tx + jitter_clk * jitter_clk);
             restart();
-            noise_state = stream_seed(0);
+            noise_stream = stream_seed(0);
+            draws        = 0;
             clocked     = 0;
             for (int i = 0; i < WORD; i++) sample[i] <= 0.0;
         end else begin
@@ -116,8 +117,10 @@ module rx_model (
                     value = 0.0;
                     rate  = 0.0;
                 end
-                if (noise_on)
-                    value += noise_ctle * gaussian(noise_state) + jitter * gaussian(noise_state) * rate;
+                if (noise_on) begin
+                    value += noise_ctle * gaussian(noise_stream, draws) + jitter * gaussian(noise_stream, draws + 1) * rate;
+                    draws  = draws + 2;
+                end
                 require(finite(value), $sformatf("slicer input not finite at symbol %0d", n));
                 sample[i] <= value;
             end

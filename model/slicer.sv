@@ -20,7 +20,7 @@ module slicer #(
 
     logic [5:0]      code_now;
     logic            ped_now;
-    longint unsigned noise_state;
+    longint unsigned noise_stream, draws;
     real             offset, threshold, lowest, highest, value;  // lowest, highest: DAC table span
 
     // thr = OFF + ped_sign ped_en PED + dac(I, code) + SPEED
@@ -36,10 +36,11 @@ module slicer #(
             ped_now     <= 1'b0;
             decision    <= '0;
             require(loaded, "parameters not loaded");
-            offset      = mismatch_offsets ? offset_mismatch[INDEX] : offset_lane[INDEX];
-            noise_state = stream_seed(1 + INDEX);
-            lowest      = dac[INDEX][0];
-            highest     = dac[INDEX][0];
+            offset       = mismatch_offsets ? offset_mismatch[INDEX] : offset_lane[INDEX];
+            noise_stream = stream_seed(1 + INDEX);
+            draws        = 0;
+            lowest       = dac[INDEX][0];
+            highest      = dac[INDEX][0];
             for (int code = 1; code < DAC_CODES; code++) begin
                 lowest  = dac[INDEX][code] < lowest ? dac[INDEX][code] : lowest;
                 highest = dac[INDEX][code] > highest ? dac[INDEX][code] : highest;
@@ -52,7 +53,10 @@ module slicer #(
 
             for (int m = 0; m < 32; m++) begin
                 value = sample[2 * m + PHASE];
-                if (noise_on) value += slicer_noise[INDEX] * gaussian(noise_state);
+                if (noise_on) begin
+                    value += slicer_noise[INDEX] * gaussian(noise_stream, draws);
+                    draws  = draws + 1;
+                end
                 decision[m] <= value > threshold;
             end
 

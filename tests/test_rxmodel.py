@@ -284,6 +284,7 @@ PAIR_EDGE = 18e-12                                         # ramp of 30 ps
 
 def pair_text():
     text = case_text().replace("Two real poles with a closed-form pulse", "Complex pair and peaking CTLE")
+    text = text.replace("case_text()", "pair_text()")
     text = text.replace(f"tx_edge    {TX_EDGE}", f"tx_edge    {PAIR_EDGE}")
     text = text.replace("chan_d     0\n", f"chan_d     {PAIR_CHANNEL['d']}\n")
     pole_lines = "".join(f"chan_pole  {' '.join(f'{value:.12g}' for value in pole)}\n"
@@ -359,3 +360,70 @@ def test_waveform_matches_superposed_pulse(folder, per_ui, tolerance):
     half = np.arange(0, times.size, per_ui // 2 if per_ui % 2 == 0 else per_ui)
     index = np.rint((times[half] - origin) / step).astype(int) % periodic.size
     assert np.abs(wave[half] - periodic[index]).max() < tolerance * h.max()
+
+
+# ------------------------------------------------------------------------------
+# Noise and jitter against the Gaussian tail of every pattern position
+# ------------------------------------------------------------------------------
+# t1 of phase 0 sits just below the lowest level-2 input (48.6 mV), so every
+# error comes from the tail of the noise
+NOISE_CASES = {
+    "model_noise.txt":  {"noise": 2e-3, "ctle": 1e-3, "jitter_tx": 0.0, "jitter_clk": 0.0, "code": 9},
+    "model_jitter.txt": {"noise": 0.0, "ctle": 0.0, "jitter_tx": 1.2e-12, "jitter_clk": 1.6e-12, "code": 9},
+    "model_ctle_noise.txt": {"noise": 0.0, "ctle": 2e-3, "jitter_tx": 0.0, "jitter_clk": 0.0, "code": 9},
+}
+NOISE_RUN  = 100_000
+
+
+def noise_text(name):
+    values = NOISE_CASES[name]
+    text = case_text().replace("Two real poles with a closed-form pulse", f"Two real poles, {name[6:-4].replace('_', ' ')} only")
+    text = text.replace("case_text()", "noise_text()")
+    text = text.replace(" 0.7e-3 0\n", f" {values['noise']} 0\n")
+    text = text.replace("noise_ctle 1e-3", f"noise_ctle {values['ctle']}")
+    text = text.replace("jitter_tx 0.3e-12", f"jitter_tx {values['jitter_tx']}")
+    return text.replace("jitter_clk 0.3e-12", f"jitter_clk {values['jitter_clk']}")
+
+
+def expected_t1_errors(t, h, taps, values, scale):
+    """Mean count of phase-0 t1 errors, each symbol's input its ISI sum with Gaussian noise and jitter."""
+    from math import erf, sqrt
+    step = t[1] - t[0]
+    ts = rxmodel.sampling_time(t, h)
+    index = int(round((ts - t[0]) / step))
+    lags = np.arange(-4, 129)
+    slope = np.array([(h[index + k * 250 + 1] - h[index + k * 250 - 1]) / (2 * step) for k in lags])
+    tap = np.array([taps[k] for k in lags])
+    levels = np.asarray(prbs.LEVELS)[prbs.pattern()]
+    position = np.arange(NOISE_RUN)
+    sent = (position[:, None] - lags[None, :]) % 127
+    value = levels[sent] @ tap
+    rate = levels[sent] @ slope
+    sigma = scale * np.sqrt(values["noise"] ** 2 + values["ctle"] ** 2
+                            + (values["jitter_tx"] ** 2 + values["jitter_clk"] ** 2) * rate ** 2)
+    threshold = values["code"] * LSB
+    high = levels[position % 127] > 0
+    chosen = (position % 2 == 0)
+    wrong_low = np.array([0.5 * (1 + erf(x / sqrt(2))) for x in (threshold - value) / sigma])
+    probability = np.where(high, wrong_low, 1 - wrong_low)
+    return float(probability[chosen].sum())
+
+
+def test_noise_case_files_match_their_generator():
+    for name in NOISE_CASES:
+        assert (CASES / name).read_text() == noise_text(name)
+
+
+@pytest.mark.parametrize("name", sorted(NOISE_CASES))
+def test_noise_and_jitter_give_the_gaussian_error_count(folder, name):
+    values = NOISE_CASES[name]
+    t, h, header = rxmodel.pulse_with_header(CASES / name, CODE, folder)
+    codes = [0, values["code"], 0, 0, 0, 0]
+    figures = rxmodel.long_run(CASES / name, CODE, codes, NOISE_RUN, 3, folder, offsets="lane")
+    expected = expected_t1_errors(t, h, header["tap"], values, 1.0)
+    spread = 4 * np.sqrt(expected) + 5
+    assert abs(figures["symbol_errors"] - expected) < spread
+    # the count tells a factor of two in sigma either way
+    for scale in (0.5, 2.0):
+        other = expected_t1_errors(t, h, header["tap"], values, scale)
+        assert abs(other - expected) > spread + 4 * np.sqrt(other) + 5
