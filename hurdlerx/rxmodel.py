@@ -288,11 +288,13 @@ def eye_scan(time_axis, response, start, pattern=None):
 # Codeword run
 # ------------------------------------------------------------------------------
 
-def long_run(params, ctle_code, thr_codes, symbols, seed, folder, offsets="mismatch", noise=True, flips=None):
+def long_run(params, ctle_code, thr_codes, symbols, seed, folder, offsets="mismatch", noise=True, flips=None,
+             mute=False, ped=True):
     """Symbol errors in each RS(544,514) codeword of a run of PRBS7 symbols through the model.
 
     flips, a file of symbol indices, inverts the received LSB of those
-    symbols to give a known error pattern.
+    symbols to give a known error pattern. mute and ped drive the model's
+    mute and ped_en for the whole run.
     """
     folder = Path(folder).resolve()
     code = _ctle(ctle_code)
@@ -306,7 +308,8 @@ def long_run(params, ctle_code, thr_codes, symbols, seed, folder, offsets="misma
 
     arguments = [f"+params={_params(params)}", "+mode=long", f"+ctle={code}",
                  f"+thr={','.join(map(str, codes))}", f"+symbols={int(symbols)}", f"+seed={int(seed)}",
-                 f"+offsets={offsets}", f"+noise={1 if noise else 0}"]
+                 f"+offsets={offsets}", f"+noise={1 if noise else 0}", f"+mute={1 if mute else 0}",
+                 f"+ped={1 if ped else 0}"]
     if flips is not None:
         if not Path(flips).is_file():
             raise ModelError(f"missing flip file {flips}")

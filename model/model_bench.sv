@@ -149,6 +149,8 @@ module model_bench;
     task automatic long_run();
         total     = whole("symbols", 1, 2000000000);
         thr_codes = threshold_codes();
+        if ($test$plusargs("mute=")) mute = 1'(whole("mute", 0, 1));
+        if ($test$plusargs("ped=")) ped_en = 1'(whole("ped", 0, 1));
         read_flips();
 
         repeat (2) @(negedge clk250);

@@ -427,3 +427,19 @@ def test_noise_and_jitter_give_the_gaussian_error_count(folder, name):
     for scale in (0.5, 2.0):
         other = expected_t1_errors(t, h, header["tap"], values, scale)
         assert abs(other - expected) > spread + 4 * np.sqrt(other) + 5
+
+
+# ------------------------------------------------------------------------------
+# Mute and offsets
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offsets, phase_levels", [("mismatch", (3, 0)), ("lane", (0, 0))])
+def test_muted_slicers_decide_on_their_offsets(folder, offsets, phase_levels):
+    # With no input and no pedestal, slicer i is high exactly when its offset
+    # is negative: mismatch gives t = (0, 1, 0) on phase 0 and (1, 0, 1) on phase 1.
+    figures = rxmodel.long_run(CASE, CODE, CLEAN, RUN, 1, folder, offsets=offsets, noise=False,
+                               mute=True, ped=False)
+    symbols = np.resize(prbs.pattern(), RUN)
+    phase = np.arange(RUN) % 2
+    expected = sum(int(((phase == p) & (symbols != level)).sum()) for p, level in enumerate(phase_levels))
+    assert figures["symbol_errors"] == expected
