@@ -26,7 +26,6 @@ module pulse_model;
     bit     prepared = 0;
 
     real    pulse [];
-    int     pulse_code = -1;
     int     ts_index;
     bit     ready         [CODES];
     real    sampling_time [CODES];
@@ -97,7 +96,6 @@ module pulse_model;
         real highest;
         prepare();
         u_ctle.filter(code, step, channel_sample, channel_mean, pulse);
-        pulse_code = code;
 
         peak = 0;
         foreach (pulse[n]) begin

@@ -76,11 +76,11 @@ module rx_model (
     // that its precursors are known. Slicers decide that word at the next edge.
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
-            jitter = $sqrt(jitter_tx * jitter_tx + jitter_clk * jitter_clk);
             restart();
+            jitter       = $sqrt(jitter_tx * jitter_tx + jitter_clk * jitter_clk);
             noise_stream = stream_seed(0);
             draws        = 0;
-            clocked     = 0;
+            clocked      = 0;
             for (int i = 0; i < WORD; i++) sample[i] <= 0.0;
         end else begin
             int     code;
@@ -118,7 +118,8 @@ module rx_model (
                     rate  = 0.0;
                 end
                 if (noise_on) begin
-                    value += noise_ctle * gaussian(noise_stream, draws) + jitter * gaussian(noise_stream, draws + 1) * rate;
+                    value += noise_ctle * gaussian(noise_stream, draws)
+                             + jitter * gaussian(noise_stream, draws + 1) * rate;
                     draws  = draws + 2;
                 end
                 require(finite(value), $sformatf("slicer input not finite at symbol %0d", n));
