@@ -270,3 +270,176 @@ def test_sampling_time_refuses_a_pulse_without_peak_or_foot():
         rxmodel.sampling_time(t, np.exp(-t / 1e-10))
     with pytest.raises(ValueError):
         rxmodel.sampling_time(t, np.full_like(t, np.nan))
+
+
+# ------------------------------------------------------------------------------
+# Complex pair, direct term and a peaking CTLE, against product residues
+# ------------------------------------------------------------------------------
+PAIR_CASE = CASES / "model_pair.txt"
+PAIR_CHANNEL = {"d": 0.05, "poles": [(-2 * np.pi * 3e9, 0.0, 2 * np.pi * 1.5e9, 0.0),
+                                     (-2 * np.pi * 8e9, 2 * np.pi * 6e9, 2 * np.pi * 3e9, -2 * np.pi * 1e9)]}
+PAIR_CTLE = (1.0, -6.0, 3e9, 16e9, 25e9, -3.0, 0.4e9)      # K GDC_DB FZ FP1 FP2 GDC2_DB FLF
+PAIR_EDGE = 18e-12                                         # ramp of 30 ps
+
+
+def pair_text():
+    text = case_text().replace("Two real poles with a closed-form pulse", "Complex pair and peaking CTLE")
+    text = text.replace("case_text()", "pair_text()")
+    text = text.replace(f"tx_edge    {TX_EDGE}", f"tx_edge    {PAIR_EDGE}")
+    text = text.replace("chan_d     0\n", f"chan_d     {PAIR_CHANNEL['d']}\n")
+    pole_lines = "".join(f"chan_pole  {' '.join(f'{value:.12g}' for value in pole)}\n"
+                         for pole in PAIR_CHANNEL["poles"])
+    text = text.replace(f"chan_pole  {-CHANNEL_POLE:.12g} 0 {CHANNEL_POLE:.12g} 0\n", pole_lines)
+    code_line = "ctle 9 " + " ".join(f"{value:.12g}" for value in PAIR_CTLE)
+    return text.replace(f"ctle 9 {ctle_gain(9):.12g} 0 10e9 10e9 20e9 0 0.3e9", code_line)
+
+
+def pair_reference(t):
+    """Pulse from the residues of the product H_ch H_ctle, each term's ramp response in closed form."""
+    gain, gdc, fz, fp1, fp2, gdc2, flf = PAIR_CTLE
+    g, g2 = 10 ** (gdc / 20), 10 ** (gdc2 / 20)
+    wz, wp1, wp2, wlf = (2 * np.pi * f for f in (fz, fp1, fp2, flf))
+
+    def ctle(s):
+        return gain * (g + s / wz) / ((1 + s / wp1) * (1 + s / wp2)) * (g2 + s / wlf) / (1 + s / wlf)
+
+    channel_poles = []
+    for re, im, rre, rim in PAIR_CHANNEL["poles"]:
+        channel_poles.append((complex(re, im), complex(rre, rim)))
+        if im > 0:
+            channel_poles.append((complex(re, -im), complex(rre, -rim)))
+
+    def channel(s):
+        return PAIR_CHANNEL["d"] + sum(r / (s - p) for p, r in channel_poles)
+
+    # residue at -w of a factor 1/(1 + s/w) is w times the rest at s = -w
+    terms = [(p, r * ctle(p)) for p, r in channel_poles]
+    corners = (wp1, wp2, wlf)
+    for corner in corners:
+        q = -corner
+        rest = gain * (g + q / wz) * (g2 + q / wlf)
+        for other in corners:
+            if other != corner:
+                rest /= 1 + q / other
+        terms.append((q, corner * rest * channel(q)))
+
+    def ramp_response(x):
+        x = np.maximum(x, 0.0)
+        return sum((r * (np.exp(p * x) - 1 - p * x) / p ** 2) for p, r in terms).real
+
+    ramp = PAIR_EDGE / 0.6
+
+    def edge(centre):
+        return (ramp_response(t - centre + ramp / 2) - ramp_response(t - centre - ramp / 2)) / ramp
+
+    return 2 * TX_SWING * (edge(DELAY) - edge(DELAY + UI))
+
+
+def test_pair_case_file_matches_its_generator():
+    assert PAIR_CASE.read_text() == pair_text()
+
+
+def test_pair_pulse_matches_product_residues(folder):
+    t, h = rxmodel.pulse(PAIR_CASE, 9, folder)
+    reference = pair_reference(t)
+    assert np.abs(h - reference).max() < 1e-3 * reference.max()
+
+
+# ------------------------------------------------------------------------------
+# Waveform against superposition of the pulse
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("per_ui, tolerance", [(16, 0.02), (250, 2e-4)])
+def test_waveform_matches_superposed_pulse(folder, per_ui, tolerance):
+    t, h = rxmodel.pulse(CASE, CODE, folder)
+    times, wave = rxmodel.waveform(CASE, CODE, 254, folder, per_ui)
+    assert times[1] - times[0] == pytest.approx(UI / per_ui)
+    origin, step, periodic = rxmodel.periodic_wave(t, h)
+
+    # instants on both grids: every half UI
+    half = np.arange(0, times.size, per_ui // 2 if per_ui % 2 == 0 else per_ui)
+    index = np.rint((times[half] - origin) / step).astype(int) % periodic.size
+    assert np.abs(wave[half] - periodic[index]).max() < tolerance * h.max()
+
+
+# ------------------------------------------------------------------------------
+# Noise and jitter against the Gaussian tail of every pattern position
+# ------------------------------------------------------------------------------
+# t1 of phase 0 sits just below the lowest level-2 input (48.6 mV), so every
+# error comes from the tail of the noise
+NOISE_CASES = {
+    "model_noise.txt":  {"noise": 2e-3, "ctle": 1e-3, "jitter_tx": 0.0, "jitter_clk": 0.0, "code": 9},
+    "model_jitter.txt": {"noise": 0.0, "ctle": 0.0, "jitter_tx": 1.2e-12, "jitter_clk": 1.6e-12, "code": 9},
+    "model_ctle_noise.txt": {"noise": 0.0, "ctle": 2e-3, "jitter_tx": 0.0, "jitter_clk": 0.0, "code": 9},
+}
+NOISE_RUN  = 100_000
+
+
+def noise_text(name):
+    values = NOISE_CASES[name]
+    text = case_text().replace("Two real poles with a closed-form pulse", f"Two real poles, {name[6:-4].replace('_', ' ')} only")
+    text = text.replace("case_text()", "noise_text()")
+    text = text.replace(" 0.7e-3 0\n", f" {values['noise']} 0\n")
+    text = text.replace("noise_ctle 1e-3", f"noise_ctle {values['ctle']}")
+    text = text.replace("jitter_tx 0.3e-12", f"jitter_tx {values['jitter_tx']}")
+    return text.replace("jitter_clk 0.3e-12", f"jitter_clk {values['jitter_clk']}")
+
+
+def expected_t1_errors(t, h, taps, values, scale):
+    """Mean count of phase-0 t1 errors, each symbol's input its ISI sum with Gaussian noise and jitter."""
+    from math import erf, sqrt
+    step = t[1] - t[0]
+    ts = rxmodel.sampling_time(t, h)
+    index = int(round((ts - t[0]) / step))
+    lags = np.arange(-4, 129)
+    slope = np.array([(h[index + k * 250 + 1] - h[index + k * 250 - 1]) / (2 * step) for k in lags])
+    tap = np.array([taps[k] for k in lags])
+    levels = np.asarray(prbs.LEVELS)[prbs.pattern()]
+    position = np.arange(NOISE_RUN)
+    sent = (position[:, None] - lags[None, :]) % 127
+    value = levels[sent] @ tap
+    rate = levels[sent] @ slope
+    sigma = scale * np.sqrt(values["noise"] ** 2 + values["ctle"] ** 2
+                            + (values["jitter_tx"] ** 2 + values["jitter_clk"] ** 2) * rate ** 2)
+    threshold = values["code"] * LSB
+    high = levels[position % 127] > 0
+    chosen = (position % 2 == 0)
+    wrong_low = np.array([0.5 * (1 + erf(x / sqrt(2))) for x in (threshold - value) / sigma])
+    probability = np.where(high, wrong_low, 1 - wrong_low)
+    return float(probability[chosen].sum())
+
+
+def test_noise_case_files_match_their_generator():
+    for name in NOISE_CASES:
+        assert (CASES / name).read_text() == noise_text(name)
+
+
+@pytest.mark.parametrize("name", sorted(NOISE_CASES))
+def test_noise_and_jitter_give_the_gaussian_error_count(folder, name):
+    values = NOISE_CASES[name]
+    t, h, header = rxmodel.pulse_with_header(CASES / name, CODE, folder)
+    codes = [0, values["code"], 0, 0, 0, 0]
+    figures = rxmodel.long_run(CASES / name, CODE, codes, NOISE_RUN, 3, folder, offsets="lane")
+    expected = expected_t1_errors(t, h, header["tap"], values, 1.0)
+    spread = 4 * np.sqrt(expected) + 5
+    assert abs(figures["symbol_errors"] - expected) < spread
+    # the count tells a factor of two in sigma either way
+    for scale in (0.5, 2.0):
+        other = expected_t1_errors(t, h, header["tap"], values, scale)
+        assert abs(other - expected) > spread + 4 * np.sqrt(other) + 5
+
+
+# ------------------------------------------------------------------------------
+# Mute and offsets
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offsets, phase_levels", [("mismatch", (3, 0)), ("lane", (0, 0))])
+def test_muted_slicers_decide_on_their_offsets(folder, offsets, phase_levels):
+    # With no input and no pedestal, slicer i is high exactly when its offset
+    # is negative: mismatch gives t = (0, 1, 0) on phase 0 and (1, 0, 1) on phase 1.
+    figures = rxmodel.long_run(CASE, CODE, CLEAN, RUN, 1, folder, offsets=offsets, noise=False,
+                               mute=True, ped=False)
+    symbols = np.resize(prbs.pattern(), RUN)
+    phase = np.arange(RUN) % 2
+    expected = sum(int(((phase == p) & (symbols != level)).sum()) for p, level in enumerate(phase_levels))
+    assert figures["symbol_errors"] == expected
