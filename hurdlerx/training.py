@@ -174,6 +174,10 @@ def summary(values):
 
 def train(params, folder, offsets="lane", seed=1):
     """Train the RTL from reset on the model at params; the harness is built in folder."""
+    if not Path(params).is_file():
+        raise FileNotFoundError(f"parameter file {params} not found")
+    if offsets not in OFFSETS:
+        raise ValueError(f"offsets must be one of {OFFSETS}, got {offsets!r}")
     folder = Path(folder)
     binary = build(folder / "harness")
     return summary(run(binary, params, folder, offsets=offsets, seed=seed))

@@ -56,6 +56,30 @@ def test_result_missing_file_fails(tmp_path):
         training.read_result(tmp_path / "absent.txt")
 
 
+def test_summary_of_a_lock_and_of_a_time_out(tmp_path):
+    path = tmp_path / "result.txt"
+    path.write_text(result_text())
+    values = training.read_result(path)
+    values["trace"] = "trace.txt"
+    figures = training.summary(values)
+    assert figures["locked"] and figures["error_state"] is None
+    assert figures["training_us"] == pytest.approx(201.2345)
+    assert figures["thr"] == [3, 0, 1, 4, -3, 2]
+    path.write_text(result_text(state=8).replace("locked 1", "locked 0"))
+    values = training.read_result(path)
+    values["trace"] = "trace.txt"
+    figures = training.summary(values)
+    assert not figures["locked"] and figures["error_state"] == "TIMEOUT_TRIM"
+    assert figures["training_us"] is None
+
+
+def test_train_refuses_bad_arguments(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        training.train(tmp_path / "absent.txt", tmp_path)
+    with pytest.raises(ValueError):
+        training.train(CASES / "logic_nominal.txt", tmp_path, offsets="typical")
+
+
 def test_trace_rows_and_garbled_line(tmp_path):
     path = tmp_path / "trace.txt"
     path.write_text("# header\n3 3 29 1 -4 515 515 0\n")
