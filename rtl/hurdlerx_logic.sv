@@ -65,7 +65,7 @@ module hurdlerx_logic (
     logic [2:0]   search_fail_slicer;
     logic [4:0]   kept_code;
     logic [6:0]   kept_width;
-    logic [41:0]  kept_centre;
+    logic [35:0]  kept_codes;
     logic [41:0]  kept_low;
     logic [41:0]  kept_high;
     logic [5:0]   kept_low_full;
@@ -84,7 +84,6 @@ module hurdlerx_logic (
     logic [15:0]  steps;
     logic         restart;
     logic         clear_errors;
-    logic [35:0]  applied_codes;
     logic [2:0]   error_slicer;
 
     // ---------------------------------------------------------------------------
@@ -229,7 +228,7 @@ module hurdlerx_logic (
         .fail_slicer    (search_fail_slicer),
         .kept_code      (kept_code),
         .kept_width     (kept_width),
-        .kept_centre    (kept_centre),
+        .kept_codes     (kept_codes),
         .kept_low       (kept_low),
         .kept_high      (kept_high),
         .kept_low_full  (kept_low_full),
@@ -274,18 +273,6 @@ module hurdlerx_logic (
     // Codes to the lane
     // ---------------------------------------------------------------------------
 
-    // Kept thresholds are the centre search code plus the trim, limited to the
-    // DAC range.
-    always_comb begin
-        for (int i = 0; i < 6; i++) begin
-            logic signed [7:0] sum;
-            sum = 8'(signed'(kept_centre[7*i +: 7])) + 8'(signed'(trims[6*i +: 6]));
-            if      (sum > 8'sd31)  applied_codes[6*i +: 6] = 6'sd31;
-            else if (sum < -8'sd32) applied_codes[6*i +: 6] = -6'sd32;
-            else                    applied_codes[6*i +: 6] = 6'(sum);
-        end
-    end
-
     always_ff @(posedge clk125 or negedge rst125_n) begin
         if (!rst125_n) begin
             hf_code   <= NOMINAL_CODE[4:2];
@@ -302,7 +289,7 @@ module hurdlerx_logic (
             error  <= sequencer_error;
             if (applied) begin
                 {hf_code, lf_code} <= kept_code;
-                thr_codes          <= applied_codes;
+                thr_codes          <= kept_codes;
             end else if (search_busy) begin
                 {hf_code, lf_code} <= search_ctle;
                 thr_codes          <= search_codes;

@@ -137,21 +137,19 @@ module symbol_counter #(
                         state     <= MIDDLE;
                     end
                 end
-                MIDDLE: begin
+                MIDDLE, LAST: begin
                     for (int slicer = 0; slicer < 6; slicer++) begin
                         measured[11*slicer +: 11]  <= measured[11*slicer +: 11]  + word_measured[11*slicer +: 11];
                         reference[11*slicer +: 11] <= reference[11*slicer +: 11] + word_reference[11*slicer +: 11];
                     end
-                    if (words == 5'd0) state <= LAST;
-                    else               words <= words - 5'd1;
-                end
-                LAST: begin
-                    for (int slicer = 0; slicer < 6; slicer++) begin
-                        measured[11*slicer +: 11]  <= measured[11*slicer +: 11]  + word_measured[11*slicer +: 11];
-                        reference[11*slicer +: 11] <= reference[11*slicer +: 11] + word_reference[11*slicer +: 11];
+                    if (state == LAST) begin
+                        done  <= 1'b1;
+                        state <= IDLE;
+                    end else if (words == 5'd0) begin
+                        state <= LAST;
+                    end else begin
+                        words <= words - 5'd1;
                     end
-                    done  <= 1'b1;
-                    state <= IDLE;
                 end
                 default: state <= IDLE;
             endcase

@@ -20,7 +20,7 @@ module threshold_search (
     output logic [2:0]  fail_slicer,
     output logic [4:0]  kept_code,
     output logic [6:0]  kept_width,
-    output logic [41:0] kept_centre,
+    output logic [35:0] kept_codes,
     output logic [41:0] kept_low,
     output logic [41:0] kept_high,
     output logic [5:0]  kept_low_full,
@@ -83,6 +83,7 @@ module threshold_search (
     logic              high_at_limit;
     logic              kept_out_of_range;
     logic [2:0]        kept_out_slicer;
+    logic signed [6:0] kept_centre  [6];
 
     // ---------------------------------------------------------------------------
     // CTLE code order
@@ -143,7 +144,8 @@ module threshold_search (
             else if (i % 3 == 2 && !pass_b) written = 7'sd31;
             else if (pass_b)                written = -7'sd32;
             else                            written = clamp(8'(centre[i]) + 8'(trim[i]));
-            codes[6*i +: 6] = 6'(written);
+            codes[6*i +: 6]      = 6'(written);
+            kept_codes[6*i +: 6] = 6'(clamp(8'(kept_centre[i]) + 8'(trim[i])));
         end
     end
 
@@ -206,7 +208,6 @@ module threshold_search (
             fail_slicer    <= '0;
             kept_code      <= '0;
             kept_width     <= '0;
-            kept_centre    <= '0;
             kept_low       <= '0;
             kept_high      <= '0;
             kept_low_full  <= '0;
@@ -215,16 +216,17 @@ module threshold_search (
             nominal_high   <= '0;
             nominal_open   <= '0;
             for (int i = 0; i < 6; i++) begin
-                code[i]      <= '0;
-                origin[i]    <= '0;
-                centre[i]    <= '0;
-                low[i]       <= '0;
-                high[i]      <= '0;
-                low_full[i]  <= 1'b0;
-                high_full[i] <= 1'b0;
-                entered[i]   <= 1'b0;
-                left_band[i] <= 1'b0;
-                finished[i]  <= 1'b0;
+                kept_centre[i] <= '0;
+                code[i]        <= '0;
+                origin[i]      <= '0;
+                centre[i]      <= '0;
+                low[i]         <= '0;
+                high[i]        <= '0;
+                low_full[i]    <= 1'b0;
+                high_full[i]   <= 1'b0;
+                entered[i]     <= 1'b0;
+                left_band[i]   <= 1'b0;
+                finished[i]    <= 1'b0;
             end
         end else begin
             done <= 1'b0;
@@ -399,11 +401,11 @@ module threshold_search (
                         kept_code  <= ctle_code;
                         kept_width <= score;
                         for (int i = 0; i < 6; i++) begin
-                            kept_centre[7*i +: 7] <= 7'((8'(low[i]) + 8'(high[i])) >>> 1);
-                            kept_low[7*i +: 7]    <= low[i];
-                            kept_high[7*i +: 7]   <= high[i];
-                            kept_low_full[i]      <= low_full[i];
-                            kept_high_full[i]     <= high_full[i];
+                            kept_centre[i]      <= 7'((8'(low[i]) + 8'(high[i])) >>> 1);
+                            kept_low[7*i +: 7]  <= low[i];
+                            kept_high[7*i +: 7] <= high[i];
+                            kept_low_full[i]    <= low_full[i];
+                            kept_high_full[i]   <= high_full[i];
                         end
                     end
                     for (int i = 0; i < 6; i++) begin
