@@ -110,9 +110,14 @@ it on the expected symbols of that window. A count is in band when it lies
 within 4 of the expected count. A step takes about 30 ``clk125`` cycles
 (240 ns) with its handshakes.
 
-Slicers are read through the Gray word. While t0 is counted, t2 is parked
-at +31 so that the LSB is t0. While t2 is counted, t0 is parked at -32 so
-that the LSB is the inverse of t2. The MSB is t1.
+Slicers are read through the Gray word, and the slicers that are not
+counted are parked at full scale. In trim, t2 is parked at +31 while t0 and
+t1 are counted, so that the LSB is t0, and t0 is parked at -32 while t2 is
+counted, so that the LSB is the inverse of t2. The MSB is t1. In the search,
+t0 and t1 are counted with t2 at +31, and t2 with t0 and t1 at -32. There
+the thresholds stay in order, and t0 and t2 are read from the thermometer
+decode of the Gray word (t0 is MSB or LSB, t2 is MSB and not LSB), which
+stays right when a large symbol passes a parked threshold.
 
 1.6 Offset trim
 ---------------
