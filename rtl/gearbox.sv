@@ -18,6 +18,7 @@ module gearbox (
     logic [127:0] previous;
     logic [255:0] pair;
     logic [255:0] pair_hold;
+    logic         half_cycle;
     logic         toggle_q;
     logic [3:0]   quiet;
 
@@ -38,9 +39,15 @@ module gearbox (
 
     // Take the pair on the edge where clk125 falls, so it is steady for the
     // whole clk125 period that follows and no hold race meets the divided clock.
+    // half_cycle copies the divider flop, so the clock net drives no data pin.
     always_ff @(posedge clk250 or negedge rst250_n) begin
-        if (!rst250_n)   pair_hold <= '0;
-        else if (clk125) pair_hold <= pair;
+        if (!rst250_n) begin
+            half_cycle <= 1'b0;
+            pair_hold  <= '0;
+        end else begin
+            half_cycle <= ~half_cycle;
+            if (half_cycle) pair_hold <= pair;
+        end
     end
 
     // ---------------------------------------------------------------------------

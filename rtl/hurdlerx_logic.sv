@@ -163,7 +163,6 @@ module hurdlerx_logic (
         .count_errors (sequencer_locked),
         .clear_errors (clear_errors || restart),
         .streams      (streams),
-        .expected     (expected),
         .symbols_q    (symbols_q),
         .expected_q   (expected_q),
         .slip         (slip),

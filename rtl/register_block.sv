@@ -61,14 +61,16 @@ module register_block (
     // Strobes and counters
     // ---------------------------------------------------------------------------
 
-    assign restart      = reg_write && reg_addr == ADDR_CONTROL && reg_wdata[0];
-    assign clear_errors = reg_write && reg_addr == ADDR_CONTROL && reg_wdata[1];
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            lock_time   <= '0;
-            error_flags <= '0;
+            restart      <= 1'b0;
+            clear_errors <= 1'b0;
+            lock_time    <= '0;
+            error_flags  <= '0;
         end else begin
+            restart      <= reg_write && reg_addr == ADDR_CONTROL && reg_wdata[0];
+            clear_errors <= reg_write && reg_addr == ADDR_CONTROL && reg_wdata[1];
+
             if (restart)
                 lock_time <= '0;
             else if (!locked && !error && lock_time != '1)

@@ -30,7 +30,8 @@ module symbol_counter #(
         SETTLE,
         ALIGN,
         MIDDLE,
-        LAST
+        LAST,
+        DRAIN
     } counter_state_t;
 
     counter_state_t state;
@@ -40,6 +41,9 @@ module symbol_counter #(
     logic [127:0]   mask;
     logic [65:0]    word_measured;
     logic [65:0]    word_reference;
+    logic [65:0]    word_measured_q;
+    logic [65:0]    word_reference_q;
+    logic           thermometer_q;
 
     // ---------------------------------------------------------------------------
     // Window start
@@ -83,7 +87,7 @@ module symbol_counter #(
                 expected_lsb = expected[2*n];
                 case (level)
                     0:       begin
-                        bit_seen   = thermometer ? (msb | lsb) : lsb;
+                        bit_seen   = thermometer_q ? (msb | lsb) : lsb;
                         bit_wanted = expected_msb | expected_lsb;
                     end
                     1:       begin
@@ -91,7 +95,7 @@ module symbol_counter #(
                         bit_wanted = expected_msb;
                     end
                     default: begin
-                        bit_seen   = thermometer ? (msb & ~lsb) : ~lsb;
+                        bit_seen   = thermometer_q ? (msb & ~lsb) : ~lsb;
                         bit_wanted = expected_msb & ~expected_lsb;
                     end
                 endcase
@@ -107,21 +111,35 @@ module symbol_counter #(
     // Window
     // ---------------------------------------------------------------------------
 
+    // The counts of each word are registered and added one cycle later, so the
+    // window ends with a DRAIN cycle that adds its last word.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state     <= IDLE;
-            words     <= '0;
-            offset    <= '0;
-            done      <= 1'b0;
-            measured  <= '0;
-            reference <= '0;
+            state            <= IDLE;
+            words            <= '0;
+            offset           <= '0;
+            done             <= 1'b0;
+            measured         <= '0;
+            reference        <= '0;
+            word_measured_q  <= '0;
+            word_reference_q <= '0;
+            thermometer_q    <= 1'b0;
         end else begin
-            done <= 1'b0;
+            done             <= 1'b0;
+            word_measured_q  <= word_measured;
+            word_reference_q <= word_reference;
+            if (state == MIDDLE || state == LAST || state == DRAIN) begin
+                for (int slicer = 0; slicer < 6; slicer++) begin
+                    measured[11*slicer +: 11]  <= measured[11*slicer +: 11]  + word_measured_q[11*slicer +: 11];
+                    reference[11*slicer +: 11] <= reference[11*slicer +: 11] + word_reference_q[11*slicer +: 11];
+                end
+            end
             case (state)
                 IDLE: begin
                     if (start) begin
-                        state <= SETTLE;
-                        words <= 5'(SETTLE_WORDS - 1);
+                        state         <= SETTLE;
+                        words         <= 5'(SETTLE_WORDS - 1);
+                        thermometer_q <= thermometer;
                     end
                 end
                 SETTLE: begin
@@ -131,25 +149,20 @@ module symbol_counter #(
                 ALIGN: begin
                     if (!start_offset[0]) begin
                         offset    <= start_offset;
-                        measured  <= word_measured;
-                        reference <= word_reference;
+                        measured  <= '0;
+                        reference <= '0;
                         words     <= 5'(MIDDLE_WORDS - 1);
                         state     <= MIDDLE;
                     end
                 end
-                MIDDLE, LAST: begin
-                    for (int slicer = 0; slicer < 6; slicer++) begin
-                        measured[11*slicer +: 11]  <= measured[11*slicer +: 11]  + word_measured[11*slicer +: 11];
-                        reference[11*slicer +: 11] <= reference[11*slicer +: 11] + word_reference[11*slicer +: 11];
-                    end
-                    if (state == LAST) begin
-                        done  <= 1'b1;
-                        state <= IDLE;
-                    end else if (words == 5'd0) begin
-                        state <= LAST;
-                    end else begin
-                        words <= words - 5'd1;
-                    end
+                MIDDLE: begin
+                    if (words == 5'd0) state <= LAST;
+                    else               words <= words - 5'd1;
+                end
+                LAST:  state <= DRAIN;
+                DRAIN: begin
+                    done  <= 1'b1;
+                    state <= IDLE;
                 end
                 default: state <= IDLE;
             endcase

@@ -40,6 +40,8 @@ module threshold_search (
         DOWN_SETUP,
         UP_SETUP,
         PASS_END,
+        RANK,
+        WEIGH,
         SCORE,
         NEXT_CODE,
         FINISH
@@ -72,6 +74,10 @@ module threshold_search (
     logic              finished     [6];
     logic              in_band      [6];
     logic [6:0]        width        [6];
+    logic [6:0]        width_q      [6];
+    logic signed [6:0] centre_q     [6];
+    logic [6:0]        narrowest    [3];
+    logic [6:0]        score_q;
     logic [5:0]        active;
     logic              pass_b;
     logic [6:0]        worst;
@@ -149,10 +155,13 @@ module threshold_search (
         end
     end
 
+    // Widths and centres are registered in RANK and the score in WEIGH, to keep
+    // the comparison chain out of a single clk125 cycle.
     always_comb begin
-        worst = 7'd64;
-        for (int i = 0; i < 6; i++)
-            if (width[i] < worst) worst = width[i];
+        for (int pair = 0; pair < 3; pair++)
+            narrowest[pair] = (width_q[2*pair] < width_q[2*pair+1]) ? width_q[2*pair] : width_q[2*pair+1];
+        worst = (narrowest[0] < narrowest[1]) ? narrowest[0] : narrowest[1];
+        if (narrowest[2] < worst) worst = narrowest[2];
         if (closed) worst = 7'd0;
     end
 
@@ -215,7 +224,10 @@ module threshold_search (
             nominal_low    <= '0;
             nominal_high   <= '0;
             nominal_open   <= '0;
+            score_q        <= '0;
             for (int i = 0; i < 6; i++) begin
+                width_q[i]     <= '0;
+                centre_q[i]    <= '0;
                 kept_centre[i] <= '0;
                 code[i]        <= '0;
                 origin[i]      <= '0;
@@ -288,7 +300,7 @@ module threshold_search (
                             AT_CENTRE: begin
                                 if (outside) begin
                                     closed <= 1'b1;
-                                    state  <= SCORE;
+                                    state  <= RANK;
                                 end else begin
                                     state  <= DOWN_SETUP;
                                 end
@@ -392,16 +404,29 @@ module threshold_search (
                         end
                         state <= REQUEST;
                     end else begin
-                        state <= SCORE;
+                        state <= RANK;
                     end
                 end
 
+                RANK: begin
+                    for (int i = 0; i < 6; i++) begin
+                        width_q[i]  <= width[i];
+                        centre_q[i] <= 7'((8'(low[i]) + 8'(high[i])) >>> 1);
+                    end
+                    state <= WEIGH;
+                end
+
+                WEIGH: begin
+                    score_q <= score;
+                    state   <= SCORE;
+                end
+
                 SCORE: begin
-                    if (score > kept_width) begin
+                    if (score_q > kept_width) begin
                         kept_code  <= ctle_code;
-                        kept_width <= score;
+                        kept_width <= score_q;
                         for (int i = 0; i < 6; i++) begin
-                            kept_centre[i]      <= 7'((8'(low[i]) + 8'(high[i])) >>> 1);
+                            kept_centre[i]      <= centre_q[i];
                             kept_low[7*i +: 7]  <= low[i];
                             kept_high[7*i +: 7] <= high[i];
                             kept_low_full[i]    <= low_full[i];
@@ -409,8 +434,8 @@ module threshold_search (
                         end
                     end
                     for (int i = 0; i < 6; i++) begin
-                        if ((order == 5'd0 && entered[i]) || (order != 5'd0 && score != 7'd0))
-                            centre[i] <= 7'((8'(low[i]) + 8'(high[i])) >>> 1);
+                        if ((order == 5'd0 && entered[i]) || (order != 5'd0 && score_q != 7'd0))
+                            centre[i] <= centre_q[i];
                         if (order == 5'd0) begin
                             nominal_low[7*i +: 7]  <= low[i];
                             nominal_high[7*i +: 7] <= high[i];
