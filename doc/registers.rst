@@ -63,7 +63,8 @@ fixed by the start states of the dividers. The checker finds ``r`` while it
 synchronises. It compares the 128 MSBs of each word, reordered for all four
 rotations at once, with the expected Gray-coded PRBS7 (x^7 + x^6 + 1), and
 slips the generator by one symbol after every word that matches under no
-rotation. Four further matching words put it in sync. The same rotation
+rotation. The compare runs one word behind the generator, so the word that
+follows a slip is not judged. Four further matching words put it in sync. The same rotation
 then orders ``word``, and symbol errors are counted while locked.
 
 1.4 Sequence
@@ -107,8 +108,8 @@ phase. The window opens at the first even symbol at PRBS7 pattern position
 0, so each step counts the same 2048 pattern positions and the expected
 count above each slicer is the same number every step. The generator counts
 it on the expected symbols of that window. A count is in band when it lies
-within 4 of the expected count. A step takes about 30 ``clk125`` cycles
-(240 ns) with its handshakes.
+within 4 of the expected count. A step takes about 31 ``clk125`` cycles
+(250 ns) with its handshakes.
 
 Slicers are read through the Gray word, and the slicers that are not
 counted are parked at full scale. In trim, t2 is parked at +31 while t0 and
