@@ -301,6 +301,19 @@ def check_outer_closed(values, context):
     return misses
 
 
+def check_restart(values, context):
+    misses = []
+    if _locked(values, misses):
+        _soak(values, misses)
+    if values["relocks"] != 1:
+        misses.append(f"{values['relocks']} locks after a restart through CONTROL, not 1")
+    if not 0 < values["lock_cycles"] * 8e-3 <= TRAINING_US:
+        misses.append(f"LOCK_TIME reads {values['lock_cycles']} cycles after the restart")
+    if values["error_flags"] != 0:
+        misses.append(f"ERROR_FLAGS reads {values['error_flags']}")
+    return misses
+
+
 def check_zero_from_reset(values, context):
     misses = []
     _ends_in(values, misses, "TIMEOUT_TRIM", slicer=0, flags=(0, 1))
@@ -343,6 +356,7 @@ CASES = (
     Case("zero_word_at_reset",  "logic_nominal.txt",      dict(offsets="mismatch", zero_word=1), check_zero_from_reset),
     Case("zero_word_in_lock",   "logic_nominal.txt",      dict(offsets="mismatch", zero_word=2), check_zero_after_lock),
     Case("stuck_word_toggle",   "logic_nominal.txt",      dict(offsets="mismatch", stuck_toggle=True), check_stuck_toggle),
+    Case("restart_relock",      "logic_nominal.txt",      dict(offsets="mismatch", restarts=1), check_restart),
     Case("stream_rotation",     "logic_nominal.txt",      dict(offsets="mismatch", rotation=3), check_rotation),
 )
 

@@ -31,7 +31,7 @@ STATES = {
 
 SCALARS = ("identity", "locked", "error", "state", "synced", "rotation", "error_slicer",
            "timeout_state", "error_flags", "lock_cycles", "steps", "hf", "lf", "kept_width",
-           "soak_symbols", "soak_errors")
+           "relocks", "soak_symbols", "soak_errors")
 SLICER_FIELDS  = ("trim", "thr", "low", "high", "low_full", "high_full")
 NOMINAL_FIELDS = ("low", "high", "open")
 TRACE_COLUMNS  = ("step", "state", "ctle", "slicer", "threshold", "count", "expected", "order")
@@ -61,7 +61,7 @@ def build(folder):
 
 
 def run(binary, params, folder, offsets="lane", seed=1, noise=True, limit_us=2000,
-        soak_words=4096, rotation=0, zero_word=0, stuck_toggle=False, name="training"):
+        soak_words=4096, rotation=0, zero_word=0, stuck_toggle=False, restarts=0, name="training"):
     """Run a built harness once and return its parsed result with the trace path."""
     params = Path(params).resolve()
     if not params.is_file():
@@ -80,7 +80,7 @@ def run(binary, params, folder, offsets="lane", seed=1, noise=True, limit_us=200
                f"+noise={1 if noise else 0}", f"+result={result}", f"+trace={trace}",
                f"+limit_us={int(limit_us)}", f"+soak_words={int(soak_words)}",
                f"+rotation={int(rotation)}", f"+zero_word={int(zero_word)}",
-               f"+stuck_toggle={1 if stuck_toggle else 0}"]
+               f"+stuck_toggle={1 if stuck_toggle else 0}", f"+restarts={int(restarts)}"]
     completed = subprocess.run(command, cwd=folder, capture_output=True, text=True,
                                timeout=RUN_SECONDS)
     log.write_text(completed.stdout + completed.stderr)

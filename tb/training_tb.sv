@@ -35,6 +35,8 @@ module training_tb;
     int           zero_word;
     int           stuck_toggle;
     int           rotation;
+    int           restarts;
+    int           relocks;
     logic         zero_now = 1'b0;
     logic [127:0] rotated;
     int           steps;
@@ -104,6 +106,15 @@ module training_tb;
         value    = reg_rdata;
     endtask
 
+    task automatic write_register(input logic [7:0] address, input logic [31:0] value);
+        @(negedge clk125);
+        reg_addr  = address;
+        reg_wdata = value;
+        reg_write = 1'b1;
+        @(negedge clk125);
+        reg_write = 1'b0;
+    endtask
+
     // ---------------------------------------------------------------------------
     // Run
     // ---------------------------------------------------------------------------
@@ -128,6 +139,7 @@ module training_tb;
         if (!$value$plusargs("zero_word=%d", zero_word))  zero_word    = 0;
         if (!$value$plusargs("stuck_toggle=%d", stuck_toggle)) stuck_toggle = 0;
         if (!$value$plusargs("rotation=%d", rotation))    rotation     = 0;
+        if (!$value$plusargs("restarts=%d", restarts))    restarts     = 0;
         if (rotation < 0 || rotation > 3) $fatal(1, "training_tb: +rotation=%0d outside 0..3", rotation);
         if (zero_word < 0 || zero_word > 2) $fatal(1, "training_tb: +zero_word=%0d outside 0..2", zero_word);
         zero_now = (zero_word == 1);
@@ -155,6 +167,20 @@ module training_tb;
 
         errors_before = '0;
         errors_after  = '0;
+
+        // restarts through CONTROL once locked, each waited out to the next lock
+        relocks = 0;
+        for (int restart = 0; restart < restarts && locked && zero_word != 2; restart++) begin
+            write_register(8'h04, 32'h1);
+            repeat (4) @(posedge clk125);
+            if (locked) break;
+            fork
+                @(posedge locked or posedge error);
+                #(longint'(limit_us) * 1000000);
+            join_any
+            disable fork;
+            if (locked) relocks++;
+        end
 
         // words of zeros once locked, then wait for the logic to leave lock
         if (locked && zero_word == 2) begin
@@ -196,6 +222,7 @@ module training_tb;
         $fdisplay(result, "hf %0d", ctle[2:0]);
         $fdisplay(result, "lf %0d", ctle[4:3]);
         $fdisplay(result, "kept_width %0d", ctle[22:16]);
+        $fdisplay(result, "relocks %0d", relocks);
         $fdisplay(result, "soak_symbols %0d", locked ? 128 * soak_words : 0);
         $fdisplay(result, "soak_errors %0d", errors_after - errors_before);
         for (int i = 0; i < 6; i++) begin
