@@ -2,9 +2,8 @@
 // symbol_order.sv    des8 streams of two words to symbol order
 // =============================================================================
 
-// Input: two des8 words, the earlier in [127:0]. Stream s = 8p + 4b + k' of a
-// word holds in bit j the bit b of symbol 8j + 2((k' + rotation) mod 4) + p.
-// Output: symbol n (0 earliest) at [2n+1:2n] as {msb, lsb}.
+// Stream s = 8p + 4b + k' of each word holds in bit j the bit b of symbol
+// 8j + 2((k' + rotation) mod 4) + p, with the earlier word in [127:0].
 
 module symbol_order (
     input  logic [255:0] streams,
