@@ -4,8 +4,9 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/hurdlerx.toml
+JOBS    ?= 4
 
-.PHONY: lane test signoff headroom channel clean
+.PHONY: lane test signoff headroom channel crossed clean
 
 lane:
 	signoff sim $(CONFIG) lane --corner tt
@@ -21,6 +22,10 @@ headroom:
 
 channel:
 	$(PYTHON) -m hurdlerx.channel
+
+# block benches at the crossed corners, table into doc/corners.rst
+crossed:
+	$(PYTHON) -m hurdlerx.crossed -j $(JOBS) --doc
 
 clean:
 	rm -rf build .pytest_cache

@@ -16,12 +16,38 @@ LIMITS = ROOT / "signoff" / "hurdlerx.limits.toml"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 
 
+# ------------------------------------------------------------------------------
+# Crossed corners
+# ------------------------------------------------------------------------------
+# Process sections crossed against each other at the ends of the supply and
+# temperature ranges. They run from make crossed only and are never corners
+# of the sign-off configuration, because every row without a corner list
+# would then run there too.
+CROSSED = (
+    # name               process  res    cap    hbt    vdd   vcc    temp
+    ("slow_cold_split",  "ss",    "wcs", "wcs", "wcs", 1.14, 2.625, -20),
+    ("fast_hot_low",     "ff",    "bcs", "bcs", "bcs", 1.14, 2.375, 110),
+    ("passives_slow",    "ff",    "wcs", "wcs", "bcs", 1.26, 2.625, -20),
+    ("passives_fast",    "ss",    "bcs", "bcs", "wcs", 1.14, 2.375, 110),
+)
+
+
+def crossed():
+    keys = ("name", "process", "res", "cap", "hbt", "vdd", "vcc", "temp")
+    table = {}
+    for row in CROSSED:
+        corner = dict(zip(keys, row))
+        corner["params"] = {"vcc": corner.pop("vcc")}
+        table[corner["name"]] = corner
+    return table
+
+
 def corners():
     return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
 def header(name, seed=None):
-    corner = corners()[name]
+    corner = {**crossed(), **corners()}[name]
     folder = Path(os.environ["PDK_ROOT"], MODELS)
     end = "_mismatch" if seed else ""
     process = corner["process"]
@@ -81,7 +107,7 @@ def run(path, folder):
 def main():
     parser = argparse.ArgumentParser(description="Run an ngspice deck at a corner of the specification.")
     parser.add_argument("deck", type=Path)
-    parser.add_argument("--corner", default="tt", choices=sorted(corners()))
+    parser.add_argument("--corner", default="tt", choices=sorted(corners()) + sorted(crossed()))
     parser.add_argument("--dir", type=Path)
     parser.add_argument("--seed", type=int)
     arguments = parser.parse_args()
