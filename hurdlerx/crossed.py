@@ -5,6 +5,7 @@
 
 import argparse
 import fnmatch
+import json
 import math
 import os
 import platform
@@ -162,12 +163,12 @@ def problems(log, returncode, tolerated=()):
 
 
 def supplies_applied(deck_text, corner):
-    """Supplies of the corner that the deck overrides with values of its own."""
-    body = "\n".join(line for line in deck_text.splitlines() if not line.lstrip().startswith("*"))
+    """Supplies of the corner that the deck overrides with a fixed source of its own."""
     missing = []
     values = {"vcc": corner["params"]["vcc"], "vdd": corner["vdd"]}
     for name, nominal in NOMINAL.items():
-        if "{" + name not in body and not math.isclose(values[name], nominal):
+        fixed = re.compile(rf"(?im)^\s*v\S*\s+\S+\s+0\s+(dc\s+)?{re.escape(str(nominal))}\s*$")
+        if fixed.search(deck_text) and not math.isclose(values[name], nominal):
             missing.append(f"deck holds {name} at {nominal} V of its own, so {values[name]} V is not applied")
     return missing
 
@@ -239,19 +240,33 @@ def simulate(entry, crossing, base):
                                    stdout=log_file, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    wall = time.monotonic() - start
-    log = (folder / "run.log").read_text(errors="replace")
-    shown, reasons = judge(entry, log, process.returncode, deck.read_text(), corner)
-    stopped = bool(process.returncode or STOPS.search(log))
-    return Result(entry.name, crossing, shown, tuple(reasons), usage.ru_utime + usage.ru_stime, wall,
+    record = {"returncode": process.returncode, "cpu_s": usage.ru_utime + usage.ru_stime,
+              "wall_s": time.monotonic() - start}
+    (folder / "run.json").write_text(json.dumps(record) + "\n")
+    return read(entry, crossing, base)
+
+
+def read(entry, crossing, base):
+    """Judge a finished run from its folder."""
+    folder = base / crossing / entry.name
+    corner = {**spice.crossed(), **spice.corners()}[crossing]
+    try:
+        record = json.loads((folder / "run.json").read_text())
+        log = (folder / "run.log").read_text(errors="replace")
+        deck = (folder / f"{entry.name}.sp").read_text()
+    except (OSError, ValueError) as error:
+        return Result(entry.name, crossing, {}, (f"no finished run: {error}",), 0.0, 0.0, {}, True)
+    shown, reasons = judge(entry, log, record["returncode"], deck, corner)
+    stopped = bool(record["returncode"] or STOPS.search(log))
+    return Result(entry.name, crossing, shown, tuple(reasons), record["cpu_s"], record["wall_s"],
                   judged(entry, log), stopped)
 
 
-def sweep(entries, crossings, jobs, base):
+def sweep(entries, crossings, jobs, base, again=False):
     base.mkdir(parents=True, exist_ok=True)
     pairs = [(entry, crossing) for entry in entries for crossing in crossings]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(simulate, entry, crossing, base) for entry, crossing in pairs]
+        futures = [pool.submit(read if again else simulate, entry, crossing, base) for entry, crossing in pairs]
         for future in futures:
             result = future.result()
             verdict = "pass" if result.passed else "FAIL"
@@ -286,15 +301,19 @@ def revision():
     return f"commit {commit}" + (" with uncommitted changes to cells or benches" if dirty else "")
 
 
-def generated(results, cpu_s, wall_s, jobs):
+def generated(results, cpu_s, wall_s, jobs, again=False):
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     failed = sum(not result.passed for result in results)
-    lines = [BEGIN, "",
-             f"The table below was written by ``make crossed`` (``python3 -m hurdlerx.crossed``) on {stamp}, "
-             f"from {revision()}. It holds {len(results)} runs, {failed} of them failed, with {cpu_s:.0f} CPU "
-             f"seconds in ngspice and {wall_s:.0f} s of wall time at {jobs} runs at once on "
-             f"{os.cpu_count()} cores ({platform.machine()}). Every figure comes from schematics with "
-             "estimated wire loads.", ""]
+    if again:
+        how = (f"was judged again on {stamp} by ``python3 -m hurdlerx.crossed --again`` from the logs of the "
+               f"last run of ``make crossed``, with the current criteria. It holds {len(results)} runs, {failed} "
+               f"of them failed, which took {cpu_s:.0f} CPU seconds in ngspice.")
+    else:
+        how = (f"was written by ``make crossed`` (``python3 -m hurdlerx.crossed``) on {stamp}, from {revision()}. "
+               f"It holds {len(results)} runs, {failed} of them failed, with {cpu_s:.0f} CPU seconds in ngspice "
+               f"and {wall_s:.0f} s of wall time at {jobs} runs at once on {os.cpu_count()} cores "
+               f"({platform.machine()}).")
+    lines = [BEGIN, "", f"The table below {how} Every figure comes from schematics with estimated wire loads.", ""]
     lines += result_table(results)
     return lines + ["", END]
 
@@ -320,6 +339,7 @@ def main(argv=None):
     parser.add_argument("--dir", type=Path)
     parser.add_argument("--doc", action="store_true", help="write the table into doc/corners.rst")
     parser.add_argument("--figures", action="store_true", help="print the figures as name = number")
+    parser.add_argument("--again", action="store_true", help="judge the logs of the last run without simulating")
     arguments = parser.parse_args(argv)
     if not 1 <= arguments.jobs <= 4:
         parser.error("at most 4 runs at once")
@@ -328,13 +348,13 @@ def main(argv=None):
     base = arguments.dir or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "crossed"))
 
     start = time.monotonic()
-    results = list(sweep(entries, crossings, arguments.jobs, base))
+    results = list(sweep(entries, crossings, arguments.jobs, base, arguments.again))
     wall = time.monotonic() - start
     cpu = sum(result.cpu_s for result in results)
     order = {crossing: index for index, crossing in enumerate(crossings)}
     results.sort(key=lambda result: ([entry.name for entry in entries].index(result.bench), order[result.crossing]))
 
-    table = generated(results, cpu, wall, arguments.jobs)
+    table = generated(results, cpu, wall, arguments.jobs, arguments.again)
     (base / "table.rst").write_text("\n".join(table) + "\n")
     if arguments.doc:
         write_doc(DOC, table)

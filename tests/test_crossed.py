@@ -144,6 +144,11 @@ def test_fixed_supplies_fail_away_from_nominal():
     assert crossed.judge(CTLE, ctle_log(10.5, 2.19), 0, FIXED, nominal)[1] == []
 
 
+def test_deck_without_a_supply_is_not_held_to_it():
+    deck = "vcc vcc 0 {vcc}\nvbt vbt 0 0.95\n"
+    assert crossed.judge(CTLE, ctle_log(10.5, 2.19), 0, deck, corner("slow_cold_split"))[1] == []
+
+
 def test_exact_counts():
     log = "decision_errors = 1\ndecisions_checked = 140\nclk_to_decoder_max_ps = 21.5\ndecoder_settled_at_60ps_min_pct = 99\n"
     _, reasons = crossed.judge(SLICER, log, 0, DECK, corner())
@@ -215,3 +220,15 @@ def test_runner_fails_a_stopped_run(tmp_path, monkeypatch):
     result = crossed.simulate(CTLE, "passives_fast", tmp_path / "runs")
     assert result.stopped and not result.passed
     assert result.reasons[0] == "ngspice exit 1: doAnalyses: TRAN:  Timestep too small"
+
+
+def test_judging_again_reads_the_same_verdict(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "peaking_top_db = 8.5\\npeaking_low_db = 2.19\\n", 0)
+    first = crossed.simulate(CTLE, "passives_fast", tmp_path / "runs")
+    again = crossed.read(CTLE, "passives_fast", tmp_path / "runs")
+    assert first == again and first.reasons == ("peaking_top_db = 8.5 below 9 (specification)",)
+
+
+def test_judging_again_without_a_run_fails(tmp_path):
+    result = crossed.read(CTLE, "passives_fast", tmp_path / "runs")
+    assert not result.passed and result.stopped and result.reasons[0].startswith("no finished run")
