@@ -12,6 +12,7 @@ import platform
 import re
 import subprocess
 import sys
+import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
@@ -52,6 +53,8 @@ class Result(NamedTuple):
     wall_s: float
     values: dict = {}
     stopped: bool = False
+    started: str = ""
+    revision: str = ""
 
     @property
     def passed(self):
@@ -63,7 +66,6 @@ class Result(NamedTuple):
 # ------------------------------------------------------------------------------
 SPEC = "specification"
 LEVELS = "levels and rules"
-BUDGET = "eye budget"
 TIMING = "data path timing"
 OWN = "bench"
 
@@ -76,6 +78,7 @@ BENCHES = (
     Bench("slicer_dac_steps", ("thr_dac",),
           ("dac_lsb_current_ua", "dac_step_min_lsb", "dac_step_max_lsb"),
           (Rule("dac_step_min_lsb", 0, None, OWN),
+           Rule("dac_step_max_lsb", None, None, OWN),
            Rule("dac_lsb_current_ua", 0, None, OWN))),
     Bench("slicer_tran", ("slicer", "gray_dec"),
           ("decision_errors", "decisions_checked", "clk_to_decoder_max_ps", "decoder_settled_at_60ps_min_pct"),
@@ -86,7 +89,7 @@ BENCHES = (
     Bench("clock_demux", ("clk_in", "clk_tree", "div2", "demux2"),
           ("bit_errors", "bits_checked", "ps_*_setup", "ps_*_hold"),
           (Rule("bit_errors", 0, 0, OWN),
-           Rule("bits_checked", 1, None, OWN),
+           Rule("bits_checked", 160, 160, OWN),
            Rule("ps_*_setup", 30, None, TIMING, count=28),
            Rule("ps_*_hold", 30, None, TIMING, count=28))),
     Bench("cmos_cml2cmos", ("cml2cmos",),
@@ -104,10 +107,9 @@ BENCHES = (
            Rule("stage1_hold_ps", None, None, OWN))),
 )
 
-# clk_buf sits on no block bench of its own, and the channel holds no kit
-# device, so neither is run here.
 NOT_RUN = {
-    "clk_buf": "no block bench; it runs only in the lane",
+    "clk_buf": "on no block bench, it runs only in the lane",
+    "channel_ac": "plain R, L, C and T elements, the same at every corner",
 }
 
 
@@ -193,7 +195,7 @@ def judge(entry, log, returncode, deck_text, corner):
     found = figures(log)
     reasons = problems(log, returncode, entry.tolerated)
     reasons += supplies_applied(deck_text, corner)
-    shown = {}
+    worst_of = {}
     for rule in entry.rules:
         names = sorted(name for name in found if fnmatch.fnmatchcase(name, rule.figure))
         if len(names) < rule.count:
@@ -214,9 +216,14 @@ def judge(entry, log, returncode, deck_text, corner):
                          rule.high - value if rule.high is not None else math.inf)
             if worst is None or margin < worst[0]:
                 worst = (margin, name, value)
-        if worst and rule.figure in entry.key:
-            label = rule.figure if worst[1] == rule.figure else f"{rule.figure} worst {worst[1]}"
-            shown[label] = worst[2]
+        if worst:
+            worst_of[rule.figure] = worst
+    shown = {}
+    for key in entry.key:
+        if key in worst_of:
+            _, name, value = worst_of[key]
+            count = sum(fnmatch.fnmatchcase(other, key) for other in found)
+            shown[name if count == 1 else f"{name} (worst of {count})"] = value
     return shown, reasons
 
 
@@ -232,8 +239,9 @@ def simulate(entry, crossing, base):
     try:
         path = spice.prepare(deck, folder, crossing)
     except OSError as error:
-        return Result(entry.name, crossing, {}, (f"bench not prepared: {error}",), 0.0, 0.0)
+        return Result(entry.name, crossing, {}, (f"bench not prepared: {error}",), 0.0, 0.0, {}, True)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
+    started = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     start = time.monotonic()
     with open(folder / "run.log", "w") as log_file:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
@@ -241,7 +249,7 @@ def simulate(entry, crossing, base):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     record = {"returncode": process.returncode, "cpu_s": usage.ru_utime + usage.ru_stime,
-              "wall_s": time.monotonic() - start}
+              "wall_s": time.monotonic() - start, "started": started, "revision": revision()}
     (folder / "run.json").write_text(json.dumps(record) + "\n")
     return read(entry, crossing, base)
 
@@ -259,7 +267,8 @@ def read(entry, crossing, base):
     shown, reasons = judge(entry, log, record["returncode"], deck, corner)
     stopped = bool(record["returncode"] or STOPS.search(log))
     return Result(entry.name, crossing, shown, tuple(reasons), record["cpu_s"], record["wall_s"],
-                  judged(entry, log), stopped)
+                  judged(entry, log), stopped, record.get("started", "an unknown time"),
+                  record.get("revision", "an unknown revision"))
 
 
 def sweep(entries, crossings, jobs, base, again=False):
@@ -284,9 +293,9 @@ def result_table(results):
              "   * - bench", "     - corner", "     - key figures", "     - verdict", "     - reason"]
     for result in results:
         shown = ", ".join(f"{name} {_format(value)}" for name, value in result.figures.items()) or "none"
-        reason = "; ".join(result.reasons) or ""
+        reason = "; ".join(result.reasons)
         lines += [f"   * - {result.bench}", f"     - {result.crossing}", f"     - {shown}",
-                  f"     - {'pass' if result.passed else 'fail'}", f"     - {reason}"]
+                  f"     - {'pass' if result.passed else 'fail'}", f"     - {reason}".rstrip()]
     return lines
 
 
@@ -305,15 +314,19 @@ def generated(results, cpu_s, wall_s, jobs, again=False):
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     failed = sum(not result.passed for result in results)
     if again:
-        how = (f"was judged again on {stamp} by ``python3 -m hurdlerx.crossed --again`` from the logs of the "
-               f"last run of ``make crossed``, with the current criteria. It holds {len(results)} runs, {failed} "
-               f"of them failed, which took {cpu_s:.0f} CPU seconds in ngspice.")
+        starts = sorted({result.started for result in results})
+        revisions = " and ".join(sorted({result.revision for result in results}))
+        when = f"at {starts[0]}" if len(starts) == 1 else f"from {starts[0]} to {starts[-1]}"
+        how = (f"was judged again on {stamp} by ``python3 -m hurdlerx.crossed --again``, with the current "
+               f"criteria, from the logs of runs of ``make crossed`` started {when} on {revisions}. It holds {len(results)} runs, {failed} of them failed, which took {cpu_s:.0f} CPU "
+               "seconds in ngspice.")
     else:
         how = (f"was written by ``make crossed`` (``python3 -m hurdlerx.crossed``) on {stamp}, from {revision()}. "
                f"It holds {len(results)} runs, {failed} of them failed, with {cpu_s:.0f} CPU seconds in ngspice "
                f"and {wall_s:.0f} s of wall time at {jobs} runs at once on {os.cpu_count()} cores "
                f"({platform.machine()}).")
-    lines = [BEGIN, "", f"The table below {how} Every figure comes from schematics with estimated wire loads.", ""]
+    text = f"The table below {how} Every figure comes from schematics with estimated wire loads."
+    lines = [BEGIN, "", *textwrap.wrap(text, 76, break_on_hyphens=False), ""]
     lines += result_table(results)
     return lines + ["", END]
 

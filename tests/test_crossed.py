@@ -163,8 +163,8 @@ def test_glob_picks_the_worst_in_either_order(values):
     entry = DEMUX._replace(rules=tuple(rule._replace(count=2) for rule in DEMUX.rules if "*" in rule.figure))
     shown, reasons = crossed.judge(entry, demux_log(values), 0, DECK, corner())
     bank = 1 if values[1][1] == 21 else 0
-    assert shown["ps_*_hold worst ps_l1_bank%d_hold" % bank] == 21
-    assert shown["ps_*_setup worst ps_l1_bank%d_setup" % (1 - bank)] == 40
+    assert shown["ps_l1_bank%d_hold (worst of 2)" % bank] == 21
+    assert shown["ps_l1_bank%d_setup (worst of 2)" % (1 - bank)] == 40
     assert reasons == [f"ps_l1_bank{bank}_hold = 21 below 30 (data path timing)"]
 
 
@@ -232,3 +232,18 @@ def test_judging_again_reads_the_same_verdict(tmp_path, monkeypatch):
 def test_judging_again_without_a_run_fails(tmp_path):
     result = crossed.read(CTLE, "passives_fast", tmp_path / "runs")
     assert not result.passed and result.stopped and result.reasons[0].startswith("no finished run")
+
+
+def test_figures_for_a_goal(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, "peaking_top_db = 8.5\\npeaking_low_db = 2.19\\n", 0)
+    arguments = ["--figures", "--bench", "ctle", "--corner", "fast_hot_low", "--dir", str(tmp_path / "runs")]
+    assert crossed.main(arguments) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "fast_hot_low_peaking_top_db = 8.5" in printed
+    assert "fast_hot_low_ctle_failures = 1" in printed
+
+
+def test_figures_of_a_stopped_run_fail(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Timestep too small\\n", 1)
+    arguments = ["--figures", "--bench", "ctle", "--corner", "fast_hot_low", "--dir", str(tmp_path / "runs")]
+    assert crossed.main(arguments) == 1
