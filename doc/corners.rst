@@ -147,7 +147,7 @@ written.
 
 .. begin of the table written by make crossed
 
-The table below was judged again on 2026-12-20 05:23 UTC by ``python3 -m
+The table below was judged again on 2026-12-20 05:26 UTC by ``python3 -m
 hurdlerx.crossed --again``, with the current criteria, from the logs of runs
 of ``make crossed`` started at 2026-12-20 03:52 UTC on commit 68fedd2. It
 holds 30 runs, 14 of them failed, which took 7387 CPU seconds in ngspice.
@@ -346,7 +346,11 @@ temperature, so the pedestal follows the rsil to rppd ratio and the
 temperature. That is the likely cause, which was not checked on its own.
 The slicer clock-to-output delay stays between 10 and 14 ps, so speed plays
 no part.
-The failed ``tq`` and ``tm`` measurements are the same fault, because a t0
+A second copy that takes the corner's supplies, with the input common mode
+and the clock levels moved with vcc, gives the same picture (2 wrong
+decisions at slow_cold_split, 8 at fast_hot_low), so the fixed supplies of
+the bench hide nothing here. The failed ``tq`` and ``tm`` measurements are
+the same fault, because a t0
 or t2 that never toggles leaves no edge to time.
 
 1.4.2 Slicer benches hold their own supplies
@@ -365,8 +369,9 @@ step.
 
 ``clock_demux`` carries all 160 bits at every corner, but the phase-1
 banks of the 4 GHz level (banks 2 and 3) hold their data for 20.6 ps after
-the sampling edge at tt, 24 ps at fast_hot_low and passives_slow, and 15 ps
-at slow_cold_split, where banks 0 and 1 also fall to 29.9 ps. The setup
+the sampling edge at tt, 24 ps at fast_hot_low and passives_slow, 15 ps at
+slow_cold_split and 14 ps at passives_fast. At the last two, banks 0 and 1
+also fall to 29.9 ps and 26.4 ps. The setup
 side has 90 to 110 ps, so the sampling edges lie about 40 ps late in the
 125 ps bits. At slow_cold_split the first divider takes 20.8 ps against
 18.9 ps at tt and the clock reaches the slicers in 21.1 ps against 18.5 ps,

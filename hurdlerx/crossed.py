@@ -232,10 +232,9 @@ def judge(entry, log, returncode, deck_text, corner):
 # ------------------------------------------------------------------------------
 
 def simulate(entry, crossing, base):
-    """Run one bench at one crossing; the judged result with its CPU and wall time."""
+    """Run one bench at one crossing and judge it."""
     deck = ROOT / "benches" / f"{entry.name}.sp"
     folder = base / crossing / entry.name
-    corner = {**spice.crossed(), **spice.corners()}[crossing]
     try:
         path = spice.prepare(deck, folder, crossing)
     except OSError as error:
@@ -318,8 +317,9 @@ def generated(results, cpu_s, wall_s, jobs, again=False):
         revisions = " and ".join(sorted({result.revision for result in results}))
         when = f"at {starts[0]}" if len(starts) == 1 else f"from {starts[0]} to {starts[-1]}"
         how = (f"was judged again on {stamp} by ``python3 -m hurdlerx.crossed --again``, with the current "
-               f"criteria, from the logs of runs of ``make crossed`` started {when} on {revisions}. It holds {len(results)} runs, {failed} of them failed, which took {cpu_s:.0f} CPU "
-               "seconds in ngspice.")
+               f"criteria, from the logs of runs of ``make crossed`` started {when} on {revisions}. "
+               f"It holds {len(results)} runs, {failed} of them failed, which took {cpu_s:.0f} CPU seconds "
+               "in ngspice.")
     else:
         how = (f"was written by ``make crossed`` (``python3 -m hurdlerx.crossed``) on {stamp}, from {revision()}. "
                f"It holds {len(results)} runs, {failed} of them failed, with {cpu_s:.0f} CPU seconds in ngspice "
@@ -380,7 +380,8 @@ def main(argv=None):
     print(f"runs = {len(results)}")
     print(f"failed = {sum(not result.passed for result in results)}")
     print(f"cpu_s = {cpu:.0f}")
-    print(f"wall_s = {wall:.0f}")
+    if not arguments.again:
+        print(f"wall_s = {wall:.0f}")
     for name, reason in NOT_RUN.items():
         print(f"not run: {name}, {reason}")
     # A goal bench judges its figures in sign-off, so only a stopped run fails it here.
