@@ -24,8 +24,16 @@ def _number(value):
     return f"{value:.10g}"
 
 
+# Times are written as the shortest digits that read back as the same double.
+# Corners of the transmitter and the clock that coincide must reach ngspice as
+# one breakpoint, because two breakpoints a few attoseconds apart force a step
+# that no Newton iteration survives.
+def _time(value):
+    return repr(float(value))
+
+
 def _pwl(name, positive, negative, times, volts):
-    pairs = [f"{_number(time)} {_number(volt)}" for time, volt in zip(times, volts)]
+    pairs = [f"{_time(time)} {_number(volt)}" for time, volt in zip(times, volts)]
     lines = [f"{name} {positive} {negative} PWL("]
     for index in range(0, len(pairs), PER_LINE):
         lines.append("+ " + "  ".join(pairs[index:index + PER_LINE]))
@@ -93,7 +101,7 @@ def clock_lines(freq=8e9, phase=0.0, cm=1.9, swing=0.4, edge=EDGE_2080, prefix="
     lines = []
     for side, (first, second) in (("p", (low, high)), ("n", (high, low))):
         source, pad = f"{prefix}_src{side}", f"{prefix}{side}"
-        timing = " ".join(_number(value) for value in (delay, ramp, ramp, width, period))
+        timing = " ".join(_time(value) for value in (delay, ramp, ramp, width, period))
         lines.append(f"V{prefix}{side} {source} 0 PULSE({_number(first)} {_number(second)} {timing})")
         lines.append(f"R{prefix}{side} {source} {pad} {_number(SOURCE_OHMS)}")
     return lines

@@ -81,6 +81,37 @@ def test_clock_lines_timing():
     assert float(re.search(r"PULSE\(\S+ \S+ (\S+)", early[0])[1]) + rise / 2 == pytest.approx(95e-12)
 
 
+def pulse_corners(line, stop):
+    """Corners of a PULSE source as ngspice adds them up, base + delay + rise + width + fall."""
+    fields = re.search(r"PULSE\(([^)]*)\)", line)[1].split()
+    _, _, delay, rise, fall, width, period = map(float, fields)
+    corners, base = [], 0.0
+    for count in range(int(stop / period) + 1):
+        base = period * count
+        corners += [base + delay, base + delay + rise, base + delay + rise + width, base + delay + rise + width + fall]
+    return np.array(corners)
+
+
+def test_coincident_corners_are_one_breakpoint():
+    # a pulse at symbol 32 with the clock at phase 0 puts all four transmitter
+    # corners on clock corners, as in the lane's pulse run
+    symbols = [0] * 32 + [3] + [0] * 3
+    tx_times, _ = pwl_points(tx_lines(symbols, UI, cm=1.775), "Vtxp")
+    clock = pulse_corners(clock_lines(8e9, phase=0.0, cm=1.775)[0], 3e-9)
+    shared = [np.abs(clock - time).min() for time in tx_times[1:]]
+    assert len(shared) == 4
+    # ngspice (XSPICE build) merges breakpoints closer than 10 delmin, 1e-22 s at a 1 ps step
+    assert max(shared) < 1e-23
+
+
+def test_corners_apart_stay_apart():
+    symbols = [0] * 32 + [3] + [0] * 3
+    tx_times, _ = pwl_points(tx_lines(symbols, UI, cm=1.775), "Vtxp")
+    clock = pulse_corners(clock_lines(8e9, phase=10e-12, cm=1.775)[0], 3e-9)
+    gaps = [np.abs(clock - time).min() for time in tx_times[1:]]
+    assert min(gaps) == pytest.approx(10e-12, rel=1e-9)
+
+
 # ------------------------------------------------------------------------------
 # ngspice: transmitter into 100 ohm, clock open circuit
 # ------------------------------------------------------------------------------
