@@ -1,0 +1,202 @@
+# ==============================================================================
+# model.py    model and lane benches: training, budget, comparison
+# ==============================================================================
+"""Command of the model bench, and with the argument lane, of the lane bench."""
+
+import importlib
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from hurdlerx import budget, characterise
+
+UI             = characterise.UI
+SYMBOLS        = 2_000_000
+NOMINAL        = {"hf": 7, "lf": 1}
+CODEWORD_LIMIT = 15
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def cpu_seconds(started):
+    usage = os.times()
+    return time.process_time() - started + usage.children_user + usage.children_system
+
+
+def module(name):
+    """A module of the project that this bench needs; missing, it fails the bench."""
+    try:
+        return importlib.import_module(f"hurdlerx.{name}")
+    except ModuleNotFoundError as error:
+        raise BenchError(f"hurdlerx.{name} is not in this tree ({error})") from None
+
+
+def seed():
+    return int(os.environ.get("SIGNOFF_SEED") or 1)
+
+
+# ------------------------------------------------------------------------------
+# Training and the codes it leaves
+# ------------------------------------------------------------------------------
+
+def train(params, folder, offsets):
+    training = module("training")
+    result = training.train(params, folder, offsets=offsets, seed=seed())
+    figures = {"locked": int(bool(result["locked"]))}
+    if result["locked"] and result.get("training_us") is not None:
+        figures["training_us"] = float(result["training_us"])
+    hf, lf, thr = result.get("hf"), result.get("lf"), result.get("thr")
+    if hf is None or lf is None or thr is None or len(thr) != 6:
+        say(f"training left no codes ({result.get('error_state')}), the budget runs at the nominal code")
+        hf, lf, thr = NOMINAL["hf"], NOMINAL["lf"], [0] * 6
+    if not result["locked"]:
+        say(f"training did not lock: {result.get('error_state')}, slicer {result.get('error_slicer')}")
+    figures.update({"trained_hf": hf, "trained_lf": lf, "trained_ctle": 4 * hf + lf})
+    figures.update({f"trained_thr{index}": code for index, code in enumerate(thr)})
+    return figures, {"hf": int(hf), "lf": int(lf), "thr": [int(code) for code in thr], "ped": True}
+
+
+# ------------------------------------------------------------------------------
+# Budget, eyes and codeword run on the model
+# ------------------------------------------------------------------------------
+
+def noise_and_jitter(records):
+    noise = float(np.hypot(records["noise_ctle"][0][0], budget.slicer_noise(records)))
+    jitter = float(np.hypot(records["jitter_tx"][0][0], records["jitter_clk"][0][0]))
+    return noise, jitter
+
+
+def model_figures(params, codes, folder, offsets):
+    rxmodel = module("rxmodel")
+    records = characterise.read_parameters(params)
+    ctle = 4 * codes["hf"] + codes["lf"]
+    time_axis, response = rxmodel.pulse(params, ctle, folder)
+    ts = rxmodel.sampling_time(time_axis, response)
+    noise, jitter = noise_and_jitter(records)
+    levels = records["levels"][0]
+    thresholds = budget.thresholds(records, codes["thr"], offsets)
+    result = budget.budget(time_axis, response, ts, levels, noise, jitter, thresholds)
+    eyes = rxmodel.eye_at(time_axis, response, ts)
+    scan = rxmodel.eye_scan(time_axis, response, ts - UI / 2)
+    figures = {
+        "com_db": result.com_db,
+        "raw_ber": result.raw_ber,
+        "der0": result.der0,
+        "jitter_rms_ps": result.jitter_rms * 1e12,
+        "noise_rms_mv": result.noise_rms * 1e3,
+        "sigma_total_mv": result.sigma * 1e3,
+        "signal_as_mv": result.signal * 1e3,
+        "noise_ani_mv": result.noise_at_der0 * 1e3,
+        "h0_mv": result.h0 * 1e3,
+        "rlm": result.rlm,
+        "eye_height_mv": eyes.worst_height * 1e3,
+        "eye_width_ui": eyes.worst_width,
+        "widest_eye_height_mv": scan["widest_height"] * 1e3,
+        "ts_to_widest_ps": (scan["widest_phase"] - ts) * 1e12,
+        "ts_before_peak_ui": (time_axis[int(np.argmax(response))] - ts) / UI,
+    }
+    for level in range(3):
+        figures[f"eye{level}_height_mv"] = eyes.heights[level] * 1e3
+    return figures, (time_axis, response, ts)
+
+
+def codeword_figures(params, codes, folder, offsets):
+    rxmodel = module("rxmodel")
+    run = rxmodel.long_run(params, 4 * codes["hf"] + codes["lf"], codes["thr"], SYMBOLS, seed(), folder, offsets)
+    return {"symbols": run["symbols"], "symbol_errors": run["symbol_errors"], "codewords": run["codewords"],
+            "worst_codeword_symbol_errors": run["worst_codeword_symbol_errors"]}
+
+
+# ------------------------------------------------------------------------------
+# Transistor lane at the trained codes
+# ------------------------------------------------------------------------------
+
+def lane_figures(env, params, codes, folder, model_pulse):
+    lane = module("lane")
+    rxmodel = module("rxmodel")
+    if not hasattr(lane, "run"):
+        raise BenchError("hurdlerx.lane has no run(env, folder, codes) in this tree")
+    result = lane.run(dict(os.environ, **env), folder, codes)
+    figures = dict(result["figures"])
+    time_axis, response, model_ts = model_pulse
+
+    # same instant on both pulses: the transistors' ts, axes aligned on the peak
+    model_peak = time_axis[int(np.argmax(response))]
+    instant = result["ts"] - result["peak_time"] + model_peak
+    aligned = rxmodel.eye_at(time_axis, response, instant).worst_height
+    own = rxmodel.eye_at(time_axis, response, model_ts).worst_height
+    transistors = figures["eye_height_mv"] * 1e-3
+    if transistors <= 0:
+        raise BenchError(f"the transistor eye is closed ({transistors * 1e3:.3g} mV), so the agreement has no base")
+    figures.update({
+        "model_eye_height_mv": aligned * 1e3,
+        "model_eye_height_own_ts_mv": own * 1e3,
+        "ts_difference_ps": ((model_ts - model_peak) - (result["ts"] - result["peak_time"])) * 1e12,
+        "eye_height_error_pct": 100 * abs(aligned - transistors) / transistors,
+    })
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}", flush=True)
+
+
+def main(arguments):
+    if arguments not in ([], ["lane"]):
+        raise SystemExit("usage: python3 -m hurdlerx.model [lane]")
+    lane_bench = arguments == ["lane"]
+    started = time.process_time()
+    figures = {}
+    status = 0
+    try:
+        env = characterise.environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        say("characterisation")
+        try:
+            params = characterise.characterise(env, folder / "char")
+        finally:
+            figures.update(characterise.characterise.figures)
+
+        # lane codes come from slicers with the lane's own offsets
+        offsets = "lane" if lane_bench else "mismatch"
+        say(f"training with {offsets} offsets")
+        trained, codes = train(params, folder / "training", offsets)
+        figures.update(trained)
+
+        say(f"budget and eyes at HF {codes['hf']}, LF {codes['lf']}")
+        model, model_pulse = model_figures(params, codes, folder / "model", offsets)
+        figures.update(model)
+
+        if lane_bench:
+            say("transistor lane at the trained codes")
+            lane = lane_figures(env, params, codes, folder / "lane", model_pulse)
+            for name in [name for name in model if name in lane]:
+                figures[f"model_{name}"] = figures.pop(name)
+            figures.update(lane)
+        else:
+            say(f"codeword run of {SYMBOLS} symbols")
+            figures.update(codeword_figures(params, codes, folder / "model", offsets))
+    except (characterise.CharacterisationError, BenchError, RuntimeError, ValueError, OSError) as error:
+        say(f"failed: {error}")
+        status = 1
+    figures["cpu_s"] = cpu_seconds(started)
+    report(figures)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

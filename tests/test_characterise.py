@@ -1,0 +1,243 @@
+# ==============================================================================
+# test_characterise.py    channel and CTLE fits, parameter file
+# ==============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hurdlerx import channel, characterise as char, sources
+
+CASES = Path(__file__).resolve().parent / "cases"
+TWO_PI = 2 * np.pi
+
+# Known rational function: one real pole and two complex pairs (Hz), residues in Hz
+POLES    = [complex(-2e9, 0), complex(-1e9, 5e9), complex(-3e9, 12e9)]
+RESIDUES = [complex(1e9, 0), complex(1e9, 0.5e9), complex(-2e9, 1e9)]
+DIRECT   = 0.05
+
+
+def known(frequencies, delay=0.0):
+    poles = [TWO_PI * pole for pole in POLES]
+    residues = [TWO_PI * residue for residue in RESIDUES]
+    return char.rational(frequencies, poles, residues, DIRECT) * np.exp(-2j * np.pi * frequencies * delay)
+
+
+# ------------------------------------------------------------------------------
+# Vector fit
+# ------------------------------------------------------------------------------
+
+def test_vector_fit_recovers_known_poles():
+    frequencies = np.linspace(0, 40e9, 801)
+    poles, residues, direct = char.vector_fit(frequencies, known(frequencies), pairs=2, reals=1)
+    assert sorted(pole.imag for pole in poles) == pytest.approx(sorted(TWO_PI * pole.imag for pole in POLES), rel=1e-6, abs=1)
+    by_size = sorted(zip(poles, residues), key=lambda pair: abs(pair[0]))
+    for (pole, residue), (true_pole, true_residue) in zip(by_size, sorted(zip(POLES, RESIDUES), key=lambda p: abs(p[0]))):
+        assert pole == pytest.approx(TWO_PI * true_pole, rel=1e-6)
+        assert residue == pytest.approx(TWO_PI * true_residue, rel=1e-6)
+    assert direct == pytest.approx(DIRECT, rel=1e-6)
+
+
+def test_vector_fit_refuses_garbled_response():
+    frequencies = np.linspace(0, 40e9, 801)
+    response = known(frequencies)
+    response[10] = np.nan
+    with pytest.raises(ValueError):
+        char.vector_fit(frequencies, response, 2, 1)
+    with pytest.raises(ValueError):
+        char.vector_fit(frequencies[:5], known(frequencies[:5]), 2, 1)
+
+
+# ------------------------------------------------------------------------------
+# Pulse of the fit against the FFT of the response
+# ------------------------------------------------------------------------------
+
+def test_rational_pulse_matches_fft_of_response():
+    frequencies = np.arange(0, 200e9, 25e6)
+    delay, centre = 0.3e-9, 0.2e-9
+    times = np.arange(0, 1.5e-9, 1e-12)
+    reference = channel.pulse_response(frequencies, known(frequencies, delay), times, sources.UI, sources.RAMP, centre)
+    poles = [TWO_PI * pole for pole in POLES]
+    residues = [TWO_PI * residue for residue in RESIDUES]
+    pulse = char.rational_pulse(times, poles, residues, DIRECT, delay, sources.UI, sources.RAMP, centre)
+    assert np.max(np.abs(pulse - reference)) < 0.01 * np.max(np.abs(reference))
+    # the edge order sets the sign and the delay the peak time
+    assert times[np.argmax(pulse)] == pytest.approx(times[np.argmax(reference)], abs=2e-12)
+    assert pulse.max() > 0
+
+
+def test_channel_fit_takes_out_the_delay():
+    linear = np.arange(0, 80e9 + 1, 50e6)
+    logarithmic = np.geomspace(1e6, 40e9, 185)
+    delay = 0.45e-9
+    fit = char.fit_channel((linear, known(linear, delay)), (logarithmic, known(logarithmic, delay)))
+    assert fit.pulse_error < 0.005
+    assert fit.error_db < 0.05
+    assert delay - 70e-12 < fit.delay <= delay + 1e-12
+
+
+# ------------------------------------------------------------------------------
+# CTLE in the COM form
+# ------------------------------------------------------------------------------
+
+CTLE = dict(gain=1.6, gdc_db=-14.0, fz=17e9, fp1=17e9, fp2=28e9, gdc2_db=-4.0, flf=0.5e9)
+
+
+def synthetic(**change):
+    values = dict(CTLE, **change)
+    frequencies = np.geomspace(1e6, 80e9, 400)
+    return frequencies, char.com_ctle(frequencies, **values)
+
+
+def test_ctle_fit_recovers_known_parameters():
+    fit = char.fit_ctle(*synthetic())
+    assert fit.gain == pytest.approx(CTLE["gain"], rel=1e-3)
+    assert fit.gdc_db == pytest.approx(CTLE["gdc_db"], abs=0.01)
+    assert fit.fz == pytest.approx(CTLE["fz"], rel=1e-3)
+    assert fit.fp1 == pytest.approx(CTLE["fp1"], rel=1e-3)
+    assert fit.fp2 == pytest.approx(CTLE["fp2"], rel=1e-3)
+    assert fit.gdc2_db == pytest.approx(CTLE["gdc2_db"], abs=0.01)
+    assert fit.flf == pytest.approx(CTLE["flf"], rel=1e-3)
+    assert fit.error_db < 1e-3
+
+
+def test_ctle_fit_sees_a_zero_twice_as_high():
+    fit = char.fit_ctle(*synthetic(gdc_db=-14.0 + 20 * np.log10(2)))
+    zero = 10 ** (CTLE["gdc_db"] / 20) * CTLE["fz"]
+    assert fit.zero == pytest.approx(2 * zero, rel=1e-3)
+    assert char.peaking_db(fit) < char.peaking_db(char.fit_ctle(*synthetic())) - 3
+
+
+def test_ctle_fit_orders_the_poles():
+    fit = char.fit_ctle(*synthetic(fz=28e9, fp1=28e9, fp2=17e9, gdc_db=-14.0 - 20 * np.log10(28 / 17)))
+    assert fit.fp1 == pytest.approx(17e9, rel=1e-3)
+    assert fit.fp2 == pytest.approx(28e9, rel=1e-3)
+    assert fit.zero == pytest.approx(10 ** (CTLE["gdc_db"] / 20) * CTLE["fz"], rel=1e-3)
+
+
+def test_ctle_fit_keeps_an_inverting_gain():
+    frequencies, response = synthetic()
+    assert char.fit_ctle(frequencies, -response).gain == pytest.approx(-CTLE["gain"], rel=1e-3)
+
+
+def test_ctle_fit_refuses_garbled_response():
+    frequencies, response = synthetic()
+    response[5] = np.inf
+    with pytest.raises(ValueError):
+        char.fit_ctle(frequencies, response)
+    with pytest.raises(ValueError):
+        char.fit_ctle(frequencies[:10], response[:10])
+
+
+def test_peaking_of_a_flat_ctle_is_zero():
+    fit = char.CtleFit(1.0, 0.0, 1e12, 1e12, 1e12, 0.0, 1e12, 0.0)
+    assert char.peaking_db(fit) == pytest.approx(0.0, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Files of the runs
+# ------------------------------------------------------------------------------
+
+def test_noise_file(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" 9.8676030746e-04  9.8676030746e-04 \n")
+    assert char.read_noise(path) == pytest.approx(9.8676e-4, rel=1e-4)
+    for text in ("", " nan nan\n", " -1e-3 -1e-3\n", "noise\n"):
+        path.write_text(text)
+        with pytest.raises(char.CharacterisationError):
+            char.read_noise(path)
+
+
+def test_missing_ctle_run_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        char.read_ctle_runs(tmp_path)
+
+
+def test_bench_text_uses_the_signoff_netlist():
+    env = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/netlist.spice"}
+    lines = char.bench_text(char.CTLE_DECK, env).split("\n")
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/netlist.spice"]
+    assert not [line for line in lines if line.startswith(".include cells/")]
+    text = char.bench_text(char.CHANNEL_DECK, env)
+    assert f".include {char.ROOT / 'benches' / 'channel.sp'}" in text
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+GOOD = CASES / "char_params.txt"
+MISMATCH = (0.006, -0.004, 0.002, -0.008, 0.005, -0.003)
+
+
+def case_text():
+    lines = ["# Synthetic parameter file; written by case_text() in tests/test_characterise.py",
+             "corner     tt", "ui         62.5e-12", "tx_swing   0.4", "tx_edge    20e-12", "levels     -1 -0.35 0.35 1",
+             "chan_delay 4.5e-10", f"chan_d     {DIRECT}"]
+    for pole, residue in zip(POLES, RESIDUES):
+        pole, residue = TWO_PI * pole, TWO_PI * residue
+        lines.append(f"chan_pole  {pole.real:.12g} {pole.imag:.12g} {residue.real:.12g} {residue.imag:.12g}")
+    for code in range(32):
+        fit = char.CtleFit(**dict(CTLE, gdc_db=CTLE["gdc_db"] + code / 8), error_db=0.0)
+        lines.append(fit.record(code))
+    for index in range(6):
+        lines.append(f"slicer {index} 0.005 0.118 0.001 {MISMATCH[index]} 0.7e-3 0.002")
+    for index in range(6):
+        lines.append(f"dac {index} " + " ".join(f"{0.005 * code:.6g}" for code in range(-32, 32)))
+    lines += ["clock_to_sample 20e-12", "noise_ctle 1e-3", "jitter_tx 0.3e-12", "jitter_clk 0.3e-12"]
+    return "\n".join(lines) + "\n"
+
+
+def test_case_file_matches_its_generator():
+    assert GOOD.read_text() == case_text()
+
+
+def test_case_file_reads():
+    records = char.read_parameters(GOOD)
+    assert len(records["ctle"]) == 32 and len(records["dac"]) == 6
+    assert records["levels"][0] == [-1, -0.35, 0.35, 1]
+
+
+def test_written_file_reads_back(tmp_path):
+    frequencies, response = synthetic()
+    fit = char.fit_ctle(frequencies, response)
+    fits = {code: fit for code in range(32)}
+    channel_fit = char.ChannelFit(3e-10, 0.05, [complex(-1e10, 0), complex(-2e10, 3e10)],
+                                  [complex(5e9, 0), complex(1e9, -2e9)], 0.01, 0.001)
+    slicers = [line for line in GOOD.read_text().splitlines()
+               if line.split()[:1] in (["slicer"], ["dac"], ["clock_to_sample"])]
+    path = char.write_parameters(tmp_path / "p.txt", "tt", channel_fit, fits, slicers, 1e-3)
+    records = char.read_parameters(path)
+    assert records["chan_pole"][1] == pytest.approx([-2e10, 3e10, 1e9, -2e9])
+    assert records["ctle"][29][3] == pytest.approx(CTLE["fz"], rel=1e-3)
+    assert records["jitter_tx"][0][0] == pytest.approx(0.3e-12)
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: [line for line in lines if not line.startswith("noise_ctle")],
+    lambda lines: [line for line in lines if not line.startswith("ctle 17 ")],
+    lambda lines: [line for line in lines if not line.startswith("chan_pole")],
+    lambda lines: [line.replace(" 1.6 ", " 1.6x ") if line.split()[:2] == ["ctle", "3"] else line for line in lines],
+    lambda lines: [line + " 1" if line.startswith("slicer 2") else line for line in lines],
+    lambda lines: [line.replace("62.5e-12", "nan") for line in lines],
+    lambda lines: lines + ["gain 3"],
+    lambda lines: lines + [lines[[l.split()[:1] for l in lines].index(["dac"])]],
+])
+def test_garbled_or_missing_record_fails(tmp_path, change):
+    lines = GOOD.read_text().splitlines()
+    path = tmp_path / "bad.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(ValueError):
+        char.read_parameters(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        char.read_parameters(tmp_path / "none.txt")
+
+
+def test_characterise_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(char.CharacterisationError):
+        char.environment()
