@@ -32,9 +32,37 @@ xwbq7    bq7 vss cparasitic c=10f
 * ------------------------------------------------------------------------------
 * Loads of the other fifteen branches
 * ------------------------------------------------------------------------------
-* Each other demux output drives its own cml2cmos, whose output sees the
-* data input of a des8. Their fifteen des8 blocks load the three shared
-* clocks with the flop and inverter clock pins that each holds.
+* Each other demux output drives the followers of its own cml2cmos. Only that
+* input stage is simulated: the followers with their level shift, sinks,
+* replica leg and the two input pairs with their mirrors, device for device as
+* in cml2cmos. The demux output is loaded exactly as in the real branch up to
+* the output inverters, which it sees only through the gate-drain capacitance
+* of the pairs divided by the follower's beta. The inverters and the des8 data
+* input behind them are left out.
+.subckt branch_input inp inn vcc vdd vss
+xqfp    vcc   inp   ep    vss  npn13G2 Nx=1
+xqfn    vcc   inn   en    vss  npn13G2 Nx=1
+xrsp    ep    sp    vss        rppd w=0.5u l=19u
+xrsn    en    sn    vss        rppd w=0.5u l=19u
+xcsp    ep    sp               cap_cmim w=6u l=6u
+xcsn    en    sn               cap_cmim w=6u l=6u
+xmsp    sp    ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
+xmsn    sn    ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
+xqrep   vcc   vcc   erep  vss  npn13G2 Nx=1
+xrrep   erep  ref   vss        rppd w=0.5u l=19u
+xmrep   ref   ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
+xmna    nmir  sn    vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmnb    amp   sp    vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpm    nmir  nmir  vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpo    amp   nmir  vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpa    pmir  sn    vdd   vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmpb    amp   sp    vdd   vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmnm    pmir  pmir  vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmno    amp   pmir  vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+.ends branch_input
+
+* The fifteen des8 blocks load the three shared clocks with the flop and
+* inverter clock pins that each holds.
 .subckt branch_pins clock vdd vss count=1
 xn1 inner clock vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u m={count} ; kit flop clock pin
 xp1 inner clock vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u m={count} ; kit flop clock pin
@@ -44,33 +72,18 @@ xp2 outer inner vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p 
 xpins1g  clk1g  vdd_loads vss branch_pins count=45
 xpins500 clk500 vdd_loads vss branch_pins count=75
 xpins250 clk250 vdd_loads vss branch_pins count=135
-xloads0m1 s0m1p s0m1n ds0m1 vbt vcc_loads vdd_loads vss cml2cmos
-xwds0m1 ds0m1 vss cparasitic c=10f
-xloads0m2 s0m2p s0m2n ds0m2 vbt vcc_loads vdd_loads vss cml2cmos
-xwds0m2 ds0m2 vss cparasitic c=10f
-xloads0m3 s0m3p s0m3n ds0m3 vbt vcc_loads vdd_loads vss cml2cmos
-xwds0m3 ds0m3 vss cparasitic c=10f
-xloads0l0 s0l0p s0l0n ds0l0 vbt vcc_loads vdd_loads vss cml2cmos
-xwds0l0 ds0l0 vss cparasitic c=10f
-xloads0l1 s0l1p s0l1n ds0l1 vbt vcc_loads vdd_loads vss cml2cmos
-xwds0l1 ds0l1 vss cparasitic c=10f
-xloads0l2 s0l2p s0l2n ds0l2 vbt vcc_loads vdd_loads vss cml2cmos
-xwds0l2 ds0l2 vss cparasitic c=10f
-xloads0l3 s0l3p s0l3n ds0l3 vbt vcc_loads vdd_loads vss cml2cmos
-xwds0l3 ds0l3 vss cparasitic c=10f
-xloads1m0 s1m0p s1m0n ds1m0 vbt vcc_loads vdd_loads vss cml2cmos
-xwds1m0 ds1m0 vss cparasitic c=10f
-xloads1m1 s1m1p s1m1n ds1m1 vbt vcc_loads vdd_loads vss cml2cmos
-xwds1m1 ds1m1 vss cparasitic c=10f
-xloads1m2 s1m2p s1m2n ds1m2 vbt vcc_loads vdd_loads vss cml2cmos
-xwds1m2 ds1m2 vss cparasitic c=10f
-xloads1m3 s1m3p s1m3n ds1m3 vbt vcc_loads vdd_loads vss cml2cmos
-xwds1m3 ds1m3 vss cparasitic c=10f
-xloads1l0 s1l0p s1l0n ds1l0 vbt vcc_loads vdd_loads vss cml2cmos
-xwds1l0 ds1l0 vss cparasitic c=10f
-xloads1l1 s1l1p s1l1n ds1l1 vbt vcc_loads vdd_loads vss cml2cmos
-xwds1l1 ds1l1 vss cparasitic c=10f
-xloads1l2 s1l2p s1l2n ds1l2 vbt vcc_loads vdd_loads vss cml2cmos
-xwds1l2 ds1l2 vss cparasitic c=10f
-xloads1l3 s1l3p s1l3n ds1l3 vbt vcc_loads vdd_loads vss cml2cmos
-xwds1l3 ds1l3 vss cparasitic c=10f
+xloads0m1 s0m1p s0m1n vcc_loads vdd_loads vss branch_input
+xloads0m2 s0m2p s0m2n vcc_loads vdd_loads vss branch_input
+xloads0m3 s0m3p s0m3n vcc_loads vdd_loads vss branch_input
+xloads0l0 s0l0p s0l0n vcc_loads vdd_loads vss branch_input
+xloads0l1 s0l1p s0l1n vcc_loads vdd_loads vss branch_input
+xloads0l2 s0l2p s0l2n vcc_loads vdd_loads vss branch_input
+xloads0l3 s0l3p s0l3n vcc_loads vdd_loads vss branch_input
+xloads1m0 s1m0p s1m0n vcc_loads vdd_loads vss branch_input
+xloads1m1 s1m1p s1m1n vcc_loads vdd_loads vss branch_input
+xloads1m2 s1m2p s1m2n vcc_loads vdd_loads vss branch_input
+xloads1m3 s1m3p s1m3n vcc_loads vdd_loads vss branch_input
+xloads1l0 s1l0p s1l0n vcc_loads vdd_loads vss branch_input
+xloads1l1 s1l1p s1l1n vcc_loads vdd_loads vss branch_input
+xloads1l2 s1l2p s1l2n vcc_loads vdd_loads vss branch_input
+xloads1l3 s1l3p s1l3n vcc_loads vdd_loads vss branch_input

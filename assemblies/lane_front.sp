@@ -52,11 +52,12 @@ xwc5n      c5n vss                                          cparasitic c=40f
 * ------------------------------------------------------------------------------
 * Slicers
 * ------------------------------------------------------------------------------
-* Thresholds come from the code nets th0_*, th1_*, th2_* and the pedestal
-* nets of the bench. Phase 1 takes its clock with p and n swapped.
-xs00  out0p out0n c0p c0n t00p t00n th0_5 th0_4 th0_3 th0_2 th0_1 th0_0 zero  ped  vbt vcc_slicer vdd_slicer vss slicer
-xs01  out0p out0n c1p c1n t01p t01n th1_5 th1_4 th1_3 th1_2 th1_1 th1_0 zero  zero vbt vcc_slicer vdd_slicer vss slicer
-xs02  out0p out0n c2p c2n t02p t02n th2_5 th2_4 th2_3 th2_2 th2_1 th2_0 ped   zero vbt vcc_slicer vdd_slicer vss slicer
-xs10  out1p out1n c3n c3p t10p t10n th0_5 th0_4 th0_3 th0_2 th0_1 th0_0 zero  ped  vbt vcc_slicer vdd_slicer vss slicer
-xs11  out1p out1n c4n c4p t11p t11n th1_5 th1_4 th1_3 th1_2 th1_1 th1_0 zero  zero vbt vcc_slicer vdd_slicer vss slicer
-xs12  out1p out1n c5n c5p t12p t12n th2_5 th2_4 th2_3 th2_2 th2_1 th2_0 ped   zero vbt vcc_slicer vdd_slicer vss slicer
+* Every slicer has its own code bus th{phase}{level}_{bit}, bit 5 the sign.
+* The pedestal nets come from the bench. Phase 1 takes its clock with p and n
+* swapped.
+xs00  out0p out0n c0p c0n t00p t00n th00_5 th00_4 th00_3 th00_2 th00_1 th00_0 zero  ped  vbt vcc_slicer vdd_slicer vss slicer
+xs01  out0p out0n c1p c1n t01p t01n th01_5 th01_4 th01_3 th01_2 th01_1 th01_0 zero  zero vbt vcc_slicer vdd_slicer vss slicer
+xs02  out0p out0n c2p c2n t02p t02n th02_5 th02_4 th02_3 th02_2 th02_1 th02_0 ped   zero vbt vcc_slicer vdd_slicer vss slicer
+xs10  out1p out1n c3n c3p t10p t10n th10_5 th10_4 th10_3 th10_2 th10_1 th10_0 zero  ped  vbt vcc_slicer vdd_slicer vss slicer
+xs11  out1p out1n c4n c4p t11p t11n th11_5 th11_4 th11_3 th11_2 th11_1 th11_0 zero  zero vbt vcc_slicer vdd_slicer vss slicer
+xs12  out1p out1n c5n c5p t12p t12n th12_5 th12_4 th12_3 th12_2 th12_1 th12_0 ped   zero vbt vcc_slicer vdd_slicer vss slicer

@@ -1,7 +1,10 @@
 # ==============================================================================
 # lane.py    transistor lane bench: pulse, PRBS7 run, bits, eyes, power
 # ==============================================================================
-"""The lane bench of signoff (bench lane), also run by `make lane`."""
+"""The lane bench of signoff (bench lane), also run by `make lane`.
+
+run() gives the transistor parts to other scripts at any set of codes.
+"""
 
 import concurrent.futures
 import math
@@ -9,6 +12,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -20,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 CLOCK = 8e9
 STEP = 1e-12
-LANE_STEP = 2e-12
+LANE_STEP = 4e-12
 RAMP = 0.5e-9
 
 # ------------------------------------------------------------------------------
@@ -29,16 +33,14 @@ RAMP = 0.5e-9
 # Until training exists the CTLE runs at its top HF code and middle LF code,
 # and every threshold DAC sits at code 0, so the slicers decide at the
 # pedestals alone (-118, 0 and +118 mV).
-HF_CODE = 7
-LF_CODE = 1
-DAC_CODES = (0, 0, 0)
+STAND_IN_CODES = {"hf": 7, "lf": 1, "thr": [0, 0, 0, 0, 0, 0], "ped": True}
 
 # ------------------------------------------------------------------------------
 # Run lengths
 # ------------------------------------------------------------------------------
 PULSE_START = 2.0e-9
 PULSE_STOP = 5.5e-9
-LANE_SYMBOLS = 280
+LANE_SYMBOLS = 248
 SETTLE = 3.0e-9
 FOOT_FRACTIONS = (0.002, 0.001, 0.005)
 
@@ -55,7 +57,7 @@ ASSEMBLIES = ("lane_front.sp", "demux4.sp", "lane_back.sp", "lane_cmos.sp")
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VCC", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"lane: {', '.join(missing)} not set; run through signoff (make lane)")
@@ -75,39 +77,152 @@ def supply_lines(blocks, ramp=False):
     return lines
 
 
-def code_lines(dac=DAC_CODES):
-    lines = ["vzero zero 0 0", "vped ped 0 {vdd}", "vmute mute 0 0"]
-    for bit in range(3):
-        lines.append(f"vhf{bit} hf{bit} 0 {{{'vdd' if HF_CODE >> bit & 1 else 0}}}")
-    for bit in range(2):
-        lines.append(f"vlf{bit} lf{bit} 0 {{{'vdd' if LF_CODE >> bit & 1 else 0}}}")
-    for slicer, code in enumerate(dac):
-        word = code & 0x3F
-        for bit in range(6):
-            lines.append(f"vth{slicer}_{bit} th{slicer}_{bit} 0 {{{'vdd' if word >> bit & 1 else 0}}}")
+# ------------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------------
+
+def checked_codes(codes=None):
+    """The codes dict with every field present and in range, the stand-in codes when None."""
+    if codes is None:
+        codes = STAND_IN_CODES
+    if not isinstance(codes, dict) or set(codes) != {"hf", "lf", "thr", "ped"}:
+        raise ValueError(f"codes must hold exactly hf, lf, thr and ped, got {codes!r}")
+    ranges = {"hf": (0, 7), "lf": (0, 3)}
+    for name, (low, high) in ranges.items():
+        value = codes[name]
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not low <= value <= high:
+            raise ValueError(f"code {name} = {value!r} is outside {low}..{high}")
+    thresholds = list(codes["thr"])
+    if len(thresholds) != 6:
+        raise ValueError(f"thr needs six codes, one a slicer, got {len(thresholds)}")
+    for index, value in enumerate(thresholds):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not -32 <= value <= 31:
+            raise ValueError(f"threshold code {index} = {value!r} is outside -32..31")
+    if not isinstance(codes["ped"], (bool, np.bool_)):
+        raise ValueError(f"ped must be True or False, got {codes['ped']!r}")
+    return {"hf": int(codes["hf"]), "lf": int(codes["lf"]), "thr": [int(value) for value in thresholds],
+            "ped": bool(codes["ped"])}
+
+
+def code_lines(codes=None):
+    """Sources of the code nets: hf*, lf*, th{p}{k}_{bit} of slicer 3p + k, ped, zero and mute."""
+    codes = checked_codes(codes)
+
+    def level(word, bit):
+        return "{vdd}" if word >> bit & 1 else "0"
+
+    lines = ["vzero zero 0 0", f"vped ped 0 {'{vdd}' if codes['ped'] else 0}", "vmute mute 0 0"]
+    lines += [f"vhf{bit} hf{bit} 0 {level(codes['hf'], bit)}" for bit in range(3)]
+    lines += [f"vlf{bit} lf{bit} 0 {level(codes['lf'], bit)}" for bit in range(2)]
+    for slicer, code in enumerate(codes["thr"]):
+        bus = f"th{slicer // 3}{slicer % 3}"
+        lines += [f"v{bus}_{bit} {bus}_{bit} 0 {level(code & 0x3F, bit)}" for bit in range(6)]
     return lines
 
 
-def deck(title, env, body, analysis, saves, output):
+# ------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------
+
+def deck(title, env, body, analysis, saves, options="interp acct"):
+    """A batch deck whose saved vectors ngspice streams into the raw file while it runs."""
     text = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-            f".include {ROOT}/benches/channel.sp", *body, analysis,
-            ".control", "set num_threads=1",
-            "option interp", "run", f"wrdata {output} {' '.join(saves)}"]
-    return "\n".join(text + ["quit", ".endc", ".end", ""])
+            f".include {ROOT}/benches/channel.sp", *body, analysis, f".save {' '.join(saves)}",
+            f".options {options}", ".control", "set num_threads=1", ".endc", ".end"]
+    return "\n".join(text + [""])
+
+
+def say(message):
+    print(f"lane: {message}", file=sys.stderr, flush=True)
+
+
+PROFILE = {
+    "points": "Accepted timepoints",
+    "rejected": "Rejected timepoints",
+    "iterations": "Transient iterations",
+    "equations": "Circuit Equations",
+    "analysis_s": "Transient analysis time",
+    "load_s": "Transient load time",
+    "parse_s": "Subckt and Param expansion time",
+    "elapsed_s": "Total elapsed time (seconds)",
+}
+
+
+def run_profile(log):
+    """Figures of ngspice's accounting report in a run log, by the names of PROFILE."""
+    profile = {}
+    for name, label in PROFILE.items():
+        found = re.findall(rf"(?m)^{re.escape(label)}\s*=\s*([-+\d.eE]+)\s*$", log)
+        if found:
+            profile[name] = float(found[-1])
+    return profile
+
+
+class Progress:
+    """Reports the simulated time of a run each time it passes another tenth of stop."""
+
+    def __init__(self, name, stop):
+        self.name, self.stop, self.mark = name, stop, 0.1
+        self.started = time.monotonic()
+
+    def update(self, reached):
+        if reached is None or not reached >= self.mark * self.stop:
+            return
+        say(f"{self.name} at {reached * 1e9:.2f} of {self.stop * 1e9:.2f} ns, {time.monotonic() - self.started:.0f} s")
+        while self.mark * self.stop <= reached:
+            self.mark += 0.1
+
+
+def ngspice(folder, name, arguments, extra=None, raw=None, stop=None):
+    """Run ngspice in folder with its log in NAME.log, following the raw file when one is streamed."""
+    say(f"{name} started")
+    started = time.monotonic()
+    progress = Progress(name, stop) if raw and stop else None
+    with open(folder / f"{name}.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", *arguments], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT,
+                                   env=dict(os.environ, OMP_NUM_THREADS="1", **(extra or {})))
+        while True:
+            try:
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            except ChildProcessError:
+                raise SystemExit(f"lane: lost the ngspice process of {name}")
+            if pid:
+                break
+            if progress:
+                progress.update(waves.raw_progress(folder / raw))
+            time.sleep(2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / f"{name}.log").read_text()
+    bad = [line for line in log.split("\n")
+           if line.strip().lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
+    if process.returncode != 0 or bad:
+        say(f"{name} failed after {time.monotonic() - started:.0f} s")
+        raise SystemExit(f"lane: ngspice failed in {name}: {bad[:3] or process.returncode}")
+    profile = run_profile(log)
+    profile["cpu_s"] = usage.ru_utime + usage.ru_stime
+    summary = ", ".join(f"{key} {value:.6g}" for key, value in profile.items())
+    say(f"{name} done in {time.monotonic() - started:.0f} s ({summary})")
+    return log, profile
 
 
 def simulate(folder, name, text, extra=None):
+    """Run a deck whose control block does its own analyses and writes its own results."""
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1", **(extra or {})))
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n")
-           if line.strip().lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
-    if done.returncode != 0 or bad:
-        raise SystemExit(f"lane: ngspice failed in {name}: {bad[:3] or done.returncode}")
-    return log
+    return ngspice(folder, name, [path.name], extra)[0]
+
+
+def transient(folder, name, text, saves, stop, extra=None):
+    """Run a transient deck and return its saved vectors and the run's profile."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    _, profile = ngspice(folder, name, ["-r", raw.name, path.name], extra, raw.name, stop)
+    try:
+        return waves.read_raw(raw, saves), profile
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"lane: {name}: {error}")
 
 
 def current_vectors(blocks):
@@ -184,14 +299,14 @@ def latch_states(files, vcc):
     return lines
 
 
-def lane_body(symbols, phase=0.0, cm=1.9, front_only=False, vcc=2.5, ramp=False, files=None):
+def lane_body(symbols, phase=0.0, cm=1.9, front_only=False, vcc=2.5, ramp=False, files=None, codes=None):
     """Top-level lines of the lane: supplies, codes, transmitter, channel, clock and assemblies.
 
     With ramp the supplies, the reference current and the common mode of the
     transmitter and clock rise from zero, for a run that starts with uic.
     """
     blocks = FRONT_BLOCKS if front_only else tuple(BLOCKS)
-    body = supply_lines(blocks, ramp) + code_lines()
+    body = supply_lines(blocks, ramp) + code_lines(codes)
     if symbols is None:
         body += ["vtxp txp 0 {vcc-0.6}", "vtxn txn 0 {vcc-0.6}", "vckp ckp 0 {vcc-0.6}", "vckn ckn 0 {vcc-0.6}"]
     else:
@@ -214,7 +329,7 @@ def differential(data, node):
 
 
 # ------------------------------------------------------------------------------
-# Runs
+# Pulse pair
 # ------------------------------------------------------------------------------
 
 PULSE_SAVES = ["v(out0p)", "v(out0n)", "v(ckp)", "v(ckn)", "v(c0p)", "v(c0n)", "v(vcm)"]
@@ -225,38 +340,52 @@ def pulse_response(data, base):
     return (differential(data, "out0") - differential(base, "out0")) / 2
 
 
-def pulse_run(env, folder, cm):
-    """Single outer pulse on a low baseline through channel, pads, CTLE and the slicer loads.
-
-    The running clock kicks the slicer inputs back onto the CTLE output, so the
-    same deck is also run without the pulse and the difference is the response.
-    """
-    count = int(round(PULSE_STOP / UI))
-    mark = int(round(PULSE_START / UI))
-    saves = PULSE_SAVES
-    jobs = []
-    for name, level in (("pulse", 3), ("baseline", 0)):
-        symbols = np.zeros(count, dtype=int)
-        symbols[mark] = level
-        body = lane_body(symbols, 0.0, cm, front_only=True, vcc=cm + 0.6)
-        jobs.append((folder, name, deck(f"* lane {name} run", env, body, f".tran {STEP} {PULSE_STOP}", saves, f"{name}.txt")))
-
-    # the two runs are independent, one ngspice thread each
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(lambda job: simulate(*job), jobs))
-    runs = {name: waves.read(folder / f"{name}.txt", saves) for _, name, _ in jobs}
-    data, base = runs["pulse"], runs["baseline"]
-    if not np.array_equal(data["time"], base["time"]):
-        raise SystemExit("lane: pulse and baseline runs have different time grids")
-    response = pulse_response(data, base)
-    source = checker.crossing_times(data["time"], differential(data, "ck"), "rising")
-    arrival = checker.crossing_times(data["time"], differential(data, "c0"), "rising")
+def slicer_clock_delay(time_axis, source, arrival):
+    """Median delay from a rising source clock crossing to the next rising slicer clock crossing after 1 ns."""
+    source = checker.crossing_times(time_axis, source, "rising")
+    arrival = checker.crossing_times(time_axis, arrival, "rising")
     late = arrival[arrival > 1e-9]
     delays = [edge - source[source <= edge].max() for edge in late if (source <= edge).any()]
     if not delays:
         raise SystemExit("lane: no slicer clock edge follows a source edge in the pulse run")
-    return data["time"], response, float(np.median(delays)), float(np.interp(PULSE_START, data["time"], data["v(vcm)"])), mark * UI
+    return float(np.median(delays))
 
+
+def pulse_run(env, folder, cm, codes=None):
+    """Single outer pulse on a low baseline through channel, pads, CTLE and the slicer loads.
+
+    The running clock kicks the slicer inputs back onto the CTLE output, so the
+    same deck is also run without the pulse and the difference is the response.
+    Returns the time axis, the response, the slicer clock delay, the CTLE
+    common mode and the pulse start.
+    """
+    count = int(round(PULSE_STOP / UI))
+    mark = int(round(PULSE_START / UI))
+    saves = PULSE_SAVES
+    vcc = float(env["SIGNOFF_VCC"])
+    analysis = f".tran {STEP} {PULSE_STOP}"
+    jobs = []
+    for name, level in (("pulse", 3), ("baseline", 0)):
+        symbols = np.zeros(count, dtype=int)
+        symbols[mark] = level
+        body = lane_body(symbols, 0.0, cm, front_only=True, vcc=vcc, codes=codes)
+        jobs.append((folder, name, deck(f"* lane {name} run", env, body, analysis, saves), saves, PULSE_STOP))
+
+    # the two runs are independent, one ngspice thread each
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = dict(zip(("pulse", "baseline"), pool.map(lambda job: transient(*job)[0], jobs)))
+    data, base = runs["pulse"], runs["baseline"]
+    if not np.array_equal(data["time"], base["time"]):
+        raise SystemExit("lane: pulse and baseline runs have different time grids")
+    response = pulse_response(data, base)
+    delay = slicer_clock_delay(data["time"], differential(data, "ck"), differential(data, "c0"))
+    vcm = float(np.interp(PULSE_START, data["time"], data["v(vcm)"]))
+    return data["time"], response, delay, vcm, mark * UI
+
+
+# ------------------------------------------------------------------------------
+# PRBS7 run
+# ------------------------------------------------------------------------------
 
 STREAMS = [(p, b, k) for p in (0, 1) for b in ("msb", "lsb") for k in range(4)]
 
@@ -267,18 +396,24 @@ def stream_node(key):
 
 
 def lane_saves():
-    saves = ["v(out0p)", "v(out0n)", "v(c0p)", "v(c0n)", "v(clk250)"]
+    saves = ["v(out0p)", "v(out0n)", "v(clk250)"]
     saves += [f"v({stream_node(key)}{side})" for key in STREAMS for side in "pn"]
     saves += [f"v(bq{bit})" for bit in range(8)]
     return saves + current_vectors(BLOCKS)
 
 
-def lane_run(env, folder, symbols, phase, cm):
+def lane_run(env, folder, symbols, phase, cm, codes=None):
     stop = len(symbols) * UI
     saves = lane_saves()
-    body = lane_body(symbols, phase, cm, ramp=True)
-    simulate(folder, "lane", deck("* lane PRBS7 run", env, body, f".tran {LANE_STEP} {stop} uic", saves, "lane.txt"))
-    return waves.read(folder / "lane.txt", saves), stop
+    body = lane_body(symbols, phase, cm, ramp=True, codes=codes)
+    analysis = f".tran {LANE_STEP} {stop} 0 {LANE_STEP} uic"
+
+    # Every accepted point is kept, because interp writes at most one grid
+    # point a step and garbles the output once the step exceeds TSTEP. KLU is
+    # safe here since the run starts with uic and has no operating point.
+    text = deck("* lane PRBS7 run", env, body, analysis, saves, "acct klu")
+    data, _ = transient(folder, "lane", text, saves, stop)
+    return data, stop
 
 
 # ------------------------------------------------------------------------------
@@ -337,27 +472,40 @@ def check_branch(pattern, alignment, words, count):
 
 
 # ------------------------------------------------------------------------------
-# Bench
+# Transistor lane at a set of codes
 # ------------------------------------------------------------------------------
 
-def main():
-    env = environment()
-    started = time.process_time()
-    folder = Path(env["SIGNOFF_DIR"])
-    volts = {"vcc": float(os.environ["SIGNOFF_VCC"]), "vdd": float(os.environ["SIGNOFF_VDD"])}
+def run(env, folder, codes=None):
+    """Pulse pair, clock phase by h(ts - T) = 0 and the PRBS7 lane at the given codes.
+
+    env holds SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VCC and SIGNOFF_VDD.
+    Returns a dict: figures (name to number, as the bench prints them), t and h
+    (the transistor pulse response), ts, peak_time and pulse_start (s, on the
+    time axis of t), and codes as used.
+    """
+    codes = checked_codes(codes)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        volts = {"vcc": float(env["SIGNOFF_VCC"]), "vdd": float(env["SIGNOFF_VDD"])}
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"lane: env needs numeric SIGNOFF_VCC and SIGNOFF_VDD ({error})")
 
     # pulse response, sampling phase and clock delay
-    time_axis, response, clock_delay, vcm, pulse_start = pulse_run(env, folder, volts["vcc"] - 0.6)
+    say("pulse pair")
+    time_axis, response, clock_delay, vcm, pulse_start = pulse_run(env, folder, volts["vcc"] - 0.6, codes)
     samples = {fraction: sampling_time(time_axis, response, fraction) for fraction in FOOT_FRACTIONS}
     ts, peak_time, peak = samples[FOOT_FRACTIONS[0]]
     sample_offset = ts - pulse_start
     phase = float(np.mod(sample_offset - clock_delay, 2 * UI))
+    say(f"ts {(ts - pulse_start) * 1e12:.1f} ps after the pulse start, clock phase {phase * 1e12:.1f} ps")
 
     # PRBS7 through the lane
     pattern = prbs.pattern()
     symbols = np.resize(pattern, LANE_SYMBOLS)
-    data, stop = lane_run(env, folder, symbols, phase, vcm)
+    data, stop = lane_run(env, folder, symbols, phase, vcm, codes)
 
+    say("bits, eyes and power")
     streams, window = cml_streams(data, stop)
     alignment = checker.check(pattern, streams)
     words = branch_words(data, volts["vdd"], stop)
@@ -401,9 +549,24 @@ def main():
         figures[f"eye{level}_width_ui"] = main_eye.widths[level]
     for block, value in power.items():
         figures[f"power_{block}_mw"] = value * 1e3
+    return {"figures": figures, "t": time_axis, "h": response, "ts": ts, "peak_time": peak_time,
+            "pulse_start": pulse_start, "codes": codes}
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    env = environment()
+    started = time.process_time()
+    wall = time.monotonic()
+    result = run(env, Path(env["SIGNOFF_DIR"]))
+    figures = dict(result["figures"])
     figures["cpu_s"] = time.process_time() - started + child_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    say(f"done in {time.monotonic() - wall:.0f} s wall, {figures['cpu_s']:.0f} s CPU")
     return 0
 
 

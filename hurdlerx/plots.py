@@ -21,13 +21,13 @@ def main():
     parser.add_argument("--title", default="tt, schematic")
     arguments = parser.parse_args()
 
-    pulse = waves.read(arguments.folder / "pulse.txt", lane.PULSE_SAVES)
-    base = waves.read(arguments.folder / "baseline.txt", lane.PULSE_SAVES)
+    pulse = waves.read_raw(arguments.folder / "pulse.raw", lane.PULSE_SAVES)
+    base = waves.read_raw(arguments.folder / "baseline.raw", lane.PULSE_SAVES)
     response = lane.pulse_response(pulse, base)
     start = round(lane.PULSE_START / lane.UI) * lane.UI
     ts, peak_time, _ = lane.sampling_time(pulse["time"], response, lane.FOOT_FRACTIONS[0])
 
-    data = waves.read(arguments.folder / "lane.txt", lane.lane_saves())
+    data = waves.read_raw(arguments.folder / "lane.raw", lane.lane_saves())
     symbols = np.resize(prbs.pattern(), lane.LANE_SYMBOLS)
     offset = ts - start
     time_axis, eye_diff = data["time"], lane.differential(data, "out0")

@@ -108,3 +108,131 @@ def test_branch_words_refuse_a_mid_level():
     words = [[1, 0, 1, 1, 0, 0, 1, 0]] * 5
     with pytest.raises(SystemExit):
         lane.branch_words(branch_data(words, middle=3), 1.2, 19.9e-9)
+
+
+# ------------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------------
+
+def code_levels(lines):
+    levels = {}
+    for line in lines:
+        name, node, ground, value = line.split()
+        assert name == "v" + node and ground == "0"
+        levels[node] = value
+    return levels
+
+
+def test_stand_in_codes_are_the_default():
+    levels = code_levels(lane.code_lines())
+    assert [levels[f"hf{bit}"] for bit in range(3)] == ["{vdd}"] * 3
+    assert [levels[f"lf{bit}"] for bit in range(2)] == ["{vdd}", "0"]
+    assert all(levels[f"th{p}{k}_{bit}"] == "0" for p in (0, 1) for k in range(3) for bit in range(6))
+    assert levels["ped"] == "{vdd}"
+
+
+def test_each_slicer_gets_its_own_bus():
+    codes = {"hf": 2, "lf": 3, "thr": [1, -1, 31, -32, 5, -6], "ped": False}
+    levels = code_levels(lane.code_lines(codes))
+    words = {}
+    for slicer in range(6):
+        bus = f"th{slicer // 3}{slicer % 3}"
+        words[slicer] = sum(1 << bit for bit in range(6) if levels[f"{bus}_{bit}"] == "{vdd}")
+    # two's complement, bit 5 the sign
+    assert words == {0: 0b000001, 1: 0b111111, 2: 0b011111, 3: 0b100000, 4: 0b000101, 5: 0b111010}
+    assert [levels[f"hf{bit}"] for bit in range(3)] == ["0", "{vdd}", "0"]
+    assert [levels[f"lf{bit}"] for bit in range(2)] == ["{vdd}", "{vdd}"]
+    assert levels["ped"] == "0"
+    assert len([node for node in levels if node.startswith("th")]) == 36
+
+
+def test_slicer_buses_match_the_front_netlist():
+    text = (lane.ROOT / "assemblies" / "lane_front.sp").read_text()
+    for slicer in range(6):
+        p, k = divmod(slicer, 3)
+        line = next(line for line in text.splitlines() if line.startswith(f"xs{p}{k} "))
+        assert line.split()[7:13] == [f"th{p}{k}_{bit}" for bit in range(5, -1, -1)]
+
+
+@pytest.mark.parametrize("codes", [
+    {"hf": 8, "lf": 1, "thr": [0] * 6, "ped": True},
+    {"hf": -1, "lf": 1, "thr": [0] * 6, "ped": True},
+    {"hf": 7, "lf": 4, "thr": [0] * 6, "ped": True},
+    {"hf": 7, "lf": 1, "thr": [0] * 5, "ped": True},
+    {"hf": 7, "lf": 1, "thr": [0, 0, 0, 0, 0, 32], "ped": True},
+    {"hf": 7, "lf": 1, "thr": [-33, 0, 0, 0, 0, 0], "ped": True},
+    {"hf": 7, "lf": 1, "thr": [0.5, 0, 0, 0, 0, 0], "ped": True},
+    {"hf": 7, "lf": 1, "thr": [0] * 6, "ped": 1},
+    {"hf": 7, "lf": 1, "thr": [0] * 6},
+    {"hf": 7, "lf": 1, "thr": [0] * 6, "ped": True, "mute": False},
+    {"hf": True, "lf": 1, "thr": [0] * 6, "ped": True},
+    "7 1",
+])
+def test_bad_codes_are_refused(codes):
+    with pytest.raises(ValueError):
+        lane.code_lines(codes)
+
+
+# ------------------------------------------------------------------------------
+# Slicer clock delay
+# ------------------------------------------------------------------------------
+
+def test_slicer_clock_delay_is_source_to_next_arrival():
+    time_axis = np.arange(0, 3e-9, 0.5e-12)
+    source = np.sin(2 * np.pi * 8e9 * time_axis)
+    arrival = np.sin(2 * np.pi * 8e9 * (time_axis - 37e-12))
+    assert lane.slicer_clock_delay(time_axis, source, arrival) == pytest.approx(37e-12, abs=0.2e-12)
+    # a delay past one period folds back into it
+    late = np.sin(2 * np.pi * 8e9 * (time_axis - 162e-12))
+    assert lane.slicer_clock_delay(time_axis, source, late) == pytest.approx(37e-12, abs=0.2e-12)
+
+
+def test_slicer_clock_delay_refuses_a_dead_clock():
+    time_axis = np.arange(0, 3e-9, 0.5e-12)
+    source = np.sin(2 * np.pi * 8e9 * time_axis)
+    with pytest.raises((SystemExit, ValueError)):
+        lane.slicer_clock_delay(time_axis, source, np.where(time_axis < 0.5e-9, source, 0.3))
+
+
+# ------------------------------------------------------------------------------
+# Run profile and progress
+# ------------------------------------------------------------------------------
+
+RUSAGE = """Total elapsed time (seconds) = 812.5 
+Subckt and Param expansion time = 0.31
+Transient iterations = 91234
+Circuit Equations = 3480
+Transient timepoints = 41234
+Accepted timepoints = 40012
+Rejected timepoints = 1222
+Transient analysis time = 799.25
+Transient load time = 601.5
+"""
+
+
+def test_run_profile_reads_rusage():
+    profile = lane.run_profile("Reference value :  1.0e-09\n" + RUSAGE)
+    assert profile == {"points": 40012, "rejected": 1222, "iterations": 91234, "equations": 3480,
+                       "analysis_s": 799.25, "load_s": 601.5, "parse_s": 0.31, "elapsed_s": 812.5}
+
+
+def test_run_profile_skips_missing_and_garbled_lines():
+    profile = lane.run_profile("Accepted timepoints = many\nRejected timepoints = 7\n")
+    assert profile == {"rejected": 7}
+
+
+def test_progress_reports_each_tenth_of_the_run(capsys):
+    progress = lane.Progress("lane", 10e-9)
+    for reached in (None, 0.5e-9, 1.2e-9, 1.3e-9, 4.1e-9, 9.9e-9):
+        progress.update(reached)
+    reports = capsys.readouterr().err.strip().split("\n")
+    reached = [report.split(" at ")[1].split(" of ")[0] for report in reports]
+    assert reached == ["1.20", "4.10", "9.90"]
+    assert all(report.startswith("lane: lane at ") for report in reports)
+
+
+def test_progress_ignores_nan(capsys):
+    progress = lane.Progress("pulse", 4e-9)
+    progress.update(float("nan"))
+    progress.update(2e-9)
+    assert capsys.readouterr().err.count("pulse at 2.00 of 4.00 ns") == 1
