@@ -105,6 +105,13 @@ def below(values, probability, sigma, limit):
     return float(np.dot(probability, ndtr((limit - values) / sigma)))
 
 
+def above(values, probability, sigma, limit):
+    """P(ISI + noise > limit), summed from its own tail to keep small rates exact."""
+    if sigma <= 0:
+        return float(probability[values > limit].sum())
+    return float(np.dot(probability, ndtr((values - limit) / sigma)))
+
+
 def noise_at(values, probability, sigma, der0):
     """Ani: the amplitude that ISI and noise fall below with probability der0."""
     low, high = 0.0, float(np.abs(values).max() + 10 * sigma + 1e-9)
@@ -135,7 +142,7 @@ def error_rate(h0, levels, values, probability, sigma, thresholds):
         if index > 0:
             errors += below(values, probability, sigma, thresholds[index - 1] - mean)
         if index < 3:
-            errors += 1 - below(values, probability, sigma, thresholds[index] - mean)
+            errors += above(values, probability, sigma, thresholds[index] - mean)
     return errors / 4 / 2
 
 

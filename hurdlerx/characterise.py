@@ -569,18 +569,43 @@ def run_decks(env, folder):
         list(pool.map(lambda job: simulate(folder, *job), jobs))
 
 
+def on_grid(frequencies, response, grid):
+    """Response of a logarithmic sweep on another grid, by its log magnitude and unwrapped phase."""
+    magnitude = np.interp(grid, frequencies, np.log(np.abs(response)))
+    phase = np.interp(grid, frequencies, np.unwrap(np.angle(response)))
+    return np.exp(magnitude + 1j * phase)
+
+
+def chain_pulse_error(linear, channel_fit, ctle_frequencies, ctle_response, fit):
+    """Pulse of channel and CTLE fits against the FFT of both AC runs, as a part of the peak."""
+    frequencies, response = linear
+    measured = response * on_grid(ctle_frequencies, ctle_response, frequencies)
+    fitted = (rational(frequencies, channel_fit.poles, channel_fit.residues, channel_fit.direct)
+              * com_ctle(frequencies, fit.gain, fit.gdc_db, fit.fz, fit.fp1, fit.fp2, fit.gdc2_db, fit.flf)
+              * np.exp(-2j * np.pi * frequencies * (channel_fit.delay + fit.delay)))
+    times = np.arange(0, channel_fit.delay + 2e-9, 0.5e-12)
+    reference = channel.pulse_response(frequencies, measured, times, UI, sources.RAMP, 0.2e-9)
+    pulse = channel.pulse_response(frequencies, fitted, times, UI, sources.RAMP, 0.2e-9)
+    return float(np.max(np.abs(pulse - reference)) / np.max(np.abs(reference)))
+
+
 def fit_blocks(folder):
     linear = complex_columns(folder / "char_channel_lin.txt", 1)
     logarithmic = complex_columns(folder / "char_channel_log.txt", 1)
-    channel_fit = fit_channel((linear[0], linear[1][0]), (logarithmic[0], logarithmic[1][0]))
+    linear = (linear[0], linear[1][0])
+    channel_fit = fit_channel(linear, (logarithmic[0], logarithmic[1][0]))
     frequencies, responses, product_error = read_ctle_runs(folder)
     ctle_fits = fit_codes(frequencies, responses)
+    chain_error = max(chain_pulse_error(linear, channel_fit, frequencies, responses[code], ctle_fits[code])
+                      for code in (NOMINAL_CODE, LOWEST_CODE))
     noise = read_noise(folder / "char_ctle_noise.txt")
-    return channel_fit, ctle_fits, noise, product_error
+    return channel_fit, ctle_fits, noise, product_error, chain_error
 
 
-def check_fits(channel_fit, ctle_fits):
+def check_fits(channel_fit, ctle_fits, chain_error):
     problems = []
+    if chain_error > PULSE_LIMIT:
+        problems.append(f"channel and CTLE pulse error {chain_error:.3g} of the peak over {PULSE_LIMIT}")
     if channel_fit.error_db > CHANNEL_LIMIT_DB:
         problems.append(f"channel fit error {channel_fit.error_db:.3g} dB over {CHANNEL_LIMIT_DB} dB")
     if channel_fit.pulse_error > PULSE_LIMIT:
@@ -591,8 +616,9 @@ def check_fits(channel_fit, ctle_fits):
     return problems
 
 
-def figures(channel_fit, ctle_fits, noise, product_error):
+def figures(channel_fit, ctle_fits, noise, product_error, chain_error):
     result = {
+        "char_chain_pulse_error_pct": 100 * chain_error,
         "char_channel_delay_ps": channel_fit.delay * 1e12,
         "char_channel_poles": sum(2 if pole.imag else 1 for pole in channel_fit.poles),
         "char_channel_fit_error_db": channel_fit.error_db,
@@ -623,9 +649,9 @@ def characterise(env, folder):
     started = time.process_time()
     usage = os.times()
     run_decks(env, folder)
-    channel_fit, ctle_fits, noise, product_error = fit_blocks(folder)
-    problems = check_fits(channel_fit, ctle_fits)
-    values = figures(channel_fit, ctle_fits, noise, product_error)
+    channel_fit, ctle_fits, noise, product_error, chain_error = fit_blocks(folder)
+    problems = check_fits(channel_fit, ctle_fits, chain_error)
+    values = figures(channel_fit, ctle_fits, noise, product_error, chain_error)
     after = os.times()
     values["char_cpu_s"] = (time.process_time() - started + after.children_user - usage.children_user
                             + after.children_system - usage.children_system)

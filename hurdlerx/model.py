@@ -125,7 +125,10 @@ def lane_figures(env, params, codes, folder, model_pulse):
     rxmodel = module("rxmodel")
     if not hasattr(lane, "run"):
         raise BenchError("hurdlerx.lane has no run(env, folder, codes) in this tree")
-    result = lane.run(dict(os.environ, **env), folder, codes)
+    try:
+        result = lane.run(dict(os.environ, **env), folder, codes)
+    except SystemExit as error:
+        raise BenchError(f"transistor lane: {error}") from None
     figures = dict(result["figures"])
     time_axis, response, model_ts = model_pulse
 

@@ -86,6 +86,16 @@ def test_one_cursor_raw_ber():
     assert result.raw_ber == pytest.approx(expected, rel=1e-6)
 
 
+def test_raw_ber_holds_rates_far_below_rounding():
+    sigma = 2e-3
+    time_axis, response = flat({0: 0.1})
+    result = budget.budget(time_axis, response, TS, LEVELS, sigma, 0.0, MIDDLE)
+    outer, inner, middle = (1 - 0.675) * 0.1, (0.675 - 0.35) * 0.1, 0.35 * 0.1
+    expected = (2 * ndtr(-outer / sigma) + 2 * ndtr(-inner / sigma) + 2 * ndtr(-middle / sigma)) / 8
+    assert expected < 1e-50
+    assert result.raw_ber == pytest.approx(expected, rel=1e-6)
+
+
 def test_raw_ber_grows_when_a_threshold_moves():
     time_axis, response = flat({0: 0.1})
     centred = budget.budget(time_axis, response, TS, LEVELS, 5e-3, 0.0, MIDDLE).raw_ber
