@@ -9,9 +9,14 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
+# One BLAS thread, set before numpy loads, because the fits slow down many
+# times over when their threads compete with the other benches.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
 
-from hurdlerx import budget, characterise
+import numpy as np  # noqa: E402
+
+from hurdlerx import budget, characterise  # noqa: E402
 
 UI             = characterise.UI
 SYMBOLS        = 2_000_000

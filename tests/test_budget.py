@@ -221,7 +221,7 @@ def test_garbled_noise_and_thresholds_fail():
 # ------------------------------------------------------------------------------
 
 def test_isi_distribution_matches_pychopmarg():
-    probability_module = pytest.importorskip("pychopmarg.utility.probability")
+    from pychopmarg.utility import probability as probability_module
     cursors = np.array([0.031, -0.012, 0.007, 0.004, -0.0025, 0.0015])
     step = 1e-5
     grid = np.arange(-6000, 6001) * step
