@@ -236,3 +236,27 @@ def test_isi_distribution_matches_pychopmarg():
     ani_theirs = budget.noise_at(grid, theirs, sigma, 1e-6)
     ani_mine = budget.noise_at(values, ours, sigma, 1e-6)
     assert ani_mine == pytest.approx(ani_theirs, rel=1e-3)
+
+
+def test_cursors_and_slopes_match_pychopmarg_on_the_same_pulse():
+    from pychopmarg.utility import probability as probability_module
+
+    time_axis, response = triangle({-1: 0.01, 0: 0.1, 1: 0.03, 2: -0.012, 3: 0.005}, slope_span=50e-12)
+    per_ui = int(round(UI / STEP))
+    sample = TS - 10e-12
+    index, samples, slopes = budget.cursors(time_axis, response, sample)
+    cursor = int(round(sample / STEP))
+    theirs = probability_module.calc_hJ(response, cursor, per_ui)
+    first = cursor % per_ui
+    their_samples = response[first::per_ui]
+    their_index = (np.arange(their_samples.size) * per_ui + first - cursor) // per_ui
+    compared = 0
+    for k, value, slope in zip(index, samples, slopes):
+        found = np.nonzero(their_index[:theirs.size] == k)[0]
+        if found.size == 0:
+            continue
+        position = int(found[0])
+        compared += 1
+        assert value == pytest.approx(their_samples[position], abs=1e-12)
+        assert slope * UI == pytest.approx(theirs[position], rel=1e-6, abs=1e-9)
+    assert compared >= index.size - 1 and compared > 8
