@@ -49,7 +49,8 @@ LOWEST_CODE         = 0
 # Limits of the fits themselves, so that a poor fit stops the bench
 CHANNEL_LIMIT_DB    = 1.0         # worst magnitude error, 10 MHz to 40 GHz
 PULSE_LIMIT         = 0.02        # worst pulse error, of the pulse peak
-CTLE_LIMIT_DB       = 1.0
+CTLE_LIMIT_DB       = 0.5         # worst magnitude error, 10 MHz to 20 GHz
+CTLE_ERROR_BAND     = (10e6, 20e9)
 
 
 class CharacterisationError(RuntimeError):
@@ -348,14 +349,16 @@ BOUNDS = (np.log(1e6), np.log(1e13))
 DELAY_LIMIT_PS = 20.0
 
 
-def fit_ctle(frequencies, response, band=CHECK_BAND, start=None):
+def fit_ctle(frequencies, response, band=CHECK_BAND, start=None, weight=None):
     """COM-form parameters of one CTLE code.
 
     The form holds one parameter more than the response has, so fz is tied
     to fp1 as in the COM tables, and the HF zero lies at g fz. The stages'
     higher poles are fitted as a pure delay, which the parameter file adds
     to chan_delay. start, an earlier fit, replaces the fixed starting points
-    unless its fit is poorer than its own.
+    unless its fit is poorer than its own. weight, over frequencies, sets
+    how much each point counts (the channel's gain, so that the fit holds
+    where the signal has its energy).
     """
     frequencies = np.asarray(frequencies, dtype=float)
     response = np.asarray(response, dtype=complex)
@@ -367,13 +370,16 @@ def fit_ctle(frequencies, response, band=CHECK_BAND, start=None):
     if inside.sum() < 20:
         raise ValueError("fewer than 20 points inside the fit band")
     f, h = frequencies[inside], response[inside]
+    scale = np.ones(f.size) if weight is None else np.asarray(weight, dtype=float)[inside]
+    if scale.shape != f.shape or not np.isfinite(scale).all() or (scale <= 0).any():
+        raise ValueError("weight must hold one positive number a frequency")
     sign = np.sign(h[0].real)
     if sign == 0:
         raise ValueError("the response has no DC gain")
     h = sign * h
 
     def residual(values):
-        ratio = np.log(_physical(f, values) / h)
+        ratio = scale * np.log(_physical(f, values) / h)
         return np.concatenate([ratio.real, ratio.imag])
 
     def attempt(guess, delay):
@@ -401,19 +407,24 @@ def _result_fit(result, sign, frequencies, response, band):
                   result.x[6] * 1e-12)
     fitted = com_ctle(frequencies, fit.gain, fit.gdc_db, fit.fz, fit.fp1, fit.fp2, fit.gdc2_db, fit.flf)
     fitted = fitted * np.exp(-2j * np.pi * frequencies * fit.delay)
-    fit.error_db = magnitude_error_db(frequencies, response, fitted, band)
+    fit.error_db = magnitude_error_db(frequencies, response, fitted, CTLE_ERROR_BAND)
     return fit
 
 
-def fit_codes(frequencies, responses):
+def ctle_error_db(frequencies, response, fit, band=CHECK_BAND):
+    fitted = com_ctle(frequencies, fit.gain, fit.gdc_db, fit.fz, fit.fp1, fit.fp2, fit.gdc2_db, fit.flf)
+    return magnitude_error_db(frequencies, response, fitted, band)
+
+
+def fit_codes(frequencies, responses, weight=None):
     """Fits of every code, each starting from the fit of its neighbour on the way out from the nominal code."""
-    fits = {NOMINAL_CODE: fit_ctle(frequencies, responses[NOMINAL_CODE])}
+    fits = {NOMINAL_CODE: fit_ctle(frequencies, responses[NOMINAL_CODE], weight=weight)}
     order = sorted(responses, key=lambda code: (abs(code // 4 - NOMINAL_CODE // 4), abs(code % 4 - NOMINAL_CODE % 4)))
     for code in order:
         if code in fits:
             continue
         neighbour = min(fits, key=lambda done: abs(done // 4 - code // 4) + abs(done % 4 - code % 4))
-        fits[code] = fit_ctle(frequencies, responses[code], start=fits[neighbour])
+        fits[code] = fit_ctle(frequencies, responses[code], start=fits[neighbour], weight=weight)
     return fits
 
 
@@ -595,11 +606,13 @@ def fit_blocks(folder):
     linear = (linear[0], linear[1][0])
     channel_fit = fit_channel(linear, (logarithmic[0], logarithmic[1][0]))
     frequencies, responses, product_error = read_ctle_runs(folder)
-    ctle_fits = fit_codes(frequencies, responses)
+    gain = np.abs(rational(frequencies, channel_fit.poles, channel_fit.residues, channel_fit.direct))
+    ctle_fits = fit_codes(frequencies, responses, gain / gain[0])
     chain_error = max(chain_pulse_error(linear, channel_fit, frequencies, responses[code], ctle_fits[code])
                       for code in (NOMINAL_CODE, LOWEST_CODE))
     noise = read_noise(folder / "char_ctle_noise.txt")
-    return channel_fit, ctle_fits, noise, product_error, chain_error
+    wide_error = max(ctle_error_db(frequencies, responses[code], fit) for code, fit in ctle_fits.items())
+    return channel_fit, ctle_fits, noise, product_error, chain_error, wide_error
 
 
 def check_fits(channel_fit, ctle_fits, chain_error):
@@ -612,12 +625,13 @@ def check_fits(channel_fit, ctle_fits, chain_error):
         problems.append(f"channel pulse error {channel_fit.pulse_error:.3g} of the peak over {PULSE_LIMIT}")
     worst = max(fit.error_db for fit in ctle_fits.values())
     if worst > CTLE_LIMIT_DB:
-        problems.append(f"CTLE fit error {worst:.3g} dB over {CTLE_LIMIT_DB} dB")
+        problems.append(f"CTLE fit error {worst:.3g} dB to 20 GHz, over {CTLE_LIMIT_DB} dB")
     return problems
 
 
-def figures(channel_fit, ctle_fits, noise, product_error, chain_error):
+def figures(channel_fit, ctle_fits, noise, product_error, chain_error, wide_error):
     result = {
+        "char_ctle_fit_error_40g_db": wide_error,
         "char_chain_pulse_error_pct": 100 * chain_error,
         "char_channel_delay_ps": channel_fit.delay * 1e12,
         "char_channel_poles": sum(2 if pole.imag else 1 for pole in channel_fit.poles),
@@ -649,9 +663,9 @@ def characterise(env, folder):
     started = time.process_time()
     usage = os.times()
     run_decks(env, folder)
-    channel_fit, ctle_fits, noise, product_error, chain_error = fit_blocks(folder)
+    channel_fit, ctle_fits, noise, product_error, chain_error, wide_error = fit_blocks(folder)
     problems = check_fits(channel_fit, ctle_fits, chain_error)
-    values = figures(channel_fit, ctle_fits, noise, product_error, chain_error)
+    values = figures(channel_fit, ctle_fits, noise, product_error, chain_error, wide_error)
     after = os.times()
     values["char_cpu_s"] = (time.process_time() - started + after.children_user - usage.children_user
                             + after.children_system - usage.children_system)
@@ -661,7 +675,9 @@ def characterise(env, folder):
     slicer_lines = slicer_records(env, folder)
     notes = [f"channel fit error {channel_fit.error_db:.3g} dB (10 MHz to 40 GHz), pulse error "
              f"{100 * channel_fit.pulse_error:.3g} % of the peak",
-             f"CTLE fit error {values['char_ctle_fit_error_db']:.3g} dB; fz is tied to fp1, the HF zero is at g fz",
+             f"CTLE fit weighted by the channel's gain, error {values['char_ctle_fit_error_db']:.3g} dB to 20 GHz "
+             f"and {wide_error:.3g} dB to 40 GHz; fz is tied to fp1, the HF zero is at g fz",
+             f"channel and CTLE pulse error {100 * chain_error:.3g} % of the peak at the nominal and lowest codes",
              f"chan_delay holds the CTLE's excess delay at the nominal code, {values['char_ctle_delay_ps']:.3g} ps "
              f"(over the codes {values['char_ctle_delay_spread_ps']:.3g} ps apart)",
              "CTLE codes are the product of the HF sweep at LF 1 and the LF sweep at HF 7, "
