@@ -370,9 +370,10 @@ def fit_ctle(frequencies, response, band=CHECK_BAND, start=None, weight=None):
     if inside.sum() < 20:
         raise ValueError("fewer than 20 points inside the fit band")
     f, h = frequencies[inside], response[inside]
-    scale = np.ones(f.size) if weight is None else np.asarray(weight, dtype=float)[inside]
-    if scale.shape != f.shape or not np.isfinite(scale).all() or (scale <= 0).any():
+    scale = np.ones(frequencies.size) if weight is None else np.asarray(weight, dtype=float)
+    if scale.shape != frequencies.shape or not np.isfinite(scale).all() or (scale <= 0).any():
         raise ValueError("weight must hold one positive number a frequency")
+    scale = scale[inside]
     sign = np.sign(h[0].real)
     if sign == 0:
         raise ValueError("the response has no DC gain")

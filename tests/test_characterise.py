@@ -241,3 +241,22 @@ def test_characterise_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(char.CharacterisationError):
         char.environment()
+
+
+def test_ctle_fit_refuses_a_garbled_weight():
+    frequencies, response = synthetic()
+    for weight in (np.zeros(frequencies.size), np.ones(3), np.full(frequencies.size, np.nan)):
+        with pytest.raises(ValueError):
+            char.fit_ctle(frequencies, response, weight=weight)
+
+
+def test_chain_pulse_of_exact_fits_has_no_error():
+    linear = np.arange(0, 80e9 + 1, 50e6)
+    logarithmic = np.geomspace(1e6, 8e10, 300)
+    channel_fit = char.ChannelFit(0.45e-9, DIRECT, [TWO_PI * pole for pole in POLES],
+                                  [TWO_PI * residue for residue in RESIDUES], 0.0, 0.0)
+    fit = char.CtleFit(**CTLE, error_db=0.0)
+    ctle = char.com_ctle(logarithmic, **CTLE)
+    assert char.chain_pulse_error((linear, known(linear, 0.45e-9)), channel_fit, logarithmic, ctle, fit) < 2e-3
+    halved = char.CtleFit(**dict(CTLE, gain=CTLE["gain"] / 2), error_db=0.0)
+    assert char.chain_pulse_error((linear, known(linear, 0.45e-9)), channel_fit, logarithmic, ctle, halved) > 0.4
