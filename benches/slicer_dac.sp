@@ -120,7 +120,7 @@ let failed = 0
 * crosses zero. That is the balance point of the master latch in a matched
 * slicer. At DC the preamp pair has settled to the temperature of that input,
 * so the outer thresholds differ from those at 8 GHz by a few mV.
-dc vhalf -0.14 0.14 0.002
+dc vhalf -0.15 0.15 0.002
 let vo = v(xs_none_m32.prep) - v(xs_none_m32.pren)
 let crossing = 1
 meas dc crossing when vo=0

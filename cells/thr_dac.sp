@@ -28,10 +28,10 @@ xqcasn    in    vcas  sumn  vss  npn13G2 Nx=1                   ; at most 0.32 m
 * The LSB current follows the rsil sheet resistance as the preamp Gm does, so
 * the LSB in mV tracks better than either.
 xqref     dref  vbt   eref  vss  npn13G2 Nx=1                   ; unit device at 0.15 mA
-xreref    eref  vss   vss        rsil w=1u l=121.1u             ; about four unit resistors, 870 ohm
+xreref    eref  vss   vss        rsil w=1u l=116.2u             ; about four unit resistors, 835 ohm, trims the LSB to 5 mV
 xmpref    dref  dref  vdd   vdd  sg13_lv_pmos w=10u l=0.5u ng=1 m=4 ad=3.4p as=3.4p pd=20.68u ps=20.68u   ; wide for a low Vsg, keeps xqref out of saturation
 xmpmir    nref  dref  vdd   vdd  sg13_lv_pmos w=10u l=0.5u ng=1 m=4 ad=3.4p as=3.4p pd=20.68u ps=20.68u   ; 1:1 into the NMOS diode
-xmnref    nref  nref  vss   vss  sg13_lv_nmos w=1u l=1u ng=1 m=36 ad=0.34p as=0.34p pd=2.68u ps=2.68u    ; 36 units, sets the LSB at 4 mV
+xmnref    nref  nref  vss   vss  sg13_lv_nmos w=1u l=1u ng=1 m=29 ad=0.34p as=0.34p pd=2.68u ps=2.68u    ; 29 units, sets the LSB at 5 mV
 
 * ------------------------------------------------------------------------------
 * Code inverters

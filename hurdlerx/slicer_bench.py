@@ -1,0 +1,118 @@
+# ==============================================================================
+# slicer_bench.py    slicer offsets before and after trim, one sample
+# ==============================================================================
+"""The slicer bench of signoff: one mismatch sample of the lane's six slicers with the CTLE muted."""
+
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+from hurdlerx import slicer_search as search
+
+TOOL = "slicer"
+
+# ------------------------------------------------------------------------------
+# Probe sweep
+# ------------------------------------------------------------------------------
+# The probe reaches the slicer pins at about 0.02 of its own value, so the
+# sweep covers about +-95 mV at the pins in steps of 0.6 mV.
+SWEEP = (-4.8, 4.8, 0.03)
+GAIN_WINDOW = 3e-3
+
+
+def control(vdd):
+    lines = [f"let vdd_level = {vdd}", *search.search_variables()]
+
+    # untrimmed thresholds at code 0
+    lines += search.alter_codes([0] * 6)
+    lines += [f"dc vprobe {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}", f"wrdata untrimmed.txt {' '.join(search.SWEEP_VECTORS)}"]
+
+    # trim search at the muted input
+    lines += search.search_lines()
+    return lines
+
+
+def trim(code, tried, gain, tag):
+    """Trim code by the nearest-code rule and its threshold against the muted input.
+
+    Near balance the master output is the gain times the input less the
+    threshold, so each tried code's threshold follows from its master output.
+    """
+    if code not in tried or code + 1 not in tried:
+        raise search.MeasureError(f"slicer {tag}: the search ended at code {code}, at the end of the DAC range")
+    below = -tried[code] / gain
+    above = -tried[code + 1] / gain
+    return search.nearest_code(code, below, code + 1, above, 0.0)
+
+
+def evaluate(folder, log):
+    """Offsets of the six slicers against the muted CTLE output, before and after trim."""
+    sweep = search.read_sweep(folder / "untrimmed.txt")
+    found = search.search_result(log)
+    result = {"mute_input": [search.input_at_zero(sweep, phase) for phase in (0, 1)], "slicers": []}
+    for index in range(6):
+        phase, _ = search.SLICERS[index]
+        tag = search.name(index)
+        level = result["mute_input"][phase]
+        pins = search.threshold(sweep, index)
+        gain = search.slope_at(sweep[f"in{phase}"], sweep[f"m{tag}"], pins, GAIN_WINDOW)
+        if gain <= 0:
+            raise search.MeasureError(f"slicer {tag}: the master output falls with the input")
+        code, trimmed = trim(*found[index], gain, tag)
+        result["slicers"].append({"untrimmed": pins - level, "untrimmed_pins": pins, "gain": gain,
+                                  "search": found[index][0], "trim": code, "trimmed": trimmed,
+                                  "trimmed_pins": trimmed + level})
+    return result
+
+
+def report(result):
+    lines = []
+    for phase in (0, 1):
+        lines.append(f"mute_input_{phase}_mv = {1e3 * result['mute_input'][phase]:.4f}")
+    for index, slicer in enumerate(result["slicers"]):
+        tag = search.name(index)
+        lines += [f"offset_untrimmed_{tag}_mv = {1e3 * slicer['untrimmed']:.4f}",
+                  f"trim_code_{tag} = {slicer['trim']}",
+                  f"offset_trimmed_{tag}_mv = {1e3 * slicer['trimmed']:.4f}",
+                  f"threshold_untrimmed_{tag}_mv = {1e3 * slicer['untrimmed_pins']:.4f}",
+                  f"threshold_trimmed_{tag}_mv = {1e3 * slicer['trimmed_pins']:.4f}",
+                  f"master_gain_{tag} = {slicer['gain']:.3f}"]
+    lines.append(f"offset_untrimmed_mv = {1e3 * max(abs(s['untrimmed']) for s in result['slicers']):.4f}")
+    lines.append(f"offset_trimmed_mv = {1e3 * max(abs(s['trimmed']) for s in result['slicers']):.4f}")
+    return lines
+
+
+def main():
+    env = search.environment(TOOL)
+    supplies = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("vdd", "vcc")}
+    if not all(supplies.values()):
+        raise SystemExit(f"{TOOL}: SIGNOFF_VDD or SIGNOFF_VCC not set; run through signoff")
+    folder = Path(env["SIGNOFF_DIR"])
+    start = time.process_time()
+    body = search.front_lines(float(supplies["vcc"]))
+
+    # KLU runs these operating points 2.5 times faster than the default solver
+    # and agreed with it to 1 nV, but it has failed HBT operating points
+    # elsewhere, so the default solver takes over after a failure.
+    try:
+        text = search.deck("* slicer offsets and trim search", env, body + [".option klu"], control(float(supplies["vdd"])))
+        log = search.simulate(folder, "slicer_trim", text, TOOL)
+    except SystemExit as error:
+        print(f"{TOOL}: {error}; rerun with the default solver", file=sys.stderr)
+        text = search.deck("* slicer offsets and trim search", env, body, control(float(supplies["vdd"])))
+        log = search.simulate(folder, "slicer_trim_sparse", text, TOOL)
+    try:
+        result = evaluate(folder, log)
+    except (search.MeasureError, ValueError, FileNotFoundError) as error:
+        raise SystemExit(f"{TOOL}: {error}") from None
+    for line in report(result):
+        print(line)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

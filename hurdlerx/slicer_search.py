@@ -1,0 +1,361 @@
+# ==============================================================================
+# slicer_search.py    slicer decks, threshold crossings and trim search
+# ==============================================================================
+"""Decks of the lane's six slicers and the searches shared by the slicer bench and the characterisation."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from hurdlerx import waves
+
+ROOT = Path(__file__).resolve().parent.parent
+SLICERS = [(phase, level) for phase in (0, 1) for level in range(3)]
+CODE_MIN = -32
+CODE_MAX = 31
+PROBE_OHMS = 10000.0
+
+
+class MeasureError(RuntimeError):
+    """A measurement that could not be made from what the simulation wrote."""
+
+
+def name(index):
+    phase, level = SLICERS[index]
+    return f"{phase}{level}"
+
+
+# ------------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------------
+
+def code_bits(code):
+    """Bits 5 .. 0 of a two's-complement DAC code."""
+    if not CODE_MIN <= code <= CODE_MAX or int(code) != code:
+        raise ValueError(f"DAC code {code} outside {CODE_MIN} .. {CODE_MAX}")
+    word = int(code) & 0x3F
+    return [word >> bit & 1 for bit in range(5, -1, -1)]
+
+
+def binary_search(decide):
+    """The trim rule's binary search: the highest code at which decide(code) is true (output high).
+
+    The threshold rises with the code, so the output is high below the input's
+    code. The first trial is code 0 and six trials settle the code. When even
+    code -32 reads low the result is -32, which the caller must find out of range.
+    """
+    offset = 0
+    trials = []
+    for bit in range(5, -1, -1):
+        trial = offset + (1 << bit)
+        high = bool(decide(trial + CODE_MIN))
+        trials.append((trial + CODE_MIN, high))
+        if high:
+            offset = trial
+    return offset + CODE_MIN, trials
+
+
+def nearest_code(low_code, low_threshold, high_code, high_threshold, level):
+    """Of the two codes about the input level, the one whose threshold lies nearer to it.
+
+    low_threshold must lie at or below the level and high_threshold above it,
+    or the input is outside the DAC's range and no code is chosen.
+    """
+    if high_code != low_code + 1:
+        raise MeasureError(f"codes {low_code} and {high_code} are not neighbours")
+    if not low_threshold <= level < high_threshold:
+        raise MeasureError(f"input {level * 1e3:.2f} mV lies outside the thresholds "
+                           f"{low_threshold * 1e3:.2f} mV (code {low_code}) and "
+                           f"{high_threshold * 1e3:.2f} mV (code {high_code}), out of DAC range")
+    if level - low_threshold <= high_threshold - level:
+        return low_code, low_threshold
+    return high_code, high_threshold
+
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+def rising_crossing(x, y):
+    """x at the one point where y rises through zero, linearly interpolated.
+
+    y must start below zero and end above it with exactly one sign change, so a
+    latch that flips twice or an input range that misses the threshold fails.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 2 or x.shape != y.shape:
+        raise MeasureError("a crossing needs two equal arrays of at least two points")
+    if not (np.isfinite(x).all() and np.isfinite(y).all()):
+        raise MeasureError("the sweep holds NaN or infinite values")
+    if (np.diff(x) <= 0).any():
+        raise MeasureError("the sweep variable is not increasing")
+    positive = y > 0
+    changes = np.nonzero(positive[1:] != positive[:-1])[0]
+    if changes.size == 0:
+        raise MeasureError(f"no crossing between {x[0]:.4g} and {x[-1]:.4g}")
+    if changes.size > 1:
+        raise MeasureError(f"{changes.size} crossings, the decision is not monotonic")
+    index = int(changes[0])
+    if positive[index]:
+        raise MeasureError("the decision falls as the input rises, so its sign is swapped")
+    return float(x[index] + (x[index + 1] - x[index]) * (0 - y[index]) / (y[index + 1] - y[index]))
+
+
+def threshold(data, index, sweep="v-sweep"):
+    """Differential input at the slicer pins at which the master latch balances."""
+    phase, _ = SLICERS[index]
+    pins = data[f"in{phase}"]
+    at = rising_crossing(data[sweep], data[f"m{name(index)}"])
+    return float(np.interp(at, data[sweep], pins))
+
+
+def input_at_zero(data, phase, sweep="v-sweep"):
+    """Differential input at the slicer pins with the probe at zero, the muted CTLE's own output."""
+    axis = data[sweep]
+    if not axis[0] <= 0 <= axis[-1]:
+        raise MeasureError("the probe sweep does not include zero")
+    return float(np.interp(0.0, axis, data[f"in{phase}"]))
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def environment(tool):
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    missing = [key for key in names if not os.environ.get(key)]
+    if missing:
+        raise SystemExit(f"{tool}: {', '.join(missing)} not set; run through signoff")
+    return {key: os.environ[key] for key in names}
+
+
+def simulate(folder, deck_name, text, tool):
+    """Run one deck in folder and return its log; any ngspice error ends the run."""
+    folder = Path(folder)
+    path = folder / f"{deck_name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = done.stdout + done.stderr
+    (folder / f"{deck_name}.log").write_text(log)
+    bad = [line for line in log.split("\n")
+           if line.strip().lower().startswith(("error", "fatal")) or "Timestep too small" in line
+           or "aborted" in line or "doAnalyses" in line]
+    if done.returncode != 0 or bad:
+        raise SystemExit(f"{tool}: ngspice failed in {deck_name}: {bad[:3] or done.returncode}")
+    return log
+
+
+def figures(log, names):
+    """Values printed as 'name = number'; a missing or unreadable one fails."""
+    found = {}
+    for line in log.split("\n"):
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match[1] in names:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasureError(f"{match[1]} is not a number: {match[2]}") from None
+    missing = [key for key in names if key not in found]
+    if missing:
+        raise MeasureError(f"not printed: {', '.join(missing)}")
+    bad = [key for key in names if not np.isfinite(found[key])]
+    if bad:
+        raise MeasureError(f"not finite: {', '.join(bad)}")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Lane slicers with the CTLE muted
+# ------------------------------------------------------------------------------
+
+SWEEP_VECTORS = [f"v(out{phase}p)-v(out{phase}n)" for phase in (0, 1)]
+SWEEP_VECTORS += [f"v(xs{name(index)}.mp)-v(xs{name(index)}.mn)" for index in range(6)]
+SWEEP_NAMES = ["in0", "in1"] + [f"m{name(index)}" for index in range(6)]
+
+
+def read_sweep(path):
+    data = waves.read(path, SWEEP_NAMES, scale="v-sweep")
+    return data
+
+
+def front_lines(vcc, pedestal=False, mute=True, clocks="static"):
+    """The lane's CTLE and six slicers, each slicer on its own code bus, with bench supplies and a probe.
+
+    The probe drives both phase groups' outputs through 10 kohm a side from a
+    differential source at the outputs' common mode. At zero it draws almost
+    no current, so the slicers see the muted CTLE alone.
+    With clocks static every master latch is held transparent, so its outputs
+    follow the preamp and balance exactly at the slicer's input offset.
+    """
+    lines = [
+        "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vvss vss 0 0",
+        "iiref vcc iref 500u", "riref vcc iref 100k",
+        "xbias iref vbt vcc vss bias",
+        "vzero zero 0 0", f"vped ped 0 {{{'vdd' if pedestal else 0}}}", f"vmute mute 0 {{{'vdd' if mute else 0}}}",
+        "vhf hfcode 0 {vdd}", "vlf0 lf0 0 {vdd}",
+        "vcore core 0 {vcc-0.6}", "rcorep core corep 50", "rcoren core coren 50",
+        "xwcorep corep vss cparasitic c=6f", "xwcoren coren vss cparasitic c=6f",
+        "xhf corep coren hfp hfn hfcode hfcode hfcode vbt vcc vdd vss ctle_hf",
+        "xwhfp hfp vss cparasitic c=20f", "xwhfn hfn vss cparasitic c=20f",
+        "xlf hfp hfn out0p out0n out1p out1n zero lf0 mute vbt vcc vdd vss ctle_lf",
+    ]
+    for phase in (0, 1):
+        lines += [f"xwout{phase}p out{phase}p vss cparasitic c=20f", f"xwout{phase}n out{phase}n vss cparasitic c=20f"]
+    lines += ["vprobecm probecm 0 {vcc-0.217}", "vprobe probep probecm 0", "eprobe proben probecm probep probecm -1"]
+    for phase in (0, 1):
+        lines += [f"rprobe{phase}p probep out{phase}p {PROBE_OHMS:g}", f"rprobe{phase}n proben out{phase}n {PROBE_OHMS:g}"]
+
+    if clocks == "static":
+        lines += ["vclockhigh clockhigh 0 1.6", "vclocklow clocklow 0 1.35"]
+    for index in range(6):
+        tag = name(index)
+        if clocks == "static":
+            lines += [f"rck{tag}p clocklow c{tag}p 50", f"rck{tag}n clockhigh c{tag}n 50"]
+        else:
+            phase, _ = SLICERS[index]
+            first, second = ("ckp", "ckn") if phase == 0 else ("ckn", "ckp")
+            lines += [f"rck{tag}p {first} c{tag}p 50", f"rck{tag}n {second} c{tag}n 50"]
+        lines += [f"xwc{tag}p c{tag}p vss cparasitic c=40f", f"xwc{tag}n c{tag}n vss cparasitic c=40f"]
+        lines += [f"vth{tag}_{bit} th{tag}_{bit} 0 0" for bit in range(6)]
+
+    for index in range(6):
+        phase, level = SLICERS[index]
+        tag = name(index)
+        up = "ped" if level == 2 else "zero"
+        down = "ped" if level == 0 else "zero"
+        bits = " ".join(f"th{tag}_{bit}" for bit in range(5, -1, -1))
+        lines.append(f"xs{tag} out{phase}p out{phase}n c{tag}p c{tag}n t{tag}p t{tag}n {bits} {up} {down} "
+                     "vbt vcc vdd vss slicer")
+        lines += [f"xwt{tag}p t{tag}p vss cparasitic c=20f", f"xwt{tag}n t{tag}n vss cparasitic c=20f"]
+    for phase in (0, 1):
+        lines += [f"xdec{phase} t{phase}0p t{phase}0n t{phase}1p t{phase}1n t{phase}2p t{phase}2n "
+                  f"msb{phase}p msb{phase}n lsb{phase}p lsb{phase}n vbt vcc vss gray_dec"]
+        lines += [f"xw{bit}{phase}{side} {bit}{phase}{side} vss cparasitic c=30f"
+                  for bit in ("msb", "lsb") for side in "pn"]
+
+    # every latch starts in one state, or the operating point stalls at the metastable point
+    for index in range(6):
+        tag = name(index)
+        lines.append(f".nodeset v(xs{tag}.mp)={vcc:.4g} v(xs{tag}.mn)={vcc - 0.25:.4g} "
+                     f"v(t{tag}p)={vcc:.4g} v(t{tag}n)={vcc - 0.25:.4g}")
+
+    # The muted CTLE leaves its twin sink's emitter on an open switch, and the
+    # operating point does not converge without a guess for that branch.
+    lines.append(" ".join([".nodeset", *(f"v(out{phase}{side})={vcc - 0.2:.4g}" for phase in (0, 1) for side in "pn"),
+                           f"v(hfp)={vcc - 0.24:.4g}", f"v(hfn)={vcc - 0.24:.4g}", f"v(xlf.tw)={vcc:.4g}",
+                           f"v(xlf.ctw)={vcc:.4g}", "v(xlf.etw)=0.3", "v(xlf.stw)=0.3",
+                           *(f"v(xlf.e{phase}{side})={vcc - 0.85:.4g}" for phase in (0, 1) for side in "pn")]))
+    lines.append(".option rshunt=1e10")
+    return lines
+
+
+def alter_codes(codes):
+    """Control lines that set the six code buses from a list of six codes."""
+    lines = []
+    for index, code in enumerate(codes):
+        for position, bit in zip(range(5, -1, -1), code_bits(code)):
+            lines.append(f"alter vth{name(index)}_{position} dc={'$&vdd_level' if bit else 0}")
+    return lines
+
+
+def word_lines(tag, expression):
+    """Control lines that set one slicer's code bus from an offset-binary word (code + 32)."""
+    lines = [f"let word = {expression}"]
+    for position in range(6):
+        value = f"floor(word/{1 << position}) - 2*floor(word/{2 << position})"
+        if position == 5:
+            value = f"1 - ({value})"
+        lines.append(f"let level = vdd_level*({value})")
+        lines.append(f"alter vth{tag}_{position} dc=$&level")
+    return lines
+
+
+def search_variables():
+    """Control vectors of the search, made before the first analysis so that every plot sees them."""
+    lines = ["let word = 0", "let level = 0", "let high = 0", "let code = 0", "let master = 0"]
+    for index in range(6):
+        lines += [f"let word{name(index)} = 0", f"let trial{name(index)} = 0"]
+    return lines
+
+
+def search_lines():
+    """Control lines of the trim search, all six slicers side by side at the muted input.
+
+    Each step sets every slicer's trial code from its own offset-binary word,
+    finds the operating point and keeps the trial where the output is high.
+    Every trial and decision is printed, so that the rule can be replayed.
+    """
+    lines = []
+    for bit in range(5, -1, -1):
+        for index in range(6):
+            tag = name(index)
+            lines.append(f"let trial{tag} = word{tag} + {1 << bit}")
+            lines += word_lines(tag, f"trial{tag}")
+        lines.append("op")
+        for index in range(6):
+            tag = name(index)
+            lines.append(f"let master = v(xs{tag}.mp) - v(xs{tag}.mn)")
+            lines.append("let high = master gt 0")
+            lines.append(f"let code = trial{tag} - 32")
+            lines.append(f"echo \"search_{bit}_{tag}_master = $&master\"")
+            lines.append(f"echo \"search_{bit}_{tag}_code = $&code\"")
+            lines.append(f"echo \"search_{bit}_{tag}_high = $&high\"")
+            lines.append(f"let word{tag} = word{tag} + (trial{tag} - word{tag})*high")
+    for index in range(6):
+        tag = name(index)
+        lines.append(f"let code = word{tag} - 32")
+        lines.append(f"echo \"search_code_{tag} = $&code\"")
+    return lines
+
+
+def search_result(log):
+    """Replays the printed search through binary_search.
+
+    Returns, for each slicer, the found code and a dict of every tried code
+    with the master latch's differential output there.
+    """
+    fields = ("code", "high", "master")
+    keys = [f"search_{bit}_{name(index)}_{field}" for bit in range(6) for index in range(6) for field in fields]
+    keys += [f"search_code_{name(index)}" for index in range(6)]
+    values = figures(log, keys)
+    result = []
+    for index in range(6):
+        tag = name(index)
+        tried = {}
+        for bit in range(6):
+            code = int(values[f"search_{bit}_{tag}_code"])
+            master = values[f"search_{bit}_{tag}_master"]
+            if (master > 0) != (values[f"search_{bit}_{tag}_high"] > 0.5):
+                raise MeasureError(f"slicer {tag}: decision and master output disagree at code {code}")
+            tried[code] = master
+
+        def decide(code):
+            if code not in tried:
+                raise MeasureError(f"slicer {tag}: the search never tried code {code}")
+            return tried[code] > 0
+
+        replayed, _ = binary_search(decide)
+        if replayed != int(values[f"search_code_{tag}"]):
+            raise MeasureError(f"slicer {tag}: search ended at {values[f'search_code_{tag}']}, the rule gives {replayed}")
+        result.append((replayed, tried))
+    return result
+
+
+def slope_at(x, y, at, half_width):
+    """Least-squares slope of y against x over at +- half_width."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    window = np.abs(x - at) <= half_width
+    if window.sum() < 3:
+        raise MeasureError(f"fewer than three points within {half_width:.3g} of {at:.4g}")
+    return float(np.polyfit(x[window], y[window], 1)[0])
+
+
+def deck(title, env, body, control, header=None):
+    return "\n".join([title, f".include {header or env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+                      *body, ".control", "set num_threads=1", *control, "quit", ".endc", ".end", ""])
