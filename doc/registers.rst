@@ -63,7 +63,8 @@ fixed by the start states of the dividers. The checker finds ``r`` while it
 synchronises. It compares the 128 MSBs of each word, reordered for all four
 rotations at once, with the expected Gray-coded PRBS7 (x^7 + x^6 + 1), and
 slips the generator by one symbol after every word that matches under no
-rotation. Four further matching words put it in sync. The same rotation
+rotation. The compare runs one word behind the generator, so the word that
+follows a slip is not judged. Four further matching words put it in sync. The same rotation
 then orders ``word``, and symbol errors are counted while locked.
 
 1.4 Sequence
@@ -107,12 +108,17 @@ phase. The window opens at the first even symbol at PRBS7 pattern position
 0, so each step counts the same 2048 pattern positions and the expected
 count above each slicer is the same number every step. The generator counts
 it on the expected symbols of that window. A count is in band when it lies
-within 4 of the expected count. A step takes about 30 ``clk125`` cycles
-(240 ns) with its handshakes.
+within 4 of the expected count. A step takes about 31 ``clk125`` cycles
+(250 ns) with its handshakes.
 
-Slicers are read through the Gray word. While t0 is counted, t2 is parked
-at +31 so that the LSB is t0. While t2 is counted, t0 is parked at -32 so
-that the LSB is the inverse of t2. The MSB is t1.
+Slicers are read through the Gray word, and the slicers that are not
+counted are parked at full scale. In trim, t2 is parked at +31 while t0 and
+t1 are counted, so that the LSB is t0, and t0 is parked at -32 while t2 is
+counted, so that the LSB is the inverse of t2. The MSB is t1. In the search,
+t0 and t1 are counted with t2 at +31, and t2 with t0 and t1 at -32. There
+the thresholds stay in order, and t0 and t2 are read from the thermometer
+decode of the Gray word (t0 is MSB or LSB, t2 is MSB and not LSB), which
+stays right when a large symbol passes a parked threshold.
 
 1.6 Offset trim
 ---------------
@@ -137,15 +143,18 @@ first run of in-band codes gives each slicer's low and high edge. The other
 31 codes follow in the order 28, 30, 31, then HF 6 down to HF 0 with each
 row taken in the direction that keeps consecutive codes adjacent (27 to 24,
 20 to 23, 19 to 16, and so on). At each of them every slicer starts at the
-previous open code's centre. If a slicer is out of band there, the code
+previous open code's centres. If a slicer is out of band there, the code
 scores a width of zero and the search moves on. Otherwise each edge is
 found by stepping outward until the count leaves its band. An edge still in
 band at the end of the range is held there and flagged. The width of an eye
 is ``high - low + 1`` codes and its centre ``(low + high) / 2``, rounded
 down.
 
-The code with the widest worst eye of the six is kept, the earlier on a
-tie, and its centres plus the trims are applied in ``APPLY``. If the kept
+A code whose worst eye is narrower than three codes scores zero as well.
+Inside a closed eye the misreads of both directions can cancel, which
+leaves the count in band at one or two codes. The code with the widest
+worst eye of the six is kept, the earlier on a tie, and its centres plus
+the trims are applied in ``APPLY``. If the kept
 code has a flagged edge, training ends in ``TIMEOUT_SEARCH`` with the
 slicer's index, and if no code has an open worst eye it ends in
 ``ERROR_NO_EYE``. A typical search takes 128 steps at the nominal code and

@@ -20,7 +20,7 @@ module threshold_search (
     output logic [2:0]  fail_slicer,
     output logic [4:0]  kept_code,
     output logic [6:0]  kept_width,
-    output logic [41:0] kept_centre,
+    output logic [35:0] kept_codes,
     output logic [41:0] kept_low,
     output logic [41:0] kept_high,
     output logic [5:0]  kept_low_full,
@@ -30,7 +30,8 @@ module threshold_search (
     output logic [5:0]  nominal_open
 );
 
-    localparam int BAND = 4;
+    localparam int BAND      = 4;
+    localparam int MIN_WIDTH = 3;
 
     typedef enum logic [3:0] {
         IDLE,
@@ -39,6 +40,8 @@ module threshold_search (
         DOWN_SETUP,
         UP_SETUP,
         PASS_END,
+        RANK,
+        WEIGH,
         SCORE,
         NEXT_CODE,
         FINISH
@@ -71,9 +74,22 @@ module threshold_search (
     logic              finished     [6];
     logic              in_band      [6];
     logic [6:0]        width        [6];
+    logic [6:0]        width_q      [6];
+    logic signed [6:0] centre_q     [6];
+    logic [6:0]        narrowest    [3];
+    logic [6:0]        score_q;
     logic [5:0]        active;
     logic              pass_b;
     logic [6:0]        worst;
+    logic [6:0]        score;
+    logic              outside;
+    logic              down_done;
+    logic              up_done;
+    logic              low_at_limit;
+    logic              high_at_limit;
+    logic              kept_out_of_range;
+    logic [2:0]        kept_out_slicer;
+    logic signed [6:0] kept_centre  [6];
 
     // ---------------------------------------------------------------------------
     // CTLE code order
@@ -134,15 +150,50 @@ module threshold_search (
             else if (i % 3 == 2 && !pass_b) written = 7'sd31;
             else if (pass_b)                written = -7'sd32;
             else                            written = clamp(8'(centre[i]) + 8'(trim[i]));
-            codes[6*i +: 6] = 6'(written);
+            codes[6*i +: 6]      = 6'(written);
+            kept_codes[6*i +: 6] = 6'(clamp(8'(kept_centre[i]) + 8'(trim[i])));
         end
     end
 
+    // Widths and centres are registered in RANK and the score in WEIGH, to keep
+    // the comparison chain out of a single clk125 cycle.
     always_comb begin
-        worst = 7'd64;
-        for (int i = 0; i < 6; i++)
-            if (width[i] < worst) worst = width[i];
+        for (int pair = 0; pair < 3; pair++)
+            narrowest[pair] = (width_q[2*pair] < width_q[2*pair+1]) ? width_q[2*pair] : width_q[2*pair+1];
+        worst = (narrowest[0] < narrowest[1]) ? narrowest[0] : narrowest[1];
+        if (narrowest[2] < worst) worst = narrowest[2];
         if (closed) worst = 7'd0;
+    end
+
+    // Inside a closed eye, misreads of both directions can cancel and leave
+    // the count in band at one or two codes, so narrower eyes score zero.
+    assign score = (worst < 7'(MIN_WIDTH)) ? 7'd0 : worst;
+
+    // A slicer stops stepping when it leaves its band or reaches its limit, and
+    // a pass needs no step when every origin already sits at a limit.
+    always_comb begin
+        outside           = 1'b0;
+        down_done         = 1'b1;
+        up_done           = 1'b1;
+        low_at_limit      = 1'b1;
+        high_at_limit     = 1'b1;
+        kept_out_of_range = 1'b0;
+        kept_out_slicer   = '0;
+        for (int i = 0; i < 6; i++) begin
+            if (active[i]) begin
+                if (!in_band[i]) outside = 1'b1;
+                if (!finished[i] && in_band[i] && code[i] != limit_low[i])  down_done = 1'b0;
+                if (!finished[i] && in_band[i] && code[i] != limit_high[i]) up_done   = 1'b0;
+                if (origin[i] != limit_low[i])  low_at_limit  = 1'b0;
+                if (origin[i] != limit_high[i]) high_at_limit = 1'b0;
+            end
+        end
+        for (int i = 5; i >= 0; i--) begin
+            if (kept_low_full[i] || kept_high_full[i]) begin
+                kept_out_of_range = 1'b1;
+                kept_out_slicer   = 3'(i);
+            end
+        end
     end
 
     assign step_start = (state == REQUEST);
@@ -166,7 +217,6 @@ module threshold_search (
             fail_slicer    <= '0;
             kept_code      <= '0;
             kept_width     <= '0;
-            kept_centre    <= '0;
             kept_low       <= '0;
             kept_high      <= '0;
             kept_low_full  <= '0;
@@ -174,17 +224,21 @@ module threshold_search (
             nominal_low    <= '0;
             nominal_high   <= '0;
             nominal_open   <= '0;
+            score_q        <= '0;
             for (int i = 0; i < 6; i++) begin
-                code[i]      <= '0;
-                origin[i]    <= '0;
-                centre[i]    <= '0;
-                low[i]       <= '0;
-                high[i]      <= '0;
-                low_full[i]  <= 1'b0;
-                high_full[i] <= 1'b0;
-                entered[i]   <= 1'b0;
-                left_band[i] <= 1'b0;
-                finished[i]  <= 1'b0;
+                width_q[i]     <= '0;
+                centre_q[i]    <= '0;
+                kept_centre[i] <= '0;
+                code[i]        <= '0;
+                origin[i]      <= '0;
+                centre[i]      <= '0;
+                low[i]         <= '0;
+                high[i]        <= '0;
+                low_full[i]    <= 1'b0;
+                high_full[i]   <= 1'b0;
+                entered[i]     <= 1'b0;
+                left_band[i]   <= 1'b0;
+                finished[i]    <= 1'b0;
             end
         end else begin
             done <= 1'b0;
@@ -244,21 +298,15 @@ module threshold_search (
                             end
 
                             AT_CENTRE: begin
-                                logic outside;
-                                outside = 1'b0;
-                                for (int i = 0; i < 6; i++)
-                                    if (active[i] && !in_band[i]) outside = 1'b1;
                                 if (outside) begin
                                     closed <= 1'b1;
-                                    state  <= SCORE;
+                                    state  <= RANK;
                                 end else begin
                                     state  <= DOWN_SETUP;
                                 end
                             end
 
                             DOWN: begin
-                                logic all_finished;
-                                all_finished = 1'b1;
                                 for (int i = 0; i < 6; i++) begin
                                     if (active[i] && !finished[i]) begin
                                         if (!in_band[i]) begin
@@ -270,18 +318,15 @@ module threshold_search (
                                             low_full[i] <= 1'b1;
                                             finished[i] <= 1'b1;
                                         end else begin
-                                            code[i]      <= code[i] - 7'sd1;
-                                            all_finished = 1'b0;
+                                            code[i]     <= code[i] - 7'sd1;
                                         end
                                     end
                                 end
-                                if (all_finished) state <= UP_SETUP;
-                                else              state <= REQUEST;
+                                if (down_done) state <= UP_SETUP;
+                                else           state <= REQUEST;
                             end
 
                             default: begin
-                                logic all_finished;
-                                all_finished = 1'b1;
                                 for (int i = 0; i < 6; i++) begin
                                     if (active[i] && !finished[i]) begin
                                         if (!in_band[i]) begin
@@ -294,20 +339,17 @@ module threshold_search (
                                             finished[i]  <= 1'b1;
                                         end else begin
                                             code[i]      <= code[i] + 7'sd1;
-                                            all_finished = 1'b0;
                                         end
                                     end
                                 end
-                                if (all_finished) state <= PASS_END;
-                                else              state <= REQUEST;
+                                if (up_done) state <= PASS_END;
+                                else         state <= REQUEST;
                             end
                         endcase
                     end
                 end
 
                 DOWN_SETUP: begin
-                    logic all_finished;
-                    all_finished = 1'b1;
                     phase <= DOWN;
                     for (int i = 0; i < 6; i++) begin
                         if (active[i]) begin
@@ -319,17 +361,14 @@ module threshold_search (
                             end else begin
                                 code[i]     <= origin[i] - 7'sd1;
                                 finished[i] <= 1'b0;
-                                all_finished = 1'b0;
                             end
                         end
                     end
-                    if (all_finished) state <= UP_SETUP;
+                    if (low_at_limit) state <= UP_SETUP;
                     else              state <= REQUEST;
                 end
 
                 UP_SETUP: begin
-                    logic all_finished;
-                    all_finished = 1'b1;
                     phase <= UP;
                     for (int i = 0; i < 6; i++) begin
                         if (active[i]) begin
@@ -340,12 +379,11 @@ module threshold_search (
                             end else begin
                                 code[i]     <= origin[i] + 7'sd1;
                                 finished[i] <= 1'b0;
-                                all_finished = 1'b0;
                             end
                         end
                     end
-                    if (all_finished) state <= PASS_END;
-                    else              state <= REQUEST;
+                    if (high_at_limit) state <= PASS_END;
+                    else               state <= REQUEST;
                 end
 
                 PASS_END: begin
@@ -366,25 +404,38 @@ module threshold_search (
                         end
                         state <= REQUEST;
                     end else begin
-                        state <= SCORE;
+                        state <= RANK;
                     end
                 end
 
+                RANK: begin
+                    for (int i = 0; i < 6; i++) begin
+                        width_q[i]  <= width[i];
+                        centre_q[i] <= 7'((8'(low[i]) + 8'(high[i])) >>> 1);
+                    end
+                    state <= WEIGH;
+                end
+
+                WEIGH: begin
+                    score_q <= score;
+                    state   <= SCORE;
+                end
+
                 SCORE: begin
-                    if (worst > kept_width) begin
+                    if (score_q > kept_width) begin
                         kept_code  <= ctle_code;
-                        kept_width <= worst;
+                        kept_width <= score_q;
                         for (int i = 0; i < 6; i++) begin
-                            kept_centre[7*i +: 7] <= 7'((8'(low[i]) + 8'(high[i])) >>> 1);
-                            kept_low[7*i +: 7]    <= low[i];
-                            kept_high[7*i +: 7]   <= high[i];
-                            kept_low_full[i]      <= low_full[i];
-                            kept_high_full[i]     <= high_full[i];
+                            kept_centre[i]      <= centre_q[i];
+                            kept_low[7*i +: 7]  <= low[i];
+                            kept_high[7*i +: 7] <= high[i];
+                            kept_low_full[i]    <= low_full[i];
+                            kept_high_full[i]   <= high_full[i];
                         end
                     end
                     for (int i = 0; i < 6; i++) begin
-                        if ((order == 5'd0 && entered[i]) || (order != 5'd0 && !closed))
-                            centre[i] <= 7'((8'(low[i]) + 8'(high[i])) >>> 1);
+                        if ((order == 5'd0 && entered[i]) || (order != 5'd0 && score_q != 7'd0))
+                            centre[i] <= centre_q[i];
                         if (order == 5'd0) begin
                             nominal_low[7*i +: 7]  <= low[i];
                             nominal_high[7*i +: 7] <= high[i];
@@ -411,23 +462,13 @@ module threshold_search (
                 end
 
                 FINISH: begin
-                    logic       out_of_range;
-                    logic [2:0] slicer;
-                    out_of_range = 1'b0;
-                    slicer       = '0;
-                    for (int i = 5; i >= 0; i--) begin
-                        if (kept_low_full[i] || kept_high_full[i]) begin
-                            out_of_range = 1'b1;
-                            slicer       = 3'(i);
-                        end
-                    end
                     if (kept_width == 7'd0) begin
                         fail        <= 1'b1;
                         fail_no_eye <= 1'b1;
                         fail_slicer <= '0;
-                    end else if (out_of_range) begin
+                    end else if (kept_out_of_range) begin
                         fail        <= 1'b1;
-                        fail_slicer <= slicer;
+                        fail_slicer <= kept_out_slicer;
                     end else begin
                         done <= 1'b1;
                     end
