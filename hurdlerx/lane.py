@@ -6,13 +6,13 @@
 run() gives the transistor parts to other scripts at any set of codes.
 """
 
+import argparse
 import concurrent.futures
 import math
 import os
 import re
 import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -24,7 +24,8 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 CLOCK = 8e9
 STEP = 1e-12
-LANE_STEP = 4e-12
+PULSE_STEP = 2e-12
+LANE_STEP = 3e-12
 RAMP = 0.5e-9
 
 # ------------------------------------------------------------------------------
@@ -60,8 +61,25 @@ def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VCC", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        raise SystemExit(f"lane: {', '.join(missing)} not set; run through signoff (make lane)")
+        raise SystemExit(f"lane: {', '.join(missing)} not set; run through signoff (make lane) or give --corner")
     return {name: os.environ[name] for name in names}
+
+
+def corner_environment(corner, folder):
+    """The same environment for a run outside signoff, with the header, cells and .spiceinit in folder."""
+    from hurdlerx import spice
+
+    corners = spice.corners()
+    if corner not in corners:
+        raise SystemExit(f"lane: no corner {corner}; the corners are {', '.join(corners)}")
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.spiceinit(folder)
+    (folder / "header.spice").write_text(spice.header(corner))
+    (folder / "cells.spice").write_text(cell_text())
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str((folder / "header.spice").resolve()),
+            "SIGNOFF_NETLIST": str((folder / "cells.spice").resolve()), "SIGNOFF_CORNER": corner,
+            "SIGNOFF_VCC": str(corners[corner]["params"]["vcc"]), "SIGNOFF_VDD": str(corners[corner]["vdd"]),
+            "SPICE_USERINIT_DIR": str(folder.resolve())}
 
 
 def supply_lines(blocks, ramp=False):
@@ -212,8 +230,9 @@ def simulate(folder, name, text, extra=None):
     return ngspice(folder, name, [path.name], extra)[0]
 
 
-def transient(folder, name, text, saves, stop, extra=None):
+def transient(folder, name, text, saves, stop, env):
     """Run a transient deck and return its saved vectors and the run's profile."""
+    extra = {"SPICE_USERINIT_DIR": env["SPICE_USERINIT_DIR"]} if "SPICE_USERINIT_DIR" in env else None
     path = folder / f"{name}.sp"
     path.write_text(text)
     raw = folder / f"{name}.raw"
@@ -363,13 +382,13 @@ def pulse_run(env, folder, cm, codes=None):
     mark = int(round(PULSE_START / UI))
     saves = PULSE_SAVES
     vcc = float(env["SIGNOFF_VCC"])
-    analysis = f".tran {STEP} {PULSE_STOP}"
+    analysis = f".tran {PULSE_STEP} {PULSE_STOP}"
     jobs = []
     for name, level in (("pulse", 3), ("baseline", 0)):
         symbols = np.zeros(count, dtype=int)
         symbols[mark] = level
         body = lane_body(symbols, 0.0, cm, front_only=True, vcc=vcc, codes=codes)
-        jobs.append((folder, name, deck(f"* lane {name} run", env, body, analysis, saves), saves, PULSE_STOP))
+        jobs.append((folder, name, deck(f"* lane {name} run", env, body, analysis, saves), saves, PULSE_STOP, env))
 
     # the two runs are independent, one ngspice thread each
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -412,7 +431,7 @@ def lane_run(env, folder, symbols, phase, cm, codes=None):
     # point a step and garbles the output once the step exceeds TSTEP. KLU is
     # safe here since the run starts with uic and has no operating point.
     text = deck("* lane PRBS7 run", env, body, analysis, saves, "acct klu")
-    data, _ = transient(folder, "lane", text, saves, stop)
+    data, _ = transient(folder, "lane", text, saves, stop, env)
     return data, stop
 
 
@@ -478,7 +497,8 @@ def check_branch(pattern, alignment, words, count):
 def run(env, folder, codes=None):
     """Pulse pair, clock phase by h(ts - T) = 0 and the PRBS7 lane at the given codes.
 
-    env holds SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VCC and SIGNOFF_VDD.
+    env holds SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VCC and SIGNOFF_VDD, and
+    SPICE_USERINIT_DIR when the runs need a .spiceinit other than folder's.
     Returns a dict: figures (name to number, as the bench prints them), t and h
     (the transistor pulse response), ts, peak_time and pulse_start (s, on the
     time axis of t), and codes as used.
@@ -558,7 +578,13 @@ def run(env, folder, codes=None):
 # ------------------------------------------------------------------------------
 
 def main():
-    env = environment()
+    parser = argparse.ArgumentParser(description="Transistor lane at the stand-in codes, through signoff or at a corner.")
+    parser.add_argument("--corner", help="run outside signoff at this corner, in build/lane/CORNER")
+    arguments = parser.parse_args()
+    if arguments.corner:
+        env = corner_environment(arguments.corner, ROOT / "build" / "lane" / arguments.corner)
+    else:
+        env = environment()
     started = time.process_time()
     wall = time.monotonic()
     result = run(env, Path(env["SIGNOFF_DIR"]))

@@ -236,3 +236,20 @@ def test_progress_ignores_nan(capsys):
     progress.update(float("nan"))
     progress.update(2e-9)
     assert capsys.readouterr().err.count("pulse at 2.00 of 4.00 ns") == 1
+
+
+# ------------------------------------------------------------------------------
+# Runs outside signoff
+# ------------------------------------------------------------------------------
+
+def test_corner_environment_refuses_an_unknown_corner(tmp_path):
+    with pytest.raises(SystemExit):
+        lane.corner_environment("nokit", tmp_path)
+
+
+def test_corner_environment_of_the_fast_corner(tmp_path):
+    env = lane.corner_environment("fast", tmp_path / "fast")
+    assert (env["SIGNOFF_VCC"], env["SIGNOFF_VDD"], env["SIGNOFF_CORNER"]) == ("2.625", "1.26", "fast")
+    header = (tmp_path / "fast" / "header.spice").read_text()
+    assert "mos_ff" in header and ".temp -20" in header
+    assert "set num_threads=1" in (tmp_path / "fast" / ".spiceinit").read_text()
