@@ -24,9 +24,18 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 CLOCK = 8e9
 STEP = 1e-12
-PULSE_STEP = 2e-12
-LANE_STEP = 3e-12
 RAMP = 0.5e-9
+
+# ------------------------------------------------------------------------------
+# Time steps
+# ------------------------------------------------------------------------------
+# The eye height moves with the largest lane step. Over the same 72 symbols at
+# tt it is 74.7 mV at 2 ps, 72.4 mV at 3 ps and 68.8 mV at 4 ps, and a 10 ps
+# step stops at the end of the supply ramp with timestep too small. The pulse
+# pair stays at 1 ps because a 2 ps pair moves ts 1 ps earlier, and the eye
+# height falls about 10 mV for each picosecond that ts moves early.
+PULSE_STEP = 1e-12
+LANE_STEP = 3e-12
 
 # ------------------------------------------------------------------------------
 # Stand-in codes

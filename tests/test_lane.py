@@ -253,3 +253,14 @@ def test_corner_environment_of_the_fast_corner(tmp_path):
     header = (tmp_path / "fast" / "header.spice").read_text()
     assert "mos_ff" in header and ".temp -20" in header
     assert "set num_threads=1" in (tmp_path / "fast" / ".spiceinit").read_text()
+
+
+def test_run_refuses_bad_codes_and_env_before_any_simulation(tmp_path):
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VCC": "2.5", "SIGNOFF_VDD": "1.2"}
+    with pytest.raises(ValueError):
+        lane.run(env, tmp_path, {"hf": 7, "lf": 1, "thr": [0] * 6, "ped": "yes"})
+    with pytest.raises(SystemExit):
+        lane.run({key: value for key, value in env.items() if key != "SIGNOFF_VDD"}, tmp_path)
+    with pytest.raises(SystemExit):
+        lane.run(dict(env, SIGNOFF_VCC="high"), tmp_path)
+    assert not list(tmp_path.glob("*.sp"))
