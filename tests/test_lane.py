@@ -236,3 +236,31 @@ def test_progress_ignores_nan(capsys):
     progress.update(float("nan"))
     progress.update(2e-9)
     assert capsys.readouterr().err.count("pulse at 2.00 of 4.00 ns") == 1
+
+
+# ------------------------------------------------------------------------------
+# Runs outside signoff
+# ------------------------------------------------------------------------------
+
+def test_corner_environment_refuses_an_unknown_corner(tmp_path):
+    with pytest.raises(SystemExit):
+        lane.corner_environment("nokit", tmp_path)
+
+
+def test_corner_environment_of_the_fast_corner(tmp_path):
+    env = lane.corner_environment("fast", tmp_path / "fast")
+    assert (env["SIGNOFF_VCC"], env["SIGNOFF_VDD"], env["SIGNOFF_CORNER"]) == ("2.625", "1.26", "fast")
+    header = (tmp_path / "fast" / "header.spice").read_text()
+    assert "mos_ff" in header and ".temp -20" in header
+    assert "set num_threads=1" in (tmp_path / "fast" / ".spiceinit").read_text()
+
+
+def test_run_refuses_bad_codes_and_env_before_any_simulation(tmp_path):
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VCC": "2.5", "SIGNOFF_VDD": "1.2"}
+    with pytest.raises(ValueError):
+        lane.run(env, tmp_path, {"hf": 7, "lf": 1, "thr": [0] * 6, "ped": "yes"})
+    with pytest.raises(SystemExit):
+        lane.run({key: value for key, value in env.items() if key != "SIGNOFF_VDD"}, tmp_path)
+    with pytest.raises(SystemExit):
+        lane.run(dict(env, SIGNOFF_VCC="high"), tmp_path)
+    assert not list(tmp_path.glob("*.sp"))
