@@ -562,7 +562,10 @@ def slicer_records(env, folder):
     except ModuleNotFoundError:
         raise CharacterisationError("hurdlerx.slicer_char is not in this tree, so the parameter file "
                                     "has no slicer, dac or clock_to_sample record") from None
-    result = module.characterise_slicers(env, folder)
+    try:
+        result = module.characterise_slicers(env, folder)
+    except SystemExit as error:
+        raise CharacterisationError(f"slicer characterisation: {error}") from None
     text = module.records(result) if hasattr(module, "records") else result
     lines = [line for line in (text.splitlines() if isinstance(text, str) else text) if line.strip()]
     names = [line.split()[0] for line in lines if not line.lstrip().startswith("#")]
