@@ -28,6 +28,16 @@ vcode1    c1    0     0
 vcode0    c0    0     0
 xdac      c5 c4 c3 c2 c1 c0 dacp dacn vbt vcc vdd 0 thr_dac
 
+* ------------------------------------------------------------------------------
+* Second DAC for the full-scale steps, -32 to 31 at 2 ns and back at 27 ns
+* ------------------------------------------------------------------------------
+vstepp    nload stepp 0
+vstepn    nload stepn 0
+vsign     s5    0     pwl(0 1.2 1.975n 1.2 2.025n 0 26.975n 0 27.025n 1.2)
+vrest     s4    0     pwl(0 0 1.975n 0 2.025n 1.2 26.975n 1.2 27.025n 0)
+vddstep   vdd   vddstep 0
+xdacstep  s5 s4 s4 s4 s4 s4 stepp stepn vbt vcc vddstep 0 thr_dac
+
 .control
 set noaskquit
 let delta     = vector(64)
@@ -83,9 +93,30 @@ echo "dac_step_max_lsb = $&step_max"
 
 * supply currents at the last code: the output pair from the load, the
 * divider and reference from vcc and vdd (bias block excluded)
-let dac_out_ua = -1e6*i(vload)
-let dac_vdd_ua = -1e6*i(vdd)
+let dac_out_ua = 1e6*(i(vdacp) + i(vdacn))
+let dac_vdd_ua = -1e6*(i(vdd) + i(vddstep))
 echo "dac_output_ua = $&dac_out_ua"
 echo "dac_vdd_ua = $&dac_vdd_ua"
+
+* ------------------------------------------------------------------------------
+* Settling of the full-scale steps to half a step of the threshold
+* ------------------------------------------------------------------------------
+* Half a code step of the threshold is one LSB of current, because each code
+* moves ip - in by two.
+tran 5p 50n 0 20p
+let step_current = i(vstepp) - i(vstepn)
+meas tran high_end avg step_current from=24n to=25n
+meas tran low_end avg step_current from=49n to=50n
+let band = mean_step/2
+let away_up = abs(step_current - high_end) gt band
+let away_down = abs(step_current - low_end) gt band
+meas tran settle_up when away_up=0.5 fall=last from=2n to=25n
+meas tran settle_down when away_down=0.5 fall=last from=27n to=50n
+let settle_up_ns = 1e9*(settle_up - 2e-9)
+let settle_down_ns = 1e9*(settle_down - 27e-9)
+let full_scale_ua = 1e6*(high_end - low_end)
+echo "dac_full_scale_step_ua = $&full_scale_ua"
+echo "dac_settle_up_ns = $&settle_up_ns"
+echo "dac_settle_down_ns = $&settle_down_ns"
 .endc
 .end

@@ -20,6 +20,7 @@ TOOL = "slicer"
 # sweep covers about +-95 mV at the pins in steps of 0.6 mV.
 SWEEP = (-4.8, 4.8, 0.03)
 GAIN_WINDOW = 3e-3
+LINEAR_LIMIT = 12e-3
 
 
 def control(vdd):
@@ -44,6 +45,9 @@ def trim(code, tried, gain, tag):
         raise search.MeasureError(f"slicer {tag}: the search ended at code {code}, at the end of the DAC range")
     below = -tried[code] / gain
     above = -tried[code + 1] / gain
+    if max(-below, above) > LINEAR_LIMIT:
+        raise search.MeasureError(f"slicer {tag}: codes {code} and {code + 1} lie {below * 1e3:.1f} and "
+                                  f"{above * 1e3:.1f} mV from the input, beyond the master's linear range")
     return search.nearest_code(code, below, code + 1, above, 0.0)
 
 

@@ -93,7 +93,7 @@ PREAMP_VECTORS = [f"v(xs{search.name(index)}.prep)-v(xs{search.name(index)}.pren
 
 def lane_control(corner):
     vectors = " ".join(search.SWEEP_VECTORS + PREAMP_VECTORS)
-    return ["let preamp = 0", "let difference = 0", *code_control(corner),"dc vprobe {} {} {}".format(*WIDE), f"wrdata zero.txt {vectors}",
+    return [f"let vdd_level = {corner.vdd}", "let preamp = 0", "let difference = 0", *code_control(corner),"dc vprobe {} {} {}".format(*WIDE), f"wrdata zero.txt {vectors}",
             f"alter vped dc={corner.vdd}", "dc vprobe {} {} {}".format(*PEDESTAL), f"wrdata pedestal.txt {vectors}"]
 
 
@@ -560,3 +560,35 @@ def records(result):
 def write_records(result, path):
     Path(path).write_text("\n".join(records(result)) + "\n")
     return Path(path)
+
+
+# ------------------------------------------------------------------------------
+# Design runs through signoff or hurdlerx.spice
+# ------------------------------------------------------------------------------
+
+def main():
+    import resource
+    import sys
+    import time
+
+    env = search.environment(TOOL)
+    start = time.process_time()
+    try:
+        result = characterise_slicers(env, Path(env["SIGNOFF_DIR"]) / "slicer_char")
+        path = write_records(result, Path(env["SIGNOFF_DIR"]) / "slicer_records.txt")
+    except (search.MeasureError, ValueError, FileNotFoundError) as error:
+        raise SystemExit(f"{TOOL}: {error}") from None
+    for index, slicer in enumerate(result["slicers"]):
+        for field in ("lsb", "ped", "off_lane", "off_mismatch", "noise", "speed", "clock_to_sample"):
+            scale, unit = (1e12, "ps") if field == "clock_to_sample" else (1e3, "mv")
+            print(f"{field}_{index}_{unit} = {scale * slicer[field]:.4f}")
+    print(f"clock_to_sample_ps = {1e12 * result['clock_to_sample']:.3f}")
+    for name, value in result["figures"].items():
+        print(f"{name} = {value:.4f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {time.process_time() - start + children.ru_utime + children.ru_stime:.1f}")
+    print(f"records: {path}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
