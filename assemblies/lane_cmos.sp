@@ -32,37 +32,38 @@ xwbq7    bq7 vss cparasitic c=10f
 * ------------------------------------------------------------------------------
 * Loads of the other fifteen branches
 * ------------------------------------------------------------------------------
-* Each other demux output drives the followers of its own cml2cmos. Only that
-* input stage is simulated: the followers with their level shift, sinks,
-* replica leg and the two input pairs with their mirrors, device for device as
-* in cml2cmos. The demux output is loaded exactly as in the real branch up to
+* Each other demux output drives the followers of its own cml2cmos, so only
+* that input stage is simulated: followers, level shift, sinks, replica leg and
+* the two input pairs with their mirrors, device for device as in cml2cmos.
+* Each demux output is loaded exactly as the real branch loads it, except for
 * the output inverters, which it sees only through the gate-drain capacitance
 * of the pairs divided by the follower's beta. The inverters and the des8 data
 * input behind them are left out.
 .subckt branch_input inp inn vcc vdd vss
-xqfp    vcc   inp   ep    vss  npn13G2 Nx=1
-xqfn    vcc   inn   en    vss  npn13G2 Nx=1
-xrsp    ep    sp    vss        rppd w=0.5u l=19u
-xrsn    en    sn    vss        rppd w=0.5u l=19u
-xcsp    ep    sp               cap_cmim w=6u l=6u
-xcsn    en    sn               cap_cmim w=6u l=6u
-xmsp    sp    ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
-xmsn    sn    ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
-xqrep   vcc   vcc   erep  vss  npn13G2 Nx=1
-xrrep   erep  ref   vss        rppd w=0.5u l=19u
-xmrep   ref   ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
-xmna    nmir  sn    vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmnb    amp   sp    vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmpm    nmir  nmir  vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmpo    amp   nmir  vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmpa    pmir  sn    vdd   vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpb    amp   sp    vdd   vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmnm    pmir  pmir  vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmno    amp   pmir  vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xqfp    vcc   inp   ep    vss  npn13G2 Nx=1    ; as in cml2cmos
+xqfn    vcc   inn   en    vss  npn13G2 Nx=1    ; as in cml2cmos
+xrsp    ep    sp    vss        rppd w=0.5u l=19u    ; as in cml2cmos
+xrsn    en    sn    vss        rppd w=0.5u l=19u    ; as in cml2cmos
+xcsp    ep    sp               cap_cmim w=6u l=6u    ; as in cml2cmos
+xcsn    en    sn               cap_cmim w=6u l=6u    ; as in cml2cmos
+xmsp    sp    ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u    ; as in cml2cmos
+xmsn    sn    ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u    ; as in cml2cmos
+xqrep   vcc   vcc   erep  vss  npn13G2 Nx=1    ; as in cml2cmos
+xrrep   erep  ref   vss        rppd w=0.5u l=19u    ; as in cml2cmos
+xmrep   ref   ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u    ; as in cml2cmos
+xmna    nmir  sn    vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; as in cml2cmos
+xmnb    amp   sp    vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; as in cml2cmos
+xmpm    nmir  nmir  vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; as in cml2cmos
+xmpo    amp   nmir  vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; as in cml2cmos
+xmpa    pmir  sn    vdd   vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    ; as in cml2cmos
+xmpb    amp   sp    vdd   vdd  sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    ; as in cml2cmos
+xmnm    pmir  pmir  vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; as in cml2cmos
+xmno    amp   pmir  vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; as in cml2cmos
 .ends branch_input
 
-* The fifteen des8 blocks load the three shared clocks with the flop and
-* inverter clock pins that each holds.
+* Each shared clock carries the clock pins of the fifteen other des8 blocks
+* (3, 5 and 9 pins each on clk1g, clk500 and clk250), every pin as the input
+* inverter of a kit flop's clock, lumped with m set to the count.
 .subckt branch_pins clock vdd vss count=1
 xn1 inner clock vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u m={count} ; kit flop clock pin
 xp1 inner clock vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u m={count} ; kit flop clock pin
