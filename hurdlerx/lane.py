@@ -99,7 +99,11 @@ def supply_lines(blocks, ramp=False):
     for block in blocks:
         for rail in BLOCKS[block]:
             lines.append(f"v{rail}_{block} {rail} {rail}_{block} 0")
-    lines.append(f"iiref vcc_bias iref pwl(0 0 {RAMP} 500u)" if ramp else "iiref vcc_bias iref 500u")
+    # The reference current rises only after the supplies stand. Tails biased
+    # during the supply ramp sit in hard saturation under the input common
+    # mode that the channel still holds low, and at slow_cold the kink at the
+    # end of the ramp then stalls the time step.
+    lines.append(f"iiref vcc_bias iref pwl(0 0 {RAMP} 0 {2 * RAMP} 500u)" if ramp else "iiref vcc_bias iref 500u")
     lines.append("riref vcc_bias iref 100k")
     return lines
 
@@ -330,8 +334,9 @@ def latch_states(files, vcc):
 def lane_body(symbols, phase=0.0, cm=1.9, front_only=False, vcc=2.5, ramp=False, files=None, codes=None):
     """Top-level lines of the lane: supplies, codes, transmitter, channel, clock and assemblies.
 
-    With ramp the supplies, the reference current and the common mode of the
-    transmitter and clock rise from zero, for a run that starts with uic.
+    With ramp the supplies and the common mode of the transmitter and clock
+    rise from zero, and the reference current follows once the supplies stand,
+    for a run that starts with uic.
     """
     blocks = FRONT_BLOCKS if front_only else tuple(BLOCKS)
     body = supply_lines(blocks, ramp) + code_lines(codes)

@@ -264,3 +264,26 @@ def test_run_refuses_bad_codes_and_env_before_any_simulation(tmp_path):
     with pytest.raises(SystemExit):
         lane.run(dict(env, SIGNOFF_VCC="high"), tmp_path)
     assert not list(tmp_path.glob("*.sp"))
+
+
+# ------------------------------------------------------------------------------
+# Start-up ramp
+# ------------------------------------------------------------------------------
+
+def pwl_corners(line):
+    values = line.split("pwl(", 1)[1].rstrip(")").split()
+    return [(float(time), value) for time, value in zip(values[0::2], values[1::2])]
+
+
+def test_reference_current_rises_after_the_supplies():
+    lines = lane.supply_lines(["bias"], ramp=True)
+    supply = pwl_corners(next(line for line in lines if line.startswith("vvcc ")))
+    current = pwl_corners(next(line for line in lines if line.startswith("iiref ")))
+    assert supply[-1] == (lane.RAMP, "{vcc}")
+    assert [time for time, _ in current] == pytest.approx([0.0, lane.RAMP, 2 * lane.RAMP])
+    assert [value for _, value in current] == ["0", "0", "500u"]
+
+
+def test_reference_current_is_steady_without_the_ramp():
+    lines = lane.supply_lines(["bias"], ramp=False)
+    assert "iiref vcc_bias iref 500u" in lines
