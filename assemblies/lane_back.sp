@@ -33,20 +33,22 @@ xwl1n  lsb1n vss cparasitic c=30f
 * Divider chain
 * ------------------------------------------------------------------------------
 * The 8 GHz divider clock comes from clk_tree. The first divider has 2-unit
-* followers because it clocks four demux banks and the next divider.
-xdiv4g  dvp dvn i4p i4n q4p q4n vbt vcc_divider vss div2 units=2
+* followers because it clocks four demux banks and the next divider. Its
+* 4.5 um trim caps (about 30 fF) delay I and Q by about 20 ps, which centres
+* the 4 GHz demux level at every corner.
+xdiv4g  dvp dvn i4p i4n q4p q4n vbt vcc_divider vss div2 units=2 trim=4.5u
 xdiv2g  i4p i4n i2p i2n q2p q2n vbt vcc_divider vss div2 units=1
 xdiv1g  i2p i2n i1p i1n q1p q1n vbt vcc_divider vss div2 units=1
 
 * ------------------------------------------------------------------------------
 * Demux banks
 * ------------------------------------------------------------------------------
-* Phase 0 takes c4 = 4 GHz I and c2 = 2 GHz Q, phase 1 takes c4 = 4 GHz Q and
-* c2 = 2 GHz I with p and n swapped, so all four banks share one rotation.
-xbank0m msb0p msb0n i4p i4n q2p q2n s0m0p s0m0n s0m1p s0m1n s0m2p s0m2n s0m3p s0m3n vbt vcc_demux vss demux4
-xbank0l lsb0p lsb0n i4p i4n q2p q2n s0l0p s0l0n s0l1p s0l1n s0l2p s0l2n s0l3p s0l3n vbt vcc_demux vss demux4
-xbank1m msb1p msb1n q4p q4n i2n i2p s1m0p s1m0n s1m1p s1m1n s1m2p s1m2n s1m3p s1m3n vbt vcc_demux vss demux4
-xbank1l lsb1p lsb1n q4p q4n i2n i2p s1l0p s1l0n s1l1p s1l1n s1l2p s1l2n s1l3p s1l3n vbt vcc_demux vss demux4
+* Phase 0 takes c4 = 4 GHz Q with p and n swapped, phase 1 takes c4 = 4 GHz I,
+* and every bank takes c2 = 2 GHz Q, so all four banks share one rotation.
+xbank0m msb0p msb0n q4n q4p q2p q2n s0m0p s0m0n s0m1p s0m1n s0m2p s0m2n s0m3p s0m3n vbt vcc_demux vss demux4
+xbank0l lsb0p lsb0n q4n q4p q2p q2n s0l0p s0l0n s0l1p s0l1n s0l2p s0l2n s0l3p s0l3n vbt vcc_demux vss demux4
+xbank1m msb1p msb1n i4p i4n q2p q2n s1m0p s1m0n s1m1p s1m1n s1m2p s1m2n s1m3p s1m3n vbt vcc_demux vss demux4
+xbank1l lsb1p lsb1n i4p i4n q2p q2n s1l0p s1l0n s1l1p s1l1n s1l2p s1l2n s1l3p s1l3n vbt vcc_demux vss demux4
 
 * ------------------------------------------------------------------------------
 * Demux outputs, 300 um to each cml2cmos

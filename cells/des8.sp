@@ -9,10 +9,11 @@
 * ------------------------------------------------------------------------------
 * Data delay and local clock inversions
 * ------------------------------------------------------------------------------
-* The demux output changes 60 ps after each clk1g edge. Two delay cells move the
-* data edges to about mid-way between the sampling edges at the first flops.
-xdly1   dd1   d      vdd vss  sg13g2_dlygate4sd1_1    ; about 220 ps for the pair
-xdly2   dd    dd1    vdd vss  sg13g2_dlygate4sd1_1
+* The demux outputs change 170 to 200 ps after the 1 GHz divider edge, and the
+* clock reaches clk1g through clk_buf and the heavier cml2cmos about 100 ps
+* after the data reaches d. One delay cell then puts the data edges about
+* mid-way between the sampling edges of the first flops.
+xdly    dd    d      vdd vss  sg13g2_dlygate4sd1_1    ; about 110 ps at tt
 
 xinv1   ck1n  clk1g  vdd vss  sg13g2_inv_1    ; one flop load each
 xinv5   ck5n  clk500 vdd vss  sg13g2_inv_1

@@ -122,6 +122,7 @@ def main():
     print(f"broken = {len(broken)}")
     for line in broken:
         print(f"  {line}")
+    return 1 if broken else 0
 
 
 if __name__ == "__main__":
