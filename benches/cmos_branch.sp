@@ -13,8 +13,9 @@ cmos_branch    2 Gb/s CML streams through cml2cmos and des8, early and late data
 * ------------------------------------------------------------------------------
 * Data edges after the 1 GHz divider edge, both at their L1 sources
 * ------------------------------------------------------------------------------
-* The two branches bracket the spread of the demux outputs against the 1 GHz
-* divider over banks and corners, taken from the clock_demux bench.
+* The demux outputs cross 170 to 197 ps after the 1 GHz divider output on the
+* clock_demux bench. The early and late branches cross about 135 and 225 ps
+* after it, which brackets that spread with about 30 ps to spare either side.
 .param early = 95p
 .param late  = 185p
 

@@ -9,10 +9,10 @@
 * ------------------------------------------------------------------------------
 * Data delay and local clock inversions
 * ------------------------------------------------------------------------------
-* The demux outputs change 170 to 200 ps after the 1 GHz divider edge, and the
-* clock reaches clk1g through clk_buf and the heavier cml2cmos about 100 ps
-* after the data reaches d. One delay cell then puts the data edges about
-* mid-way between the sampling edges of the first flops.
+* The demux outputs change 170 to 197 ps after the 1 GHz divider edge, and
+* the clock path through clk_buf and the heavily loaded cml2cmos is 65 to
+* 100 ps slower than the data path. One delay cell then puts the data edges
+* near the middle between the sampling edges of the first flops.
 xdly    dd    d      vdd vss  sg13g2_dlygate4sd1_1    ; about 110 ps at tt
 
 xinv1   ck1n  clk1g  vdd vss  sg13g2_inv_1    ; one flop load each
