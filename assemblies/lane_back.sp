@@ -35,7 +35,7 @@ xwl1n  lsb1n vss cparasitic c=30f
 * The 8 GHz divider clock comes from clk_tree. The first divider has 2-unit
 * followers because it clocks four demux banks and the next divider. Its
 * 4.5 um trim caps (about 30 fF) delay I and Q by a further 16 ps, which centres
-* the 4 GHz demux level at every corner.
+* the 4 GHz demux level (clock_demux bench at fast, slow and slow_cold).
 xdiv4g  dvp dvn i4p i4n q4p q4n vbt vcc_divider vss div2 units=2 trim=4.5u
 xdiv2g  i4p i4n i2p i2n q2p q2n vbt vcc_divider vss div2 units=1
 xdiv1g  i2p i2n i1p i1n q1p q1n vbt vcc_divider vss div2 units=1
