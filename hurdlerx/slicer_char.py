@@ -15,7 +15,8 @@ from hurdlerx import waves
 TOOL = "slicer_char"
 CLOCK = 8e9
 PERIOD = 1 / CLOCK
-STEP = 0.5e-12
+STEP = 1e-12
+MAX_STEP = 2e-12
 CODES = np.arange(search.CODE_MIN, search.CODE_MAX + 1)
 
 # ------------------------------------------------------------------------------
@@ -34,10 +35,11 @@ CTLE_OHMS = 102.0
 # Clocked runs
 # ------------------------------------------------------------------------------
 SETTLE_CYCLES = 8
-SCAN_OFFSETS = np.arange(-30e-12, 30.5e-12, 1e-12)
+SPEED_SETTLE_CYCLES = 40
+SCAN_OFFSETS = np.arange(-24e-12, 24.5e-12, 1e-12)
 SCAN_SWING = 0.02
-TEST_SPAN = 6e-3
-TEST_STEP = 0.5e-3
+TEST_SPAN = 8e-3
+TEST_STEP = 1e-3
 DATA_LEVELS = (-0.175, -0.061, 0.061, 0.175)
 
 
@@ -292,9 +294,9 @@ def clocked_lines(corner, levels, pedestal_on):
     return base + clock_lines(corner) + probe_lines(corner, levels) + [".option klu"]
 
 
-def edge_time(tag_phase):
-    """Time of the rising zero crossing of a slicer's clock pins in cycle n: first + n periods."""
-    return (PERIOD / 2 if tag_phase else 0.0)
+def edge_time(phase):
+    """Offset of a phase's sampling edges in the clock period, 0 for phase 0 and half a period for phase 1."""
+    return PERIOD / 2 if phase else 0.0
 
 
 def hold(times, values, at, value, edge):
@@ -321,19 +323,22 @@ def scan_levels(ratio, mute):
 
 
 def speed_levels(ratio, mute, thresholds, seed=1):
-    """Per phase, PAM4 data in one cycle of three and a test level held two cycles, stepping across each threshold.
+    """Per phase, random PAM4 data and test levels in turn, the test levels stepping across every threshold.
 
-    thresholds[phase][level] are the DC thresholds at the pins with the pedestals on.
+    thresholds[phase][level] are the DC thresholds at the pins with the
+    pedestals on. The data comes first for five thermal time constants of the
+    data pairs, and the three levels' tests are interleaved, so that every
+    slicer is tested in the heat of the data.
     """
     random = np.random.default_rng(seed)
     steps = np.arange(-TEST_SPAN, TEST_SPAN + TEST_STEP / 2, TEST_STEP)
-    plan = [(level, step) for level in range(3) for step in steps]
+    plan = [(level, step) for step in steps for level in range(3)]
     levels = {}
     for phase in (0, 1):
         start = edge_time(phase) - PERIOD / 2
-        pins = [DATA_LEVELS[value] for value in random.integers(0, 4, SETTLE_CYCLES)]
+        pins = [DATA_LEVELS[value] for value in random.integers(0, 4, SPEED_SETTLE_CYCLES)]
         for level, step in plan:
-            pins += [DATA_LEVELS[random.integers(0, 4)], thresholds[phase][level] + step, thresholds[phase][level] + step]
+            pins += [DATA_LEVELS[random.integers(0, 4)], thresholds[phase][level] + step]
         times, values = [0.0], [(pins[0] - mute[phase]) / ratio[phase]]
         for number, value in enumerate(pins[1:], 1):
             hold(times, values, start + number * PERIOD, (value - mute[phase]) / ratio[phase], 20e-12)
@@ -347,7 +352,7 @@ CLOCKED_VECTORS += [f"v(t{search.name(index)}{side})" for index in range(6) for 
 
 
 def clocked_control(stop, name):
-    return [f"tran {STEP:g} {stop:.6g} 0 {STEP:g}", f"wrdata {name}.txt {' '.join(CLOCKED_VECTORS)}"]
+    return [f"tran {STEP:g} {stop:.6g} 0 {MAX_STEP:g}", f"wrdata {name}.txt {' '.join(CLOCKED_VECTORS)}"]
 
 
 def crossing_times(time_axis, signal, rising=True):
@@ -370,12 +375,12 @@ def decisions(data, index, edges, delay=60e-12):
     return values > 0
 
 
-def clock_edges(data, index, count):
+def clock_edges(data, index, count, settle=SETTLE_CYCLES):
     tag = search.name(index)
     clock = data[f"v(c{tag}p)"] - data[f"v(c{tag}n)"]
     edges = crossing_times(data["time"], clock, rising=True)
     phase, _ = search.SLICERS[index]
-    first = SETTLE_CYCLES * PERIOD + edge_time(phase) - PERIOD / 4
+    first = settle * PERIOD + edge_time(phase) - PERIOD / 4
     edges = edges[edges > first][:count]
     if edges.size < count:
         raise search.MeasureError(f"slicer {tag}: {edges.size} clock edges of {count}")
@@ -421,14 +426,14 @@ def sampling_instant(data, index, plan):
 def speed_thresholds(data, index, plan):
     """Threshold of the slicer's own level at 8 GHz, from the test cycles of the speed run."""
     phase, level = search.SLICERS[index]
-    edges = clock_edges(data, index, 3 * len(plan))
+    edges = clock_edges(data, index, 2 * len(plan), SPEED_SETTLE_CYCLES)
     seen = decisions(data, index, edges)
     pins = data[f"v(out{phase}p)"] - data[f"v(out{phase}n)"]
     tested, high = [], []
     for number, (test_level, _) in enumerate(plan):
         if test_level != level:
             continue
-        cycle = 3 * number + 2
+        cycle = 2 * number + 1
         tested.append(float(np.interp(edges[cycle], data["time"], pins)))
         high.append(seen[cycle])
     return count_threshold(tested, high)
@@ -456,9 +461,19 @@ def count_threshold(levels, high):
 # Characterisation
 # ------------------------------------------------------------------------------
 
+def simulate(folder, name, text, tool):
+    """One run, with KLU where the deck asks for it, and again with the default solver if KLU fails."""
+    try:
+        return search.simulate(folder, name, text, tool)
+    except SystemExit:
+        if ".option klu" not in text:
+            raise
+        return search.simulate(folder, f"{name}_sparse", text.replace(".option klu\n", ""), tool)
+
+
 def run_all(jobs, workers=2):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: search.simulate(*job), jobs))
+        return list(pool.map(lambda job: simulate(*job), jobs))
 
 
 def characterise_slicers(env, folder, seed=1, workers=2):
@@ -509,7 +524,7 @@ def characterise_slicers(env, folder, seed=1, workers=2):
         (runs["scan"], "scan", search.deck("* slicer aperture scan", env, clocked_lines(corner, scan, False),
                                             clocked_control((SETTLE_CYCLES + len(scan_plan) + 1) * PERIOD, "scan")), TOOL),
         (runs["speed"], "speed", search.deck("* slicer thresholds at 8 GHz", env, clocked_lines(corner, speed, True),
-                                              clocked_control((SETTLE_CYCLES + 3 * len(speed_plan) + 1) * PERIOD,
+                                              clocked_control((SPEED_SETTLE_CYCLES + 2 * len(speed_plan) + 1) * PERIOD,
                                                               "speed")), TOOL)], workers)
     currents = dac_currents(logs[0])
     lane_log = (runs["lane_dc"] / "lane_dc.log").read_text()

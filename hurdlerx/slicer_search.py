@@ -179,8 +179,7 @@ SWEEP_NAMES = ["in0", "in1"] + [f"m{name(index)}" for index in range(6)]
 
 
 def read_sweep(path):
-    data = waves.read(path, SWEEP_NAMES, scale="v-sweep")
-    return data
+    return waves.read(path, SWEEP_NAMES, scale="v-sweep")
 
 
 def front_lines(vcc, pedestal=False, mute=True, clocks="static"):
@@ -250,6 +249,9 @@ def front_lines(vcc, pedestal=False, mute=True, clocks="static"):
                            f"v(hfp)={vcc - 0.24:.4g}", f"v(hfn)={vcc - 0.24:.4g}", f"v(xlf.tw)={vcc:.4g}",
                            f"v(xlf.ctw)={vcc:.4g}", "v(xlf.etw)=0.3", "v(xlf.stw)=0.3",
                            *(f"v(xlf.e{phase}{side})={vcc - 0.85:.4g}" for phase in (0, 1) for side in "pn")]))
+
+    # Under KLU the bias block's helper loop failed its operating point without a guess.
+    lines.append(".nodeset v(vbt)=0.958 v(iref)=1.773 v(xbias.eref)=0.112")
     lines.append(".option rshunt=1e10")
     return lines
 

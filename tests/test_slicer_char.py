@@ -240,3 +240,38 @@ def test_records_garbled_input_fails():
     short["slicers"][1]["dac"] = short["slicers"][1]["dac"][:63]
     with pytest.raises(ValueError):
         char.records(short)
+
+
+def synthetic_speed(shifts):
+    """Pins and outputs of ideal phase-0 samplers whose thresholds sit shifts above 113 mV x (-1, 0, 1)."""
+    dc = [[-0.113, 0.0, 0.113], [-0.113, 0.0, 0.113]]
+    levels, plan = char.speed_levels([1.0, 1.0], [0.0, 0.0], dc)
+    count = char.SPEED_SETTLE_CYCLES + 2 * len(plan) + 2
+    time_axis = np.arange(0, count * PERIOD, 0.5e-12)
+    edges = np.arange(0, count) * PERIOD
+    times, values = levels[0]
+    pins = np.interp(time_axis, times, values)
+    data = {"time": time_axis, "v(out0p)": pins / 2, "v(out0n)": -pins / 2}
+    sampled = np.interp(edges, time_axis, pins)
+    index = np.clip(np.searchsorted(edges + 40e-12, time_axis) - 1, 0, len(edges) - 1)
+    clock = np.sin(2 * np.pi * time_axis / PERIOD)
+    for level in range(3):
+        high = np.where(sampled > dc[0][level] + shifts[level], 0.25, -0.25)
+        output = np.where(time_axis < 40e-12, -0.25, high[index])
+        data[f"v(t0{level}p)"], data[f"v(t0{level}n)"] = output / 2, -output / 2
+        data[f"v(c0{level}p)"], data[f"v(c0{level}n)"] = clock / 2, -clock / 2
+    return data, plan
+
+
+def test_speed_thresholds_known_answer_for_each_level():
+    shifts = [-4.2e-3, 0.3e-3, 5.1e-3]
+    data, plan = synthetic_speed(shifts)
+    for level in range(3):
+        found = char.speed_thresholds(data, level, plan)
+        assert found == pytest.approx([-0.113, 0.0, 0.113][level] + shifts[level], abs=0.6e-3)
+
+
+def test_speed_thresholds_beyond_the_test_span_fail():
+    data, plan = synthetic_speed([0.0, 0.0, 12e-3])
+    with pytest.raises(search.MeasureError):
+        char.speed_thresholds(data, 2, plan)
