@@ -98,15 +98,11 @@ def main():
     body = search.front_lines(float(supplies["vcc"]))
 
     # KLU runs these operating points 2.5 times faster than the default solver
-    # and agreed with it to 1 nV, but it has failed HBT operating points
-    # elsewhere, so the default solver takes over after a failure.
-    try:
-        text = search.deck("* slicer offsets and trim search", env, body + [".option klu"], control(float(supplies["vdd"])))
-        log = search.simulate(folder, "slicer_trim", text, TOOL)
-    except SystemExit as error:
-        print(f"{TOOL}: {error}; rerun with the default solver", file=sys.stderr)
-        text = search.deck("* slicer offsets and trim search", env, body, control(float(supplies["vdd"])))
-        log = search.simulate(folder, "slicer_trim_sparse", text, TOOL)
+    # and agreed with it to 1 nV. Where it fails the sample fails, because a
+    # rerun takes five to thirty minutes and signoff voids a run with any
+    # ngspice error in its output.
+    text = search.deck("* slicer offsets and trim search", env, body + [".option klu"], control(float(supplies["vdd"])))
+    log = search.simulate(folder, "slicer_trim", text, TOOL)
     try:
         result = evaluate(folder, log)
     except (search.MeasureError, ValueError, FileNotFoundError) as error:
