@@ -33,7 +33,7 @@ says so and names the part of the work that will.
      - high
      - A search that starts at CTLE code 0 meets a closed eye and times out at its first code.
      - Full sweep at the nominal code, serpentine order, closed eyes score zero.
-     - Not yet covered. The logic bench will hold a closed-eye case.
+     - logic bench, cases closed_low_codes (codes up to HF 3 closed, lock at HF 7), all_codes_closed and outer_eyes_closed (rows logic_failures, logic_cases); row model_locked at every corner.
    * - R4
      - high
      - A 320-bit lane run is too short for 254 compared bits and two whole des8 words.
@@ -43,7 +43,7 @@ says so and names the part of the work that will.
      - medium
      - 1024 symbols are not a whole number of PRBS7 periods, so in-eye counts wander by as much as one ISI pattern moves them.
      - Each count window starts at the checker's sync, with a band of +-4.
-     - Not yet covered. The logic bench will check edge codes against a model pulse.
+     - logic bench, case count_window: the nominal code's edges against the edges worked out from the model's pulse, and the expected count the same every step and within 8 of 1024 (3 - k)/4.
    * - R6
      - medium
      - Followers between ctle_lf and the preamps leave 0.18 V for the preamp tail at slow_cold.
@@ -83,7 +83,7 @@ says so and names the part of the work that will.
      - low
      - A check for unknown values can't fire in two-state Verilator.
      - Unknown values are checked in an Icarus reset bench.
-     - Not yet covered (logic).
+     - Icarus reset test of the logic bench, 466 output checks (row logic_reset_unknowns).
    * - R14
      - low
      - The symbol map used the demux index, an ESD diode to vdd would conduct at the pad, and LTRA or TXL can't carry skin and dielectric loss.

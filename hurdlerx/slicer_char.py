@@ -16,7 +16,7 @@ TOOL = "slicer_char"
 CLOCK = 8e9
 PERIOD = 1 / CLOCK
 STEP = 1e-12
-MAX_STEP = 2e-12
+MAX_STEP = 3e-12
 CODES = np.arange(search.CODE_MIN, search.CODE_MAX + 1)
 
 # ------------------------------------------------------------------------------
@@ -35,11 +35,11 @@ CTLE_OHMS = 102.0
 # Clocked runs
 # ------------------------------------------------------------------------------
 SETTLE_CYCLES = 8
-SPEED_SETTLE_CYCLES = 40
-SCAN_OFFSETS = np.arange(-24e-12, 24.5e-12, 1e-12)
+SPEED_SETTLE_CYCLES = 24
+SCAN_OFFSETS = np.arange(-24e-12, 24.5e-12, 3e-12)
 SCAN_SWING = 0.02
-TEST_SPAN = 8e-3
-TEST_STEP = 1e-3
+TEST_SPAN = 10e-3
+TEST_STEP = 2.5e-3
 DATA_LEVELS = (-0.175, -0.061, 0.061, 0.175)
 
 
