@@ -268,7 +268,7 @@ def test_speed_thresholds_known_answer_for_each_level():
     data, plan = synthetic_speed(shifts)
     for level in range(3):
         found = char.speed_thresholds(data, level, plan)
-        assert found == pytest.approx([-0.113, 0.0, 0.113][level] + shifts[level], abs=0.6e-3)
+        assert found == pytest.approx([-0.113, 0.0, 0.113][level] + shifts[level], abs=char.TEST_STEP / 2 + 0.1e-3)
 
 
 def test_speed_thresholds_beyond_the_test_span_fail():
