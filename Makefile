@@ -8,8 +8,15 @@ JOBS    ?= 4
 
 .PHONY: lane test signoff headroom channel crossed clean
 
+# signoff keeps a bench's stderr in its log, so the log is followed on the
+# terminal while the lane runs, for its progress lines
+LANE_LOG := build/signoff/hurdlerx.sim.lane/spec/lane/tt/command.log
+
 lane:
-	signoff sim $(CONFIG) lane --corner tt
+	@rm -f $(LANE_LOG)
+	@signoff sim $(CONFIG) lane --corner tt & job=$$!; \
+	  tail --pid=$$job -n +1 -F $(LANE_LOG) 2>/dev/null >&2 & \
+	  wait $$job
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -114,12 +114,110 @@ None was simulated when it was found.
    * - S2
      - medium
      - The top threshold reaches 242 mV with search code 31, so a trim code of +3 leaves the upper edge of the top eye out of reach and training times out.
-     - still open
-     - The DAC step is 3.96 mV at tt. Raising it to 5 mV and rounding to the nearest trim code is planned with the training logic.
-     - Listed in signoff/pending (thr_dac_trim_range).
+     - fixed
+     - The DAC step is 5.0 mV at tt (range -160.0 to +155.1 mV about the pedestal, slicer_dac bench), and the trim stores the nearest code. The mismatch run gives untrimmed offsets up to 35.5 mV, more than the 12 mV that the range was sized for, which leaves about 1.5 mV of reach at DC on the top eye's upper edge for the worst sign.
+     - slicer bench over 20 mismatch samples (rows slicer_offset_trimmed and slicer_offset_untrimmed); logic bench cases trim_residual and trim_residual_flip.
    * - S3
      - medium
      - The model would carry the trimmed offset, so a sign error in the RTL trim would go unnoticed.
-     - not built yet
-     - The model will take untrimmed offsets of both signs from the mismatch run, and the logic bench will check each residual after trim.
-     - Listed in signoff/pending (model_untrimmed_offsets).
+     - fixed
+     - The parameter file holds each slicer's untrimmed offset from one mismatch sample at the bench's corner, and the lane's own offsets apart. The model bench trains on the mismatch offsets, and the logic bench checks each residual after the RTL's trim against 8 mV for offsets of both signs and with every sign flipped.
+     - logic bench cases trim_residual and trim_residual_flip (row logic_failures); row model_locked at every corner.
+
+3. Review of the first lane
+===========================
+
+The first lane was read cell by cell and rerun. The findings and their
+coverage are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - severity
+     - failing case
+     - state
+     - fix
+     - covered by
+   * - V1
+     - high
+     - At slow the pulse run stopped with timestep too small at 1.983 ns, and at slow_cold the lane run stopped at 0.5 ns, the end of the supply ramp.
+     - fixed
+     - Coincident source corners were 0.3 as apart after ten-digit formatting and forced a step of 3e-19 s. Times are now written exactly. The reference current now rises after the supplies, so no tail is biased in hard saturation while vcc turns (failures 1.18).
+     - rows lane_errors, lane_bits and lane_branch_bits at slow and slow_cold; tests/test_sources.py (coincident corners give one breakpoint) and tests/test_lane.py (start-up order).
+   * - V2
+     - high
+     - The fast lane overran its 40-minute time-out and the tt lane took 2239 CPU seconds.
+     - fixed in part
+     - KLU, a 3 ps step, 248 symbols, reduced load branches and fewer saved vectors (failures 1.21). The lane run alone still takes 20 to 25 minutes at tt and fast, and the lane bench now also characterises and trains, so its time-out was raised to 80 minutes.
+     - cpu_s of the lane bench at every corner and the CI log's wall time and CPU total.
+   * - V3
+     - high
+     - The eye at ts lies on a steep flank, about 11 mV per ps, so a small error in ts moves the agreement.
+     - fixed
+     - The model finds ts on its own pulse on a 0.25 ps grid, and the comparison takes the model's eye at the transistors' ts with both pulses aligned on their peaks. The model bench prints the distance from ts to the phase of the widest eye.
+     - row model_agreement; figure ts_to_widest_ps of the model bench.
+   * - V4
+     - medium
+     - At fast 2 of 24 CMOS branch bits were wrong, because the des8 timing was set at tt.
+     - fixed
+     - des8 has one delay cell, set against the real demux output timing through clk_buf (failures 1.13).
+     - cmos_branch bench at fast and slow_cold (0 of 64 bits wrong); row lane_errors at every corner.
+   * - V5
+     - medium
+     - The bias reference and the clk_buf input pair held more than 1.6 V from collector to emitter.
+     - fixed
+     - A diode in the reference collector and a collector resistor on the beta helper (failures 1.20), and a cascoded clk_buf input pair (failures 1.17).
+     - make headroom at slow_cold and fast, no rule broken.
+   * - V6
+     - medium
+     - The 4 GHz demux level held 20.6 ps on phase 1 at tt.
+     - fixed
+     - Q-bar and I of the 4 GHz divider, Q of the 2 GHz divider, and a phase trim in each div2 (failures 1.15).
+     - clock_demux bench at every corner.
+   * - V7
+     - medium
+     - The lane ran on stand-in codes.
+     - fixed
+     - The lane bench characterises the blocks at its corner, trains the RTL on a model whose slicers carry the lane's own offsets, and runs the transistors at the trained CTLE code and the six trained threshold codes, each slicer on its own code bus.
+     - rows model_locked and model_agreement at every corner.
+   * - V8
+     - low
+     - The CTLE's poles were not fitted.
+     - open
+     - The characterisation fits the COM form at every code and corner. At the nominal code the fit gives fz = fp1 = 13.2 GHz and fp2 = 28.3 GHz at tt and a double pole at 12.2 GHz at slow, below the plan's 16 and 25 GHz. These are effective values that move with the fit's weighting.
+     - ctle figures of the model bench; listed in signoff/pending (ctle_pole_targets).
+
+4. Review of the plan for training
+==================================
+
+The plan for the training logic, the model and the corners was reviewed
+before that work. The findings that bear on it are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - severity
+     - failing case
+     - state
+     - fix
+     - covered by
+   * - W1
+     - high
+     - The model's eye on a 16-point grid can be 21 mV off at ts, and the foot rule moves ts by about 4.7 ps for each 0.1 % of the peak.
+     - fixed
+     - The model's eye is taken at the exact instant by superposition of its 0.25 ps pulse, at the transistors' ts with the pulses aligned on their peaks. The eye at the model's own ts and the difference of the two ts values are printed beside it.
+     - row model_agreement at every corner.
+   * - W2
+     - high
+     - Codes trained against mismatch offsets leave each lane threshold off centre by that offset, and both phases shared one code bus.
+     - fixed
+     - The lane's codes are trained on a model with the lane's own offsets and at-speed thresholds, the mismatch offsets serve the model bench and the logic bench, and each slicer has its own code bus.
+     - row lane_errors at every corner; logic bench trim cases.
+   * - W3
+     - high
+     - The compared bits need about 13 ns of lane run, so a shorter run can't bring the lane to half its time-out.
+     - fixed in part
+     - The saving was taken in the simulation itself (failures 1.21), and the time-out was raised openly.
+     - cpu_s of the lane bench and the CI log's wall time and CPU total.

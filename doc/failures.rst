@@ -104,9 +104,14 @@ mirror (duty cycle 49.2 to 50.1 % at tt, slow_cold and fast).
 1.13 des8 sampled on the data edges
 -----------------------------------
 
-The demux data edges arrive about 60 ps after the clk1g edges, so without
-delay the first flops of des8 sampled right on the edges. Two delay cells on
-the data input (222 ps) give 257 ps of setup and 190 ps of hold at tt.
+The demux data edges were taken to arrive about 60 ps after the clk1g edges,
+and two delay cells on the des8 data input (222 ps) centred the first stage
+on that. The real demux outputs change 170 to 197 ps after the 1 GHz divider
+edge, and the clock also passes clk_buf, so with two cells the late data had
+92.7 ps of setup at tt and 3 of 32 bits were wrong on the cmos_branch bench.
+The bench now drives the branch through a divider follower and clk_buf with
+data 135 ps (early) and 225 ps (late) after the clock, and des8 has one delay
+cell.
 
 1.14 Demux hold margin with an assumed clock delay
 --------------------------------------------------
@@ -118,10 +123,16 @@ path measures 18.5 ps, and the bench now uses that figure.
 1.15 4 GHz demux clock off centre
 ---------------------------------
 
-The 4 GHz divider has only 19 ps of delay, so its I and Q edges lie about
-30 ps from the middle of the 125 ps bits. Choosing I or Q per phase gives 34
-and 21 ps of hold margin at tt. This is below the 30 ps that the plan asks for
-on phase 1 and is still open.
+The 4 GHz divider has only 19 ps of delay, so its I and Q edges lay about
+30 ps from the middle of the 125 ps bits, and phase 1 held 20.6 ps at tt.
+Swapping the phases moved the edges by 62.5 ps and overshot (25.8 ps of
+setup at fast). Phase 0 now takes Q-bar and phase 1 takes I of the 4 GHz
+divider, every bank takes Q of the 2 GHz divider, and each div2 has a
+half-current buffer between latch and follower with a cap_cmim phase trim
+(4.5 um on the 4 GHz divider, 1.2 um on the others). The clock_demux bench
+with the trim gives at least 41.7 ps either side at the 4 GHz level and
+30.6 ps at the 2 GHz level at fast, slow and slow_cold, with 0 of 160 bits
+wrong.
 
 1.16 No operating point of the whole lane
 -----------------------------------------
@@ -143,20 +154,111 @@ The first lane run carried every CML bit right, but the CMOS branch never
 toggled. The 1 GHz clock came from a divider output at L2, one Vbe below the
 L1 input that cml2cmos is designed for, so its level shift drove the sinks
 below ground. clk_buf, one current-switching stage, now brings the 1 GHz clock
-back to L1. Its input pair holds 1.78 V across it at slow_cold, above the
-1.6 V rule, which is listed as open.
+back to L1. Its input pair first held 1.78 V across it at slow_cold, above
+the 1.6 V rule. The pair is now cascoded with the cascode bases on vcc and
+holds 1.15 V at slow_cold and fast (make headroom).
 
 1.18 Lane runs stop at the slow corners
 ---------------------------------------
 
-At slow the pulse run stops with timestep too small in a slicer latch at
-1.98 ns, where the transmitter's first edge begins, and at slow_cold the lane
-run stops at 0.5 ns, the end of the supply ramp, in the termination sink.
-Both are corners of piecewise-linear sources. This is still open.
+At slow the pulse run stopped with timestep too small at 1.983 ns. There the
+transmitter's corners fall on clock corners by design, but written to ten
+digits the two sources placed them 0.3 as apart. ngspice merges breakpoints
+only within ten times delmin (1e-22 s at a 1 ps step), so it kept both and
+forced a step of 3e-19 s, at which no Newton iteration converged. Source
+times are now written with the shortest digits that read back as the same
+double, so coincident corners reach ngspice as one breakpoint.
+
+At slow_cold the lane run stopped at 0.5 ns, where the supply ramp ends. The
+reference current rose with the supplies, so the tails were biased while the
+channel, which starts at 0 V under uic, still held the receiver input near
+0.36 V. The CTLE tails, the mute sink and the termination sink sat in hard
+saturation, and the corner of vcc moved their internal collectors by several
+millivolts within femtoseconds. The reference current now rises from 0.5 to
+1.0 ns, after the supplies.
 
 1.19 CMOS branch errors at fast
 -------------------------------
 
-At fast the lane carries every CML bit, but 2 of the 24 bits at the CMOS
-branch are wrong. The des8 data delay and the phase of the 1 GHz clock
-against the demux outputs were set at tt only. This is still open.
+At fast the lane carried every CML bit, but 2 of the 24 bits at the CMOS
+branch were wrong, because the des8 data delay and the phase of the 1 GHz
+clock against the demux outputs were set at tt only. The fix is the one of
+1.13, checked on the cmos_branch bench at fast and slow_cold (0 of 64 bits
+wrong).
+
+1.20 Bias reference and beta helper over the Vce rule
+-----------------------------------------------------
+
+The reference collector of the bias sat two Vbe above vbt and held 1.76 V
+from collector to emitter at slow_cold, over the 1.6 V rule. A collector
+resistor had stalled the operating point. A diode-connected npn13G2 in series
+with the collector now brings it to about vbt (0.90 V at slow_cold). The beta
+helper then held 1.67 V at fast, so its collector goes to vcc through 500 ohm
+of rppd (1.42 V at fast).
+
+1.21 Lane cost
+--------------
+
+The tt lane took 2239 CPU seconds and the fast lane overran the bench's
+40-minute time-out. A profile showed almost every time point capped by the
+2 ps TSTEP and about 30 % of the time in factor and solve. The lane run now
+uses KLU, a 3 ps step, 248 symbols, the fifteen load branches reduced to
+their input stage and only the vectors that are read (871 CPU s at tt and
+1193 at fast for the lane run). The eye moves with the step (74.7, 72.4 and
+68.8 mV at 2, 3 and 4 ps over the same symbols at tt) and with ts (about
+10 mV a picosecond), so the pulse pair stays on a 1 ps grid. A step limit of
+10 or 20 ps stalled at the end of the supply ramp, and a step limit above
+TSTEP with interp garbled the output, so the lane run keeps every accepted
+point.
+
+1.22 Slicer searches on a muted CTLE
+------------------------------------
+
+With mute on, the twin sink's emitter sits on an open switch, and the
+operating point of the six-slicer deck fell through every gmin and source
+step. The slicer decks set nodesets on the twin nodes, the CTLE outputs and
+the bias loop, and use KLU, which is 2.5 times faster. A sweep across DAC
+codes with the CTLE present fell into gmin stepping at every code, so the
+DAC table is taken from the DAC's own currents, scaled by the measured
+threshold shift per ampere (about 1 % low against direct thresholds at tt).
+
+1.23 CTLE characterisation too slow
+-----------------------------------
+
+Every CTLE code needs a new operating point, and with the six slicer loads
+that falls back to gmin stepping, 13 to 40 s each. The HF and LF stages are
+now swept apart and their responses multiplied, 12 operating points within
+0.003 dB of the whole chain. The first CTLE fit was 2 dB off, because two HF
+poles could not follow about 3 ps of excess phase, so a pure delay is fitted
+with the poles and carried in the channel's delay.
+
+1.24 Model build took minutes
+-----------------------------
+
+Verilator inlines every function call, and the parameter reader was called
+from about ten modules, so the build was stopped after ten minutes. The
+reader now runs from one place and the helpers are kept out of line, which
+brings the build to 16 to 30 s. A Gaussian generator that kept its state in
+a variable passed inout to a package function lost its draws in the
+Verilator build (no errors where about 80 were expected), so the model uses
+counter-based streams.
+
+1.25 Parked slicers passed by large symbols
+-------------------------------------------
+
+The threshold search read t0 from the LSB with t2 parked at +31 and t2 from
+the inverted LSB with t0 at -32. On over-equalised codes the largest symbols
+pass the parked thresholds, so the in-eye count of t0 sat 26 below the
+expected count and one case ended in the wrong error state. The search now
+reads t0 and t2 from the thermometer decode of the Gray word and parks t1 at
+-32 in the t2 pass. A closed eye can also show one or two in-band codes where
+misreads cancel, so an eye narrower than three codes scores zero.
+
+1.26 Training paths too long for clk125
+---------------------------------------
+
+An unbuffered timing estimate found the eye scoring, the per-word counts, the
+checker compare and the error sum too deep for 8 ns. They are now registered
+(the compare runs one word behind the generator). The reset test first saw
+335 unknown bits because reset was low from time zero and no edge fired the
+asynchronous resets, so the testbench asserts reset with an edge.

@@ -375,11 +375,11 @@ def reset_test(folder, top_file=None):
     binary = folder / "reset_tb.vvp"
     command = [ICARUS, "-g2012", "-s", "reset_tb", "-o", str(binary), str(ROOT / "tb" / "reset_tb.sv")]
     command += [str(path) for path in design]
-    compiled = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    compiled = subprocess.run(command, capture_output=True, text=True)
     (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise RuntimeError(f"iverilog failed:\n{compiled.stderr[-2000:]}")
-    ran = subprocess.run([VVP, "-n", str(binary)], capture_output=True, text=True, timeout=600)
+    ran = subprocess.run([VVP, "-n", str(binary)], capture_output=True, text=True)
     (folder / "vvp.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise RuntimeError(f"vvp failed ({ran.returncode}):\n{ran.stdout[-2000:]}")

@@ -24,8 +24,6 @@ UI               = 62.5e-12
 FINE             = 250           # pulse points per UI
 FOOT             = 0.002         # of the peak, for h(ts - T) = 0
 CODEWORD_SYMBOLS = 2720          # RS(544,514), 5440 bits
-BUILD_SECONDS    = 1800
-RUN_SECONDS      = 3600
 LONG_KEYS        = ("symbols", "symbol_errors", "bit_errors", "codewords",
                     "rs_symbol_errors", "worst_codeword_symbol_errors")
 
@@ -77,10 +75,7 @@ def build(folder, top_files=(BENCH,), top="model_bench"):
 
     objects.mkdir(parents=True, exist_ok=True)
     stamp.unlink(missing_ok=True)
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=BUILD_SECONDS)
-    except subprocess.TimeoutExpired as error:
-        raise ModelError(f"verilator build of {top} timed out after {BUILD_SECONDS} s") from error
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"{top}.build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not binary.exists():
         raise ModelError(f"verilator build of {top} failed:\n{(result.stdout + result.stderr)[-3000:]}")
@@ -90,11 +85,7 @@ def build(folder, top_files=(BENCH,), top="model_bench"):
 
 def run(binary, arguments, folder):
     """Run a built binary with plusargs in folder and return its standard output."""
-    try:
-        result = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True,
-                                timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired as error:
-        raise ModelError(f"model run timed out after {RUN_SECONDS} s") from error
+    result = subprocess.run([str(binary), *arguments], cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"model run failed:\n{(result.stdout + result.stderr)[-3000:]}")
     return result.stdout

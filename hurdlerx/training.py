@@ -35,7 +35,6 @@ SCALARS = ("identity", "locked", "error", "state", "synced", "rotation", "error_
 SLICER_FIELDS  = ("trim", "thr", "low", "high", "low_full", "high_full")
 NOMINAL_FIELDS = ("low", "high", "open")
 TRACE_COLUMNS  = ("step", "state", "ctle", "slicer", "threshold", "count", "expected", "order")
-RUN_SECONDS    = 1800
 
 
 # ------------------------------------------------------------------------------
@@ -81,8 +80,7 @@ def run(binary, params, folder, offsets="lane", seed=1, noise=True, limit_us=200
                f"+limit_us={int(limit_us)}", f"+soak_words={int(soak_words)}",
                f"+rotation={int(rotation)}", f"+zero_word={int(zero_word)}",
                f"+stuck_toggle={1 if stuck_toggle else 0}", f"+restarts={int(restarts)}"]
-    completed = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                               timeout=RUN_SECONDS)
+    completed = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log.write_text(completed.stdout + completed.stderr)
     if completed.returncode != 0:
         raise RuntimeError(f"harness run failed ({completed.returncode}), see {log}:\n"

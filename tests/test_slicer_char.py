@@ -272,6 +272,6 @@ def test_speed_thresholds_known_answer_for_each_level():
 
 
 def test_speed_thresholds_beyond_the_test_span_fail():
-    data, plan = synthetic_speed([0.0, 0.0, 12e-3])
+    data, plan = synthetic_speed([0.0, 0.0, char.TEST_SPAN + 5e-3])
     with pytest.raises(search.MeasureError):
         char.speed_thresholds(data, 2, plan)
