@@ -319,8 +319,12 @@ Every figure comes from schematics with estimated wire loads.
 ------------
 
 The causes below were found on the run of the table above, with a copy of
-a bench where the bench itself prints too little. They are listed for the
-owners of the cells, and none of the cells was changed here.
+a bench where the bench itself prints too little. The table and these causes
+belong to the blocks of that commit. Since then the threshold DAC step
+(5 mV), des8 (one delay cell), div2 (output buffer and phase trim), the demux
+clock choice, clk_buf (cascoded input) and bias (diode in the reference
+collector) have changed, and ``make crossed`` has not been run again on them.
+The rerun is listed in ``signoff/pending``.
 
 1.4.1 Outer slicer thresholds move over the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

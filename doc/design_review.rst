@@ -144,12 +144,12 @@ coverage are given below.
      - At slow the pulse run stopped with timestep too small at 1.983 ns, and at slow_cold the lane run stopped at 0.5 ns, the end of the supply ramp.
      - fixed
      - Coincident source corners were 0.3 as apart after ten-digit formatting and forced a step of 3e-19 s. Times are now written exactly. The reference current now rises after the supplies, so no tail is biased in hard saturation while vcc turns (failures 1.18).
-     - rows lane_errors, lane_bits and lane_branch_bits at slow and slow_cold; tests/test_sources.py (coincident corners give one breakpoint) and tests/test_lane.py (start-up order).
+     - tests/test_sources.py (coincident corners give one breakpoint) and tests/test_lane.py (start-up order). With both fixes the slow pulse pair and a whole slow_cold lane ran through outside sign-off (0 of 432 CML bits wrong, 5 of 16 branch bits wrong on the des8 timing of that time). Rows lane_errors, lane_bits and lane_branch_bits at slow and slow_cold have no figure yet, because the lane bench now stops earlier, in its characterisation (signoff/pending).
    * - V2
      - high
      - The fast lane overran its 40-minute time-out and the tt lane took 2239 CPU seconds.
      - fixed in part
-     - KLU, a 3 ps step, 248 symbols, reduced load branches and fewer saved vectors (failures 1.21). The lane run alone still takes 20 to 25 minutes at tt and fast, and the lane bench now also characterises and trains, so its time-out was raised to 80 minutes.
+     - KLU, a 3 ps step, 248 symbols, reduced load branches and fewer saved vectors (failures 1.21). The whole lane bench, with its characterisation and training, takes 2010 CPU s at tt (pulse pair 312 s, lane run 794 s), so its time-out was raised from 40 to 80 minutes. The other corners stop in characterisation and their time is not known.
      - cpu_s of the lane bench at every corner and the CI log's wall time and CPU total.
    * - V3
      - high
@@ -162,7 +162,7 @@ coverage are given below.
      - At fast 2 of 24 CMOS branch bits were wrong, because the des8 timing was set at tt.
      - fixed
      - des8 has one delay cell, set against the real demux output timing through clk_buf (failures 1.13).
-     - cmos_branch bench at fast and slow_cold (0 of 64 bits wrong); row lane_errors at every corner.
+     - cmos_branch bench at fast, slow and slow_cold (0 of 64 bits wrong, at least 171.7 ps of setup and 144.3 ps of hold at slow). At tt the bench finds no starting operating point (signoff/pending). Row lane_errors at tt (0 of 16 branch bits wrong).
    * - V5
      - medium
      - The bias reference and the clk_buf input pair held more than 1.6 V from collector to emitter.
@@ -174,13 +174,13 @@ coverage are given below.
      - The 4 GHz demux level held 20.6 ps on phase 1 at tt.
      - fixed
      - Q-bar and I of the 4 GHz divider, Q of the 2 GHz divider, and a phase trim in each div2 (failures 1.15).
-     - clock_demux bench at every corner.
+     - clock_demux bench with the trim: at least 37.2 ps either side at the 4 GHz level and 30.6 ps at the 2 GHz level over the four corners, 0 of 160 bits wrong at each. The tt run reports one failed margin measurement at the 1 GHz level (signoff/pending).
    * - V7
      - medium
      - The lane ran on stand-in codes.
      - fixed
      - The lane bench characterises the blocks at its corner, trains the RTL on a model whose slicers carry the lane's own offsets, and runs the transistors at the trained CTLE code and the six trained threshold codes, each slicer on its own code bus.
-     - rows model_locked and model_agreement at every corner.
+     - rows model_locked and model_agreement at every corner (met at tt: trained HF 7, LF 1, agreement 1.1 %; no figure at the other corners, signoff/pending).
    * - V8
      - low
      - The CTLE's poles were not fitted.

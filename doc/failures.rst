@@ -130,9 +130,9 @@ setup at fast). Phase 0 now takes Q-bar and phase 1 takes I of the 4 GHz
 divider, every bank takes Q of the 2 GHz divider, and each div2 has a
 half-current buffer between latch and follower with a cap_cmim phase trim
 (4.5 um on the 4 GHz divider, 1.2 um on the others). The clock_demux bench
-with the trim gives at least 41.7 ps either side at the 4 GHz level and
-30.6 ps at the 2 GHz level at fast, slow and slow_cold, with 0 of 160 bits
-wrong.
+with the trim gives at least 37.2 ps either side at the 4 GHz level and
+30.6 ps at the 2 GHz level over the four corners, with 0 of 160 bits wrong
+at each.
 
 1.16 No operating point of the whole lane
 -----------------------------------------
@@ -262,3 +262,27 @@ checker compare and the error sum too deep for 8 ns. They are now registered
 (the compare runs one word behind the generator). The reset test first saw
 335 unknown bits because reset was low from time zero and no edge fired the
 asynchronous resets, so the testbench asserts reset with an edge.
+
+1.27 Characterisation stops at three corners
+--------------------------------------------
+
+The lane and model benches characterise the blocks before any training or
+transistor run, and in the sign-off run of this version that step stopped
+at three corners. At fast the COM-form fit of the CTLE missed the response
+by 1.57 dB to 20 GHz at its worst code, against the fit's own bound of
+0.5 dB. At slow an outer slicer's threshold at 8 GHz lay outside the test
+levels, 25 mV either side of its DC threshold. A span of 8 mV in 1 mV steps
+had cost about 20 CPU minutes, and 10 mV in 2.5 mV steps already missed at
+tt, slow and slow_cold. At slow_cold the aperture scan for the clock-to-sample
+delay saw every rising step read low from 24 ps before the clock edge on,
+while the falling steps flipped near -10 ps, so the sampling instant lies
+outside the scan for rising data. All three are open.
+
+1.28 Mismatch samples without an operating point
+------------------------------------------------
+
+Seven of the 20 mismatch samples of the slicer bench found no operating
+point under KLU, with the trouble in the bias diode xbias.xqdrop (before
+the diode was added, six samples failed in xbias.xqref). Nodesets on the
+new bias nodes and rshunt of 1e10 ohm did not help, and the default solver
+took 7.6 minutes on one sample and still failed. This is open.

@@ -64,7 +64,7 @@ des8         ``d clk1g clk500 clk250 q0 q1 q2 q3 q4 q5 q6 q7 vdd vss``
 cmos_div     ``clk1g clk500 clk250 vdd vss``
 ============ =====================================================================================
 
-The slicer's threshold is ``4 mV x code`` (two's complement, ``code5`` the
+The slicer's threshold is ``5 mV x code`` (two's complement, ``code5`` the
 sign) plus +118 mV with ``ped_up`` high or -118 mV with ``ped_down`` high,
 and its output is high when the differential input lies above the
 threshold. The pedestal is set to 113 mV at DC, which gives the 118 mV
@@ -91,8 +91,8 @@ as listed below, where a bar means p and n swapped.
 =========================== ===================== =====================
 bank                        4 GHz level (c4)      2 GHz level (c2)
 =========================== ===================== =====================
-phase 0, MSB and LSB        I of the 4 GHz div2   Q of the 2 GHz div2
-phase 1, MSB and LSB        Q of the 4 GHz div2   I-bar of the 2 GHz div2
+phase 0, MSB and LSB        Q-bar of 4 GHz div2   Q of the 2 GHz div2
+phase 1, MSB and LSB        I of the 4 GHz div2   Q of the 2 GHz div2
 =========================== ===================== =====================
 
 Output k of the bank of phase p then carries symbol n = n0 + 2(4m + k) + p,

@@ -6,8 +6,8 @@
 
 hurdlerx is a 16 GBd PAM4 receiver slice (32 Gb/s) in IHP SG13G2. Its data
 path is npn13G2 CML at 2.5 V from the pads to sixteen 2 Gb/s streams, a CMOS
-1:8 on sg13_lv devices at 1.2 V follows, and SystemVerilog logic will train
-the slicer offsets, the thresholds and the CTLE code and deliver a 256-bit
+1:8 on sg13_lv devices at 1.2 V follows, and SystemVerilog logic trains
+the slicer offsets, the thresholds and the CTLE code and delivers a 256-bit
 word at 125 MHz. Equalisation is a two-stage CTLE in the COM form and nothing
 else, because RS(544,514) follows and DFE bursts would cost more than raw
 errors.
@@ -31,112 +31,203 @@ The block ports and the levels between blocks are listed in
 
 ## 2. Results
 
-The table below gives the figures of the lane as built now, each with the
-run that made it, all from one sign-off run of this version. Every figure comes from schematics with estimated wire
-loads. Nothing is drawn or extracted yet.
+The table below gives the figures by corner from the sign-off run of this
+version (`signoff run signoff/hurdlerx.toml`), each with its bench. Every
+figure comes from schematics with estimated wire loads, or from the model
+where it says so. Nothing is drawn or extracted yet. A cell that reads "no
+figure" holds no result, and the reason is given below the table and in
+`signoff/pending`.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| errors, 16 CML outputs and the CMOS branch | 0 | 0 | lane bench, tt |
-| bits compared at the CML outputs | 432 | at least 254 | lane bench, tt |
-| bits compared at the CMOS branch | 24 | at least 15 | lane bench, tt |
-| worst eye height at the CTLE output, at ts | 68.9 mV | at least 30 mV at slow | lane bench, tt |
-| worst eye width at the CTLE output | 0.348 UI | at least 0.25 UI at slow | lane bench, tt |
-| eye height with the foot at 0.1 % / 0.5 % of the peak | 17.9 / 88.9 mV | none | lane bench, tt |
-| ts before the pulse peak | 0.23 UI | none | lane bench, tt |
-| energy per bit, both supplies, CMOS branch counted sixteen times | 8.14 pJ/bit | at most 14 (stretch 9) | lane bench, tt |
-| CTLE peaking at 8 GHz over DC, top code | 12.52 dB | at least 9 dB | ctle bench, slow |
-| CTLE peaking at 8 GHz over DC, lowest code | 2.52 dB | at most 3 dB | ctle bench, slow |
-| errors at fast | 2 of 24 branch bits, 0 of 432 CML bits | 0 | lane bench, fast |
-| lane at slow and slow_cold | no result, ngspice stops | | lane bench |
+| figure | tt | slow | fast | slow_cold | limit | bench |
+|---|---|---|---|---|---|---|
+| errors, 16 CML outputs and the CMOS branch | 0 | no figure | no figure | no figure | 0 | lane |
+| bits compared at the CML outputs | 368 | no figure | no figure | no figure | at least 254 | lane |
+| bits compared at the CMOS branch | 16 | no figure | no figure | no figure | at least 15 | lane |
+| worst eye height at the CTLE output, at ts | 67.8 mV | no figure | no figure | no figure | at least 30 mV at slow | lane |
+| worst eye width at the CTLE output | 0.331 UI | no figure | no figure | no figure | at least 0.25 UI at slow | lane |
+| energy per bit, both supplies, CMOS branch counted sixteen times | 8.38 pJ/bit | | | | at most 14 (stretch 9) at tt | lane |
+| model against transistors, worst eye height | 1.1 % (68.5 against 67.8 mV) | no figure | no figure | no figure | at most 20 % | lane (model and schematic) |
+| model eye at its own ts, and ts difference | 91.8 mV, 2 ps | | | | none | lane (model) |
+| trained codes (HF, LF, six thresholds) | 7, 1, -1 -3 0 -2 -1 0 | | | | none | lane (model, lane offsets) |
+| training locked, time from reset | yes, 160 us | no figure | no figure | no figure | at most 1 ms | model (model) |
+| COM and raw BER estimate | 8.0 dB, 3.2e-69 | no figure | | | BER at most 1e-6 at slow | model (model) |
+| worst RS(544,514) codeword of 2,000,000 symbols | 0 symbol errors | no figure | | | at most 15 at slow | model (model) |
+| CTLE peaking at 8 GHz over DC, top and lowest code | | 12.54 / 2.53 dB | | | at least 9 / at most 3 dB | ctle |
+| slicer offset after and before trim, worst of 13 of 20 samples | 2.64 / 52.8 mV | | | | at most 8 mV after trim | slicer |
+| logic bench failures, cases, reset unknowns | 0, 14, 0 | | | | 0, at least 2, 0 | logic (model) |
+| lane bench CPU time | 2010 s | | | | half of the 80-minute time-out | lane |
 
-The power of each block group at tt, from the same lane run, is given below.
+The model assumes 0.42 ps rms of jitter and 1.49 mV rms of noise at the
+slicer input (CTLE output noise from `.noise` and each slicer's input
+noise). At fast, slow and slow_cold the lane and model benches stop in their
+characterisation, before any transistor run: at fast the COM-form fit of the
+CTLE misses the response by 1.57 dB to 20 GHz against the fit's own bound of
+0.5 dB, at slow an outer slicer's threshold at 8 GHz lies outside the test
+span of 25 mV about its DC threshold, and at slow_cold the aperture scan's
+rising steps never read high within 24 ps of the clock edge. Seven of the 20
+mismatch samples of the slicer bench find no operating point. Each of these
+is listed in `signoff/pending`. The whole sign-off run took 1733 s of wall
+time and 150 CPU minutes on 8 cores of a 2.0 GHz host, with the three
+corners stopping early.
+
+The power of each block group at tt, from the lane run of the same sign-off
+run, is given below.
 
 | block group | mW | block group | mW |
 |---|---|---|---|
-| bias | 2.7 | clk_in, clk_tree | 27.9 |
-| rx_term and pads | 1.3 | div2 chain | 27.7 |
-| ctle_hf | 15.0 | demux4 x4 | 54.8 |
-| ctle_lf | 21.5 | gray_dec x2 | 17.9 |
-| slicer x6 with DACs | 64.6 | CMOS branch (cml2cmos, des8) | 1.5 |
-| clk_buf, clock cml2cmos, cmos_div | 3.5 | other fifteen cml2cmos and clock pins | 17.3 |
+| bias | 2.7 | clk_in, clk_tree | 28.3 |
+| rx_term and pads | 1.3 | div2 chain | 32.7 |
+| ctle_hf | 15.2 | demux4 x4 | 55.6 |
+| ctle_lf | 21.8 | gray_dec x2 | 18.2 |
+| slicer x6 with DACs | 66.9 | CMOS branch (cml2cmos, des8) | 1.4 |
+| clk_buf, clock cml2cmos, cmos_div | 3.6 | other fifteen branches as loads | 15.7 |
 
-The total counted for the energy figure is 260.5 mW: every block above,
-less the fifteen load branches, plus sixteen times the CMOS branch. Each lane
-run takes about 22 to 30 CPU minutes (1325 CPU seconds at tt), and the whole
-sign-off run took 1580 s of wall time on 8 cores in the CI run of this
-version.
+The total counted for the energy figure is 268.2 mW: every block above,
+less the fifteen load branches, plus sixteen times the CMOS branch.
 
-The specification's limits are locked in `signoff/hurdlerx.limits.toml`.
-Every row that is not met, and every part of the specification that is not
-built yet, is listed with its reason in `signoff/pending`.
-
-The plot below shows the pulse response and the eye at the CTLE output of
-the tt lane run (schematic). It is generated from that run's folder by
-`python3 -m hurdlerx.plots build/signoff/hurdlerx/spec/lane/tt doc/lane_eye_tt.png`.
-The channel's loss is in `doc/channel_loss.png`, generated by `make channel`.
+The plots below show the pulse response and the eye at the CTLE output of
+a tt lane run (schematic), the training trace and the worst eye against the
+sampling phase on the model at tt. They are generated by
+`python3 -m hurdlerx.plots RUN doc/lane_eye_tt.png` from a lane run folder
+and by `python3 -m hurdlerx.model_plots RUN doc/training_trace.png
+doc/margin_scan.png --title "tt, model"` from a model bench run folder. The
+channel's loss is in `doc/channel_loss.png`, generated by `make channel`.
 
 ![pulse and eye at tt](doc/lane_eye_tt.png)
 
-## 3. Use
+![training trace](doc/training_trace.png)
+
+![margin scan](doc/margin_scan.png)
+
+## 3. Training logic
+
+The training logic in `rtl/` (top `hurdlerx_logic`) takes the sixteen des8
+streams as one 128-bit word at 250 MHz. It trims the offset of each of the
+six slicers with the CTLE muted, searches the thresholds over the 32 CTLE
+codes with a PRBS7 from the far end, keeps the code with the widest worst
+eye, and delivers the restored 256-bit word at 125 MHz. The ports are listed
+below. The clocks, the sequence, the count window and the register fields
+are described in `doc/registers.rst`.
+
+| port | width | dir | function |
+|---|---|---|---|
+| `clk250` | 1 | in | des8 word clock |
+| `rst_n` | 1 | in | asynchronous reset, active low, released synchronously |
+| `des_word` | 128 | in | stream s = 8p + 4b + k at [8s+7:8s], bit 0 earliest |
+| `des_toggle` | 1 | in | inverted with every des8 word |
+| `reg_addr`, `reg_wdata` | 8, 32 | in | register address and write data, on `clk125` |
+| `reg_write`, `reg_read` | 1, 1 | in | register strobes, one `clk125` cycle |
+| `reg_rdata` | 32 | out | read data, one cycle after the strobe |
+| `clk125` | 1 | out | control clock, `clk250` divided by two |
+| `hf_code`, `lf_code` | 3, 2 | out | CTLE codes |
+| `mute`, `ped_en` | 1, 1 | out | CTLE muted (trim), outer pedestals on |
+| `thr_codes` | 36 | out | slicer i = 3p + k DAC code at [6i+5:6i], two's complement |
+| `word`, `word_valid` | 256, 1 | out | symbol n at [2n+1:2n] as MSB, LSB; checker in sync |
+| `locked`, `error` | 1, 1 | out | thresholds applied; training ended in a time-out or error state |
+
+The registers are listed below.
+
+| address | name | contents |
+|---|---|---|
+| 0x00 | `ID` | 0x48580001 |
+| 0x04 | `CONTROL` | restart training, clear the error count |
+| 0x08 | `STATUS` | state, locked, error, checker sync, rotation, slicer and state named by a time-out |
+| 0x0C | `CTLE` | applied and kept CTLE codes, kept worst width |
+| 0x10 | `ERROR_COUNT` | symbol errors while locked |
+| 0x14 | `STEPS` | count windows since reset |
+| 0x18 | `LOCK_TIME` | `clk125` cycles from reset release to lock or error |
+| 0x1C | `ERROR_FLAGS` | sticky time-out and error flags |
+| 0x20 + 4i | `SLICER_i` | trim, applied code, edges of slicer i |
+| 0x40 + 4i | `NOMINAL_i` | edges of slicer i at the nominal code |
+
+## 4. Model
+
+The model in `model/` is a set of real-number SystemVerilog modules of the
+transmitter, the channel, the two-stage CTLE and the six slicers, with
+assertions on the codes, the clock period, the thresholds and every value.
+Its parameters come from a characterisation at the bench's corner
+(`hurdlerx/characterise.py` and `hurdlerx/slicer_char.py`): a vector fit of
+the channel's AC response, the COM-form fit of the CTLE at every code, each
+slicer's DAC transfer, pedestal, `.noise` figure, untrimmed offset (the lane's
+own, and one mismatch sample) and threshold at 8 GHz, and the noise at the
+CTLE output. The characterisation runs only block benches (AC, DC, `.noise`
+and short clocked runs). When the CTLE code changes, the model recomputes
+its pulse on a 0.25 ps grid, takes its own ts by the lane's rule and decides
+at one sample per UI from the taps h(ts + kT). Eyes are taken at the exact
+instant by superposing the pulse over the PRBS7 pattern, because around ts
+the eye changes by about 11 mV per ps.
+
+The model bench trains the real RTL on the model with the mismatch offsets
+in Verilator, then computes the budget (As = RLM h0(ts)/(L - 1), Ani at
+DER0 = 1e-6 with the noise and jitter that it assumes, COM and the raw BER
+estimate, following "COM for PAM4 Link Analysis: What you need to know",
+sections "TX Output Level Separation Mismatch" and "COM Margin") and runs
+2,000,000 seeded symbols, counting the symbol errors of each RS(544,514)
+codeword. The jitter is assumed, 0.3 ps rms each from the transmitter and
+the clock. The budget is checked against PyChOpMarg on the same pulse in
+the tests.
+
+## 5. Use
 
 The lane needs ngspice 45 with the OSDI models of the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3.11, and `signoff`, the project's sign-off tool. Only a
-run of `signoff run signoff/hurdlerx.toml` whose last line reads
-`SIGNOFF PASS` is signed off. SIGNOFF OPEN means that everything that failed
-is on the pending list.
+`$PDK_ROOT`, Verilator, Icarus Verilog, Yosys, Python 3.11, and `signoff`,
+the project's sign-off tool. Only a run of `signoff run
+signoff/hurdlerx.toml` whose last line reads `SIGNOFF PASS` is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The main job, the transistor lane at the typical corner, is set up and run by
+The main job, the lane bench at the typical corner (characterisation,
+training on the model and the transistor lane at the trained codes), is set
+up and run by
 
 ```
 python3 -m pip install -r requirements.txt && make lane
 ```
 
-and the tests by
+which shows the bench's progress on the terminal, and the tests by
 
 ```
 make test
 ```
 
-which `.ci/run` calls after the whole sign-off run. Other targets are
-`make headroom` (operating points at slow_cold and fast against the level
-rules), `make channel` (regenerates the channel and its loss plot) and
-`make signoff`.
+which `.ci/run` calls after the sign-off run of every configuration. Other
+targets are `make headroom` (operating points at slow_cold and fast against
+the level rules), `make crossed` (block benches at the crossed corners, with
+the table written into `doc/corners.rst`), `make channel` (regenerates the
+channel and its loss plot) and `make signoff`.
 
-## 4. Lane bench
+## 6. Lane bench
 
-The lane bench (`hurdlerx/lane.py`, bench `lane` of the sign-off
-configuration) works in three steps at each corner.
+The lane bench (bench `lane`, `python3 -m hurdlerx.model lane`) works in
+four steps at each corner.
 
-1. A single outer pulse, and the same run without it, go through the
-   transmitter, the channel, the pads, the CTLE and the six slicer inputs.
-   The difference is the pulse response, free of the clock's kickback. The
-   sampling instant ts is one UI after the last point before the main lobe
-   that lies below 0.2 % of the peak, on a 1 ps grid, so that
-   h(ts - T) = 0. The same run gives the delay from the clock pins to the
-   slicer clock.
-2. The whole lane runs 280 symbols (560 bits) of unbroken Gray-coded PRBS7
-   with the clock source phased so that the slicers' clock edges fall at ts.
-   The supplies, the reference current and the source common modes ramp up
-   in 0.5 ns and the run starts with `uic`, because ngspice finds no
-   operating point of the whole lane (see `doc/failures.rst`).
-3. The sixteen CML outputs are sampled in the middle of their common stable
-   window and compared with the sent pattern under the one rotation that the
-   dividers give. The des8 words are read on the falling edge of clk250 and
-   compared at the same alignment. The eye is measured on the CTLE output
-   at ts (height) and at each eye's mid-level (width), and the supply
+1. The blocks are characterised at the corner and the RTL is trained on a
+   model whose six slicers carry the lane's own offsets and at-speed
+   thresholds, because the lane's slicers have no mismatch.
+2. A single outer pulse, and the same run without it, go through the
+   transmitter, the channel, the pads, the CTLE and the six slicer inputs at
+   the trained codes. The difference is the pulse response. The sampling
+   instant ts is one UI after the last point before the main lobe that lies
+   below 0.2 % of the peak, on a 1 ps grid, so that h(ts - T) = 0.
+3. The whole lane runs 248 symbols of unbroken Gray-coded PRBS7 at the
+   trained CTLE code and the six trained threshold codes, each slicer on its
+   own code bus, with the clock source phased so that the slicers' clock
+   edges fall at ts. The supplies ramp up in 0.5 ns and the reference
+   current follows from 0.5 to 1.0 ns, and the run starts with `uic`,
+   because ngspice finds no operating point of the whole lane.
+4. The sixteen CML outputs and the des8 words of the transistor branch are
+   compared with the sent pattern under the one rotation that the dividers
+   give, the eyes are measured on the CTLE output at ts, and the supply
    current of every block group gives the power table.
+   `eye_height_error_pct` compares the model's worst eye with the
+   transistors' at the transistors' ts, with the model pulse aligned on the
+   transistor pulse's peak. The model's eye at its own ts and the difference
+   of the two ts values are printed beside it.
 
-The lane was assembled directly from the transistor blocks, each first run
-on a bench of its own in `benches/`. No behavioural version of the lane was
-built.
+The fifteen CMOS branches that are not built from transistors are loads:
+each stream drives the input stage of its cml2cmos, and the shared clocks
+carry the clock pins of fifteen des8 blocks.
 
-The codes are a stand-in until the training logic exists: the CTLE runs at
-its top HF code (7) and LF code 1, and every threshold DAC sits at code 0,
-so the slicers decide at their pedestals alone (nominally -118, 0 and
-+118 mV).
-
-## 5. Repository
+## 7. Repository
 
 The project is laid out as follows.
 
@@ -144,8 +235,11 @@ The project is laid out as follows.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block |
 | `assemblies/` | demux4 and the lane netlists with their wire loads |
-| `benches/` | block benches (ngspice decks) and the generated channel |
-| `hurdlerx/` | bench side, channel generator, lane bench and its measurements |
-| `tests/` | pytest tests of the measurement code |
+| `benches/` | block benches (ngspice decks), characterisation decks and the generated channel |
+| `rtl/` | training logic, one SystemVerilog module a file |
+| `tb/` | testbench tops of the logic (training harness, Icarus reset test) |
+| `model/` | real-number SystemVerilog model and its harness |
+| `hurdlerx/` | lane, model, slicer and logic benches, characterisation, budget and measurements |
+| `tests/` | pytest tests of the measurement code, test inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | interfaces, design review, failures and plots |
+| `doc/` | interfaces, registers, design review, corners, failures and plots |
