@@ -147,11 +147,12 @@ written.
 
 .. begin of the table written by make crossed
 
-The table below was judged again on 2026-12-20 05:26 UTC by ``python3 -m
+The table below was judged again on 2026-12-20 08:17 UTC by ``python3 -m
 hurdlerx.crossed --again``, with the current criteria, from the logs of runs
-of ``make crossed`` started at 2026-12-20 03:52 UTC on commit 68fedd2. It
-holds 30 runs, 14 of them failed, which took 7387 CPU seconds in ngspice.
-Every figure comes from schematics with estimated wire loads.
+of ``make crossed`` started from 2026-12-20 07:14 UTC to 2026-12-20 08:07
+UTC on commit 9b9f7f3. It holds 30 runs, 14 of them failed, which took 8870
+CPU seconds in ngspice. Every figure comes from schematics with estimated
+wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -164,104 +165,104 @@ Every figure comes from schematics with estimated wire loads.
      - reason
    * - ctle
      - tt
-     - peaking_top_db 10.5, peaking_low_db 2.189
+     - peaking_top_db 10.52, peaking_low_db 2.199
      - pass
      -
    * - ctle
      - slow_cold_split
-     - peaking_top_db 10.7, peaking_low_db 2.019
+     - peaking_top_db 10.72, peaking_low_db 2.03
      - pass
      -
    * - ctle
      - fast_hot_low
-     - peaking_top_db 10.41, peaking_low_db 2.381
+     - peaking_top_db 10.43, peaking_low_db 2.391
      - pass
      -
    * - ctle
      - passives_slow
-     - peaking_top_db 11.19, peaking_low_db 2.245
+     - peaking_top_db 11.21, peaking_low_db 2.255
      - pass
      -
    * - ctle
      - passives_fast
-     - peaking_top_db 9.992, peaking_low_db 2.18
+     - peaking_top_db 10.01, peaking_low_db 2.187
      - pass
      -
    * - slicer_dac_steps
      - tt
-     - dac_lsb_current_ua 5.167, dac_step_min_lsb 0.9514, dac_step_max_lsb 1.023
+     - dac_lsb_current_ua 6.636, dac_step_min_lsb 0.9514, dac_step_max_lsb 1.023
      - pass
      -
    * - slicer_dac_steps
      - slow_cold_split
-     - dac_lsb_current_ua 4.856, dac_step_min_lsb 0.9476, dac_step_max_lsb 1.024
+     - dac_lsb_current_ua 6.273, dac_step_min_lsb 0.9474, dac_step_max_lsb 1.024
      - fail
      - deck holds vcc at 2.5 V of its own, so 2.625 V is not applied; deck holds vdd at 1.2 V of its own, so 1.14 V is not applied
    * - slicer_dac_steps
      - fast_hot_low
-     - dac_lsb_current_ua 5.562, dac_step_min_lsb 0.9577, dac_step_max_lsb 1.02
+     - dac_lsb_current_ua 7.084, dac_step_min_lsb 0.9577, dac_step_max_lsb 1.02
      - fail
      - deck holds vcc at 2.5 V of its own, so 2.375 V is not applied; deck holds vdd at 1.2 V of its own, so 1.14 V is not applied
    * - slicer_dac_steps
      - passives_slow
-     - dac_lsb_current_ua 5.164, dac_step_min_lsb 0.9513, dac_step_max_lsb 1.023
+     - dac_lsb_current_ua 6.645, dac_step_min_lsb 0.9512, dac_step_max_lsb 1.023
      - fail
      - deck holds vcc at 2.5 V of its own, so 2.625 V is not applied; deck holds vdd at 1.2 V of its own, so 1.26 V is not applied
    * - slicer_dac_steps
      - passives_fast
-     - dac_lsb_current_ua 5.24, dac_step_min_lsb 0.9534, dac_step_max_lsb 1.022
+     - dac_lsb_current_ua 6.697, dac_step_min_lsb 0.9532, dac_step_max_lsb 1.022
      - fail
      - deck holds vcc at 2.5 V of its own, so 2.375 V is not applied; deck holds vdd at 1.2 V of its own, so 1.14 V is not applied
    * - slicer_tran
      - tt
-     - decision_errors 0, decisions_checked 140, clk_to_decoder_max_ps 18.75, decoder_settled_at_60ps_min_pct 98.91
-     - pass
-     -
+     - decision_errors 2, decisions_checked 140, clk_to_decoder_max_ps 18.41, decoder_settled_at_60ps_min_pct 95.19
+     - fail
+     - decision_errors = 2 above 0 (bench)
    * - slicer_tran
      - slow_cold_split
-     - decision_errors 4, decisions_checked 140, clk_to_decoder_max_ps 21.77, decoder_settled_at_60ps_min_pct 96.24
+     - decision_errors 0, decisions_checked 140, clk_to_decoder_max_ps 21.86, decoder_settled_at_60ps_min_pct 95.13
      - fail
-     - deck holds vcc at 2.5 V of its own, so 2.625 V is not applied; deck holds vdd at 1.2 V of its own, so 1.14 V is not applied; decision_errors = 4 above 0 (bench)
+     - deck holds vcc at 2.5 V of its own, so 2.625 V is not applied; deck holds vdd at 1.2 V of its own, so 1.14 V is not applied
    * - slicer_tran
      - fast_hot_low
-     - decision_errors 8, decisions_checked 140, clk_to_decoder_max_ps 16.68, decoder_settled_at_60ps_min_pct 99.17
+     - decision_errors 8, decisions_checked 140, clk_to_decoder_max_ps 16.41, decoder_settled_at_60ps_min_pct 99.15
      - fail
      - meas failed: tq, tm; deck holds vcc at 2.5 V of its own, so 2.375 V is not applied; deck holds vdd at 1.2 V of its own, so 1.14 V is not applied; decision_errors = 8 above 0 (bench)
    * - slicer_tran
      - passives_slow
-     - decision_errors 6, decisions_checked 140, clk_to_decoder_max_ps 17.62, decoder_settled_at_60ps_min_pct 98.39
+     - decision_errors 6, decisions_checked 140, clk_to_decoder_max_ps 17.64, decoder_settled_at_60ps_min_pct 98.42
      - fail
      - meas failed: tq, tm; deck holds vcc at 2.5 V of its own, so 2.625 V is not applied; deck holds vdd at 1.2 V of its own, so 1.26 V is not applied; decision_errors = 6 above 0 (bench)
    * - slicer_tran
      - passives_fast
-     - decision_errors 8, decisions_checked 140, clk_to_decoder_max_ps 21.48, decoder_settled_at_60ps_min_pct 98.39
+     - decision_errors 8, decisions_checked 140, clk_to_decoder_max_ps 21.34, decoder_settled_at_60ps_min_pct 98.35
      - fail
      - meas failed: tq, tm; deck holds vcc at 2.5 V of its own, so 2.375 V is not applied; deck holds vdd at 1.2 V of its own, so 1.14 V is not applied; decision_errors = 8 above 0 (bench)
    * - clock_demux
      - tt
-     - bit_errors 0, bits_checked 160, ps_l1_bank1_setup (worst of 28) 90.74, ps_l1_bank2_hold (worst of 28) 20.61
+     - bit_errors 0, bits_checked 160, ps_g1_bank3_o0_setup (worst of 30) -8695, ps_l2_bank0_e_hold (worst of 30) 38.96
      - fail
-     - ps_l1_bank2_hold = 20.61 below 30 (data path timing); ps_l1_bank3_hold = 20.81 below 30 (data path timing)
+     - meas failed: t_b; Error: margin measurement failed: g1_bank3_o0; Error: margin measurement failed: g1_bank3_o0; ps_g1_bank3_o0_setup = -8695 below 30 (data path timing)
    * - clock_demux
      - slow_cold_split
-     - bit_errors 0, bits_checked 160, ps_l1_bank1_setup (worst of 28) 94.6, ps_l1_bank3_hold (worst of 28) 14.92
-     - fail
-     - meas failed: c0_rise; ps_l1_bank0_hold = 29.87 below 30 (data path timing); ps_l1_bank1_hold = 29.96 below 30 (data path timing); ps_l1_bank2_hold = 15.03 below 30 (data path timing); ps_l1_bank3_hold = 14.92 below 30 (data path timing)
+     - bit_errors 0, bits_checked 160, ps_l1_bank3_setup (worst of 30) 60.04, ps_l2_bank0_f_hold (worst of 30) 33.82
+     - pass
+     -
    * - clock_demux
      - fast_hot_low
-     - bit_errors 0, bits_checked 160, ps_l1_bank1_setup (worst of 28) 88.61, ps_l1_bank2_hold (worst of 28) 24.15
-     - fail
-     - ps_l1_bank2_hold = 24.15 below 30 (data path timing); ps_l1_bank3_hold = 24.34 below 30 (data path timing)
+     - bit_errors 0, bits_checked 160, ps_l1_bank2_setup (worst of 30) 48.84, ps_l2_bank0_e_hold (worst of 30) 41.16
+     - pass
+     -
    * - clock_demux
      - passives_slow
-     - bit_errors 0, bits_checked 160, ps_l1_bank1_setup (worst of 28) 86.39, ps_l1_bank3_hold (worst of 28) 24.13
+     - bit_errors 0, bits_checked 160, ps_g1_bank3_o0_setup (worst of 30) -8692, ps_l2_bank0_e_hold (worst of 30) 46.36
      - fail
-     - meas failed: c0_rise; ps_l1_bank2_hold = 24.23 below 30 (data path timing); ps_l1_bank3_hold = 24.13 below 30 (data path timing)
+     - meas failed: t_b; Error: margin measurement failed: g1_bank3_o0; Error: margin measurement failed: g1_bank3_o0; ps_g1_bank3_o0_setup = -8692 below 30 (data path timing)
    * - clock_demux
      - passives_fast
-     - bit_errors 0, bits_checked 160, ps_l1_bank1_setup (worst of 28) 98.03, ps_l1_bank3_hold (worst of 28) 14.16
+     - bit_errors 0, bits_checked 160, ps_l1_bank3_setup (worst of 30) 59.61, ps_l2_bank0_f_hold (worst of 30) 29.31
      - fail
-     - ps_l1_bank0_hold = 26.39 below 30 (data path timing); ps_l1_bank1_hold = 26.53 below 30 (data path timing); ps_l1_bank2_hold = 14.18 below 30 (data path timing); ps_l1_bank3_hold = 14.16 below 30 (data path timing)
+     - ps_l2_bank0_f_hold = 29.31 below 30 (data path timing); ps_l2_hold = 29.31 below 30 (data path timing)
    * - cmos_cml2cmos
      - tt
      - cmos_in_cm_v 0.6072, duty 0.5037, lv_mos_max_v 1.26
@@ -289,27 +290,27 @@ Every figure comes from schematics with estimated wire loads.
      -
    * - cmos_branch
      - tt
-     - bit_errors 0, compared_bits 32, stage1_setup_ps 257.1, stage1_hold_ps 190
-     - pass
-     -
+     - bit_errors 20, compared_bits 64, stage1_setup_ps 1000, stage1_hold_ps 0
+     - fail
+     - ngspice exit 1: Error: Transient op failed, timestep too small; meas failed: cmdatap, cmdatan, cmclkp, cmclkn, clkrise1, clkrise2, clkfall1, clkfall2, ckin, datadelay, tdata, ivccdata, ivccclk, ivdddata, ivddclk, ivdddes, ivdddiv, ivddload, edger, edgef, wordedge, qhigh, qlow, qlevel, firstedge; Error: Transient op failed, timestep too small; bit_errors = 20 above 0 (bench); cmos_in_cm_data_v unreadable (''); cmos_in_cm_clk_v unreadable ('')
    * - cmos_branch
      - slow_cold_split
-     - bit_errors 0, compared_bits 32, stage1_setup_ps 170.5, stage1_hold_ps 209.6
+     - bit_errors 0, compared_bits 64, stage1_setup_ps 144.7, stage1_hold_ps 154.2
      - pass
      -
    * - cmos_branch
      - fast_hot_low
-     - bit_errors 0, compared_bits 32, stage1_setup_ps 274.2, stage1_hold_ps 168.8
+     - bit_errors 0, compared_bits 64, stage1_setup_ps 216.4, stage1_hold_ps 130.8
      - pass
      -
    * - cmos_branch
      - passives_slow
-     - bit_errors 0, compared_bits 32, stage1_setup_ps 311.9, stage1_hold_ps 164.3
+     - bit_errors 0, compared_bits 64, stage1_setup_ps 223.1, stage1_hold_ps 163.5
      - pass
      -
    * - cmos_branch
      - passives_fast
-     - bit_errors 2, compared_bits 32, stage1_setup_ps 164.7, stage1_hold_ps 195
+     - bit_errors 2, compared_bits 64, stage1_setup_ps 152.7, stage1_hold_ps 93.97
      - fail
      - bit_errors = 2 above 0 (bench)
 
@@ -319,12 +320,17 @@ Every figure comes from schematics with estimated wire loads.
 ------------
 
 The causes below were found on the run of the table above, with a copy of
-a bench where the bench itself prints too little. The table and these causes
-belong to the blocks of that commit. Since then the threshold DAC step
-(5 mV), des8 (one delay cell), div2 (output buffer and phase trim), the demux
-clock choice, clk_buf (cascoded input) and bias (diode in the reference
-collector) have changed, and ``make crossed`` has not been run again on them.
-The rerun is listed in ``signoff/pending``.
+a bench where the bench itself prints too little. The causes were found on the first run, on the blocks before the DAC step,
+des8, div2, the demux clocks, clk_buf and bias changed. The table above is
+of the rerun on the present blocks. In it ctle and cmos_cml2cmos pass
+everywhere. slicer_tran makes 2 wrong outer decisions at tt and 6 to 8 at
+the crossings at DAC code 0 (1.4.1), and slicer_dac_steps and slicer_tran
+still hold their own supplies (1.4.2). clock_demux passes at slow_cold_split
+and fast_hot_low, reports a failed measurement at the 1 GHz level at tt and
+passives_slow, and holds 29.3 ps at the 2 GHz level at passives_fast.
+cmos_branch passes at three crossings, finds no operating point at tt and
+gets 2 of 64 bits wrong at passives_fast. Each open case is listed in
+``signoff/pending``.
 
 1.4.1 Outer slicer thresholds move over the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

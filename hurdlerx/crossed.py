@@ -100,7 +100,7 @@ BENCHES = (
     Bench("cmos_branch", ("des8", "cmos_div"),
           ("bit_errors", "compared_bits", "stage1_setup_ps", "stage1_hold_ps"),
           (Rule("bit_errors", 0, 0, OWN),
-           Rule("compared_bits", 32, 32, OWN),
+           Rule("compared_bits", 64, 64, OWN),
            Rule("cmos_in_cm_data_v", 0.45, 0.75, LEVELS),
            Rule("cmos_in_cm_clk_v", 0.45, 0.75, LEVELS),
            Rule("stage1_setup_ps", None, None, OWN),

@@ -174,7 +174,7 @@ def test_glob_with_too_few_figures_fails():
 
 
 def test_window_rule_both_ends():
-    base = "bit_errors = 0\ncompared_bits = 32\nstage1_setup_ps = 250\nstage1_hold_ps = 190\ncmos_in_cm_clk_v = 0.6\n"
+    base = "bit_errors = 0\ncompared_bits = 64\nstage1_setup_ps = 250\nstage1_hold_ps = 190\ncmos_in_cm_clk_v = 0.6\n"
     for value, word in ((0.44, "below"), (0.76, "above")):
         _, reasons = crossed.judge(BRANCH, base + f"cmos_in_cm_data_v = {value}\n", 0, DECK, corner())
         assert reasons == [f"cmos_in_cm_data_v = {value} {word} {0.45 if word == 'below' else 0.75} (levels and rules)"]
