@@ -50,7 +50,9 @@ STAND_IN_CODES = {"hf": 7, "lf": 1, "thr": [0, 0, 0, 0, 0, 0], "ped": True}
 # ------------------------------------------------------------------------------
 PULSE_START = 2.0e-9
 PULSE_STOP = 5.5e-9
-LANE_SYMBOLS = 248
+# The first branch word holds bits from the settling time, so the run goes
+# on to a third clk250 edge near 16.7 ns and the last two words are compared.
+LANE_SYMBOLS = 280
 SETTLE = 3.0e-9
 FOOT_FRACTIONS = (0.002, 0.001, 0.005)
 
@@ -496,12 +498,23 @@ def branch_words(data, vdd, stop):
 
 
 def check_branch(pattern, alignment, words, count):
-    best = None
+    """Branch words against the CML alignment, leaving out words with bits from before the CML window.
+
+    All words set the latency, and the words that hold a bit from before the
+    first compared CML bit are then dropped, since the lane is still settling
+    there. Returns the comparison and the number of words dropped.
+    """
+    best, best_first = None, None
     for first in range(-32, count + 8, 8):
         result = checker.check_branch(pattern, alignment, BRANCH_KEY, words, first)
         if best is None or result.errors < best.errors:
-            best = result
-    return best
+            best, best_first = result, first
+    start = best_first + best.offset
+    dropped = max(0, -(start // 8)) if start < 0 else 0
+    if dropped >= len(words):
+        raise SystemExit("lane: no branch word lies inside the compared window")
+    kept = checker.check_branch(pattern, alignment, BRANCH_KEY, words[dropped:], best_first + 8 * dropped)
+    return kept, dropped
 
 
 # ------------------------------------------------------------------------------
@@ -543,7 +556,7 @@ def run(env, folder, codes=None):
     streams, window = cml_streams(data, stop)
     alignment = checker.check(pattern, streams)
     words = branch_words(data, volts["vdd"], stop)
-    branch = check_branch(pattern, alignment, words, len(streams[BRANCH_KEY]))
+    branch, dropped = check_branch(pattern, alignment, words, len(streams[BRANCH_KEY]))
 
     # eyes at the CTLE output
     start = int(math.ceil(SETTLE / UI))
@@ -564,6 +577,7 @@ def run(env, folder, codes=None):
         "branch_errors": branch.errors,
         "bits": alignment.bits,
         "branch_bits": branch.bits,
+        "branch_words_dropped": dropped,
         "rotation": alignment.rotation,
         "cml_sample_window_ps": window * 1e12,
         "eye_height_mv": main_eye.worst_height * 1e3,

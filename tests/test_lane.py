@@ -2,10 +2,12 @@
 # test_lane.py    sampling phase and word capture of the lane bench
 # ==============================================================================
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from hurdlerx import lane
+from hurdlerx import checker, lane, prbs
 
 UI = lane.UI
 
@@ -108,6 +110,36 @@ def test_branch_words_refuse_a_mid_level():
     words = [[1, 0, 1, 1, 0, 0, 1, 0]] * 5
     with pytest.raises(SystemExit):
         lane.branch_words(branch_data(words, middle=3), 1.2, 19.9e-9)
+
+
+def settling_words(start, count, flipped=None):
+    """Branch words of stream (0, msb, 0) from stream bit start on, one bit flipped if asked."""
+    bits = checker.expected(prbs.pattern(), lane.BRANCH_KEY, 11, 1, start, 8 * count)
+    if flipped is not None:
+        bits[flipped] ^= 1
+    return bits.reshape(count, 8)
+
+
+def test_branch_drops_a_word_from_before_the_window():
+    alignment = SimpleNamespace(n0=11, rotation=1)
+    words = settling_words(-6, 3, flipped=1)
+    result, dropped = lane.check_branch(prbs.pattern(), alignment, words, 23)
+    assert dropped == 1
+    assert (result.errors, result.bits) == (0, 16)
+
+
+def test_branch_counts_an_error_inside_the_window():
+    alignment = SimpleNamespace(n0=11, rotation=1)
+    words = settling_words(2, 2, flipped=12)
+    result, dropped = lane.check_branch(prbs.pattern(), alignment, words, 23)
+    assert dropped == 0
+    assert (result.errors, result.bits) == (1, 16)
+
+
+def test_branch_refuses_words_all_before_the_window():
+    alignment = SimpleNamespace(n0=11, rotation=1)
+    with pytest.raises(SystemExit):
+        lane.check_branch(prbs.pattern(), alignment, settling_words(-14, 1), 23)
 
 
 # ------------------------------------------------------------------------------
