@@ -39,6 +39,10 @@ iref    vccb   iref  500u
 riref   vccb   iref  100k
 xbias   iref   vbt   vccb  0  bias
 
+* The reference loop starts Newton far from its solution, and at tt the
+* kit's self-heating nodes then go to NaN and no operating point is found.
+.nodeset v(vbt)=0.958 v(iref)=1.773 v(xbias.eref)=0.112
+
 * ------------------------------------------------------------------------------
 * Demux outputs: L1 behind the 1026 ohm latch load, 20 ps edges, 300 um of wire
 * ------------------------------------------------------------------------------

@@ -95,7 +95,7 @@ def main():
         raise SystemExit(f"{TOOL}: SIGNOFF_VDD or SIGNOFF_VCC not set; run through signoff")
     folder = Path(env["SIGNOFF_DIR"])
     start = time.process_time()
-    body = search.front_lines(float(supplies["vcc"]))
+    body = search.front_lines(float(supplies["vcc"]), vdd=float(supplies["vdd"]))
 
     # KLU runs these operating points 2.5 times faster than the default solver
     # and agreed with it to 1 nV. Where it fails the sample fails, because a

@@ -84,7 +84,7 @@ def mismatch_header(header, folder, seed):
 # ------------------------------------------------------------------------------
 
 def dc_lines(corner):
-    return search.front_lines(corner.vcc) + [".option klu"]
+    return search.front_lines(corner.vcc, vdd=corner.vdd) + [".option klu"]
 
 
 ZERO_NAMES = search.SWEEP_NAMES + [f"pre{search.name(index)}" for index in range(6)]
@@ -293,7 +293,7 @@ def probe_lines(corner, levels):
 
 
 def clocked_lines(corner, levels, pedestal_on):
-    base = search.front_lines(corner.vcc, pedestal=pedestal_on, clocks="clocked")
+    base = search.front_lines(corner.vcc, pedestal=pedestal_on, clocks="clocked", vdd=corner.vdd)
     static = tuple(line.split()[0] for line in search.static_clock_lines())
     base = [line for line in base if not line.startswith(("vprobe", "eprobe", "rprobe") + static)]
     base = [line for line in base if not re.match(r"rck\d\d[pn] ", line)]

@@ -18,6 +18,22 @@ CODE_MIN = -32
 CODE_MAX = 31
 PROBE_OHMS = 10000.0
 
+# Operating-point guesses for the bench decks
+CASCODE_BASE = 0.71
+DECODER_START = (
+    # node   below vcc (V), with every thermometer input high
+    ("f2p",   0.83),
+    ("f2n",   1.09),
+    ("cfp",   1.14),
+    ("cfn",   1.40),
+    ("xa",    0.91),
+    ("xb",    0.625),
+    ("xtail", 1.69),
+    ("ya",    0.915),
+    ("yb",    0.62),
+    ("ytail", 1.69),
+)
+
 
 class MeasureError(RuntimeError):
     """A measurement that could not be made from what the simulation wrote."""
@@ -195,7 +211,7 @@ def static_clock_lines():
             *follower_lines("clockhigh", "clockhighl1"), *follower_lines("clocklow", "clocklowl1")]
 
 
-def front_lines(vcc, pedestal=False, mute=True, clocks="static"):
+def front_lines(vcc, pedestal=False, mute=True, clocks="static", vdd=1.2):
     """The lane's CTLE and six slicers, each slicer on its own code bus, with bench supplies and a probe.
 
     The probe drives both phase groups' outputs through 10 kohm a side from a
@@ -256,6 +272,10 @@ def front_lines(vcc, pedestal=False, mute=True, clocks="static"):
         lines.append(f".nodeset v(xs{tag}.mp)={vcc:.4g} v(xs{tag}.mn)={vcc - 0.25:.4g} "
                      f"v(t{tag}p)={vcc:.4g} v(t{tag}n)={vcc - 0.25:.4g}")
 
+    # decoders in the state that the latches above give them
+    for phase in (0, 1):
+        lines.append(" ".join([".nodeset", *(f"v(xdec{phase}.{node})={vcc - drop:.4g}" for node, drop in DECODER_START)]))
+
     # The muted CTLE leaves its twin sink's emitter on an open switch, and the
     # operating point does not converge without a guess for that branch.
     lines.append(" ".join([".nodeset", *(f"v(out{phase}{side})={vcc - 0.2:.4g}" for phase in (0, 1) for side in "pn"),
@@ -263,8 +283,22 @@ def front_lines(vcc, pedestal=False, mute=True, clocks="static"):
                            f"v(xlf.ctw)={vcc:.4g}", "v(xlf.etw)=0.3", "v(xlf.stw)=0.3",
                            *(f"v(xlf.e{phase}{side})={vcc - 0.85:.4g}" for phase in (0, 1) for side in "pn")]))
 
-    # Under KLU the bias block's helper loop failed its operating point without a guess.
+    # The kit's HBTs begin Newton fully on. Where that current can only flow
+    # into MOS devices still off at the start, or as junction leakage, the
+    # node jumps by volts and the self-heating node goes to NaN, so these
+    # nodes of the bias, DACs and pedestal sources get guesses.
     lines.append(".nodeset v(vbt)=0.958 v(iref)=1.773 v(xbias.eref)=0.112")
+    cascode = CASCODE_BASE * vcc
+    for index in range(6):
+        _, level = SLICERS[index]
+        tag = name(index)
+        up_on = pedestal and level == 2
+        down_on = pedestal and level == 0
+        lines.append(f".nodeset v(xs{tag}.xdac.dref)={vdd - 0.6:.4g} v(xs{tag}.xdac.nref)=0.45 v(xs{tag}.xdac.eref)=0.15 "
+                     f"v(xs{tag}.xdac.vcas)={cascode:.4g} v(xs{tag}.xdac.sump)={cascode - 0.82:.4g} "
+                     f"v(xs{tag}.xdac.sumn)={cascode - 0.82:.4g}")
+        lines.append(f".nodeset v(xs{tag}.pcas)={cascode:.4g} v(xs{tag}.cup)={cascode - (0.85 if up_on else 0.47):.4g} "
+                     f"v(xs{tag}.cdn)={cascode - (0.85 if down_on else 0.47):.4g}")
     lines.append(".option rshunt=1e10")
     return lines
 

@@ -2,6 +2,8 @@
 # test_slicer_search.py    trim search, crossings and the slicer bench figures
 # ==============================================================================
 
+import re
+
 import numpy as np
 import pytest
 
@@ -174,3 +176,37 @@ def test_report_takes_the_worst_magnitude_in_both_orders(order):
     lines = dict(line.split(" = ") for line in slicer_bench.report(result_with(untrimmed, trimmed)))
     assert float(lines["offset_untrimmed_mv"]) == pytest.approx(15.0)
     assert float(lines["offset_trimmed_mv"]) == pytest.approx(2.4)
+
+
+# ------------------------------------------------------------------------------
+# Operating-point guesses of the bench deck
+# ------------------------------------------------------------------------------
+
+def guesses(lines):
+    found = {}
+    for line in lines:
+        if line.startswith(".nodeset"):
+            for node, value in re.findall(r"v\(([^)]+)\)=(\S+)", line):
+                found[node] = float(value)
+    return found
+
+
+def test_every_slicer_and_decoder_gets_its_start_guesses():
+    found = guesses(search.front_lines(2.5, vdd=1.2))
+    for index in range(6):
+        tag = search.name(index)
+        for node in ("xdac.dref", "xdac.nref", "xdac.eref", "xdac.vcas", "xdac.sump", "xdac.sumn", "pcas", "cup", "cdn"):
+            assert f"xs{tag}.{node}" in found
+    for phase in (0, 1):
+        for node, _ in search.DECODER_START:
+            assert f"xdec{phase}.{node}" in found
+    assert found["xs00.xdac.dref"] == pytest.approx(0.6)
+    assert {"vbt", "iref", "xbias.eref"} <= set(found)
+
+
+def test_pedestal_guesses_follow_the_pedestal_state():
+    off = guesses(search.front_lines(2.5))
+    on = guesses(search.front_lines(2.5, pedestal=True))
+    assert on["xs02.cup"] < off["xs02.cup"]
+    assert on["xs00.cdn"] < off["xs00.cdn"]
+    assert on["xs01.cup"] == off["xs01.cup"]
