@@ -52,6 +52,12 @@ PULSE_LIMIT         = 0.02        # worst pulse error, of the pulse peak
 CTLE_LIMIT_DB       = 0.5         # worst magnitude error, 10 MHz to 20 GHz
 CTLE_ERROR_BAND     = (10e6, 20e9)
 
+# The CTLE fit is weighted by the channel's gain, held at 0.2 or more. With
+# the bare gain (0.07 at 20 GHz) the flattest codes at fast fit a zero near
+# 1 GHz and miss by 1.5 dB at 20 GHz; the floor keeps the fit close to about
+# 1.5 times the Nyquist frequency.
+CTLE_WEIGHT_FLOOR   = 0.2
+
 
 class CharacterisationError(RuntimeError):
     pass
@@ -611,7 +617,7 @@ def fit_blocks(folder):
     channel_fit = fit_channel(linear, (logarithmic[0], logarithmic[1][0]))
     frequencies, responses, product_error = read_ctle_runs(folder)
     gain = np.abs(rational(frequencies, channel_fit.poles, channel_fit.residues, channel_fit.direct))
-    ctle_fits = fit_codes(frequencies, responses, gain / gain[0])
+    ctle_fits = fit_codes(frequencies, responses, np.maximum(gain / gain[0], CTLE_WEIGHT_FLOOR))
     chain_error = max(chain_pulse_error(linear, channel_fit, frequencies, responses[code], ctle_fits[code])
                       for code in (NOMINAL_CODE, LOWEST_CODE))
     noise = read_noise(folder / "char_ctle_noise.txt")
@@ -679,8 +685,8 @@ def characterise(env, folder):
     slicer_lines = slicer_records(env, folder)
     notes = [f"channel fit error {channel_fit.error_db:.3g} dB (10 MHz to 40 GHz), pulse error "
              f"{100 * channel_fit.pulse_error:.3g} % of the peak",
-             f"CTLE fit weighted by the channel's gain, error {values['char_ctle_fit_error_db']:.3g} dB to 20 GHz "
-             f"and {wide_error:.3g} dB to 40 GHz; fz is tied to fp1, the HF zero is at g fz",
+             f"CTLE fit weighted by the channel's gain held at {CTLE_WEIGHT_FLOOR} or more, error "
+             f"{values['char_ctle_fit_error_db']:.3g} dB to 20 GHz and {wide_error:.3g} dB to 40 GHz; fz is tied to fp1, the HF zero is at g fz",
              f"channel and CTLE pulse error {100 * chain_error:.3g} % of the peak at the nominal and lowest codes",
              f"chan_delay holds the CTLE's excess delay at the nominal code, {values['char_ctle_delay_ps']:.3g} ps "
              f"(over the codes {values['char_ctle_delay_spread_ps']:.3g} ps apart)",

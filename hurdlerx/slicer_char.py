@@ -203,7 +203,7 @@ def noise_lines(corner, thresholds):
     """
     lines = ["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vvss vss 0 0", "iiref vcc iref 500u", "riref vcc iref 100k",
              "xbias iref vbt vcc vss bias", "vzero zero 0 0", "vped ped 0 {vdd}",
-             "vclockhigh clockhigh 0 1.6", "vclocklow clocklow 0 1.35"]
+             *search.static_clock_lines()]
     for level in range(3):
         volts = thresholds[level]
         lines += [f"vcm{level} in{level}sn 0 {corner.vcc - 0.2 - volts / 2:.6g}",
@@ -252,8 +252,13 @@ def input_noise(log):
 # ------------------------------------------------------------------------------
 
 def clock_lines(corner):
-    """An 8 GHz clock for every slicer behind 50 ohm with 20 ps edges, phase 1 inverted."""
+    """An 8 GHz clock for every slicer from its own L2 follower, with 20 ps edges, phase 1 inverted.
+
+    The sources swing at L1, from vcc - 0.25 V to vcc, so that the clock
+    pairs sit at the corner's own L2 as in the lane.
+    """
     lines = []
+    low, high = corner.vcc - 0.25, corner.vcc
     for index in range(6):
         phase, _ = search.SLICERS[index]
         tag = search.name(index)
@@ -261,10 +266,10 @@ def clock_lines(corner):
         ramp = 20e-12 / 0.6
         delay = (offset - ramp / 2) % PERIOD
         width = PERIOD / 2 - ramp
-        for side, (first, second) in (("p", (1.35, 1.6)), ("n", (1.6, 1.35))):
-            lines.append(f"vck{tag}{side} ck{tag}{side} 0 pulse({first} {second} {delay:.6g} {ramp:.6g} {ramp:.6g} "
-                         f"{width:.6g} {PERIOD:.6g})")
-            lines.append(f"rck{tag}{side} ck{tag}{side} c{tag}{side} 50")
+        for side, (first, second) in (("p", (low, high)), ("n", (high, low))):
+            lines.append(f"vck{tag}{side} ck{tag}{side} 0 pulse({first:.6g} {second:.6g} {delay:.6g} {ramp:.6g} "
+                         f"{ramp:.6g} {width:.6g} {PERIOD:.6g})")
+            lines += search.follower_lines(f"c{tag}{side}", f"ck{tag}{side}")
     return lines
 
 
@@ -289,7 +294,8 @@ def probe_lines(corner, levels):
 
 def clocked_lines(corner, levels, pedestal_on):
     base = search.front_lines(corner.vcc, pedestal=pedestal_on, clocks="clocked")
-    base = [line for line in base if not line.startswith(("vprobe", "eprobe", "rprobe", "vclockhigh", "vclocklow"))]
+    static = tuple(line.split()[0] for line in search.static_clock_lines())
+    base = [line for line in base if not line.startswith(("vprobe", "eprobe", "rprobe") + static)]
     base = [line for line in base if not re.match(r"rck\d\d[pn] ", line)]
     return base + clock_lines(corner) + probe_lines(corner, levels) + [".option klu"]
 

@@ -182,6 +182,19 @@ def read_sweep(path):
     return waves.read(path, SWEEP_NAMES, scale="v-sweep")
 
 
+def follower_lines(name, source):
+    """A clock follower as in clk_tree, from an L1 source node to node name at L2, with a one-unit tail."""
+    return [f"xf{name} vcc {source} {name} vss npn13G2 Nx=1",
+            f"xt{name} {name} vbt e{name} vss npn13G2 Nx=1",
+            f"xr{name} e{name} vss vss rsil w=1u l=30.8u"]
+
+
+def static_clock_lines():
+    """Both clock levels held at L2 through followers, so that they follow the corner's vcc and Vbe."""
+    return ["vclockhigh clockhighl1 0 {vcc}", "vclocklow clocklowl1 0 {vcc-0.25}",
+            *follower_lines("clockhigh", "clockhighl1"), *follower_lines("clocklow", "clocklowl1")]
+
+
 def front_lines(vcc, pedestal=False, mute=True, clocks="static"):
     """The lane's CTLE and six slicers, each slicer on its own code bus, with bench supplies and a probe.
 
@@ -210,7 +223,7 @@ def front_lines(vcc, pedestal=False, mute=True, clocks="static"):
         lines += [f"rprobe{phase}p probep out{phase}p {PROBE_OHMS:g}", f"rprobe{phase}n proben out{phase}n {PROBE_OHMS:g}"]
 
     if clocks == "static":
-        lines += ["vclockhigh clockhigh 0 1.6", "vclocklow clocklow 0 1.35"]
+        lines += static_clock_lines()
     for index in range(6):
         tag = name(index)
         if clocks == "static":
