@@ -497,7 +497,7 @@ def characterise_slicers(env, folder, seed=1, workers=2):
     header = mismatch_header(env["SIGNOFF_HEADER"], runs["mismatch_dc"], seed)
 
     # DC runs, plain and one mismatch sample
-    run_all([(runs["lane_dc"], "lane_dc", search.deck("* slicer thresholds and pedestals", env, dc_lines(corner),
+    dc_logs = run_all([(runs["lane_dc"], "lane_dc", search.deck("* slicer thresholds and pedestals", env, dc_lines(corner),
                                                        lane_control(corner)), TOOL),
              (runs["mismatch_dc"], "mismatch_dc", search.deck("* slicer offsets of one mismatch sample", env,
                                                                dc_lines(corner), mismatch_control(), header=header), TOOL)],
@@ -533,7 +533,6 @@ def characterise_slicers(env, folder, seed=1, workers=2):
                                               clocked_control((SPEED_SETTLE_CYCLES + 2 * len(speed_plan) + 1) * PERIOD,
                                                               "speed")), TOOL)], workers)
     currents = dac_currents(logs[0])
-    lane_log = (runs["lane_dc"] / "lane_dc.log").read_text()
     noise = input_noise(logs[1])
     scan_data = waves.read(runs["scan"] / "scan.txt", CLOCKED_VECTORS)
     speed_data = waves.read(runs["speed"] / "speed.txt", CLOCKED_VECTORS)
@@ -541,7 +540,7 @@ def characterise_slicers(env, folder, seed=1, workers=2):
     for index in range(6):
         _, level = search.SLICERS[index]
         slicer = slicers[index]
-        slicer["dac"], slicer["lsb"] = dac_table(scaled_dac(currents, lane_log, index, slicer["preamp_gain"]))
+        slicer["dac"], slicer["lsb"] = dac_table(scaled_dac(currents, dc_logs[0], index, slicer["preamp_gain"]))
         slicer["noise"] = noise[level]
         slicer["speed"] = speed_thresholds(speed_data, index, speed_plan) - slicer["dc_threshold"]
         slicer["clock_to_sample"], _ = sampling_instant(scan_data, index, scan_plan)
