@@ -10,22 +10,18 @@
 * ------------------------------------------------------------------------------
 * Preamp
 * ------------------------------------------------------------------------------
-* Split tails keep the degeneration out of the tail headroom. The pair stays
-* linear well past the 240 mV reached by pedestal plus full DAC.
-*
-* The degeneration sets the pedestal at 113 mV at DC, 4 % under 118 mV. At
-* 8 GHz the outer thresholds sit further out than at DC, because the master
-* data pair is heated on the side of the recent decisions. With 118 mV at DC
-* an input of 126 mV read low after a run of low decisions.
-xrlpren   vcc   pren  vss        rppd w=2u l=2.06u              ; 300 ohm, gain 0.8, at most 0.44 V below vcc
-xrlprep   vcc   prep  vss        rppd w=2u l=2.06u              ; 300 ohm
+* The pair stays linear well past the 273 mV reached by pedestal plus full DAC.
+* One tail under two emitter resistors keeps the tail's noise in common mode.
+* The loads sit up to 0.51 V below vcc at the extreme codes, which leaves the
+* master clock pair at most 0.36 V of forward Vbc at slow_cold.
+xrlpren   vcc   pren  vss        rppd w=2u l=2.8u               ; 400 ohm, gain 1.0, settles within the half period
+xrlprep   vcc   prep  vss        rppd w=2u l=2.8u               ; 400 ohm
 xqpre1    pren  inp   pe1   vss  npn13G2 Nx=1                   ; smallest input load on the CTLE
 xqpre2    prep  inn   pe2   vss  npn13G2 Nx=1                   ; smallest input load on the CTLE
-xrdegen   pe1   pe2   vss        rsil w=1u l=85.5u              ; 610 ohm, Gm 2.2 mS, see above
-xqpret1   pe1   vbt   pt1   vss  npn13G2 Nx=1                   ; 1 unit a side, full steer near 0.45 V
-xrpret1   pt1   vss   vss        rsil w=1u l=30.8u              ; unit tail resistor
-xqpret2   pe2   vbt   pt2   vss  npn13G2 Nx=1                   ; 1 unit a side
-xrpret2   pt2   vss   vss        rsil w=1u l=30.8u              ; unit tail resistor
+xrdeg1    pe1   ptail vss        rsil w=1u l=42.75u             ; 305 ohm, Gm 2.5 mS with xrdeg2
+xrdeg2    pe2   ptail vss        rsil w=1u l=42.75u             ; 305 ohm
+xqptail   ptail vbt   pte   vss  npn13G2 Nx=2                   ; 2 units, 1 mA
+xrptail   pte   vss   vss        rsil w=2u l=30.8u              ; 2-unit tail resistor
 
 * ------------------------------------------------------------------------------
 * Threshold DAC
@@ -44,16 +40,18 @@ xcpcas    pcas  vss              cap_cmim w=10u l=10u           ; 150 fF, holds 
 
 xmpupinv  upbar ped_up   vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u  ; static, minimum inverter
 xmnupinv  upbar ped_up   vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u  ; static, minimum inverter
-xmpupon   bup   upbar    vbt vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u        ; passes vbt, under 1 mV at 1 uA of base current
+xmpupon   bup   upbar    vbt vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u     ; large gate area for low flicker noise
 xmnupoff  bup   upbar    vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u  ; holds the base at vss
+xcbup     bup   vss              cap_cmim w=8u l=8u             ; 100 fF, filters the pass device's noise
 xqpedup   cup   bup   eup   vss  npn13G2 Nx=1                   ; half unit
 xrpedup   eup   vss   vss        rsil w=1u l=61.6u              ; two unit resistors, 0.25 mA
 xqcasup   prep  pcas  cup   vss  npn13G2 Nx=1                   ; 0.25 mA, Vce 1.3 V
 
 xmpdninv  dnbar ped_down vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u  ; static, minimum inverter
 xmndninv  dnbar ped_down vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u  ; static, minimum inverter
-xmpdnon   bdn   dnbar    vbt vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u        ; passes vbt
+xmpdnon   bdn   dnbar    vbt vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u     ; large gate area for low flicker noise
 xmndnoff  bdn   dnbar    vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u  ; holds the base at vss
+xcbdn     bdn   vss              cap_cmim w=8u l=8u             ; 100 fF, filters the pass device's noise
 xqpeddn   cdn   bdn   edn   vss  npn13G2 Nx=1                   ; half unit
 xrpeddn   edn   vss   vss        rsil w=1u l=61.6u              ; two unit resistors, 0.25 mA
 xqcasdn   pren  pcas  cdn   vss  npn13G2 Nx=1                   ; 0.25 mA, Vce 1.3 V
@@ -61,32 +59,40 @@ xqcasdn   pren  pcas  cdn   vss  npn13G2 Nx=1                   ; 0.25 mA, Vce 1
 * ------------------------------------------------------------------------------
 * Master latch, transparent while clkp is low
 * ------------------------------------------------------------------------------
-* The data pair heats on the side of the recent decisions, with a thermal time
+* The data pair heats on the side of the recent inputs, with a thermal time
 * constant near 5 ns, and the resulting Vbe shift favours the majority
-* decision. Four times the minimum device cuts that shift by about 3.5.
-xrlmp     vcc   mp    vss        rppd w=3u l=1.71u              ; 170 ohm x 1.47 mA = 250 mV
-xrlmn     vcc   mn    vss        rppd w=3u l=1.71u              ; 170 ohm
-xqmdat1   mn    prep  mdat  vss  npn13G2 Nx=4                   ; low thermal resistance, see above
-xqmdat2   mp    pren  mdat  vss  npn13G2 Nx=4                   ; low thermal resistance
-xqmhold1  mn    mp    mhold vss  npn13G2 Nx=1                   ; least load on mp and mn
-xqmhold2  mp    mn    mhold vss  npn13G2 Nx=1                   ; least load on mp and mn
-xqmclk1   mdat  clkn  mtail vss  npn13G2 Nx=2                   ; 1.47 mA
-xqmclk2   mhold clkp  mtail vss  npn13G2 Nx=2                   ; 1.47 mA
-xqmtail   mtail vbt   mte   vss  npn13G2 Nx=3                   ; 3 units, leaves the last decision within one half period
-xrmtail   mte   vss   vss        rsil w=3u l=30.8u              ; 3-unit tail resistor
+* decision. Nx=4 would halve that shift, but its base and Miller capacitance
+* kept the preamp output far from settled at the sampling edge at slow_cold.
+* Nx=2 is used, and the preamp gain of 1.0 divides the shift at the input.
+*
+* The neutralising devices have base and emitter tied, so that their Cbc
+* across to the opposite output cancels the Miller charge of the data pair.
+* Without them the master's swing kicked the preamp by up to 30 mV.
+xrlmp     vcc   mp    vss        rppd w=4u l=1.71u              ; 128 ohm x 2 mA = 250 mV
+xrlmn     vcc   mn    vss        rppd w=4u l=1.71u              ; 128 ohm
+xqmdat1   mn    prep  mdat  vss  npn13G2 Nx=2                   ; half the input capacitance of Nx=4, so the preamp settles
+xqmdat2   mp    pren  mdat  vss  npn13G2 Nx=2                   ; half the input capacitance of Nx=4
+xqmneu1   mp    prep  prep  vss  npn13G2 Nx=2                   ; matches the Cbc of xqmdat1
+xqmneu2   mn    pren  pren  vss  npn13G2 Nx=2                   ; matches the Cbc of xqmdat2
+xqmhold1  mn    mp    mhold vss  npn13G2 Nx=2                   ; 1 mA per Nx, low emitter resistance for regeneration
+xqmhold2  mp    mn    mhold vss  npn13G2 Nx=2                   ; 1 mA per Nx
+xqmclk1   mdat  clkn  mtail vss  npn13G2 Nx=2                   ; 2 mA
+xqmclk2   mhold clkp  mtail vss  npn13G2 Nx=2                   ; 2 mA
+xqmtail   mtail vbt   mte   vss  npn13G2 Nx=4                   ; 4 units, resolves small inputs within 60 ps at slow
+xrmtail   mte   vss   vss        rsil w=4u l=30.8u              ; 4-unit tail resistor
 
 * ------------------------------------------------------------------------------
 * Slave latch, transparent while clkp is high
 * ------------------------------------------------------------------------------
-xrlsp     vcc   outp  vss        rppd w=2u l=1.71u              ; 255 ohm x 0.98 mA = 250 mV
-xrlsn     vcc   outn  vss        rppd w=2u l=1.71u              ; 255 ohm
-xqsdat1   outn  mp    sdat  vss  npn13G2 Nx=1                   ; 0.98 mA
-xqsdat2   outp  mn    sdat  vss  npn13G2 Nx=1                   ; 0.98 mA
-xqshold1  outn  outp  shold vss  npn13G2 Nx=1                   ; 0.98 mA
-xqshold2  outp  outn  shold vss  npn13G2 Nx=1                   ; 0.98 mA
-xqsclk1   sdat  clkp  stail vss  npn13G2 Nx=1                   ; 0.98 mA
-xqsclk2   shold clkn  stail vss  npn13G2 Nx=1                   ; 0.98 mA
-xqstail   stail vbt   ste   vss  npn13G2 Nx=2                   ; 2 units drive 20 fF of wire and the decoder
-xrstail   ste   vss   vss        rsil w=2u l=30.8u              ; 2-unit tail resistor
+xrlsp     vcc   outp  vss        rppd w=3u l=1.71u              ; 170 ohm x 1.47 mA = 250 mV
+xrlsn     vcc   outn  vss        rppd w=3u l=1.71u              ; 170 ohm
+xqsdat1   outn  mp    sdat  vss  npn13G2 Nx=1                   ; least load on mp and mn
+xqsdat2   outp  mn    sdat  vss  npn13G2 Nx=1                   ; least load on mp and mn
+xqshold1  outn  outp  shold vss  npn13G2 Nx=1                   ; 1.47 mA
+xqshold2  outp  outn  shold vss  npn13G2 Nx=1                   ; 1.47 mA
+xqsclk1   sdat  clkp  stail vss  npn13G2 Nx=2                   ; 1.47 mA
+xqsclk2   shold clkn  stail vss  npn13G2 Nx=2                   ; 1.47 mA
+xqstail   stail vbt   ste   vss  npn13G2 Nx=3                   ; 3 units drive 20 fF of wire and the decoder
+xrstail   ste   vss   vss        rsil w=3u l=30.8u              ; 3-unit tail resistor
 
 .ends slicer
