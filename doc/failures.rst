@@ -267,22 +267,66 @@ asynchronous resets, so the testbench asserts reset with an edge.
 --------------------------------------------
 
 The lane and model benches characterise the blocks before any training or
-transistor run, and in the sign-off run of this version that step stopped
-at three corners. At fast the COM-form fit of the CTLE missed the response
-by 1.57 dB to 20 GHz at its worst code, against the fit's own bound of
-0.5 dB. At slow an outer slicer's threshold at 8 GHz lay outside the test
-levels, 25 mV either side of its DC threshold. A span of 8 mV in 1 mV steps
-had cost about 20 CPU minutes, and 10 mV in 2.5 mV steps already missed at
-tt, slow and slow_cold. At slow_cold the aperture scan for the clock-to-sample
-delay saw every rising step read low from 24 ps before the clock edge on,
-while the falling steps flipped near -10 ps, so the sampling instant lies
-outside the scan for rising data. All three are open.
+transistor run, and in an earlier sign-off run that step stopped at three
+corners. At fast the COM-form fit of the CTLE missed the response by
+1.57 dB to 20 GHz at its flattest codes, against the fit's own bound of
+0.5 dB. The fit was weighted by the channel's gain, which is 0.07 at 20 GHz,
+so it traded that band for a closer fit below 1 GHz and placed a zero near
+1 GHz. The weight is now held at 0.2 or more, and the worst code fits within
+0.24 dB at fast, with the chain's pulse error down from 1.6 % to 0.9 % of
+the peak. At slow and slow_cold the slicer itself was too slow (1.29).
 
 1.28 Mismatch samples without an operating point
 ------------------------------------------------
 
 Seven of the 20 mismatch samples of the slicer bench found no operating
-point under KLU, with the trouble in the bias diode xbias.xqdrop (before
-the diode was added, six samples failed in xbias.xqref). Nodesets on the
-new bias nodes and rshunt of 1e10 ohm did not help, and the default solver
-took 7.6 minutes on one sample and still failed. This is open.
+point. ngspice named xbias.xqdrop, but only as the first HBT of a solution
+that was NaN at every node. The kit's HBT self-heating node went to NaN in
+the first Newton steps, because every HBT starts fully on and some nodes can
+take that current only through MOS devices that are still off or as junction
+leakage (the DAC reference and cascodes, the pedestal cascodes, the decoders'
+off emitters and the bias reference). Mismatch only changed which samples
+failed. The slicer benches now give these nodes starting guesses, and
+cmos_branch the bias reference, with the circuits unchanged. All 20 samples
+run, and the 13 that ran before give the same figures to 0.2 uV.
+
+1.29 Slicer too slow at the slow corners
+----------------------------------------
+
+At slow and slow_cold the aperture scan read every rising step low, and the
+speed run's decisions near each threshold were scrambled. The Nx=4 master
+data pair, chosen against self-heating, loaded the preamp with its base
+capacitance and with its Cbc times the master gain, and the master swing
+kicked the preamp by up to 30 mV. At slow_cold the preamp output reached
+3 mV of its 16 mV at the clock edge, and the master took about 40 ps to
+leave its held decision. The master data pair is now Nx=2 with two
+neutralising devices (base tied to emitter) whose Cbc cancels that charge,
+the preamp has one tail under two emitter resistors and a gain of 1.0, and
+the master (2 mA) and slave (1.47 mA) carry more current. The latch decides
+within 44 ps at slow, and the decision memory fell from 3.3 mV to about
+zero at tt. Self-heating still moves the at-speed thresholds by up to 8 mV,
+which the training absorbs.
+
+1.30 Slicer clocks at a fixed level
+-----------------------------------
+
+The slicer decks of the characterisation held the clock pairs at 1.35 and
+1.6 V, which is L2 at tt only. The clocks now come from L2 followers of an
+L1 source at the corner's vcc, as in clk_tree.
+
+1.31 DAC scale from a failed run
+--------------------------------
+
+When the KLU operating point of the DC run failed, the rerun with the
+default solver supplied the sweeps, but the DAC scale was read from the log
+of the failed attempt, and the characterisation stopped on two scales that
+disagreed. The scale is now read from the run that succeeded.
+
+1.32 Branch word from the settling time
+---------------------------------------
+
+At fast the lane showed one wrong bit of 16 at the CMOS branch while all
+CML bits were right. The first des8 word held bits from 1.5 to 5 ns, which
+is before the CML comparison starts and partly inside the 3 ns of settling.
+Words with bits before the CML window are now left out, and the run goes on
+to 280 symbols so that two whole words remain.

@@ -98,11 +98,11 @@ def main():
     body = search.front_lines(float(supplies["vcc"]), vdd=float(supplies["vdd"]))
 
     # KLU runs these operating points 2.5 times faster than the default solver
-    # and agreed with it to 1 nV. Where it fails the sample fails, because a
-    # rerun takes five to thirty minutes and signoff voids a run with any
-    # ngspice error in its output.
+    # and agreed with it to 1 nV. An HBT operating point can still fail under
+    # KLU, and that sample then runs again with the default solver (about
+    # 4.5 CPU minutes with the starting guesses).
     text = search.deck("* slicer offsets and trim search", env, body + [".option klu"], control(float(supplies["vdd"])))
-    log = search.simulate(folder, "slicer_trim", text, TOOL)
+    log = search.simulate_klu_first(folder, "slicer_trim", text, TOOL)
     try:
         result = evaluate(folder, log)
     except (search.MeasureError, ValueError, FileNotFoundError) as error:

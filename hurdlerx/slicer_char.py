@@ -467,19 +467,9 @@ def count_threshold(levels, high):
 # Characterisation
 # ------------------------------------------------------------------------------
 
-def simulate(folder, name, text, tool):
-    """One run, with KLU where the deck asks for it, and again with the default solver if KLU fails."""
-    try:
-        return search.simulate(folder, name, text, tool)
-    except SystemExit:
-        if ".option klu" not in text:
-            raise
-        return search.simulate(folder, f"{name}_sparse", text.replace(".option klu\n", ""), tool)
-
-
 def run_all(jobs, workers=2):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: simulate(*job), jobs))
+        return list(pool.map(lambda job: search.simulate_klu_first(*job), jobs))
 
 
 def characterise_slicers(env, folder, seed=1, workers=2):

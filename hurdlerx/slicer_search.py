@@ -166,6 +166,16 @@ def simulate(folder, deck_name, text, tool):
     return log
 
 
+def simulate_klu_first(folder, deck_name, text, tool):
+    """One run, with KLU where the deck asks for it, and again with the default solver if KLU fails."""
+    try:
+        return simulate(folder, deck_name, text, tool)
+    except SystemExit:
+        if ".option klu" not in text:
+            raise
+        return simulate(folder, f"{deck_name}_sparse", text.replace(".option klu\n", ""), tool)
+
+
 def figures(log, names):
     """Values printed as 'name = number'; a missing or unreadable one fails."""
     found = {}

@@ -210,3 +210,30 @@ def test_pedestal_guesses_follow_the_pedestal_state():
     assert on["xs02.cup"] < off["xs02.cup"]
     assert on["xs00.cdn"] < off["xs00.cdn"]
     assert on["xs01.cup"] == off["xs01.cup"]
+
+
+# ------------------------------------------------------------------------------
+# Solver fallback
+# ------------------------------------------------------------------------------
+
+def test_klu_failure_runs_again_with_the_default_solver(monkeypatch):
+    calls = []
+
+    def fake(folder, deck_name, text, tool):
+        calls.append((deck_name, ".option klu" in text))
+        if ".option klu" in text:
+            raise SystemExit("no operating point")
+        return "log"
+
+    monkeypatch.setattr(search, "simulate", fake)
+    assert search.simulate_klu_first("folder", "trim", "* deck\n.option klu\n.end\n", "slicer") == "log"
+    assert calls == [("trim", True), ("trim_sparse", False)]
+
+
+def test_failure_without_klu_is_not_retried(monkeypatch):
+    def fake(folder, deck_name, text, tool):
+        raise SystemExit("no operating point")
+
+    monkeypatch.setattr(search, "simulate", fake)
+    with pytest.raises(SystemExit):
+        search.simulate_klu_first("folder", "trim", "* deck\n.end\n", "slicer")
