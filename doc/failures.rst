@@ -329,4 +329,4 @@ At fast the lane showed one wrong bit of 16 at the CMOS branch while all
 CML bits were right. The first des8 word held bits from 1.5 to 5 ns, which
 is before the CML comparison starts and partly inside the 3 ns of settling.
 Words with bits before the CML window are now left out, and the run goes on
-to 280 symbols so that two whole words remain.
+to 288 symbols so that two whole words remain.

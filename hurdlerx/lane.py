@@ -51,8 +51,9 @@ STAND_IN_CODES = {"hf": 7, "lf": 1, "thr": [0, 0, 0, 0, 0, 0], "ped": True}
 PULSE_START = 2.0e-9
 PULSE_STOP = 5.5e-9
 # The first branch word holds bits from the settling time, so the run goes
-# on to a third clk250 edge near 16.7 ns and the last two words are compared.
-LANE_SYMBOLS = 280
+# on to a third clk250 edge (16.7 ns at fast, 17.7 ns at slow_cold) and the
+# last two words are compared.
+LANE_SYMBOLS = 288
 SETTLE = 3.0e-9
 FOOT_FRACTIONS = (0.002, 0.001, 0.005)
 
@@ -444,9 +445,11 @@ def lane_run(env, folder, symbols, phase, cm, codes=None):
     analysis = f".tran {LANE_STEP} {stop} 0 {LANE_STEP} uic"
 
     # Every accepted point is kept, because interp writes at most one grid
-    # point a step and garbles the output once the step exceeds TSTEP. KLU is
-    # safe here since the run starts with uic and has no operating point.
-    text = deck("* lane PRBS7 run", env, body, analysis, saves, "acct klu")
+    # point a step and garbles the output once the step exceeds TSTEP. The
+    # default solver is used, because under KLU a tt run met a singular matrix
+    # in a resistor of clk_in and stopped, where the default solver ran at the
+    # same speed.
+    text = deck("* lane PRBS7 run", env, body, analysis, saves, "acct")
     data, _ = transient(folder, "lane", text, saves, stop, env)
     return data, stop
 

@@ -208,7 +208,7 @@ four steps at each corner.
    the trained codes. The difference is the pulse response. The sampling
    instant ts is one UI after the last point before the main lobe that lies
    below 0.2 % of the peak, on a 1 ps grid, so that h(ts - T) = 0.
-3. The whole lane runs 248 symbols of unbroken Gray-coded PRBS7 at the
+3. The whole lane runs 288 symbols of unbroken Gray-coded PRBS7 at the
    trained CTLE code and the six trained threshold codes, each slicer on its
    own code bus, with the clock source phased so that the slicers' clock
    edges fall at ts. The supplies ramp up in 0.5 ns and the reference
@@ -216,7 +216,8 @@ four steps at each corner.
    because ngspice finds no operating point of the whole lane.
 4. The sixteen CML outputs and the des8 words of the transistor branch are
    compared with the sent pattern under the one rotation that the dividers
-   give, the eyes are measured on the CTLE output at ts, and the supply
+   give. A des8 word that holds a bit from before the first compared CML
+   bit is left out, because the lane is still settling there. The eyes are measured on the CTLE output at ts, and the supply
    current of every block group gives the power table.
    `eye_height_error_pct` compares the model's worst eye with the
    transistors' at the transistors' ts, with the model pulse aligned on the
