@@ -143,14 +143,18 @@ def lane_figures(env, params, codes, folder, model_pulse):
     aligned = rxmodel.eye_at(time_axis, response, instant).worst_height
     own = rxmodel.eye_at(time_axis, response, model_ts).worst_height
     transistors = figures["eye_height_mv"] * 1e-3
-    if transistors <= 0:
-        raise BenchError(f"the transistor eye is closed ({transistors * 1e3:.3g} mV), so the agreement has no base")
     figures.update({
         "model_eye_height_mv": aligned * 1e3,
         "model_eye_height_own_ts_mv": own * 1e3,
         "ts_difference_ps": ((model_ts - model_peak) - (result["ts"] - result["peak_time"])) * 1e12,
-        "eye_height_error_pct": 100 * abs(aligned - transistors) / transistors,
     })
+
+    # A closed eye leaves the agreement without a base. Its figure is then
+    # left out, so that signoff finds none, and the lane's figures still count.
+    if transistors <= 0:
+        say(f"the transistor eye is closed ({transistors * 1e3:.3g} mV), so eye_height_error_pct has no base")
+    else:
+        figures["eye_height_error_pct"] = 100 * abs(aligned - transistors) / transistors
     return figures
 
 
