@@ -115,7 +115,7 @@ None was simulated when it was found.
      - medium
      - The top threshold reaches 242 mV with search code 31, so a trim code of +3 leaves the upper edge of the top eye out of reach and training times out.
      - fixed
-     - The DAC step is 5.0 mV at tt (range -160.0 to +155.1 mV about the pedestal, slicer_dac bench), and the trim stores the nearest code. The mismatch run gives untrimmed offsets up to 35.5 mV, more than the 12 mV that the range was sized for, which leaves about 1.5 mV of reach at DC on the top eye's upper edge for the worst sign.
+     - The DAC step is 5.0 mV at tt (range -160.0 to +155.1 mV about the pedestal, slicer_dac bench), and the trim stores the nearest code. The mismatch run of the present slicer gives untrimmed offsets up to 49.4 mV over 20 samples (trim codes -10 to +6, at most 3.0 mV after trim), more than the 12 mV that the range was sized for, so the top eye's upper edge can run out of reach for the worst sign (signoff/pending, dac_range_offsets).
      - slicer bench over 20 mismatch samples (rows slicer_offset_trimmed and slicer_offset_untrimmed); logic bench cases trim_residual and trim_residual_flip.
    * - S3
      - medium
@@ -144,7 +144,7 @@ coverage are given below.
      - At slow the pulse run stopped with timestep too small at 1.983 ns, and at slow_cold the lane run stopped at 0.5 ns, the end of the supply ramp.
      - fixed
      - Coincident source corners were 0.3 as apart after ten-digit formatting and forced a step of 3e-19 s. Times are now written exactly. The reference current now rises after the supplies, so no tail is biased in hard saturation while vcc turns (failures 1.18).
-     - tests/test_sources.py (coincident corners give one breakpoint) and tests/test_lane.py (start-up order). With both fixes the slow pulse pair and a whole slow_cold lane ran through outside sign-off (0 of 432 CML bits wrong, 5 of 16 branch bits wrong on the des8 timing of that time). Rows lane_errors, lane_bits and lane_branch_bits at slow and slow_cold have no figure yet, because the lane bench now stops earlier, in its characterisation (signoff/pending).
+     - tests/test_sources.py (coincident corners give one breakpoint) and tests/test_lane.py (start-up order). The lane bench now runs its pulse pair and whole lane at all four corners (rows lane_bits and lane_branch_bits). A tt lane under KLU later stopped on a singular matrix in a resistor of clk_in, and the lane run now uses the default solver at the same speed.
    * - V2
      - high
      - The fast lane overran its 40-minute time-out and the tt lane took 2239 CPU seconds.
@@ -162,7 +162,7 @@ coverage are given below.
      - At fast 2 of 24 CMOS branch bits were wrong, because the des8 timing was set at tt.
      - fixed
      - des8 has one delay cell, set against the real demux output timing through clk_buf (failures 1.13).
-     - cmos_branch bench at fast, slow and slow_cold (0 of 64 bits wrong, at least 171.7 ps of setup and 144.3 ps of hold at slow). At tt the bench finds no starting operating point (signoff/pending). Row lane_errors at tt (0 of 16 branch bits wrong).
+     - cmos_branch bench at tt, fast, slow and slow_cold (0 of 64 bits wrong, at least 171.7 ps of setup and 144.3 ps of hold at slow; at tt 201 ps and 154 ps since the bench got a starting guess for the bias reference). Row lane_errors at every corner, where the lane now compares two whole des8 words that lie inside the CML window (failures 1.32).
    * - V5
      - medium
      - The bias reference and the clk_buf input pair held more than 1.6 V from collector to emitter.
