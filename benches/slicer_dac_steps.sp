@@ -8,8 +8,8 @@ thr_dac steps over all codes
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
-vcc       vcc   0     2.5
-vdd       vdd   0     1.2
+vcc       vcc   0     {vcc}
+vdd       vdd   0     {vdd}
 iref      vcc   iref  500u
 rrefout   vcc   iref  100k
 xbias     iref  vbt   vcc   0    bias
@@ -17,15 +17,22 @@ xbias     iref  vbt   vcc   0    bias
 * ------------------------------------------------------------------------------
 * DAC into the preamp load common mode
 * ------------------------------------------------------------------------------
-vload     nload 0     2.3
+vload     nload 0     {vcc-0.2}
 vdacp     nload dacp  0
 vdacn     nload dacn  0
-vcode5    c5    0     0
-vcode4    c4    0     0
-vcode3    c3    0     0
-vcode2    c2    0     0
-vcode1    c1    0     0
-vcode0    c0    0     0
+* Each code bit is set to 0 or 1 and scaled to the corner's vdd.
+vbit5     b5    0     0
+vbit4     b4    0     0
+vbit3     b3    0     0
+vbit2     b2    0     0
+vbit1     b1    0     0
+vbit0     b0    0     0
+ecode5    c5    0     b5    0    {vdd}
+ecode4    c4    0     b4    0    {vdd}
+ecode3    c3    0     b3    0    {vdd}
+ecode2    c2    0     b2    0    {vdd}
+ecode1    c1    0     b1    0    {vdd}
+ecode0    c0    0     b0    0    {vdd}
 xdac      c5 c4 c3 c2 c1 c0 dacp dacn vbt vcc vdd 0 thr_dac
 
 * ------------------------------------------------------------------------------
@@ -33,8 +40,8 @@ xdac      c5 c4 c3 c2 c1 c0 dacp dacn vbt vcc vdd 0 thr_dac
 * ------------------------------------------------------------------------------
 vstepp    nload stepp 0
 vstepn    nload stepn 0
-vsign     s5    0     pwl(0 1.2 1.975n 1.2 2.025n 0 26.975n 0 27.025n 1.2)
-vrest     s4    0     pwl(0 0 1.975n 0 2.025n 1.2 26.975n 1.2 27.025n 0)
+vsign     s5    0     pwl(0 {vdd} 1.975n {vdd} 2.025n 0 26.975n 0 27.025n {vdd})
+vrest     s4    0     pwl(0 0 1.975n 0 2.025n {vdd} 26.975n {vdd} 27.025n 0)
 vddstep   vdd   vddstep 0
 xdacstep  s5 s4 s4 s4 s4 s4 stepp stepn vbt vcc vddstep 0 thr_dac
 
@@ -54,18 +61,18 @@ let step_max  = -100
 * The step is the change of ip - in from one code to the next, in units of
 * the mean step. Monotonic means every step above zero.
 while word < 64
-  let b5 = 1.2*floor(word/32)
-  let b4 = 1.2*(floor(word/16) - 2*floor(word/32))
-  let b3 = 1.2*(floor(word/8) - 2*floor(word/16))
-  let b2 = 1.2*(floor(word/4) - 2*floor(word/8))
-  let b1 = 1.2*(floor(word/2) - 2*floor(word/4))
-  let b0 = 1.2*(word - 2*floor(word/2))
-  alter vcode5 dc=$&b5
-  alter vcode4 dc=$&b4
-  alter vcode3 dc=$&b3
-  alter vcode2 dc=$&b2
-  alter vcode1 dc=$&b1
-  alter vcode0 dc=$&b0
+  let b5 = floor(word/32)
+  let b4 = floor(word/16) - 2*floor(word/32)
+  let b3 = floor(word/8) - 2*floor(word/16)
+  let b2 = floor(word/4) - 2*floor(word/8)
+  let b1 = floor(word/2) - 2*floor(word/4)
+  let b0 = word - 2*floor(word/2)
+  alter vbit5 dc=$&b5
+  alter vbit4 dc=$&b4
+  alter vbit3 dc=$&b3
+  alter vbit2 dc=$&b2
+  alter vbit1 dc=$&b1
+  alter vbit0 dc=$&b0
   op
   let index = word + 32
   if word > 31

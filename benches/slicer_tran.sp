@@ -10,8 +10,8 @@ slicer, decoder and demux input at 8 GHz
 * ------------------------------------------------------------------------------
 * Supplies, one ammeter per cell
 * ------------------------------------------------------------------------------
-vcc       vcc    0      2.5
-vdd       vdd    0      1.2
+vcc       vcc    0      {vcc}
+vdd       vdd    0      {vdd}
 vccs0     vcc    vccs0  0
 vccs1     vcc    vccs1  0
 vccs2     vcc    vccs2  0
@@ -24,7 +24,7 @@ rrefout   vcc    iref   100k
 xbias     iref   vbt    vcc    0    bias
 
 * ------------------------------------------------------------------------------
-* Data, 62.5 ps UI, 300 ohm a side at the linear common mode
+* Data, 62.5 ps UI, 300 ohm a side at the linear common mode (vcc - 0.2 V)
 * ------------------------------------------------------------------------------
 * The input starts at zero so that the operating point leaves the pairs at
 * one temperature. Their thermal time constant is about 5 ns, and a large
@@ -34,71 +34,88 @@ xbias     iref   vbt    vcc    0    bias
 * follow, with the odd UIs at other levels. The last twelve lie 8 mV above
 * and below each nominal threshold (-118, 0, +118 mV) and are held for two
 * UIs, so that the slicer pins reach the level.
+.param cm={vcc-0.2}
 vdatap    datap  0      pwl
-+ 0.00p 2.3000 190.00p 2.3000 210.00p 2.3875 252.50p 2.3875 272.50p 2.3305
-+ 315.00p 2.3305 335.00p 2.2125 377.50p 2.2125 397.50p 2.2695 440.00p 2.2695
-+ 460.00p 2.3875 502.50p 2.3875 522.50p 2.3305 565.00p 2.3305 585.00p 2.2125
-+ 690.00p 2.2125 710.00p 2.3305 752.50p 2.3305 772.50p 2.3875 815.00p 2.3875
-+ 835.00p 2.2695 877.50p 2.2695 897.50p 2.3305 940.00p 2.3305 960.00p 2.3875
-+ 1002.50p 2.3875 1022.50p 2.2695 1065.00p 2.2695 1085.00p 2.2125
-+ 1127.50p 2.2125 1147.50p 2.3875 1190.00p 2.3875 1210.00p 2.3305
-+ 1252.50p 2.3305 1272.50p 2.2125 1315.00p 2.2125 1335.00p 2.2695
-+ 1440.00p 2.2695 1460.00p 2.3305 1565.00p 2.3305 1585.00p 2.2695
-+ 1627.50p 2.2695 1647.50p 2.2125 1690.00p 2.2125 1710.00p 2.3875
-+ 1815.00p 2.3875 1835.00p 2.2125 1877.50p 2.2125 1897.50p 2.2695
-+ 1940.00p 2.2695 1960.00p 2.3305 2002.50p 2.3305 2022.50p 2.2125
-+ 2127.50p 2.2125 2147.50p 2.3305 2190.00p 2.3305 2210.00p 2.3875
-+ 2315.00p 2.3875 2335.00p 2.2695 2377.50p 2.2695 2397.50p 2.3630
-+ 2502.50p 2.3630 2522.50p 2.3550 2627.50p 2.3550 2647.50p 2.3630
-+ 2752.50p 2.3630 2772.50p 2.3550 2877.50p 2.3550 2897.50p 2.3040
-+ 3002.50p 2.3040 3022.50p 2.2960 3127.50p 2.2960 3147.50p 2.3040
-+ 3252.50p 2.3040 3272.50p 2.2960 3377.50p 2.2960 3397.50p 2.2450
-+ 3502.50p 2.2450 3522.50p 2.2370 3627.50p 2.2370 3647.50p 2.2450
-+ 3752.50p 2.2450 3772.50p 2.2370
++    0.00p {cm}            190.00p {cm}            210.00p {cm+0.0875}     252.50p {cm+0.0875}
++  272.50p {cm+0.0305}     315.00p {cm+0.0305}     335.00p {cm-0.0875}     377.50p {cm-0.0875}
++  397.50p {cm-0.0305}     440.00p {cm-0.0305}     460.00p {cm+0.0875}     502.50p {cm+0.0875}
++  522.50p {cm+0.0305}     565.00p {cm+0.0305}     585.00p {cm-0.0875}     690.00p {cm-0.0875}
++  710.00p {cm+0.0305}     752.50p {cm+0.0305}     772.50p {cm+0.0875}     815.00p {cm+0.0875}
++  835.00p {cm-0.0305}     877.50p {cm-0.0305}     897.50p {cm+0.0305}     940.00p {cm+0.0305}
++  960.00p {cm+0.0875}    1002.50p {cm+0.0875}    1022.50p {cm-0.0305}    1065.00p {cm-0.0305}
++ 1085.00p {cm-0.0875}    1127.50p {cm-0.0875}    1147.50p {cm+0.0875}    1190.00p {cm+0.0875}
++ 1210.00p {cm+0.0305}    1252.50p {cm+0.0305}    1272.50p {cm-0.0875}    1315.00p {cm-0.0875}
++ 1335.00p {cm-0.0305}    1440.00p {cm-0.0305}    1460.00p {cm+0.0305}    1565.00p {cm+0.0305}
++ 1585.00p {cm-0.0305}    1627.50p {cm-0.0305}    1647.50p {cm-0.0875}    1690.00p {cm-0.0875}
++ 1710.00p {cm+0.0875}    1815.00p {cm+0.0875}    1835.00p {cm-0.0875}    1877.50p {cm-0.0875}
++ 1897.50p {cm-0.0305}    1940.00p {cm-0.0305}    1960.00p {cm+0.0305}    2002.50p {cm+0.0305}
++ 2022.50p {cm-0.0875}    2127.50p {cm-0.0875}    2147.50p {cm+0.0305}    2190.00p {cm+0.0305}
++ 2210.00p {cm+0.0875}    2315.00p {cm+0.0875}    2335.00p {cm-0.0305}    2377.50p {cm-0.0305}
++ 2397.50p {cm+0.0630}    2502.50p {cm+0.0630}    2522.50p {cm+0.0550}    2627.50p {cm+0.0550}
++ 2647.50p {cm+0.0630}    2752.50p {cm+0.0630}    2772.50p {cm+0.0550}    2877.50p {cm+0.0550}
++ 2897.50p {cm+0.0040}    3002.50p {cm+0.0040}    3022.50p {cm-0.0040}    3127.50p {cm-0.0040}
++ 3147.50p {cm+0.0040}    3252.50p {cm+0.0040}    3272.50p {cm-0.0040}    3377.50p {cm-0.0040}
++ 3397.50p {cm-0.0550}    3502.50p {cm-0.0550}    3522.50p {cm-0.0630}    3627.50p {cm-0.0630}
++ 3647.50p {cm-0.0550}    3752.50p {cm-0.0550}    3772.50p {cm-0.0630}
 vdatan    datan  0      pwl
-+ 0.00p 2.3000 190.00p 2.3000 210.00p 2.2125 252.50p 2.2125 272.50p 2.2695
-+ 315.00p 2.2695 335.00p 2.3875 377.50p 2.3875 397.50p 2.3305 440.00p 2.3305
-+ 460.00p 2.2125 502.50p 2.2125 522.50p 2.2695 565.00p 2.2695 585.00p 2.3875
-+ 690.00p 2.3875 710.00p 2.2695 752.50p 2.2695 772.50p 2.2125 815.00p 2.2125
-+ 835.00p 2.3305 877.50p 2.3305 897.50p 2.2695 940.00p 2.2695 960.00p 2.2125
-+ 1002.50p 2.2125 1022.50p 2.3305 1065.00p 2.3305 1085.00p 2.3875
-+ 1127.50p 2.3875 1147.50p 2.2125 1190.00p 2.2125 1210.00p 2.2695
-+ 1252.50p 2.2695 1272.50p 2.3875 1315.00p 2.3875 1335.00p 2.3305
-+ 1440.00p 2.3305 1460.00p 2.2695 1565.00p 2.2695 1585.00p 2.3305
-+ 1627.50p 2.3305 1647.50p 2.3875 1690.00p 2.3875 1710.00p 2.2125
-+ 1815.00p 2.2125 1835.00p 2.3875 1877.50p 2.3875 1897.50p 2.3305
-+ 1940.00p 2.3305 1960.00p 2.2695 2002.50p 2.2695 2022.50p 2.3875
-+ 2127.50p 2.3875 2147.50p 2.2695 2190.00p 2.2695 2210.00p 2.2125
-+ 2315.00p 2.2125 2335.00p 2.3305 2377.50p 2.3305 2397.50p 2.2370
-+ 2502.50p 2.2370 2522.50p 2.2450 2627.50p 2.2450 2647.50p 2.2370
-+ 2752.50p 2.2370 2772.50p 2.2450 2877.50p 2.2450 2897.50p 2.2960
-+ 3002.50p 2.2960 3022.50p 2.3040 3127.50p 2.3040 3147.50p 2.2960
-+ 3252.50p 2.2960 3272.50p 2.3040 3377.50p 2.3040 3397.50p 2.3550
-+ 3502.50p 2.3550 3522.50p 2.3630 3627.50p 2.3630 3647.50p 2.3550
-+ 3752.50p 2.3550 3772.50p 2.3630
++    0.00p {cm}            190.00p {cm}            210.00p {cm-0.0875}     252.50p {cm-0.0875}
++  272.50p {cm-0.0305}     315.00p {cm-0.0305}     335.00p {cm+0.0875}     377.50p {cm+0.0875}
++  397.50p {cm+0.0305}     440.00p {cm+0.0305}     460.00p {cm-0.0875}     502.50p {cm-0.0875}
++  522.50p {cm-0.0305}     565.00p {cm-0.0305}     585.00p {cm+0.0875}     690.00p {cm+0.0875}
++  710.00p {cm-0.0305}     752.50p {cm-0.0305}     772.50p {cm-0.0875}     815.00p {cm-0.0875}
++  835.00p {cm+0.0305}     877.50p {cm+0.0305}     897.50p {cm-0.0305}     940.00p {cm-0.0305}
++  960.00p {cm-0.0875}    1002.50p {cm-0.0875}    1022.50p {cm+0.0305}    1065.00p {cm+0.0305}
++ 1085.00p {cm+0.0875}    1127.50p {cm+0.0875}    1147.50p {cm-0.0875}    1190.00p {cm-0.0875}
++ 1210.00p {cm-0.0305}    1252.50p {cm-0.0305}    1272.50p {cm+0.0875}    1315.00p {cm+0.0875}
++ 1335.00p {cm+0.0305}    1440.00p {cm+0.0305}    1460.00p {cm-0.0305}    1565.00p {cm-0.0305}
++ 1585.00p {cm+0.0305}    1627.50p {cm+0.0305}    1647.50p {cm+0.0875}    1690.00p {cm+0.0875}
++ 1710.00p {cm-0.0875}    1815.00p {cm-0.0875}    1835.00p {cm+0.0875}    1877.50p {cm+0.0875}
++ 1897.50p {cm+0.0305}    1940.00p {cm+0.0305}    1960.00p {cm-0.0305}    2002.50p {cm-0.0305}
++ 2022.50p {cm+0.0875}    2127.50p {cm+0.0875}    2147.50p {cm-0.0305}    2190.00p {cm-0.0305}
++ 2210.00p {cm-0.0875}    2315.00p {cm-0.0875}    2335.00p {cm+0.0305}    2377.50p {cm+0.0305}
++ 2397.50p {cm-0.0630}    2502.50p {cm-0.0630}    2522.50p {cm-0.0550}    2627.50p {cm-0.0550}
++ 2647.50p {cm-0.0630}    2752.50p {cm-0.0630}    2772.50p {cm-0.0550}    2877.50p {cm-0.0550}
++ 2897.50p {cm-0.0040}    3002.50p {cm-0.0040}    3022.50p {cm+0.0040}    3127.50p {cm+0.0040}
++ 3147.50p {cm-0.0040}    3252.50p {cm-0.0040}    3272.50p {cm+0.0040}    3377.50p {cm+0.0040}
++ 3397.50p {cm+0.0550}    3502.50p {cm+0.0550}    3522.50p {cm+0.0630}    3627.50p {cm+0.0630}
++ 3647.50p {cm+0.0550}    3752.50p {cm+0.0550}    3772.50p {cm+0.0630}
 rdatap    datap  inp    300
 rdatan    datan  inn    300
 xwireinp  inp    0      cparasitic c=20f
 xwireinn  inn    0      cparasitic c=20f
 
 * ------------------------------------------------------------------------------
-* Clock, 8 GHz at L2, 50 ohm a side and 200 um to each slicer
+* Clock, 8 GHz at L1, one follower to L2 and 200 um to each slicer
 * ------------------------------------------------------------------------------
-* Rising clkp crossings lie 20 ps after the middle of every even UI, to
-* allow for the delay of the data source.
-vclkp     clkp   0      pulse(1.35 1.60 241.25p 20p 20p 42.5p 125p)
-vclkn     clkn   0      pulse(1.60 1.35 241.25p 20p 20p 42.5p 125p)
-rclk0p    clkp   ck0p   50
-rclk0n    clkn   ck0n   50
-rclk1p    clkp   ck1p   50
-rclk1n    clkn   ck1n   50
-rclk2p    clkp   ck2p   50
-rclk2n    clkn   ck2n   50
+* The sources swing from vcc - 0.25 V to vcc, and each slicer takes its clock
+* from its own npn13G2 follower as in clk_tree, so the clock pairs sit at the
+* corner's L2. Rising clkp crossings lie 20 ps after the middle of every even
+* UI at the source, to allow for the delay of the data source.
+vclkp     clkp   0      pulse({vcc-0.25} {vcc} 241.25p 20p 20p 42.5p 125p)
+vclkn     clkn   0      pulse({vcc} {vcc-0.25} 241.25p 20p 20p 42.5p 125p)
+xfck0p    vcc    clkp   ck0p   0    npn13G2 Nx=1
+xtck0p    ck0p   vbt    eck0p  0    npn13G2 Nx=1
+xrck0p    eck0p  0      0      rsil w=1u l=30.8u
 xwck0p    ck0p   0      cparasitic c=40f
+xfck0n    vcc    clkn   ck0n   0    npn13G2 Nx=1
+xtck0n    ck0n   vbt    eck0n  0    npn13G2 Nx=1
+xrck0n    eck0n  0      0      rsil w=1u l=30.8u
 xwck0n    ck0n   0      cparasitic c=40f
+xfck1p    vcc    clkp   ck1p   0    npn13G2 Nx=1
+xtck1p    ck1p   vbt    eck1p  0    npn13G2 Nx=1
+xrck1p    eck1p  0      0      rsil w=1u l=30.8u
 xwck1p    ck1p   0      cparasitic c=40f
+xfck1n    vcc    clkn   ck1n   0    npn13G2 Nx=1
+xtck1n    ck1n   vbt    eck1n  0    npn13G2 Nx=1
+xrck1n    eck1n  0      0      rsil w=1u l=30.8u
 xwck1n    ck1n   0      cparasitic c=40f
+xfck2p    vcc    clkp   ck2p   0    npn13G2 Nx=1
+xtck2p    ck2p   vbt    eck2p  0    npn13G2 Nx=1
+xrck2p    eck2p  0      0      rsil w=1u l=30.8u
 xwck2p    ck2p   0      cparasitic c=40f
+xfck2n    vcc    clkn   ck2n   0    npn13G2 Nx=1
+xtck2n    ck2n   vbt    eck2n  0    npn13G2 Nx=1
+xrck2n    eck2n  0      0      rsil w=1u l=30.8u
 xwck2n    ck2n   0      cparasitic c=40f
 
 * ------------------------------------------------------------------------------
@@ -138,9 +155,9 @@ xrdmlt    dmlt   0      0      rsil w=1u l=30.8u
 
 * Seeding the latch states and a high shunt on every node let the operating
 * point converge with several latches on one vbt line.
-.nodeset v(xslicer0.mp)=2.5 v(xslicer0.mn)=2.25 v(t0p)=2.5 v(t0n)=2.25
-.nodeset v(xslicer1.mp)=2.5 v(xslicer1.mn)=2.25 v(t1p)=2.5 v(t1n)=2.25
-.nodeset v(xslicer2.mp)=2.5 v(xslicer2.mn)=2.25 v(t2p)=2.5 v(t2n)=2.25
+.nodeset v(xslicer0.mp)={vcc} v(xslicer0.mn)={vcc-0.25} v(t0p)={vcc} v(t0n)={vcc-0.25}
+.nodeset v(xslicer1.mp)={vcc} v(xslicer1.mn)={vcc-0.25} v(t1p)={vcc} v(t1n)={vcc-0.25}
+.nodeset v(xslicer2.mp)={vcc} v(xslicer2.mn)={vcc-0.25} v(t2p)={vcc} v(t2n)={vcc-0.25}
 .option rshunt=1e10
 
 .control
@@ -292,9 +309,11 @@ let slicer_t0_vdd_ma = 1000*ids0
 let slicer_t1_vdd_ma = 1000*ids1
 let slicer_t2_vdd_ma = 1000*ids2
 let decoder_vcc_ma   = 1000*idec
-let slicer_t1_mw     = 2.5*slicer_t1_vcc_ma + 1.2*slicer_t1_vdd_ma
-let slicer_t2_mw     = 2.5*slicer_t2_vcc_ma + 1.2*slicer_t2_vdd_ma
-let decoder_mw       = 2.5*decoder_vcc_ma
+let vcc_v            = mean(v(vcc))
+let vdd_v            = mean(v(vdd))
+let slicer_t1_mw     = vcc_v*slicer_t1_vcc_ma + vdd_v*slicer_t1_vdd_ma
+let slicer_t2_mw     = vcc_v*slicer_t2_vcc_ma + vdd_v*slicer_t2_vdd_ma
+let decoder_mw       = vcc_v*decoder_vcc_ma
 echo "slicer_t0_vcc_ma = $&slicer_t0_vcc_ma"
 echo "slicer_t1_vcc_ma = $&slicer_t1_vcc_ma"
 echo "slicer_t2_vcc_ma = $&slicer_t2_vcc_ma"
