@@ -127,8 +127,13 @@ the corner asks for another, or when a figure breaks its criterion.
        across any lv MOS
    * - cmos_branch
      - des8, cmos_div
-     - no bit error in the 32 compared bits, data and clock common mode
-       0.6 V +- 0.15 V
+     - no bit error in the 64 compared bits (32 on each of the early and
+       late data branches), data and clock common mode 0.6 V +- 0.15 V
+
+Every bench in the table takes vcc and vdd from the header of the corner,
+and its CML input levels follow vcc. ``slicer_tran`` clocks each slicer
+from its own npn13G2 follower off an L1 source, as clk_tree does, so the
+clock pairs sit at the L2 of the corner.
 
 clk_buf is on no block bench and runs only in the lane. The channel is
 plain R, L, C and T elements with no PDK device, so it is the same at every
@@ -147,12 +152,11 @@ written.
 
 .. begin of the table written by make crossed
 
-The table below was judged again on 2026-12-20 08:17 UTC by ``python3 -m
-hurdlerx.crossed --again``, with the current criteria, from the logs of runs
-of ``make crossed`` started from 2026-12-20 07:14 UTC to 2026-12-20 08:07
-UTC on commit 9b9f7f3. It holds 30 runs, 14 of them failed, which took 8870
-CPU seconds in ngspice. Every figure comes from schematics with estimated
-wire loads.
+The table below was written by ``make crossed`` (``python3 -m
+hurdlerx.crossed``) on 2026-12-20 13:28 UTC, from commit 669a0b1. It holds
+30 runs, 5 of them failed, with 4638 CPU seconds in ngspice and 2340 s of
+wall time at 2 runs at once on 8 cores (x86_64). Every figure comes from
+schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -165,27 +169,27 @@ wire loads.
      - reason
    * - ctle
      - tt
-     - peaking_top_db 10.52, peaking_low_db 2.199
+     - peaking_top_db 10.47, peaking_low_db 2.141
      - pass
      -
    * - ctle
      - slow_cold_split
-     - peaking_top_db 10.72, peaking_low_db 2.03
+     - peaking_top_db 10.66, peaking_low_db 1.964
      - pass
      -
    * - ctle
      - fast_hot_low
-     - peaking_top_db 10.43, peaking_low_db 2.391
+     - peaking_top_db 10.38, peaking_low_db 2.339
      - pass
      -
    * - ctle
      - passives_slow
-     - peaking_top_db 11.21, peaking_low_db 2.255
+     - peaking_top_db 11.16, peaking_low_db 2.2
      - pass
      -
    * - ctle
      - passives_fast
-     - peaking_top_db 10.01, peaking_low_db 2.187
+     - peaking_top_db 9.947, peaking_low_db 2.125
      - pass
      -
    * - slicer_dac_steps
@@ -195,54 +199,54 @@ wire loads.
      -
    * - slicer_dac_steps
      - slow_cold_split
-     - dac_lsb_current_ua 6.273, dac_step_min_lsb 0.9474, dac_step_max_lsb 1.024
-     - fail
-     - deck holds vcc at 2.5 V of its own, so 2.625 V is not applied; deck holds vdd at 1.2 V of its own, so 1.14 V is not applied
+     - dac_lsb_current_ua 6.146, dac_step_min_lsb 0.9436, dac_step_max_lsb 1.026
+     - pass
+     -
    * - slicer_dac_steps
      - fast_hot_low
-     - dac_lsb_current_ua 7.084, dac_step_min_lsb 0.9577, dac_step_max_lsb 1.02
-     - fail
-     - deck holds vcc at 2.5 V of its own, so 2.375 V is not applied; deck holds vdd at 1.2 V of its own, so 1.14 V is not applied
+     - dac_lsb_current_ua 6.946, dac_step_min_lsb 0.9556, dac_step_max_lsb 1.021
+     - pass
+     -
    * - slicer_dac_steps
      - passives_slow
-     - dac_lsb_current_ua 6.645, dac_step_min_lsb 0.9512, dac_step_max_lsb 1.023
-     - fail
-     - deck holds vcc at 2.5 V of its own, so 2.625 V is not applied; deck holds vdd at 1.2 V of its own, so 1.26 V is not applied
+     - dac_lsb_current_ua 6.804, dac_step_min_lsb 0.9533, dac_step_max_lsb 1.022
+     - pass
+     -
    * - slicer_dac_steps
      - passives_fast
-     - dac_lsb_current_ua 6.697, dac_step_min_lsb 0.9532, dac_step_max_lsb 1.022
-     - fail
-     - deck holds vcc at 2.5 V of its own, so 2.375 V is not applied; deck holds vdd at 1.2 V of its own, so 1.14 V is not applied
+     - dac_lsb_current_ua 6.551, dac_step_min_lsb 0.9506, dac_step_max_lsb 1.023
+     - pass
+     -
    * - slicer_tran
      - tt
-     - decision_errors 2, decisions_checked 140, clk_to_decoder_max_ps 18.41, decoder_settled_at_60ps_min_pct 95.19
+     - decision_errors 8, decisions_checked 140, clk_to_decoder_max_ps 15.6, decoder_settled_at_60ps_min_pct 99.01
      - fail
-     - decision_errors = 2 above 0 (bench)
+     - meas failed: tq, tm; decision_errors = 8 above 0 (bench)
    * - slicer_tran
      - slow_cold_split
-     - decision_errors 0, decisions_checked 140, clk_to_decoder_max_ps 21.86, decoder_settled_at_60ps_min_pct 95.13
-     - fail
-     - deck holds vcc at 2.5 V of its own, so 2.625 V is not applied; deck holds vdd at 1.2 V of its own, so 1.14 V is not applied
+     - decision_errors 0, decisions_checked 140, clk_to_decoder_max_ps 18.2, decoder_settled_at_60ps_min_pct 95.25
+     - pass
+     -
    * - slicer_tran
      - fast_hot_low
-     - decision_errors 8, decisions_checked 140, clk_to_decoder_max_ps 16.41, decoder_settled_at_60ps_min_pct 99.15
+     - decision_errors 8, decisions_checked 140, clk_to_decoder_max_ps 13.75, decoder_settled_at_60ps_min_pct 99.44
      - fail
-     - meas failed: tq, tm; deck holds vcc at 2.5 V of its own, so 2.375 V is not applied; deck holds vdd at 1.2 V of its own, so 1.14 V is not applied; decision_errors = 8 above 0 (bench)
+     - meas failed: tq, tm; decision_errors = 8 above 0 (bench)
    * - slicer_tran
      - passives_slow
-     - decision_errors 6, decisions_checked 140, clk_to_decoder_max_ps 17.64, decoder_settled_at_60ps_min_pct 98.42
-     - fail
-     - meas failed: tq, tm; deck holds vcc at 2.5 V of its own, so 2.625 V is not applied; deck holds vdd at 1.2 V of its own, so 1.26 V is not applied; decision_errors = 6 above 0 (bench)
+     - decision_errors 0, decisions_checked 140, clk_to_decoder_max_ps 14.81, decoder_settled_at_60ps_min_pct 98.18
+     - pass
+     -
    * - slicer_tran
      - passives_fast
-     - decision_errors 8, decisions_checked 140, clk_to_decoder_max_ps 21.34, decoder_settled_at_60ps_min_pct 98.35
+     - decision_errors 8, decisions_checked 140, clk_to_decoder_max_ps 17.89, decoder_settled_at_60ps_min_pct 98.97
      - fail
-     - meas failed: tq, tm; deck holds vcc at 2.5 V of its own, so 2.375 V is not applied; deck holds vdd at 1.2 V of its own, so 1.14 V is not applied; decision_errors = 8 above 0 (bench)
+     - meas failed: tq, tm; decision_errors = 8 above 0 (bench)
    * - clock_demux
      - tt
-     - bit_errors 0, bits_checked 160, ps_g1_bank3_o0_setup (worst of 30) -8695, ps_l2_bank0_e_hold (worst of 30) 38.96
-     - fail
-     - meas failed: t_b; Error: margin measurement failed: g1_bank3_o0; Error: margin measurement failed: g1_bank3_o0; ps_g1_bank3_o0_setup = -8695 below 30 (data path timing)
+     - bit_errors 0, bits_checked 160, ps_l1_bank2_setup (worst of 30) 53.9, ps_l2_bank0_e_hold (worst of 30) 38.96
+     - pass
+     -
    * - clock_demux
      - slow_cold_split
      - bit_errors 0, bits_checked 160, ps_l1_bank3_setup (worst of 30) 60.04, ps_l2_bank0_f_hold (worst of 30) 33.82
@@ -255,9 +259,9 @@ wire loads.
      -
    * - clock_demux
      - passives_slow
-     - bit_errors 0, bits_checked 160, ps_g1_bank3_o0_setup (worst of 30) -8692, ps_l2_bank0_e_hold (worst of 30) 46.36
-     - fail
-     - meas failed: t_b; Error: margin measurement failed: g1_bank3_o0; Error: margin measurement failed: g1_bank3_o0; ps_g1_bank3_o0_setup = -8692 below 30 (data path timing)
+     - bit_errors 0, bits_checked 160, ps_l1_bank2_setup (worst of 30) 50.86, ps_l2_bank0_e_hold (worst of 30) 46.36
+     - pass
+     -
    * - clock_demux
      - passives_fast
      - bit_errors 0, bits_checked 160, ps_l1_bank3_setup (worst of 30) 59.61, ps_l2_bank0_f_hold (worst of 30) 29.31
@@ -290,9 +294,9 @@ wire loads.
      -
    * - cmos_branch
      - tt
-     - bit_errors 20, compared_bits 64, stage1_setup_ps 1000, stage1_hold_ps 0
-     - fail
-     - ngspice exit 1: Error: Transient op failed, timestep too small; meas failed: cmdatap, cmdatan, cmclkp, cmclkn, clkrise1, clkrise2, clkfall1, clkfall2, ckin, datadelay, tdata, ivccdata, ivccclk, ivdddata, ivddclk, ivdddes, ivdddiv, ivddload, edger, edgef, wordedge, qhigh, qlow, qlevel, firstedge; Error: Transient op failed, timestep too small; bit_errors = 20 above 0 (bench); cmos_in_cm_data_v unreadable (''); cmos_in_cm_clk_v unreadable ('')
+     - bit_errors 0, compared_bits 64, stage1_setup_ps 201, stage1_hold_ps 154.4
+     - pass
+     -
    * - cmos_branch
      - slow_cold_split
      - bit_errors 0, compared_bits 64, stage1_setup_ps 144.7, stage1_hold_ps 154.2
@@ -319,102 +323,153 @@ wire loads.
 1.4 Failures
 ------------
 
-The causes below were found on the run of the table above, with a copy of
-a bench where the bench itself prints too little. The causes were found on the first run, on the blocks before the DAC step,
-des8, div2, the demux clocks, clk_buf and bias changed. The table above is
-of the rerun on the present blocks. In it ctle and cmos_cml2cmos pass
-everywhere. slicer_tran makes 2 wrong outer decisions at tt and 6 to 8 at
-the crossings at DAC code 0 (1.4.1), and slicer_dac_steps and slicer_tran
-still hold their own supplies (1.4.2). clock_demux passes at slow_cold_split
-and fast_hot_low, reports a failed measurement at the 1 GHz level at tt and
-passives_slow, and holds 29.3 ps at the 2 GHz level at passives_fast.
-cmos_branch passes at three crossings, finds no operating point at tt and
-gets 2 of 64 bits wrong at passives_fast. Each open case is listed in
-``signoff/pending``.
+In the table above ctle, slicer_dac_steps and cmos_cml2cmos pass at every
+corner, and thr_dac is monotonic at the supplies of every corner, with steps
+between 0.944 and 1.026 of its mean step. slicer_tran makes 8 wrong
+decisions at tt, fast_hot_low and passives_fast at DAC code 0 (1.4.1).
+clock_demux carries all 160 bits everywhere and fails only at passives_fast,
+on the hold margin of the 2 GHz level (1.4.2). cmos_branch finds its
+operating point at tt and passes there, and gets 2 of 64 bits wrong at
+passives_fast (1.4.3). Each open case is listed in ``signoff/pending``.
 
-1.4.1 Outer slicer thresholds move over the corners
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+1.4.1 Outer slicer thresholds at DAC code 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``slicer_tran`` decides every sample right at tt and makes 4 to 8 wrong
-decisions at each crossed corner. A copy of the bench that prints every
-sample (run at slow_cold_split and fast_hot_low) shows that only the outer
-slicers fail, and only on the samples placed 8 mV beside the nominal
-thresholds of +-118 mV at DAC code 0. The decoder follows its inputs in
-every case.
+The run is on the slicer with the Nx=2 master data pair. A copy of
+``slicer_tran`` that prints every wrong decision (run at tt and
+fast_hot_low) shows the same 8 at both. t2 reads the +126 mV samples
+(18 and 20) low and t0 reads the -126 mV samples (27 and 29) high, and the
+decoder LSB follows each of them. The inner slicer and the MSB are right in
+every case. Both outer thresholds therefore lie beyond +-126 mV at 8 GHz,
+more than 8 mV outside the nominal +-118 mV.
 
-* At slow_cold_split t2 reads +110 mV as high, so its threshold lies below
-  110 mV.
-* At fast_hot_low t2 reads +126 mV as low and t0 reads -126 mV as high, so
-  both outer thresholds lie beyond +-126 mV.
+A DC sweep of one slicer with its master latch held transparent gives the
+following outer thresholds at DAC code 0.
 
-The outer pedestal therefore spreads over more than 16 mV between cold slow
-and hot fast devices. At tt it measures 113 mV at DC on ``slicer_dac``, only
-3 mV above the 110 mV samples. The pedestal is its current over the preamp transconductance. The bias
-holds the tail currents at a constant swing across the rppd loads, while
-the degeneration is rsil and the emitter resistance kT/qI grows with
-temperature, so the pedestal follows the rsil to rppd ratio and the
-temperature. That is the likely cause, which was not checked on its own.
-The slicer clock-to-output delay stays between 10 and 14 ps, so speed plays
-no part.
-A second copy that takes the corner's supplies, with the input common mode
-and the clock levels moved with vcc, gives the same picture (2 wrong
-decisions at slow_cold_split, 8 at fast_hot_low), so the fixed supplies of
-the bench hide nothing here. The failed ``tq`` and ``tm`` measurements are
-the same fault, because a t0
-or t2 that never toggles leaves no edge to time.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
 
-1.4.2 Slicer benches hold their own supplies
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   * - corner
+     - t2 (mV)
+     - t0 (mV)
+     - slicer_tran errors
+   * - tt
+     - 117.5
+     - -117.9
+     - 8
+   * - slow_cold_split
+     - 114.8
+     - -115.1
+     - 0
+   * - fast_hot_low
+     - 129.5
+     - -129.9
+     - 8
+   * - passives_slow
+     - 107.8
+     - -108.2
+     - 0
+   * - passives_fast
+     - 134.3
+     - -134.8
+     - 8
 
-``slicer_tran`` and ``slicer_dac_steps`` drive vcc and vdd from fixed
-2.5 V and 1.2 V sources, and ``slicer_tran`` also fixes the input common
-mode (2.3 V) and the clock levels (1.35 V and 1.6 V). The supplies of the
-crossed corners therefore never reach thr_dac, the slicers or the decoder,
-and each such run fails for that reason. At the deck's own supplies thr_dac
-is monotonic at every corner, with steps between 0.95 and 1.02 of its mean
-step.
+At tt the DC threshold is centred, so the clocked threshold lies at least
+8.5 mV further out than at DC. The earlier slicer set its DC pedestal 4 %
+low (113 mV), because the heating of its master data pair moved the clocked
+thresholds outwards. That shift was not measured on its own for the present
+slicer. Over the corners the DC threshold follows mostly the temperature,
+from 108 to 115 mV at -20 °C to 130 to 134 mV at 110 °C. Training centres
+each threshold on its eye with the DAC, so the case costs DAC range rather
+than decisions. The failed ``tq`` and ``tm`` measurements are the same
+fault, because a t0 or t2 that never toggles leaves no edge to time.
 
-1.4.3 Hold margin of the 4 GHz demux level
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+1.4.2 Hold margin of the 2 GHz demux level at passives_fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``clock_demux`` carries all 160 bits at every corner, but the phase-1
-banks of the 4 GHz level (banks 2 and 3) hold their data for 20.6 ps after
-the sampling edge at tt, 24 ps at fast_hot_low and passives_slow, 15 ps at
-slow_cold_split and 14 ps at passives_fast. At the last two, banks 0 and 1
-also fall to 29.9 ps and 26.4 ps. The setup
-side has 90 to 110 ps, so the sampling edges lie about 40 ps late in the
-125 ps bits. At slow_cold_split the first divider takes 20.8 ps against
-18.9 ps at tt and the clock reaches the slicers in 21.1 ps against 18.5 ps,
-while the bench's data sources keep the tt delay (``tck`` of 18.5 ps), so
-part of the loss there comes from the bench. The hold margin at tt is
-already on the list of open items.
+At passives_fast the 2 GHz level of banks 0 and 1 (phase 0, clocked by
+Q-bar at 4 GHz) holds 29.3 to 30.8 ps against 39.0 to 41.2 ps at tt, while
+banks 2 and 3 keep 76 ps. The 4 GHz level of each bank changes its outputs
+on its own clock edge, so this margin depends on the divider chain and not
+on the data sources of the bench. A copy of the bench that saves the
+divider and demux nodes (run at tt and passives_fast) gives the following
+times on the edges between 6 and 7.5 ns.
 
-The rough rise-time measurement ``c0_rise`` fails wherever vcc is 2.625 V,
-because its levels (1.38 V and 1.53 V) are fixed and lie under the L2 clock
-low level at that supply.
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
 
-The bench takes about 15 CPU minutes a corner. Its log stops growing about
-half-way through, which puts about half of the time into the bit-alignment
-search of its control script (72 x 4 x 4 x 10 interpreted steps) rather than
-the transient.
+   * - interval
+     - tt (ps)
+     - passives_fast (ps)
+   * - falling edge of 4 GHz I to Q of the 2 GHz divider
+     - 52.7
+     - 63.0
+   * - falling edge of 4 GHz I to falling edge of 4 GHz Q
+     - 76.1
+     - 73.5
+   * - Q-bar edge at 4 GHz to the output of the 4 GHz level
+     - 14.2
+     - 16.3
 
-1.4.4 Setup of the first des8 stage at passives_fast
+The 2 GHz sampling edge therefore comes about 10 ps later against the
+4 GHz clocks, mostly from the later Q output of the 2 GHz divider (wcs HBT
+at 110 °C). The setup side of the same level has 155 ps or more at every
+corner, so an earlier 2 GHz clock for banks 0 and 1, or a delay in their
+4 GHz outputs, would move margin from setup to hold. Neither was tried.
+
+The 1 GHz level failed its measurement at tt and passives_slow on the
+previous run. One output of bank 3 changes only four times after 3 ns, the
+last time at 8.695 ns at tt, and its next 1 GHz edge fell after the end of
+the 9 ns run. The bench now runs to 9.5 ns and takes the 1 GHz data edges
+up to 9 ns, and the level measures at every corner (173.2 to 191.0 ps of
+data after the clock edge).
+
+1.4.3 Setup of the first des8 stage at passives_fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``cmos_branch`` gets 2 of its 32 bits wrong at passives_fast (ss lv MOS,
-vdd 1.14 V, 110 °C). Both are bits after a 1 that read 1 again (q5 of the
-second word and q7 of the third), so they reach the flops too late. Both
-come through ``r1``, the flop of the first stage that samples on the rising
-edge of clk1g. A copy of the bench that saves the des8 nodes shows 46 ps of
-setup at that flop over all 22 data edges, while the bench prints 165 ps,
-because it times only four data edges. The two delay cells ahead of the
-first stage take 315 ps there against 222 ps at tt, and the clock has no
-matching delay, so the data edges move towards the next rising edge. The
-other stages keep 107 ps or more. The locked slow corner has the same MOS
-section, supply and temperature, so the same fault is likely there, but
-this bench was not run at slow here.
+``cmos_branch`` gets 2 of the 32 bits of its late branch wrong at
+passives_fast (ss lv MOS, vdd 1.14 V, 110 °C), and none of the early
+branch. A copy of the bench that saves the des8 nodes (run at tt and
+passives_fast) times all 18 rising edges of clk1g between 15 and 33 ns
+against the delayed data of the late branch. The following table gives the
+results.
 
-1.4.5 Passes close to a limit
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - figure
+     - tt (ps)
+     - passives_fast (ps)
+   * - setup at ``r1`` after a rising data edge
+     - 202.0
+     - 170.1
+   * - setup at ``r1`` after a falling data edge
+     - 161.4
+     - 61.1
+   * - shortest high and low of the cml2cmos output
+     - 500.6 / 457.5
+     - 550.4 / 383.6
+   * - shortest high and low after the delay cell
+     - 518.5 / 439.1
+     - 574.8 / 359.3
+
+The data path from cml2cmos through the delay cell stretches every 1 and
+shortens every 0, so against clk1g the falling data edges arrive 100 ps
+later than at tt (the rising ones 32 ps), within 61 ps of the next rising
+edge. The bits after a 1 then read 1 again at ``r1``, the flop of the first
+stage that samples on the rising edge. The bench prints 152.7 ps of setup
+there, because it times only the first four data edges after 13 ns. The
+cmos_cml2cmos bench shows the same distortion in its duty cycle of 55.9 %
+at passives_fast. Balanced rise and fall of the cml2cmos output stage and
+of the delay cell at ss, 110 °C and 1.14 V is the likely fix, which was not
+tried. The locked slow corner has the
+same MOS section, supply and temperature, so the same fault is likely
+there, but this bench was not run at slow here.
+
+1.4.4 Passes close to a limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At passives_slow the widest span across any lv MOS of cml2cmos is 1.316 V,
