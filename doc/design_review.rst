@@ -174,7 +174,7 @@ coverage are given below.
      - The 4 GHz demux level held 20.6 ps on phase 1 at tt.
      - fixed
      - Q-bar and I of the 4 GHz divider, Q of the 2 GHz divider, and a phase trim in each div2 (failures 1.15).
-     - clock_demux bench with the trim: at least 37.2 ps either side at the 4 GHz level and 30.6 ps at the 2 GHz level over the four corners, 0 of 160 bits wrong at each. The tt run reports one failed margin measurement at the 1 GHz level (signoff/pending).
+     - clock_demux bench with the trim: at least 37.2 ps either side at the 4 GHz level and 30.6 ps at the 2 GHz level over the four corners, 0 of 160 bits wrong at each. The 1 GHz margin that failed at tt was measured past the end of the run, which now goes to 9.5 ns (failures 1.33). make crossed finds 29.3 ps of hold at the 2 GHz level at passives_fast (signoff/pending).
    * - V7
      - medium
      - The lane ran on stand-in codes.

@@ -330,3 +330,46 @@ CML bits were right. The first des8 word held bits from 1.5 to 5 ns, which
 is before the CML comparison starts and partly inside the 3 ns of settling.
 Words with bits before the CML window are now left out, and the run goes on
 to 288 symbols so that two whole words remain.
+
+1.33 Demux margin measured past the end of the run
+--------------------------------------------------
+
+One output of bank 3 in the clock_demux bench changed for the fourth time at
+8.695 ns, and its 1 GHz sampling edge fell after the 9 ns stop, so the margin
+measurement failed at tt and at passives_slow. The bench now runs to 9.5 ns
+and takes data edges up to 9 ns (319.1 ps of setup and 180.4 ps of hold on
+that output at tt).
+
+1.34 Slicer benches held their own supplies
+-------------------------------------------
+
+slicer_tran and slicer_dac_steps held vcc and vdd at 2.5 V and 1.2 V and
+their clock and data at absolute levels, so make crossed could not apply the
+crossed supplies. They now take the header's supplies, set the levels from
+vcc, and clock the slicers through L2 followers from an L1 source.
+
+1.35 Outer thresholds of the faster slicer
+------------------------------------------
+
+slicer_tran at DAC code 0 reads the +-126 mV test samples of the outer
+slicers wrong at tt, fast_hot_low and passives_fast (8 of 140). The faster
+slicer centres its pedestal at 117.5 mV at DC, where the old one sat 4 % low,
+and at 8 GHz the outer thresholds move at least 8.5 mV outward. Over the
+crossed corners the DC value runs from 108 to 134 mV, mostly with
+temperature. Training centres each threshold on its eye, and the case is
+open in signoff/pending.
+
+1.36 Demux hold at passives_fast
+--------------------------------
+
+At passives_fast the 2 GHz level of demux banks 0 and 1 holds 29.3 to
+30.8 ps, under the 30 ps of the data path timing, because the 2 GHz
+divider's Q comes about 10 ps later against the 4 GHz clocks than at tt.
+The setup side has 155 ps or more. This is open.
+
+1.37 des8 setup at passives_fast
+--------------------------------
+
+At passives_fast cmos_branch gets 2 of 64 bits wrong. Duty distortion in
+cml2cmos and the des8 delay cell leaves 61 ps of setup at the first stage
+after a falling data edge, against 161 ps at tt. This is open.
