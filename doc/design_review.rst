@@ -149,7 +149,7 @@ coverage are given below.
      - high
      - The fast lane overran its 40-minute time-out and the tt lane took 2239 CPU seconds.
      - fixed in part
-     - KLU, a 3 ps step, 248 symbols, reduced load branches and fewer saved vectors (failures 1.21). The whole lane bench, with its characterisation and training, takes 2010 CPU s at tt (pulse pair 312 s, lane run 794 s), so its time-out was raised from 40 to 80 minutes. The other corners stop in characterisation and their time is not known.
+     - A 3 ps step, reduced load branches and fewer saved vectors (failures 1.21). The lane run now takes 288 symbols, so that two whole des8 words lie inside the CML window at every corner, on the default solver (failures 1.32). In the sign-off run of this version the whole lane bench, with its characterisation and training, took 1701 to 1894 CPU s a corner (slowest slow_cold), under half of its time-out, which was raised openly from 40 to 80 minutes. The sign-off run took 194 CPU minutes, over the 120 aimed at (signoff/pending).
      - cpu_s of the lane bench at every corner and the CI log's wall time and CPU total.
    * - V3
      - high
@@ -180,7 +180,7 @@ coverage are given below.
      - The lane ran on stand-in codes.
      - fixed
      - The lane bench characterises the blocks at its corner, trains the RTL on a model whose slicers carry the lane's own offsets, and runs the transistors at the trained CTLE code and the six trained threshold codes, each slicer on its own code bus.
-     - rows model_locked and model_agreement at every corner (met at tt: trained HF 7, LF 1, agreement 1.1 %; no figure at the other corners, signoff/pending).
+     - rows model_locked and model_agreement at every corner. In the sign-off run of this version training locked at all four corners. The agreement is 5.3 % at tt and 2.1 % at slow_cold, 21.9 % at fast, and has no base at slow, where the transistor eye is closed (signoff/pending).
    * - V8
      - low
      - The CTLE's poles were not fitted.

@@ -32,43 +32,42 @@ The block ports and the levels between blocks are listed in
 ## 2. Results
 
 The table below gives the figures by corner from the sign-off run of this
-version (`signoff run signoff/hurdlerx.toml`), each with its bench. Every
-figure comes from schematics with estimated wire loads, or from the model
-where it says so. Nothing is drawn or extracted yet. A cell that reads "no
-figure" holds no result, and the reason is given below the table and in
-`signoff/pending`.
+version (`signoff run signoff/hurdlerx.toml` from `.ci/run` on a fresh
+clone), each with its bench. Every figure comes from schematics with
+estimated wire loads, or from the model where it says so. Nothing is drawn
+or extracted yet. A figure that misses its limit is listed in
+`signoff/pending` with its reason.
 
 | figure | tt | slow | fast | slow_cold | limit | bench |
 |---|---|---|---|---|---|---|
-| errors, 16 CML outputs and the CMOS branch | 0 | no figure | no figure | no figure | 0 | lane |
-| bits compared at the CML outputs | 368 | no figure | no figure | no figure | at least 254 | lane |
-| bits compared at the CMOS branch | 16 | no figure | no figure | no figure | at least 15 | lane |
-| worst eye height at the CTLE output, at ts | 67.8 mV | no figure | no figure | no figure | at least 30 mV at slow | lane |
-| worst eye width at the CTLE output | 0.331 UI | no figure | no figure | no figure | at least 0.25 UI at slow | lane |
-| energy per bit, both supplies, CMOS branch counted sixteen times | 8.38 pJ/bit | | | | at most 14 (stretch 9) at tt | lane |
-| model against transistors, worst eye height | 1.1 % (68.5 against 67.8 mV) | no figure | no figure | no figure | at most 20 % | lane (model and schematic) |
-| model eye at its own ts, and ts difference | 91.8 mV, 2 ps | | | | none | lane (model) |
-| trained codes (HF, LF, six thresholds) | 7, 1, -1 -3 0 -2 -1 0 | | | | none | lane (model, lane offsets) |
-| training locked, time from reset | yes, 160 us | no figure | no figure | no figure | at most 1 ms | model (model) |
-| COM and raw BER estimate | 8.0 dB, 3.2e-69 | no figure | | | BER at most 1e-6 at slow | model (model) |
-| worst RS(544,514) codeword of 2,000,000 symbols | 0 symbol errors | no figure | | | at most 15 at slow | model (model) |
-| CTLE peaking at 8 GHz over DC, top and lowest code | | 12.54 / 2.53 dB | | | at least 9 / at most 3 dB | ctle |
-| slicer offset after and before trim, worst of 13 of 20 samples | 2.64 / 52.8 mV | | | | at most 8 mV after trim | slicer |
+| errors, 16 CML outputs and the CMOS branch | 0 | 10 | 0 | 3 | 0 | lane |
+| bits compared at the CML outputs | 448 | 448 | 448 | 432 | at least 254 | lane |
+| bits compared at the CMOS branch | 16 | 16 | 16 | 16 | at least 15 | lane |
+| worst eye height at the CTLE output, at ts | 66.7 mV | -5.7 mV | 49.3 mV | 53.4 mV | at least 30 mV at slow | lane |
+| worst eye width at the CTLE output | 0.337 UI | 0 UI | 0.563 UI | 0.276 UI | at least 0.25 UI at slow | lane |
+| energy per bit, both supplies, CMOS branch counted sixteen times | 8.88 pJ/bit | 8.22 | 9.68 | 8.15 | at most 14 (stretch 9) at tt | lane |
+| model against transistors, worst eye height at the transistors' ts | 5.3 % (70.3 against 66.7 mV) | no figure (-2.9 against -5.7 mV) | 21.9 % (60.1 against 49.3 mV) | 2.1 % (54.5 against 53.4 mV) | at most 20 % | lane (model and schematic) |
+| model eye at its own ts, and ts difference | 90.6 mV, 1.75 ps | 32.4 mV, 1.75 ps | 66.9 mV, 1 ps | 76.7 mV, 1.75 ps | none | lane (model) |
+| trained codes (HF, LF, six thresholds) | 7, 1, 0 -1 -1 -2 -2 -1 | 7, 0, 2 -1 -2 2 -1 -2 | 7, 0, -1 0 0 -3 -1 -1 | 7, 0, -1 -1 1 -4 -2 0 | none | lane (model, lane offsets) |
+| training locked, time from reset | yes, 154 us | yes, 84 us | yes, 109 us | yes, 144 us | at most 1 ms | model (model) |
+| COM and raw BER estimate | 7.9 dB, 1.3e-74 | 0.14 dB, 1.6e-7 | 5.5 dB, 5.3e-58 | 5.3 dB, 1.9e-42 | BER at most 1e-6 at slow | model (model) |
+| worst RS(544,514) codeword of 2,000,000 symbols | 0 | 1 | 0 | 0 | at most 15 at slow | model (model) |
+| CTLE peaking at 8 GHz over DC, top and lowest code | | 12.46 / 2.45 dB | | | at least 9 / at most 3 dB | ctle |
+| slicer offset after trim, worst of 20 samples (before trim) | 2.99 mV (49.4 mV) | | | | at most 8 mV after trim | slicer |
 | logic bench failures, cases, reset unknowns | 0, 14, 0 | | | | 0, at least 2, 0 | logic (model) |
-| lane bench CPU time | 2010 s | | | | half of the 80-minute time-out | lane |
+| lane bench CPU time | 1701 s | 1804 s | 1883 s | 1894 s | half of the 80-minute time-out | lane |
 
-The model assumes 0.42 ps rms of jitter and 1.49 mV rms of noise at the
-slicer input (CTLE output noise from `.noise` and each slicer's input
-noise). At fast, slow and slow_cold the lane and model benches stop in their
-characterisation, before any transistor run: at fast the COM-form fit of the
-CTLE misses the response by 1.57 dB to 20 GHz against the fit's own bound of
-0.5 dB, at slow an outer slicer's threshold at 8 GHz lies outside the test
-span of 25 mV about its DC threshold, and at slow_cold the aperture scan's
-rising steps never read high within 24 ps of the clock edge. Seven of the 20
-mismatch samples of the slicer bench find no operating point. Each of these
-is listed in `signoff/pending`. The whole sign-off run took 1733 s of wall
-time and 150 CPU minutes on 8 cores of a 2.0 GHz host, with the three
-corners stopping early.
+The model assumes 0.42 ps rms of jitter and 1.30 to 1.80 mV rms of noise at
+the slicer input over the corners (CTLE output noise from `.noise` and each
+slicer's input noise). At slow the equalised pulse rises too slowly, because
+the CTLE's poles sit near 12 GHz there: the eye is about 17 ps wide on the
+model, and ts, one UI after the pulse's foot, lies on its rising flank. The
+transistors' eye at that instant is closed (the model gives -2.9 mV at the
+same instant), and 10 of 448 bits are wrong. At slow_cold 3 bits at phase-1
+LSB outputs are wrong with the CTLE output eye 53 mV open, and at fast the
+model's eye is 22 % above the transistors'. These are open in
+`signoff/pending`. The whole sign-off run took 1962 s of wall time and
+194 CPU minutes on 8 cores.
 
 The power of each block group at tt, from the lane run of the same sign-off
 run, is given below.
@@ -79,19 +78,22 @@ run, is given below.
 | rx_term and pads | 1.3 | div2 chain | 32.7 |
 | ctle_hf | 15.2 | demux4 x4 | 55.6 |
 | ctle_lf | 21.8 | gray_dec x2 | 18.2 |
-| slicer x6 with DACs | 66.9 | CMOS branch (cml2cmos, des8) | 1.4 |
+| slicer x6 with DACs | 81.9 | CMOS branch (cml2cmos, des8) | 1.4 |
 | clk_buf, clock cml2cmos, cmos_div | 3.6 | other fifteen branches as loads | 15.7 |
 
-The total counted for the energy figure is 268.2 mW: every block above,
-less the fifteen load branches, plus sixteen times the CMOS branch.
+The power counted for the energy figure is 284.2 mW, which at 32 Gb/s gives
+8.88 pJ/bit. It holds every block above, with the CMOS branch counted
+sixteen times in place of the fifteen load branches.
 
 The plots below show the pulse response and the eye at the CTLE output of
-a tt lane run (schematic), the training trace and the worst eye against the
-sampling phase on the model at tt. They are generated by
+the tt lane run of the same sign-off run (schematic), and
+the training trace and the worst eye against the sampling phase on the model
+at slow (a model bench run of this version, `signoff sim
+signoff/hurdlerx.toml model --corner slow`). They are generated by
 `python3 -m hurdlerx.plots RUN doc/lane_eye_tt.png` from a lane run folder
 and by `python3 -m hurdlerx.model_plots RUN doc/training_trace.png
-doc/margin_scan.png --title "tt, model"` from a model bench run folder. The
-channel's loss is in `doc/channel_loss.png`, generated by `make channel`.
+doc/margin_scan.png --title "slow, model"` from a model bench run folder.
+The channel's loss is in `doc/channel_loss.png`, generated by `make channel`.
 
 ![pulse and eye at tt](doc/lane_eye_tt.png)
 
