@@ -686,7 +686,8 @@ def characterise(env, folder):
     notes = [f"channel fit error {channel_fit.error_db:.3g} dB (10 MHz to 40 GHz), pulse error "
              f"{100 * channel_fit.pulse_error:.3g} % of the peak",
              f"CTLE fit weighted by the channel's gain held at {CTLE_WEIGHT_FLOOR} or more, error "
-             f"{values['char_ctle_fit_error_db']:.3g} dB to 20 GHz and {wide_error:.3g} dB to 40 GHz; fz is tied to fp1, the HF zero is at g fz",
+             f"{values['char_ctle_fit_error_db']:.3g} dB to 20 GHz and {wide_error:.3g} dB to 40 GHz; "
+             "fz is tied to fp1, the HF zero is at g fz",
              f"channel and CTLE pulse error {100 * chain_error:.3g} % of the peak at the nominal and lowest codes",
              f"chan_delay holds the CTLE's excess delay at the nominal code, {values['char_ctle_delay_ps']:.3g} ps "
              f"(over the codes {values['char_ctle_delay_spread_ps']:.3g} ps apart)",

@@ -513,7 +513,7 @@ def check_branch(pattern, alignment, words, count):
         if best is None or result.errors < best.errors:
             best, best_first = result, first
     start = best_first + best.offset
-    dropped = max(0, -(start // 8)) if start < 0 else 0
+    dropped = max(0, -(start // 8))
     if dropped >= len(words):
         raise SystemExit("lane: no branch word lies inside the compared window")
     kept = checker.check_branch(pattern, alignment, BRANCH_KEY, words[dropped:], best_first + 8 * dropped)

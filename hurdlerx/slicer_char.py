@@ -294,8 +294,7 @@ def probe_lines(corner, levels):
 
 def clocked_lines(corner, levels, pedestal_on):
     base = search.front_lines(corner.vcc, pedestal=pedestal_on, clocks="clocked", vdd=corner.vdd)
-    static = tuple(line.split()[0] for line in search.static_clock_lines())
-    base = [line for line in base if not line.startswith(("vprobe", "eprobe", "rprobe") + static)]
+    base = [line for line in base if not line.startswith(("vprobe", "eprobe", "rprobe"))]
     base = [line for line in base if not re.match(r"rck\d\d[pn] ", line)]
     return base + clock_lines(corner) + probe_lines(corner, levels) + [".option klu"]
 
