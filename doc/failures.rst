@@ -373,3 +373,22 @@ The setup side has 155 ps or more. This is open.
 At passives_fast cmos_branch gets 2 of 64 bits wrong. Duty distortion in
 cml2cmos and the des8 delay cell leaves 61 ps of setup at the first stage
 after a falling data edge, against 161 ps at tt. This is open.
+
+1.38 Singular matrix in the lane under KLU
+------------------------------------------
+
+With the faster slicer the tt lane run stopped at 3.655 ns with timestep too
+small, after singular matrix warnings at an internal node of an rppd resistor
+in clk_in and a NaN from the resistor's self-heating. The same deck on the
+default solver ran through at about the same speed, so the lane run no
+longer uses KLU.
+
+1.39 Lane errors at slow and slow_cold
+--------------------------------------
+
+On the trained codes the slow lane gets 10 of 448 bits wrong, because the
+eye at the CTLE output is closed at ts (-5.7 mV, and -2.9 mV on the model at
+the same instant). The CTLE's poles sit near 12 GHz at slow, the eye is
+about 17 ps wide on the model, and ts lies on its rising flank. At
+slow_cold 3 of 432 bits are wrong at phase-1 LSB outputs with the eye
+53 mV open, and the cause is not found. Both are open.
