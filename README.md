@@ -68,7 +68,8 @@ LSB outputs are wrong with the CTLE output eye 53 mV open, and at fast the
 model's eye is 22 % above the transistors'. These are open in
 `signoff/pending`. The whole sign-off run took 1962 s of wall time and
 194 CPU minutes on 8 cores, and a rerun after a code clean-up that leaves
-the decks unchanged gave the same figures in 1743 s and 183 CPU minutes.
+the decks unchanged gave the same errors, bits, eyes, energy and agreement, with 1627 to
+1799 CPU s a lane bench, in 1743 s and 183 CPU minutes.
 
 The power of each block group at tt, from the lane run of the same sign-off
 run, is given below.
