@@ -3,46 +3,52 @@
 * ==============================================================================
 
 * The loads are rsil like the degeneration, so that the DC gain holds over the
-* resistor corners and temperature. vdd is in the port list only.
+* resistor corners and temperature. vdd is in the port list only. The load and
+* the degeneration are set for bandwidth: the output pole with the ctle_lf
+* inputs lies above 30 GHz at slow, and fp1 = fz (1 + gm Re / 2) lies about
+* ten times above each code's zero.
 
 .subckt ctle_hf inp inn outp outn code2 code1 code0 vbt vcc vdd vss
 
 * ------------------------------------------------------------------------------
 * Input pair and loads
 * ------------------------------------------------------------------------------
-xrln    vcc   outn  vss        rsil w=3u l=33.2u         ; 80 ohm, 0.235 V drop at 2.94 mA
-xrlp    vcc   outp  vss        rsil w=3u l=33.2u
-xq1     outn  inp   ep    vss  npn13G2 Nx=4              ; 1/gm 22 ohm with its emitter resistance
+xrln    vcc   outn  vss        rsil w=3u l=25.4u         ; 61 ohm, 0.24 V drop at 3.92 mA
+xrlp    vcc   outp  vss        rsil w=3u l=25.4u
+xq1     outn  inp   ep    vss  npn13G2 Nx=4              ; 1 mA a unit, 1/gm 18 ohm with its emitter resistance
 xq2     outp  inn   en    vss  npn13G2 Nx=4
-xre     ep    en    vss        rsil w=2u l=96.8u         ; 340 ohm, DC gain 80 / (170 + 22)
+xre     ep    en    vss        rsil w=1u l=47.9u         ; 340 ohm, DC gain 61 / (170 + 18); 1 um halves its parasitic at the emitters
 
 * ------------------------------------------------------------------------------
 * Split tails
 * ------------------------------------------------------------------------------
-xqtp    ep    vbt   etp   vss  npn13G2 Nx=6              ; 6 units, 2.94 mA
-xrtp    etp   vss   vss        rsil w=6u l=30.8u
-xqtn    en    vbt   etn   vss  npn13G2 Nx=6
-xrtn    etn   vss   vss        rsil w=6u l=30.8u
+* Eight units of current on four devices: half the collector capacitance of
+* eight devices at the emitters, which sets the peaking at code 0.
+xqtp    ep    vbt   etp   vss  npn13G2 Nx=4              ; 3.92 mA, 1 mA a unit
+xrtp    etp   vss   vss        rsil w=10.5u l=30.8u      ; 8 unit resistors and the larger Vbe of the denser device
+xqtn    en    vbt   etn   vss  npn13G2 Nx=4
+xrtn    etn   vss   vss        rsil w=10.5u l=30.8u
 
 * ------------------------------------------------------------------------------
 * Emitter capacitor banks
 * ------------------------------------------------------------------------------
-* Binary weights 4:2:1 per side, with each switch scaled to its capacitor for
-* one Ron C of about 2 ps. The off switches still leave their drain junctions
-* in series with the bank, which holds a zero near 11 GHz at code 0. Larger
-* switches lower it further and raise the lowest-code peaking.
-xc2p    ep    s2p              cap_cmim w=11.45u l=11.45u ; 198 fF
-xc1p    ep    s1p              cap_cmim w=8.1u l=8.1u    ; 100 fF
-xc0p    ep    s0p              cap_cmim w=5.7u l=5.7u    ; 50 fF
-xc2n    en    s2n              cap_cmim w=11.45u l=11.45u
-xc1n    en    s1n              cap_cmim w=8.1u l=8.1u
-xc0n    en    s0n              cap_cmim w=5.7u l=5.7u
+* Binary weights 4:2:1 per side. The range spans the zero from slow, where the
+* middle codes equalise the channel, to fast, where the top code does. The
+* large switch keeps Ron C at 2 ps for the codes used at slow; the two small
+* ones are half the size of their weight, 4.5 ps, so that their drain
+* junctions, in series with the bank when off, add little peaking at code 0.
+xc2p    ep    s2p              cap_cmim w=12.01u l=12.01u ; 218 fF
+xc1p    ep    s1p              cap_cmim w=8.54u l=8.54u  ; 110 fF
+xc0p    ep    s0p              cap_cmim w=6.04u l=6.04u  ; 55 fF
+xc2n    en    s2n              cap_cmim w=12.01u l=12.01u
+xc1n    en    s1n              cap_cmim w=8.54u l=8.54u
+xc0n    en    s0n              cap_cmim w=6.04u l=6.04u
 
 xm2p    s2p   code2 vss   vss  sg13_lv_nmos w=64u l=0.13u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u   ; 10 ohm
-xm1p    s1p   code1 vss   vss  sg13_lv_nmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u  ; 20 ohm
-xm0p    s0p   code0 vss   vss  sg13_lv_nmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  ; 41 ohm
+xm1p    s1p   code1 vss   vss  sg13_lv_nmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u   ; 41 ohm
+xm0p    s0p   code0 vss   vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u    ; 82 ohm
 xm2n    s2n   code2 vss   vss  sg13_lv_nmos w=64u l=0.13u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u
-xm1n    s1n   code1 vss   vss  sg13_lv_nmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u
-xm0n    s0n   code0 vss   vss  sg13_lv_nmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xm1n    s1n   code1 vss   vss  sg13_lv_nmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xm0n    s0n   code0 vss   vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 .ends ctle_hf
