@@ -16,9 +16,10 @@ TOOL = "slicer"
 # ------------------------------------------------------------------------------
 # Probe sweep
 # ------------------------------------------------------------------------------
-# The probe reaches the slicer pins at about 0.02 of its own value, so the
-# sweep covers about +-95 mV at the pins in steps of 0.6 mV.
-SWEEP = (-4.8, 4.8, 0.03)
+# The probe reaches the slicer pins at about 0.0134 of its own value (the
+# 68 ohm CTLE loads against 10 kohm a side), so the sweep covers about
+# +-97 mV at the pins in steps of 0.6 mV.
+SWEEP = (-7.2, 7.2, 0.045)
 GAIN_WINDOW = 3e-3
 LINEAR_LIMIT = 12e-3
 
