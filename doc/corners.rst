@@ -153,8 +153,8 @@ written.
 .. begin of the table written by make crossed
 
 The table below was written by ``make crossed`` (``python3 -m
-hurdlerx.crossed``) on 2026-12-20 13:28 UTC, from commit 669a0b1. It holds
-30 runs, 5 of them failed, with 4638 CPU seconds in ngspice and 2340 s of
+hurdlerx.crossed``) on 2026-12-20 18:22 UTC, from commit fcdfeaf. It holds
+30 runs, 9 of them failed, with 5291 CPU seconds in ngspice and 2715 s of
 wall time at 2 runs at once on 8 cores (x86_64). Every figure comes from
 schematics with estimated wire loads.
 
@@ -169,27 +169,27 @@ schematics with estimated wire loads.
      - reason
    * - ctle
      - tt
-     - peaking_top_db 10.47, peaking_low_db 2.141
+     - peaking_top_db 11.45, peaking_low_db 2.01
      - pass
      -
    * - ctle
      - slow_cold_split
-     - peaking_top_db 10.66, peaking_low_db 1.964
+     - peaking_top_db 11.59, peaking_low_db 1.836
      - pass
      -
    * - ctle
      - fast_hot_low
-     - peaking_top_db 10.38, peaking_low_db 2.339
+     - peaking_top_db 11.4, peaking_low_db 2.191
      - pass
      -
    * - ctle
      - passives_slow
-     - peaking_top_db 11.16, peaking_low_db 2.2
+     - peaking_top_db 12.2, peaking_low_db 2.107
      - pass
      -
    * - ctle
      - passives_fast
-     - peaking_top_db 9.947, peaking_low_db 2.125
+     - peaking_top_db 10.92, peaking_low_db 1.97
      - pass
      -
    * - slicer_dac_steps
@@ -244,29 +244,29 @@ schematics with estimated wire loads.
      - meas failed: tq, tm; decision_errors = 8 above 0 (bench)
    * - clock_demux
      - tt
-     - bit_errors 0, bits_checked 160, ps_l1_bank2_setup (worst of 30) 53.9, ps_l2_bank0_e_hold (worst of 30) 38.96
-     - pass
-     -
+     - bit_errors 0, bits_checked 160, ps_l1_bank0_setup (worst of 30) 60.33, ps_l2_bank1_f_hold (worst of 30) 22.9
+     - fail
+     - ps_l2_bank0_e_hold = 23.58 below 30 (data path timing); ps_l2_bank0_f_hold = 22.94 below 30 (data path timing); ps_l2_bank1_e_hold = 23.57 below 30 (data path timing); ps_l2_bank1_f_hold = 22.9 below 30 (data path timing); ps_l2_hold = 22.9 below 30 (data path timing)
    * - clock_demux
      - slow_cold_split
-     - bit_errors 0, bits_checked 160, ps_l1_bank3_setup (worst of 30) 60.04, ps_l2_bank0_f_hold (worst of 30) 33.82
-     - pass
-     -
+     - bit_errors 0, bits_checked 160, ps_l1_bank0_setup (worst of 30) 67.61, ps_l2_bank1_f_hold (worst of 30) 15.82
+     - fail
+     - ps_l2_bank0_e_hold = 16.42 below 30 (data path timing); ps_l2_bank0_f_hold = 15.87 below 30 (data path timing); ps_l2_bank1_e_hold = 16.42 below 30 (data path timing); ps_l2_bank1_f_hold = 15.82 below 30 (data path timing); ps_l2_hold = 15.82 below 30 (data path timing)
    * - clock_demux
      - fast_hot_low
-     - bit_errors 0, bits_checked 160, ps_l1_bank2_setup (worst of 30) 48.84, ps_l2_bank0_e_hold (worst of 30) 41.16
-     - pass
-     -
+     - bit_errors 0, bits_checked 160, ps_l1_bank0_setup (worst of 30) 54.74, ps_l2_bank1_f_hold (worst of 30) 26.09
+     - fail
+     - ps_l2_bank0_e_hold = 26.77 below 30 (data path timing); ps_l2_bank0_f_hold = 26.11 below 30 (data path timing); ps_l2_bank1_e_hold = 26.5 below 30 (data path timing); ps_l2_bank1_f_hold = 26.09 below 30 (data path timing); ps_l2_hold = 26.09 below 30 (data path timing)
    * - clock_demux
      - passives_slow
-     - bit_errors 0, bits_checked 160, ps_l1_bank2_setup (worst of 30) 50.86, ps_l2_bank0_e_hold (worst of 30) 46.36
-     - pass
-     -
+     - bit_errors 0, bits_checked 160, ps_l1_bank0_setup (worst of 30) 58.25, ps_l2_bank1_f_hold (worst of 30) 29.69
+     - fail
+     - ps_l2_bank0_f_hold = 29.73 below 30 (data path timing); ps_l2_bank1_f_hold = 29.69 below 30 (data path timing); ps_l2_hold = 29.69 below 30 (data path timing)
    * - clock_demux
      - passives_fast
-     - bit_errors 0, bits_checked 160, ps_l1_bank3_setup (worst of 30) 59.61, ps_l2_bank0_f_hold (worst of 30) 29.31
+     - bit_errors 0, bits_checked 160, ps_l1_bank0_setup (worst of 30) 65.78, ps_l2_bank1_f_hold (worst of 30) 13.68
      - fail
-     - ps_l2_bank0_f_hold = 29.31 below 30 (data path timing); ps_l2_hold = 29.31 below 30 (data path timing)
+     - ps_l2_bank0_e_hold = 14.21 below 30 (data path timing); ps_l2_bank0_f_hold = 13.7 below 30 (data path timing); ps_l2_bank1_e_hold = 14.03 below 30 (data path timing); ps_l2_bank1_f_hold = 13.68 below 30 (data path timing); ps_l2_hold = 13.68 below 30 (data path timing)
    * - cmos_cml2cmos
      - tt
      - cmos_in_cm_v 0.6072, duty 0.5037, lv_mos_max_v 1.26
@@ -327,8 +327,9 @@ In the table above ctle, slicer_dac_steps and cmos_cml2cmos pass at every
 corner, and thr_dac is monotonic at the supplies of every corner, with steps
 between 0.944 and 1.026 of its mean step. slicer_tran makes 8 wrong
 decisions at tt, fast_hot_low and passives_fast at DAC code 0 (1.4.1).
-clock_demux carries all 160 bits everywhere and fails only at passives_fast,
-on the hold margin of the 2 GHz level (1.4.2). cmos_branch finds its
+clock_demux carries all 160 bits everywhere. Since its clock sources start
+at the common mode (failures, note 1.42), it misses the 30 ps hold of the
+2 GHz level at every corner of the table, tt among them (1.4.2). cmos_branch finds its
 operating point at tt and passes there, and gets 2 of 64 bits wrong at
 passives_fast (1.4.3). Each open case is listed in ``signoff/pending``.
 
@@ -385,8 +386,19 @@ each threshold on its eye with the DAC, so the case costs DAC range rather
 than decisions. The failed ``tq`` and ``tm`` measurements are the same
 fault, because a t0 or t2 that never toggles leaves no edge to time.
 
-1.4.2 Hold margin of the 2 GHz demux level at passives_fast
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+1.4.2 Hold margin of the 2 GHz demux level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until this run the bench's clock sources started at their first levels, so
+the AC coupling of clk_in held a 0.4 V offset from the operating point for
+its 14 ns time constant, and the divider phase trims were set on that
+clock. With both sides held at the common mode for the operating point, the
+2 GHz level of banks 0 and 1 holds 22.9 ps at tt, 15.8 ps at
+slow_cold_split, 26.1 ps at fast_hot_low, 29.7 ps at passives_slow and
+13.7 ps at passives_fast, against 30 ps; its setup side keeps 54.7 ps or
+more, and the 4 GHz level passes. The bench was not run at the locked
+corners slow, fast and slow_cold with the new start. The analysis below
+was made on the earlier start.
 
 At passives_fast the 2 GHz level of banks 0 and 1 (phase 0, clocked by
 Q-bar at 4 GHz) holds 29.3 to 30.8 ps against 39.0 to 41.2 ps at tt, while

@@ -149,7 +149,7 @@ coverage are given below.
      - high
      - The fast lane overran its 40-minute time-out and the tt lane took 2239 CPU seconds.
      - fixed in part
-     - A 3 ps step, reduced load branches and fewer saved vectors (failures 1.21). The lane run now takes 288 symbols, so that two whole des8 words lie inside the CML window at every corner, on the default solver (failures 1.32). In the sign-off run of this version the whole lane bench, with its characterisation and training, took 1701 to 1894 CPU s a corner (slowest slow_cold), under half of its time-out, which was raised openly from 40 to 80 minutes. The sign-off run took 194 CPU minutes, over the 120 aimed at (signoff/pending).
+     - A 3 ps step, reduced load branches and fewer saved vectors (failures 1.21). The lane run now takes 288 symbols, so that two whole des8 words lie inside the CML window at every corner, on the default solver (failures 1.32). In the lane runs of this version the whole lane bench, with its characterisation and training, took 1880 to 2199 CPU s a corner (slowest slow_cold), under half of its time-out, which was raised openly from 40 to 80 minutes. The sign-off CPU total is over the 120 minutes aimed at (signoff/pending).
      - cpu_s of the lane bench at every corner and the CI log's wall time and CPU total.
    * - V3
      - high
@@ -174,18 +174,18 @@ coverage are given below.
      - The 4 GHz demux level held 20.6 ps on phase 1 at tt.
      - fixed
      - Q-bar and I of the 4 GHz divider, Q of the 2 GHz divider, and a phase trim in each div2 (failures 1.15).
-     - clock_demux bench with the trim: at least 37.2 ps either side at the 4 GHz level and 30.6 ps at the 2 GHz level over the four corners, 0 of 160 bits wrong at each. The 1 GHz margin that failed at tt was measured past the end of the run, which now goes to 9.5 ns (failures 1.33). make crossed finds 29.3 ps of hold at the 2 GHz level at passives_fast (signoff/pending).
+     - clock_demux bench with the trim: at least 37.2 ps either side at the 4 GHz level and 30.6 ps at the 2 GHz level over the four corners, 0 of 160 bits wrong at each. The 1 GHz margin that failed at tt was measured past the end of the run, which now goes to 9.5 ns (failures 1.33). With the bench's clock sources starting at the common mode (failures 1.42) make crossed finds 22.9 ps of hold at the 2 GHz level at tt and 13.7 ps at passives_fast, while the 4 GHz level passes (signoff/pending).
    * - V7
      - medium
      - The lane ran on stand-in codes.
      - fixed
      - The lane bench characterises the blocks at its corner, trains the RTL on a model whose slicers carry the lane's own offsets, and runs the transistors at the trained CTLE code and the six trained threshold codes, each slicer on its own code bus.
-     - rows model_locked and model_agreement at every corner. In the sign-off run of this version training locked at all four corners. The agreement is 5.3 % at tt and 2.1 % at slow_cold, 21.9 % at fast, and has no base at slow, where the transistor eye is closed (signoff/pending).
+     - rows model_locked and model_agreement at every corner. In the lane runs of this version training locked at all four corners. The agreement is 5.9 % at tt, 13.7 % at fast, 0.0 % at slow_cold and 20.3 % at slow (signoff/pending).
    * - V8
      - low
      - The CTLE's poles were not fitted.
      - open
-     - The characterisation fits the COM form at every code and corner. At the nominal code the fit gives fz = fp1 = 13.2 GHz and fp2 = 28.3 GHz at tt and a double pole at 12.2 GHz at slow, below the plan's 16 and 25 GHz. These are effective values that move with the fit's weighting.
+     - The characterisation fits the COM form at every code and corner. After the CTLE was redesigned for bandwidth (failures 1.40) the fit at the nominal code gives a double pole at 13.8 GHz with fz = fp1 at slow (12.2 GHz before), below the plan's 16 and 25 GHz. These are effective values that lump the pads, the HF stage and the ctle_lf output pole, and they move with the fit's weighting.
      - ctle figures of the model bench; listed in signoff/pending (ctle_pole_targets).
 
 4. Review of the plan for training
