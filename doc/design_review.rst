@@ -115,7 +115,7 @@ None was simulated when it was found.
      - medium
      - The top threshold reaches 242 mV with search code 31, so a trim code of +3 leaves the upper edge of the top eye out of reach and training times out.
      - fixed
-     - The DAC step is 5.0 mV at tt (range -160.0 to +155.1 mV about the pedestal, slicer_dac bench), and the trim stores the nearest code. The mismatch run of the present slicer gives untrimmed offsets up to 49.4 mV over 20 samples (trim codes -10 to +6, at most 3.0 mV after trim), more than the 12 mV that the range was sized for, so the top eye's upper edge can run out of reach for the worst sign (signoff/pending, dac_range_offsets).
+     - The DAC step is 5.0 mV at tt (range -160.0 to +155.1 mV about the pedestal, slicer_dac bench), and the trim stores the nearest code. The mismatch run through the muted CTLE of this version gives untrimmed offsets up to 59.2 mV over 20 samples (at most 2.75 mV after trim, sign-off run), more than the 12 mV that the range was sized for, so the top eye's upper edge can run out of reach for the worst sign (signoff/pending, dac_range_offsets).
      - slicer bench over 20 mismatch samples (rows slicer_offset_trimmed and slicer_offset_untrimmed); logic bench cases trim_residual and trim_residual_flip.
    * - S3
      - medium
@@ -149,7 +149,7 @@ coverage are given below.
      - high
      - The fast lane overran its 40-minute time-out and the tt lane took 2239 CPU seconds.
      - fixed in part
-     - A 3 ps step, reduced load branches and fewer saved vectors (failures 1.21). The lane run now takes 288 symbols, so that two whole des8 words lie inside the CML window at every corner, on the default solver (failures 1.32). In the lane runs of this version the whole lane bench, with its characterisation and training, took 1880 to 2199 CPU s a corner (slowest slow_cold), under half of its time-out, which was raised openly from 40 to 80 minutes. The sign-off CPU total is over the 120 minutes aimed at (signoff/pending).
+     - A 3 ps step, reduced load branches and fewer saved vectors (failures 1.21). The lane run now takes 288 symbols, so that two whole des8 words lie inside the CML window at every corner, on the default solver (failures 1.32). In the sign-off run of this version the whole lane bench, with its characterisation and training, took 1732 to 1950 CPU s a corner (slowest fast), under half of its time-out, which was raised openly from 40 to 80 minutes. The sign-off run took 211 CPU minutes, over the 120 aimed at (signoff/pending).
      - cpu_s of the lane bench at every corner and the CI log's wall time and CPU total.
    * - V3
      - high

@@ -443,10 +443,14 @@ in both runs the clock edge at the slicers came about 12 ps earlier in the
 lane's phase, and the lanes got 94 of 448 bits wrong at tt, 124 at slow, 82
 at fast and 118 of 432 at slow_cold, across both phases. The lane places the
 slicer clock's crossing at ts and leaves out the slicers' clock-to-sample
-delay from the characterisation (-12.9 ps at tt), so the working phase may
-have rested on the two errors cancelling; that is not shown yet. The lane's sources were put back to
+delay from the characterisation (-12.9 ps at tt). Two copies of the tt
+PRBS deck with the balanced start and the clock moved by 12.9 ps were run
+to the end: with the crossing 12.9 ps later, at ts less the clock-to-sample
+delay, 0 of 448 bits were wrong, and 12.9 ps earlier 79. The working phase
+had rested on the two errors cancelling. The lane's sources were put back to
 their first-level start, which the lane results of this version use, and
-this stays open: the phase rule needs the clock-to-sample delay and the
-balanced start together, checked at every corner. clock_demux, whose
+this stays open: the phase rule with the clock-to-sample delay and the
+balanced start together is shown at tt only and still needs the lane at
+every corner. clock_demux, whose
 margins are taken between clocks and data of the same tree, keeps the
 balanced start.

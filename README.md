@@ -40,36 +40,35 @@ or extracted yet. A figure that misses its limit is listed in
 
 | figure | tt | slow | fast | slow_cold | limit | bench |
 |---|---|---|---|---|---|---|
-| errors, 16 CML outputs and the CMOS branch | 0 | 10 | 0 | 3 | 0 | lane |
+| errors, 16 CML outputs and the CMOS branch | 0 | 0 | 0 | 2 | 0 | lane |
 | bits compared at the CML outputs | 448 | 448 | 448 | 432 | at least 254 | lane |
 | bits compared at the CMOS branch | 16 | 16 | 16 | 16 | at least 15 | lane |
-| worst eye height at the CTLE output, at ts | 66.7 mV | -5.7 mV | 49.3 mV | 53.4 mV | at least 30 mV at slow | lane |
-| worst eye width at the CTLE output | 0.337 UI | 0 UI | 0.563 UI | 0.276 UI | at least 0.25 UI at slow | lane |
-| energy per bit, both supplies, CMOS branch counted sixteen times | 8.88 pJ/bit | 8.22 | 9.68 | 8.15 | at most 14 (stretch 9) at tt | lane |
-| model against transistors, worst eye height at the transistors' ts | 5.3 % (70.3 against 66.7 mV) | no figure (-2.9 against -5.7 mV) | 21.9 % (60.1 against 49.3 mV) | 2.1 % (54.5 against 53.4 mV) | at most 20 % | lane (model and schematic) |
-| model eye at its own ts, and ts difference | 90.6 mV, 1.75 ps | 32.4 mV, 1.75 ps | 66.9 mV, 1 ps | 76.7 mV, 1.75 ps | none | lane (model) |
-| trained codes (HF, LF, six thresholds) | 7, 1, 0 -1 -1 -2 -2 -1 | 7, 0, 2 -1 -2 2 -1 -2 | 7, 0, -1 0 0 -3 -1 -1 | 7, 0, -1 -1 1 -4 -2 0 | none | lane (model, lane offsets) |
-| training locked, time from reset | yes, 154 us | yes, 84 us | yes, 109 us | yes, 144 us | at most 1 ms | model (model) |
-| COM and raw BER estimate | 7.9 dB, 1.3e-74 | 0.14 dB, 1.6e-7 | 5.5 dB, 5.3e-58 | 5.3 dB, 1.9e-42 | BER at most 1e-6 at slow | model (model) |
-| worst RS(544,514) codeword of 2,000,000 symbols | 0 | 1 | 0 | 0 | at most 15 at slow | model (model) |
-| CTLE peaking at 8 GHz over DC, top and lowest code | | 12.46 / 2.45 dB | | | at least 9 / at most 3 dB | ctle |
-| slicer offset after trim, worst of 20 samples (before trim) | 2.99 mV (49.4 mV) | | | | at most 8 mV after trim | slicer |
+| worst eye height at the CTLE output, at ts | 57.8 mV | 51.7 mV | 44.4 mV | 56.1 mV | at least 30 mV at slow | lane |
+| worst eye width at the CTLE output | 0.558 UI | 0.203 UI | 0.570 UI | 0.241 UI | at least 0.25 UI at slow | lane |
+| energy per bit, both supplies, CMOS branch counted sixteen times | 9.33 pJ/bit | 8.65 | 10.15 | 8.56 | at most 14 (stretch 9) at tt | lane |
+| model against transistors, worst eye height at the transistors' ts | 5.9 % (61.2 against 57.8 mV) | 20.3 % (62.2 against 51.7 mV) | 13.7 % (50.5 against 44.4 mV) | 0.003 % (56.14 against 56.14 mV) | at most 20 % | lane (model and schematic) |
+| model eye at its own ts, and ts difference | 73.3 mV, 2 ps | 70.4 mV, 0.75 ps | 62.5 mV, 2.25 ps | 63.4 mV, 2.25 ps | none | lane (model) |
+| trained codes (HF, LF, six thresholds) | 6, 3, 6 -1 -7 4 -1 -7 | 5, 1, 8 -1 -9 8 -1 -10 | 7, 1, 4 -1 -5 2 -1 -5 | 7, 2, 4 -1 -6 2 -1 -5 | none | lane (model, lane offsets) |
+| training locked, time from reset | yes, 146 us | yes, 138 us | yes, 113 us | yes, 150 us | at most 1 ms | model (model) |
+| COM and raw BER estimate | 8.5 dB, 1.8e-56 | 4.9 dB, 1.5e-33 | 9.2 dB, 4.5e-68 | 7.5 dB, 1.0e-58 | BER at most 1e-6 at slow | model (model) |
+| worst RS(544,514) codeword of 2,000,000 symbols | 0 | 0 | 0 | 0 | at most 15 at slow | model (model) |
+| CTLE peaking at 8 GHz over DC, top and lowest code | | 13.81 / 2.31 dB | | | at least 9 / at most 3 dB | ctle |
+| slicer offset after trim, worst of 20 samples (before trim) | 2.75 mV (59.2 mV) | | | | at most 8 mV after trim | slicer |
 | logic bench failures, cases, reset unknowns | 0, 14, 0 | | | | 0, at least 2, 0 | logic (model) |
-| lane bench CPU time | 1701 s | 1804 s | 1883 s | 1894 s | half of the 80-minute time-out | lane |
+| lane bench CPU time | 1732 s | 1853 s | 1950 s | 1935 s | half of the 80-minute time-out | lane |
 
-The model assumes 0.42 ps rms of jitter and 1.30 to 1.80 mV rms of noise at
+The model assumes 0.42 ps rms of jitter and 1.26 to 1.81 mV rms of noise at
 the slicer input over the corners (CTLE output noise from `.noise` and each
-slicer's input noise). At slow the equalised pulse rises too slowly, because
-the CTLE's poles sit near 12 GHz there: the eye is about 17 ps wide on the
-model, and ts, one UI after the pulse's foot, lies on its rising flank. The
-transistors' eye at that instant is closed (the model gives -2.9 mV at the
-same instant), and 10 of 448 bits are wrong. At slow_cold 3 bits at phase-1
-LSB outputs are wrong with the CTLE output eye 53 mV open, and at fast the
-model's eye is 22 % above the transistors'. These are open in
-`signoff/pending`. The whole sign-off run took 1962 s of wall time and
-194 CPU minutes on 8 cores, and a rerun after a code clean-up that leaves
-the decks unchanged gave the same errors, bits, eyes, energy and agreement, with 1627 to
-1799 CPU s a lane bench, in 1743 s and 183 CPU minutes.
+slicer's input noise). The CTLE was redesigned for bandwidth at slow
+(design failures, 1.40). On it the slow lane decides every bit and the
+eye at ts is 51.7 mV high, but only 0.20 UI wide on the trained codes. At
+slow_cold 2 bits at phase-1 LSB outputs are wrong, with the phase-0 CTLE
+output eye 56 mV open. The pulse run takes the slicer clock delay from a
+clock that runs at 71 % duty, and the lane's phase rule leaves out the
+slicers' clock-to-sample delay (design failures, 1.42). At slow the model's eye is 20.3 %
+above the transistors'. These are open in `signoff/pending`.
+The whole sign-off run took 1965 s of wall time and 211 CPU minutes on
+8 cores, over the 120 CPU minutes aimed at.
 
 The power of each block group at tt, from the lane run of the same sign-off
 run, is given below.
@@ -78,13 +77,13 @@ run, is given below.
 |---|---|---|---|
 | bias | 2.7 | clk_in, clk_tree | 28.3 |
 | rx_term and pads | 1.3 | div2 chain | 32.7 |
-| ctle_hf | 15.2 | demux4 x4 | 55.6 |
-| ctle_lf | 21.8 | gray_dec x2 | 18.2 |
+| ctle_hf | 19.4 | demux4 x4 | 55.6 |
+| ctle_lf | 32.0 | gray_dec x2 | 18.2 |
 | slicer x6 with DACs | 81.9 | CMOS branch (cml2cmos, des8) | 1.4 |
 | clk_buf, clock cml2cmos, cmos_div | 3.6 | other fifteen branches as loads | 15.7 |
 
-The power counted for the energy figure is 284.2 mW, which at 32 Gb/s gives
-8.88 pJ/bit. It holds every block above, with the CMOS branch counted
+The power counted for the energy figure is 298.5 mW, which at 32 Gb/s gives
+9.33 pJ/bit. It holds every block above, with the CMOS branch counted
 sixteen times in place of the fifteen load branches.
 
 The plots below show the pulse response and the eye at the CTLE output of
