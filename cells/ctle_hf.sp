@@ -3,10 +3,9 @@
 * ==============================================================================
 
 * The loads are rsil like the degeneration, so that the DC gain holds over the
-* resistor corners and temperature. vdd is in the port list only. The load and
-* the degeneration are set for bandwidth: the output pole with the ctle_lf
-* inputs lies above 30 GHz at slow, and fp1 = fz (1 + gm Re / 2) lies about
-* ten times above each code's zero.
+* resistor corners and temperature. vdd is in the port list only. Low loads
+* at a higher current set the output pole high, and fp1 = fz (1 + gm Re / 2)
+* lies about ten times above each code's zero.
 
 .subckt ctle_hf inp inn outp outn code2 code1 code0 vbt vcc vdd vss
 
