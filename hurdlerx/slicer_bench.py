@@ -16,10 +16,7 @@ TOOL = "slicer"
 # ------------------------------------------------------------------------------
 # Probe sweep
 # ------------------------------------------------------------------------------
-# The probe reaches the slicer pins at about 0.0134 of its own value (the
-# 68 ohm CTLE loads against 10 kohm a side), so the sweep covers about
-# +-97 mV at the pins in steps of 0.6 mV.
-SWEEP = (-7.2, 7.2, 0.045)
+SWEEP = search.PROBE_SWEEP
 GAIN_WINDOW = 3e-3
 LINEAR_LIMIT = 12e-3
 

@@ -22,11 +22,11 @@ CODES = np.arange(search.CODE_MIN, search.CODE_MAX + 1)
 # ------------------------------------------------------------------------------
 # Sweep ranges, in volts at the probe source
 # ------------------------------------------------------------------------------
-# The lane deck's probe reaches the pins at about 0.0134 of its value (the
-# 68 ohm CTLE loads against 10 kohm a side), and the DAC deck's probe feeds
-# the pins directly. WIDE covers about +-97 mV at the pins and PEDESTAL
-# about +-141 mV, past the outer slicers' pedestals, both in 0.6 mV steps.
-WIDE = (-7.2, 7.2, 0.045)
+# The lane deck's probe reaches the pins at about 0.0134 of its value (see
+# slicer_search.PROBE_SWEEP), and the DAC deck's probe feeds the pins
+# directly. WIDE covers about +-97 mV at the pins and PEDESTAL about
+# +-141 mV, past the outer slicers' pedestals, both in 0.6 mV steps.
+WIDE = search.PROBE_SWEEP
 PEDESTAL = (-10.5, 10.5, 0.045)
 
 GAIN_WINDOW = 3e-3

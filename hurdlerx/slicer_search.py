@@ -17,6 +17,11 @@ SLICERS = [(phase, level) for phase in (0, 1) for level in range(3)]
 CODE_MIN = -32
 CODE_MAX = 31
 PROBE_OHMS = 10000.0
+# Probe sweep over the muted CTLE's outputs, in volts at the probe source. The
+# probe reaches the slicer pins at about 0.0134 of its value (the 68 ohm CTLE
+# loads against PROBE_OHMS a side), so this covers about +-97 mV at the pins
+# in steps of 0.6 mV.
+PROBE_SWEEP = (-7.2, 7.2, 0.045)
 
 # Operating-point guesses for the bench decks
 CASCODE_BASE = 0.71
