@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/hurdlerx.toml
 JOBS    ?= 4
 
-.PHONY: lane test signoff headroom channel crossed clean
+.PHONY: lane test signoff headroom channel crossed estimate clean
 
 # signoff keeps a bench's stderr in its log, so the log is followed on the
 # terminal while the lane runs, for its progress lines
@@ -33,6 +33,11 @@ channel:
 # block benches at the crossed corners, table into doc/corners.rst
 crossed:
 	$(PYTHON) -m hurdlerx.crossed -j $(JOBS) --doc
+
+# small-signal eye of every CTLE code from the characterisation's AC runs
+CORNER ?= slow
+estimate:
+	$(PYTHON) -m hurdlerx.ctle_estimate --corner $(CORNER)
 
 clean:
 	rm -rf build .pytest_cache
