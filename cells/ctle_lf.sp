@@ -16,8 +16,8 @@
 * ==============================================================================
 xrl0n   vcc   out0n vss        rsil w=3u l=28.5u         ; 68 ohm, common mode vcc - 0.2 V at 2.94 mA
 xrl0p   vcc   out0p vss        rsil w=3u l=28.5u
-xq0p    out0n inp   e0p   vss  npn13G2 Nx=3              ; 1 mA a unit at rest
-xq0n    out0p inn   e0n   vss  npn13G2 Nx=3
+xq0p    out0n inp   e0p   vss  npn13G2 Nx=2              ; 1.5 mA a unit at rest, less capacitance into ctle_hf
+xq0n    out0p inn   e0n   vss  npn13G2 Nx=2
 
 * shelf network
 xr0ap   e0p   m0p   vss        rsil w=4u l=8.5u          ; 16.4 ohm
@@ -52,8 +52,8 @@ xqw0n   out0p tw    e0n   vss  npn13G2 Nx=1
 * ==============================================================================
 xrl1n   vcc   out1n vss        rsil w=3u l=28.5u         ; 68 ohm, common mode vcc - 0.2 V at 2.94 mA
 xrl1p   vcc   out1p vss        rsil w=3u l=28.5u
-xq1p    out1n inp   e1p   vss  npn13G2 Nx=3              ; 1 mA a unit at rest
-xq1n    out1p inn   e1n   vss  npn13G2 Nx=3
+xq1p    out1n inp   e1p   vss  npn13G2 Nx=2              ; 1.5 mA a unit at rest, less capacitance into ctle_hf
+xq1n    out1p inn   e1n   vss  npn13G2 Nx=2
 
 * shelf network
 xr1ap   e1p   m1p   vss        rsil w=4u l=8.5u          ; 16.4 ohm

@@ -12,8 +12,8 @@
 * ------------------------------------------------------------------------------
 * Termination legs
 * ------------------------------------------------------------------------------
-xrtp    inp   vcm   vss        rppd w=20u l=3.6u         ; 50.3 ohm
-xrtn    inn   vcm   vss        rppd w=20u l=3.6u         ; 50.3 ohm
+xrtp    inp   vcm   vss        rppd w=10u l=1.67u        ; 50.4 ohm, a quarter of the area at the pad node
+xrtn    inn   vcm   vss        rppd w=10u l=1.67u        ; 50.4 ohm
 
 * ------------------------------------------------------------------------------
 * Centre tap
