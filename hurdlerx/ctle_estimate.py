@@ -57,6 +57,7 @@ class CodeEstimate:
     fp1:        float = 0.0
     fp2:        float = 0.0
     peaking_db: float = 0.0
+    outer:      float = 0.0     # outer level at the slicers at DC, V
 
 
 # ==============================================================================
@@ -140,6 +141,7 @@ def estimate(place):
     for code in range(32):
         chain = channel_gain * characterise.on_grid(ctle_frequencies, responses[code], frequencies)
         item = code_estimate(code, *chain_pulse(frequencies, chain))
+        item.outer = SWING * abs(chain[0])
         fit = fits[code]
         item.fz, item.fp1, item.fp2, item.peaking_db = fit.fz, fit.fp1, fit.fp2, characterise.peaking_db(fit)
         estimates.append(item)
@@ -151,11 +153,11 @@ def estimate(place):
 # ==============================================================================
 
 def table(estimates):
-    lines = [" code  HF LF   ts ps  h(ts) mV  eye mV  width UI  h(ts+2UI) mV  fz GHz  fp1 GHz  fp2 GHz  pk8 dB"]
+    lines = [" code  HF LF   ts ps  h(ts) mV  eye mV  width UI  h(ts+2UI) mV  fz GHz  fp1 GHz  fp2 GHz  pk8 dB  outer mV"]
     for item in estimates:
         lines.append(f"  {item.code:2d}   {item.code // 4}  {item.code % 4}  {item.ts * 1e12:7.2f}  {item.cursor * 1e3:8.1f}"
                      f"  {item.height * 1e3:6.1f}  {item.width:8.3f}  {item.late * 1e3:12.1f}  {item.fz / 1e9:6.2f}"
-                     f"  {item.fp1 / 1e9:7.2f}  {item.fp2 / 1e9:7.2f}  {item.peaking_db:6.2f}")
+                     f"  {item.fp1 / 1e9:7.2f}  {item.fp2 / 1e9:7.2f}  {item.peaking_db:6.2f}  {item.outer * 1e3:8.1f}")
     return "\n".join(lines)
 
 
@@ -169,6 +171,7 @@ def figures(estimates):
             f"{label}_code": item.code, f"{label}_eye_mv": item.height * 1e3, f"{label}_width_ui": item.width,
             f"{label}_undershoot_mv": -item.late * 1e3, f"{label}_fz_ghz": item.fz / 1e9,
             f"{label}_fp1_ghz": item.fp1 / 1e9, f"{label}_fp2_ghz": item.fp2 / 1e9,
+            f"{label}_outer_mv": item.outer * 1e3,
         })
     return result
 
