@@ -4,29 +4,29 @@
 
 * The loads are rsil like the degeneration, so that the DC gain holds over the
 * resistor corners and temperature. vdd is in the port list only. The loads
-* are 46 ohm at 5.2 mA a side, because at slow they rise to about 65 ohm and
-* set the output pole into ctle_lf (about 33 GHz with 75 fF there). The input
-* pair stays at four units, since fewer units raise its emitter resistance
-* and cost more peaking than their smaller capacitance at the pad returns.
+* are 46 ohm at 5 mA a side. At slow they rise to about 65 ohm, and the
+* output pole into ctle_lf lies near 27 GHz. The input pair has six units,
+* because at slow its emitter resistance, more than its capacitance at the
+* pad, limits the peaking that the stage reaches below its poles.
 
 .subckt ctle_hf inp inn outp outn code2 code1 code0 vbt vcc vdd vss
 
 * ------------------------------------------------------------------------------
 * Input pair and loads
 * ------------------------------------------------------------------------------
-xrln    vcc   outn  vss        rsil w=4u l=25.4u         ; 46 ohm, 0.24 V drop at 5.2 mA
+xrln    vcc   outn  vss        rsil w=4u l=25.4u         ; 46 ohm, 0.23 V drop at 5 mA
 xrlp    vcc   outp  vss        rsil w=4u l=25.4u
-xq1     outn  inp   ep    vss  npn13G2 Nx=4              ; 1.3 mA a unit
-xq2     outp  inn   en    vss  npn13G2 Nx=4
-xre     ep    en    vss        rsil w=1u l=35.9u         ; 256 ohm, DC gain 46 / (128 + 14); 1 um halves its parasitic at the emitters
+xq1     outn  inp   ep    vss  npn13G2 Nx=6              ; 0.85 mA a unit
+xq2     outp  inn   en    vss  npn13G2 Nx=6
+xre     ep    en    vss        rsil w=1u l=35.9u         ; 256 ohm; 1 um halves its parasitic at the emitters
 
 * ------------------------------------------------------------------------------
 * Split tails
 * ------------------------------------------------------------------------------
-* Ten and a half units of current on four devices: less collector
-* capacitance at the emitters, which sets the peaking at code 0.
-xqtp    ep    vbt   etp   vss  npn13G2 Nx=4              ; 5.2 mA
-xrtp    etp   vss   vss        rsil w=16u l=30.8u        ; wider than 10.5 units for the larger Vbe of the denser device
+* Ten units of current on four devices: less collector capacitance at the
+* emitters, which sets the peaking at code 0.
+xqtp    ep    vbt   etp   vss  npn13G2 Nx=4              ; 5 mA
+xrtp    etp   vss   vss        rsil w=16u l=30.8u        ; wider than ten unit resistors for the larger Vbe of the denser device
 xqtn    en    vbt   etn   vss  npn13G2 Nx=4
 xrtn    etn   vss   vss        rsil w=16u l=30.8u
 
