@@ -5,7 +5,7 @@
 * The loads are rsil like the degeneration, so that the DC gain holds over the
 * resistor corners and temperature. vdd is in the port list only. The loads
 * are 46 ohm at 5 mA a side. At slow they rise to about 65 ohm, and the
-* output pole into ctle_lf lies near 27 GHz. The input pair has six units,
+* output pole into ctle_lf lies near 27 GHz. The input pair has eight units,
 * because at slow its emitter resistance, more than its capacitance at the
 * pad, limits the peaking that the stage reaches below its poles.
 
@@ -16,8 +16,8 @@
 * ------------------------------------------------------------------------------
 xrln    vcc   outn  vss        rsil w=4u l=25.4u         ; 46 ohm, 0.23 V drop at 5 mA
 xrlp    vcc   outp  vss        rsil w=4u l=25.4u
-xq1     outn  inp   ep    vss  npn13G2 Nx=6              ; 0.85 mA a unit
-xq2     outp  inn   en    vss  npn13G2 Nx=6
+xq1     outn  inp   ep    vss  npn13G2 Nx=8              ; 0.63 mA a unit
+xq2     outp  inn   en    vss  npn13G2 Nx=8
 xre     ep    en    vss        rsil w=1u l=35.9u         ; 256 ohm; 1 um halves its parasitic at the emitters
 
 * ------------------------------------------------------------------------------
