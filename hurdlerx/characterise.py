@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from hurdlerx import channel, prbs, sources, waves
+from hurdlerx import channel, prbs, pulse, sources, waves
 
 ROOT          = Path(__file__).resolve().parent.parent
 CHANNEL_DECK  = ROOT / "benches" / "char_channel.sp"
@@ -41,7 +41,7 @@ CHECK_BAND          = (10e6, 40e9)
 CHANNEL_PAIRS       = 14          # complex pole pairs of the channel fit
 CHANNEL_REAL        = 2           # real poles of the channel fit
 VF_ITERATIONS       = 30
-DELAY_STEPS         = np.arange(0, 61e-12, 10e-12)    # tried below the onset
+DELAY_STEPS         = np.arange(0, 101e-12, 5e-12)    # tried below the onset
 ONSET_FRACTION      = 0.02
 NOMINAL_CODE        = 4 * 7 + 1
 LOWEST_CODE         = 0
@@ -51,6 +51,17 @@ CHANNEL_LIMIT_DB    = 1.0         # worst magnitude error, 10 MHz to 40 GHz
 PULSE_LIMIT         = 0.02        # worst pulse error, of the pulse peak
 CTLE_LIMIT_DB       = 0.5         # worst magnitude error, 10 MHz to 20 GHz
 CTLE_ERROR_BAND     = (10e6, 20e9)
+
+# Rational fit of the chain from the pad node to the slicer input. The
+# model's ts rests on the 0.2 % foot, which a pulse error of 0.2 % of the
+# peak before the main lobe moves by several picoseconds, so the foot of the
+# fitted chain is checked against the measured one. The foot limit is 1 ps
+# because the best channel fit within CHANNEL_LIMIT_DB leaves 0.75 ps at tt.
+CHAIN_PAIRS         = 3
+CHAIN_REAL          = 4
+CHAIN_LIMIT         = 0.005       # worst pulse error on the main lobe, of the peak
+CHAIN_FOOT_LIMIT    = 1.0e-12     # 0.2 % crossing from the 50 % crossing, fit less measured
+JUDGED_CODES        = (0, 29, 31)
 
 # The CTLE fit is weighted by the channel's gain, held at 0.2 or more. With
 # the bare gain (0.07 at 20 GHz) the flattest codes at fast fit a zero near
@@ -269,13 +280,16 @@ def magnitude_error_db(frequencies, measured, fitted, band=CHECK_BAND):
     return float(np.max(np.abs(20 * np.log10(np.abs(fitted[inside]) / np.abs(measured[inside])))))
 
 
-def fit_channel(linear, logarithmic):
+def fit_channel(linear, logarithmic, score=None):
     """Delay, poles and residues of the channel, and the errors of the fit.
 
     linear runs from 0 Hz in equal steps and gives the pulse check;
     logarithmic adds the points below its first step to the fit and gives
-    the error in dB over the check band. The delay is the one of DELAY_STEPS
-    whose fit gives the smallest pulse error.
+    the error in dB over the check band. Each delay of DELAY_STEPS gives one
+    fit, and the one with the lowest score(fit) is kept. The default score
+    is the pulse error on the main lobe, not on the whole pulse, because the
+    foot that sets ts lies there and moves by picoseconds with the ripple of
+    a fit that is best on the whole pulse.
     """
     (frequencies, response), (check_frequencies, check_response) = linear, logarithmic
     if frequencies[0] != 0 or not np.allclose(np.diff(frequencies), frequencies[1] - frequencies[0]):
@@ -289,7 +303,8 @@ def fit_channel(linear, logarithmic):
     start = onset(frequencies, response)
     times = np.arange(0, start + 2e-9, 0.5e-12)
     reference = channel.pulse_response(frequencies, response, times, UI, sources.RAMP, centre)
-    best = None
+    lobe = main_lobe(times, reference)
+    best, best_score = None, None
     for back in DELAY_STEPS:
         delay = max(start - back, 0.0)
         flat = fit_response * np.exp(2j * np.pi * fit_frequencies * delay)
@@ -297,11 +312,13 @@ def fit_channel(linear, logarithmic):
         if any(pole.real >= 0 for pole in poles):
             continue
         pulse = rational_pulse(times, poles, residues, direct, delay, UI, sources.RAMP, centre)
-        pulse_error = float(np.max(np.abs(pulse - reference)) / np.max(np.abs(reference)))
-        if best is None or pulse_error < best.pulse_error:
-            fitted = rational(check_frequencies, poles, residues, direct) * np.exp(-2j * np.pi * check_frequencies * delay)
-            best = ChannelFit(delay, direct, poles, residues, magnitude_error_db(check_frequencies, check_response, fitted),
-                              pulse_error)
+        error = np.abs(pulse - reference) / np.max(np.abs(reference))
+        fitted = rational(check_frequencies, poles, residues, direct) * np.exp(-2j * np.pi * check_frequencies * delay)
+        fit = ChannelFit(delay, direct, poles, residues, magnitude_error_db(check_frequencies, check_response, fitted),
+                         float(error.max()))
+        value = float(error[lobe].max()) if score is None else score(fit)
+        if best is None or value < best_score:
+            best, best_score = fit, value
     if best is None:
         raise CharacterisationError("every channel fit kept an unstable pole")
     return best
@@ -470,6 +487,87 @@ def read_ctle_runs(folder):
     return frequencies, responses, product_error
 
 
+# ==============================================================================
+# CTLE chain as poles and residues
+# ==============================================================================
+
+@dataclass
+class ChainFit:
+    poles:     list
+    residues:  list
+    direct:    float
+    error_db:  float
+
+    def records(self, code):
+        lines = [f"ctle_d     {code:2d} {self.direct:.9g}"]
+        for pole, residue in zip(self.poles, self.residues):
+            lines.append(f"ctle_pole  {code:2d} {pole.real:.9g} {pole.imag:.9g} {residue.real:.9g} {residue.imag:.9g}")
+        return lines
+
+    def response(self, frequencies):
+        return rational(frequencies, self.poles, self.residues, self.direct)
+
+
+def fit_chain(frequencies, response, pairs=CHAIN_PAIRS, reals=CHAIN_REAL):
+    """Poles, residues and direct term of one code's AC response.
+
+    No delay is taken out: the chain's excess delay is a few picoseconds,
+    which its own poles carry.
+    """
+    poles, residues, direct = vector_fit(frequencies, response, pairs, reals)
+    if any(pole.real >= 0 for pole in poles):
+        raise CharacterisationError("the chain fit kept an unstable pole")
+    fit = ChainFit(poles, residues, direct, 0.0)
+    fit.error_db = magnitude_error_db(np.asarray(frequencies, dtype=float), response, fit.response(frequencies))
+    return fit
+
+
+def fft_pulse(frequencies, gain, centre, step=0.25e-12):
+    """channel.pulse_response over one whole period by an inverse FFT, on a grid of about step."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    spacing = frequencies[1] - frequencies[0]
+    if frequencies[0] != 0 or not np.allclose(np.diff(frequencies), spacing, rtol=1e-9, atol=0):
+        raise ValueError("frequencies must start at 0 Hz in equal steps")
+    points = max(int(round(1 / (spacing * step))), 2 * frequencies.size)
+    spectrum = np.zeros(points // 2 + 1, dtype=complex)
+    spectrum[:frequencies.size] = (UI * np.sinc(frequencies * UI) * np.sinc(frequencies * sources.RAMP)
+                                   * np.asarray(gain, dtype=complex) * np.exp(-2j * np.pi * frequencies * centre))
+    return np.arange(points) / (points * spacing), spacing * points * np.fft.irfft(spectrum, points)
+
+
+def main_lobe(time_axis, reference):
+    """Points from one UI before the 50 % crossing of the rising flank to one UI after the peak."""
+    half = pulse.rising_crossing(time_axis, reference, 0.5)
+    peak = pulse.peak_time(time_axis, reference)
+    return (time_axis >= half - UI) & (time_axis <= peak + UI)
+
+
+def chain_comparison(linear, channel_fit, ctle_frequencies, ctle_response, chain_fit):
+    """Pulse of channel and chain fits against the FFT of both AC runs.
+
+    Returns the worst error on the main lobe as a part of the peak, and the
+    fit's 0.2 % crossing and peak, each from its own 50 % crossing, less the
+    measured pulse's.
+    """
+    frequencies, response = linear
+    measured = response * on_grid(ctle_frequencies, ctle_response, frequencies)
+    fitted = (rational(frequencies, channel_fit.poles, channel_fit.residues, channel_fit.direct)
+              * np.exp(-2j * np.pi * frequencies * channel_fit.delay) * chain_fit.response(frequencies))
+    times, reference = fft_pulse(frequencies, measured, 0.2e-9)
+    _, candidate = fft_pulse(frequencies, fitted, 0.2e-9)
+    window = (times >= channel_fit.delay) & (times < channel_fit.delay + 0.8e-9)
+    times, reference, candidate = times[window], reference[window], candidate[window]
+    lobe = main_lobe(times, reference)
+    error = float(np.max(np.abs(candidate - reference)[lobe]) / np.max(reference))
+
+    def marks(wave):
+        half = pulse.rising_crossing(times, wave, 0.5)
+        return pulse.rising_crossing(times, wave, pulse.FOOT) - half, pulse.peak_time(times, wave) - half
+
+    (fit_foot, fit_peak), (foot, peak) = marks(candidate), marks(reference)
+    return error, fit_foot - foot, fit_peak - peak
+
+
 def read_noise(path):
     fields = Path(path).read_text().split()
     try:
@@ -485,23 +583,25 @@ def read_noise(path):
 # Parameter file
 # ==============================================================================
 
-def channel_records(fit, extra_delay=0.0):
-    lines = [f"chan_delay {fit.delay + extra_delay:.6g}", f"chan_d     {fit.direct:.9g}"]
+def channel_records(fit):
+    lines = [f"chan_delay {fit.delay:.6g}", f"chan_d     {fit.direct:.9g}"]
     for pole, residue in zip(fit.poles, fit.residues):
         lines.append(f"chan_pole  {pole.real:.9g} {pole.imag:.9g} {residue.real:.9g} {residue.imag:.9g}")
     return lines
 
 
-def write_parameters(path, corner, channel_fit, ctle_fits, slicer_lines, noise_ctle, notes=()):
-    if sorted(ctle_fits) != list(range(32)):
+def write_parameters(path, corner, channel_fit, ctle_fits, chain_fits, slicer_lines, noise_ctle, notes=()):
+    if sorted(ctle_fits) != list(range(32)) or sorted(chain_fits) != list(range(32)):
         raise CharacterisationError("the parameter file needs all 32 CTLE codes")
     if not slicer_lines:
         raise CharacterisationError("the parameter file needs the slicer records")
     lines = ["# generated by hurdlerx/characterise.py from ngspice runs at the corner", *[f"# {note}" for note in notes],
              f"corner     {corner}", f"ui         {UI:.6g}", f"tx_swing   {TX_SWING:.6g}", f"tx_edge    {TX_EDGE:.6g}",
              f"levels     {' '.join(f'{level:g}' for level in LEVELS)}"]
-    lines += channel_records(channel_fit, ctle_fits[NOMINAL_CODE].delay)
+    lines += channel_records(channel_fit)
     lines += [ctle_fits[code].record(code) for code in range(32)]
+    for code in range(32):
+        lines += chain_fits[code].records(code)
     lines += list(slicer_lines)
     lines += [f"noise_ctle {noise_ctle:.6g}",
               f"jitter_tx  {JITTER_TX:.6g}    # assumed, no jitter is simulated",
@@ -512,7 +612,7 @@ def write_parameters(path, corner, channel_fit, ctle_fits, slicer_lines, noise_c
 
 RECORDS = {
     "corner": 1, "ui": 1, "tx_swing": 1, "tx_edge": 1, "levels": 4, "chan_delay": 1, "chan_d": 1,
-    "chan_pole": 4, "ctle": 8, "slicer": 7, "dac": 65, "clock_to_sample": 1, "noise_ctle": 1,
+    "chan_pole": 4, "ctle": 8, "ctle_d": 2, "ctle_pole": 5, "slicer": 7, "dac": 65, "clock_to_sample": 1, "noise_ctle": 1,
     "jitter_tx": 1, "jitter_clk": 1,
 }
 
@@ -540,17 +640,25 @@ def read_parameters(path):
             if not np.isfinite(values).all():
                 raise ValueError(f"{path}:{number}: {name} holds a value that is not finite")
         records.setdefault(name, []).append(values)
-    counts = {"ctle": 32, "slicer": 6, "dac": 6}
+    counts = {"ctle": 32, "ctle_d": 32, "slicer": 6, "dac": 6}
     for name in RECORDS:
-        if name == "chan_pole":
+        if name in ("chan_pole", "ctle_pole"):
             if name not in records:
                 raise ValueError(f"{path}: no {name} record")
             continue
         wanted = counts.get(name, 1)
         if len(records.get(name, [])) != wanted:
             raise ValueError(f"{path}: {len(records.get(name, []))} {name} records, expected {wanted}")
-    if sorted(int(values[0]) for values in records["ctle"]) != list(range(32)):
-        raise ValueError(f"{path}: ctle codes are not 0..31")
+    for key in ("ctle", "ctle_d"):
+        if sorted(int(values[0]) for values in records[key]) != list(range(32)):
+            raise ValueError(f"{path}: {key} codes are not 0..31")
+    if sorted(set(int(values[0]) for values in records["ctle_pole"])) != list(range(32)):
+        raise ValueError(f"{path}: ctle_pole records do not cover codes 0..31")
+    for name, rows in (("chan_pole", records["chan_pole"]), ("ctle_pole", records["ctle_pole"])):
+        for values in rows:
+            real, imaginary, _, residue_imaginary = values[-4:]
+            if real >= 0 or imaginary < 0 or (imaginary == 0 and residue_imaginary != 0):
+                raise ValueError(f"{path}: {name} {values} is unstable or not listed as a pair with IM > 0")
     for key in ("slicer", "dac"):
         if sorted(int(values[0]) for values in records[key]) != list(range(6)):
             raise ValueError(f"{path}: {key} indices are not 0..5")
@@ -610,49 +718,96 @@ def chain_pulse_error(linear, channel_fit, ctle_frequencies, ctle_response, fit)
     return float(np.max(np.abs(pulse - reference)) / np.max(np.abs(reference)))
 
 
+@dataclass
+class Blocks:
+    channel:        ChannelFit
+    ctle:           dict          # COM form by code, for the budget
+    chains:         dict          # poles and residues by code, for the waveform
+    noise:          float
+    product_error:  float         # dB
+    com_error:      float         # COM-form chain pulse, of the peak
+    wide_error:     float         # dB, COM form to 40 GHz
+    lobe_error:     float         # rational chain pulse on the main lobe, of the peak, worst code
+    foot_error:     float         # s, worst code, signed
+    peak_error:     float         # s, worst code, signed
+
+
 def fit_blocks(folder):
     linear = complex_columns(folder / "char_channel_lin.txt", 1)
     logarithmic = complex_columns(folder / "char_channel_log.txt", 1)
     linear = (linear[0], linear[1][0])
-    channel_fit = fit_channel(linear, (logarithmic[0], logarithmic[1][0]))
     frequencies, responses, product_error = read_ctle_runs(folder)
+    chains = {code: fit_chain(frequencies, response) for code, response in responses.items()}
+
+    # The channel's delay is chosen on the feet of the whole chain at three
+    # codes, since a fit within 0.03 % of the peak on the main lobe can
+    # still move the 0.2 % foot by 0.7 ps.
+    def score(fit):
+        marks = [chain_comparison(linear, fit, frequencies, responses[code], chains[code]) for code in JUDGED_CODES]
+        if max(error for error, _, _ in marks) > CHAIN_LIMIT:
+            return np.inf
+        return max(abs(foot) for _, foot, _ in marks)
+
+    channel_fit = fit_channel(linear, (logarithmic[0], logarithmic[1][0]), score)
+
+    # COM form
     gain = np.abs(rational(frequencies, channel_fit.poles, channel_fit.residues, channel_fit.direct))
     ctle_fits = fit_codes(frequencies, responses, np.maximum(gain / gain[0], CTLE_WEIGHT_FLOOR))
-    chain_error = max(chain_pulse_error(linear, channel_fit, frequencies, responses[code], ctle_fits[code])
-                      for code in (NOMINAL_CODE, LOWEST_CODE))
-    noise = read_noise(folder / "char_ctle_noise.txt")
+    com_error = max(chain_pulse_error(linear, channel_fit, frequencies, responses[code], ctle_fits[code])
+                    for code in (NOMINAL_CODE, LOWEST_CODE))
     wide_error = max(ctle_error_db(frequencies, responses[code], fit) for code, fit in ctle_fits.items())
-    return channel_fit, ctle_fits, noise, product_error, chain_error, wide_error
+
+    # chain fits against the measured pulse
+    comparisons = [chain_comparison(linear, channel_fit, frequencies, responses[code], chains[code])
+                   for code in range(32)]
+    lobe_error = max(error for error, _, _ in comparisons)
+    foot_error = max((foot for _, foot, _ in comparisons), key=abs)
+    peak_error = max((peak for _, _, peak in comparisons), key=abs)
+
+    noise = read_noise(folder / "char_ctle_noise.txt")
+    return Blocks(channel_fit, ctle_fits, chains, noise, product_error, com_error, wide_error,
+                  lobe_error, foot_error, peak_error)
 
 
-def check_fits(channel_fit, ctle_fits, chain_error):
+def check_fits(blocks):
     problems = []
-    if chain_error > PULSE_LIMIT:
-        problems.append(f"channel and CTLE pulse error {chain_error:.3g} of the peak over {PULSE_LIMIT}")
+    channel_fit = blocks.channel
+    if blocks.com_error > PULSE_LIMIT:
+        problems.append(f"channel and COM-form CTLE pulse error {blocks.com_error:.3g} of the peak over {PULSE_LIMIT}")
     if channel_fit.error_db > CHANNEL_LIMIT_DB:
         problems.append(f"channel fit error {channel_fit.error_db:.3g} dB over {CHANNEL_LIMIT_DB} dB")
     if channel_fit.pulse_error > PULSE_LIMIT:
         problems.append(f"channel pulse error {channel_fit.pulse_error:.3g} of the peak over {PULSE_LIMIT}")
-    worst = max(fit.error_db for fit in ctle_fits.values())
+    worst = max(fit.error_db for fit in blocks.ctle.values())
     if worst > CTLE_LIMIT_DB:
         problems.append(f"CTLE fit error {worst:.3g} dB to 20 GHz, over {CTLE_LIMIT_DB} dB")
+    if blocks.lobe_error > CHAIN_LIMIT:
+        problems.append(f"chain pulse error {blocks.lobe_error:.3g} of the peak on the main lobe, over {CHAIN_LIMIT}")
+    if abs(blocks.foot_error) > CHAIN_FOOT_LIMIT:
+        problems.append(f"chain fit moves the 0.2 % foot by {blocks.foot_error * 1e12:.3g} ps, "
+                        f"over {CHAIN_FOOT_LIMIT * 1e12:.3g} ps")
     return problems
 
 
-def figures(channel_fit, ctle_fits, noise, product_error, chain_error, wide_error):
+def figures(blocks):
+    channel_fit, ctle_fits = blocks.channel, blocks.ctle
     result = {
-        "char_ctle_fit_error_40g_db": wide_error,
-        "char_chain_pulse_error_pct": 100 * chain_error,
+        "char_ctle_fit_error_40g_db": blocks.wide_error,
+        "char_chain_pulse_error_pct": 100 * blocks.com_error,
+        "char_chain_lobe_error_pct": 100 * blocks.lobe_error,
+        "char_chain_foot_error_ps": blocks.foot_error * 1e12,
+        "char_chain_peak_error_ps": blocks.peak_error * 1e12,
+        "char_chain_fit_error_db": max(fit.error_db for fit in blocks.chains.values()),
         "char_channel_delay_ps": channel_fit.delay * 1e12,
         "char_channel_poles": sum(2 if pole.imag else 1 for pole in channel_fit.poles),
         "char_channel_fit_error_db": channel_fit.error_db,
         "char_channel_pulse_error_pct": 100 * channel_fit.pulse_error,
         "char_ctle_fit_error_db": max(fit.error_db for fit in ctle_fits.values()),
-        "char_ctle_product_error_db": product_error,
+        "char_ctle_product_error_db": blocks.product_error,
         "char_ctle_delay_ps": ctle_fits[NOMINAL_CODE].delay * 1e12,
         "char_ctle_delay_spread_ps": 1e12 * (max(fit.delay for fit in ctle_fits.values())
                                             - min(fit.delay for fit in ctle_fits.values())),
-        "noise_ctle_mv": noise * 1e3,
+        "noise_ctle_mv": blocks.noise * 1e3,
     }
     for label, code in (("nominal", NOMINAL_CODE), ("lowest", LOWEST_CODE)):
         fit = ctle_fits[code]
@@ -673,9 +828,9 @@ def characterise(env, folder):
     started = time.process_time()
     usage = os.times()
     run_decks(env, folder)
-    channel_fit, ctle_fits, noise, product_error, chain_error, wide_error = fit_blocks(folder)
-    problems = check_fits(channel_fit, ctle_fits, chain_error)
-    values = figures(channel_fit, ctle_fits, noise, product_error, chain_error, wide_error)
+    blocks = fit_blocks(folder)
+    problems = check_fits(blocks)
+    values = figures(blocks)
     after = os.times()
     values["char_cpu_s"] = (time.process_time() - started + after.children_user - usage.children_user
                             + after.children_system - usage.children_system)
@@ -683,18 +838,22 @@ def characterise(env, folder):
     if problems:
         raise CharacterisationError("; ".join(problems))
     slicer_lines = slicer_records(env, folder)
+    channel_fit = blocks.channel
     notes = [f"channel fit error {channel_fit.error_db:.3g} dB (10 MHz to 40 GHz), pulse error "
              f"{100 * channel_fit.pulse_error:.3g} % of the peak",
-             f"CTLE fit weighted by the channel's gain held at {CTLE_WEIGHT_FLOOR} or more, error "
-             f"{values['char_ctle_fit_error_db']:.3g} dB to 20 GHz and {wide_error:.3g} dB to 40 GHz; "
-             "fz is tied to fp1, the HF zero is at g fz",
-             f"channel and CTLE pulse error {100 * chain_error:.3g} % of the peak at the nominal and lowest codes",
-             f"chan_delay holds the CTLE's excess delay at the nominal code, {values['char_ctle_delay_ps']:.3g} ps "
-             f"(over the codes {values['char_ctle_delay_spread_ps']:.3g} ps apart)",
+             f"ctle_d and ctle_pole: rational fit of each code from the pad node to the slicer input, "
+             f"{CHAIN_PAIRS} pairs and {CHAIN_REAL} real poles, pulse error with the channel "
+             f"{values['char_chain_lobe_error_pct']:.3g} % of the peak on the main lobe, 0.2 % foot moved by "
+             f"{values['char_chain_foot_error_ps']:.3g} ps (worst codes)",
+             f"ctle: COM form for the budget, weighted by the channel's gain held at {CTLE_WEIGHT_FLOOR} or more, "
+             f"error {values['char_ctle_fit_error_db']:.3g} dB to 20 GHz and {blocks.wide_error:.3g} dB to 40 GHz, "
+             f"fz tied to fp1, HF zero at g fz, excess delay {values['char_ctle_delay_ps']:.3g} ps not in chan_delay",
+             f"channel and COM-form pulse error {100 * blocks.com_error:.3g} % of the peak at the nominal and "
+             "lowest codes",
              "CTLE codes are the product of the HF sweep at LF 1 and the LF sweep at HF 7, "
-             f"{product_error:.3g} dB from the whole chain"]
-    return write_parameters(folder / "model.params", env["SIGNOFF_CORNER"], channel_fit, ctle_fits, slicer_lines,
-                            noise, notes)
+             f"{blocks.product_error:.3g} dB from the whole chain"]
+    return write_parameters(folder / "model.params", env["SIGNOFF_CORNER"], channel_fit, ctle_fits, blocks.chains,
+                            slicer_lines, blocks.noise, notes)
 
 
 characterise.figures = {}

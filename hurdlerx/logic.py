@@ -162,8 +162,10 @@ def model_samples(params, folder, code):
     pattern = prbs.pattern()
     origin, step, wave = rxmodel.periodic_wave(t, h, pattern)
     per_ui = int(round(rxmodel.UI / step))
-    first = int(round((instant - origin) / step))
-    samples = wave[(first + per_ui * np.arange(pattern.size)) % wave.size]
+
+    # ts lies between grid points, where the model interpolates its taps
+    positions = np.mod((instant - origin) / step + per_ui * np.arange(pattern.size), wave.size)
+    samples = np.interp(positions, np.arange(wave.size + 1), np.append(wave, wave[0]))
     return samples, pattern
 
 

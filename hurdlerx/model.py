@@ -16,7 +16,7 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from hurdlerx import budget, characterise  # noqa: E402
+from hurdlerx import budget, characterise, pulse  # noqa: E402
 
 UI             = characterise.UI
 SYMBOLS        = 2_000_000
@@ -92,6 +92,9 @@ def model_figures(params, codes, folder, offsets):
     result = budget.budget(time_axis, response, ts, levels, noise, jitter, thresholds)
     eyes = rxmodel.eye_at(time_axis, response, ts)
     scan = rxmodel.eye_scan(time_axis, response, ts - UI / 2)
+    foot = pulse.rising_crossing(time_axis, response, pulse.FOOT)
+    half = pulse.rising_crossing(time_axis, response, 0.5)
+    peak = pulse.peak_time(time_axis, response)
     figures = {
         "com_db": result.com_db,
         "raw_ber": result.raw_ber,
@@ -107,7 +110,9 @@ def model_figures(params, codes, folder, offsets):
         "eye_width_ui": eyes.worst_width,
         "widest_eye_height_mv": scan["widest_height"] * 1e3,
         "ts_to_widest_ps": (scan["widest_phase"] - ts) * 1e12,
-        "ts_before_peak_ui": (time_axis[int(np.argmax(response))] - ts) / UI,
+        "ts_before_peak_ui": (peak - ts) / UI,
+        "pulse_foot_to_half_ps": (half - foot) * 1e12,
+        "pulse_half_to_peak_ps": (peak - half) * 1e12,
     }
     for level in range(3):
         figures[f"eye{level}_height_mv"] = eyes.heights[level] * 1e3
@@ -125,6 +130,22 @@ def codeword_figures(params, codes, folder, offsets):
 # Transistor lane at the trained codes
 # ------------------------------------------------------------------------------
 
+def aligned_instant(time_axis, response, lane_time, lane_response, lane_ts):
+    """The lane's ts on the model's time axis, and the model's peak less the lane's after alignment.
+
+    Both pulses stay within 0.1 % of their peak for over 2 ps, so the axes
+    are aligned on the interpolated 50 % crossing of the rising flank, where
+    the peak would move the instant by up to a picosecond.
+    """
+    lane_time, first = np.unique(np.asarray(lane_time, dtype=float), return_index=True)
+    lane_response = np.asarray(lane_response, dtype=float)[first]
+    model_half = pulse.rising_crossing(time_axis, response, 0.5)
+    lane_half = pulse.rising_crossing(lane_time, lane_response, 0.5)
+    offset = ((pulse.peak_time(time_axis, response) - model_half)
+              - (pulse.peak_time(lane_time, lane_response) - lane_half))
+    return lane_ts - lane_half + model_half, offset
+
+
 def lane_figures(env, params, codes, folder, model_pulse):
     lane = module("lane")
     rxmodel = module("rxmodel")
@@ -137,16 +158,15 @@ def lane_figures(env, params, codes, folder, model_pulse):
     figures = dict(result["figures"])
     time_axis, response, model_ts = model_pulse
 
-    # same instant on both pulses: the transistors' ts, axes aligned on the peak
-    model_peak = time_axis[int(np.argmax(response))]
-    instant = result["ts"] - result["peak_time"] + model_peak
+    instant, peak_offset = aligned_instant(time_axis, response, result["t"], result["h"], result["ts"])
     aligned = rxmodel.eye_at(time_axis, response, instant).worst_height
     own = rxmodel.eye_at(time_axis, response, model_ts).worst_height
     transistors = figures["eye_height_mv"] * 1e-3
     figures.update({
         "model_eye_height_mv": aligned * 1e3,
         "model_eye_height_own_ts_mv": own * 1e3,
-        "ts_difference_ps": ((model_ts - model_peak) - (result["ts"] - result["peak_time"])) * 1e12,
+        "ts_difference_ps": (model_ts - instant) * 1e12,
+        "peak_offset_ps": peak_offset * 1e12,
     })
 
     # A closed eye leaves the agreement without a base. Its figure is then

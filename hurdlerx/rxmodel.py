@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from hurdlerx import eye, prbs
+from hurdlerx import characterise, eye, prbs
+from hurdlerx import pulse as pulse_rule
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -202,15 +203,60 @@ def _uniform_step(time_axis, response):
 
 
 def sampling_time(time_axis, response, fraction=FOOT):
-    """ts by the lane's rule: one UI after the last point before the peak below fraction of it."""
+    """ts by the rule h(ts - T) = 0: one UI after the interpolated crossing of fraction of the peak."""
     time_axis, response, _ = _uniform_step(time_axis, response)
-    peak = int(np.argmax(response))
-    if response[peak] <= 0:
-        raise ValueError("the pulse has no positive peak")
-    below = np.nonzero(response[:peak] < fraction * response[peak])[0]
-    if below.size == 0:
-        raise ValueError("the pulse has no foot before its peak")
-    return float(time_axis[below[-1]] + UI)
+    return pulse_rule.sampling_time(time_axis, response, fraction, UI)
+
+
+# ------------------------------------------------------------------------------
+# Pulse of the parameter file in closed form
+# ------------------------------------------------------------------------------
+
+def _rational_at(s, poles, residues, direct):
+    total = np.full(np.shape(s), direct, dtype=complex)
+    for pole, residue in zip(poles, residues):
+        total = total + residue / (s - pole)
+        if pole.imag != 0:
+            total = total + np.conj(residue) / (s - np.conj(pole))
+    return total
+
+
+def _poles_of(rows):
+    return ([complex(row[-4], row[-3]) for row in rows], [complex(row[-2], row[-1]) for row in rows])
+
+
+def chain_terms(params, ctle_code):
+    """Poles, residues and direct term of channel times CTLE at one code, from the parameter file."""
+    code = _ctle(ctle_code)
+    records = characterise.read_parameters(_params(params))
+    channel_poles, channel_residues = _poles_of(records["chan_pole"])
+    channel_direct = records["chan_d"][0][0]
+    ctle_rows = [row for row in records["ctle_pole"] if int(row[0]) == code]
+    ctle_poles, ctle_residues = _poles_of(ctle_rows)
+    ctle_direct = next(row[1] for row in records["ctle_d"] if int(row[0]) == code)
+
+    # partial fractions of the product, every pole simple
+    for pole in channel_poles:
+        if any(abs(pole - other) <= 1e-9 * abs(pole) for other in ctle_poles):
+            raise ValueError(f"channel and CTLE code {code} share the pole {pole:.6g}, which has no simple fraction")
+    poles, residues = [], []
+    for pole, residue in zip(channel_poles, channel_residues):
+        poles.append(pole)
+        residues.append(residue * _rational_at(pole, ctle_poles, ctle_residues, ctle_direct))
+    for pole, residue in zip(ctle_poles, ctle_residues):
+        poles.append(pole)
+        residues.append(residue * _rational_at(pole, channel_poles, channel_residues, channel_direct))
+    return poles, residues, channel_direct * ctle_direct, records
+
+
+def reference_pulse(params, ctle_code, time_axis):
+    """Pulse of the parameter file's channel and CTLE code in closed form, on any time axis."""
+    poles, residues, direct, records = chain_terms(params, ctle_code)
+    ui = records["ui"][0][0]
+    swing = records["tx_swing"][0][0]
+    ramp = records["tx_edge"][0][0] / 0.6
+    delay = records["chan_delay"][0][0]
+    return 2 * swing * characterise.rational_pulse(time_axis, poles, residues, direct, delay, ui, ramp, ui / 2)
 
 
 # ------------------------------------------------------------------------------

@@ -9,6 +9,7 @@ package model_params;
     // Sizes
     // -------------------------------------------------------------------------
     localparam int  MAX_POLES   = 64;
+    localparam int  CHAIN_POLES = 16;    // a code, pads to slicer input
     localparam int  CODES       = 32;
     localparam int  SLICERS     = 6;
     localparam int  DAC_CODES   = 64;
@@ -36,6 +37,12 @@ package model_params;
     real   ctle_fp2      [CODES];
     real   ctle_gdc2_db  [CODES];
     real   ctle_flf      [CODES];
+    int    chain_poles   [CODES];
+    real   chain_d       [CODES];
+    real   chain_pole_re    [CODES][CHAIN_POLES];
+    real   chain_pole_im    [CODES][CHAIN_POLES];
+    real   chain_residue_re [CODES][CHAIN_POLES];
+    real   chain_residue_im [CODES][CHAIN_POLES];
     real   slicer_lsb    [SLICERS];
     real   slicer_ped    [SLICERS];
     real   offset_lane   [SLICERS];
@@ -192,6 +199,7 @@ package model_params;
         bit    ctle_seen   [CODES];
         bit    slicer_seen [SLICERS];
         bit    dac_seen    [SLICERS];
+        bit    chain_seen  [CODES];
         string required [$] = '{"corner", "ui", "tx_swing", "tx_edge", "levels", "chan_delay",
                                 "chan_d", "chan_pole", "clock_to_sample", "noise_ctle",
                                 "jitter_tx", "jitter_clk"};
@@ -201,6 +209,7 @@ package model_params;
         file = $fopen(params_path, "r");
         require(file != 0, $sformatf("cannot open parameter file %s", params_path));
         chan_poles  = 0;
+        foreach (chain_poles[code]) chain_poles[code] = 0;
         line_number = 0;
         while ($fgets(line, file) > 0) begin
             int index;
@@ -208,7 +217,8 @@ package model_params;
             words.delete();
             split(line, words);
             if (words.size() == 0) continue;
-            if (words[0] != "chan_pole" && words[0] != "ctle" && words[0] != "slicer" && words[0] != "dac")
+            if (words[0] != "chan_pole" && words[0] != "ctle" && words[0] != "slicer" && words[0] != "dac"
+                && words[0] != "ctle_d" && words[0] != "ctle_pole")
                 require(!seen.exists(words[0]),
                         $sformatf("%s line %0d: %s given twice", params_path, line_number, words[0]));
             seen[words[0]] = 1;
@@ -255,6 +265,25 @@ package model_params;
                     ctle_gdc2_db[index] = number(7);
                     ctle_flf[index]     = number(8);
                 end
+                "ctle_d": begin
+                    expect_count(3);
+                    index = integer_at(1, 0, CODES - 1);
+                    require(!chain_seen[index],
+                            $sformatf("%s line %0d: ctle_d of code %0d given twice", params_path, line_number, index));
+                    chain_seen[index] = 1;
+                    chain_d[index]    = number(2);
+                end
+                "ctle_pole": begin
+                    expect_count(6);
+                    index = integer_at(1, 0, CODES - 1);
+                    require(chain_poles[index] < CHAIN_POLES,
+                            $sformatf("%s: more than %0d poles at ctle code %0d", params_path, CHAIN_POLES, index));
+                    chain_pole_re[index][chain_poles[index]]    = number(2);
+                    chain_pole_im[index][chain_poles[index]]    = number(3);
+                    chain_residue_re[index][chain_poles[index]] = number(4);
+                    chain_residue_im[index][chain_poles[index]] = number(5);
+                    chain_poles[index]++;
+                end
                 "slicer": begin
                     expect_count(8);
                     index = integer_at(1, 0, SLICERS - 1);
@@ -285,8 +314,11 @@ package model_params;
         // completeness
         foreach (required[index])
             require(seen.exists(required[index]), $sformatf("%s: record %s missing", params_path, required[index]));
-        for (int code = 0; code < CODES; code++)
+        for (int code = 0; code < CODES; code++) begin
             require(ctle_seen[code], $sformatf("%s: ctle code %0d missing", params_path, code));
+            require(chain_seen[code], $sformatf("%s: ctle_d of code %0d missing", params_path, code));
+            require(chain_poles[code] > 0, $sformatf("%s: no ctle_pole of code %0d", params_path, code));
+        end
         for (int slicer = 0; slicer < SLICERS; slicer++) begin
             require(slicer_seen[slicer], $sformatf("%s: slicer %0d missing", params_path, slicer));
             require(dac_seen[slicer], $sformatf("%s: dac %0d missing", params_path, slicer));
@@ -319,6 +351,16 @@ package model_params;
             require(ctle_k[code] > 0 && ctle_fz[code] > 0 && ctle_fp1[code] > 0 &&
                     ctle_fp2[code] > 0 && ctle_flf[code] > 0,
                     $sformatf("ctle code %0d: K and every frequency must be positive", code));
+
+        for (int code = 0; code < CODES; code++)
+            for (int pole = 0; pole < chain_poles[code]; pole++) begin
+                require(chain_pole_re[code][pole] < 0,
+                        $sformatf("ctle code %0d: pole %0d is not stable", code, pole));
+                require(chain_pole_im[code][pole] >= 0,
+                        $sformatf("ctle code %0d: pole %0d, a pair is listed with IM > 0", code, pole));
+                require(chain_pole_im[code][pole] > 0 || chain_residue_im[code][pole] == 0,
+                        $sformatf("ctle code %0d: pole %0d is real but its residue is not", code, pole));
+            end
 
         for (int slicer = 0; slicer < SLICERS; slicer++) begin
             require(slicer_lsb[slicer] > 0, $sformatf("slicer %0d: LSB must be positive", slicer));

@@ -26,7 +26,7 @@ module pulse_model;
     bit     prepared = 0;
 
     real    pulse [];
-    int     ts_index;
+    real    ts_position;
     bit     ready         [CODES];
     real    sampling_time [CODES];
     real    peak_time     [CODES];
@@ -34,8 +34,24 @@ module pulse_model;
     real    tap           [CODES][TAPS];
     real    slope         [CODES][TAPS];
 
-    function automatic real time_at(input int index);
-        return real'(first + index) * step;
+    function automatic real time_at(input real index);
+        return (real'(first) + index) * step;
+    endfunction
+
+    // Pulse and its central-difference slope between grid points, by linear
+    // interpolation, at a position counted in steps from the grid start
+    function automatic real value_at(input real position);
+        int  index = int'($floor(position));
+        real part  = position - real'(index);
+        return pulse[index] + part * (pulse[index + 1] - pulse[index]);
+    endfunction
+
+    function automatic real slope_at(input real position);
+        int  index = int'($floor(position));
+        real part  = position - real'(index);
+        real here  = (pulse[index + 1] - pulse[index - 1]) / (2.0 * step);
+        real next  = (pulse[index + 2] - pulse[index]) / (2.0 * step);
+        return here + part * (next - here);
     endfunction
 
     // -------------------------------------------------------------------------
@@ -92,8 +108,8 @@ module pulse_model;
     // Pulse at one CTLE code
     // -------------------------------------------------------------------------
     function automatic void compute(input int code);
-        int  peak, foot, index;
-        real highest;
+        int  peak, foot;
+        real highest, level, position;
         prepare();
         u_ctle.filter(code, step, channel_sample, channel_mean, pulse);
 
@@ -105,15 +121,16 @@ module pulse_model;
         highest = pulse[peak];
         require(highest > 0, $sformatf("ctle code %0d: the pulse has no positive peak", code));
 
-        // bench clock: h(ts - T) = 0 at the last point of the foot
-        foot = -1;
+        // bench clock: h(ts - T) = 0 at the interpolated foot crossing
+        level = FOOT * highest;
+        foot  = -1;
         for (int n = 0; n < peak; n++)
-            if (pulse[n] < FOOT * highest) foot = n;
+            if (pulse[n] < level) foot = n;
         require(foot >= 0, $sformatf("ctle code %0d: the pulse has no foot before its peak", code));
-        ts_index = foot + FINE;
-        require(ts_index + POST * FINE + 1 < pulse.size(),
+        ts_position = real'(foot) + (level - pulse[foot]) / (pulse[foot + 1] - pulse[foot]) + real'(FINE);
+        require(ts_position + real'(POST * FINE + 3) < real'(pulse.size()),
                 $sformatf("ctle code %0d: ts at %g s leaves too little of the pulse for its taps", code,
-                          time_at(ts_index)));
+                          time_at(ts_position)));
 
         // ISI beyond the window is lost, so a pulse still ringing there is refused
         tail[code] = 0.0;
@@ -123,16 +140,16 @@ module pulse_model;
                 $sformatf("ctle code %0d: the pulse is still %g of its peak %0d UI after its start", code,
                           tail[code] / highest, SPAN));
 
-        sampling_time[code] = time_at(ts_index);
+        sampling_time[code] = time_at(ts_position);
         peak_time[code]     = time_at(peak);
         for (int k = -PRE; k <= POST; k++) begin
-            index = ts_index + k * FINE;
-            if (index < 1) begin
+            position = ts_position + real'(k * FINE);
+            if (position < 1.0) begin
                 tap[code][k + PRE]   = 0.0;
                 slope[code][k + PRE] = 0.0;
             end else begin
-                tap[code][k + PRE]   = pulse[index];
-                slope[code][k + PRE] = (pulse[index + 1] - pulse[index - 1]) / (2.0 * step);
+                tap[code][k + PRE]   = value_at(position);
+                slope[code][k + PRE] = slope_at(position);
             end
         end
         ready[code] = 1;

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hurdlerx import channel, characterise as char, sources
+from hurdlerx import channel, characterise as char, pulse, sources
 
 CASES = Path(__file__).resolve().parent / "cases"
 TWO_PI = 2 * np.pi
@@ -181,6 +181,8 @@ def case_text():
     for code in range(32):
         fit = char.CtleFit(**dict(CTLE, gdc_db=CTLE["gdc_db"] + code / 8), error_db=0.0)
         lines.append(fit.record(code))
+    for code in range(32):
+        lines += chain_fit(1 + code / 31).records(code)
     for index in range(6):
         lines.append(f"slicer {index} 0.005 0.118 0.001 {MISMATCH[index]} 0.7e-3 0.002")
     for index in range(6):
@@ -203,15 +205,24 @@ def test_written_file_reads_back(tmp_path):
     frequencies, response = synthetic()
     fit = char.fit_ctle(frequencies, response)
     fits = {code: fit for code in range(32)}
+    chains = {code: chain_fit(1 + code) for code in range(32)}
     channel_fit = char.ChannelFit(3e-10, 0.05, [complex(-1e10, 0), complex(-2e10, 3e10)],
                                   [complex(5e9, 0), complex(1e9, -2e9)], 0.01, 0.001)
     slicers = [line for line in GOOD.read_text().splitlines()
                if line.split()[:1] in (["slicer"], ["dac"], ["clock_to_sample"])]
-    path = char.write_parameters(tmp_path / "p.txt", "tt", channel_fit, fits, slicers, 1e-3)
+    path = char.write_parameters(tmp_path / "p.txt", "tt", channel_fit, fits, chains, slicers, 1e-3)
     records = char.read_parameters(path)
+    assert records["chan_delay"][0][0] == pytest.approx(3e-10)
     assert records["chan_pole"][1] == pytest.approx([-2e10, 3e10, 1e9, -2e9])
     assert records["ctle"][29][3] == pytest.approx(CTLE["fz"], rel=1e-3)
     assert records["jitter_tx"][0][0] == pytest.approx(0.3e-12)
+    assert records["ctle_d"][7] == pytest.approx([7, 0.02 * 8])
+    pair = [row for row in records["ctle_pole"] if row[0] == 7 and row[2] > 0]
+    assert pair == [pytest.approx([7, *chains[7].poles[1].real * np.array([1, 0]) + [0, chains[7].poles[1].imag],
+                                   chains[7].residues[1].real, chains[7].residues[1].imag])]
+    with pytest.raises(char.CharacterisationError):
+        char.write_parameters(tmp_path / "q.txt", "tt", channel_fit, fits, dict(list(chains.items())[:31]), slicers,
+                              1e-3)
 
 
 @pytest.mark.parametrize("change", [
@@ -223,6 +234,14 @@ def test_written_file_reads_back(tmp_path):
     lambda lines: [line.replace("62.5e-12", "nan") for line in lines],
     lambda lines: lines + ["gain 3"],
     lambda lines: lines + [lines[[l.split()[:1] for l in lines].index(["dac"])]],
+    lambda lines: [line for line in lines if line.split()[:2] != ["ctle_d", "17"]],
+    lambda lines: [line for line in lines if line.split()[:2] != ["ctle_pole", "17"]],
+    lambda lines: lines + [line for line in lines if line.split()[:2] == ["ctle_d", "17"]],
+    lambda lines: [line.replace(" -", " ", 1) if line.split()[:2] == ["ctle_pole", "4"] else line for line in lines],
+    lambda lines: [line.replace(" -", " -1x", 1) if line.split()[:2] == ["ctle_pole", "4"] else line for line in lines],
+    lambda lines: [line.replace(" 4 ", " 32 ", 1) if line.split()[:2] == ["ctle_pole", "4"] else line for line in lines],
+    lambda lines: [line.rsplit(" ", 1)[0] if line.split()[:2] == ["ctle_pole", "5"] else line for line in lines],
+    lambda lines: [line.replace(" 0 ", " -1 ", 1) if line.split()[:2] == ["ctle_pole", "6"] else line for line in lines],
 ])
 def test_garbled_or_missing_record_fails(tmp_path, change):
     lines = GOOD.read_text().splitlines()
@@ -260,3 +279,98 @@ def test_chain_pulse_of_exact_fits_has_no_error():
     assert char.chain_pulse_error((linear, known(linear, 0.45e-9)), channel_fit, logarithmic, ctle, fit) < 2e-3
     halved = char.CtleFit(**dict(CTLE, gain=CTLE["gain"] / 2), error_db=0.0)
     assert char.chain_pulse_error((linear, known(linear, 0.45e-9)), channel_fit, logarithmic, ctle, halved) > 0.4
+
+
+# ------------------------------------------------------------------------------
+# CTLE chain as poles and residues
+# ------------------------------------------------------------------------------
+# K (s + z) / ((s + p1)(s + p2)) with z at 3 GHz, p1 at 18 GHz and p2 at 30 GHz
+CHAIN_GAIN  = 2.5
+CHAIN_ZERO  = TWO_PI * 3e9
+CHAIN_POLES = (TWO_PI * 18e9, TWO_PI * 30e9)
+
+
+def two_poles_one_zero(frequencies, zero=CHAIN_ZERO):
+    s = TWO_PI * 1j * np.asarray(frequencies)
+    p1, p2 = CHAIN_POLES
+    return CHAIN_GAIN * p1 * p2 / zero * (s + zero) / ((s + p1) * (s + p2))
+
+
+def chain_fit(scale):
+    """A chain of one real pole, one pair and a direct term, its gain set by scale."""
+    poles = [complex(-TWO_PI * 20e9, 0), complex(-TWO_PI * 12e9, TWO_PI * 9e9)]
+    residues = [complex(TWO_PI * 4e9 * scale, 0), complex(TWO_PI * 3e9 * scale, -TWO_PI * 1.5e9 * scale)]
+    return char.ChainFit(poles, residues, 0.02 * scale, 0.0)
+
+
+def test_chain_fit_recovers_two_poles_and_a_zero():
+    frequencies = np.geomspace(1e6, 80e9, 321)
+    fit = char.fit_chain(frequencies, two_poles_one_zero(frequencies), pairs=0, reals=2)
+    p1, p2 = CHAIN_POLES
+    k = CHAIN_GAIN * p1 * p2 / CHAIN_ZERO
+    expected = {-p1: k * (CHAIN_ZERO - p1) / (p2 - p1), -p2: k * (CHAIN_ZERO - p2) / (p1 - p2)}
+    assert sorted(pole.real for pole in fit.poles) == pytest.approx(sorted(expected), rel=1e-6)
+    for pole, residue in zip(fit.poles, fit.residues):
+        assert residue.real == pytest.approx(expected[min(expected, key=lambda p: abs(p - pole.real))], rel=1e-6)
+    assert fit.direct == pytest.approx(0.0, abs=1e-6)
+    assert fit.error_db < 1e-6
+
+
+def test_chain_fit_of_the_project_order_matches_the_response():
+    frequencies = np.geomspace(1e6, 80e9, 321)
+    fit = char.fit_chain(frequencies, two_poles_one_zero(frequencies))
+    assert fit.error_db < 1e-3
+    assert all(pole.real < 0 for pole in fit.poles)
+    # a zero twice as high nearly halves the gain at 20 GHz
+    other = char.fit_chain(frequencies, two_poles_one_zero(frequencies, 2 * CHAIN_ZERO))
+    ratio = abs(other.response([20e9])[0]) / abs(fit.response([20e9])[0])
+    assert ratio == pytest.approx(abs(6 + 20j) / abs(3 + 20j) / 2, rel=1e-3)
+    assert ratio < 0.55
+
+
+def test_chain_fit_refuses_a_garbled_response():
+    frequencies = np.geomspace(1e6, 80e9, 321)
+    response = two_poles_one_zero(frequencies)
+    response[40] = np.nan
+    with pytest.raises(ValueError):
+        char.fit_chain(frequencies, response)
+    with pytest.raises(ValueError):
+        char.fit_chain(frequencies[:6], response[:6])
+
+
+def test_fft_pulse_matches_the_direct_sum():
+    linear = np.arange(0, 80e9 + 1, 50e6)
+    gain = known(linear, 0.45e-9)
+    times, wave = char.fft_pulse(linear, gain, 0.2e-9)
+    assert times[1] - times[0] == pytest.approx(0.25e-12)
+    pick = slice(2400, 3600)
+    direct = channel.pulse_response(linear, gain, times[pick], sources.UI, sources.RAMP, 0.2e-9)
+    assert np.abs(wave[pick] - direct).max() < 1e-9 * np.abs(direct).max()
+
+
+def test_chain_comparison_of_exact_fits():
+    linear = np.arange(0, 80e9 + 1, 50e6)
+    logarithmic = np.geomspace(1e6, 8e10, 400)
+    channel_fit = char.ChannelFit(0.45e-9, DIRECT, [TWO_PI * pole for pole in POLES],
+                                  [TWO_PI * residue for residue in RESIDUES], 0.0, 0.0)
+    measured = two_poles_one_zero(logarithmic)
+    exact = char.fit_chain(logarithmic, measured, pairs=0, reals=2)
+    error, foot, peak = char.chain_comparison((linear, known(linear, 0.45e-9)), channel_fit, logarithmic, measured,
+                                              exact)
+    assert error < 2e-4
+    assert abs(foot) < 0.05e-12 and abs(peak) <= 0.25e-12
+
+    # a chain with its zero twice as high: larger error, the foot moved
+    wrong = char.fit_chain(logarithmic, two_poles_one_zero(logarithmic, 2 * CHAIN_ZERO), pairs=0, reals=2)
+    error, foot, _ = char.chain_comparison((linear, known(linear, 0.45e-9)), channel_fit, logarithmic, measured, wrong)
+    assert error > 0.05
+    assert abs(foot) > 1e-12
+
+
+def test_main_lobe_runs_from_a_ui_before_half_to_a_ui_after_the_peak():
+    t = np.arange(0, 1e-9, 0.25e-12)
+    h = np.interp(t, [0, 300e-12, 400e-12, 600e-12, 1e-9], [0, 0, 1, 0, 0])
+    lobe = char.main_lobe(t, h)
+    assert t[lobe][0] == pytest.approx(350e-12 - char.UI, abs=0.3e-12)
+    assert t[lobe][-1] == pytest.approx(400e-12 + char.UI, abs=0.3e-12)
+    assert pulse.rising_crossing(t, h, 0.5) == pytest.approx(350e-12)

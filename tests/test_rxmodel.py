@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from hurdlerx import prbs, rxmodel
+from hurdlerx import model, prbs, pulse, rxmodel
 from hurdlerx.rxmodel import UI
 
 from conftest import ROOT
@@ -31,6 +31,28 @@ def ctle_gain(code):
     return 0.25 * (1 + code / 31)
 
 
+def com_values(code):
+    return (ctle_gain(code), 0.0, 10e9, 10e9, 20e9, 0.0, 0.3e9)      # K GDC_DB FZ FP1 FP2 GDC2_DB FLF
+
+
+def chain_records(code, values):
+    """ctle_d and ctle_pole records of a COM-form CTLE, by partial fractions of its three real poles."""
+    gain, gdc, fz, fp1, fp2, gdc2, flf = values
+    g, g2 = 10 ** (gdc / 20), 10 ** (gdc2 / 20)
+    wz, wlf = 2 * np.pi * fz, 2 * np.pi * flf
+    corners = [2 * np.pi * f for f in (fp1, fp2, flf)]
+    lines = [f"ctle_d     {code} 0"]
+    for corner in corners:
+        q = -corner
+        rest = gain * (g + q / wz) * (g2 + q / wlf)
+        for other in corners:
+            if other != corner:
+                rest /= 1 + q / other
+        if rest != 0:
+            lines.append(f"ctle_pole  {code} {q:.12g} 0 {corner * rest:.12g} 0")
+    return "\n".join(lines)
+
+
 def case_text():
     lines = ["# Two real poles with a closed-form pulse; written by case_text() in tests/test_rxmodel.py",
              "corner     tt", "ui         62.5e-12", f"tx_swing   {TX_SWING}", f"tx_edge    {TX_EDGE}",
@@ -38,6 +60,8 @@ def case_text():
              f"chan_pole  {-CHANNEL_POLE:.12g} 0 {CHANNEL_POLE:.12g} 0"]
     for code in range(32):
         lines.append(f"ctle {code} {ctle_gain(code):.12g} 0 10e9 10e9 20e9 0 0.3e9")
+    for code in range(32):
+        lines.append(chain_records(code, com_values(code)))
     for index in range(6):
         lines.append(f"slicer {index} {LSB} {PEDESTAL} 0 {MISMATCH[index]} 0.7e-3 0")
     for index in range(6):
@@ -95,7 +119,8 @@ def test_sampling_time_and_taps(folder):
     t, h, header = rxmodel.pulse_with_header(CASE, CODE, folder)
     ts = rxmodel.sampling_time(t, h)
     assert ts == pytest.approx(header["ts"], abs=1e-16)
-    assert abs(ts - rxmodel.sampling_time(t, closed_form(t))) <= 0.25e-12 + 1e-16
+    assert ts != pytest.approx(t[np.searchsorted(t, ts)], abs=1e-15)
+    assert abs(ts - rxmodel.sampling_time(t, closed_form(t))) <= 0.02e-12
     peak = h.max()
     for k in (-2, -1, 0, 1, 2, 3, 10):
         expected = closed_form(np.array([ts + k * UI]))[0]
@@ -162,6 +187,16 @@ MUTATIONS = {
     "unknown record":     lambda text: text + "chan_zero 1\n",
     "unstable pole":      lambda text: text.replace(f"chan_pole  {-CHANNEL_POLE:.12g}",
                                                     f"chan_pole  {CHANNEL_POLE:.12g}"),
+    "missing ctle_d":     lambda text: text.replace("ctle_d     7 0\n", ""),
+    "duplicate ctle_d":   lambda text: text.replace("ctle_d     7 0\n", "ctle_d     6 0\n"),
+    "no ctle_pole":       lambda text: "".join(line for line in text.splitlines(True)
+                                               if not line.startswith("ctle_pole  12 ")),
+    "short ctle_pole":    lambda text: text.replace("ctle_pole  3 -125663706144 0 ", "ctle_pole  3 -125663706144 "),
+    "garbled ctle_pole":  lambda text: text.replace("ctle_pole  3 -125663706144 ", "ctle_pole  3 -125663706144x "),
+    "unstable ctle_pole": lambda text: text.replace("ctle_pole  3 -125663706144 ", "ctle_pole  3 125663706144 "),
+    "ctle_pole code":     lambda text: text.replace("ctle_pole  3 -125663706144 ", "ctle_pole  32 -125663706144 "),
+    "real pole, complex residue": lambda text: text.replace("ctle_pole  3 -125663706144 0 ",
+                                                            "ctle_pole  3 -125663706144 0 1e9 1e9 #"),
 }
 
 
@@ -257,9 +292,10 @@ def test_eye_functions_refuse_garbled_pulses():
 def test_sampling_time_on_a_ramp():
     t = np.arange(0, 1e-9, STEP)
     h = np.clip((t - 100e-12) / 80e-12, 0, None) * (t < 180e-12) + (t >= 180e-12) * np.exp(-(t - 180e-12) / 50e-12)
-    # last point below 0.2 % of the peak lies 0.16 ps after the start of the ramp
-    assert rxmodel.sampling_time(t, h) == pytest.approx(100e-12 + UI, abs=STEP / 2)
-    assert rxmodel.sampling_time(t, h, 0.5) == pytest.approx(140e-12 - STEP + UI, abs=STEP / 2)
+    # 0.2 % of the peak lies 0.16 ps up the ramp, between grid points
+    assert rxmodel.sampling_time(t, h) == pytest.approx(100.16e-12 + UI, abs=1e-16)
+    assert rxmodel.sampling_time(t, h, 0.5) == pytest.approx(140e-12 + UI, abs=1e-16)
+    assert rxmodel.sampling_time(t, 3 * h) == pytest.approx(100.16e-12 + UI, abs=1e-16)
 
 
 def test_sampling_time_refuses_a_pulse_without_peak_or_foot():
@@ -291,6 +327,7 @@ def pair_text():
                          for pole in PAIR_CHANNEL["poles"])
     text = text.replace(f"chan_pole  {-CHANNEL_POLE:.12g} 0 {CHANNEL_POLE:.12g} 0\n", pole_lines)
     code_line = "ctle 9 " + " ".join(f"{value:.12g}" for value in PAIR_CTLE)
+    text = text.replace(chain_records(9, com_values(9)), chain_records(9, PAIR_CTLE))
     return text.replace(f"ctle 9 {ctle_gain(9):.12g} 0 10e9 10e9 20e9 0 0.3e9", code_line)
 
 
@@ -443,3 +480,99 @@ def test_muted_slicers_decide_on_their_offsets(folder, offsets, phase_levels):
     phase = np.arange(RUN) % 2
     expected = sum(int(((phase == p) & (symbols != level)).sum()) for p, level in enumerate(phase_levels))
     assert figures["symbol_errors"] == expected
+
+
+# ------------------------------------------------------------------------------
+# CTLE chain of poles and residues, against its closed form
+# ------------------------------------------------------------------------------
+CHAIN_CASE = CASES / "model_chain.txt"
+CHAIN_CODE = 9
+CHAIN = {"d": 0.08, "poles": [(-2 * np.pi * 20e9, 0.0, 2 * np.pi * 4e9, 0.0),
+                              (-2 * np.pi * 12e9, 2 * np.pi * 9e9, 2 * np.pi * 3e9, -2 * np.pi * 1.5e9)]}
+
+
+def chain_text():
+    """The two-pole case with code 9 of the chain replaced by a direct term, a real pole and a pair.
+
+    Its COM-form record is left as it was, so a model that still followed
+    that record would miss the closed form.
+    """
+    text = case_text().replace("Two real poles with a closed-form pulse", "Chain with a pair and a direct term at code 9")
+    text = text.replace("case_text()", "chain_text()")
+    lines = [f"ctle_d     {CHAIN_CODE} {CHAIN['d']}"]
+    lines += [f"ctle_pole  {CHAIN_CODE} {' '.join(f'{value:.12g}' for value in pole)}" for pole in CHAIN["poles"]]
+    return text.replace(chain_records(CHAIN_CODE, com_values(CHAIN_CODE)), "\n".join(lines))
+
+
+def test_chain_case_file_matches_its_generator():
+    assert CHAIN_CASE.read_text() == chain_text()
+
+
+def test_chain_pulse_matches_python_closed_form(folder):
+    t, h, header = rxmodel.pulse_with_header(CHAIN_CASE, CHAIN_CODE, folder)
+    reference = rxmodel.reference_pulse(CHAIN_CASE, CHAIN_CODE, t)
+    assert np.abs(h - reference).max() < 1e-3 * reference.max()
+    assert header["ts"] == pytest.approx(pulse.sampling_time(t, reference), abs=0.02e-12)
+    assert pulse.rising_crossing(t, h, 0.5) == pytest.approx(pulse.rising_crossing(t, reference, 0.5), abs=0.02e-12)
+
+    # the COM-form record of the same code gives another pulse
+    other = rxmodel.reference_pulse(CASE, CHAIN_CODE, t)
+    assert np.abs(h - other).max() > 0.1 * reference.max()
+
+
+def test_python_closed_form_matches_two_poles():
+    t = np.arange(0.2e-9, 0.8e-9, 0.25e-12)
+    for code in (CODE, 31):
+        reference = closed_form(t, code)
+        assert np.abs(rxmodel.reference_pulse(CASE, code, t) - reference).max() < 1e-9 * reference.max()
+
+
+def test_python_closed_form_refuses_a_garbled_file(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(MUTATIONS["no ctle_pole"](case_text()))
+    with pytest.raises(ValueError):
+        rxmodel.reference_pulse(garbled, CODE, np.arange(0, 1e-9, 1e-12))
+    with pytest.raises(ValueError):
+        rxmodel.reference_pulse(CASE, 32, np.arange(0, 1e-9, 1e-12))
+
+
+# ------------------------------------------------------------------------------
+# Alignment of the model's pulse on the lane's
+# ------------------------------------------------------------------------------
+
+def ramp_peak(start, peak_time, step):
+    """Linear rise from start to a peak of 1 at peak_time, then a fall over 100 ps."""
+    t = np.arange(0, 1e-9, step)
+    return t, np.interp(t, [0, start, peak_time, peak_time + 100e-12, 1e-9], [0, 0, 1, 0, 0])
+
+
+def test_alignment_on_a_shifted_pulse():
+    t = np.arange(0, 1e-9, 0.25e-12)
+    h = closed_form(t)
+    shift = 37.3e-12
+    lane_t = np.concatenate([[0.0], np.arange(0, 1.2e-9, 0.7e-12)]) + shift      # coarser, one time repeated
+    lane_h = closed_form(lane_t - shift)
+    lane_ts = 0.51e-9
+    instant, offset = model.aligned_instant(t, h, lane_t, lane_h, lane_ts)
+    assert instant == pytest.approx(lane_ts - shift, abs=0.05e-12)
+    assert abs(offset) <= 0.7e-12
+
+
+def test_alignment_reads_the_peak_offset_in_both_orders():
+    # half at 90 ps and peak 40 ps later, against half at 130 ps and peak 30 ps later
+    model_t, model_h = ramp_peak(50e-12, 130e-12, 0.25e-12)
+    lane_t, lane_h = ramp_peak(100e-12, 160e-12, 1e-12)
+    instant, offset = model.aligned_instant(model_t, model_h, lane_t, lane_h, 200e-12)
+    assert instant == pytest.approx(200e-12 - 130e-12 + 90e-12, abs=1e-16)
+    assert offset == pytest.approx(10e-12, abs=1e-16)
+    instant, offset = model.aligned_instant(lane_t, lane_h, model_t, model_h, 200e-12)
+    assert instant == pytest.approx(200e-12 - 90e-12 + 130e-12, abs=1e-16)
+    assert offset == pytest.approx(-10e-12, abs=1e-16)
+
+
+def test_alignment_refuses_a_pulse_without_flank():
+    t, h = ramp_peak(50e-12, 130e-12, 0.25e-12)
+    with pytest.raises(ValueError):
+        model.aligned_instant(t, h, t, -h, 200e-12)
+    with pytest.raises(ValueError):
+        model.aligned_instant(t, np.where(t > 1e-10, np.nan, h), t, h, 200e-12)

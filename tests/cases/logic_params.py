@@ -47,6 +47,22 @@ def dac_volts(index, code, lsb):
     return lsb * code * (1.0 + bow * code / 32.0)
 
 
+def chain_records(code, k, gdc_db, gdc2_db):
+    """ctle_d and ctle_pole records of one code: partial fractions of the COM form at its three poles."""
+    g, g2 = 10 ** (gdc_db / 20), 10 ** (gdc2_db / 20)
+    wz, wlf = 2 * math.pi * FZ, 2 * math.pi * FLF
+    corners = [2 * math.pi * f for f in (FP1, FP2, FLF)]
+    lines = [f"ctle_d     {code:2d} 0"]
+    for corner in corners:
+        q = -corner
+        rest = k * (g + q / wz) * (g2 + q / wlf)
+        for other in corners:
+            if other != corner:
+                rest /= 1 + q / other
+        lines.append(f"ctle_pole  {code:2d} {q:.9e} 0 {corner * rest:.9e} 0")
+    return lines
+
+
 # ------------------------------------------------------------------------------
 # File
 # ------------------------------------------------------------------------------
@@ -68,6 +84,7 @@ def text(corner, pole1=3e9, pole2=14e9, mismatch=OFFSET_MISMATCH, lsb=LSB, level
         f"chan_pole  {p1:.6e} 0 {r1:.6e} 0",
         f"chan_pole  {p2:.6e} 0 {r2:.6e} 0",
     ]
+    chains = []
     for code in range(32):
         hf, lf = divmod(code, 4)
         g = 10 ** (hf_gain_db(hf) / 20)
@@ -75,6 +92,8 @@ def text(corner, pole1=3e9, pole2=14e9, mismatch=OFFSET_MISMATCH, lsb=LSB, level
         k = CTLE_DC / (g * g2)
         lines.append(f"ctle {code:2d} {k:.6f} {hf_gain_db(hf):6.2f} {FZ:.3e} {FP1:.3e} {FP2:.3e} "
                      f"{lf_gain_db(lf):6.2f} {FLF:.3e}")
+        chains += chain_records(code, float(f"{k:.6f}"), float(f"{hf_gain_db(hf):.2f}"), float(f"{lf_gain_db(lf):.2f}"))
+    lines += chains
     for index in range(6):
         mean_step = (dac_volts(index, 31, lsb) - dac_volts(index, -32, lsb)) / 63
         pedestal = PEDESTAL + PEDESTAL_ERROR[index]
