@@ -852,7 +852,7 @@ def characterise(env, folder):
              "lowest codes",
              "CTLE codes are the product of the HF sweep at LF 1 and the LF sweep at HF 7, "
              f"{blocks.product_error:.3g} dB from the whole chain"]
-    return write_parameters(folder / "model.params", env["SIGNOFF_CORNER"], channel_fit, ctle_fits, blocks.chains,
+    return write_parameters(folder / "model.params", env["SIGNOFF_CORNER"], channel_fit, blocks.ctle, blocks.chains,
                             slicer_lines, blocks.noise, notes)
 
 
