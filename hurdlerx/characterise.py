@@ -535,6 +535,14 @@ def fft_pulse(frequencies, gain, centre, step=0.25e-12):
     return np.arange(points) / (points * spacing), spacing * points * np.fft.irfft(spectrum, points)
 
 
+def signed_worst(values):
+    """The value farthest from zero, with its sign."""
+    values = list(values)
+    if not values or not np.isfinite(values).all():
+        raise CharacterisationError("no finite values to take the worst of")
+    return max(values, key=abs)
+
+
 def main_lobe(time_axis, reference):
     """Points from one UI before the 50 % crossing of the rising flank to one UI after the peak."""
     half = pulse.rising_crossing(time_axis, reference, 0.5)
@@ -761,8 +769,8 @@ def fit_blocks(folder):
     comparisons = [chain_comparison(linear, channel_fit, frequencies, responses[code], chains[code])
                    for code in range(32)]
     lobe_error = max(error for error, _, _ in comparisons)
-    foot_error = max((foot for _, foot, _ in comparisons), key=abs)
-    peak_error = max((peak for _, _, peak in comparisons), key=abs)
+    foot_error = signed_worst(foot for _, foot, _ in comparisons)
+    peak_error = signed_worst(peak for _, _, peak in comparisons)
 
     noise = read_noise(folder / "char_ctle_noise.txt")
     return Blocks(channel_fit, ctle_fits, chains, noise, product_error, com_error, wide_error,

@@ -374,3 +374,11 @@ def test_main_lobe_runs_from_a_ui_before_half_to_a_ui_after_the_peak():
     assert t[lobe][0] == pytest.approx(350e-12 - char.UI, abs=0.3e-12)
     assert t[lobe][-1] == pytest.approx(400e-12 + char.UI, abs=0.3e-12)
     assert pulse.rising_crossing(t, h, 0.5) == pytest.approx(350e-12)
+
+
+def test_signed_worst_in_both_orders():
+    assert char.signed_worst([0.3e-12, -0.7e-12, 0.5e-12]) == -0.7e-12
+    assert char.signed_worst([-0.5e-12, 0.7e-12, -0.3e-12]) == 0.7e-12
+    for values in ([], [0.1, np.nan]):
+        with pytest.raises(char.CharacterisationError):
+            char.signed_worst(values)
