@@ -55,13 +55,17 @@ CTLE_ERROR_BAND     = (10e6, 20e9)
 # Rational fit of the chain from the pad node to the slicer input. The
 # model's ts rests on the 0.2 % foot, which a pulse error of 0.2 % of the
 # peak before the main lobe moves by several picoseconds, so the foot of the
-# fitted chain is checked against the measured one. The foot limit is 1 ps
-# because the best channel fit within CHANNEL_LIMIT_DB leaves 0.75 ps at tt.
+# fitted chain is checked against the measured one.
 CHAIN_PAIRS         = 3
 CHAIN_REAL          = 4
 CHAIN_LIMIT         = 0.005       # worst pulse error on the main lobe, of the peak
-CHAIN_FOOT_LIMIT    = 1.0e-12     # 0.2 % crossing from the 50 % crossing, fit less measured
-JUDGED_CODES        = (0, 29, 31)
+CHAIN_FOOT_LIMIT    = 0.5e-12     # 0.2 % crossing from the 50 % crossing, fit less measured
+
+# The channel is fitted with weights of |H|^-0.5, between the relative
+# weighting of the CTLE and an absolute one. Relative weights left the slow
+# and fast feet 1.8 ps off at every delay, absolute ones missed by 2.6 dB at
+# 40 GHz, and |H|^-0.5 gave 0.4 ps and 0.9 dB at tt, slow and fast.
+CHANNEL_WEIGHT_POWER = -0.5
 
 # The CTLE fit is weighted by the channel's gain, held at 0.2 or more. With
 # the bare gain (0.07 at 20 GHz) the flattest codes at fast fit a zero near
@@ -186,7 +190,7 @@ def residues_of(poles, coefficients):
     return result
 
 
-def vector_fit(frequencies, response, pairs, reals=0, iterations=VF_ITERATIONS):
+def vector_fit(frequencies, response, pairs, reals=0, iterations=VF_ITERATIONS, weight=None):
     """Poles, residues and direct term of a rational fit with relative weighting.
 
     Complex pairs are listed once with a positive imaginary part. Unstable
@@ -199,7 +203,7 @@ def vector_fit(frequencies, response, pairs, reals=0, iterations=VF_ITERATIONS):
     if not (np.isfinite(frequencies).all() and np.isfinite(response).all()) or (np.abs(response) == 0).any():
         raise ValueError("response holds NaN, infinite or zero values")
     s = 2j * np.pi * frequencies
-    weight = 1 / np.abs(response)
+    weight = 1 / np.abs(response) if weight is None else np.asarray(weight, dtype=float)
     top = 2 * np.pi * frequencies.max()
     low = 2 * np.pi * max(frequencies[frequencies > 0].min(), top / 1e4)
     imaginary = np.geomspace(low, top, pairs) if pairs else np.array([])
@@ -308,7 +312,8 @@ def fit_channel(linear, logarithmic, score=None):
     for back in DELAY_STEPS:
         delay = max(start - back, 0.0)
         flat = fit_response * np.exp(2j * np.pi * fit_frequencies * delay)
-        poles, residues, direct = vector_fit(fit_frequencies, flat, CHANNEL_PAIRS, CHANNEL_REAL)
+        poles, residues, direct = vector_fit(fit_frequencies, flat, CHANNEL_PAIRS, CHANNEL_REAL,
+                                             weight=np.abs(flat) ** CHANNEL_WEIGHT_POWER)
         if any(pole.real >= 0 for pole in poles):
             continue
         pulse = rational_pulse(times, poles, residues, direct, delay, UI, sources.RAMP, centre)
@@ -550,18 +555,23 @@ def main_lobe(time_axis, reference):
     return (time_axis >= half - UI) & (time_axis <= peak + UI)
 
 
-def chain_comparison(linear, channel_fit, ctle_frequencies, ctle_response, chain_fit):
+def measured_pulse(linear, ctle_frequencies, ctle_response):
+    """Pulse of the channel's and one code's AC runs over one period, by FFT."""
+    frequencies, response = linear
+    return fft_pulse(frequencies, response * on_grid(ctle_frequencies, ctle_response, frequencies), 0.2e-9)
+
+
+def chain_comparison(linear, channel_fit, ctle_frequencies, ctle_response, chain_fit, measured=None):
     """Pulse of channel and chain fits against the FFT of both AC runs.
 
     Returns the worst error on the main lobe as a part of the peak, and the
     fit's 0.2 % crossing and peak, each from its own 50 % crossing, less the
-    measured pulse's.
+    measured pulse's. measured, the result of measured_pulse, saves its FFT.
     """
-    frequencies, response = linear
-    measured = response * on_grid(ctle_frequencies, ctle_response, frequencies)
+    frequencies = linear[0]
     fitted = (rational(frequencies, channel_fit.poles, channel_fit.residues, channel_fit.direct)
               * np.exp(-2j * np.pi * frequencies * channel_fit.delay) * chain_fit.response(frequencies))
-    times, reference = fft_pulse(frequencies, measured, 0.2e-9)
+    times, reference = measured or measured_pulse(linear, ctle_frequencies, ctle_response)
     _, candidate = fft_pulse(frequencies, fitted, 0.2e-9)
     window = (times >= channel_fit.delay) & (times < channel_fit.delay + 0.8e-9)
     times, reference, candidate = times[window], reference[window], candidate[window]
@@ -746,13 +756,15 @@ def fit_blocks(folder):
     linear = (linear[0], linear[1][0])
     frequencies, responses, product_error = read_ctle_runs(folder)
     chains = {code: fit_chain(frequencies, response) for code, response in responses.items()}
+    pulses = {code: measured_pulse(linear, frequencies, response) for code, response in responses.items()}
 
-    # The channel's delay is chosen on the feet of the whole chain at three
-    # codes, since a fit within 0.03 % of the peak on the main lobe can
-    # still move the 0.2 % foot by 0.7 ps.
+    # The channel's delay is chosen on the feet of the whole chain, since a
+    # fit within 0.03 % of the peak on the main lobe can still move the
+    # 0.2 % foot by 0.7 ps. Fits past either error limit are passed over.
     def score(fit):
-        marks = [chain_comparison(linear, fit, frequencies, responses[code], chains[code]) for code in JUDGED_CODES]
-        if max(error for error, _, _ in marks) > CHAIN_LIMIT:
+        marks = [chain_comparison(linear, fit, frequencies, responses[code], chains[code], pulses[code])
+                 for code in range(32)]
+        if fit.error_db > CHANNEL_LIMIT_DB or max(error for error, _, _ in marks) > CHAIN_LIMIT:
             return np.inf
         return max(abs(foot) for _, foot, _ in marks)
 
@@ -766,7 +778,7 @@ def fit_blocks(folder):
     wide_error = max(ctle_error_db(frequencies, responses[code], fit) for code, fit in ctle_fits.items())
 
     # chain fits against the measured pulse
-    comparisons = [chain_comparison(linear, channel_fit, frequencies, responses[code], chains[code])
+    comparisons = [chain_comparison(linear, channel_fit, frequencies, responses[code], chains[code], pulses[code])
                    for code in range(32)]
     lobe_error = max(error for error, _, _ in comparisons)
     foot_error = signed_worst(foot for _, foot, _ in comparisons)
