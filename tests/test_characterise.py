@@ -39,6 +39,15 @@ def test_vector_fit_recovers_known_poles():
     assert direct == pytest.approx(DIRECT, rel=1e-6)
 
 
+def test_vector_fit_with_its_own_weights_recovers_known_poles():
+    frequencies = np.linspace(0, 40e9, 801)
+    response = known(frequencies)
+    poles, residues, direct = char.vector_fit(frequencies, response, pairs=2, reals=1,
+                                              weight=np.abs(response) ** char.CHANNEL_WEIGHT_POWER)
+    assert sorted(abs(pole) for pole in poles) == pytest.approx(sorted(TWO_PI * abs(pole) for pole in POLES), rel=1e-6)
+    assert direct == pytest.approx(DIRECT, rel=1e-6)
+
+
 def test_vector_fit_refuses_garbled_response():
     frequencies = np.linspace(0, 40e9, 801)
     response = known(frequencies)
