@@ -269,8 +269,8 @@ def clock_lines(corner):
         delay = (offset - ramp / 2) % PERIOD
         width = PERIOD / 2 - ramp
         for side, (first, second) in (("p", (low, high)), ("n", (high, low))):
-            lines.append(f"vck{tag}{side} ck{tag}{side} 0 pulse({first:.6g} {second:.6g} {delay:.6g} {ramp:.6g} "
-                         f"{ramp:.6g} {width:.6g} {PERIOD:.6g})")
+            lines.append(f"vck{tag}{side} ck{tag}{side} 0 pulse({first:.6g} {second:.6g} {delay!r} {ramp!r} "
+                         f"{ramp!r} {width!r} {PERIOD!r})")
             lines += search.follower_lines(f"c{tag}{side}", f"ck{tag}{side}")
     return lines
 
