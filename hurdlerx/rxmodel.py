@@ -63,7 +63,7 @@ def build(folder, top_files=(BENCH,), top="model_bench"):
             sources.append(path)
     objects = folder / "obj"
     binary = objects / f"V{top}"
-    command = [verilator(), *VERILATOR_FLAGS, "--build-jobs", str(min(4, os.cpu_count() or 1)),
+    command = [verilator(), *VERILATOR_FLAGS, "--build-jobs", str(min(2, os.cpu_count() or 1)),
                "--top-module", top, "-Mdir", str(objects), *map(str, sources)]
 
     digest = hashlib.sha256(" ".join(command).encode())
