@@ -167,6 +167,26 @@ def report(figures):
         print(f"{name} = {float(value):.6g}", flush=True)
 
 
+# Rows on the codeword run are judged at these corners alone, so the run is
+# left out elsewhere.
+CODEWORD_CORNERS = ("slow",)
+
+
+class Step:
+    """CPU of one step of the bench, its own and that of every child it has waited for."""
+
+    def __init__(self):
+        self.start = self.now()
+
+    @staticmethod
+    def now():
+        usage = os.times()
+        return time.process_time() + usage.children_user + usage.children_system
+
+    def seconds(self):
+        return self.now() - self.start
+
+
 def main(arguments):
     if arguments not in ([], ["lane"]):
         raise SystemExit("usage: python3 -m hurdlerx.model [lane]")
@@ -177,38 +197,62 @@ def main(arguments):
     try:
         env = characterise.environment()
         folder = Path(env["SIGNOFF_DIR"])
+
+        # characterisation
         say("characterisation")
+        step = Step()
         try:
             params = characterise.characterise(env, folder / "char")
         finally:
             figures.update(characterise.characterise.figures)
+            # the block figure stops before the slicer runs, so it is kept under its own name
+            if "char_cpu_s" in figures:
+                figures["char_blocks_cpu_s"] = figures.pop("char_cpu_s")
+            figures["char_cpu_s"] = step.seconds()
 
-        # lane codes come from slicers with the lane's own offsets
+        # training, lane codes from slicers with the lane's own offsets
         offsets = "lane" if lane_bench else "mismatch"
         say(f"training with {offsets} offsets")
-        trained, codes = train(params, folder / "training", offsets)
+        step = Step()
+        try:
+            # built here first, so that its cost is seen apart from the run
+            module("training").build(folder / "training" / "harness")
+            figures["training_build_cpu_s"] = step.seconds()
+            trained, codes = train(params, folder / "training", offsets)
+        finally:
+            figures["training_cpu_s"] = step.seconds()
         figures.update(trained)
 
+        # budget and eyes
         say(f"budget and eyes at HF {codes['hf']}, LF {codes['lf']}")
+        step = Step()
+        module("rxmodel").build(folder / "model")
+        figures["model_build_cpu_s"] = step.seconds()
         model, model_pulse = model_figures(params, codes, folder / "model", offsets)
+        figures["model_cpu_s"] = step.seconds()
         figures.update(model)
 
         if lane_bench:
             say("transistor lane at the trained codes")
+            step = Step()
             lane = lane_figures(env, params, codes, folder / "lane", model_pulse)
+            figures["lane_cpu_s"] = step.seconds()
             for name in [name for name in model if name in lane]:
                 figures[f"model_{name}"] = figures.pop(name)
             figures.update(lane)
-        else:
+        elif env["SIGNOFF_CORNER"] in CODEWORD_CORNERS:
             say(f"codeword run of {SYMBOLS} symbols")
+            step = Step()
             figures.update(codeword_figures(params, codes, folder / "model", offsets))
+            figures["codeword_cpu_s"] = step.seconds()
+        else:
+            say(f"no codeword run at {env['SIGNOFF_CORNER']}, its rows are judged at {', '.join(CODEWORD_CORNERS)}")
     except (characterise.CharacterisationError, BenchError, RuntimeError, ValueError, OSError) as error:
         say(f"failed: {error}")
         status = 1
     figures["cpu_s"] = cpu_seconds(started)
     report(figures)
     return status
-
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
