@@ -470,7 +470,7 @@ def count_threshold(levels, high):
 
 def run_all(jobs, workers=2):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: search.simulate_klu_first(*job), jobs))
+        return list(pool.map(lambda job: search.simulate(*job), jobs))
 
 
 def characterise_slicers(env, folder, seed=1, workers=2):
