@@ -36,7 +36,11 @@ CTLE_OHMS = 102.0
 # ------------------------------------------------------------------------------
 # Clocked runs
 # ------------------------------------------------------------------------------
-SETTLE_CYCLES = 8
+# The scan's 20 mV steps leave no thermal history to wait for, so three cycles
+# that start the clocks and latches are enough. The at-speed thresholds do
+# follow the data history: with 12 settle cycles in place of 24 (and so a
+# shifted pattern) they moved by up to 11 mV at tt, so that run keeps both.
+SETTLE_CYCLES = 3
 SPEED_SETTLE_CYCLES = 24
 SCAN_OFFSETS = np.arange(-24e-12, 24.5e-12, 3e-12)
 SCAN_SWING = 0.02
