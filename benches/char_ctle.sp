@@ -95,8 +95,9 @@ wrdata char_ctle_noise.txt noise_total
 * AC of each stage, HF codes at LF code 1, then LF codes at HF code 7
 * ------------------------------------------------------------------------------
 * Each code costs a full operating point, so the stages are swept apart and
-* the model takes the product. The nominal code and the LF sweep give the
-* product's error against the whole chain.
+* the model takes the product. The LF sweep gives the product's error against
+* the whole chain. The nominal code (HF 7, LF 1) belongs to both sweeps and is
+* run once, its file written under both names.
 alterparam lb1 = 0
 alterparam lb0 = 1
 foreach h2 0 1
@@ -114,6 +115,9 @@ foreach h2 0 1
       let second_re = real(second)
       let second_im = imag(second)
       wrdata char_ctle_hf_$h2$h1$h0 first_re first_im second_re second_im
+      if $h2 eq 1 and $h1 eq 1 and $h0 eq 1
+        wrdata char_ctle_lf_01 first_re first_im second_re second_im
+      end
     end
   end
 end
@@ -123,17 +127,19 @@ alterparam hb1 = 1
 alterparam hb0 = 1
 foreach l1 0 1
   foreach l0 0 1
-    alterparam lb1 = $l1
-    alterparam lb0 = $l0
-    reset
-    ac dec 40 1e6 8e10
-    let first = v(hfp,hfn)/v(inp,inn)
-    let second = v(o0p,o0n)/v(hfp,hfn)
-    let first_re = real(first)
-    let first_im = imag(first)
-    let second_re = real(second)
-    let second_im = imag(second)
-    wrdata char_ctle_lf_$l1$l0 first_re first_im second_re second_im
+    if $l1 eq 1 or $l0 eq 0
+      alterparam lb1 = $l1
+      alterparam lb0 = $l0
+      reset
+      ac dec 40 1e6 8e10
+      let first = v(hfp,hfn)/v(inp,inn)
+      let second = v(o0p,o0n)/v(hfp,hfn)
+      let first_re = real(first)
+      let first_im = imag(first)
+      let second_re = real(second)
+      let second_im = imag(second)
+      wrdata char_ctle_lf_$l1$l0 first_re first_im second_re second_im
+    end
   end
 end
 .endc
