@@ -28,9 +28,12 @@ LONG_KEYS        = ("symbols", "symbol_errors", "bit_errors", "codewords",
                     "rs_symbol_errors", "worst_codeword_symbol_errors")
 
 # Loops are not unrolled, because the word loops of the model hold long tap
-# sums and unrolled copies of them take minutes to compile.
+# sums and unrolled copies of them take minutes to compile. The C++ is
+# compiled at -O1, and its run-once code and the Verilator runtime at -O0,
+# which saves about a fifth of each build for a few seconds of run time.
 VERILATOR_FLAGS = ["--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                   "--unroll-count", "4", "-O3"]
+                   "--unroll-count", "4", "-O3",
+                   "-MAKEFLAGS", "OPT_FAST=-O1", "-MAKEFLAGS", "OPT_SLOW=-O0", "-MAKEFLAGS", "OPT_GLOBAL=-O0"]
 
 
 class ModelError(RuntimeError):
