@@ -2,6 +2,7 @@
 # test_characterise.py    channel and CTLE fits, parameter file
 # ==============================================================================
 
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -260,3 +261,41 @@ def test_chain_pulse_of_exact_fits_has_no_error():
     assert char.chain_pulse_error((linear, known(linear, 0.45e-9)), channel_fit, logarithmic, ctle, fit) < 2e-3
     halved = char.CtleFit(**dict(CTLE, gain=CTLE["gain"] / 2), error_db=0.0)
     assert char.chain_pulse_error((linear, known(linear, 0.45e-9)), channel_fit, logarithmic, ctle, halved) > 0.4
+
+
+# ------------------------------------------------------------------------------
+# CTLE deck control
+# ------------------------------------------------------------------------------
+
+# Stand-in for the CTLE deck's circuit: the HF stage gains 1 + HF code and the
+# LF stage 10 + LF code, flat, so every file must hold its own code's gains.
+STAND_IN = """* stand-in for the CTLE characterisation deck
+.param hb2=1 hb1=1 hb0=1 lb1=0 lb0=1
+vtxp  srcp 0    dc 0 ac 0.5
+vtxn  srcn 0    dc 0 ac 0.5 180
+rtxp  srcp inp  50
+rtxn  srcn inn  50
+rinp  inp  0    50
+rinn  inn  0    50
+ehf   hfp  0    inp inn {1 + 4*hb2 + 2*hb1 + hb0}
+vhfn  hfn  0    0
+elf   o0p  0    hfp hfn {10 + 2*lb1 + lb0}
+vo0n  o0n  0    0
+"""
+
+
+def test_ctle_deck_writes_every_code_once(tmp_path):
+    text = char.CTLE_DECK.read_text()
+    control = text[text.index(".control"):text.index(".endc") + len(".endc")]
+    assert control.count("ac dec 40 1e6 8e10") == 2
+    (tmp_path / "stand_in.sp").write_text(STAND_IN + control + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", "stand_in.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert len(list(tmp_path.glob("char_ctle_hf_*"))) == 8 and len(list(tmp_path.glob("char_ctle_lf_*"))) == 4
+
+    frequencies, responses, product_error = char.read_ctle_runs(tmp_path)
+    assert sorted(responses) == list(range(32))
+    for code, response in responses.items():
+        assert np.allclose(response, (1 + code // 4) * (10 + code % 4), rtol=1e-9), code
+    assert product_error == pytest.approx(0, abs=1e-9)
+    assert (tmp_path / "char_ctle_lf_01").read_text() == (tmp_path / "char_ctle_hf_111").read_text()

@@ -138,6 +138,32 @@ def test_count_threshold_out_of_span_fails():
         char.count_threshold(levels, np.ones(10, dtype=bool))
 
 
+def pulse_corners(line):
+    """Times within one period at which a PULSE source starts or ends an edge, as ngspice reads them."""
+    fields = line[line.index("pulse(") + 6:line.rindex(")")].split()
+    delay, rise, fall, width, period = (float(field) for field in fields[2:7])
+    return {(delay + offset) % period for offset in (0.0, rise, rise + width, rise + width + fall)}
+
+
+def test_clock_edges_of_both_phases_share_their_breakpoints():
+    corner = type("Corner", (), {"vcc": 2.5, "vdd": 1.2})()
+    sources = [line for line in char.clock_lines(corner) if line.startswith("vck")]
+    assert len(sources) == 12
+    corners = sorted(set().union(*(pulse_corners(line) for line in sources)))
+
+    # Edges 3e-16 s apart, as with six printed digits, cost the transient
+    # about 17 steps each. Rounding in the last bit is merged by ngspice.
+    groups = [[corners[0]]]
+    for value in corners[1:]:
+        if value - groups[-1][-1] < 1e-21:
+            groups[-1].append(value)
+        else:
+            groups.append([value])
+    ramp = 20e-12 / 0.6
+    assert [group[0] for group in groups] == pytest.approx(
+        [ramp / 2, PERIOD / 2 - ramp / 2, PERIOD / 2 + ramp / 2, PERIOD - ramp / 2], abs=1e-18)
+
+
 def synthetic_scan(instant, phase=0):
     """Clock, pin steps and slicer output of an ideal sampler that samples instant after each clock crossing."""
     levels, plan = char.scan_levels([1.0, 1.0], [0.0, 0.0])

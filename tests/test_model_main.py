@@ -1,0 +1,92 @@
+# ==============================================================================
+# test_model_main.py    model bench steps, codeword corners and CPU figures
+# ==============================================================================
+
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from hurdlerx import characterise, model
+
+ROOT = Path(__file__).resolve().parent.parent
+CODEWORD_FIGURES = ("model.worst_codeword_symbol_errors", "model.symbols")
+
+
+def test_codeword_corners_are_those_of_its_rows():
+    limits = tomllib.loads((ROOT / "signoff" / "hurdlerx.limits.toml").read_text())
+    rows = [row for row in limits["spec"] if row["figure"] in CODEWORD_FIGURES]
+    assert len(rows) == 2
+    for row in rows:
+        assert tuple(row["corners"]) == model.CODEWORD_CORNERS
+
+
+def bench(monkeypatch, tmp_path, corner, fail=None):
+    """main with every step replaced by a stand-in; returns the exit status and the printed figures."""
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "netlist.spice"), ("SIGNOFF_CORNER", corner)):
+        monkeypatch.setenv(name, value)
+    steps = []
+
+    def characterised(env, folder):
+        steps.append("characterise")
+        if fail == "characterise":
+            raise characterise.CharacterisationError("stand-in failure")
+        return tmp_path / "model.params"
+
+    characterised.figures = {"char_cpu_s": 0.5, "noise_ctle_mv": 1.0}
+    monkeypatch.setattr(characterise, "characterise", characterised)
+    monkeypatch.setattr(model, "module", lambda name: SimpleNamespace(build=lambda folder: steps.append(f"build {name}")))
+    monkeypatch.setattr(model, "train", lambda params, folder, offsets: (
+        steps.append("train") or {"locked": 1, "training_us": 140.0}, {"hf": 6, "lf": 3, "thr": [0] * 6, "ped": True}))
+    monkeypatch.setattr(model, "model_figures", lambda params, codes, folder, offsets: (
+        steps.append("model") or {"com_db": 8.0, "raw_ber": 1e-20}, None))
+    monkeypatch.setattr(model, "codeword_figures", lambda params, codes, folder, offsets: (
+        steps.append("codeword") or {"symbols": model.SYMBOLS, "worst_codeword_symbol_errors": 0}))
+    return steps
+
+
+def printed(capsys):
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def test_codeword_run_only_at_slow(monkeypatch, tmp_path, capsys):
+    steps = bench(monkeypatch, tmp_path, "tt")
+    assert model.main([]) == 0
+    figures = printed(capsys)
+    assert "codeword" not in steps and "symbols" not in figures and "codeword_cpu_s" not in figures
+    assert figures["locked"] == 1 and figures["training_us"] == 140 and figures["com_db"] == 8
+
+    steps = bench(monkeypatch, tmp_path, "slow")
+    assert model.main([]) == 0
+    figures = printed(capsys)
+    assert steps[-1] == "codeword" and figures["symbols"] == model.SYMBOLS and "codeword_cpu_s" in figures
+
+
+def test_every_step_prints_its_cpu(monkeypatch, tmp_path, capsys):
+    steps = bench(monkeypatch, tmp_path, "fast")
+    assert model.main([]) == 0
+    assert steps == ["characterise", "build training", "train", "build rxmodel", "model"]
+    figures = printed(capsys)
+    for name in ("char_cpu_s", "training_build_cpu_s", "training_cpu_s", "model_build_cpu_s", "model_cpu_s", "cpu_s"):
+        assert 0 <= figures[name] < 60, name
+    assert figures["char_blocks_cpu_s"] == 0.5
+    assert figures["training_build_cpu_s"] <= figures["training_cpu_s"] <= figures["cpu_s"]
+
+
+def test_failed_characterisation_still_prints_its_cpu(monkeypatch, tmp_path, capsys):
+    steps = bench(monkeypatch, tmp_path, "slow", fail="characterise")
+    assert model.main([]) == 1
+    figures = printed(capsys)
+    assert steps == ["characterise"]
+    assert "char_cpu_s" in figures and "cpu_s" in figures and "locked" not in figures
+
+
+def test_unknown_argument_fails():
+    with pytest.raises(SystemExit):
+        model.main(["codeword"])
