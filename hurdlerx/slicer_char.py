@@ -135,9 +135,13 @@ def dac_currents(log):
 
 
 def code_control(corner):
-    """Operating points of the lane deck at codes -8, 0 and 8, for the threshold shift per DAC current."""
+    """Operating points of the lane deck at codes -8 and 8, for the threshold shift per DAC current.
+
+    Code 0 with the pedestals off is the zero sweep's point at probe 0, so
+    it costs no operating point of its own.
+    """
     lines = ["alter vped dc=0"]
-    for code in (-8, 0, 8):
+    for code in (-8, 8):
         lines += search.alter_codes([code] * 6)
         lines.append("op")
         for index in range(6):
@@ -147,15 +151,17 @@ def code_control(corner):
     return lines + search.alter_codes([0] * 6)
 
 
-def scaled_dac(currents, log, index, gain):
+def scaled_dac(currents, log, index, gain, centre):
     """Threshold shift of every code: the DAC's current difference times the shift per ampere at codes -8 and 8.
 
     The preamp is linear over the DAC's range, so the threshold moves by the
     change of its output over its gain, and the DAC current moves that output
-    in proportion. The two codes must agree within 2 %.
+    in proportion. centre is the preamp output at code 0. The two codes must
+    agree within 2 %.
     """
     tag = search.name(index)
-    values = search.figures(log, [f"preamp_{name}_{tag}" for name in ("m8", "0", "8")])
+    values = search.figures(log, [f"preamp_{name}_{tag}" for name in ("m8", "8")])
+    values[f"preamp_0_{tag}"] = float(centre)
     currents = np.asarray(currents, dtype=float)
     if currents.shape != CODES.shape:
         raise search.MeasureError(f"{CODES.size} DAC currents needed, got {currents.size}")
@@ -298,10 +304,14 @@ def probe_lines(corner, levels):
     return lines
 
 
-def clocked_lines(corner, levels, pedestal_on):
+def clocked_lines(corner, levels, pedestal_on, pedestal_off_at=None):
     base = search.front_lines(corner.vcc, pedestal=pedestal_on, clocks="clocked", vdd=corner.vdd)
     base = [line for line in base if not line.startswith(("vprobe", "eprobe", "rprobe"))]
     base = [line for line in base if not re.match(r"rck\d\d[pn] ", line)]
+    if pedestal_off_at is not None:
+        base = [line for line in base if not line.startswith("vped ")]
+        base.append(f"vped ped 0 pwl(0 {corner.vdd:.6g} {pedestal_off_at!r} {corner.vdd:.6g} "
+                    f"{pedestal_off_at + 20e-12!r} 0)")
     return base + clock_lines(corner) + probe_lines(corner, levels) + [".option klu"]
 
 
@@ -316,16 +326,23 @@ def hold(times, values, at, value, edge):
     values += [values[-1], value]
 
 
-def scan_levels(ratio, mute):
+def scan_levels(ratio, mute, first_cycle=0, before=None):
     """Per phase, a step of +-SCAN_SWING at the pins in every cycle, at one offset of SCAN_OFFSETS from the clock edge.
 
     Even cycles rise and odd cycles fall, each offset once in each direction.
+    The scan settles from first_cycle on, after the waveforms of before
+    where given.
     """
     levels = {}
     plan = [(offset, direction) for offset in SCAN_OFFSETS for direction in (1, -1)]
     for phase in (0, 1):
-        start = SETTLE_CYCLES * PERIOD + edge_time(phase)
-        times, values = [0.0], [(-SCAN_SWING - mute[phase]) / ratio[phase]]
+        low = (-SCAN_SWING - mute[phase]) / ratio[phase]
+        if before is None:
+            times, values = [0.0], [low]
+        else:
+            times, values = list(before[phase][0]), list(before[phase][1])
+            hold(times, values, first_cycle * PERIOD + edge_time(phase) - PERIOD / 2, low, 20e-12)
+        start = (first_cycle + SETTLE_CYCLES) * PERIOD + edge_time(phase)
         for number, (offset, direction) in enumerate(plan):
             edge = start + number * PERIOD
             hold(times, values, edge + offset, (direction * SCAN_SWING - mute[phase]) / ratio[phase], 10e-12)
@@ -410,10 +427,10 @@ def flip_point(offsets, high):
     return float((offsets[changes[0]] + offsets[changes[0] + 1]) / 2)
 
 
-def sampling_instant(data, index, plan):
+def sampling_instant(data, index, plan, first_cycle=0):
     """Effective sampling instant after the clock pins' crossing, from the rising and the falling steps."""
     phase, _ = search.SLICERS[index]
-    edges = clock_edges(data, index, len(plan))
+    edges = clock_edges(data, index, len(plan), first_cycle + SETTLE_CYCLES)
     pins = data[f"v(out{phase}p)"] - data[f"v(out{phase}n)"]
     seen = decisions(data, index, edges)
     rises = crossing_times(data["time"], pins, rising=True)
@@ -536,7 +553,8 @@ def characterise_slicers(env, folder, seed=1, workers=2):
     for index in range(6):
         _, level = search.SLICERS[index]
         slicer = slicers[index]
-        slicer["dac"], slicer["lsb"] = dac_table(scaled_dac(currents, lane_log, index, slicer["preamp_gain"]))
+        centre = float(np.interp(0.0, zero["v-sweep"], zero[f"pre{search.name(index)}"]))
+        slicer["dac"], slicer["lsb"] = dac_table(scaled_dac(currents, lane_log, index, slicer["preamp_gain"], centre))
         slicer["noise"] = noise[level]
         slicer["speed"] = speed_thresholds(speed_data, index, speed_plan) - slicer["dc_threshold"]
         slicer["clock_to_sample"], _ = sampling_instant(scan_data, index, scan_plan)

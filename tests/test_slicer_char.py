@@ -45,22 +45,28 @@ def test_scaled_dac_from_currents_and_preamp():
     gain = 0.8
     # 8 codes raise the threshold by 40 mV, so the preamp output falls by 32 mV
     log = "\n".join(f"preamp_{name}_{search.name(index)} = {value}"
-                    for index in range(6) for name, value in (("m8", 0.032), ("0", 0.0), ("8", -0.032)))
-    table = char.scaled_dac(currents, log, 2, gain)
+                    for index in range(6) for name, value in (("m8", 0.532), ("8", 0.468)))
+    table = char.scaled_dac(currents, log, 2, gain, 0.5)
     assert table[char.CODES == 31][0] == pytest.approx(155e-3)
     assert table[char.CODES == -32][0] == pytest.approx(-160e-3)
+
+    # a code-0 output off centre bends the two codes apart
+    with pytest.raises(search.MeasureError):
+        char.scaled_dac(currents, log, 2, gain, 0.51)
 
 
 def test_scaled_dac_with_a_swapped_sign_or_a_bend_fails():
     currents = 13e-6 * char.CODES
     swapped = "\n".join(f"preamp_{name}_{search.name(index)} = {value}"
-                        for index in range(6) for name, value in (("m8", -0.032), ("0", 0.0), ("8", 0.032)))
+                        for index in range(6) for name, value in (("m8", -0.032), ("8", 0.032)))
     with pytest.raises(search.MeasureError):
-        char.scaled_dac(currents, swapped, 0, 0.8)
+        char.scaled_dac(currents, swapped, 0, 0.8, 0.0)
     bent = "\n".join(f"preamp_{name}_{search.name(index)} = {value}"
-                     for index in range(6) for name, value in (("m8", 0.032), ("0", 0.0), ("8", -0.030)))
+                     for index in range(6) for name, value in (("m8", 0.032), ("8", -0.030)))
     with pytest.raises(search.MeasureError):
-        char.scaled_dac(currents, bent, 0, 0.8)
+        char.scaled_dac(currents, bent, 0, 0.8, 0.0)
+    with pytest.raises(search.MeasureError):
+        char.scaled_dac(currents, "preamp_m8_00 = 0.032", 0, 0.8, 0.0)
 
 
 def test_dac_currents_missing_code_fails():
