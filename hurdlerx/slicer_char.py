@@ -40,6 +40,8 @@ CTLE_OHMS = 102.0
 # that start the clocks and latches are enough. The at-speed thresholds do
 # follow the data history: with 12 settle cycles in place of 24 (and so a
 # shifted pattern) they moved by up to 11 mV at tt, so that run keeps both.
+# The scan keeps a deck of its own: run after the speed run in one deck, it
+# moved the outer slicers' instants by up to 1.6 ps at tt.
 SETTLE_CYCLES = 3
 SPEED_SETTLE_CYCLES = 24
 SCAN_OFFSETS = np.arange(-24e-12, 24.5e-12, 3e-12)
@@ -304,14 +306,10 @@ def probe_lines(corner, levels):
     return lines
 
 
-def clocked_lines(corner, levels, pedestal_on, pedestal_off_at=None):
+def clocked_lines(corner, levels, pedestal_on):
     base = search.front_lines(corner.vcc, pedestal=pedestal_on, clocks="clocked", vdd=corner.vdd)
     base = [line for line in base if not line.startswith(("vprobe", "eprobe", "rprobe"))]
     base = [line for line in base if not re.match(r"rck\d\d[pn] ", line)]
-    if pedestal_off_at is not None:
-        base = [line for line in base if not line.startswith("vped ")]
-        base.append(f"vped ped 0 pwl(0 {corner.vdd:.6g} {pedestal_off_at!r} {corner.vdd:.6g} "
-                    f"{pedestal_off_at + 20e-12!r} 0)")
     return base + clock_lines(corner) + probe_lines(corner, levels) + [".option klu"]
 
 
@@ -326,23 +324,16 @@ def hold(times, values, at, value, edge):
     values += [values[-1], value]
 
 
-def scan_levels(ratio, mute, first_cycle=0, before=None):
+def scan_levels(ratio, mute):
     """Per phase, a step of +-SCAN_SWING at the pins in every cycle, at one offset of SCAN_OFFSETS from the clock edge.
 
     Even cycles rise and odd cycles fall, each offset once in each direction.
-    The scan settles from first_cycle on, after the waveforms of before
-    where given.
     """
     levels = {}
     plan = [(offset, direction) for offset in SCAN_OFFSETS for direction in (1, -1)]
     for phase in (0, 1):
-        low = (-SCAN_SWING - mute[phase]) / ratio[phase]
-        if before is None:
-            times, values = [0.0], [low]
-        else:
-            times, values = list(before[phase][0]), list(before[phase][1])
-            hold(times, values, first_cycle * PERIOD + edge_time(phase) - PERIOD / 2, low, 20e-12)
-        start = (first_cycle + SETTLE_CYCLES) * PERIOD + edge_time(phase)
+        start = SETTLE_CYCLES * PERIOD + edge_time(phase)
+        times, values = [0.0], [(-SCAN_SWING - mute[phase]) / ratio[phase]]
         for number, (offset, direction) in enumerate(plan):
             edge = start + number * PERIOD
             hold(times, values, edge + offset, (direction * SCAN_SWING - mute[phase]) / ratio[phase], 10e-12)
@@ -427,10 +418,10 @@ def flip_point(offsets, high):
     return float((offsets[changes[0]] + offsets[changes[0] + 1]) / 2)
 
 
-def sampling_instant(data, index, plan, first_cycle=0):
+def sampling_instant(data, index, plan):
     """Effective sampling instant after the clock pins' crossing, from the rising and the falling steps."""
     phase, _ = search.SLICERS[index]
-    edges = clock_edges(data, index, len(plan), first_cycle + SETTLE_CYCLES)
+    edges = clock_edges(data, index, len(plan))
     pins = data[f"v(out{phase}p)"] - data[f"v(out{phase}n)"]
     seen = decisions(data, index, edges)
     rises = crossing_times(data["time"], pins, rising=True)
