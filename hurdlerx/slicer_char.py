@@ -25,9 +25,11 @@ CODES = np.arange(search.CODE_MIN, search.CODE_MAX + 1)
 # The lane deck's probe reaches the pins at about 0.0134 of its value (see
 # slicer_search.PROBE_SWEEP), and the DAC deck's probe feeds the pins
 # directly. WIDE covers about +-97 mV at the pins and PEDESTAL about
-# +-141 mV, past the outer slicers' pedestals, both in 0.6 mV steps.
-WIDE = search.PROBE_SWEEP
-PEDESTAL = (-10.5, 10.5, 0.045)
+# +-141 mV, past the outer slicers' pedestals, both in 2.4 mV steps. The
+# crossings are interpolated on a transparent latch, and against 0.6 mV
+# steps the thresholds and pedestals moved by at most 0.002 mV at tt.
+WIDE = (search.PROBE_SWEEP[0], search.PROBE_SWEEP[1], 4 * search.PROBE_SWEEP[2])
+PEDESTAL = (-10.5, 10.5, 0.18)
 
 GAIN_WINDOW = 3e-3
 NOISE_BAND = (1e6, 2e11)
@@ -36,13 +38,12 @@ CTLE_OHMS = 102.0
 # ------------------------------------------------------------------------------
 # Clocked runs
 # ------------------------------------------------------------------------------
-# The scan's 20 mV steps leave no thermal history to wait for, so three cycles
-# that start the clocks and latches are enough. The at-speed thresholds do
-# follow the data history: with 12 settle cycles in place of 24 (and so a
-# shifted pattern) they moved by up to 11 mV at tt, so that run keeps both.
-# The scan keeps a deck of its own: run after the speed run in one deck, it
-# moved the outer slicers' instants by up to 1.6 ps at tt.
-SETTLE_CYCLES = 3
+# Both runs follow their own history, so neither is shortened. With 3 settle
+# cycles in place of 8 the scan moved two phase-1 flips by a whole 3 ps step
+# at slow_cold (0.51 ps on the mean). With 12 in place of 24 (and so a shifted
+# pattern) the at-speed thresholds moved by up to 11 mV at tt. Run after the
+# speed run in one deck, the scan moved the outer slicers by up to 1.6 ps.
+SETTLE_CYCLES = 8
 SPEED_SETTLE_CYCLES = 24
 SCAN_OFFSETS = np.arange(-24e-12, 24.5e-12, 3e-12)
 SCAN_SWING = 0.02
