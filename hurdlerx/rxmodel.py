@@ -29,9 +29,12 @@ LONG_KEYS        = ("symbols", "symbol_errors", "bit_errors", "codewords",
                     "rs_symbol_errors", "worst_codeword_symbol_errors")
 
 # Loops are not unrolled, because the word loops of the model hold long tap
-# sums and unrolled copies of them take minutes to compile.
+# sums and unrolled copies of them take minutes to compile. The C++ is
+# compiled at -O1, and its run-once code and the Verilator runtime at -O0,
+# which saves about a fifth of each build for a few seconds of run time.
 VERILATOR_FLAGS = ["--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                   "--unroll-count", "4", "-O3"]
+                   "--unroll-count", "4", "-O3",
+                   "-MAKEFLAGS", "OPT_FAST=-O1", "-MAKEFLAGS", "OPT_SLOW=-O0", "-MAKEFLAGS", "OPT_GLOBAL=-O0"]
 
 
 class ModelError(RuntimeError):
@@ -64,7 +67,7 @@ def build(folder, top_files=(BENCH,), top="model_bench"):
             sources.append(path)
     objects = folder / "obj"
     binary = objects / f"V{top}"
-    command = [verilator(), *VERILATOR_FLAGS, "--build-jobs", str(min(4, os.cpu_count() or 1)),
+    command = [verilator(), *VERILATOR_FLAGS, "--build-jobs", str(min(2, os.cpu_count() or 1)),
                "--top-module", top, "-Mdir", str(objects), *map(str, sources)]
 
     digest = hashlib.sha256(" ".join(command).encode())

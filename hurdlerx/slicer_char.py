@@ -25,9 +25,11 @@ CODES = np.arange(search.CODE_MIN, search.CODE_MAX + 1)
 # The lane deck's probe reaches the pins at about 0.0134 of its value (see
 # slicer_search.PROBE_SWEEP), and the DAC deck's probe feeds the pins
 # directly. WIDE covers about +-97 mV at the pins and PEDESTAL about
-# +-141 mV, past the outer slicers' pedestals, both in 0.6 mV steps.
-WIDE = search.PROBE_SWEEP
-PEDESTAL = (-10.5, 10.5, 0.045)
+# +-141 mV, past the outer slicers' pedestals, both in 2.4 mV steps. The
+# crossings are interpolated on a transparent latch, and against 0.6 mV
+# steps the thresholds and pedestals moved by at most 0.002 mV at tt.
+WIDE = (search.PROBE_SWEEP[0], search.PROBE_SWEEP[1], 4 * search.PROBE_SWEEP[2])
+PEDESTAL = (-10.5, 10.5, 0.18)
 
 GAIN_WINDOW = 3e-3
 NOISE_BAND = (1e6, 2e11)
@@ -36,6 +38,11 @@ CTLE_OHMS = 102.0
 # ------------------------------------------------------------------------------
 # Clocked runs
 # ------------------------------------------------------------------------------
+# Both runs follow their own history, so neither is shortened. With 3 settle
+# cycles in place of 8 the scan moved two phase-1 flips by a whole 3 ps step
+# at slow_cold (0.51 ps on the mean). With 12 in place of 24 (and so a shifted
+# pattern) the at-speed thresholds moved by up to 11 mV at tt. Run after the
+# speed run in one deck, the scan moved the outer slicers by up to 1.6 ps.
 SETTLE_CYCLES = 8
 SPEED_SETTLE_CYCLES = 24
 SCAN_OFFSETS = np.arange(-24e-12, 24.5e-12, 3e-12)
@@ -131,9 +138,13 @@ def dac_currents(log):
 
 
 def code_control(corner):
-    """Operating points of the lane deck at codes -8, 0 and 8, for the threshold shift per DAC current."""
+    """Operating points of the lane deck at codes -8 and 8, for the threshold shift per DAC current.
+
+    Code 0 with the pedestals off is the zero sweep's point at probe 0, so
+    it costs no operating point of its own.
+    """
     lines = ["alter vped dc=0"]
-    for code in (-8, 0, 8):
+    for code in (-8, 8):
         lines += search.alter_codes([code] * 6)
         lines.append("op")
         for index in range(6):
@@ -143,15 +154,17 @@ def code_control(corner):
     return lines + search.alter_codes([0] * 6)
 
 
-def scaled_dac(currents, log, index, gain):
+def scaled_dac(currents, log, index, gain, centre):
     """Threshold shift of every code: the DAC's current difference times the shift per ampere at codes -8 and 8.
 
     The preamp is linear over the DAC's range, so the threshold moves by the
     change of its output over its gain, and the DAC current moves that output
-    in proportion. The two codes must agree within 2 %.
+    in proportion. centre is the preamp output at code 0. The two codes must
+    agree within 2 %.
     """
     tag = search.name(index)
-    values = search.figures(log, [f"preamp_{name}_{tag}" for name in ("m8", "0", "8")])
+    values = search.figures(log, [f"preamp_{name}_{tag}" for name in ("m8", "8")])
+    values[f"preamp_0_{tag}"] = float(centre)
     currents = np.asarray(currents, dtype=float)
     if currents.shape != CODES.shape:
         raise search.MeasureError(f"{CODES.size} DAC currents needed, got {currents.size}")
@@ -269,8 +282,8 @@ def clock_lines(corner):
         delay = (offset - ramp / 2) % PERIOD
         width = PERIOD / 2 - ramp
         for side, (first, second) in (("p", (low, high)), ("n", (high, low))):
-            lines.append(f"vck{tag}{side} ck{tag}{side} 0 pulse({first:.6g} {second:.6g} {delay:.6g} {ramp:.6g} "
-                         f"{ramp:.6g} {width:.6g} {PERIOD:.6g})")
+            lines.append(f"vck{tag}{side} ck{tag}{side} 0 pulse({first:.6g} {second:.6g} {delay!r} {ramp!r} "
+                         f"{ramp!r} {width!r} {PERIOD!r})")
             lines += search.follower_lines(f"c{tag}{side}", f"ck{tag}{side}")
     return lines
 
@@ -470,7 +483,7 @@ def count_threshold(levels, high):
 
 def run_all(jobs, workers=2):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: search.simulate_klu_first(*job), jobs))
+        return list(pool.map(lambda job: search.simulate(*job), jobs))
 
 
 def characterise_slicers(env, folder, seed=1, workers=2):
@@ -532,7 +545,8 @@ def characterise_slicers(env, folder, seed=1, workers=2):
     for index in range(6):
         _, level = search.SLICERS[index]
         slicer = slicers[index]
-        slicer["dac"], slicer["lsb"] = dac_table(scaled_dac(currents, lane_log, index, slicer["preamp_gain"]))
+        centre = float(np.interp(0.0, zero["v-sweep"], zero[f"pre{search.name(index)}"]))
+        slicer["dac"], slicer["lsb"] = dac_table(scaled_dac(currents, lane_log, index, slicer["preamp_gain"], centre))
         slicer["noise"] = noise[level]
         slicer["speed"] = speed_thresholds(speed_data, index, speed_plan) - slicer["dc_threshold"]
         slicer["clock_to_sample"], _ = sampling_instant(scan_data, index, scan_plan)

@@ -45,22 +45,28 @@ def test_scaled_dac_from_currents_and_preamp():
     gain = 0.8
     # 8 codes raise the threshold by 40 mV, so the preamp output falls by 32 mV
     log = "\n".join(f"preamp_{name}_{search.name(index)} = {value}"
-                    for index in range(6) for name, value in (("m8", 0.032), ("0", 0.0), ("8", -0.032)))
-    table = char.scaled_dac(currents, log, 2, gain)
+                    for index in range(6) for name, value in (("m8", 0.532), ("8", 0.468)))
+    table = char.scaled_dac(currents, log, 2, gain, 0.5)
     assert table[char.CODES == 31][0] == pytest.approx(155e-3)
     assert table[char.CODES == -32][0] == pytest.approx(-160e-3)
+
+    # a code-0 output off centre bends the two codes apart
+    with pytest.raises(search.MeasureError):
+        char.scaled_dac(currents, log, 2, gain, 0.51)
 
 
 def test_scaled_dac_with_a_swapped_sign_or_a_bend_fails():
     currents = 13e-6 * char.CODES
     swapped = "\n".join(f"preamp_{name}_{search.name(index)} = {value}"
-                        for index in range(6) for name, value in (("m8", -0.032), ("0", 0.0), ("8", 0.032)))
+                        for index in range(6) for name, value in (("m8", -0.032), ("8", 0.032)))
     with pytest.raises(search.MeasureError):
-        char.scaled_dac(currents, swapped, 0, 0.8)
+        char.scaled_dac(currents, swapped, 0, 0.8, 0.0)
     bent = "\n".join(f"preamp_{name}_{search.name(index)} = {value}"
-                     for index in range(6) for name, value in (("m8", 0.032), ("0", 0.0), ("8", -0.030)))
+                     for index in range(6) for name, value in (("m8", 0.032), ("8", -0.030)))
     with pytest.raises(search.MeasureError):
-        char.scaled_dac(currents, bent, 0, 0.8)
+        char.scaled_dac(currents, bent, 0, 0.8, 0.0)
+    with pytest.raises(search.MeasureError):
+        char.scaled_dac(currents, "preamp_m8_00 = 0.032", 0, 0.8, 0.0)
 
 
 def test_dac_currents_missing_code_fails():
@@ -136,6 +142,32 @@ def test_count_threshold_out_of_span_fails():
     levels = np.arange(10) * 1e-3
     with pytest.raises(search.MeasureError):
         char.count_threshold(levels, np.ones(10, dtype=bool))
+
+
+def pulse_corners(line):
+    """Times within one period at which a PULSE source starts or ends an edge, as ngspice reads them."""
+    fields = line[line.index("pulse(") + 6:line.rindex(")")].split()
+    delay, rise, fall, width, period = (float(field) for field in fields[2:7])
+    return {(delay + offset) % period for offset in (0.0, rise, rise + width, rise + width + fall)}
+
+
+def test_clock_edges_of_both_phases_share_their_breakpoints():
+    corner = type("Corner", (), {"vcc": 2.5, "vdd": 1.2})()
+    sources = [line for line in char.clock_lines(corner) if line.startswith("vck")]
+    assert len(sources) == 12
+    corners = sorted(set().union(*(pulse_corners(line) for line in sources)))
+
+    # Edges 3e-16 s apart, as with six printed digits, cost the transient
+    # about 17 steps each. Rounding in the last bit is merged by ngspice.
+    groups = [[corners[0]]]
+    for value in corners[1:]:
+        if value - groups[-1][-1] < 1e-21:
+            groups[-1].append(value)
+        else:
+            groups.append([value])
+    ramp = 20e-12 / 0.6
+    assert [group[0] for group in groups] == pytest.approx(
+        [ramp / 2, PERIOD / 2 - ramp / 2, PERIOD / 2 + ramp / 2, PERIOD - ramp / 2], abs=1e-18)
 
 
 def synthetic_scan(instant, phase=0):
