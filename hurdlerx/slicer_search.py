@@ -16,9 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SLICERS = [(phase, level) for phase in (0, 1) for level in range(3)]
 CODE_MIN = -32
 CODE_MAX = 31
-PROBE_OHMS = 10000.0
+PROBE_OHMS = 6500.0
 # Probe sweep over the muted CTLE's outputs, in volts at the probe source. The
-# probe reaches the slicer pins at about 0.0134 of its value (the 68 ohm CTLE
+# probe reaches the slicer pins at about 0.0134 of its value (the 44 ohm CTLE
 # loads against PROBE_OHMS a side), so this covers about +-97 mV at the pins
 # in steps of 0.6 mV.
 PROBE_SWEEP = (-7.2, 7.2, 0.045)
@@ -229,7 +229,7 @@ def static_clock_lines():
 def front_lines(vcc, pedestal=False, mute=True, clocks="static", vdd=1.2):
     """The lane's CTLE and six slicers, each slicer on its own code bus, with bench supplies and a probe.
 
-    The probe drives both phase groups' outputs through 10 kohm a side from a
+    The probe drives both phase groups' outputs through PROBE_OHMS a side from a
     differential source at the outputs' common mode. At zero it draws almost
     no current, so the slicers see the muted CTLE alone.
     With clocks static every master latch is held transparent, so its outputs
