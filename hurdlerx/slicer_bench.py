@@ -28,8 +28,8 @@ def control(vdd):
     lines += search.alter_codes([0] * 6)
     lines += [f"dc vprobe {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}", f"wrdata untrimmed.txt {' '.join(search.SWEEP_VECTORS)}"]
 
-    # trim search at the muted input
-    lines += search.search_lines()
+    # trim search at the muted input, its first trial from the sweep
+    lines += search.search_lines(zero_point=search.sweep_index(SWEEP))
     return lines
 
 
@@ -88,19 +88,19 @@ def report(result):
 
 def main():
     env = search.environment(TOOL)
-    supplies = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("vdd", "vcc")}
-    if not all(supplies.values()):
-        raise SystemExit(f"{TOOL}: SIGNOFF_VDD or SIGNOFF_VCC not set; run through signoff")
+    corner = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("vdd", "vcc", "temp")}
+    if not all(corner.values()):
+        raise SystemExit(f"{TOOL}: SIGNOFF_VDD, SIGNOFF_VCC or SIGNOFF_TEMP not set; run through signoff")
     folder = Path(env["SIGNOFF_DIR"])
     start = time.process_time()
-    body = search.front_lines(float(supplies["vcc"]), vdd=float(supplies["vdd"]))
+    body = search.front_lines(float(corner["vcc"]), vdd=float(corner["vdd"]), temp=float(corner["temp"]))
 
-    # KLU runs these operating points 2.5 times faster than the default solver
-    # and agreed with it to 1 nV. An HBT operating point can still fail under
-    # KLU, and that sample then runs again with the default solver (about
-    # 4.5 CPU minutes with the starting guesses).
-    text = search.deck("* slicer offsets and trim search", env, body + [".option klu"], control(float(supplies["vdd"])))
-    log = search.simulate_klu_first(folder, "slicer_trim", text, TOOL)
+    # Plain Newton never converges on this deck, even from the exact solution,
+    # because of the off pedestal sources (npn13G2 held at zero Vbe), so every
+    # operating point goes straight to gmin stepping.
+    text = search.deck("* slicer offsets and trim search", env, body + [".option klu noopiter"],
+                       control(float(corner["vdd"])))
+    log = search.simulate(folder, "slicer_trim", text, TOOL)
     try:
         result = evaluate(folder, log)
     except (search.MeasureError, ValueError, FileNotFoundError) as error:

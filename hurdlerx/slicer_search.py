@@ -25,6 +25,12 @@ PROBE_SWEEP = (-7.2, 7.2, 0.045)
 
 # Operating-point guesses for the bench decks
 CASCODE_BASE = 0.71
+VBE = 0.85                  # unit npn13G2 at 0.5 mA, 27 C
+VBE_DRIFT = -1.7e-3         # per kelvin
+VBE_DENSE = 0.03            # extra at 1 mA a unit
+TAIL_EMITTER = 0.112        # every tail emitter, vbt less its own Vbe
+SWING = 0.25
+PEDESTAL_HEAT = 3.0         # kelvin, a pedestal source or its cascode at 0.25 mA
 DECODER_START = (
     # node   below vcc (V), with every thermometer input high
     ("f2p",   0.83),
@@ -171,16 +177,6 @@ def simulate(folder, deck_name, text, tool):
     return log
 
 
-def simulate_klu_first(folder, deck_name, text, tool):
-    """One run, with KLU where the deck asks for it, and again with the default solver if KLU fails."""
-    try:
-        return simulate(folder, deck_name, text, tool)
-    except SystemExit:
-        if ".option klu" not in text:
-            raise
-        return simulate(folder, f"{deck_name}_sparse", text.replace(".option klu\n", ""), tool)
-
-
 def figures(log, names):
     """Values printed as 'name = number'; a missing or unreadable one fails."""
     found = {}
@@ -226,7 +222,7 @@ def static_clock_lines():
             *follower_lines("clockhigh", "clockhighl1"), *follower_lines("clocklow", "clocklowl1")]
 
 
-def front_lines(vcc, pedestal=False, mute=True, clocks="static", vdd=1.2):
+def front_lines(vcc, pedestal=False, mute=True, clocks="static", vdd=1.2, temp=27.0):
     """The lane's CTLE and six slicers, each slicer on its own code bus, with bench supplies and a probe.
 
     The probe drives both phase groups' outputs through 10 kohm a side from a
@@ -281,41 +277,116 @@ def front_lines(vcc, pedestal=False, mute=True, clocks="static", vdd=1.2):
         lines += [f"xw{bit}{phase}{side} {bit}{phase}{side} vss cparasitic c=30f"
                   for bit in ("msb", "lsb") for side in "pn"]
 
-    # every latch starts in one state, or the operating point stalls at the metastable point
-    for index in range(6):
-        tag = name(index)
-        lines.append(f".nodeset v(xs{tag}.mp)={vcc:.4g} v(xs{tag}.mn)={vcc - 0.25:.4g} "
-                     f"v(t{tag}p)={vcc:.4g} v(t{tag}n)={vcc - 0.25:.4g}")
+    lines += nodeset_lines(start_levels(vcc, vdd, temp, pedestal, mute, clocks))
+    lines.append(".option rshunt=1e10")
+    return lines
 
-    # decoders in the state that the latches above give them
+
+# ------------------------------------------------------------------------------
+# Start levels
+# ------------------------------------------------------------------------------
+
+def nodeset_lines(levels, per_line=8):
+    items = [f"v({node})={value:.4g}" for node, value in levels]
+    return [" ".join([".nodeset", *items[start:start + per_line]]) for start in range(0, len(items), per_line)]
+
+
+def start_levels(vcc, vdd, temp=27.0, pedestal=False, mute=True, clocks="static"):
+    """Every named node of the bench front end at its known level, as (node, volts) pairs.
+
+    The levels follow from vcc, vdd, the CML swing and one Vbe at the
+    corner's temperature, so they hold at every corner and for modest
+    resizing. Each latch and decoder is placed in one state (every
+    thermometer output high).
+    """
+    vbe = VBE + VBE_DRIFT * (temp - 27.0)
+    vbt = vbe + TAIL_EMITTER
+    high, low = vcc, vcc - SWING
+    levels = []
+
+    # bias line
+    levels += [("vbt", vbt), ("iref", 2 * vbe + 0.07), ("xbias.cref", vbt), ("xbias.eref", TAIL_EMITTER),
+               ("xbias.chelp", vcc - 0.275)]
+
+    # CTLE, high-frequency stage
+    emitter = vcc - 0.6 - vbe - VBE_DENSE
+    levels += [("corep", vcc - 0.6), ("coren", vcc - 0.6), ("hfp", vcc - 0.24), ("hfn", vcc - 0.24),
+               ("xhf.ep", emitter), ("xhf.en", emitter), ("xhf.etp", TAIL_EMITTER - 0.03),
+               ("xhf.etn", TAIL_EMITTER - 0.03)]
+    levels += [(f"xhf.s{bit}{side}", 0.0) for bit in range(3) for side in "pn"]
+
+    # CTLE, low-frequency stage and its mute twins
+    twin_base = vcc - 0.04 if mute else vcc - 0.63
+    emitter = twin_base - vbe - 0.1 if mute else vcc - 0.24 - vbe - VBE_DENSE
+    levels += [(f"out{phase}{side}", vcc - 0.2) for phase in (0, 1) for side in "pn"]
     for phase in (0, 1):
-        lines.append(" ".join([".nodeset", *(f"v(xdec{phase}.{node})={vcc - drop:.4g}" for node, drop in DECODER_START)]))
+        levels += [(f"xlf.{node}{phase}{side}", emitter) for node in ("e", "m", "n") for side in "pn"]
+        levels += [(f"xlf.et{phase}{side}", TAIL_EMITTER) for side in "pn"]
+        levels += [(f"xlf.s{phase}{bit}{side}", 0.0) for bit in range(2) for side in "pn"]
+    levels += [("xlf.tw", twin_base), ("xlf.ctw", twin_base if mute else twin_base - 0.5),
+               ("xlf.etw", 0.49 if mute else TAIL_EMITTER), ("xlf.stw", 0.49 if mute else 0.1),
+               ("xlf.muteb", 0.0 if mute else vdd)]
 
-    # The muted CTLE leaves its twin sink's emitter on an open switch, and the
-    # operating point does not converge without a guess for that branch.
-    lines.append(" ".join([".nodeset", *(f"v(out{phase}{side})={vcc - 0.2:.4g}" for phase in (0, 1) for side in "pn"),
-                           f"v(hfp)={vcc - 0.24:.4g}", f"v(hfn)={vcc - 0.24:.4g}", f"v(xlf.tw)={vcc:.4g}",
-                           f"v(xlf.ctw)={vcc:.4g}", "v(xlf.etw)=0.3", "v(xlf.stw)=0.3",
-                           *(f"v(xlf.e{phase}{side})={vcc - 0.85:.4g}" for phase in (0, 1) for side in "pn")]))
+    # static clock followers at L2
+    clock_high = vcc - vbe
+    clock_low = vcc - SWING - vbe
+    if clocks == "static":
+        levels += [("clockhigh", clock_high), ("clocklow", clock_low), ("eclockhigh", TAIL_EMITTER),
+                   ("eclocklow", TAIL_EMITTER)]
 
-    # The kit's HBTs begin Newton fully on. Where that current can only flow
-    # into MOS devices still off at the start, or as junction leakage, the
-    # node jumps by volts and the self-heating node goes to NaN, so these
-    # nodes of the bias, DACs and pedestal sources get guesses.
-    lines.append(".nodeset v(vbt)=0.958 v(iref)=1.773 v(xbias.eref)=0.112")
+    # slicers, master high and slave high
     cascode = CASCODE_BASE * vcc
     for index in range(6):
         _, level = SLICERS[index]
         tag = name(index)
         up_on = pedestal and level == 2
         down_on = pedestal and level == 0
-        lines.append(f".nodeset v(xs{tag}.xdac.dref)={vdd - 0.6:.4g} v(xs{tag}.xdac.nref)=0.45 v(xs{tag}.xdac.eref)=0.15 "
-                     f"v(xs{tag}.xdac.vcas)={cascode:.4g} v(xs{tag}.xdac.sump)={cascode - 0.82:.4g} "
-                     f"v(xs{tag}.xdac.sumn)={cascode - 0.82:.4g}")
-        lines.append(f".nodeset v(xs{tag}.pcas)={cascode:.4g} v(xs{tag}.cup)={cascode - (0.85 if up_on else 0.47):.4g} "
-                     f"v(xs{tag}.cdn)={cascode - (0.85 if down_on else 0.47):.4g}")
-    lines.append(".option rshunt=1e10")
-    return lines
+        preamp = vcc - 0.28
+        levels += [(f"xs{tag}.prep", preamp), (f"xs{tag}.pren", preamp),
+                   (f"xs{tag}.pe1", vcc - 0.2 - vbe), (f"xs{tag}.pe2", vcc - 0.2 - vbe),
+                   (f"xs{tag}.ptail", vcc - 0.35 - vbe), (f"xs{tag}.pte", TAIL_EMITTER),
+                   (f"xs{tag}.mp", high), (f"xs{tag}.mn", low), (f"xs{tag}.mdat", preamp - vbe - VBE_DENSE),
+                   (f"xs{tag}.mte", TAIL_EMITTER), (f"t{tag}p", high), (f"t{tag}n", low),
+                   (f"xs{tag}.shold", high - vbe - 2 * VBE_DENSE), (f"xs{tag}.ste", TAIL_EMITTER)]
+        if clocks == "static":
+            levels += [(f"c{tag}p", clock_low), (f"c{tag}n", clock_high),
+                       (f"xs{tag}.mhold", vcc - 0.74), (f"xs{tag}.mtail", clock_high - vbe - VBE_DENSE),
+                       (f"xs{tag}.sdat", vcc - 0.75), (f"xs{tag}.stail", clock_high - vbe - 2 * VBE_DENSE / 3)]
+
+        # Pedestal sources, switched at their bases. Their self-heating nodes
+        # get guesses too, because an off source that starts Newton fully on
+        # sends its thermal node to NaN on the first iteration.
+        for side, on in (("up", up_on), ("dn", down_on)):
+            levels += [(f"xs{tag}.xqped{side}.t", PEDESTAL_HEAT if on else 0.0),
+                       (f"xs{tag}.xqcas{side}.t", PEDESTAL_HEAT if on else 0.0)]
+        levels += [(f"xs{tag}.pcas", cascode),
+                   (f"xs{tag}.cup", cascode - (0.85 if up_on else 0.47)),
+                   (f"xs{tag}.cdn", cascode - (0.85 if down_on else 0.47)),
+                   (f"xs{tag}.bup", vbt if up_on else 0.0), (f"xs{tag}.bdn", vbt if down_on else 0.0),
+                   (f"xs{tag}.eup", TAIL_EMITTER + 0.02 if up_on else 0.0),
+                   (f"xs{tag}.edn", TAIL_EMITTER + 0.02 if down_on else 0.0),
+                   (f"xs{tag}.upbar", 0.0 if up_on else vdd), (f"xs{tag}.dnbar", 0.0 if down_on else vdd)]
+
+        # DAC reference, cascodes and sinks; the code inverters are left free since the codes change
+        levels += [(f"xs{tag}.xdac.dref", vdd - 0.6), (f"xs{tag}.xdac.nref", 0.45),
+                   (f"xs{tag}.xdac.eref", 0.15), (f"xs{tag}.xdac.vcas", cascode),
+                   (f"xs{tag}.xdac.sump", cascode - 0.82), (f"xs{tag}.xdac.sumn", cascode - 0.82)]
+        levels += [(f"xs{tag}.xdac.tail{bit}", 0.6) for bit in (*range(6), "x")]
+
+    # decoders, from every thermometer output high
+    for phase in (0, 1):
+        levels += [(f"xdec{phase}.{node}", vcc - drop) for node, drop in DECODER_START]
+        levels += [(f"xdec{phase}.fep", TAIL_EMITTER + 0.02), (f"xdec{phase}.fen", TAIL_EMITTER + 0.02),
+                   (f"xdec{phase}.xte", TAIL_EMITTER), (f"xdec{phase}.yte", TAIL_EMITTER),
+                   (f"msb{phase}p", high), (f"msb{phase}n", low), (f"lsb{phase}p", low), (f"lsb{phase}n", high)]
+
+    names = [node for node, _ in levels]
+    if len(set(names)) != len(names):
+        raise ValueError("a node has two start levels")
+    outside = [node for node, value in levels if not -1.0 <= value <= vcc + 0.01 and not node.endswith(".t")]
+    if outside:
+        raise ValueError(f"start levels outside the supplies at vcc {vcc}, vdd {vdd}: {', '.join(outside[:4])}")
+    return levels
 
 
 def alter_codes(codes):
@@ -347,23 +418,39 @@ def search_variables():
     return lines
 
 
-def search_lines():
+def sweep_index(sweep, value=0.0):
+    """Index of the point of a (start, stop, step) sweep that lies exactly at value."""
+    start, stop, step = sweep
+    index = round((value - start) / step)
+    if not 0 <= index <= round((stop - start) / step) or abs(start + index * step - value) > 1e-9 * abs(step):
+        raise ValueError(f"the sweep {sweep} has no point at {value}")
+    return index
+
+
+def search_lines(zero_point=None):
     """Control lines of the trim search, all six slicers side by side at the muted input.
 
     Each step sets every slicer's trial code from its own offset-binary word,
     finds the operating point and keeps the trial where the output is high.
     Every trial and decision is printed, so that the rule can be replayed.
+    With zero_point, the first trial (code 0) is read from that point of the
+    probe sweep just run at code 0, where the probe is at zero, in place of
+    an operating point of its own.
     """
     lines = []
     for bit in range(5, -1, -1):
+        first = bit == 5 and zero_point is not None
         for index in range(6):
             tag = name(index)
             lines.append(f"let trial{tag} = word{tag} + {1 << bit}")
-            lines += word_lines(tag, f"trial{tag}")
-        lines.append("op")
+            if not first:
+                lines += word_lines(tag, f"trial{tag}")
+        if not first:
+            lines.append("op")
         for index in range(6):
             tag = name(index)
-            lines.append(f"let master = v(xs{tag}.mp) - v(xs{tag}.mn)")
+            at = f"[{zero_point}]" if first else ""
+            lines.append(f"let master = v(xs{tag}.mp){at} - v(xs{tag}.mn){at}")
             lines.append("let high = master gt 0")
             lines.append(f"let code = trial{tag} - 32")
             lines.append(f"echo \"search_{bit}_{tag}_master = $&master\"")

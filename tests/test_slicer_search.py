@@ -212,28 +212,90 @@ def test_pedestal_guesses_follow_the_pedestal_state():
     assert on["xs01.cup"] == off["xs01.cup"]
 
 
+def test_start_levels_follow_the_supplies_and_the_temperature():
+    room = dict(search.start_levels(2.5, 1.2))
+    hot = dict(search.start_levels(2.375, 1.14, temp=110))
+    assert room["vbt"] == pytest.approx(0.962)
+    assert room["clockhigh"] - room["clocklow"] == pytest.approx(0.25)
+    assert room["xs00.mtail"] == pytest.approx(2.5 - 2 * 0.85 - 0.03)
+    assert room["vbt"] - hot["vbt"] == pytest.approx(83 * 1.7e-3)
+    assert room["xs12.prep"] - hot["xs12.prep"] == pytest.approx(0.125)
+    assert room["xs00.xdac.dref"] - hot["xs00.xdac.dref"] == pytest.approx(0.06)
+
+
+def test_start_levels_cover_every_slicer_once():
+    levels = search.start_levels(2.5, 1.2)
+    names = [node for node, _ in levels]
+    assert len(names) == len(set(names))
+    for index in range(6):
+        tag = search.name(index)
+        for node in ("prep", "pren", "ptail", "mdat", "mtail", "shold", "stail", "xqpedup.t", "xqcasdn.t",
+                     "xdac.tail5", "xdac.tailx"):
+            assert f"xs{tag}.{node}" in names
+        assert f"c{tag}p" in names
+
+
+def test_clocked_decks_leave_the_clock_nodes_free():
+    names = {node for node, _ in search.start_levels(2.5, 1.2, clocks="clocked")}
+    assert "clockhigh" not in names
+    assert "c00p" not in names and "xs00.mtail" not in names
+    assert "xs00.prep" in names
+
+
+def test_mute_moves_the_twin_bases():
+    muted = dict(search.start_levels(2.5, 1.2))
+    running = dict(search.start_levels(2.5, 1.2, mute=False))
+    assert muted["xlf.tw"] == pytest.approx(2.46)
+    assert running["xlf.tw"] == pytest.approx(1.87)
+    assert muted["xlf.muteb"] == 0.0 and running["xlf.muteb"] == pytest.approx(1.2)
+    assert muted["xlf.e0p"] > running["xlf.e0p"]
+
+
+def test_pedestal_heat_guesses_follow_the_pedestal_state():
+    off = dict(search.start_levels(2.5, 1.2))
+    on = dict(search.start_levels(2.5, 1.2, pedestal=True))
+    assert off["xs02.xqpedup.t"] == 0.0 and on["xs02.xqpedup.t"] == pytest.approx(3.0)
+    assert on["xs00.xqpeddn.t"] == pytest.approx(3.0) and on["xs00.xqpedup.t"] == 0.0
+    assert on["xs02.bup"] == pytest.approx(on["vbt"]) and off["xs02.bup"] == 0.0
+
+
+def test_garbled_supply_fails():
+    with pytest.raises(ValueError):
+        search.start_levels(-2.5, 1.2)
+
+
+def test_nodeset_lines_carry_every_level():
+    levels = [(f"n{index}", 0.1 * index) for index in range(19)]
+    lines = search.nodeset_lines(levels, per_line=8)
+    assert len(lines) == 3
+    assert guesses(lines) == pytest.approx({node: value for node, value in levels})
+
+
 # ------------------------------------------------------------------------------
-# Solver fallback
+# Trim search deck
 # ------------------------------------------------------------------------------
 
-def test_klu_failure_runs_again_with_the_default_solver(monkeypatch):
-    calls = []
-
-    def fake(folder, deck_name, text, tool):
-        calls.append((deck_name, ".option klu" in text))
-        if ".option klu" in text:
-            raise SystemExit("no operating point")
-        return "log"
-
-    monkeypatch.setattr(search, "simulate", fake)
-    assert search.simulate_klu_first("folder", "trim", "* deck\n.option klu\n.end\n", "slicer") == "log"
-    assert calls == [("trim", True), ("trim_sparse", False)]
+def test_sweep_index_of_zero():
+    assert search.sweep_index(search.PROBE_SWEEP) == 160
+    assert search.sweep_index((-1.0, 1.0, 0.5)) == 2
+    with pytest.raises(ValueError):
+        search.sweep_index((-1.0, 1.0, 0.3))
+    with pytest.raises(ValueError):
+        search.sweep_index((0.5, 1.0, 0.1))
 
 
-def test_failure_without_klu_is_not_retried(monkeypatch):
-    def fake(folder, deck_name, text, tool):
-        raise SystemExit("no operating point")
+def test_first_trial_comes_from_the_sweep():
+    lines = search.search_lines(zero_point=160)
+    assert lines.count("op") == 5
+    first_op = lines.index("op")
+    read = max(number for number, line in enumerate(lines) if "[160]" in line)
+    assert "let master = v(xs12.mp)[160] - v(xs12.mn)[160]" in lines[:first_op]
+    assert not any(line.startswith("alter") for line in lines[:read])
+    assert "let master = v(xs00.mp) - v(xs00.mn)" in lines[first_op:]
+    assert search.search_lines().count("op") == 6
 
-    monkeypatch.setattr(search, "simulate", fake)
-    with pytest.raises(SystemExit):
-        search.simulate_klu_first("folder", "trim", "* deck\n.end\n", "slicer")
+
+def test_bench_deck_runs_once_on_klu():
+    control = slicer_bench.control(1.2)
+    assert sum(line.startswith("dc vprobe") for line in control) == 1
+    assert not hasattr(search, "simulate_klu_first")
