@@ -30,7 +30,6 @@ VBE_DRIFT = -1.7e-3         # per kelvin
 VBE_DENSE = 0.03            # extra at 1 mA a unit
 TAIL_EMITTER = 0.112        # every tail emitter, vbt less its own Vbe
 SWING = 0.25
-PEDESTAL_HEAT = 3.0         # kelvin, a pedestal source or its cascode at 0.25 mA
 DECODER_START = (
     # node   below vcc (V), with every thermometer input high
     ("f2p",   0.83),
@@ -353,12 +352,7 @@ def start_levels(vcc, vdd, temp=27.0, pedestal=False, mute=True, clocks="static"
                        (f"xs{tag}.mhold", vcc - 0.74), (f"xs{tag}.mtail", clock_high - vbe - VBE_DENSE),
                        (f"xs{tag}.sdat", vcc - 0.75), (f"xs{tag}.stail", clock_high - vbe - 2 * VBE_DENSE / 3)]
 
-        # Pedestal sources, switched at their bases. Their self-heating nodes
-        # get guesses too, because an off source that starts Newton fully on
-        # sends its thermal node to NaN on the first iteration.
-        for side, on in (("up", up_on), ("dn", down_on)):
-            levels += [(f"xs{tag}.xqped{side}.t", PEDESTAL_HEAT if on else 0.0),
-                       (f"xs{tag}.xqcas{side}.t", PEDESTAL_HEAT if on else 0.0)]
+        # pedestal sources, switched at their bases
         levels += [(f"xs{tag}.pcas", cascode),
                    (f"xs{tag}.cup", cascode - (0.85 if up_on else 0.47)),
                    (f"xs{tag}.cdn", cascode - (0.85 if down_on else 0.47)),
@@ -383,7 +377,7 @@ def start_levels(vcc, vdd, temp=27.0, pedestal=False, mute=True, clocks="static"
     names = [node for node, _ in levels]
     if len(set(names)) != len(names):
         raise ValueError("a node has two start levels")
-    outside = [node for node, value in levels if not -1.0 <= value <= vcc + 0.01 and not node.endswith(".t")]
+    outside = [node for node, value in levels if not -1.0 <= value <= vcc + 0.01]
     if outside:
         raise ValueError(f"start levels outside the supplies at vcc {vcc}, vdd {vdd}: {', '.join(outside[:4])}")
     return levels

@@ -229,7 +229,7 @@ def test_start_levels_cover_every_slicer_once():
     assert len(names) == len(set(names))
     for index in range(6):
         tag = search.name(index)
-        for node in ("prep", "pren", "ptail", "mdat", "mtail", "shold", "stail", "xqpedup.t", "xqcasdn.t",
+        for node in ("prep", "pren", "ptail", "mdat", "mtail", "shold", "stail", "eup", "bdn",
                      "xdac.tail5", "xdac.tailx"):
             assert f"xs{tag}.{node}" in names
         assert f"c{tag}p" in names
@@ -251,12 +251,13 @@ def test_mute_moves_the_twin_bases():
     assert muted["xlf.e0p"] > running["xlf.e0p"]
 
 
-def test_pedestal_heat_guesses_follow_the_pedestal_state():
+def test_pedestal_source_guesses_follow_the_pedestal_state():
     off = dict(search.start_levels(2.5, 1.2))
     on = dict(search.start_levels(2.5, 1.2, pedestal=True))
-    assert off["xs02.xqpedup.t"] == 0.0 and on["xs02.xqpedup.t"] == pytest.approx(3.0)
-    assert on["xs00.xqpeddn.t"] == pytest.approx(3.0) and on["xs00.xqpedup.t"] == 0.0
     assert on["xs02.bup"] == pytest.approx(on["vbt"]) and off["xs02.bup"] == 0.0
+    assert on["xs00.bdn"] == pytest.approx(on["vbt"]) and on["xs00.bup"] == 0.0
+    assert on["xs02.upbar"] == 0.0 and off["xs02.upbar"] == pytest.approx(1.2)
+    assert on["xs02.eup"] > 0.1 and off["xs02.eup"] == 0.0
 
 
 def test_garbled_supply_fails():
