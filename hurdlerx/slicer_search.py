@@ -291,42 +291,30 @@ def nodeset_lines(levels, per_line=8):
 
 
 def start_levels(vcc, vdd, temp=27.0, pedestal=False, mute=True, clocks="static"):
-    """Every named node of the bench front end at its known level, as (node, volts) pairs.
+    """Start levels of the bench front end, as (node, volts) pairs.
 
     The levels follow from vcc, vdd, the CML swing and one Vbe at the
     corner's temperature, so they hold at every corner and for modest
     resizing. Each latch and decoder is placed in one state (every
-    thermometer output high).
+    thermometer output high). The preamps, tails and pedestal switches are
+    left free, since guesses there made some trim trials fail to converge.
     """
     vbe = VBE + VBE_DRIFT * (temp - 27.0)
     vbt = vbe + TAIL_EMITTER
     high, low = vcc, vcc - SWING
-    levels = []
+    levels = [("vbt", vbt), ("iref", 2 * vbe + 0.07), ("xbias.eref", TAIL_EMITTER)]
 
-    # bias line
-    levels += [("vbt", vbt), ("iref", 2 * vbe + 0.07), ("xbias.cref", vbt), ("xbias.eref", TAIL_EMITTER),
-               ("xbias.chelp", vcc - 0.275)]
-
-    # CTLE, high-frequency stage
-    emitter = vcc - 0.6 - vbe - VBE_DENSE
-    levels += [("corep", vcc - 0.6), ("coren", vcc - 0.6), ("hfp", vcc - 0.24), ("hfn", vcc - 0.24),
-               ("xhf.ep", emitter), ("xhf.en", emitter), ("xhf.etp", TAIL_EMITTER - 0.03),
-               ("xhf.etn", TAIL_EMITTER - 0.03)]
-    levels += [(f"xhf.s{bit}{side}", 0.0) for bit in range(3) for side in "pn"]
-
-    # CTLE, low-frequency stage and its mute twins
+    # CTLE outputs and the mute twins
     twin_base = vcc - 0.04 if mute else vcc - 0.63
     emitter = twin_base - vbe - 0.1 if mute else vcc - 0.24 - vbe - VBE_DENSE
     levels += [(f"out{phase}{side}", vcc - 0.2) for phase in (0, 1) for side in "pn"]
-    for phase in (0, 1):
-        levels += [(f"xlf.{node}{phase}{side}", emitter) for node in ("e", "m", "n") for side in "pn"]
-        levels += [(f"xlf.et{phase}{side}", TAIL_EMITTER) for side in "pn"]
-        levels += [(f"xlf.s{phase}{bit}{side}", 0.0) for bit in range(2) for side in "pn"]
+    levels += [("hfp", vcc - 0.24), ("hfn", vcc - 0.24)]
+    levels += [(f"xlf.e{phase}{side}", emitter) for phase in (0, 1) for side in "pn"]
     levels += [("xlf.tw", twin_base), ("xlf.ctw", twin_base if mute else twin_base - 0.5),
-               ("xlf.etw", 0.49 if mute else TAIL_EMITTER), ("xlf.stw", 0.49 if mute else 0.1),
-               ("xlf.muteb", 0.0 if mute else vdd)]
+               ("xlf.etw", 0.49 if mute else TAIL_EMITTER), ("xlf.stw", 0.49 if mute else 0.1)]
 
-    # static clock followers at L2
+    # Static clock followers at L2 and the latch tails on them. Without these
+    # the clock lines ran to -1100 V in the first iterations.
     clock_high = vcc - vbe
     clock_low = vcc - SWING - vbe
     if clocks == "static":
@@ -340,39 +328,21 @@ def start_levels(vcc, vdd, temp=27.0, pedestal=False, mute=True, clocks="static"
         tag = name(index)
         up_on = pedestal and level == 2
         down_on = pedestal and level == 0
-        preamp = vcc - 0.28
-        levels += [(f"xs{tag}.prep", preamp), (f"xs{tag}.pren", preamp),
-                   (f"xs{tag}.pe1", vcc - 0.2 - vbe), (f"xs{tag}.pe2", vcc - 0.2 - vbe),
-                   (f"xs{tag}.ptail", vcc - 0.35 - vbe), (f"xs{tag}.pte", TAIL_EMITTER),
-                   (f"xs{tag}.mp", high), (f"xs{tag}.mn", low), (f"xs{tag}.mdat", preamp - vbe - VBE_DENSE),
-                   (f"xs{tag}.mte", TAIL_EMITTER), (f"t{tag}p", high), (f"t{tag}n", low),
-                   (f"xs{tag}.shold", high - vbe - 2 * VBE_DENSE), (f"xs{tag}.ste", TAIL_EMITTER)]
+        levels += [(f"xs{tag}.mp", high), (f"xs{tag}.mn", low), (f"t{tag}p", high), (f"t{tag}n", low)]
         if clocks == "static":
             levels += [(f"c{tag}p", clock_low), (f"c{tag}n", clock_high),
                        (f"xs{tag}.mhold", vcc - 0.74), (f"xs{tag}.mtail", clock_high - vbe - VBE_DENSE),
                        (f"xs{tag}.sdat", vcc - 0.75), (f"xs{tag}.stail", clock_high - vbe - 2 * VBE_DENSE / 3)]
-
-        # pedestal sources, switched at their bases
         levels += [(f"xs{tag}.pcas", cascode),
                    (f"xs{tag}.cup", cascode - (0.85 if up_on else 0.47)),
-                   (f"xs{tag}.cdn", cascode - (0.85 if down_on else 0.47)),
-                   (f"xs{tag}.bup", vbt if up_on else 0.0), (f"xs{tag}.bdn", vbt if down_on else 0.0),
-                   (f"xs{tag}.eup", TAIL_EMITTER + 0.02 if up_on else 0.0),
-                   (f"xs{tag}.edn", TAIL_EMITTER + 0.02 if down_on else 0.0),
-                   (f"xs{tag}.upbar", 0.0 if up_on else vdd), (f"xs{tag}.dnbar", 0.0 if down_on else vdd)]
-
-        # DAC reference, cascodes and sinks; the code inverters are left free since the codes change
+                   (f"xs{tag}.cdn", cascode - (0.85 if down_on else 0.47))]
         levels += [(f"xs{tag}.xdac.dref", vdd - 0.6), (f"xs{tag}.xdac.nref", 0.45),
                    (f"xs{tag}.xdac.eref", 0.15), (f"xs{tag}.xdac.vcas", cascode),
                    (f"xs{tag}.xdac.sump", cascode - 0.82), (f"xs{tag}.xdac.sumn", cascode - 0.82)]
-        levels += [(f"xs{tag}.xdac.tail{bit}", 0.6) for bit in (*range(6), "x")]
 
     # decoders, from every thermometer output high
     for phase in (0, 1):
         levels += [(f"xdec{phase}.{node}", vcc - drop) for node, drop in DECODER_START]
-        levels += [(f"xdec{phase}.fep", TAIL_EMITTER + 0.02), (f"xdec{phase}.fen", TAIL_EMITTER + 0.02),
-                   (f"xdec{phase}.xte", TAIL_EMITTER), (f"xdec{phase}.yte", TAIL_EMITTER),
-                   (f"msb{phase}p", high), (f"msb{phase}n", low), (f"lsb{phase}p", low), (f"lsb{phase}n", high)]
 
     names = [node for node, _ in levels]
     if len(set(names)) != len(names):

@@ -219,7 +219,7 @@ def test_start_levels_follow_the_supplies_and_the_temperature():
     assert room["clockhigh"] - room["clocklow"] == pytest.approx(0.25)
     assert room["xs00.mtail"] == pytest.approx(2.5 - 2 * 0.85 - 0.03)
     assert room["vbt"] - hot["vbt"] == pytest.approx(83 * 1.7e-3)
-    assert room["xs12.prep"] - hot["xs12.prep"] == pytest.approx(0.125)
+    assert room["xs12.mn"] - hot["xs12.mn"] == pytest.approx(0.125)
     assert room["xs00.xdac.dref"] - hot["xs00.xdac.dref"] == pytest.approx(0.06)
 
 
@@ -229,8 +229,7 @@ def test_start_levels_cover_every_slicer_once():
     assert len(names) == len(set(names))
     for index in range(6):
         tag = search.name(index)
-        for node in ("prep", "pren", "ptail", "mdat", "mtail", "shold", "stail", "eup", "bdn",
-                     "xdac.tail5", "xdac.tailx"):
+        for node in ("mp", "mn", "mhold", "mtail", "sdat", "stail", "pcas", "cup", "cdn", "xdac.vcas"):
             assert f"xs{tag}.{node}" in names
         assert f"c{tag}p" in names
 
@@ -239,7 +238,7 @@ def test_clocked_decks_leave_the_clock_nodes_free():
     names = {node for node, _ in search.start_levels(2.5, 1.2, clocks="clocked")}
     assert "clockhigh" not in names
     assert "c00p" not in names and "xs00.mtail" not in names
-    assert "xs00.prep" in names
+    assert "xs00.mp" in names
 
 
 def test_mute_moves_the_twin_bases():
@@ -247,17 +246,12 @@ def test_mute_moves_the_twin_bases():
     running = dict(search.start_levels(2.5, 1.2, mute=False))
     assert muted["xlf.tw"] == pytest.approx(2.46)
     assert running["xlf.tw"] == pytest.approx(1.87)
-    assert muted["xlf.muteb"] == 0.0 and running["xlf.muteb"] == pytest.approx(1.2)
     assert muted["xlf.e0p"] > running["xlf.e0p"]
 
 
-def test_pedestal_source_guesses_follow_the_pedestal_state():
-    off = dict(search.start_levels(2.5, 1.2))
-    on = dict(search.start_levels(2.5, 1.2, pedestal=True))
-    assert on["xs02.bup"] == pytest.approx(on["vbt"]) and off["xs02.bup"] == 0.0
-    assert on["xs00.bdn"] == pytest.approx(on["vbt"]) and on["xs00.bup"] == 0.0
-    assert on["xs02.upbar"] == 0.0 and off["xs02.upbar"] == pytest.approx(1.2)
-    assert on["xs02.eup"] > 0.1 and off["xs02.eup"] == 0.0
+def test_pedestal_switches_are_left_free():
+    names = {node for node, _ in search.start_levels(2.5, 1.2, pedestal=True)}
+    assert not names & {"xs02.bup", "xs02.eup", "xs02.upbar", "xs00.prep", "xs00.ptail"}
 
 
 def test_garbled_supply_fails():
