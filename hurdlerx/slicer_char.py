@@ -53,7 +53,7 @@ DATA_LEVELS = (-0.175, -0.061, 0.061, 0.175)
 
 
 class Corner:
-    """Supplies of the corner, read from the header, which every deck includes."""
+    """Supplies and temperature of the corner, read from the header, which every deck includes."""
 
     def __init__(self, header):
         text = Path(header).read_text()
@@ -65,6 +65,10 @@ class Corner:
             values[key] = float(match[1])
         self.vdd = values["vdd"]
         self.vcc = values["vcc"]
+        match = re.search(r"(?im)^\.temp\s+([0-9.eE+-]+)", text)
+        if not match:
+            raise search.MeasureError(f"{header} sets no .temp")
+        self.temp = float(match[1])
 
 
 def mismatch_header(header, folder, seed):
@@ -93,7 +97,7 @@ def mismatch_header(header, folder, seed):
 # ------------------------------------------------------------------------------
 
 def dc_lines(corner):
-    return search.front_lines(corner.vcc, vdd=corner.vdd) + [".option klu"]
+    return search.front_lines(corner.vcc, vdd=corner.vdd, temp=corner.temp) + [".option klu"]
 
 
 ZERO_NAMES = search.SWEEP_NAMES + [f"pre{search.name(index)}" for index in range(6)]
@@ -308,7 +312,7 @@ def probe_lines(corner, levels):
 
 
 def clocked_lines(corner, levels, pedestal_on):
-    base = search.front_lines(corner.vcc, pedestal=pedestal_on, clocks="clocked", vdd=corner.vdd)
+    base = search.front_lines(corner.vcc, pedestal=pedestal_on, clocks="clocked", vdd=corner.vdd, temp=corner.temp)
     base = [line for line in base if not line.startswith(("vprobe", "eprobe", "rprobe"))]
     base = [line for line in base if not re.match(r"rck\d\d[pn] ", line)]
     return base + clock_lines(corner) + probe_lines(corner, levels) + [".option klu"]

@@ -228,7 +228,12 @@ def test_mismatch_header_swaps_every_section(tmp_path):
     assert "dio_tt_mismatch" not in text
     assert ".option seed=7" in text and ".option seed=1" not in text
     corner = char.Corner(source)
-    assert (corner.vdd, corner.vcc) == (1.2, 2.5)
+    assert (corner.vdd, corner.vcc, corner.temp) == (1.2, 2.5, 27.0)
+    source.write_text(HEADER.replace(".temp 27", ".temp -20"))
+    assert char.Corner(source).temp == -20.0
+    source.write_text(HEADER.replace(".temp 27\n", ""))
+    with pytest.raises(search.MeasureError):
+        char.Corner(source)
 
 
 def test_mismatch_header_of_a_wrong_kit_fails(tmp_path):
