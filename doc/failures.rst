@@ -454,3 +454,113 @@ balanced start together is shown at tt only and still needs the lane at
 every corner. clock_demux, whose
 margins are taken between clocks and data of the same tree, keeps the
 balanced start.
+
+1.43 CTLE bandwidth at slow, second attempt
+-------------------------------------------
+
+The second design for eye_width ran ctle_hf at 5 mA a side into 46 ohm
+loads with 256 ohm of degeneration and a bank and switches 1.33 times as
+large, gave ctle_lf input pairs of two units, and drew the termination legs
+at a quarter of the area (rppd w=10u l=1.67u, 50.4 ohm). In the small-signal
+estimate at slow (``make estimate``, channel and CTLE AC runs, pulse, ts and
+the PRBS7 eye by superposition) the tallest code at ts was HF 5, LF 3, with
+fp1 14.6 GHz and fp2 21.2 GHz in the COM-form fit, an eye of 64.6 mV and
+0.222 UI and an undershoot of 13.3 mV two UI after the cursor. The energy at
+tt was estimated at 9.49 pJ/bit from the old lane's power and the new CTLE's
+operating point. The ctle_lf output pole, about 31 GHz at slow (95 ohm with
+54 fF), cost 1.65 dB between 8 and 25 GHz and held the tallest code at HF 5.
+
+1.44 CTLE bandwidth at slow, third attempt
+------------------------------------------
+
+The third design runs ctle_lf at 4.55 mA a side into 44 ohm loads with its
+shelf network scaled to match and its series emitter resistors halved, and
+gives ctle_hf an eight-unit input pair, whose lower emitter resistance at
+slow raised the peaking below the poles more than its capacitance at the pad
+node cost. In the small-signal estimate at slow the tallest code at ts is
+HF 4, LF 0, with fp1 16.14 GHz and fp2 28.53 GHz, an eye of 70.3 mV and
+0.366 UI and an undershoot of 7.4 mV. The ctle bench gives 14.56 dB of
+peaking at the top code and 2.44 dB at the lowest at slow, ``make headroom``
+is clean, and the energy at tt is estimated at 9.98 pJ/bit. The pad node
+(about 248 fF at 25 ohm, pole near 24 GHz) and the ctle_hf output (about
+27 GHz) are now the limit. The outer level at the slicers fell to 102 to
+130 mV over the corners, below the plan's 149 to 201 mV, because the DC gain
+was traded for bandwidth. This design is kept, and the lane figures of the
+sign-off run decide the row.
+
+1.45 Model foot set by channel-fit ripple
+-----------------------------------------
+
+With a chain fit of 0.0003 dB the model's 0.2 % foot at slow still lay 0.7 to
+0.9 ps late against the small-signal pulse, and 1.78 ps at fast. The foot
+rests on precursor ripple of 0.1 to 0.5 % of the peak, and the channel's
+vector fit was chosen on the whole pulse with relative weights, so across its
+delay candidates the foot moved by tens of picoseconds while the pulse error
+stayed at 0.3 to 2 %. The channel fit is now weighted by the magnitude to the
+power -0.5, and its delay is chosen on the chain's foot at every code within
+the fit's dB and main-lobe limits. The foot error is 0.13 to 0.37 ps at slow,
+fast and slow_cold.
+
+1.46 Training between near-equal codes at slow
+----------------------------------------------
+
+With the rational model, training at slow kept HF 6, LF 3 (59.8 mV at ts,
+0.156 UI, COM 2.83 dB) where the COM-form model had kept HF 5, LF 0 (64.3 mV
+on the rational model, 0.22 UI, COM 4.57 dB). The two codes lie about one
+DAC step apart in height, and training scores the vertical opening that its
+threshold search finds, which does not see the width. This is open, and
+model_com at slow is a stretch row.
+
+1.47 Slicer clock edges 0.3 fs apart
+------------------------------------
+
+The aperture scan and the at-speed run of the slicer characterisation took
+114 and 200 CPU s at tt with a median step of 0.1 ps. The two phases' PULSE
+sources were written to six digits, so edges that should coincide lay about
+3e-16 s apart and ngspice restarted its step after each. The timings are now
+written at full precision, which halved the time points and moved the
+figures by at most 0.003 ps and 0.001 mV.
+
+1.48 At-speed thresholds follow the data history
+------------------------------------------------
+
+Shortening the settling data of the at-speed run from 24 to 12 cycles moved
+the outer thresholds by up to 11 mV at tt, more than the self-heating shift
+that the run measures. One seeded pattern gives one sample of that spread,
+so the run keeps its 24 cycles and the threshold search of training centres
+each threshold on its eye.
+
+1.49 Slicer operating points lost under KLU
+-------------------------------------------
+
+Mismatch samples 3, 16 and 20 found no operating point under KLU. The start
+guesses left the static clock lines and the latch tails free, and those ran
+to -1109 V in the first iterations before the self-heating nodes went to
+NaN. Start levels from vcc, vdd and a Vbe that follows the temperature now
+cover them, and the fallback to the default solver was removed.
+
+1.50 Muted offset is not the operating offset
+---------------------------------------------
+
+The untrimmed offsets of the mismatch run reach 59 mV. On the worst sample
+(seed 4, tt) the slicers' own thresholds lie between -7.8 and +15.6 mV, and
+the muted CTLE outputs at -22.0 mV (phase 0) and -43.6 mV (phase 1), where
+the running CTLE at zero input gives +2.5 and -9.2 mV. The PDK draws every
+npn13G2's area with a sigma of 10 % whatever its Nx, and scales its emitter
+and base resistance with it, so the one-unit mute twins, which carry the
+whole split-tail current when muted, split it 2.52 to 3.24 mA and heat by 31
+and 24 K. Twins of 3 and 6 units still gave -36.7 and -32.3 mV on phase 1,
+so no twin stands for the running path. With the HBT section alone on
+mismatch the offsets are of the same size, and the resistor and MOS sections
+add less than 2 mV. Trim against the muted CTLE therefore cancels an offset
+that the running path does not have. This is open. Over the samples the
+running CTLE offset reaches 25 mV, most of it from the ctle_hf output.
+
+1.51 Probe sweeps short of the pedestals again
+----------------------------------------------
+
+With the 44 ohm ctle_lf loads the slicer characterisation stopped with no
+crossing between -10.5 and 10.47, the same failure as 1.41. The probe
+resistance is now 6.5 kohm, so the probe reaches the pins at the same 0.0134
+of its value as before, and the slicer noise deck feeds the slicers through
+44 ohm.
