@@ -18,12 +18,11 @@ from pathlib import Path
 
 import numpy as np
 
-from hurdlerx import checker, eye, netlist, prbs, sources, waves
+from hurdlerx import checker, eye, netlist, prbs, pulse, sources, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 CLOCK = 8e9
-STEP = 1e-12
 RAMP = 0.5e-9
 
 # ------------------------------------------------------------------------------
@@ -31,11 +30,10 @@ RAMP = 0.5e-9
 # ------------------------------------------------------------------------------
 # The eye height moves with the largest lane step. Over the same 72 symbols at
 # tt it is 74.7 mV at 2 ps, 72.4 mV at 3 ps and 68.8 mV at 4 ps, and a 10 ps
-# step stops at the end of the supply ramp with timestep too small. The pulse
-# pair stays at 1 ps because a 2 ps pair moves ts 1 ps earlier, and the eye
-# height falls about 10 mV for each picosecond that ts moves early.
+# step stops at the end of the supply ramp with timestep too small.
 PULSE_STEP = 1e-12
-LANE_STEP = 3e-12
+LANE_STEP  = 3e-12
+CLOCK_STEP = 1e-12
 
 # ------------------------------------------------------------------------------
 # Stand-in codes
@@ -48,14 +46,27 @@ STAND_IN_CODES = {"hf": 7, "lf": 1, "thr": [0, 0, 0, 0, 0, 0], "ped": True}
 # ------------------------------------------------------------------------------
 # Run lengths
 # ------------------------------------------------------------------------------
-PULSE_START = 2.0e-9
-PULSE_STOP = 5.5e-9
-# The first branch word holds bits from the settling time, so the run goes
-# on to a third clk250 edge (16.7 ns at fast, 17.7 ns at slow_cold) and the
-# last two words are compared.
-LANE_SYMBOLS = 288
-SETTLE = 3.0e-9
+PULSE_START    = 2.0e-9
+PULSE_STOP     = 5.5e-9
+CLOCK_STOP     = 1.5e-9
+CLOCK_SETTLE   = 0.75e-9
+LANE_SYMBOLS   = 288
+SETTLE         = 3.0e-9
 FOOT_FRACTIONS = (0.002, 0.001, 0.005)
+
+# ------------------------------------------------------------------------------
+# Small-signal pulse
+# ------------------------------------------------------------------------------
+# 1601 points from 0 Hz to 80 GHz repeat the pulse every 20 ns, long after its
+# tail has gone, and the transform is read on a 0.25 ps grid.
+AC_POINTS   = 1601
+AC_STOP     = 80e9
+PULSE_GRID  = 0.25e-12
+CLOCK_HIGH  = 0.9          # static slicer clock levels below vcc, L2 as in clk_tree
+CLOCK_LOW   = 1.15
+CLOCK_NETS  = [f"c{index}" for index in range(6)]
+CLOCK_PARTS = ("xckin", "xtree")
+DATA_PARTS  = ("xpadp", "xpadn", "xwpadp", "xwpadn", "xterm", "xhf", "xwhfp", "xwhfn", "xlf")
 
 # ------------------------------------------------------------------------------
 # Blocks and their supplies
@@ -282,16 +293,21 @@ def powers(data, blocks, start, stop, volts):
 # ------------------------------------------------------------------------------
 
 def sampling_time(time_axis, response, fraction):
-    """ts of the rule h(ts - T) = 0, taken as one UI after the last point before the main lobe below fraction of the peak."""
-    grid = np.arange(time_axis[0], time_axis[-1], STEP)
-    pulse = np.interp(grid, time_axis, response)
-    peak = int(np.argmax(pulse))
-    if pulse[peak] <= 0:
-        raise SystemExit("lane: the pulse response has no positive peak")
-    below = np.nonzero(pulse[:peak] < fraction * pulse[peak])[0]
-    if below.size == 0:
-        raise SystemExit("lane: the pulse response has no foot before its peak")
-    return grid[below[-1]] + UI, grid[peak], pulse[peak]
+    """ts, peak time and peak of a pulse, ts one UI after the interpolated foot crossing at fraction of the peak."""
+    try:
+        ts = pulse.sampling_time(time_axis, response, fraction, UI)
+        peak = int(np.argmax(response))
+    except ValueError as error:
+        raise SystemExit(f"lane: {error}")
+    return ts, float(time_axis[peak]), float(response[peak])
+
+
+def clock_phase(sample_offset, clock_delay, clock_to_sample, period=2 * UI):
+    """Source phase that puts the sampling instant (slicer clock crossing plus clock_to_sample) at sample_offset."""
+    values = (sample_offset, clock_delay, clock_to_sample)
+    if not all(isinstance(value, (int, float, np.floating)) and math.isfinite(value) for value in values):
+        raise SystemExit(f"lane: the clock phase needs finite times, got {values}")
+    return float(np.mod(sample_offset - clock_to_sample - clock_delay, period))
 
 
 def periodic_phase(times, period):
@@ -365,7 +381,137 @@ def differential(data, node):
 
 
 # ------------------------------------------------------------------------------
-# Pulse pair
+# Small-signal pulse and clock run
+# ------------------------------------------------------------------------------
+
+def front_parts(leave_out, folder, name):
+    """lane_front.sp without the named instances, written into folder, for the pulse and clock decks."""
+    kept = [line for line in (ROOT / "assemblies" / "lane_front.sp").read_text().split("\n")
+            if not line.split(" ", 1)[0].lower() in leave_out]
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(kept))
+    return path
+
+
+def transient_pulse(frequencies, gain, start, width=UI, ramp=sources.RAMP, step=PULSE_GRID):
+    """Output for a unit trapezoid (half height from start to start + width, linear ramps of ramp) from AC data.
+
+    frequencies run from 0 Hz in equal steps, so the pulse repeats every
+    1 / step of frequency. Returns the time axis of one repeat and the output.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.size < 3 or gain.shape != frequencies.shape:
+        raise ValueError("need matching 1-D frequency and gain arrays of three points or more")
+    spacing = frequencies[1] - frequencies[0]
+    if frequencies[0] != 0 or spacing <= 0 or not np.allclose(np.diff(frequencies), spacing, rtol=1e-6, atol=0):
+        raise ValueError("frequencies must start at 0 Hz in equal steps")
+    if not np.isfinite(gain).all():
+        raise ValueError("gain holds NaN or infinite values")
+    points = 2 * int(math.ceil(1 / (2 * spacing * step)))
+    if points // 2 + 1 < frequencies.size:
+        raise ValueError(f"a {step:g} s grid does not reach the last frequency {frequencies[-1]:g} Hz")
+    spectrum = width * np.sinc(frequencies * width) * np.sinc(frequencies * ramp) * gain
+    spectrum = spectrum * np.exp(-2j * np.pi * frequencies * (start + width / 2))
+    padded = np.zeros(points // 2 + 1, dtype=complex)
+    padded[:frequencies.size] = spectrum
+    response = np.fft.irfft(padded, points) * points * spacing
+    return np.arange(points) / (points * spacing), response
+
+
+def ac_lines(codes, cm):
+    """Supplies, codes, static slicer clocks and the transmitter of the small-signal deck."""
+    lines = supply_lines(("bias", "term", "ctle_hf", "ctle_lf", "ctle", "slicer")) + code_lines(codes)
+    # every slicer of phase 0 tracks, so out0 sees its slicers as while sampling
+    for net in CLOCK_NETS:
+        lines += [f"v{net}p {net}p 0 {{vcc-{CLOCK_LOW}}}", f"v{net}n {net}n 0 {{vcc-{CLOCK_HIGH}}}"]
+    for side, phase in (("p", 0), ("n", 180)):
+        lines += [f"vtx{side} tx_src{side} 0 dc {cm:.6g} ac 0.5 {phase}",
+                  f"rtx{side} tx_src{side} tx{side} {sources.SOURCE_OHMS:g}",
+                  f"ctx{side} tx{side} 0 {sources.PAD_FARADS:g}"]
+    return lines + ["xchannel txp txn rxpadp rxpadn channel"]
+
+
+def small_signal_pulse(env, folder, cm, codes=None):
+    """Pulse response at out0 from an AC run of the lane's front end, and the DC levels of vcm and the CTLE outputs.
+
+    Returns the time axis, the response to one UI of one unit of LEVELS (so the
+    transmitter's 0.4 V per side), the operating point by node and the run's CPU time.
+    """
+    folder = Path(folder)
+    front = front_parts(CLOCK_PARTS, folder, "front_ac")
+    nodes = ["vcm", "out0p", "out0n", "out1p", "out1n"]
+    body = ac_lines(codes, cm) + [f".include {front}"]
+    body += [line.replace(".ic", ".nodeset", 1) for line in latch_states([front], float(env["SIGNOFF_VCC"]))]
+    body.append(".option rshunt=1e10")
+    control = [".control", "set num_threads=1", "set wr_vecnames", "op",
+               *(f"let op_{node} = v({node})" for node in nodes), *(f"echo op {node} $&op_{node}" for node in nodes),
+               f"ac lin {AC_POINTS} 0 {AC_STOP:g}", "let gain = v(out0p) - v(out0n)",
+               "let gain_re = real(gain)", "let gain_im = imag(gain)", "wrdata pulse_ac.txt gain_re gain_im",
+               ".endc"]
+    text = ["* lane small-signal pulse", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+            f".include {ROOT}/benches/channel.sp", *body, *control, ".end", ""]
+    (folder / "pulse_ac.txt").unlink(missing_ok=True)
+    log, profile = run_deck(folder, "pulse_ac", "\n".join(text), env)
+    levels = {}
+    for node in nodes:
+        found = re.findall(rf"(?m)^op {node} ([-+\d.eE]+)\s*$", log)
+        if len(found) != 1:
+            raise SystemExit(f"lane: the small-signal run printed no operating point of {node}")
+        levels[node] = float(found[0])
+    try:
+        data = waves.read(folder / "pulse_ac.txt", ["gain_re", "gain_im"], scale="frequency")
+    except (OSError, ValueError, KeyError) as error:
+        raise SystemExit(f"lane: pulse_ac: {error}")
+    time_axis, response = transient_pulse(data["frequency"], data["gain_re"] + 1j * data["gain_im"], PULSE_START)
+    return time_axis, 2 * sources.TX_SWING * response, levels, profile["cpu_s"]
+
+
+def run_deck(folder, name, text, env):
+    """Run a deck whose control block does its own analyses, with the run's profile."""
+    extra = {"SPICE_USERINIT_DIR": env["SPICE_USERINIT_DIR"]} if "SPICE_USERINIT_DIR" in env else None
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    return ngspice(Path(folder), name, [path.name], extra)
+
+
+def clock_delay_from(time_axis, arrival, period=2 * UI, settle=CLOCK_SETTLE):
+    """Median delay from the source's rising crossings (at whole periods) to the rising crossings of arrival after settle."""
+    try:
+        edges = checker.crossing_times(time_axis, arrival, "rising")
+    except ValueError as error:
+        raise SystemExit(f"lane: no slicer clock edge in the clock run ({error})")
+    edges = edges[edges > settle]
+    if edges.size < 3:
+        raise SystemExit(f"lane: {edges.size} slicer clock edges after {settle * 1e9:g} ns in the clock run, 3 or more needed")
+    offsets = np.mod(edges, period)
+    # unwrap around the first offset, so that a delay near a whole period is not split
+    offsets = offsets[0] + np.mod(offsets - offsets[0] + period / 2, period) - period / 2
+    if np.ptp(offsets) > 2e-12:
+        raise SystemExit(f"lane: slicer clock edges spread {np.ptp(offsets) * 1e12:.2f} ps in the clock run")
+    return float(np.mod(np.median(offsets), period))
+
+
+def clock_run(env, folder, cm, levels, codes=None):
+    """Delay from the clock source's rising crossing to the rising crossing at the phase-0 slicer clock pins.
+
+    The slicer inputs are held at the CTLE output levels of the small-signal
+    run, so the deck holds only the clock input, the tree and the slicers.
+    """
+    folder = Path(folder)
+    front = front_parts(DATA_PARTS, folder, "front_clock")
+    vcc = float(env["SIGNOFF_VCC"])
+    body = supply_lines(("bias", "clock", "slicer")) + code_lines(codes) + sources.clock_lines(CLOCK, 0.0, cm)
+    body += [f"v{node} {node} 0 {levels[node]:.6g}" for node in ("out0p", "out0n", "out1p", "out1n")]
+    body += [f".include {front}", *latch_states([front], vcc), ".option rshunt=1e10"]
+    saves = ["v(c0p)", "v(c0n)"]
+    text = deck("* lane clock run", env, body, f".tran {CLOCK_STEP} {CLOCK_STOP} 0 {CLOCK_STEP}", saves)
+    data, profile = transient(folder, "clock", text, saves, CLOCK_STOP, env)
+    return clock_delay_from(data["time"], differential(data, "c0")), profile["cpu_s"]
+
+
+# ------------------------------------------------------------------------------
+# Transient pulse pair, for the comparison only
 # ------------------------------------------------------------------------------
 
 PULSE_SAVES = ["v(out0p)", "v(out0n)", "v(ckp)", "v(ckn)", "v(c0p)", "v(c0n)", "v(vcm)"]
@@ -376,28 +522,15 @@ def pulse_response(data, base):
     return (differential(data, "out0") - differential(base, "out0")) / 2
 
 
-def slicer_clock_delay(time_axis, source, arrival):
-    """Median delay from a rising source clock crossing to the next rising slicer clock crossing after 1 ns."""
-    source = checker.crossing_times(time_axis, source, "rising")
-    arrival = checker.crossing_times(time_axis, arrival, "rising")
-    late = arrival[arrival > 1e-9]
-    delays = [edge - source[source <= edge].max() for edge in late if (source <= edge).any()]
-    if not delays:
-        raise SystemExit("lane: no slicer clock edge follows a source edge in the pulse run")
-    return float(np.median(delays))
-
-
-def pulse_run(env, folder, cm, codes=None):
-    """Single outer pulse on a low baseline through channel, pads, CTLE and the slicer loads.
+def pulse_pair(env, folder, cm, codes=None):
+    """Single outer pulse on a low baseline through channel, pads, CTLE and the slicer loads, on transistors.
 
     The running clock kicks the slicer inputs back onto the CTLE output, so the
     same deck is also run without the pulse and the difference is the response.
-    Returns the time axis, the response, the slicer clock delay, the CTLE
-    common mode and the pulse start.
+    Returns the time axis, the response and the CPU time of both runs.
     """
     count = int(round(PULSE_STOP / UI))
     mark = int(round(PULSE_START / UI))
-    saves = PULSE_SAVES
     vcc = float(env["SIGNOFF_VCC"])
     analysis = f".tran {PULSE_STEP} {PULSE_STOP}"
     jobs = []
@@ -405,18 +538,16 @@ def pulse_run(env, folder, cm, codes=None):
         symbols = np.zeros(count, dtype=int)
         symbols[mark] = level
         body = lane_body(symbols, 0.0, cm, front_only=True, vcc=vcc, codes=codes)
-        jobs.append((folder, name, deck(f"* lane {name} run", env, body, analysis, saves), saves, PULSE_STOP, env))
+        jobs.append((folder, name, deck(f"* lane {name} run", env, body, analysis, PULSE_SAVES), PULSE_SAVES,
+                     PULSE_STOP, env))
 
     # the two runs are independent, one ngspice thread each
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = dict(zip(("pulse", "baseline"), pool.map(lambda job: transient(*job)[0], jobs)))
-    data, base = runs["pulse"], runs["baseline"]
+        runs = dict(zip(("pulse", "baseline"), pool.map(lambda job: transient(*job), jobs)))
+    (data, first), (base, second) = runs["pulse"], runs["baseline"]
     if not np.array_equal(data["time"], base["time"]):
         raise SystemExit("lane: pulse and baseline runs have different time grids")
-    response = pulse_response(data, base)
-    delay = slicer_clock_delay(data["time"], differential(data, "ck"), differential(data, "c0"))
-    vcm = float(np.interp(PULSE_START, data["time"], data["v(vcm)"]))
-    return data["time"], response, delay, vcm, mark * UI
+    return data["time"], pulse_response(data, base), first["cpu_s"] + second["cpu_s"]
 
 
 # ------------------------------------------------------------------------------
@@ -438,10 +569,33 @@ def lane_saves():
     return saves + current_vectors(BLOCKS)
 
 
-def lane_run(env, folder, symbols, phase, cm, codes=None):
+# The kit flop keeps its state on net5 (Q) and net2 in the slave and on net6
+# and net4 (the inverse of net6) in the master.
+DIVIDER_FLOPS = ("xcdiv.xt500", "xcdiv.xt250")
+DIVIDER_START = (0, 0)
+
+
+def divider_start(state, vdd):
+    """.ic lines that start both cmos_div toggles with Q at the given bits, master and slave alike.
+
+    The run starts from zero supplies with uic, so the nodes start at these
+    levels while vdd is still low and the latches keep the lean as vdd rises.
+    """
+    if len(state) != len(DIVIDER_FLOPS) or any(isinstance(bit, bool) or bit not in (0, 1) for bit in state):
+        raise ValueError(f"the divider start needs one bit (0 or 1) per toggle, got {state!r}")
+    lines = []
+    for flop, bit in zip(DIVIDER_FLOPS, state):
+        high, low = (f"{vdd:.4g}", "0") if bit else ("0", f"{vdd:.4g}")
+        # a toggle's master holds D = Q_N, so it leans opposite to Q
+        lines.append(f".ic v({flop}.net5)={high} v({flop}.net2)={low} v({flop}.net6)={high} v({flop}.net4)={low}")
+    return lines
+
+
+def lane_run(env, folder, symbols, phase, cm, codes=None, start=DIVIDER_START):
     stop = len(symbols) * UI
     saves = lane_saves()
     body = lane_body(symbols, phase, cm, ramp=True, codes=codes)
+    body += divider_start(start, float(env["SIGNOFF_VDD"]))
     analysis = f".tran {LANE_STEP} {stop} 0 {LANE_STEP} uic"
 
     # Every accepted point is kept, because interp writes at most one grid
@@ -450,8 +604,8 @@ def lane_run(env, folder, symbols, phase, cm, codes=None):
     # in a resistor of clk_in and stopped, where the default solver ran at the
     # same speed.
     text = deck("* lane PRBS7 run", env, body, analysis, saves, "acct")
-    data, _ = transient(folder, "lane", text, saves, stop, env)
-    return data, stop
+    data, profile = transient(folder, "lane", text, saves, stop, env)
+    return data, stop, profile
 
 
 # ------------------------------------------------------------------------------
@@ -524,38 +678,69 @@ def check_branch(pattern, alignment, words, count):
 # Transistor lane at a set of codes
 # ------------------------------------------------------------------------------
 
-def run(env, folder, codes=None):
-    """Pulse pair, clock phase by h(ts - T) = 0 and the PRBS7 lane at the given codes.
+def run(env, folder, codes, clock_to_sample):
+    """Small-signal pulse, clock run, clock phase by h(ts - T) = 0 and the PRBS7 lane at the given codes.
 
     env holds SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VCC and SIGNOFF_VDD, and
     SPICE_USERINIT_DIR when the runs need a .spiceinit other than folder's.
-    Returns a dict: figures (name to number, as the bench prints them), t and h
-    (the transistor pulse response), ts, peak_time and pulse_start (s, on the
+    clock_to_sample (s) is the slicers' sampling instant after their clock
+    pins cross, from the characterisation at the same corner. Returns a dict:
+    figures (name to number, as the bench prints them), t and h (the
+    small-signal pulse response), ts, peak_time and pulse_start (s, on the
     time axis of t), and codes as used.
     """
     codes = checked_codes(codes)
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     try:
         volts = {"vcc": float(env["SIGNOFF_VCC"]), "vdd": float(env["SIGNOFF_VDD"])}
     except (KeyError, ValueError) as error:
         raise SystemExit(f"lane: env needs numeric SIGNOFF_VCC and SIGNOFF_VDD ({error})")
+    if isinstance(clock_to_sample, bool) or not isinstance(clock_to_sample, (int, float, np.floating)) \
+            or not math.isfinite(clock_to_sample) or abs(clock_to_sample) > UI:
+        raise SystemExit(f"lane: clock_to_sample must be a finite time within one UI, got {clock_to_sample!r}")
+    folder.mkdir(parents=True, exist_ok=True)
 
-    # pulse response, sampling phase and clock delay
-    say("pulse pair")
-    time_axis, response, clock_delay, vcm, pulse_start = pulse_run(env, folder, volts["vcc"] - 0.6, codes)
+    # pulse response and sampling instant
+    say("small-signal pulse")
+    time_axis, response, levels, pulse_cpu = small_signal_pulse(env, folder, volts["vcc"] - 0.6, codes)
     samples = {fraction: sampling_time(time_axis, response, fraction) for fraction in FOOT_FRACTIONS}
     ts, peak_time, peak = samples[FOOT_FRACTIONS[0]]
+    pulse_start = PULSE_START
     sample_offset = ts - pulse_start
-    phase = float(np.mod(sample_offset - clock_delay, 2 * UI))
-    say(f"ts {(ts - pulse_start) * 1e12:.1f} ps after the pulse start, clock phase {phase * 1e12:.1f} ps")
+    vcm = levels["vcm"]
+
+    # slicer clock delay and source phase
+    say("clock run")
+    clock_delay, clock_cpu = clock_run(env, folder, vcm, levels, codes)
+    phase = clock_phase(sample_offset, clock_delay, clock_to_sample)
+    say(f"ts {sample_offset * 1e12:.2f} ps after the pulse start, clock delay {clock_delay * 1e12:.2f} ps, "
+        f"clock to sample {clock_to_sample * 1e12:.2f} ps, clock phase {phase * 1e12:.2f} ps")
 
     # PRBS7 through the lane
     pattern = prbs.pattern()
     symbols = np.resize(pattern, LANE_SYMBOLS)
-    data, stop = lane_run(env, folder, symbols, phase, vcm, codes)
+    data, stop, profile = lane_run(env, folder, symbols, phase, vcm, codes)
 
     say("bits, eyes and power")
+    figures = prbs_figures(data, stop, symbols, {fraction: when - pulse_start for fraction, (when, _, _) in samples.items()},
+                           volts)
+    figures.update({
+        "ts_before_peak_ui": (peak_time - ts) / UI,
+        "pulse_peak_mv": peak * 1e3,
+        "clock_delay_ps": clock_delay * 1e12,
+        "clock_to_sample_ps": clock_to_sample * 1e12,
+        "clock_phase_ps": phase * 1e12,
+        "vcm_v": vcm,
+        "pulse_cpu_s": pulse_cpu + clock_cpu,
+        "prbs_cpu_s": profile["cpu_s"],
+    })
+    return {"figures": figures, "t": time_axis, "h": response, "ts": ts, "peak_time": peak_time,
+            "pulse_start": pulse_start, "codes": codes}
+
+
+def prbs_figures(data, stop, symbols, offsets, volts):
+    """Bits, eyes and power of a PRBS7 run, with the eyes at each foot fraction's ts offset from the symbol start."""
+    pattern = prbs.pattern()
     streams, window = cml_streams(data, stop)
     alignment = checker.check(pattern, streams)
     words = branch_words(data, volts["vdd"], stop)
@@ -563,10 +748,10 @@ def run(env, folder, codes=None):
 
     # eyes at the CTLE output
     start = int(math.ceil(SETTLE / UI))
-    count = int((stop - sample_offset - UI) / UI) - start
     eyes = {}
-    for fraction, (when, _, _) in samples.items():
-        eyes[fraction] = eye.eye(data["time"], differential(data, "out0"), when - pulse_start, UI, symbols, start, count)
+    for fraction, offset in offsets.items():
+        count = int((stop - offset - UI) / UI) - start
+        eyes[fraction] = eye.eye(data["time"], differential(data, "out0"), offset, UI, symbols, start, count)
     main_eye = eyes[FOOT_FRACTIONS[0]]
 
     # power
@@ -587,11 +772,6 @@ def run(env, folder, codes=None):
         "eye_width_ui": main_eye.worst_width,
         "eye_height_foot_0p1_mv": eyes[0.001].worst_height * 1e3,
         "eye_height_foot_0p5_mv": eyes[0.005].worst_height * 1e3,
-        "ts_before_peak_ui": (peak_time - ts) / UI,
-        "pulse_peak_mv": peak * 1e3,
-        "clock_delay_ps": clock_delay * 1e12,
-        "clock_phase_ps": phase * 1e12,
-        "vcm_v": vcm,
         "energy_pj_per_bit": counted / 32e9 * 1e12,
         "power_total_mw": counted * 1e3,
     }
@@ -600,26 +780,54 @@ def run(env, folder, codes=None):
         figures[f"eye{level}_width_ui"] = main_eye.widths[level]
     for block, value in power.items():
         figures[f"power_{block}_mw"] = value * 1e3
-    return {"figures": figures, "t": time_axis, "h": response, "ts": ts, "peak_time": peak_time,
-            "pulse_start": pulse_start, "codes": codes}
+    return figures
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
+def compare_pulses(env, folder, codes):
+    """Interpolated 0.2 % foot crossings of the small-signal and the transient pulse, after the pulse start."""
+    vcc = float(env["SIGNOFF_VCC"])
+    time_axis, response, _, ac_cpu = small_signal_pulse(env, folder, vcc - 0.6, codes)
+    transient_axis, transient_response, transient_cpu = pulse_pair(env, folder, vcc - 0.6, codes)
+    crossings = []
+    for axis, values in ((time_axis, response), (transient_axis, transient_response)):
+        try:
+            crossings.append(pulse.rising_crossing(axis, values, FOOT_FRACTIONS[0]) - PULSE_START)
+        except ValueError as error:
+            raise SystemExit(f"lane: {error}")
+    return {"ac_crossing_ps": crossings[0] * 1e12, "transient_crossing_ps": crossings[1] * 1e12,
+            "difference_ps": (crossings[0] - crossings[1]) * 1e12, "ac_cpu_s": ac_cpu, "transient_cpu_s": transient_cpu,
+            "ac_peak_mv": float(response.max()) * 1e3, "transient_peak_mv": float(transient_response.max()) * 1e3}
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Transistor lane at the stand-in codes, through signoff or at a corner.")
+    parser = argparse.ArgumentParser(description="Transistor lane through signoff or at a corner.")
     parser.add_argument("--corner", help="run outside signoff at this corner, in build/lane/CORNER")
+    parser.add_argument("--codes", type=int, nargs=8, metavar="CODE",
+                        help="HF, LF and the six threshold codes (default: the stand-in codes)")
+    parser.add_argument("--clock-to-sample", type=float, metavar="PS",
+                        help="the slicers' sampling instant after their clock pins cross, in ps")
+    parser.add_argument("--compare-pulses", action="store_true",
+                        help="only the foot crossings of the small-signal and the transient pulse")
     arguments = parser.parse_args()
     if arguments.corner:
         env = corner_environment(arguments.corner, ROOT / "build" / "lane" / arguments.corner)
     else:
         env = environment()
+    codes = None
+    if arguments.codes:
+        codes = {"hf": arguments.codes[0], "lf": arguments.codes[1], "thr": arguments.codes[2:], "ped": True}
     started = time.process_time()
     wall = time.monotonic()
-    result = run(env, Path(env["SIGNOFF_DIR"]))
-    figures = dict(result["figures"])
+    if arguments.compare_pulses:
+        figures = compare_pulses(env, Path(env["SIGNOFF_DIR"]), checked_codes(codes))
+    else:
+        if arguments.clock_to_sample is None:
+            parser.error("the lane run needs --clock-to-sample")
+        figures = dict(run(env, Path(env["SIGNOFF_DIR"]), codes, arguments.clock_to_sample * 1e-12)["figures"])
     figures["cpu_s"] = time.process_time() - started + child_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -131,7 +131,8 @@ def lane_figures(env, params, codes, folder, model_pulse):
     if not hasattr(lane, "run"):
         raise BenchError("hurdlerx.lane has no run(env, folder, codes) in this tree")
     try:
-        result = lane.run(dict(os.environ, **env), folder, codes)
+        clock_to_sample = characterise.read_parameters(params)["clock_to_sample"][0][0]
+        result = lane.run(dict(os.environ, **env), folder, codes, clock_to_sample)
     except SystemExit as error:
         raise BenchError(f"transistor lane: {error}") from None
     figures = dict(result["figures"])

@@ -18,6 +18,7 @@ TX_SWING    = 0.4          # open-circuit volts per side at the outer level
 EDGE_2080   = 20e-12
 RAMP        = EDGE_2080 / 0.6
 PER_LINE    = 6            # PWL points on each continuation line
+START       = 1e-12        # end of the clock's common-mode start step
 
 
 def _number(value):
@@ -98,10 +99,16 @@ def clock_lines(freq=8e9, phase=0.0, cm=1.9, swing=0.4, edge=EDGE_2080, prefix="
     delay = (phase - ramp / 2) % period
     width = period / 2 - ramp
     low, high = cm - swing / 2, cm + swing / 2
-    lines = []
+    lines, starts = [], []
     for side, (first, second) in (("p", (low, high)), ("n", (high, low))):
         source, pad = f"{prefix}_src{side}", f"{prefix}{side}"
         timing = " ".join(_time(value) for value in (delay, ramp, ramp, width, period))
-        lines.append(f"V{prefix}{side} {source} 0 PULSE({_number(first)} {_number(second)} {timing})")
+        lines.append(f"V{prefix}{side} {source}0 0 PULSE({_number(first)} {_number(second)} {timing})")
         lines.append(f"R{prefix}{side} {source} {pad} {_number(SOURCE_OHMS)}")
-    return lines
+        starts.append(f"V{prefix}{side}0 {source} {source}0 PWL(0 {_number(cm - first)} {_time(START)} 0)")
+
+    # The operating point takes a PULSE source at its first level, and the AC
+    # coupling of clk_in would then hold the 0.4 V difference of the two sides
+    # for its 14 ns time constant. A series step holds both sides at the common
+    # mode at t = 0 and leaves the pulse alone from START on.
+    return lines + starts

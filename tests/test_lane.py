@@ -29,8 +29,8 @@ def raised_pulse(foot, rise=100e-12, fall=200e-12, peak=0.2):
 def test_sampling_time_one_ui_after_foot():
     time_axis, response = raised_pulse(1e-9)
     ts, peak_time, peak = lane.sampling_time(time_axis, response, 0.002)
-    # sin^2 passes 0.2 % of the peak 2.85 ps after the foot
-    assert ts == pytest.approx(1e-9 + 2e-12 + UI, abs=0.6e-12)
+    # sin^2 passes 0.2 % of the peak 2.848 ps after the foot, between grid points
+    assert ts == pytest.approx(1e-9 + 2.848e-12 + UI, abs=0.02e-12)
     assert peak_time == pytest.approx(1.1e-9, abs=1e-12)
     assert peak == pytest.approx(0.2, rel=1e-3)
 
@@ -40,7 +40,8 @@ def test_sampling_time_later_for_a_higher_fraction():
     early, _, _ = lane.sampling_time(time_axis, response, 0.001)
     late, _, _ = lane.sampling_time(time_axis, response, 0.005)
     assert early < late
-    assert late - early == pytest.approx(2.5e-12, abs=1.1e-12)
+    # 2.014 ps and 4.505 ps after the foot
+    assert late - early == pytest.approx(2.491e-12, abs=0.03e-12)
 
 
 def test_sampling_time_refuses_a_negative_pulse():
@@ -206,24 +207,126 @@ def test_bad_codes_are_refused(codes):
 
 
 # ------------------------------------------------------------------------------
-# Slicer clock delay
+# Clock phase and slicer clock delay
 # ------------------------------------------------------------------------------
 
-def test_slicer_clock_delay_is_source_to_next_arrival():
-    time_axis = np.arange(0, 3e-9, 0.5e-12)
-    source = np.sin(2 * np.pi * 8e9 * time_axis)
+@pytest.mark.parametrize("offset, delay, to_sample, phase", [
+    (140e-12, 37e-12, -12.9e-12, 115.9e-12),    # samples before the pins cross, so the clock comes later
+    (140e-12, 37e-12, 5e-12, 98e-12),           # samples after the pins cross
+    (20e-12, 50e-12, -12.9e-12, 107.9e-12),     # wraps into the next period
+    (300e-12, 37e-12, -12.9e-12, 25.9e-12),     # a whole period less
+])
+def test_clock_phase_puts_the_sampling_instant_at_ts(offset, delay, to_sample, phase):
+    assert lane.clock_phase(offset, delay, to_sample) == pytest.approx(phase, abs=1e-16)
+    # source crossing + delay + clock_to_sample lands on ts modulo one clock period
+    instant = phase + delay + to_sample
+    assert np.mod(instant - offset + 1e-15, 2 * UI) == pytest.approx(1e-15, abs=1e-16)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "12"])
+def test_clock_phase_refuses_a_garbled_time(bad):
+    with pytest.raises(SystemExit):
+        lane.clock_phase(140e-12, 37e-12, bad)
+
+
+def test_clock_delay_from_whole_periods_to_the_arrival():
+    time_axis = np.arange(0, 1.5e-9, 0.5e-12)
     arrival = np.sin(2 * np.pi * 8e9 * (time_axis - 37e-12))
-    assert lane.slicer_clock_delay(time_axis, source, arrival) == pytest.approx(37e-12, abs=0.2e-12)
-    # a delay past one period folds back into it
+    assert lane.clock_delay_from(time_axis, arrival) == pytest.approx(37e-12, abs=0.05e-12)
+    # a delay past one period folds back into it, and one near a whole period is not split
     late = np.sin(2 * np.pi * 8e9 * (time_axis - 162e-12))
-    assert lane.slicer_clock_delay(time_axis, source, late) == pytest.approx(37e-12, abs=0.2e-12)
+    assert lane.clock_delay_from(time_axis, late) == pytest.approx(37e-12, abs=0.05e-12)
+    near = np.sin(2 * np.pi * 8e9 * (time_axis - 124.9e-12))
+    assert lane.clock_delay_from(time_axis, near) == pytest.approx(124.9e-12, abs=0.05e-12)
 
 
-def test_slicer_clock_delay_refuses_a_dead_clock():
-    time_axis = np.arange(0, 3e-9, 0.5e-12)
-    source = np.sin(2 * np.pi * 8e9 * time_axis)
-    with pytest.raises((SystemExit, ValueError)):
-        lane.slicer_clock_delay(time_axis, source, np.where(time_axis < 0.5e-9, source, 0.3))
+def test_clock_delay_refuses_a_dead_or_wandering_clock():
+    time_axis = np.arange(0, 1.5e-9, 0.5e-12)
+    with pytest.raises(SystemExit):
+        lane.clock_delay_from(time_axis, np.full_like(time_axis, 0.3))
+    wandering = np.sin(2 * np.pi * 8.1e9 * time_axis)
+    with pytest.raises(SystemExit):
+        lane.clock_delay_from(time_axis, wandering)
+
+
+# ------------------------------------------------------------------------------
+# Small-signal pulse
+# ------------------------------------------------------------------------------
+
+def ramp_response(time_axis, tau):
+    """Single-pole output for a unit-slope ramp starting at zero."""
+    time_axis = np.maximum(time_axis, 0.0)
+    return time_axis - tau + tau * np.exp(-time_axis / tau)
+
+
+def single_pole_pulse(time_axis, tau, start, width, ramp):
+    edges = ((start - ramp / 2, 1), (start + ramp / 2, -1), (start + width - ramp / 2, -1), (start + width + ramp / 2, 1))
+    return sum(sign * ramp_response(time_axis - edge, tau) for edge, sign in edges) / ramp
+
+
+def test_transient_pulse_of_a_single_pole():
+    frequencies = np.linspace(0, 400e9, 8001)
+    pole = 5e9
+    tau = 1 / (2 * np.pi * pole)
+    gain = 0.5 / (1 + 1j * frequencies / pole)
+    time_axis, response = lane.transient_pulse(frequencies, gain, 2e-9)
+    assert time_axis[1] - time_axis[0] == pytest.approx(0.25e-12, rel=1e-9)
+    assert time_axis[-1] == pytest.approx(20e-9, abs=0.5e-12)
+    expected = 0.5 * single_pole_pulse(time_axis, tau, 2e-9, UI, lane.sources.RAMP)
+    assert np.abs(response - expected).max() < 2e-4 * expected.max()
+    # the foot crossing sits where the known pulse puts it
+    foot = lane.pulse.rising_crossing(time_axis, expected, 0.002)
+    assert lane.pulse.rising_crossing(time_axis, response, 0.002) == pytest.approx(foot, abs=0.1e-12)
+
+
+def test_transient_pulse_moves_with_its_start():
+    frequencies = np.linspace(0, 80e9, 1601)
+    gain = 1 / (1 + 1j * frequencies / 10e9)
+    time_axis, early = lane.transient_pulse(frequencies, gain, 1e-9)
+    _, late = lane.transient_pulse(frequencies, gain, 1.5e-9)
+    shift = lane.pulse.rising_crossing(time_axis, late, 0.002) - lane.pulse.rising_crossing(time_axis, early, 0.002)
+    assert shift == pytest.approx(0.5e-9, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("frequencies, gain", [
+    (np.linspace(50e6, 80e9, 1600), np.ones(1600)),              # not from 0 Hz
+    (np.geomspace(1, 80e9, 1601) - 1, np.ones(1601)),            # not in equal steps
+    (np.linspace(0, 80e9, 1601), np.full(1601, np.nan)),         # garbled gain
+    (np.linspace(0, 80e9, 1601), np.ones(1600)),                 # lengths differ
+    (np.linspace(0, 4e12, 1601), np.ones(1601)),                 # past the grid's reach
+])
+def test_transient_pulse_refuses_bad_ac_data(frequencies, gain):
+    with pytest.raises(ValueError):
+        lane.transient_pulse(frequencies, gain, 2e-9)
+
+
+def test_front_parts_leave_out_the_named_blocks(tmp_path):
+    path = lane.front_parts(lane.CLOCK_PARTS, tmp_path, "front_ac")
+    instances = [line.split()[0] for line in path.read_text().split("\n") if line.startswith("x")]
+    assert "xckin" not in instances and "xtree" not in instances
+    assert {"xhf", "xlf", "xs00", "xs12", "xterm", "xwc0p"} <= set(instances)
+    clock = lane.front_parts(lane.DATA_PARTS, tmp_path, "front_clock")
+    instances = [line.split()[0] for line in clock.read_text().split("\n") if line.startswith("x")]
+    assert {"xckin", "xtree", "xs00", "xs12", "xwout0p"} <= set(instances)
+    assert not {"xhf", "xlf", "xterm", "xpadp"} & set(instances)
+
+
+# ------------------------------------------------------------------------------
+# Divider start
+# ------------------------------------------------------------------------------
+
+def test_divider_start_sets_both_toggles():
+    lines = lane.divider_start((1, 0), 1.2)
+    assert lines == [
+        ".ic v(xcdiv.xt500.net5)=1.2 v(xcdiv.xt500.net2)=0 v(xcdiv.xt500.net6)=1.2 v(xcdiv.xt500.net4)=0",
+        ".ic v(xcdiv.xt250.net5)=0 v(xcdiv.xt250.net2)=1.2 v(xcdiv.xt250.net6)=0 v(xcdiv.xt250.net4)=1.2",
+    ]
+
+
+@pytest.mark.parametrize("state", [(1,), (0, 1, 0), (2, 0), (True, 0), ("1", 0)])
+def test_divider_start_refuses_a_garbled_state(state):
+    with pytest.raises(ValueError):
+        lane.divider_start(state, 1.2)
 
 
 # ------------------------------------------------------------------------------
@@ -290,32 +393,12 @@ def test_corner_environment_of_the_fast_corner(tmp_path):
 def test_run_refuses_bad_codes_and_env_before_any_simulation(tmp_path):
     env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VCC": "2.5", "SIGNOFF_VDD": "1.2"}
     with pytest.raises(ValueError):
-        lane.run(env, tmp_path, {"hf": 7, "lf": 1, "thr": [0] * 6, "ped": "yes"})
+        lane.run(env, tmp_path, {"hf": 7, "lf": 1, "thr": [0] * 6, "ped": "yes"}, -12.9e-12)
     with pytest.raises(SystemExit):
-        lane.run({key: value for key, value in env.items() if key != "SIGNOFF_VDD"}, tmp_path)
+        lane.run({key: value for key, value in env.items() if key != "SIGNOFF_VDD"}, tmp_path, None, -12.9e-12)
     with pytest.raises(SystemExit):
-        lane.run(dict(env, SIGNOFF_VCC="high"), tmp_path)
+        lane.run(dict(env, SIGNOFF_VCC="high"), tmp_path, None, -12.9e-12)
+    for bad in (float("nan"), None, "-12.9", 1e-9):
+        with pytest.raises(SystemExit):
+            lane.run(env, tmp_path, None, bad)
     assert not list(tmp_path.glob("*.sp"))
-
-
-# ------------------------------------------------------------------------------
-# Start-up ramp
-# ------------------------------------------------------------------------------
-
-def pwl_corners(line):
-    values = line.split("pwl(", 1)[1].rstrip(")").split()
-    return [(float(time), value) for time, value in zip(values[0::2], values[1::2])]
-
-
-def test_reference_current_rises_after_the_supplies():
-    lines = lane.supply_lines(["bias"], ramp=True)
-    supply = pwl_corners(next(line for line in lines if line.startswith("vvcc ")))
-    current = pwl_corners(next(line for line in lines if line.startswith("iiref ")))
-    assert supply[-1] == (lane.RAMP, "{vcc}")
-    assert [time for time, _ in current] == pytest.approx([0.0, lane.RAMP, 2 * lane.RAMP])
-    assert [value for _, value in current] == ["0", "0", "500u"]
-
-
-def test_reference_current_is_steady_without_the_ramp():
-    lines = lane.supply_lines(["bias"], ramp=False)
-    assert "iiref vcc_bias iref 500u" in lines

@@ -144,3 +144,19 @@ def test_tx_and_clock_in_ngspice(simulate):
     rising = crossing_times(t, clock, "rising")
     assert rising[:5] == pytest.approx(40e-12 + 125e-12 * np.arange(5), abs=0.3e-12)
     assert data["cp"].max() - data["cp"].min() == pytest.approx(0.4, abs=1e-6)
+
+
+def test_clock_starts_at_common_mode():
+    # the operating point takes each source at t = 0, where the PULSE is at its
+    # first level and the series step makes up the difference to cm
+    lines = clock_lines(8e9, phase=30e-12, cm=1.9)
+    start = {}
+    for side in "pn":
+        pulse = next(line for line in lines if line.startswith(f"Vck{side} "))
+        step = next(line for line in lines if line.startswith(f"Vck{side}0 "))
+        assert pulse.split()[1] == step.split()[2]
+        first = float(re.search(r"PULSE\((\S+)", pulse)[1])
+        times_values = re.search(r"PWL\(([^)]*)\)", step)[1].split()
+        assert float(times_values[-1]) == 0.0 and float(times_values[-2]) == pytest.approx(1e-12)
+        start[side] = first + float(times_values[1])
+    assert start["p"] == pytest.approx(1.9) and start["n"] == pytest.approx(1.9)
