@@ -355,17 +355,22 @@ def lane_body(symbols, phase=0.0, cm=1.9, front_only=False, vcc=2.5, ramp=False,
 
     With ramp the supplies and the common mode of the transmitter and clock
     rise from zero, and the reference current follows once the supplies stand,
-    for a run that starts with uic.
+    for a run that starts with uic. The transmitter and clock are then B
+    sources of time, which set no breakpoints.
     """
     blocks = FRONT_BLOCKS if front_only else tuple(BLOCKS)
     body = supply_lines(blocks, ramp) + code_lines(codes)
     if symbols is None:
         body += ["vtxp txp 0 {vcc-0.6}", "vtxn txn 0 {vcc-0.6}", "vckp ckp 0 {vcc-0.6}", "vckn ckn 0 {vcc-0.6}"]
     else:
-        signals = sources.tx_lines(symbols, UI, 0.0, cm) + sources.clock_lines(CLOCK, phase, cm)
         if ramp:
-            signals = [re.sub(r"^(V\S+ \S+) 0 ", r"\1 ramp ", line) for line in signals]
+            stop = len(symbols) * UI
+            signals = sources.tx_lines(symbols, UI, 0.0, cm, expression=True)
+            signals += sources.clock_lines(CLOCK, phase, cm, stop=stop)
+            signals = [re.sub(r"^([VB]\S+ \S+) 0 ", r"\1 ramp ", line) for line in signals]
             signals.append(f"vramp ramp 0 pwl(0 {-cm:.4g} {RAMP} 0)")
+        else:
+            signals = sources.tx_lines(symbols, UI, 0.0, cm) + sources.clock_lines(CLOCK, phase, cm)
         body += signals
     body.append("xchannel txp txn rxpadp rxpadn channel")
     files = files or (assembly_files()[:1] if front_only else assembly_files())

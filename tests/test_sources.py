@@ -160,3 +160,54 @@ def test_clock_starts_at_common_mode():
         assert float(times_values[-1]) == 0.0 and float(times_values[-2]) == pytest.approx(1e-12)
         start[side] = first + float(times_values[1])
     assert start["p"] == pytest.approx(1.9) and start["n"] == pytest.approx(1.9)
+
+
+def expression_points(lines, name):
+    """(times, volts) of the B source called name in netlist lines."""
+    start = next(index for index, line in enumerate(lines) if line.startswith(name + " "))
+    text = []
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        text.append(line[1:])
+    numbers = np.array([float(item) for item in " ".join(text).replace(")", " ").split(",")])
+    return numbers[0::2], numbers[1::2]
+
+
+def test_expression_sources_match_the_pwl_and_pulse_sources():
+    symbols = [0, 3, 3, 1, 2, 0]
+    lines = tx_lines(symbols, expression=True)
+    assert lines[0] == "Btxp tx_srcp 0 V = pwl(time,"
+    times, volts = pwl_points(tx_lines(symbols), "Vtxp")
+    expression_times, expression_volts = expression_points(lines, "Btxp")
+    assert expression_times == pytest.approx(times, abs=1e-24) and expression_volts == pytest.approx(volts)
+
+    # the clock's corners as the PULSE source has them, up to the first period past stop
+    lines = clock_lines(8e9, phase=30e-12, stop=1e-9)
+    assert lines[0] == "Bckp ck_srcp0 0 V = pwl(time,"
+    times, volts = expression_points(lines, "Bckp")
+    corners = pulse_corners(clock_lines(8e9, phase=30e-12)[0], 1e-9)
+    assert times[0] == 0.0 and volts[0] == pytest.approx(1.7)
+    assert times[1:] == pytest.approx(corners[:times.size - 1], abs=1e-24)
+    assert times[-4] <= 1e-9 < times[-4] + 125e-12
+    assert list(volts[1:9]) == pytest.approx([1.7, 2.1, 2.1, 1.7] * 2)
+    with pytest.raises(ValueError):
+        clock_lines(8e9, stop=0.0)
+
+
+def test_expression_sources_in_ngspice(simulate):
+    symbols = [0] * 4 + [3] * 4 + [1] * 4 + [2] * 4 + [0] * 4
+    lines = ["expression tx and clock check"] + tx_lines(symbols, UI, start=100e-12, expression=True)
+    lines += clock_lines(8e9, phase=40e-12, stop=1.4e-9)
+    lines += ["rload txp txn 100", ".control", "tran 0.2p 1.4n 0 0.2p",
+              "wrdata tx.txt v(tx_srcp) v(tx_srcn) v(ck_srcp) v(ck_srcn)", ".endc", ".end"]
+    folder = simulate("tx_expression.sp", "\n".join(lines) + "\n")
+    data = waves.read(folder / "tx.txt", ["sp", "sn", "cp", "cn"])
+    t = data["time"]
+    source = data["sp"] - data["sn"]
+    assert crossing_times(t, source, "rising")[0] == pytest.approx(100e-12 + 4 * UI, abs=0.3e-12)
+    twenty, eighty = crossing_times(t, source, "rising", -0.48)[0], crossing_times(t, source, "rising", 0.48)[0]
+    assert eighty - twenty == pytest.approx(20e-12, abs=0.5e-12)
+    rising = crossing_times(t, data["cp"] - data["cn"], "rising")
+    assert rising[:5] == pytest.approx(40e-12 + 125e-12 * np.arange(5), abs=0.3e-12)
+    assert data["cp"].max() - data["cp"].min() == pytest.approx(0.4, abs=1e-6)
