@@ -48,8 +48,8 @@ STAND_IN_CODES = {"hf": 7, "lf": 1, "thr": [0, 0, 0, 0, 0, 0], "ped": True}
 # ------------------------------------------------------------------------------
 PULSE_START    = 2.0e-9
 PULSE_STOP     = 5.5e-9
-CLOCK_STOP     = 1.5e-9
-CLOCK_SETTLE   = 0.75e-9
+CLOCK_STOP     = 0.9e-9
+CLOCK_SETTLE   = 0.4e-9
 LANE_SYMBOLS   = 288
 SETTLE         = 3.0e-9
 FOOT_FRACTIONS = (0.002, 0.001, 0.005)
@@ -57,10 +57,12 @@ FOOT_FRACTIONS = (0.002, 0.001, 0.005)
 # ------------------------------------------------------------------------------
 # Small-signal pulse
 # ------------------------------------------------------------------------------
-# 1601 points from 0 Hz to 80 GHz repeat the pulse every 20 ns, long after its
-# tail has gone, and the transform is read on a 0.25 ps grid.
-AC_POINTS   = 1601
-AC_STOP     = 80e9
+# 801 points from 0 Hz to 60 GHz repeat the pulse every 13.3 ns, long after
+# its tail has gone, and the transform is read on a 0.25 ps grid. At tt the
+# foot crossing moves 0.06 ps from 100 to 50 MHz steps and not at all from 60
+# to 80 GHz.
+AC_POINTS   = 801
+AC_STOP     = 60e9
 PULSE_GRID  = 0.25e-12
 CLOCK_HIGH  = 0.9          # static slicer clock levels below vcc, L2 as in clk_tree
 CLOCK_LOW   = 1.15
@@ -393,7 +395,7 @@ def front_parts(leave_out, folder, name):
     """lane_front.sp without the named instances, written into folder, for the pulse and clock decks."""
     kept = [line for line in (ROOT / "assemblies" / "lane_front.sp").read_text().split("\n")
             if not line.split(" ", 1)[0].lower() in leave_out]
-    path = Path(folder) / f"{name}.sp"
+    path = Path(folder).resolve() / f"{name}.sp"
     path.write_text("\n".join(kept))
     return path
 
@@ -449,11 +451,12 @@ def small_signal_pulse(env, folder, cm, codes=None):
     body = ac_lines(codes, cm) + [f".include {front}"]
     body += [line.replace(".ic", ".nodeset", 1) for line in latch_states([front], float(env["SIGNOFF_VCC"]))]
     body.append(".option rshunt=1e10")
-    control = [".control", "set num_threads=1", "set wr_vecnames", "op",
-               *(f"let op_{node} = v({node})" for node in nodes), *(f"echo op {node} $&op_{node}" for node in nodes),
+    # keepopinfo leaves the AC run's operating point in plot op1, which saves a second operating point
+    control = [".control", "set num_threads=1", "set wr_vecnames", "option keepopinfo",
                f"ac lin {AC_POINTS} 0 {AC_STOP:g}", "let gain = v(out0p) - v(out0n)",
                "let gain_re = real(gain)", "let gain_im = imag(gain)", "wrdata pulse_ac.txt gain_re gain_im",
-               ".endc"]
+               "setplot op1", *(f"let op_{node} = v({node})" for node in nodes),
+               *(f"echo op {node} $&op_{node}" for node in nodes), ".endc"]
     text = ["* lane small-signal pulse", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
             f".include {ROOT}/benches/channel.sp", *body, *control, ".end", ""]
     (folder / "pulse_ac.txt").unlink(missing_ok=True)
@@ -568,7 +571,7 @@ def stream_node(key):
 
 
 def lane_saves():
-    saves = ["v(out0p)", "v(out0n)", "v(clk250)"]
+    saves = ["v(out0p)", "v(out0n)", "v(clk1g)", "v(clk500)", "v(clk250)"]
     saves += [f"v({stream_node(key)}{side})" for key in STREAMS for side in "pn"]
     saves += [f"v(bq{bit})" for bit in range(8)]
     return saves + current_vectors(BLOCKS)
