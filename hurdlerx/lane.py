@@ -50,7 +50,7 @@ PULSE_START    = 2.0e-9
 PULSE_STOP     = 5.5e-9
 CLOCK_STOP     = 0.9e-9
 CLOCK_SETTLE   = 0.4e-9
-LANE_SYMBOLS   = 288
+LANE_SYMBOLS   = 256
 SETTLE         = 3.0e-9
 FOOT_FRACTIONS = (0.002, 0.001, 0.005)
 
@@ -448,9 +448,17 @@ def small_signal_pulse(env, folder, cm, codes=None):
     folder = Path(folder)
     front = front_parts(CLOCK_PARTS, folder, "front_ac")
     nodes = ["vcm", "out0p", "out0n", "out1p", "out1n"]
-    body = ac_lines(codes, cm) + [f".include {front}"]
-    body += [line.replace(".ic", ".nodeset", 1) for line in latch_states([front], float(env["SIGNOFF_VCC"]))]
-    body.append(".option rshunt=1e10")
+    body = ac_lines(codes, cm) + [f".include {front}", ".option rshunt=1e10"]
+
+    # At slow the operating point of this deck failed through gmin and source
+    # stepping with nodesets on the latches alone. It is found first in a
+    # one-step transient with the latches held by .ic, as in the transient
+    # decks, and every node of that solution is then a nodeset of the AC run.
+    held = body + latch_states([front], float(env["SIGNOFF_VCC"]))
+    start, start_cpu = held_operating_point(env, folder, held)
+    body += [".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in start[index:index + 8])
+             for index in range(0, len(start), 8)]
+
     # keepopinfo leaves the AC run's operating point in plot op1, which saves a second operating point
     control = [".control", "set num_threads=1", "set wr_vecnames", "option keepopinfo",
                f"ac lin {AC_POINTS} 0 {AC_STOP:g}", "let gain = v(out0p) - v(out0n)",
@@ -472,7 +480,30 @@ def small_signal_pulse(env, folder, cm, codes=None):
     except (OSError, ValueError, KeyError) as error:
         raise SystemExit(f"lane: pulse_ac: {error}")
     time_axis, response = transient_pulse(data["frequency"], data["gain_re"] + 1j * data["gain_im"], PULSE_START)
-    return time_axis, 2 * sources.TX_SWING * response, levels, profile["cpu_s"]
+    return time_axis, 2 * sources.TX_SWING * response, levels, profile["cpu_s"] + start_cpu
+
+
+def held_operating_point(env, folder, body):
+    """Node voltages (name, volts) of the operating point that a transient finds with body's .ic lines."""
+    extra = {"SPICE_USERINIT_DIR": env["SPICE_USERINIT_DIR"]} if "SPICE_USERINIT_DIR" in env else None
+    text = ["* lane operating point with held latches", f".include {env['SIGNOFF_HEADER']}",
+            f".include {env['SIGNOFF_NETLIST']}", f".include {ROOT}/benches/channel.sp", *body,
+            f".tran {CLOCK_STEP} {2 * CLOCK_STEP}", ".control", "set num_threads=1", ".endc", ".end", ""]
+    path = Path(folder) / "held_op.sp"
+    path.write_text("\n".join(text))
+    raw = Path(folder) / "held_op.raw"
+    raw.unlink(missing_ok=True)
+    _, profile = ngspice(Path(folder), "held_op", ["-r", raw.name, path.name], extra)
+    try:
+        with open(raw, "rb") as handle:
+            _, names, _ = waves._raw_header(handle, raw)
+        nodes = [name for name in names if name.startswith("v(") and "#" not in name]
+        data = waves.read_raw(raw, nodes)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"lane: held_op: {error}")
+    if len(nodes) < 100:
+        raise SystemExit(f"lane: held_op saved only {len(nodes)} node voltages")
+    return [(name[2:-1], float(data[name][0])) for name in nodes], profile["cpu_s"]
 
 
 def run_deck(folder, name, text, env):
@@ -580,7 +611,7 @@ def lane_saves():
 # The kit flop keeps its state on net5 (Q) and net2 in the slave and on net6
 # and net4 (the inverse of net6) in the master.
 DIVIDER_FLOPS = ("xcdiv.xt500", "xcdiv.xt250")
-DIVIDER_START = (0, 0)
+DIVIDER_START = (1, 0)
 
 
 def divider_start(state, vdd):
@@ -619,7 +650,7 @@ def lane_run(env, folder, symbols, phase, cm, codes=None, start=DIVIDER_START):
 # ------------------------------------------------------------------------------
 # Bits at the CML outputs and the CMOS branch
 # ------------------------------------------------------------------------------
-CML_FIRST = 4.0e-9
+CML_FIRST = 2.5e-9
 CML_PERIOD = 500e-12
 CML_MIN_SWING = 0.1
 BRANCH_FIRST = 7.0e-9
@@ -795,11 +826,25 @@ def prbs_figures(data, stop, symbols, offsets, volts):
 # Bench
 # ------------------------------------------------------------------------------
 
-def compare_pulses(env, folder, codes):
-    """Interpolated 0.2 % foot crossings of the small-signal and the transient pulse, after the pulse start."""
+def compare_pulses(env, folder, codes, transient=None):
+    """Interpolated 0.2 % foot crossings of the small-signal and the transient pulse, after the pulse start.
+
+    transient names a folder that holds pulse.raw and baseline.raw of an
+    earlier pulse pair at the same corner and codes, which is then read
+    rather than run again (its CPU time is then given as 0).
+    """
     vcc = float(env["SIGNOFF_VCC"])
     time_axis, response, _, ac_cpu = small_signal_pulse(env, folder, vcc - 0.6, codes)
-    transient_axis, transient_response, transient_cpu = pulse_pair(env, folder, vcc - 0.6, codes)
+    if transient is None:
+        transient_axis, transient_response, transient_cpu = pulse_pair(env, folder, vcc - 0.6, codes)
+    else:
+        try:
+            data, base = (waves.read_raw(Path(transient) / f"{name}.raw", PULSE_SAVES) for name in ("pulse", "baseline"))
+        except (OSError, ValueError) as error:
+            raise SystemExit(f"lane: {error}")
+        if not np.array_equal(data["time"], base["time"]):
+            raise SystemExit("lane: pulse and baseline runs have different time grids")
+        transient_axis, transient_response, transient_cpu = data["time"], pulse_response(data, base), 0.0
     crossings = []
     for axis, values in ((time_axis, response), (transient_axis, transient_response)):
         try:
@@ -820,9 +865,12 @@ def main():
                         help="the slicers' sampling instant after their clock pins cross, in ps")
     parser.add_argument("--compare-pulses", action="store_true",
                         help="only the foot crossings of the small-signal and the transient pulse")
+    parser.add_argument("--transient", type=Path, metavar="DIR",
+                        help="with --compare-pulses, read the transient pair from DIR instead of running it")
+    parser.add_argument("--out", type=Path, metavar="DIR", help="run folder with --corner (default build/lane/CORNER)")
     arguments = parser.parse_args()
     if arguments.corner:
-        env = corner_environment(arguments.corner, ROOT / "build" / "lane" / arguments.corner)
+        env = corner_environment(arguments.corner, arguments.out or ROOT / "build" / "lane" / arguments.corner)
     else:
         env = environment()
     codes = None
@@ -831,7 +879,7 @@ def main():
     started = time.process_time()
     wall = time.monotonic()
     if arguments.compare_pulses:
-        figures = compare_pulses(env, Path(env["SIGNOFF_DIR"]), checked_codes(codes))
+        figures = compare_pulses(env, Path(env["SIGNOFF_DIR"]), checked_codes(codes), arguments.transient)
     else:
         if arguments.clock_to_sample is None:
             parser.error("the lane run needs --clock-to-sample")
