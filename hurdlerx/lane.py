@@ -33,7 +33,7 @@ RAMP = 0.5e-9
 # step stops at the end of the supply ramp with timestep too small.
 PULSE_STEP = 1e-12
 LANE_STEP  = 3e-12
-CLOCK_STEP = 1e-12
+CLOCK_STEP = 2e-12
 
 # ------------------------------------------------------------------------------
 # Stand-in codes
@@ -46,10 +46,12 @@ STAND_IN_CODES = {"hf": 7, "lf": 1, "thr": [0, 0, 0, 0, 0, 0], "ped": True}
 # ------------------------------------------------------------------------------
 # Run lengths
 # ------------------------------------------------------------------------------
+# The PRBS run ends 0.3 ns after the second whole branch word is captured
+# (at 15.72 ns at slow_cold), so it needs the divider start below.
 PULSE_START    = 2.0e-9
 PULSE_STOP     = 5.5e-9
-CLOCK_STOP     = 0.9e-9
-CLOCK_SETTLE   = 0.4e-9
+CLOCK_STOP     = 2.1e-9
+CLOCK_SETTLE   = 1.5e-9
 LANE_SYMBOLS   = 256
 SETTLE         = 3.0e-9
 FOOT_FRACTIONS = (0.002, 0.001, 0.005)
@@ -539,12 +541,19 @@ def clock_run(env, folder, cm, levels, codes=None):
     """
     folder = Path(folder)
     front = front_parts(DATA_PARTS, folder, "front_clock")
-    vcc = float(env["SIGNOFF_VCC"])
-    body = supply_lines(("bias", "clock", "slicer")) + code_lines(codes) + sources.clock_lines(CLOCK, 0.0, cm)
-    body += [f"v{node} {node} 0 {levels[node]:.6g}" for node in ("out0p", "out0n", "out1p", "out1n")]
-    body += [f".include {front}", *latch_states([front], vcc), ".option rshunt=1e10"]
+    body = supply_lines(("bias", "clock", "slicer"), ramp=True) + code_lines(codes)
+
+    # The run starts from zero supplies with uic, as the PRBS run does,
+    # because at slow this deck found no operating point even with the
+    # latches held by .ic.
+    signals = sources.clock_lines(CLOCK, 0.0, cm, stop=CLOCK_STOP)
+    body += [re.sub(r"^([VB]\S+ \S+) 0 ", r"\1 ramp ", line) for line in signals]
+    body.append(f"vramp ramp 0 pwl(0 {-cm:.4g} {RAMP} 0)")
+    body += [f"v{node} {node} 0 pwl(0 0 {RAMP} {levels[node]:.6g})" for node in ("out0p", "out0n", "out1p", "out1n")]
+    body += [f".include {front}", ".option rshunt=1e10"]
     saves = ["v(c0p)", "v(c0n)"]
-    text = deck("* lane clock run", env, body, f".tran {CLOCK_STEP} {CLOCK_STOP} 0 {CLOCK_STEP}", saves)
+    analysis = f".tran {CLOCK_STEP} {CLOCK_STOP} 0 {CLOCK_STEP} uic"
+    text = deck("* lane clock run", env, body, analysis, saves, "acct")
     data, profile = transient(folder, "clock", text, saves, CLOCK_STOP, env)
     return clock_delay_from(data["time"], differential(data, "c0")), profile["cpu_s"]
 
@@ -608,24 +617,28 @@ def lane_saves():
     return saves + current_vectors(BLOCKS)
 
 
+# ------------------------------------------------------------------------------
+# Divider start
+# ------------------------------------------------------------------------------
 # The kit flop keeps its state on net5 (Q) and net2 in the slave and on net6
-# and net4 (the inverse of net6) in the master.
+# and net4 in the master. The .ic values are set at t = 0 with the supplies
+# still at zero, and the supply ramp then clocks the toggles once or twice
+# (the clock inverters rise with vdd), so the state after the ramp is not the
+# state given here. Start (1, 0) was chosen by the clk250 edges that it gave
+# in 3.5 ns runs at tt: its capture edges fall at 11.65 and 15.65 ns, which
+# puts two whole words inside the run. The edges come from the run at each
+# corner, and lane_branch_bits shows whether both words were whole.
 DIVIDER_FLOPS = ("xcdiv.xt500", "xcdiv.xt250")
 DIVIDER_START = (1, 0)
 
 
 def divider_start(state, vdd):
-    """.ic lines that start both cmos_div toggles with Q at the given bits, master and slave alike.
-
-    The run starts from zero supplies with uic, so the nodes start at these
-    levels while vdd is still low and the latches keep the lean as vdd rises.
-    """
+    """.ic lines that start both cmos_div toggles with Q at the given bits, master and slave alike."""
     if len(state) != len(DIVIDER_FLOPS) or any(isinstance(bit, bool) or bit not in (0, 1) for bit in state):
         raise ValueError(f"the divider start needs one bit (0 or 1) per toggle, got {state!r}")
     lines = []
     for flop, bit in zip(DIVIDER_FLOPS, state):
         high, low = (f"{vdd:.4g}", "0") if bit else ("0", f"{vdd:.4g}")
-        # a toggle's master holds D = Q_N, so it leans opposite to Q
         lines.append(f".ic v({flop}.net5)={high} v({flop}.net2)={low} v({flop}.net6)={high} v({flop}.net4)={low}")
     return lines
 
@@ -650,6 +663,8 @@ def lane_run(env, folder, symbols, phase, cm, codes=None, start=DIVIDER_START):
 # ------------------------------------------------------------------------------
 # Bits at the CML outputs and the CMOS branch
 # ------------------------------------------------------------------------------
+# In the 18 ns runs the first CML bit after 2.2 ns (tt) and 2.5 ns
+# (slow_cold) was wrong and every bit from 2.7 and 3.0 ns on was right.
 CML_FIRST = 2.5e-9
 CML_PERIOD = 500e-12
 CML_MIN_SWING = 0.1
