@@ -230,7 +230,7 @@ def test_clock_phase_refuses_a_garbled_time(bad):
 
 
 def test_clock_delay_from_whole_periods_to_the_arrival():
-    time_axis = np.arange(0, 1.5e-9, 0.5e-12)
+    time_axis = np.arange(0, lane.CLOCK_STOP, 0.5e-12)
     arrival = np.sin(2 * np.pi * 8e9 * (time_axis - 37e-12))
     assert lane.clock_delay_from(time_axis, arrival) == pytest.approx(37e-12, abs=0.05e-12)
     # a delay past one period folds back into it, and one near a whole period is not split
@@ -241,7 +241,7 @@ def test_clock_delay_from_whole_periods_to_the_arrival():
 
 
 def test_clock_delay_refuses_a_dead_or_wandering_clock():
-    time_axis = np.arange(0, 1.5e-9, 0.5e-12)
+    time_axis = np.arange(0, lane.CLOCK_STOP, 0.5e-12)
     with pytest.raises(SystemExit):
         lane.clock_delay_from(time_axis, np.full_like(time_axis, 0.3))
     wandering = np.sin(2 * np.pi * 8.1e9 * time_axis)
