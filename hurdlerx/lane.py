@@ -625,9 +625,10 @@ def lane_saves():
 # still at zero, and the supply ramp then clocks the toggles once or twice
 # (the clock inverters rise with vdd), so the state after the ramp is not the
 # state given here. Start (1, 0) was chosen by the clk250 edges that it gave
-# in 3.5 ns runs at tt: its capture edges fall at 11.65 and 15.65 ns, which
-# puts two whole words inside the run. The edges come from the run at each
-# corner, and lane_branch_bits shows whether both words were whole.
+# in 3.5 ns runs at tt. In the 16 ns runs the two whole words were captured
+# at 11.60 and 15.60 ns at tt and slow and at 11.72 and 15.72 ns at
+# slow_cold. At fast the ramp left the other clk250 phase, with captures at
+# 10.35 and 14.35 ns. lane_branch_bits shows whether both words were whole.
 DIVIDER_FLOPS = ("xcdiv.xt500", "xcdiv.xt250")
 DIVIDER_START = (1, 0)
 
