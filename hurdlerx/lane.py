@@ -763,6 +763,7 @@ def run(env, folder, codes, clock_to_sample):
     pulse_start = PULSE_START
     sample_offset = ts - pulse_start
     vcm = levels["vcm"]
+    write_pulse(folder / "pulse.txt", env, time_axis, response, ts, pulse_start)
 
     # slicer clock delay and source phase
     say("clock run")
@@ -791,6 +792,37 @@ def run(env, folder, codes, clock_to_sample):
     })
     return {"figures": figures, "t": time_axis, "h": response, "ts": ts, "peak_time": peak_time,
             "pulse_start": pulse_start, "codes": codes}
+
+
+def write_pulse(path, env, time_axis, response, ts, pulse_start):
+    """The pulse with its corner, ts and start, for the plots."""
+    corner = env.get("SIGNOFF_CORNER")
+    if not corner:
+        raise SystemExit("lane: SIGNOFF_CORNER not set, so the pulse file would name no corner")
+    lines = [f"# corner {corner}", f"# ts {float(ts)!r}", f"# pulse_start {float(pulse_start)!r}"]
+    lines += [f"{float(time)!r} {float(value)!r}" for time, value in zip(time_axis, response)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_pulse(path):
+    """Time, response, ts, pulse start and corner of a pulse file; a missing or garbled one fails."""
+    header, rows = {}, []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            if fields[:1] == ["#"] and len(fields) == 3:
+                header[fields[1]] = fields[2] if fields[1] == "corner" else float(fields[2])
+            elif len(fields) == 2:
+                rows.append((float(fields[0]), float(fields[1])))
+            else:
+                raise ValueError
+        except ValueError:
+            raise ValueError(f"{path}:{number}: cannot read {line!r}") from None
+    missing = [key for key in ("corner", "ts", "pulse_start") if key not in header]
+    if missing or len(rows) < 2:
+        raise ValueError(f"{path}: no {', '.join(missing) or 'pulse'}")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1], header["ts"], header["pulse_start"], header["corner"]
 
 
 def prbs_figures(data, stop, symbols, offsets, volts):

@@ -402,3 +402,26 @@ def test_run_refuses_bad_codes_and_env_before_any_simulation(tmp_path):
         with pytest.raises(SystemExit):
             lane.run(env, tmp_path, None, bad)
     assert not list(tmp_path.glob("*.sp"))
+
+
+def test_pulse_file_keeps_corner_and_instants(tmp_path):
+    time_axis = np.arange(0, 10e-12, 0.25e-12)
+    response = np.sin(time_axis / 3e-12)
+    path = tmp_path / "pulse.txt"
+    lane.write_pulse(path, {"SIGNOFF_CORNER": "slow_cold"}, time_axis, response, 2.0e-9 + 0.1e-12, 2.0e-9)
+    t, h, ts, start, corner = lane.read_pulse(path)
+    assert corner == "slow_cold"
+    assert (ts, start) == (2.0e-9 + 0.1e-12, 2.0e-9)
+    assert np.array_equal(t, time_axis) and np.array_equal(h, response)
+
+
+def test_pulse_file_without_corner_or_garbled_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        lane.write_pulse(tmp_path / "pulse.txt", {}, np.zeros(3), np.zeros(3), 0.0, 0.0)
+    path = tmp_path / "pulse.txt"
+    path.write_text("# ts 1e-9\n# pulse_start 0\n0 1\n1e-12 2\n")
+    with pytest.raises(ValueError):
+        lane.read_pulse(path)
+    path.write_text("# corner tt\n# ts 1e-9\n# pulse_start 0\n0 1\n1e-12 two\n")
+    with pytest.raises(ValueError):
+        lane.read_pulse(path)
