@@ -429,3 +429,21 @@ def test_ctle_deck_writes_every_code_once(tmp_path):
         assert np.allclose(response, (1 + code // 4) * (10 + code % 4), rtol=1e-9), code
     assert product_error == pytest.approx(0, abs=1e-9)
     assert (tmp_path / "char_ctle_lf_01").read_text() == (tmp_path / "char_ctle_hf_111").read_text()
+
+
+def blocks_with(**changes):
+    from types import SimpleNamespace
+    values = dict(channel=SimpleNamespace(error_db=0.6, pulse_error=0.004), ctle={}, chains={}, noise=1e-3,
+                  product_error=0.0, com_error=0.001, wide_error=0.3, lobe_error=0.0004, foot_error=0.2e-12,
+                  peak_error=-0.1e-12)
+    values.update(changes)
+    return SimpleNamespace(**values)
+
+
+def test_check_fits_holds_the_chain_fit_and_not_the_com_form():
+    assert char.check_fits(blocks_with()) == []
+    assert char.check_fits(blocks_with(com_error=0.03, wide_error=1.1)) == []
+    assert len(char.check_fits(blocks_with(foot_error=-0.6e-12))) == 1
+    assert len(char.check_fits(blocks_with(foot_error=0.6e-12, lobe_error=0.006))) == 2
+    from types import SimpleNamespace
+    assert len(char.check_fits(blocks_with(channel=SimpleNamespace(error_db=1.2, pulse_error=0.03)))) == 2

@@ -1,0 +1,173 @@
+.. ============================================================================
+.. profile.rst    CPU time of the sign-off benches
+.. ============================================================================
+
+1. CPU time of the benches
+==========================
+
+The sign-off runs on machines of two cores, and continuous integration stops
+after 120 minutes, so the CPU time of every bench is budgeted like power. The
+whole sign-off must take at most 120 CPU minutes on an 8-core host, and every
+bench's slowest run must stay under a third of its time-out. Every run
+converges on its first solver. The figures below are CPU seconds on the
+8-core x86_64 host of the project, measured while other runs shared it, so a
+repeated deck can differ by 20 to 40 %. Time points and Newton iterations are
+the stable measure.
+
+1.1 Budget
+----------
+
+The budget of the sign-off on an 8-core host is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - runs
+     - CPU s each
+     - CPU minutes
+   * - characterisation and training, lane and model benches
+     - 8
+     - 250
+     - 33
+   * - lane pulse and clock delay
+     - 4
+     - 60
+     - 4
+   * - lane PRBS run
+     - 4
+     - 900
+     - 60
+   * - codeword run, slow
+     - 1
+     - 100
+     - 2
+   * - slicer mismatch samples
+     - 20
+     - 50
+     - 17
+   * - ctle and logic benches
+     - 2
+     - 120
+     - 4
+
+1.2 Model bench at tt before this version
+-----------------------------------------
+
+The model bench at tt (``signoff sim signoff/hurdlerx.toml model --corner
+tt``) took 636 CPU s before the changes of this version. Its steps are given
+below, from the CPU of each child process and the ngspice accounting of each
+deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - CPU s
+     - work
+   * - channel AC runs
+     - 1
+     - two AC sweeps
+   * - CTLE AC runs and noise
+     - 133
+     - 12 AC runs and a ``.noise`` run, 13 operating points of about 1530 iterations each
+   * - channel and CTLE fits
+     - 8
+     - Python
+   * - slicer thresholds and pedestals (DC)
+     - 55
+     - 5 operating points, 321 and 467 sweep points
+   * - slicer mismatch sample (DC)
+     - 27
+     - 1 operating point, 321 sweep points
+   * - DAC currents and slicer noise
+     - 21
+     - 64 operating points, 3 ``.noise`` runs
+   * - aperture scan
+     - 114
+     - 5686 time points over 5.375 ns, 30 s of it in the operating point (4701 iterations)
+   * - thresholds at 8 GHz
+     - 200
+     - 12306 time points over 11.375 ns
+   * - Verilator build of the training harness
+     - 37
+     -
+   * - training run
+     - 7
+     - 171 us of training
+   * - Verilator build of the model bench
+     - 25
+     -
+   * - pulse and codeword runs
+     - 6
+     - 2,000,000 symbols
+
+1.3 Lane PRBS run
+-----------------
+
+The PRBS run of the lane took 1270 to 1750 CPU s a corner over 18 ns in the
+sign-off run before this version. The table below gives ngspice's accounting
+of the run and of short copies at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - time points
+     - rejected
+     - iterations
+     - load s
+     - CPU s
+   * - 3.5 ns at tt, PWL and PULSE sources
+     - 1788
+     - 4
+     - 6932
+     - 107.0
+     - 161.4
+   * - 3.5 ns at tt, sources as functions of time
+     - 1197
+     - 3
+     - 5185
+     - 94.6
+     - 148.2
+   * - 18 ns at tt, sources as functions of time
+     - 6030
+     - 3
+     - 27604
+     - 624.7
+     - 904.2
+   * - 16 ns at tt
+     - 5363
+     - 3
+     - 24540
+     - 418.2
+     - 598.6
+   * - 16 ns at slow
+     - 5363
+     - 3
+     - 22610
+     - 477.4
+     - 701.4
+   * - 16 ns at fast
+     - 5366
+     - 7
+     - 31299
+     - 632.5
+     - 868.8
+   * - 16 ns at slow_cold
+     - 5367
+     - 3
+     - 31086
+     - 557.5
+     - 775.2
+
+Device evaluation (the load time) is about two thirds of the analysis time.
+Breakpoints of the PWL and PULSE sources added 49 % more time points but only
+about 9 % of the CPU, because the short steps after a breakpoint converge
+quickly. The 16 ns runs are those of the lane as it is now: the divider
+starts in a state that makes the first branch word after settling whole, and
+the CML comparison starts at 2.5 ns. Under KLU a 4.5 ns copy at tt ran
+through with the factorisation and solve falling from 8.3 to 2.6 ms an
+iteration (141 against 148 CPU s for 3.5 ns on the default solver), but the
+lane stays on the default solver, because KLU once met a singular matrix in
+clk_in (failures 1.38).
