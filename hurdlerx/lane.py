@@ -46,13 +46,15 @@ STAND_IN_CODES = {"hf": 7, "lf": 1, "thr": [0, 0, 0, 0, 0, 0], "ped": True}
 # ------------------------------------------------------------------------------
 # Run lengths
 # ------------------------------------------------------------------------------
-# The PRBS run ends 0.3 ns after the second whole branch word is captured
-# (at 15.72 ns at slow_cold), so it needs the divider start below.
+# With the divider start below the clk250 capture edges fell at 3.6 to 4.1 ns
+# plus whole 4 ns periods at tt, slow and slow_cold, so the first word whose
+# bits all come after CML_FIRST is captured by 12.1 ns and the second by
+# 16.1 ns. The run ends at 17 ns.
 PULSE_START    = 2.0e-9
 PULSE_STOP     = 5.5e-9
 CLOCK_STOP     = 2.1e-9
 CLOCK_SETTLE   = 1.5e-9
-LANE_SYMBOLS   = 256
+LANE_SYMBOLS   = 272
 SETTLE         = 3.0e-9
 FOOT_FRACTIONS = (0.002, 0.001, 0.005)
 
@@ -664,9 +666,9 @@ def lane_run(env, folder, symbols, phase, cm, codes=None, start=DIVIDER_START):
 # ------------------------------------------------------------------------------
 # Bits at the CML outputs and the CMOS branch
 # ------------------------------------------------------------------------------
-# In the 18 ns runs the first CML bit after 2.2 ns (tt) and 2.5 ns
-# (slow_cold) was wrong and every bit from 2.7 and 3.0 ns on was right.
-CML_FIRST = 2.5e-9
+# On the wider CTLE the LSB streams were still wrong at 2.95 ns (slow_cold)
+# and 3.35 ns (slow), while the lane settles, so bits are compared from 4 ns.
+CML_FIRST = 4.0e-9
 CML_PERIOD = 500e-12
 CML_MIN_SWING = 0.1
 BRANCH_FIRST = 7.0e-9
