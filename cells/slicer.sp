@@ -65,15 +65,23 @@ xqcasdn   pren  pcas  cdn   vss  npn13G2 Nx=1                   ; 0.25 mA, Vce 1
 * kept the preamp output far from settled at the sampling edge at slow_cold.
 * Nx=2 is used, and the preamp gain of 1.0 divides the shift at the input.
 *
-* The neutralising devices have base and emitter tied, so that their Cbc
-* across to the opposite output cancels the Miller charge of the data pair.
-* Without them the master's swing kicked the preamp by up to 30 mV.
+* The neutralising devices are held off with base and emitter at the same
+* DC level, so that their Cbc across to the opposite output cancels the
+* Miller charge of the data pair. Without them the master's swing kicked the
+* preamp by up to 30 mV.
+*
+* Each emitter reaches its base through about 1 kohm instead of a wire. No
+* current flows in it, so the device is unchanged, but with a direct tie the
+* first Newton step from the kit's junction start went to NaN and every
+* operating point fell back to gmin stepping.
 xrlmp     vcc   mp    vss        rppd w=4u l=1.71u              ; 128 ohm x 2 mA = 250 mV
 xrlmn     vcc   mn    vss        rppd w=4u l=1.71u              ; 128 ohm
 xqmdat1   mn    prep  mdat  vss  npn13G2 Nx=2                   ; half the input capacitance of Nx=4, so the preamp settles
 xqmdat2   mp    pren  mdat  vss  npn13G2 Nx=2                   ; half the input capacitance of Nx=4
-xqmneu1   mp    prep  prep  vss  npn13G2 Nx=2                   ; matches the Cbc of xqmdat1
-xqmneu2   mn    pren  pren  vss  npn13G2 Nx=2                   ; matches the Cbc of xqmdat2
+xqmneu1   mp    prep  neu1  vss  npn13G2 Nx=2                   ; matches the Cbc of xqmdat1
+xqmneu2   mn    pren  neu2  vss  npn13G2 Nx=2                   ; matches the Cbc of xqmdat2
+xrneu1    neu1  prep  vss        rppd w=0.5u l=2u               ; emitter tie
+xrneu2    neu2  pren  vss        rppd w=0.5u l=2u               ; emitter tie
 xqmhold1  mn    mp    mhold vss  npn13G2 Nx=2                   ; 1 mA per Nx, low emitter resistance for regeneration
 xqmhold2  mp    mn    mhold vss  npn13G2 Nx=2                   ; 1 mA per Nx
 xqmclk1   mdat  clkn  mtail vss  npn13G2 Nx=2                   ; 2 mA
