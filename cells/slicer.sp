@@ -71,9 +71,10 @@ xqcasdn   pren  pcas  cdn   vss  npn13G2 Nx=1                   ; 0.25 mA, Vce 1
 * preamp by up to 30 mV.
 *
 * Each emitter reaches its base through about 1 kohm instead of a wire. No
-* current flows in it, so the device is unchanged, but with a direct tie the
-* first Newton step from the kit's junction start went to NaN and every
-* operating point fell back to gmin stepping.
+* current flows in it, so the device is unchanged. With a direct tie, Newton
+* starts the junction at its critical voltage with nothing in the loop to
+* absorb the step, and the first iteration gives NaN. One such device alone
+* fails this way, and converges in 8 iterations with 30 ohm or more.
 xrlmp     vcc   mp    vss        rppd w=4u l=1.71u              ; 128 ohm x 2 mA = 250 mV
 xrlmn     vcc   mn    vss        rppd w=4u l=1.71u              ; 128 ohm
 xqmdat1   mn    prep  mdat  vss  npn13G2 Nx=2                   ; half the input capacitance of Nx=4, so the preamp settles
