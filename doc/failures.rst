@@ -577,3 +577,54 @@ the COM form only gives the pole figures of the budget, so the COM-form
 errors are now printed and stop nothing. The channel fit's delay is tried
 in 2.5 ps steps in place of 5 ps, which put the foot error at fast at
 0.297 ps.
+
+1.53 Neutralising devices stopped Newton's first step
+-----------------------------------------------------
+
+Every operating point of a deck holding a slicer went to NaN on the first
+Newton iteration and fell back to gmin stepping (1400 to 4700 iterations and
+8 to 30 CPU s each). ngspice starts every npn13G2 junction at its critical
+voltage, about 0.88 V, and the master latch's neutralising devices, with base
+and emitter wired together, had nothing in the loop to take up that step. Each
+emitter now reaches its base through a 1.16 kohm rppd, which carries no
+current, so the devices and their Cbc are as before. The CTLE
+characterisation deck fell from 86.5 to 70.7 CPU s at tt and from 34.5 to
+23.1 s at slow_cold, and the slicer's thresholds, DAC steps, decisions and
+kickback are unchanged within 1 %. The DAC reference and the pedestal
+switches still stop the first step, because their nodes are held by MOS
+devices that Newton evaluates at zero bias while the bipolars sit at their
+critical voltage. Start guesses on those nodes help at tt and hurt at
+slow_cold, so that part is open, and every slicer deck still runs dynamic
+gmin stepping.
+
+1.54 Small-signal and clock runs without an operating point at slow
+-------------------------------------------------------------------
+
+The AC deck of the lane's front end found no operating point at slow through
+gmin stepping, source stepping or a transient operating point, with
+"trouble with xbias.xqdrop". Its operating point is now found in a one-step
+transient with the latches held by ``.ic``, and every node of that solution is
+a nodeset of the AC run. The clock-only deck had no operating point at slow
+either, and it now starts from a supply ramp with ``uic`` and measures the
+clock delay after 1.5 ns, where the clock runs at 62.7 ps high of 125 ps.
+
+1.55 Divider start state not kept
+---------------------------------
+
+With ``uic`` the ``.ic`` values of cmos_div apply while the supplies are still
+at zero, and the supply ramp clocks the toggles once or twice, so the state at
+2 ns differs from the one written. The start (1, 0) was chosen by the capture
+edges that it gives, 3.6 to 4.1 ns plus whole 4 ns periods at tt, slow and
+slow_cold.
+
+1.56 Lane bits compared during settling
+---------------------------------------
+
+On the wider CTLE the lane at slow got 2 of 432 CML bits wrong and at
+slow_cold 2 of 416, both on the LSB outputs of both phases at the first
+compared samples (3.35 and 2.95 ns), with the eye at ts 65.9 and 61.0 mV
+open. The CML comparison had been moved to 2.5 ns to end the run at 16 ns,
+while the lane was still settling there. Bits are now compared from 4 ns,
+and the run ends at 17 ns so that two whole branch words follow at every
+corner. At slow the branch then had one whole word (8 bits), because its
+second capture edge fell at 16.09 ns.
