@@ -116,7 +116,18 @@ def model_figures(params, codes, folder, offsets):
     }
     for level in range(3):
         figures[f"eye{level}_height_mv"] = eyes.heights[level] * 1e3
+    figures.update(kept_poles(records, ctle))
     return figures, (time_axis, response, ts)
+
+
+def kept_poles(records, code):
+    """COM-form zero and poles of the kept CTLE code, lower pole first, in GHz."""
+    found = [values for values in records["ctle"] if int(values[0]) == code]
+    if len(found) != 1:
+        raise BenchError(f"the parameter file has {len(found)} ctle records of code {code}")
+    _, _, _, zero, first, second, _, _ = found[0]
+    return {"kept_fz_ghz": zero / 1e9, "kept_fp1_ghz": min(first, second) / 1e9,
+            "kept_fp2_ghz": max(first, second) / 1e9}
 
 
 def codeword_figures(params, codes, folder, offsets):

@@ -90,3 +90,14 @@ def test_failed_characterisation_still_prints_its_cpu(monkeypatch, tmp_path, cap
 def test_unknown_argument_fails():
     with pytest.raises(SystemExit):
         model.main(["codeword"])
+
+
+def test_kept_poles_take_the_kept_code_lower_pole_first():
+    records = {"ctle": [[16, 1.0, -6.0, 3e9, 28.5e9, 16.1e9, 0.0, 0.3e9],
+                        [29, 1.0, -6.0, 4e9, 13e9, 14e9, 0.0, 0.3e9]]}
+    assert model.kept_poles(records, 16) == {"kept_fz_ghz": 3.0, "kept_fp1_ghz": 16.1, "kept_fp2_ghz": 28.5}
+    assert model.kept_poles(records, 29)["kept_fp2_ghz"] == 14.0
+    with pytest.raises(model.BenchError):
+        model.kept_poles(records, 3)
+    with pytest.raises(model.BenchError):
+        model.kept_poles({"ctle": records["ctle"] * 2}, 16)
