@@ -221,3 +221,105 @@ before that work. The findings that bear on it are given below.
      - fixed in part
      - The saving was taken in the simulation itself (failures 1.21), and the time-out was raised openly.
      - cpu_s of the lane bench and the CI log's wall time and CPU total.
+
+5. Review of the trained lane
+=============================
+
+The lane after the training, model and corner work was rerun from a fresh
+clone and read block by block. Its findings bear on the sign-off's CPU time,
+the sampling phase, the CTLE's bandwidth at slow, the model's agreement and
+the untrimmed offsets. The table below gives each finding with its state
+after this version.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - severity
+     - failing case
+     - state
+     - fix
+     - covered by
+   * - X1
+     - high
+     - The fresh-clone sign-off ended in SIGNOFF FAIL, because three slicer samples fell back to the default solver and timed out, and it took about 211 CPU minutes, which a 2-core machine can't finish inside CI's 120 minutes.
+     - fixed in part
+     - The lane's transistor pulse pair is replaced by a small-signal pulse from an AC run and a short clock run, the PRBS run uses sources that set no breakpoints, the codeword run runs at slow alone, the slicer characterisation's clock edges share their breakpoints, and no run falls back to a second solver. ``.ci/run`` prints the CPU minutes and a 2-core estimate. The characterisation and the slicer samples are still over their budgets (failures 1.53).
+     - the CI log's CPU total and 2-core estimate, each bench's ``cpu_s`` and step figures, ``doc/profile.rst``; listed in signoff/pending (signoff_cpu_budget).
+   * - X2
+     - high
+     - At slow_cold 2 of 432 bits were wrong with the eye open, because the lane placed the clock crossing at ts without the slicers' clock-to-sample delay and took the clock delay from a clock at 71 % duty.
+     - fixed
+     - Every clock source starts balanced at its common mode, and the bench clock is placed so that the crossing at the slicer plus the characterised clock-to-sample delay falls at ts.
+     - row lane_errors at every corner.
+   * - X3
+     - high
+     - The worst eye at slow was 0.206 UI wide at ts, under the 0.25 UI of row eye_width, with the COM-form poles near 14 to 16 GHz.
+     - fixed
+     - Third CTLE design (failures 1.43 and 1.44): ctle_lf at 4.55 mA a side into 44 ohm loads, an eight-unit ctle_hf input pair, smaller termination legs.
+     - row eye_width at slow; ``kept_fp1_ghz`` and ``kept_fp2_ghz`` of the model bench.
+   * - X4
+     - medium
+     - The model's worst eye was 21.8 % above the transistors' at slow, because the COM-form fit shapes the pulse's rising flank only roughly.
+     - fixed
+     - The model's waveform follows a rational fit of every code's AC response from the pad node to the slicer input; the characterisation stops when the fit moves the 0.2 % foot by more than 0.5 ps.
+     - row model_agreement at every corner.
+   * - X5
+     - medium
+     - The mismatch run gave 10 to 59 mV of offset before trim, against the 12 mV that the DAC range was sized for.
+     - open
+     - The dominant contributor is the mute twins of ctle_lf, whose area mismatch (10 % sigma whatever the size) sets the muted output, so the muted offset is not the operating one (failures 1.50). With the operating offsets the top eye's upper edge lies 2.3 mV beyond the DAC range on one sample.
+     - row slicer_offset_trimmed and the reported untrimmed offset; listed in signoff/pending (dac_range_offsets).
+   * - X6
+     - low
+     - The eye plot named tt at every corner, and pending figures quoted an older run.
+     - fixed
+     - The lane run keeps its pulse with the corner, the plot takes the corner from it, and every figure in the pending list and the README names its run.
+     - the plots and the pending list.
+
+6. Review of the plan for closing the corners
+=============================================
+
+The plan for this version was reviewed on the saved waveforms of the
+fresh-clone run, with small scripts and no circuit simulation. Its findings
+are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - severity
+     - failing case
+     - state
+     - fix
+     - covered by
+   * - Z1
+     - high
+     - Both pulses stay within 0.1 % of their peak for over 2 ps, so aligning them on the peak moved the model's instant by up to a picosecond on a flank of 11 mV per ps.
+     - fixed
+     - The two time axes are aligned on the interpolated 50 % crossing of each pulse's rising flank, and the offset of the two peaks is printed beside the figure.
+     - row model_agreement at every corner; ``peak_offset_ps`` of the lane bench.
+   * - Z2
+     - high
+     - Characterisation and training took 757 to 1007 CPU s in every lane bench and were missing from the CPU plan.
+     - fixed in part
+     - The budget table adds up (``doc/profile.rst``), and the bench prints the CPU of each step. The aperture scan and the at-speed run share their breakpoints (failures 1.47), the CTLE deck runs its nominal code once, and the DC sweeps take 2.4 mV steps. Characterisation and training still take more than the 250 CPU s of the budget, most of it in operating points that go through gmin stepping (failures 1.53).
+     - ``char_cpu_s`` and ``training_cpu_s`` of the lane and model benches; listed in signoff/pending (signoff_cpu_budget).
+   * - Z3
+     - medium
+     - The PRBS run already ended at the last compared word, because the first des8 word after 7 ns was dropped at every corner.
+     - fixed
+     - cmos_div starts in a set state, the PRBS run ends at 17 ns in place of 18 ns, and its sources set no breakpoints (failures 1.55 and 1.56).
+     - row lane_branch_bits at every corner; ``prbs_cpu_s`` of the lane bench.
+   * - Z4
+     - medium
+     - The slicer samples took 76 to 162 CPU s on their DC searches, and three found no operating point under KLU.
+     - fixed in part
+     - Start levels from vcc, vdd and a Vbe that follows the temperature, no fallback to the default solver (failures 1.49). The samples still take more than the 50 CPU s of the budget, and the operating points still go through gmin stepping.
+     - row slicer_offset_trimmed with all 20 samples, and the samples' ``cpu_s``.
+   * - Z5
+     - medium
+     - The lane rounded the 0.2 % foot down to a 1 ps grid, which put ts 0.25 to 0.5 ps early.
+     - fixed
+     - The interpolated crossing (``hurdlerx/pulse.py``) serves the lane, the small-signal pulse and the model, and the small-signal pulse's crossing lay within 0.124 to 0.214 ps of the transient pulse's at all four corners.
+     - the recorded comparison in ``doc/profile.rst``; row eye_height at slow.

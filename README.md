@@ -150,25 +150,32 @@ transmitter, the channel, the two-stage CTLE and the six slicers, with
 assertions on the codes, the clock period, the thresholds and every value.
 Its parameters come from a characterisation at the bench's corner
 (`hurdlerx/characterise.py` and `hurdlerx/slicer_char.py`): a vector fit of
-the channel's AC response, the COM-form fit of the CTLE at every code, each
-slicer's DAC transfer, pedestal, `.noise` figure, untrimmed offset (the lane's
-own, and one mismatch sample) and threshold at 8 GHz, and the noise at the
-CTLE output. The characterisation runs only block benches (AC, DC, `.noise`
-and short clocked runs). When the CTLE code changes, the model recomputes
-its pulse on a 0.25 ps grid, takes its own ts by the lane's rule and decides
-at one sample per UI from the taps h(ts + kT). Eyes are taken at the exact
-instant by superposing the pulse over the PRBS7 pattern, because around ts
-the eye changes by about 11 mV per ps.
+the channel's AC response, a rational fit (poles and residues) of every CTLE
+code's AC response from the pad node to the slicer input, the COM-form fit of
+every code for the budget's pole figures, each slicer's DAC transfer,
+pedestal, `.noise` figure, untrimmed offset (the lane's own, and one mismatch
+sample) and threshold at 8 GHz, the slicers' clock-to-sample delay and the
+noise at the CTLE output. The characterisation runs only block benches (AC,
+DC, `.noise` and short clocked runs). The model's waveform follows the
+rational fits, and the characterisation stops when a fit moves the pulse's
+0.2 % foot by more than 0.5 ps or misses the main lobe by more than 0.5 % of
+the peak. When the CTLE code changes, the model recomputes its pulse on a
+0.25 ps grid, takes its own ts by the lane's rule and decides at one sample
+per UI from the taps h(ts + kT). Eyes are taken at the exact instant by
+superposing the pulse over the PRBS7 pattern, because around ts the eye
+changes by about 11 mV per ps.
 
 The model bench trains the real RTL on the model with the mismatch offsets
 in Verilator, then computes the budget (As = RLM h0(ts)/(L - 1), Ani at
 DER0 = 1e-6 with the noise and jitter that it assumes, COM and the raw BER
 estimate, following "COM for PAM4 Link Analysis: What you need to know",
-sections "TX Output Level Separation Mismatch" and "COM Margin") and runs
-2,000,000 seeded symbols, counting the symbol errors of each RS(544,514)
-codeword. The jitter is assumed, 0.3 ps rms each from the transmitter and
-the clock. The budget is checked against PyChOpMarg on the same pulse in
-the tests.
+sections "TX Output Level Separation Mismatch" and "COM Margin"). At slow,
+where its rows are judged, it also runs 2,000,000 seeded symbols and counts
+the symbol errors of each RS(544,514) codeword. The jitter is assumed,
+0.3 ps rms each from the transmitter and the clock. The budget is checked
+against PyChOpMarg on the same pulse in the tests. The bench prints the CPU
+of each step (`char_cpu_s`, `training_cpu_s`, `model_cpu_s`,
+`codeword_cpu_s`).
 
 ## 5. Use
 
@@ -206,26 +213,39 @@ four steps at each corner.
 1. The blocks are characterised at the corner and the RTL is trained on a
    model whose six slicers carry the lane's own offsets and at-speed
    thresholds, because the lane's slicers have no mismatch.
-2. A single outer pulse, and the same run without it, go through the
-   transmitter, the channel, the pads, the CTLE and the six slicer inputs at
-   the trained codes. The difference is the pulse response. The sampling
-   instant ts is one UI after the last point before the main lobe that lies
-   below 0.2 % of the peak, on a 1 ps grid, so that h(ts - T) = 0.
-3. The whole lane runs 288 symbols of unbroken Gray-coded PRBS7 at the
-   trained CTLE code and the six trained threshold codes, each slicer on its
-   own code bus, with the clock source phased so that the slicers' clock
-   edges fall at ts. The supplies ramp up in 0.5 ns and the reference
-   current follows from 0.5 to 1.0 ns, and the run starts with `uic`,
-   because ngspice finds no operating point of the whole lane.
-4. The sixteen CML outputs and the des8 words of the transistor branch are
-   compared with the sent pattern under the one rotation that the dividers
-   give. A des8 word that holds a bit from before the first compared CML
-   bit is left out, because the lane is still settling there. The eyes are measured on the CTLE output at ts, and the supply
-   current of every block group gives the power table.
-   `eye_height_error_pct` compares the model's worst eye with the
-   transistors' at the transistors' ts, with the model pulse aligned on the
-   transistor pulse's peak. The model's eye at its own ts and the difference
-   of the two ts values are printed beside it.
+2. An AC run of the front end (transmitter source and pads, channel, rx_pad,
+   rx_term, the CTLE at the trained codes and the slicers as loads) gives the
+   small-signal pulse for the transmitter's 20 ps edges. The sampling
+   instant ts is one UI after the interpolated crossing of 0.2 % of the peak
+   before the main lobe, so that h(ts - T) = 0. The eyes for 0.1 % and 0.5 %
+   feet are printed beside it. A short clock run from a supply ramp gives
+   the delay from the clock source to the slicer clock pins.
+3. The whole lane runs 272 symbols (17 ns) of unbroken Gray-coded PRBS7 at
+   the trained CTLE code and the six trained threshold codes, each slicer on
+   its own code bus. Every clock source starts balanced at its common mode,
+   and the source is phased so that the slicers' sampling instant, the
+   clock crossing at the slicer plus the clock-to-sample delay from the
+   characterisation, falls at ts. The supplies ramp up in 0.5 ns, the
+   reference current follows from 0.5 to 1.0 ns, cmos_div starts in a set
+   state, and the run starts with `uic`, because ngspice finds no operating
+   point of the whole lane.
+4. The sixteen CML outputs from 4 ns on and the des8 words of the transistor
+   branch are compared with the sent pattern under the one rotation that the
+   dividers give. A des8 word that holds a bit from before the first compared
+   CML bit is left out, because the lane is still settling there. The eyes
+   are measured on the CTLE output at ts, and the supply current of every
+   block group gives the power table. `eye_height_error_pct` compares the
+   model's worst eye with the transistors' at the transistors' ts, with the
+   two time axes aligned on the interpolated 50 % crossing of each pulse's
+   rising flank. The offset of the two peaks after that alignment
+   (`peak_offset_ps`), the model's eye at its own ts and the difference of
+   the two ts values are printed beside it.
+
+The small-signal pulse was compared with the transient pulse of the same
+front end (a pulse run less a baseline run) at all four corners with
+`python3 -m hurdlerx.lane --corner X --codes ... --compare-pulses`: the
+interpolated 0.2 % crossings agreed within 0.124 to 0.214 ps, on the CTLE of
+the previous version (`doc/profile.rst`, section 1.4).
 
 The fifteen CMOS branches that are not built from transistors are loads:
 each stream drives the input stage of its cml2cmos, and the shared clocks
