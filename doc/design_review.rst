@@ -207,7 +207,7 @@ before that work. The findings that bear on it are given below.
      - high
      - The model's eye on a 16-point grid can be 21 mV off at ts, and the foot rule moves ts by about 4.7 ps for each 0.1 % of the peak.
      - fixed
-     - The model's eye is taken at the exact instant by superposition of its 0.25 ps pulse, at the transistors' ts with the pulses aligned on their peaks. The eye at the model's own ts and the difference of the two ts values are printed beside it.
+     - The model's eye is taken at the exact instant by superposition of its 0.25 ps pulse, at the transistors' ts with the pulses aligned on the 50 % crossing of their rising flanks (Z1). The eye at the model's own ts and the difference of the two ts values are printed beside it.
      - row model_agreement at every corner.
    * - W2
      - high
@@ -321,5 +321,5 @@ are given below.
      - medium
      - The lane rounded the 0.2 % foot down to a 1 ps grid, which put ts 0.25 to 0.5 ps early.
      - fixed
-     - The interpolated crossing (``hurdlerx/pulse.py``) serves the lane, the small-signal pulse and the model, and the small-signal pulse's crossing lay within 0.124 to 0.214 ps of the transient pulse's at all four corners.
+     - The interpolated crossing (``hurdlerx/pulse.py``) serves the lane, the small-signal pulse and the model, and the small-signal pulse's crossing lay within 0.19 to 0.28 ps of the transient pulse's at all four corners.
      - the recorded comparison in ``doc/profile.rst``; row eye_height at slow.

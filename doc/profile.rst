@@ -171,3 +171,54 @@ through with the factorisation and solve falling from 8.3 to 2.6 ms an
 iteration (141 against 148 CPU s for 3.5 ns on the default solver), but the
 lane stays on the default solver, because KLU once met a singular matrix in
 clk_in (failures 1.38).
+
+1.4 Small-signal pulse against the transient pulse
+--------------------------------------------------
+
+The lane's sampling phase rests on the small-signal pulse, which an AC run
+of the front end gives in a minute or less, where the transient pulse pair
+(a pulse run less a baseline run, 2 x 5.5 ns) took 430 to 850 CPU s a
+corner. The two were compared at every corner on the CTLE of this version
+at the codes that training kept in a lane run, with ``python3 -m
+hurdlerx.lane --corner X --codes HF LF T0 .. T5 --compare-pulses``. The
+table below gives the interpolated 0.2 % crossing of each pulse after the
+pulse start, from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - codes (HF, LF)
+     - small-signal (ps)
+     - transient (ps)
+     - difference (ps)
+     - CPU s, small-signal and transient
+   * - tt
+     - 6, 2
+     - 462.823
+     - 462.564
+     - 0.259
+     - 70, 400
+   * - slow
+     - 4, 0
+     - 465.124
+     - 464.913
+     - 0.210
+     - 92, 383
+   * - fast
+     - 7, 1
+     - 461.038
+     - 460.843
+     - 0.195
+     - 22, 460
+   * - slow_cold
+     - 6, 3
+     - 463.640
+     - 463.359
+     - 0.282
+     - 7, 223
+
+Every difference lies within the 0.5 ps that the plan allows. On the CTLE of
+the previous version the differences were 0.124 to 0.214 ps. The AC run's
+CPU includes its operating point, which at tt and slow comes from a held
+transient and gmin stepping.

@@ -244,8 +244,8 @@ four steps at each corner.
 The small-signal pulse was compared with the transient pulse of the same
 front end (a pulse run less a baseline run) at all four corners with
 `python3 -m hurdlerx.lane --corner X --codes ... --compare-pulses`: the
-interpolated 0.2 % crossings agreed within 0.124 to 0.214 ps, on the CTLE of
-the previous version (`doc/profile.rst`, section 1.4).
+interpolated 0.2 % crossings agreed within 0.19 to 0.28 ps (schematic,
+`doc/profile.rst`, section 1.4).
 
 The fifteen CMOS branches that are not built from transistors are loads:
 each stream drives the input stage of its cml2cmos, and the shared clocks
