@@ -152,10 +152,11 @@ written.
 
 .. begin of the table written by make crossed
 
-The table below was written by ``make crossed`` (``python3 -m
-hurdlerx.crossed``) on 2026-12-20 18:22 UTC, from commit fcdfeaf. It holds
-30 runs, 9 of them failed, with 5291 CPU seconds in ngspice and 2715 s of
-wall time at 2 runs at once on 8 cores (x86_64). Every figure comes from
+The table below was judged again on 2026-12-21 00:24 UTC by ``python3 -m
+hurdlerx.crossed --again``, with the current criteria, from the logs of runs
+of ``make crossed`` started from 2026-12-20 23:04 UTC to 2026-12-21 00:16
+UTC on commit 6b570e6 and commit 9d09fb3. It holds 30 runs, 9 of them
+failed, which took 4676 CPU seconds in ngspice. Every figure comes from
 schematics with estimated wire loads.
 
 .. list-table::
@@ -169,27 +170,27 @@ schematics with estimated wire loads.
      - reason
    * - ctle
      - tt
-     - peaking_top_db 11.45, peaking_low_db 2.01
+     - peaking_top_db 11.92, peaking_low_db 2.154
      - pass
      -
    * - ctle
      - slow_cold_split
-     - peaking_top_db 11.59, peaking_low_db 1.836
+     - peaking_top_db 12.08, peaking_low_db 1.92
      - pass
      -
    * - ctle
      - fast_hot_low
-     - peaking_top_db 11.4, peaking_low_db 2.191
+     - peaking_top_db 11.9, peaking_low_db 2.399
      - pass
      -
    * - ctle
      - passives_slow
-     - peaking_top_db 12.2, peaking_low_db 2.107
+     - peaking_top_db 12.77, peaking_low_db 2.371
      - pass
      -
    * - ctle
      - passives_fast
-     - peaking_top_db 10.92, peaking_low_db 1.97
+     - peaking_top_db 11.34, peaking_low_db 2.025
      - pass
      -
    * - slicer_dac_steps
@@ -219,7 +220,7 @@ schematics with estimated wire loads.
      -
    * - slicer_tran
      - tt
-     - decision_errors 8, decisions_checked 140, clk_to_decoder_max_ps 15.6, decoder_settled_at_60ps_min_pct 99.01
+     - decision_errors 8, decisions_checked 140, clk_to_decoder_max_ps 16.04, decoder_settled_at_60ps_min_pct 98.92
      - fail
      - meas failed: tq, tm; decision_errors = 8 above 0 (bench)
    * - slicer_tran
@@ -239,7 +240,7 @@ schematics with estimated wire loads.
      -
    * - slicer_tran
      - passives_fast
-     - decision_errors 8, decisions_checked 140, clk_to_decoder_max_ps 17.89, decoder_settled_at_60ps_min_pct 98.97
+     - decision_errors 8, decisions_checked 140, clk_to_decoder_max_ps 17.9, decoder_settled_at_60ps_min_pct 98.96
      - fail
      - meas failed: tq, tm; decision_errors = 8 above 0 (bench)
    * - clock_demux
@@ -323,9 +324,13 @@ schematics with estimated wire loads.
 1.4 Failures
 ------------
 
-In the table above ctle, slicer_dac_steps and cmos_cml2cmos pass at every
-corner, and thr_dac is monotonic at the supplies of every corner, with steps
-between 0.944 and 1.026 of its mean step. slicer_tran makes 8 wrong
+The table above was run on the third CTLE design (failures 1.44), and the
+slicer benches on the slicer with resistors in its neutralising loops
+(failures 1.53). ctle, slicer_dac_steps and cmos_cml2cmos pass at every
+corner, the two-stage CTLE keeping at least 9 dB of peaking at the top code
+and at most 3 dB at the lowest at each of them, and thr_dac is monotonic at
+the supplies of every corner, with steps between 0.944 and 1.026 of its mean
+step. slicer_tran makes 8 wrong
 decisions at tt, fast_hot_low and passives_fast at DAC code 0 (1.4.1).
 clock_demux carries all 160 bits everywhere. Since its clock sources start
 at the common mode (failures, note 1.42), it misses the 30 ps hold of the

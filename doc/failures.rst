@@ -624,7 +624,9 @@ On the wider CTLE the lane at slow got 2 of 432 CML bits wrong and at
 slow_cold 2 of 416, both on the LSB outputs of both phases at the first
 compared samples (3.35 and 2.95 ns), with the eye at ts 65.9 and 61.0 mV
 open. The CML comparison had been moved to 2.5 ns to end the run at 16 ns,
-while the lane was still settling there. Bits are now compared from 4 ns,
-and the run ends at 17 ns so that two whole branch words follow at every
-corner. At slow the branch then had one whole word (8 bits), because its
-second capture edge fell at 16.09 ns.
+while the lane was still settling there. Bits are now compared from 4 ns.
+With that start a 17 ns run gave the branch two whole words at tt, slow and
+slow_cold, but one (8 bits) at fast, whose capture edges fall 1.3 to 1.7 ns
+earlier in the 4 ns word period, so that its word at 10.35 ns still holds a
+bit from before 4 ns. The run now ends at 18.5 ns, after the fast corner's
+second whole word at 14.35 ns.

@@ -47,14 +47,15 @@ STAND_IN_CODES = {"hf": 7, "lf": 1, "thr": [0, 0, 0, 0, 0, 0], "ped": True}
 # Run lengths
 # ------------------------------------------------------------------------------
 # With the divider start below the clk250 capture edges fell at 3.6 to 4.1 ns
-# plus whole 4 ns periods at tt, slow and slow_cold, so the first word whose
-# bits all come after CML_FIRST is captured by 12.1 ns and the second by
-# 16.1 ns. The run ends at 17 ns.
+# plus whole 4 ns periods at tt, slow and slow_cold, and at 2.35 ns plus
+# whole periods at fast, where the word captured at 10.35 ns still holds a
+# bit from before CML_FIRST. The second whole word is then captured at
+# 14.35 ns at fast, so the run ends at 18.5 ns.
 PULSE_START    = 2.0e-9
 PULSE_STOP     = 5.5e-9
 CLOCK_STOP     = 2.1e-9
 CLOCK_SETTLE   = 1.5e-9
-LANE_SYMBOLS   = 272
+LANE_SYMBOLS   = 296
 SETTLE         = 3.0e-9
 FOOT_FRACTIONS = (0.002, 0.001, 0.005)
 
