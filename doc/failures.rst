@@ -630,3 +630,19 @@ slow_cold, but one (8 bits) at fast, whose capture edges fall 1.3 to 1.7 ns
 earlier in the 4 ns word period, so that its word at 10.35 ns still holds a
 bit from before 4 ns. The run now ends at 18.5 ns, after the fast corner's
 second whole word at 14.35 ns.
+
+1.57 Slicer sample 13 without an operating point
+------------------------------------------------
+
+With the wider CTLE and the neutralising resistors, mismatch sample 13 of the
+slicer bench found no operating point at its third trim trial under KLU: the
+dynamic and true gmin stepping, the source stepping and the transient
+operating point all failed, so ngspice printed an error and the bench
+stopped. The other 19 samples gave at most 2.73 mV after trim. On a copy of
+that sample's deck 50 gmin steps failed at five trials and 50 source steps
+at the same one, while a gmin factor of 2, 3 or 5 in place of 10 converged
+at every trial. Over the 20 samples a factor of 3 moved the failure to
+sample 17, so the setting is not a fix and was not kept. The cause is the
+one of note 1.53: every operating point of the slicer deck goes through gmin
+stepping, and which trial fails depends on the path that gmin stepping
+takes. This is open.
