@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from hurdlerx import rxmodel, training
+from hurdlerx import characterise, rxmodel, training
 
 UI = rxmodel.UI
 
@@ -90,17 +90,18 @@ def main():
     parser.add_argument("folder", type=Path, help="run folder of the model bench at one corner")
     parser.add_argument("trace_png", type=Path)
     parser.add_argument("margin_png", type=Path)
-    parser.add_argument("--title", default="slow, model")
     arguments = parser.parse_args()
 
+    # the corner comes from the run's own parameter file
     folder = arguments.folder
     params = folder / "char" / "model.params"
     if not params.is_file():
         raise SystemExit(f"model_plots: no parameter file {params}")
-    plot_training(training.read_trace(trace_file(folder)), arguments.trace_png, arguments.title)
+    title = f"{characterise.read_parameters(params)['corner'][0][0]}, model"
+    plot_training(training.read_trace(trace_file(folder)), arguments.trace_png, title)
     with tempfile.TemporaryDirectory() as scratch:
         time_axis, response = rxmodel.pulse(params, trained_code(folder), scratch)
-    plot_margin(time_axis, response, arguments.margin_png, arguments.title)
+    plot_margin(time_axis, response, arguments.margin_png, title)
 
 
 if __name__ == "__main__":
