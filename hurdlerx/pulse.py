@@ -9,7 +9,7 @@ UI   = 62.5e-12
 FOOT = 0.002
 
 
-def _checked(time_axis, response):
+def checked(time_axis, response):
     time_axis = np.asarray(time_axis, dtype=float)
     response = np.asarray(response, dtype=float)
     if time_axis.ndim != 1 or time_axis.size < 3 or response.shape != time_axis.shape:
@@ -23,7 +23,7 @@ def _checked(time_axis, response):
 
 def rising_crossing(time_axis, response, fraction):
     """Time at which the pulse last rises through fraction of its peak before the peak, interpolated."""
-    time_axis, response = _checked(time_axis, response)
+    time_axis, response = checked(time_axis, response)
     peak = int(np.argmax(response))
     if response[peak] <= 0:
         raise ValueError("the pulse has no positive peak")
@@ -42,5 +42,5 @@ def sampling_time(time_axis, response, fraction=FOOT, ui=UI):
 
 
 def peak_time(time_axis, response):
-    time_axis, response = _checked(time_axis, response)
+    time_axis, response = checked(time_axis, response)
     return float(time_axis[int(np.argmax(response))])

@@ -192,12 +192,7 @@ def waveform(params, ctle_code, symbols, folder, per_ui=16):
 
 
 def _uniform_step(time_axis, response):
-    time_axis = np.asarray(time_axis, dtype=float)
-    response = np.asarray(response, dtype=float)
-    if time_axis.ndim != 1 or time_axis.size < 3 or response.shape != time_axis.shape:
-        raise ValueError("need matching 1-D time and pulse arrays of three points or more")
-    if not (np.isfinite(time_axis).all() and np.isfinite(response).all()):
-        raise ValueError("pulse holds NaN or infinite values")
+    time_axis, response = pulse_rule.checked(time_axis, response)
     steps = np.diff(time_axis)
     step = float(np.median(steps))
     if step <= 0 or np.abs(steps - step).max() > 1e-6 * step:
