@@ -625,11 +625,13 @@ slow_cold 2 of 416, both on the LSB outputs of both phases at the first
 compared samples (3.35 and 2.95 ns), with the eye at ts 65.9 and 61.0 mV
 open. The CML comparison had been moved to 2.5 ns to end the run at 16 ns,
 while the lane was still settling there. Bits are now compared from 4 ns.
-With that start a 17 ns run gave the branch two whole words at tt, slow and
-slow_cold, but one (8 bits) at fast, whose capture edges fall 1.3 to 1.7 ns
-earlier in the 4 ns word period, so that its word at 10.35 ns still holds a
-bit from before 4 ns. The run now ends at 18.5 ns, after the fast corner's
-second whole word at 14.35 ns.
+A des8 word holds the stream's bits from about 9 to 5 ns before its capture
+edge, so with that start the first whole word is captured at 12.5 ns or
+later. Runs of 17 and 18.5 ns gave the branch one whole word (8 bits) at
+fast and then at tt and slow, because the capture edges fall at 2.35 to
+3.73 ns plus whole 4 ns periods over the corners and move from run to run
+with the divider's start. The run now ends at 20.5 ns, after the latest
+second whole word, at 19.73 ns.
 
 1.57 Slicer sample 13 without an operating point
 ------------------------------------------------

@@ -46,16 +46,17 @@ STAND_IN_CODES = {"hf": 7, "lf": 1, "thr": [0, 0, 0, 0, 0, 0], "ped": True}
 # ------------------------------------------------------------------------------
 # Run lengths
 # ------------------------------------------------------------------------------
-# With the divider start below the clk250 capture edges fell at 3.6 to 4.1 ns
-# plus whole 4 ns periods at tt, slow and slow_cold, and at 2.35 ns plus
-# whole periods at fast, where the word captured at 10.35 ns still holds a
-# bit from before CML_FIRST. The second whole word is then captured at
-# 14.35 ns at fast, so the run ends at 18.5 ns.
+# A des8 word captured at a clk250 edge holds the stream's bits from about
+# 9 to 5 ns before it, so with CML_FIRST at 4 ns the first whole word is
+# captured at 12.5 ns or later. With the divider start below the capture
+# edges fell at 2.35 to 3.73 ns plus whole 4 ns periods over the corners,
+# and the second whole word at 19.73 ns at the latest, so the run ends at
+# 20.5 ns.
 PULSE_START    = 2.0e-9
 PULSE_STOP     = 5.5e-9
 CLOCK_STOP     = 2.1e-9
 CLOCK_SETTLE   = 1.5e-9
-LANE_SYMBOLS   = 296
+LANE_SYMBOLS   = 328
 SETTLE         = 3.0e-9
 FOOT_FRACTIONS = (0.002, 0.001, 0.005)
 

@@ -220,7 +220,7 @@ four steps at each corner.
    before the main lobe, so that h(ts - T) = 0. The eyes for 0.1 % and 0.5 %
    feet are printed beside it. A short clock run from a supply ramp gives
    the delay from the clock source to the slicer clock pins.
-3. The whole lane runs 296 symbols (18.5 ns) of unbroken Gray-coded PRBS7 at
+3. The whole lane runs 328 symbols (20.5 ns) of unbroken Gray-coded PRBS7 at
    the trained CTLE code and the six trained threshold codes, each slicer on
    its own code bus. Every clock source starts balanced at its common mode,
    and the source is phased so that the slicers' sampling instant, the
