@@ -308,8 +308,8 @@ are given below.
    * - Z3
      - medium
      - The PRBS run already ended at the last compared word, because the first des8 word after 7 ns was dropped at every corner.
-     - fixed
-     - cmos_div starts in a set state, the PRBS run ends at 17 ns in place of 18 ns, and its sources set no breakpoints (failures 1.55 and 1.56).
+     - open
+     - cmos_div starts in a set state and the PRBS run's sources set no breakpoints, but the supply ramp clocks the divider before the state holds (failures 1.55), and the lane still settles at 3.35 ns at slow, so bits are compared from 4 ns and the run ends at 20.5 ns, after the latest second whole branch word (failures 1.56).
      - row lane_branch_bits at every corner; ``prbs_cpu_s`` of the lane bench.
    * - Z4
      - medium
