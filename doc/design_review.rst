@@ -180,13 +180,13 @@ coverage are given below.
      - The lane ran on stand-in codes.
      - fixed
      - The lane bench characterises the blocks at its corner, trains the RTL on a model whose slicers carry the lane's own offsets, and runs the transistors at the trained CTLE code and the six trained threshold codes, each slicer on its own code bus.
-     - rows model_locked and model_agreement at every corner. In the lane runs of this version training locked at all four corners. The agreement is 5.9 % at tt, 13.7 % at fast, 0.0 % at slow_cold and 20.3 % at slow (signoff/pending).
+     - rows model_locked and model_agreement at every corner. In the sign-off run of this version training locked at all four corners, and the agreement is within 20 % at every corner (README, section 2).
    * - V8
      - low
      - The CTLE's poles were not fitted.
-     - open
-     - The characterisation fits the COM form at every code and corner. After the CTLE was redesigned for bandwidth (failures 1.40) the fit at the nominal code gives a double pole at 13.8 GHz with fz = fp1 at slow (12.2 GHz before), below the plan's 16 and 25 GHz. These are effective values that lump the pads, the HF stage and the ctle_lf output pole, and they move with the fit's weighting.
-     - ctle figures of the model bench; listed in signoff/pending (ctle_pole_targets).
+     - fixed in part
+     - The characterisation fits the COM form at every code and corner, and the model and lane benches print the fit of the kept code. On the third CTLE design (failures 1.44) the lane's kept code at slow (HF 4, LF 1) gives fp1 17.6 GHz and fp2 25.8 GHz, meeting the plan's 16 and 25 GHz, while the model bench's kept code (HF 4, LF 3, trained on mismatch offsets) gives a double pole at 21.2 GHz. These are effective values that lump the pads, the HF stage and the ctle_lf output pole, and they move with the fit's weighting.
+     - ``kept_fp1_ghz`` and ``kept_fp2_ghz`` of the lane and model benches; listed in signoff/pending (ctle_pole_targets).
 
 4. Review of the plan for training
 ==================================

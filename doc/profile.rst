@@ -222,3 +222,54 @@ Every difference lies within the 0.5 ps that the plan allows. On the CTLE of
 the previous version the differences were 0.124 to 0.214 ps. The AC run's
 CPU includes its operating point, which at tt and slow comes from a held
 transient and gmin stepping.
+
+1.5 Sign-off run of this version
+--------------------------------
+
+The sign-off run of this version (``.ci/run`` on a fresh clone with an empty
+HOME, 8 cores, nothing else running) took 1599 s of wall time and 169 CPU
+minutes, which ``.ci/run`` estimates at about 84 minutes on 2 cores. The
+benches took the CPU seconds below, from their own ``cpu_s`` figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU s each
+     - CPU minutes
+   * - lane: characterisation and training
+     - 4
+     - 393 to 623
+     - 34
+   * - lane: small-signal pulse and clock run
+     - 4
+     - 34 to 127
+     - 5
+   * - lane: PRBS run of 20.5 ns
+     - 4
+     - 737 to 985
+     - 58
+   * - model: characterisation, training and budget
+     - 4
+     - 368 to 653
+     - 35
+   * - model: codeword run, slow
+     - 1
+     - 5
+     - 0.1
+   * - slicer mismatch samples
+     - 20
+     - 73 to 113 (sample 13 stopped)
+     - 28
+   * - ctle and logic benches
+     - 2
+     -
+     - about 5
+
+The slowest run was the lane at slow_cold, 1606 CPU s, against the lane
+bench's 90-minute time-out. The characterisation and the slicer samples are
+over their budgets because every operating point of a deck that holds
+slicers goes through gmin stepping (failures 1.53), and the PRBS run is
+longer than planned because the lane is compared from 4 ns, after it has
+settled, and two whole branch words then need 20.5 ns (failures 1.56).

@@ -33,70 +33,72 @@ The block ports and the levels between blocks are listed in
 
 The table below gives the figures by corner from the sign-off run of this
 version (`signoff run signoff/hurdlerx.toml` from `.ci/run` on a fresh
-clone), each with its bench. Every figure comes from schematics with
-estimated wire loads, or from the model where it says so. Nothing is drawn
-or extracted yet. A figure that misses its limit is listed in
-`signoff/pending` with its reason.
+clone with an empty HOME), each with its bench. Every figure comes from
+schematics with estimated wire loads, or from the model where it says so.
+Nothing is drawn or extracted yet. A figure that misses its limit is listed
+in `signoff/pending` with its reason.
 
 | figure | tt | slow | fast | slow_cold | limit | bench |
 |---|---|---|---|---|---|---|
-| errors, 16 CML outputs and the CMOS branch | 0 | 0 | 0 | 2 | 0 | lane |
-| bits compared at the CML outputs | 448 | 448 | 448 | 432 | at least 254 | lane |
+| errors, 16 CML outputs and the CMOS branch | 0 | 0 | 0 | 0 | 0 | lane |
+| bits compared at the CML outputs | 528 | 528 | 528 | 512 | at least 254 | lane |
 | bits compared at the CMOS branch | 16 | 16 | 16 | 16 | at least 15 | lane |
-| worst eye height at the CTLE output, at ts | 57.8 mV | 51.7 mV | 44.4 mV | 56.1 mV | at least 30 mV at slow | lane |
-| worst eye width at the CTLE output | 0.558 UI | 0.203 UI | 0.570 UI | 0.241 UI | at least 0.25 UI at slow | lane |
-| energy per bit, both supplies, CMOS branch counted sixteen times | 9.33 pJ/bit | 8.65 | 10.15 | 8.56 | at most 14 (stretch 9) at tt | lane |
-| model against transistors, worst eye height at the transistors' ts | 5.9 % (61.2 against 57.8 mV) | 20.3 % (62.2 against 51.7 mV) | 13.7 % (50.5 against 44.4 mV) | 0.003 % (56.14 against 56.14 mV) | at most 20 % | lane (model and schematic) |
-| model eye at its own ts, and ts difference | 73.3 mV, 2 ps | 70.4 mV, 0.75 ps | 62.5 mV, 2.25 ps | 63.4 mV, 2.25 ps | none | lane (model) |
-| trained codes (HF, LF, six thresholds) | 6, 3, 6 -1 -7 4 -1 -7 | 5, 1, 8 -1 -9 8 -1 -10 | 7, 1, 4 -1 -5 2 -1 -5 | 7, 2, 4 -1 -6 2 -1 -5 | none | lane (model, lane offsets) |
-| training locked, time from reset | yes, 146 us | yes, 138 us | yes, 113 us | yes, 150 us | at most 1 ms | model (model) |
-| COM and raw BER estimate | 8.5 dB, 1.8e-56 | 4.9 dB, 1.5e-33 | 9.2 dB, 4.5e-68 | 7.5 dB, 1.0e-58 | BER at most 1e-6 at slow | model (model) |
-| worst RS(544,514) codeword of 2,000,000 symbols | 0 | 0 | 0 | 0 | at most 15 at slow | model (model) |
-| CTLE peaking at 8 GHz over DC, top and lowest code | | 13.81 / 2.31 dB | | | at least 9 / at most 3 dB | ctle |
-| slicer offset after trim, worst of 20 samples (before trim) | 2.75 mV (59.2 mV) | | | | at most 8 mV after trim | slicer |
+| worst eye height at the CTLE output, at ts | 67.8 mV | 64.7 mV | 47.9 mV | 61.0 mV | at least 30 mV at slow | lane |
+| worst eye width at the CTLE output | 0.550 UI | 0.320 UI | 0.567 UI | 0.374 UI | at least 0.25 UI at slow | lane |
+| energy per bit, both supplies, CMOS branch counted sixteen times | 9.98 pJ/bit | 9.28 pJ/bit | 10.85 pJ/bit | 9.12 pJ/bit | at most 14 (stretch 9) at tt | lane |
+| model against transistors, worst eye height at the transistors' ts | 1.5 % (66.8 against 67.8 mV) | 9.4 % (70.8 against 64.7 mV) | 10.4 % (52.9 against 47.9 mV) | 0.6 % (61.4 against 61.0 mV) | at most 20 % | lane (model and schematic) |
+| model eye at its own ts, ts difference, peak offset | 66.8 mV, 0.00 ps, -0.07 ps | 68.4 mV, -0.28 ps, 0.23 ps | 53.2 mV, 0.06 ps, 0.01 ps | 61.7 mV, -0.09 ps, -0.07 ps | none | lane (model) |
+| trained codes (HF, LF, six thresholds) | 6, 2, 8 -1 -9 6 -1 -8 | 4, 1, 11 0 -12 11 -1 -12 | 7, 1, 6 -1 -7 4 -1 -8 | 6, 3, 9 -1 -9 7 -1 -9 | none | lane (model, lane offsets) |
+| COM-form zero and poles of the trained code | 16.8, 16.8, 52.2 GHz | 17.6, 17.6, 25.8 GHz | 17.3, 17.3, none | 16.0, 16.0, 44.2 GHz | fp1 16, fp2 25 GHz or more at slow (plan) | lane (model fit) |
+| training locked, time from reset | yes, 143 us | yes, 135 us | yes, 98 us | yes, 141 us | at most 1 ms | model (model) |
+| COM and raw BER estimate | 8.3 dB, 7.2e-61 | 6.5 dB, 1.5e-27 | 7.9 dB, 4.4e-49 | 7.8 dB, 3.4e-58 | BER at most 1e-6 at slow | model (model) |
+| worst RS(544,514) codeword of 2,000,000 symbols | not run | 0 | not run | not run | at most 15 at slow | model (model) |
+| lane bench CPU (characterisation and training, pulse and clock, PRBS run) | 1351 s (393, 100, 839) | 1396 s (514, 127, 737) | 1558 s (504, 51, 985) | 1606 s (623, 34, 932) | a third of the 90-minute time-out | lane |
+| model bench CPU (characterisation and training) | 368 s (351) | 542 s (518) | 525 s (507) | 653 s (636) | a third of the 40-minute time-out | model |
+| CTLE peaking at 8 GHz over DC, top and lowest code | | 14.56 / 2.44 dB | | | at least 9 / at most 3 dB | ctle |
+| slicer offset after trim, worst of the samples (before trim) | 2.74 mV (44.7 mV), 19 of 20 samples | | | | at most 8 mV after trim | slicer |
 | logic bench failures, cases, reset unknowns | 0, 14, 0 | | | | 0, at least 2, 0 | logic (model) |
-| lane bench CPU time | 1732 s | 1853 s | 1950 s | 1935 s | half of the 80-minute time-out | lane |
 
-The model assumes 0.42 ps rms of jitter and 1.26 to 1.81 mV rms of noise at
+The model assumes 0.42 ps rms of jitter and 1.20 to 1.77 mV rms of noise at
 the slicer input over the corners (CTLE output noise from `.noise` and each
-slicer's input noise). The CTLE was redesigned for bandwidth at slow
-(design failures, 1.40). On it the slow lane decides every bit and the
-eye at ts is 51.7 mV high, but only 0.20 UI wide on the trained codes. At
-slow_cold 2 bits at phase-1 LSB outputs are wrong, with the phase-0 CTLE
-output eye 56 mV open. The pulse run takes the slicer clock delay from a
-clock that runs at 71 % duty, and the lane's phase rule leaves out the
-slicers' clock-to-sample delay (design failures, 1.42). At slow the model's eye is 20.3 %
-above the transistors'. These are open in `signoff/pending`.
-The whole sign-off run took 1965 s of wall time and 211 CPU minutes on
-8 cores, over the 120 CPU minutes aimed at.
+slicer's input noise). The CTLE was redesigned a third time for bandwidth at
+slow (design failures, 1.43 and 1.44), and the lane bench now takes its
+sampling instant from a small-signal pulse, starts every clock balanced and
+places the slicers' sampling instant, not their clock crossing, at ts (1.42).
+Slicer sample 13 finds no operating point at one trim trial (1.57), so the
+slicer row has 19 of its 20 samples and stays open in `signoff/pending`.
+The whole sign-off run took 1599 s of wall time and 169 CPU minutes on 8
+cores, which `.ci/run` estimates at about 84 minutes on 2 cores, over the
+120 CPU minutes of the plan's budget. The lane benches took 98 CPU minutes,
+the model benches 35 and the 20 slicer samples 28 (section 1.5 of
+`doc/profile.rst`).
 
 The power of each block group at tt, from the lane run of the same sign-off
 run, is given below.
 
 | block group | mW | block group | mW |
 |---|---|---|---|
-| bias | 2.7 | clk_in, clk_tree | 28.3 |
-| rx_term and pads | 1.3 | div2 chain | 32.7 |
-| ctle_hf | 19.4 | demux4 x4 | 55.6 |
-| ctle_lf | 32.0 | gray_dec x2 | 18.2 |
+| bias | 2.8 | clk_in, clk_tree | 28.4 |
+| rx_term and pads | 1.3 | div2 chain | 32.8 |
+| ctle_hf | 24.7 | demux4 x4 | 55.6 |
+| ctle_lf | 47.4 | gray_dec x2 | 18.2 |
 | slicer x6 with DACs | 81.9 | CMOS branch (cml2cmos, des8) | 1.4 |
-| clk_buf, clock cml2cmos, cmos_div | 3.6 | other fifteen branches as loads | 15.7 |
+| clk_buf, clock cml2cmos, cmos_div | 3.5 | other fifteen branches as loads | 15.7 |
 
-The power counted for the energy figure is 298.5 mW, which at 32 Gb/s gives
-9.33 pJ/bit. It holds every block above, with the CMOS branch counted
+The power counted for the energy figure is 319.3 mW, which at 32 Gb/s gives
+9.98 pJ/bit. It holds every block above, with the CMOS branch counted
 sixteen times in place of the fifteen load branches.
 
-The plots below show the pulse response and the eye at the CTLE output of
-the tt lane run of the same sign-off run (schematic), and
-the training trace and the worst eye against the sampling phase on the model
-at slow (a model bench run of this version, `signoff sim
-signoff/hurdlerx.toml model --corner slow`). They are generated by
-`python3 -m hurdlerx.plots RUN doc/lane_eye_tt.png` from a lane run folder
-and by `python3 -m hurdlerx.model_plots RUN doc/training_trace.png
-doc/margin_scan.png --title "slow, model"` from a model bench run folder.
-The channel's loss is in `doc/channel_loss.png`, generated by `make channel`.
+The plots below show the small-signal pulse and the eye at the CTLE output of
+the slow lane run of the same sign-off run (schematic), and the training
+trace and the worst eye against the sampling phase on the model at slow (the
+model bench of the same run). They are generated by `python3 -m
+hurdlerx.plots RUN doc/lane_eye.png` from a lane run folder and by `python3
+-m hurdlerx.model_plots RUN doc/training_trace.png doc/margin_scan.png` from
+a model bench run folder, and each takes its corner from the run. The
+channel's loss is in `doc/channel_loss.png`, generated by `make channel`.
 
-![pulse and eye at tt](doc/lane_eye_tt.png)
+![pulse and eye at slow](doc/lane_eye.png)
 
 ![training trace](doc/training_trace.png)
 
@@ -203,7 +205,8 @@ which `.ci/run` calls after the sign-off run of every configuration. Other
 targets are `make headroom` (operating points at slow_cold and fast against
 the level rules), `make crossed` (block benches at the crossed corners, with
 the table written into `doc/corners.rst`), `make channel` (regenerates the
-channel and its loss plot) and `make signoff`.
+channel and its loss plot), `make estimate` (small-signal eye of every CTLE
+code at `CORNER`, slow by default) and `make signoff`.
 
 ## 6. Lane bench
 
