@@ -637,7 +637,7 @@ second whole word, at 19.73 ns.
 ------------------------------------------------
 
 With the wider CTLE and the neutralising resistors, mismatch sample 13 of the
-slicer bench found no operating point at its third trim trial under KLU: the
+slicer bench found no operating point at one of its trim trials under KLU: the
 dynamic and true gmin stepping, the source stepping and the transient
 operating point all failed, so ngspice printed an error and the bench
 stopped. The other 19 samples gave at most 2.73 mV after trim. On a copy of
