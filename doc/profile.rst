@@ -268,7 +268,9 @@ benches took the CPU seconds below, from their own ``cpu_s`` figures.
      - about 5
 
 The slowest run was the lane at slow_cold, 1606 CPU s, against the lane
-bench's 90-minute time-out. The characterisation and the slicer samples are
+bench's 90-minute time-out. A second fresh-clone run of the same sign-off
+gave the same figures in 1398 s of wall time and 142 CPU minutes (about 71
+minutes on 2 cores, slowest run the lane at slow_cold at 1427 CPU s). The characterisation and the slicer samples are
 over their budgets because every operating point of a deck that holds
 slicers goes through gmin stepping (failures 1.53), and the PRBS run is
 longer than planned because the lane is compared from 4 ns, after it has

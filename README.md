@@ -71,7 +71,9 @@ The whole sign-off run took 1599 s of wall time and 169 CPU minutes on 8
 cores, which `.ci/run` estimates at about 84 minutes on 2 cores, over the
 120 CPU minutes of the plan's budget. The lane benches took 98 CPU minutes,
 the model benches 35 and the 20 slicer samples 28 (section 1.5 of
-`doc/profile.rst`).
+`doc/profile.rst`). A second fresh-clone run of the same sign-off gave the
+same figures in 1398 s of wall time and 142 CPU minutes (about 71 minutes on
+2 cores), because CPU seconds on this host vary from run to run.
 
 The power of each block group at tt, from the lane run of the same sign-off
 run, is given below.
