@@ -67,8 +67,8 @@ class CodeEstimate:
 def chain_pulse(frequencies, gain, step=STEP, centre=CENTRE):
     """Outer-level pulse (V per unit level) of a 0 Hz-based uniform sweep, on a grid of step over one period.
 
-    The same trapezoid and sum as channel.pulse_response, taken by an inverse
-    FFT so that a whole period at 0.25 ps costs milliseconds.
+    The transform is characterise.fft_pulse, with the step held to divide the
+    period exactly.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -82,10 +82,8 @@ def chain_pulse(frequencies, gain, step=STEP, centre=CENTRE):
     points = int(round(1 / (spacing * step)))
     if abs(points * spacing * step - 1) > 1e-9 or points < 2 * frequencies.size:
         raise ValueError(f"step {step:.4g} s does not divide the period 1/{spacing:.4g} Hz finely enough")
-    spectrum = UI * np.sinc(frequencies * UI) * np.sinc(frequencies * sources.RAMP) * gain
-    spectrum = spectrum * np.exp(-2j * np.pi * frequencies * centre)
-    response = spacing * points * np.fft.irfft(spectrum, points)
-    return np.arange(points) * step, SWING * response
+    time_axis, response = characterise.fft_pulse(frequencies, gain, centre, step)
+    return time_axis, SWING * response
 
 
 def code_estimate(code, time_axis, response):
