@@ -32,11 +32,6 @@ def say(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
 
-def cpu_seconds(started):
-    usage = os.times()
-    return time.process_time() - started + usage.children_user + usage.children_system
-
-
 def module(name):
     """A module of the project that this bench needs; missing, it fails the bench."""
     try:
@@ -223,7 +218,7 @@ def main(arguments):
     if arguments not in ([], ["lane"]):
         raise SystemExit("usage: python3 -m hurdlerx.model [lane]")
     lane_bench = arguments == ["lane"]
-    started = time.process_time()
+    whole = Step()
     figures = {}
     status = 0
     try:
@@ -282,7 +277,7 @@ def main(arguments):
     except (characterise.CharacterisationError, BenchError, RuntimeError, ValueError, OSError) as error:
         say(f"failed: {error}")
         status = 1
-    figures["cpu_s"] = cpu_seconds(started)
+    figures["cpu_s"] = whole.seconds()
     report(figures)
     return status
 
