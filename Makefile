@@ -8,15 +8,17 @@ JOBS    ?= 4
 
 .PHONY: lane test signoff headroom channel crossed estimate layout layout-png flow flow-png clean
 
-# signoff keeps a bench's stderr in its log, so the log is followed on the
+# signoff keeps a bench's output in its log, so the log is followed on the
 # terminal while the lane runs, for its progress lines
 LANE_LOG := build/signoff/hurdlerx.sim.lane/spec/lane/tt/command.log
 
 lane: layout
 	@rm -f $(LANE_LOG)
 	@signoff sim $(CONFIG) lane --corner tt & job=$$!; \
-	  tail --pid=$$job -n +1 -F $(LANE_LOG) 2>/dev/null >&2 & \
-	  wait $$job
+	  tail --pid=$$job -n +1 -F $(LANE_LOG) 2>/dev/null & follower=$$!; \
+	  wait $$job; status=$$?; wait $$follower; \
+	  echo "lane: figures and logs of the run in $(dir $(LANE_LOG))"; \
+	  exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
