@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from hurdlerx import channel, prbs, pulse, sources, waves
+from hurdlerx import channel, prbs, pulse, sources, threads, waves
 
 ROOT          = Path(__file__).resolve().parent.parent
 CHANNEL_DECK  = ROOT / "benches" / "char_channel.sp"
@@ -711,7 +711,7 @@ def slicer_records(env, folder):
 
 def run_decks(env, folder):
     jobs = [("char_channel", bench_text(CHANNEL_DECK, env)), ("char_ctle", bench_text(CTLE_DECK, env))]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=threads()) as pool:
         list(pool.map(lambda job: simulate(folder, *job), jobs))
 
 

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hurdlerx import checker, eye, netlist, prbs, pulse, sources, waves
+from hurdlerx import checker, eye, netlist, prbs, pulse, sources, threads, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -593,8 +593,8 @@ def pulse_pair(env, folder, cm, codes=None):
         jobs.append((folder, name, deck(f"* lane {name} run", env, body, analysis, PULSE_SAVES), PULSE_SAVES,
                      PULSE_STOP, env))
 
-    # the two runs are independent, one ngspice thread each
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # independent runs, one ngspice thread each, as many at once as the bench has cores
+    with concurrent.futures.ThreadPoolExecutor(max_workers=threads()) as pool:
         runs = dict(zip(("pulse", "baseline"), pool.map(lambda job: transient(*job), jobs)))
     (data, first), (base, second) = runs["pulse"], runs["baseline"]
     if not np.array_equal(data["time"], base["time"]):

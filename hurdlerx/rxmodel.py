@@ -4,14 +4,13 @@
 """Verilator builds of rx_model, its pulse and codeword runs, and eyes by superposition."""
 
 import hashlib
-import os
 import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from hurdlerx import characterise, eye, prbs
+from hurdlerx import characterise, eye, prbs, threads
 from hurdlerx import pulse as pulse_rule
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,7 +66,7 @@ def build(folder, top_files=(BENCH,), top="model_bench"):
             sources.append(path)
     objects = folder / "obj"
     binary = objects / f"V{top}"
-    command = [verilator(), *VERILATOR_FLAGS, "--build-jobs", str(min(2, os.cpu_count() or 1)),
+    command = [verilator(), *VERILATOR_FLAGS, "--build-jobs", str(threads()),
                "--top-module", top, "-Mdir", str(objects), *map(str, sources)]
 
     digest = hashlib.sha256(" ".join(command).encode())

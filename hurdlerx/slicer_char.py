@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from hurdlerx import slicer_search as search
+from hurdlerx import threads
 from hurdlerx import waves
 
 TOOL = "slicer_char"
@@ -504,12 +505,12 @@ def count_threshold(levels, high):
 # Characterisation
 # ------------------------------------------------------------------------------
 
-def run_all(jobs, workers=2):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+def run_all(jobs, workers=None):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or threads()) as pool:
         return list(pool.map(lambda job: search.simulate(*job), jobs))
 
 
-def characterise_slicers(env, folder, seed=1, workers=2):
+def characterise_slicers(env, folder, seed=1, workers=None):
     """Records slicer, dac and clock_to_sample of the parameter file, from the corner in env.
 
     env holds SIGNOFF_HEADER and SIGNOFF_NETLIST. Returns {"slicers": six dicts
