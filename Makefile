@@ -17,14 +17,14 @@ lane: layout
 	@signoff sim $(CONFIG) lane --corner tt & job=$$!; \
 	  tail --pid=$$job -n +1 -F $(LANE_LOG) 2>/dev/null & follower=$$!; \
 	  wait $$job; status=$$?; wait $$follower; \
-	  echo "lane: figures and logs of the run in $(dir $(LANE_LOG))"; \
+	  echo "lane: figures and logs in $(dir $(LANE_LOG)), signoff sim exited with $$status"; \
 	  exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
-	signoff run $(CONFIG) -j 8
+	signoff run $(CONFIG) -j $(shell nproc)
 
 headroom:
 	$(PYTHON) -m hurdlerx.headroom --corner slow_cold fast

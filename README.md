@@ -231,8 +231,13 @@ python3 -m pip install -r requirements.txt && make lane
 ```
 
 which draws ctle_hf first (`make layout`, into `build/layout/`), because
-every bench simulates it from its extracted layout, and shows the bench's
-progress on the terminal, and the tests by
+every bench simulates it from its extracted layout. The bench's progress
+lines (characterisation, training, pulse, clock and PRBS run, with simulated
+time and CPU) are shown on the terminal while it runs, and it ends with the
+bench's figures, its rows at tt and the folder that holds them. It exits
+with the status of `signoff sim`, which is non-zero while a row of the lane
+bench is missed or not measured at tt. The CDR rows of the lane are not
+measured until the CDR is built (`signoff/pending`). The tests are run by
 
 ```
 make test
