@@ -253,7 +253,7 @@ def main(arguments):
         # budget and eyes
         say(f"budget and eyes at HF {codes['hf']}, LF {codes['lf']}")
         step = Step()
-        module("rxmodel").build(folder / "model")
+        module("rxmodel").build(folder / "model", runtime=folder / "training" / "harness")
         figures["model_build_cpu_s"] = step.seconds()
         model, model_pulse = model_figures(params, codes, folder / "model", offsets)
         figures["model_cpu_s"] = step.seconds()

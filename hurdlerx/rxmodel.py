@@ -30,10 +30,19 @@ LONG_KEYS        = ("symbols", "symbol_errors", "bit_errors", "codewords",
 # Loops are not unrolled, because the word loops of the model hold long tap
 # sums and unrolled copies of them take minutes to compile. The C++ is
 # compiled at -O1, and its run-once code and the Verilator runtime at -O0,
-# which saves about a fifth of each build for a few seconds of run time.
+# which saves about a fifth of each build for a few seconds of run time. The
+# output is not split, so the training harness compiles as one file: split
+# into eleven, each of them parsed the headers again, and the build took 44
+# CPU s against 24.
 VERILATOR_FLAGS = ["--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                   "--unroll-count", "4", "-O3",
+                   "--unroll-count", "4", "-O3", "--output-split", "0",
                    "-MAKEFLAGS", "OPT_FAST=-O1", "-MAKEFLAGS", "OPT_SLOW=-O0", "-MAKEFLAGS", "OPT_GLOBAL=-O0"]
+
+# The Verilator runtime takes about 10 CPU s to compile. A second build of the
+# same flags in one run takes these objects from the first. make is told to
+# keep them as they are, because Verilator's makefile remakes them whenever
+# the freshly written V<top>.mk is newer.
+RUNTIME = ("verilated", "verilated_timing", "verilated_threads")
 
 
 class ModelError(RuntimeError):
@@ -51,10 +60,12 @@ def verilator():
     return path
 
 
-def build(folder, top_files=(BENCH,), top="model_bench"):
+def build(folder, top_files=(BENCH,), top="model_bench", runtime=None):
     """Verilator binary of the model files plus top_files with top as its top module, built in folder.
 
     The build is skipped when the sources, the top and the flags are unchanged.
+    runtime is the folder of an earlier build with the same flags, whose
+    compiled Verilator runtime is taken over.
     """
     folder = Path(folder).resolve()
     sources = []
@@ -66,7 +77,8 @@ def build(folder, top_files=(BENCH,), top="model_bench"):
             sources.append(path)
     objects = folder / "obj"
     binary = objects / f"V{top}"
-    command = [verilator(), *VERILATOR_FLAGS, "--build-jobs", str(threads()),
+    kept = [flag for name in RUNTIME for flag in ("-MAKEFLAGS", f"--old-file={name}.o")] if runtime else []
+    command = [verilator(), *VERILATOR_FLAGS, *kept, "--build-jobs", str(threads()),
                "--top-module", top, "-Mdir", str(objects), *map(str, sources)]
 
     digest = hashlib.sha256(" ".join(command).encode())
@@ -78,12 +90,26 @@ def build(folder, top_files=(BENCH,), top="model_bench"):
 
     objects.mkdir(parents=True, exist_ok=True)
     stamp.unlink(missing_ok=True)
+    if runtime is not None:
+        reuse_runtime(Path(runtime).resolve() / "obj", objects)
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"{top}.build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not binary.exists():
         raise ModelError(f"verilator build of {top} failed:\n{(result.stdout + result.stderr)[-3000:]}")
     stamp.write_text(digest.hexdigest())
     return binary
+
+
+def reuse_runtime(source, objects):
+    """Copies the runtime objects and their dependency files of the build in source into objects."""
+    if not source.is_dir():
+        raise ModelError(f"no earlier build in {source} to take the Verilator runtime from")
+    for name in RUNTIME:
+        for suffix in (".o", ".d"):
+            path = source / f"{name}{suffix}"
+            if not path.is_file():
+                raise ModelError(f"the earlier build in {source} has no {path.name}")
+            shutil.copy2(path, objects / path.name)
 
 
 def run(binary, arguments, folder):

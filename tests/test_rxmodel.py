@@ -225,6 +225,19 @@ def test_garbled_plusarg_fails(folder, tmp_path):
         rxmodel.run(rxmodel.build(folder), [*arguments[:-1], "+thr=0,0,0,0,0"], folder)
 
 
+def test_second_build_takes_the_runtime(folder, tmp_path):
+    rxmodel.build(tmp_path, runtime=folder)
+    assert "-o verilated.o" not in (tmp_path / "model_bench.build.log").read_text()
+    first, second = rxmodel.pulse(CASE, CODE, folder), rxmodel.pulse(CASE, CODE, tmp_path)
+    np.testing.assert_array_equal(first[1], second[1])
+
+
+def test_runtime_from_an_empty_folder_fails(tmp_path):
+    (tmp_path / "earlier").mkdir()
+    with pytest.raises(rxmodel.ModelError):
+        rxmodel.build(tmp_path / "model", runtime=tmp_path / "earlier")
+
+
 def test_garbled_run_output_fails():
     with pytest.raises(rxmodel.ModelError):
         rxmodel.parse_long("symbols = 100\nsymbol_errors = 0\n")
