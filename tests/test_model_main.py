@@ -38,7 +38,7 @@ def bench(monkeypatch, tmp_path, corner, fail=None):
 
     characterised.figures = {"char_cpu_s": 0.5, "noise_ctle_mv": 1.0}
     monkeypatch.setattr(characterise, "characterise", characterised)
-    monkeypatch.setattr(model, "module", lambda name: SimpleNamespace(build=lambda folder: steps.append(f"build {name}")))
+    monkeypatch.setattr(model, "module", lambda name: SimpleNamespace(build=lambda folder, **options: steps.append(f"build {name}")))
     monkeypatch.setattr(model, "train", lambda params, folder, offsets: (
         steps.append("train") or {"locked": 1, "training_us": 140.0}, {"hf": 6, "lf": 3, "thr": [0] * 6, "ped": True}))
     monkeypatch.setattr(model, "model_figures", lambda params, codes, folder, offsets: (
@@ -102,7 +102,7 @@ def training_stand_in(monkeypatch, steps, result=None, error=None):
 
     monkeypatch.setattr(model, "train", TRAIN)
     monkeypatch.setattr(model, "module", lambda name: SimpleNamespace(
-        build=lambda folder: steps.append(f"build {name}"), train=trained))
+        build=lambda folder, **options: steps.append(f"build {name}"), train=trained))
 
 
 def test_unlocked_training_prints_every_figure_and_exits_0(monkeypatch, tmp_path, capsys):
