@@ -7,7 +7,6 @@ import concurrent.futures
 import importlib
 import os
 import re
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from hurdlerx import channel, prbs, pulse, sources, threads, waves
+from hurdlerx import channel, prbs, pulse, sources, spice, threads, waves
 
 ROOT          = Path(__file__).resolve().parent.parent
 CHANNEL_DECK  = ROOT / "benches" / "char_channel.sp"
@@ -106,14 +105,12 @@ def bench_text(deck, env):
 def simulate(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = done.stdout + done.stderr
+    log, code, _ = spice.batch([path.name], folder, name, dict(os.environ, OMP_NUM_THREADS="1"))
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.split("\n")
            if line.strip().lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
-    if done.returncode != 0 or bad:
-        raise CharacterisationError(f"ngspice failed in {name}: {bad[:3] or done.returncode}")
+    if code != 0 or bad:
+        raise CharacterisationError(f"ngspice failed in {name}: {bad[:3] or code}")
     return log
 
 

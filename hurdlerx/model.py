@@ -16,7 +16,7 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from hurdlerx import budget, characterise, pulse  # noqa: E402
+from hurdlerx import budget, characterise, pulse, spice  # noqa: E402
 
 UI             = characterise.UI
 SYMBOLS        = 2_000_000
@@ -236,6 +236,7 @@ def main(arguments):
             if "char_cpu_s" in figures:
                 figures["char_blocks_cpu_s"] = figures.pop("char_cpu_s")
             figures["char_cpu_s"] = step.seconds()
+            figures.update({f"deck_{name}_cpu_s": seconds for name, seconds in spice.CPU.items()})
 
         # training, lane codes from slicers with the lane's own offsets
         offsets = "lane" if lane_bench else "mismatch"

@@ -5,12 +5,11 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from hurdlerx import waves
+from hurdlerx import spice, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 SLICERS = [(phase, level) for phase in (0, 1) for level in range(3)]
@@ -164,15 +163,13 @@ def simulate(folder, deck_name, text, tool):
     folder = Path(folder)
     path = folder / f"{deck_name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = done.stdout + done.stderr
+    log, code, _ = spice.batch([path.name], folder, deck_name, dict(os.environ, OMP_NUM_THREADS="1"))
     (folder / f"{deck_name}.log").write_text(log)
     bad = [line for line in log.split("\n")
            if line.strip().lower().startswith(("error", "fatal")) or "Timestep too small" in line
            or "aborted" in line or "doAnalyses" in line]
-    if done.returncode != 0 or bad:
-        raise SystemExit(f"{tool}: ngspice failed in {deck_name}: {bad[:3] or done.returncode}")
+    if code != 0 or bad:
+        raise SystemExit(f"{tool}: ngspice failed in {deck_name}: {bad[:3] or code}")
     return log
 
 

@@ -95,6 +95,31 @@ def prepare(deck, folder, corner, seed=None):
     return folder / deck.name
 
 
+# ------------------------------------------------------------------------------
+# Batch runs with their own CPU
+# ------------------------------------------------------------------------------
+# CPU seconds of every batch run of this process by deck name, for the
+# benches' profile. Each child is reaped with wait4, so the figure is its
+# own even while other runs go on beside it.
+CPU = {}
+
+
+def batch(arguments, folder, name, env=None):
+    """Output, exit code and CPU seconds of ngspice -b with arguments in folder; the CPU is kept in CPU under name."""
+    folder = Path(folder)
+    out, err = folder / f".{name}.out", folder / f".{name}.err"
+    with open(out, "w") as stdout, open(err, "w") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", *arguments], cwd=folder, stdout=stdout, stderr=stderr,
+                                   env=env or os.environ)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = out.read_text(errors="replace") + err.read_text(errors="replace")
+    out.unlink()
+    err.unlink()
+    CPU[name] = CPU.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+    return log, process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run(path, folder):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
