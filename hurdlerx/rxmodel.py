@@ -77,10 +77,10 @@ def build(folder, top_files=(BENCH,), top="model_bench", runtime=None):
             sources.append(path)
     objects = folder / "obj"
     binary = objects / f"V{top}"
-    kept = [flag for name in RUNTIME for flag in ("-MAKEFLAGS", f"--old-file={name}.o")] if runtime else []
-    command = [verilator(), *VERILATOR_FLAGS, *kept, "--build-jobs", str(threads()),
+    command = [verilator(), *VERILATOR_FLAGS, "--build-jobs", str(threads()),
                "--top-module", top, "-Mdir", str(objects), *map(str, sources)]
 
+    # the runtime's make flags leave the binary as it is, so they stay out of the stamp
     digest = hashlib.sha256(" ".join(command).encode())
     for path in sources:
         digest.update(path.read_bytes())
@@ -92,6 +92,8 @@ def build(folder, top_files=(BENCH,), top="model_bench", runtime=None):
     stamp.unlink(missing_ok=True)
     if runtime is not None:
         reuse_runtime(Path(runtime).resolve() / "obj", objects)
+        kept = [flag for name in RUNTIME for flag in ("-MAKEFLAGS", f"--old-file={name}.o")]
+        command[1:1] = kept
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"{top}.build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not binary.exists():

@@ -226,8 +226,11 @@ def test_garbled_plusarg_fails(folder, tmp_path):
 
 
 def test_second_build_takes_the_runtime(folder, tmp_path):
-    rxmodel.build(tmp_path, runtime=folder)
+    binary = rxmodel.build(tmp_path, runtime=folder)
     assert "-o verilated.o" not in (tmp_path / "model_bench.build.log").read_text()
+    built = binary.stat().st_mtime_ns
+    assert rxmodel.build(tmp_path) == binary
+    assert binary.stat().st_mtime_ns == built
     first, second = rxmodel.pulse(CASE, CODE, folder), rxmodel.pulse(CASE, CODE, tmp_path)
     np.testing.assert_array_equal(first[1], second[1])
 
