@@ -836,3 +836,77 @@ over 1 ps of wire, and the rounding of the arrivals moved the ratio by a
 tenth. The derate is now read on the longest of the worst paths to 200
 endpoints on each side, and reads 5.00 % at both corners on the same
 database.
+
+1.81 Nodesets from the solved point do not start Newton
+-------------------------------------------------------
+
+Every operating point of the CTLE characterisation deck at slow goes through
+gmin stepping (961 iterations), and at tt Newton and then dynamic gmin
+stepping fail before true gmin stepping converges (1438 iterations). A copy
+of the deck was solved once, and every one of its 925 nodes, the thermal
+nodes of the npn13G2 and of the resistors among them, was then given as a
+nodeset at its solved value. At slow the next operating point took the
+same 961 iterations of gmin stepping, with or without ``copynodesets``,
+which also seeds the bipolars' internal nodes, and with gmin and source
+stepping turned off Newton reached NaN in its first iteration. At tt the same nodesets gave 1445 iterations and
+133 CPU s against 12 s without them. A single npn13G2 at 110 °C with 250 ohm
+under its emitter, which fails Newton on its own, converges in 18 iterations
+with nodesets on its emitter and thermal node and ``copynodesets``, so the
+trap of the whole deck lies elsewhere, possibly in the internal nodes of
+the kit's OSDI resistors, which no nodeset reaches and which print vmax
+warnings in the first iterations. Nothing was kept, and the cause is open.
+
+1.82 DAC codes as one DC sweep
+------------------------------
+
+The DAC characterisation solves 64 operating points, one a code, and each
+goes through gmin stepping at tt and slow. The codes were tried as a single
+DC sweep, with the code bits decoded by B sources from the swept source, so
+that each code starts from the solution of the one before. The currents
+agreed with the operating points within 0.1 nA, but Newton still failed at
+39 of the 64 steps at tt and 49 at slow. The deck fell from 6.1 to 4.1 CPU s
+at tt and rose from 10.7 to 11.8 s at slow. In Gray order, or with every bit
+ramped over four steps between codes, more steps fell back. The operating
+points were kept.
+
+1.83 Longer steps in the 8 GHz threshold run
+--------------------------------------------
+
+In the 8 GHz threshold run at tt, 2382 of its 5989 time points sit at the
+3 ps step limit. With the limit at 6 ps, the run at slow stopped at 86 ps
+with "Timestep too small" in the bias cell's npn13G2, after the operating
+point had come from true gmin stepping as before. The limit stays at 3 ps.
+
+1.84 Training harness compiled in eleven parts
+----------------------------------------------
+
+Verilator split the C++ of the training harness into eleven files, each of
+which parsed the model's headers again, and the build took 38 to 44 CPU s
+of the 48 to 55 s of training in the model bench. Unsplit
+(``--output-split 0``), it took 24 CPU s, and the harness at tt trained to
+the same codes and trims in 155.008 us of training time, with 12.5 CPU s in
+place of 15.0.
+
+1.85 Verilator runtime compiled twice a bench
+---------------------------------------------
+
+The training harness and the model bench are two Verilator builds in one
+bench run, and each compiled the Verilator runtime (``verilated.o``,
+``verilated_timing.o`` and ``verilated_threads.o``), about 10 CPU s. The
+model build now copies the harness's runtime objects with the same flags.
+Verilator's makefile remakes them whenever the new ``V<top>.mk`` is newer,
+so make is given them as old files (``--old-file``). The model build fell
+from 23 to 12 CPU s.
+
+1.86 Small-signal deck of the lane solved three times over
+----------------------------------------------------------
+
+At tt the lane's small-signal pulse takes its operating point in two runs:
+a one-step transient with the latches held by ``.ic`` and then the AC run,
+whose 222 nodeset lines carry that transient's solution (note 1.54). Both
+went through Newton, failed dynamic gmin stepping and converged on true gmin
+stepping (``signoff sim signoff/hurdlerx.toml lane --corner tt``, 29.5 s of
+analysis in the held transient alone). The nodesets do not start Newton in
+the AC run, for the reason of note 1.81, so at tt the held transient buys
+nothing, while at slow the AC run has no operating point without it. It is
+kept at every corner, and the cause is open with note 1.81.
