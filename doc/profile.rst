@@ -285,3 +285,112 @@ self-heating network cycles on Newton at 65 C and above, and at fast and
 slow_cold the DC sweeps of the slicer characterisation fall back to gmin
 stepping at many of their points. The characterisation, the samples and the
 flow keep the whole run over its 120 CPU minutes.
+
+1.7 Characterisation and training
+---------------------------------
+
+Characterisation and training take the same steps in the model and lane
+benches. They were measured on the model bench at slow and tt
+(``signoff sim signoff/hurdlerx.toml model --corner slow`` and ``--corner
+tt``, schematic, ctle_hf from its extracted layout), once on the tree before
+this version and once after it. Every ngspice deck and every figure of the
+bench is the same in both runs, down to the trained codes (HF 4, LF 3 at
+slow and HF 6, LF 3 at tt). The CPU of each step is given below. The
+columns before are the bench's own step figures, which do not split the
+characterisation into decks. The columns after add the CPU of each ngspice
+deck (``deck_NAME_cpu_s``, from the child's own accounting).
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - slow before
+     - slow after
+     - tt before
+     - tt after
+   * - channel and CTLE decks
+     -
+     - 104.7
+     -
+     - 182.6
+   * - channel and CTLE fits
+     -
+     - 43.8
+     -
+     - 40.3
+   * - channel, CTLE and fits together
+     - 134.3
+     - 148.5
+     - 228.6
+     - 223.0
+   * - slicer thresholds and pedestals, one mismatch sample (DC)
+     -
+     - 97.4
+     -
+     - 13.7
+   * - DAC currents and slicer noise
+     -
+     - 69.1
+     -
+     - 25.7
+   * - aperture scan
+     -
+     - 124.4
+     -
+     - 67.4
+   * - thresholds at 8 GHz
+     -
+     - 201.2
+     -
+     - 183.9
+   * - slicer decks together
+     - 416.6
+     - 492.5
+     - 250.3
+     - 291.2
+   * - Verilator build of the training harness
+     - 38.3
+     - 34.3
+     - 37.7
+     - 32.0
+   * - training run
+     - 16.7
+     - 13.6
+     - 10.9
+     - 18.0
+   * - Verilator build of the model bench
+     - 19.7
+     - 12.5
+     - 21.1
+     - 14.8
+   * - characterisation and training
+     - 605.9
+     - 688.9
+     - 527.4
+     - 564.2
+   * - whole bench
+     - 631.6
+     - 709.2
+     - 549.3
+     - 579.7
+
+The runs after the change shared the host with a lane bench and other runs,
+at a load of 9 to 12 on 8 cores for much of the time against about 6
+before, so the unchanged slicer decks took 16 to 18 % more CPU. The builds are
+better compared apart from the bench. There the harness build fell from
+44 to 24 CPU s and its training run from 15.0 to 12.5 s (failures 1.84),
+and the model build from 23 to 12 s (failures 1.85), about 30 CPU s a bench
+run.
+
+The characterisation and training stay near three times over the 220 CPU s
+that the plan allows a run. Two things hold most of it. Every operating
+point goes through gmin stepping at slow, and at tt through Newton, failed
+dynamic gmin stepping and true gmin stepping: the CTLE deck's 13 operating
+points take about 100 CPU s at slow and 180 s at tt, and the noise deck's
+three take 56 s at slow, and no start tried so far lets Newton converge
+(failures 1.81, 1.82). The two clocked decks take 326 CPU s at slow and 251
+s at tt over 5.375 and 11.375 ns, and their step limit cannot be raised
+(failures 1.83). The fits spend 40 CPU s, nearly all in the 2263
+least-squares solves of 73 vector fits (41 channel delays and 32 chain
+codes, 30 iterations each). The channel's poles still move by up to 4 % an
+iteration at the end, so fewer iterations would move the fit.
