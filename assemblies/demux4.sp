@@ -9,7 +9,8 @@
 * a bar meaning p and n swapped at the port).
 *   phase 0 (MSB and LSB)   c4 = Q-bar of div2 at 4 GHz   c2 = Q of div2 at 2 GHz
 *   phase 1 (MSB and LSB)   c4 = I of div2 at 4 GHz       c2 = Q of div2 at 2 GHz
-* The 2 GHz div2 is clocked by the 4 GHz I, and the 1 GHz div2 by the 2 GHz I.
+* The 2 GHz div2 is clocked by the 4 GHz Q-bar, and the 1 GHz div2 by the
+* 2 GHz I.
 * With these clocks, output k of the bank of phase p carries symbol
 * n = n0 + 2(4m + k) + p, with n0 common to all four banks and set by the
 * divider start states.

@@ -37,7 +37,9 @@ xwl1n  lsb1n vss cparasitic c=30f
 * 4.5 um trim caps (about 30 fF) delay I and Q by a further 16 ps, which centres
 * the 4 GHz demux level (clock_demux bench at fast, slow and slow_cold).
 xdiv4g  dvp dvn i4p i4n q4p q4n vbt vcc_divider vss div2 units=2 trim=4.5u
-xdiv2g  i4p i4n i2p i2n q2p q2n vbt vcc_divider vss div2 units=1
+* The 2 GHz divider runs on Q-bar at 4 GHz, so its Q edges fall midway between
+* the 4 GHz outputs of phase 0 and phase 1 (failures 1.77).
+xdiv2g  q4n q4p i2p i2n q2p q2n vbt vcc_divider vss div2 units=1
 xdiv1g  i2p i2n i1p i1n q1p q1n vbt vcc_divider vss div2 units=1
 
 * ------------------------------------------------------------------------------
