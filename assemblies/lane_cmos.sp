@@ -46,11 +46,11 @@ xrsp    ep    sp    vss        rppd w=0.5u l=19u    ; as in cml2cmos
 xrsn    en    sn    vss        rppd w=0.5u l=19u    ; as in cml2cmos
 xcsp    ep    sp               cap_cmim w=6u l=6u    ; as in cml2cmos
 xcsn    en    sn               cap_cmim w=6u l=6u    ; as in cml2cmos
-xmsp    sp    ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u    ; as in cml2cmos
-xmsn    sn    ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u    ; as in cml2cmos
+xmsp    sp    ref   vss   vss  sg13_lv_nmos w=2.7u l=0.5u ng=1 ad=0.918p as=0.918p pd=6.08u ps=6.08u    ; as in cml2cmos
+xmsn    sn    ref   vss   vss  sg13_lv_nmos w=2.7u l=0.5u ng=1 ad=0.918p as=0.918p pd=6.08u ps=6.08u    ; as in cml2cmos
 xqrep   vcc   vcc   erep  vss  npn13G2 Nx=1    ; as in cml2cmos
 xrrep   erep  ref   vss        rppd w=0.5u l=19u    ; as in cml2cmos
-xmrep   ref   ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u    ; as in cml2cmos
+xmrep   ref   ref   vss   vss  sg13_lv_nmos w=2.7u l=0.5u ng=1 ad=0.918p as=0.918p pd=6.08u ps=6.08u    ; as in cml2cmos
 xmna    nmir  sn    vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; as in cml2cmos
 xmnb    amp   sp    vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; as in cml2cmos
 xmpm    nmir  nmir  vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; as in cml2cmos

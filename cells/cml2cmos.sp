@@ -4,6 +4,10 @@
 * The sinks copy a replica leg (diode npn, the same rppd, diode NMOS) instead of
 * vbt. The shifted common mode then sits one L1 half swing below the diode NMOS
 * gate and follows vcc - Vbe. vbt stays in the port list and is not used.
+* The replica and the sinks are 2.7 um wide, which holds the common mode near
+* 0.54 V at tt and at most 0.61 V at ss, 110 C and vdd 1.14 V. A higher common
+* mode starves the PMOS pair there, the output then rises through the slow PMOS
+* mirror and every 1 comes out longer (failures 1.78).
 
 .subckt cml2cmos inp inn out vbt vcc vdd vss
 
@@ -16,13 +20,13 @@ xrsp    ep    sp    vss        rppd w=0.5u l=19u    ; 9.9 kohm, 0.99 V of shift 
 xrsn    en    sn    vss        rppd w=0.5u l=19u
 xcsp    ep    sp               cap_cmim w=6u l=6u    ; about 55 fF, carries the edges past the shift resistor
 xcsn    en    sn               cap_cmim w=6u l=6u
-xmsp    sp    ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u    ; 1:1 copy of the replica, long for output resistance
-xmsn    sn    ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
+xmsp    sp    ref   vss   vss  sg13_lv_nmos w=2.7u l=0.5u ng=1 ad=0.918p as=0.918p pd=6.08u ps=6.08u    ; 1:1 copy of the replica, long for output resistance
+xmsn    sn    ref   vss   vss  sg13_lv_nmos w=2.7u l=0.5u ng=1 ad=0.918p as=0.918p pd=6.08u ps=6.08u
 
 * replica leg
 xqrep   vcc   vcc   erep  vss  npn13G2 Nx=1    ; base at vcc, 0.125 V above the L1 mid level
 xrrep   erep  ref   vss        rppd w=0.5u l=19u
-xmrep   ref   ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u    ; 0.71 V at 0.1 mA puts sp, sn at 0.6 V
+xmrep   ref   ref   vss   vss  sg13_lv_nmos w=2.7u l=0.5u ng=1 ad=0.918p as=0.918p pd=6.08u ps=6.08u    ; wider for less Vgs, puts sp, sn at 0.54 V at tt
 
 * ------------------------------------------------------------------------------
 * Complementary input pairs
@@ -32,7 +36,7 @@ xmrep   ref   ref   vss   vss  sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.612p as=0.61
 * output still follows the difference of sp and sn.
 
 * NMOS pair, PMOS mirror
-xmna    nmir  sn    vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; about 40 uA at 0.6 V, 16 uA at slow_cold
+xmna    nmir  sn    vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; NMOS pair
 xmnb    amp   sp    vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmpm    nmir  nmir  vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u    ; carries the NMOS pair current
 xmpo    amp   nmir  vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -47,7 +51,8 @@ xmno    amp   pmir  vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p 
 * Output inverters
 * ------------------------------------------------------------------------------
 * The first inverter is wide in P to set its threshold where the duty cycle of
-* the 1 GHz clock comes out at 50 % into the clk1g load.
+* the 1 GHz clock into the clk1g load is centred on 50 % over the corners
+* (48.2 % at slow_cold to 51.8 % at passives_fast).
 xmi1n   i1    amp   vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
 xmi1p   i1    amp   vdd   vdd  sg13_lv_pmos w=3.4u l=0.13u ng=1 ad=1.156p as=1.156p pd=7.48u  ps=7.48u     ; duty cycle trim
 xmi2n   i2    i1    vss   vss  sg13_lv_nmos w=4u   l=0.13u ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u     ; fan-out near 3
