@@ -262,7 +262,9 @@ let branch_mw   = cml2cmos_mw + des8_mw + shared_mw/16
 * ------------------------------------------------------------------------------
 * For each stage the data edges at the flop inputs are placed against both
 * sampling edges. Setup is the time to the next sampling edge, hold the time
-* since the last one. Each figure is the worst of both branches.
+* since the last one. Each figure is the worst of both branches. The first
+* stage takes its first 20 data edges after 13 ns (8 for the f1 to e1 step),
+* because the narrowest bits of the PRBS7 come late in the run.
 let stage1_setup_ps = 1e6
 let stage1_hold_ps  = 1e6
 let stage2_setup_ps = 1e6
@@ -279,14 +281,14 @@ foreach branch a b
       set rnode = clk1g
       set fnode = xdes{$branch}.ck1n
       let period = 1e-9
-      let crossings = 4
+      let crossings = 20
     end
     if check = 1
       set dnode = xdes{$branch}.f1
       set rnode = clk1g
       set fnode = clk1g
       let period = 1e-9
-      let crossings = 3
+      let crossings = 8
     end
     if check = 2
       set dnode = xdes{$branch}.r1

@@ -46,7 +46,7 @@ def bench(tmp_path, lag_a, lag_b, edges_b=True):
              "vclk5  clk500 0 pulse(0 1.2 12.49n 20p 20p 980p 2n)",
              "vclk25 clk250 0 pulse(0 1.2 12.49n 20p 20p 1980p 4n)",
              stub("stuba", lag_a), stub("stubb", lag_b, edges_b), "xdesa stuba", "xdesb stubb",
-             ".control", "tran 5p 20n", "let half = v(vddd)[0]/2", "let failed = 0", timing_section(),
+             ".control", "tran 5p 24n", "let half = v(vddd)[0]/2", "let failed = 0", timing_section(),
              *(f'echo "{name} = $&{name}"' for name in
                ("stage1_setup_ps", "stage1_hold_ps", "stage1_setup_a_ps", "stage1_hold_a_ps",
                 "stage1_setup_b_ps", "stage1_hold_b_ps")),
