@@ -116,7 +116,8 @@ CMOS     0 or ``vdd``                                codes, mute, pedestal enabl
 
 Phase-0 slicers sample on the rising edge of the clock and phase-1 slicers
 take the same clock with ``p`` and ``n`` swapped. The divider chain runs from
-8 to 4, 2 and 1 GHz, each div2 clocked by the I output of the one before.
+8 to 4, 2 and 1 GHz. The 2 GHz div2 is clocked by Q-bar of the 4 GHz div2
+and the 1 GHz div2 by I of the 2 GHz div2.
 The phase-0 demux banks take Q-bar of the 4 GHz divider and the phase-1
 banks its I, and all four take Q of the 2 GHz divider. One cmos_div serves
 all sixteen des8 blocks, so every branch starts on the same word boundary.

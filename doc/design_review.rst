@@ -52,8 +52,8 @@ says so and names the part of the work that will.
    * - R7
      - medium
      - One follower leaves 1.70 V on an lv gate at fast, and two break BVceo or saturate.
-     - A follower, an rppd shift of 0.99 V and an NMOS sink copied from a replica set 0.6 V into tail-less complementary pairs.
-     - cmos_cml2cmos bench at tt, slow, slow_cold and fast: common mode 0.58 to 0.65 V, duty cycle 49.6 to 53.3 %.
+     - A follower, an rppd shift of 0.99 V and an NMOS sink copied from a replica set about 0.54 V into tail-less complementary pairs (0.6 V before failures 1.78).
+     - cmos_cml2cmos bench at tt, slow, slow_cold and fast: common mode 0.52 to 0.57 V, duty cycle 48.2 to 50.2 %.
    * - R8
      - medium
      - The kit's flip-flop can't divide 2 GHz at slow.
@@ -174,7 +174,7 @@ coverage are given below.
      - The 4 GHz demux level held 20.6 ps on phase 1 at tt.
      - fixed
      - Q-bar and I of the 4 GHz divider, Q of the 2 GHz divider, and a phase trim in each div2 (failures 1.15).
-     - clock_demux bench with the trim: at least 37.2 ps either side at the 4 GHz level and 30.6 ps at the 2 GHz level over the four corners, 0 of 160 bits wrong at each. The 1 GHz margin that failed at tt was measured past the end of the run, which now goes to 9.5 ns (failures 1.33). With the bench's clock sources starting at the common mode (failures 1.42) make crossed finds 22.9 ps of hold at the 2 GHz level at tt and 13.7 ps at passives_fast, while the 4 GHz level passes (signoff/pending).
+     - clock_demux bench with the trim: at least 37.2 ps either side at the 4 GHz level and 30.6 ps at the 2 GHz level over the four corners, 0 of 160 bits wrong at each. The 1 GHz margin that failed at tt was measured past the end of the run, which now goes to 9.5 ns (failures 1.33). With the bench's clock sources starting at the common mode (failures 1.42) make crossed found 22.9 ps of hold at the 2 GHz level at tt and 13.7 ps at passives_fast, while the 4 GHz level passed. The 2 GHz divider now runs on Q-bar of the 4 GHz divider (failures 1.77), and the 2 GHz level keeps 72.8 ps of hold or more at the sign-off corners.
    * - V7
      - medium
      - The lane ran on stand-in codes.

@@ -84,9 +84,11 @@ branches start with one word boundary.
 1.4 Divider chain and demux clocks
 ----------------------------------
 
-The three dividers form one chain (8 to 4, 4 to 2 and 2 to 1 GHz), each
-clocked by the I output of the one before. The demux banks take their clocks
-as listed below, where a bar means p and n swapped.
+The three dividers form one chain (8 to 4, 4 to 2 and 2 to 1 GHz). The
+2 GHz divider is clocked by Q-bar of the 4 GHz divider, which puts its Q
+edges midway between the 4 GHz outputs of the two phases, and the 1 GHz
+divider by I of the 2 GHz divider. The demux banks take their clocks as
+listed below, where a bar means p and n swapped.
 
 =========================== ===================== =====================
 bank                        4 GHz level (c4)      2 GHz level (c2)
