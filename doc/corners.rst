@@ -324,19 +324,25 @@ schematics with estimated wire loads.
 1.4 Failures
 ------------
 
-The table above was run on the third CTLE design (failures 1.44), and the
+The table above was run on the third CTLE design (failures 1.44), the
 slicer benches on the slicer with resistors in its neutralising loops
-(failures 1.53). ctle, slicer_dac_steps and cmos_cml2cmos pass at every
-corner, the two-stage CTLE keeping at least 9 dB of peaking at the top code
-and at most 3 dB at the lowest at each of them, and thr_dac is monotonic at
-the supplies of every corner, with steps between 0.944 and 1.026 of its mean
-step. slicer_tran makes 8 wrong
-decisions at tt, fast_hot_low and passives_fast at DAC code 0 (1.4.1).
-clock_demux carries all 160 bits everywhere. Since its clock sources start
-at the common mode (failures, note 1.42), it misses the 30 ps hold of the
-2 GHz level at every corner of the table, tt among them (1.4.2). cmos_branch finds its
-operating point at tt and passes there, and gets 2 of 64 bits wrong at
-passives_fast (1.4.3). Each open case is listed in ``signoff/pending``.
+(failures 1.53), clock_demux with the 2 GHz divider on Q-bar of the 4 GHz
+divider (failures 1.77) and the CMOS benches on the cml2cmos with the lower
+common mode (failures 1.78). ``make crossed`` was stopped after its first 17
+runs to free the cores for the lane, and the CMOS benches were then run with
+``python3 -m hurdlerx.crossed --bench cmos_cml2cmos cmos_branch``. clock_demux
+was not rerun at fast_hot_low and passives_slow, and its passives_fast row
+comes from a run of the same change before it was committed, with a comment
+worded differently.
+
+ctle, slicer_dac_steps and cmos_cml2cmos pass at every corner. The two-stage
+CTLE keeps at least 9 dB of peaking at the top code and at most 3 dB at the
+lowest at each of them, and thr_dac is monotonic at the supplies of every
+corner, with steps between 0.944 and 1.026 of its mean step. slicer_tran
+makes 8 wrong decisions at tt, fast_hot_low and passives_fast at DAC code 0
+(1.4.1), which is listed in ``signoff/pending``. clock_demux carries all 160
+bits and keeps 46.1 ps or more on both sides of every demux level wherever
+it ran (1.4.2), and cmos_branch gets every one of its 64 bits right (1.4.3).
 
 1.4.1 Outer slicer thresholds at DAC code 0
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -394,101 +400,77 @@ fault, because a t0 or t2 that never toggles leaves no edge to time.
 1.4.2 Hold margin of the 2 GHz demux level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Until this run the bench's clock sources started at their first levels, so
-the AC coupling of clk_in held a 0.4 V offset from the operating point for
-its 14 ns time constant, and the divider phase trims were set on that
-clock. With both sides held at the common mode for the operating point, the
-2 GHz level of banks 0 and 1 holds 22.9 ps at tt, 15.8 ps at
+Every demux bank takes Q of the 2 GHz divider, and the 4 GHz outputs of the
+phase-0 banks change about 60 ps before those of the phase-1 banks. With the
+2 GHz divider clocked by I of the 4 GHz divider, the 2 GHz edge came late in
+the phase-0 window. Once the bench's clock sources started at the common mode
+(failures 1.42), banks 0 and 1 held 22.9 ps at tt, 15.8 ps at
 slow_cold_split, 26.1 ps at fast_hot_low, 29.7 ps at passives_slow and
-13.7 ps at passives_fast, against 30 ps; its setup side keeps 54.7 ps or
-more, and the 4 GHz level passes. The bench was not run at the locked
-corners slow, fast and slow_cold with the new start. The analysis below
-was made on the earlier start.
+13.7 ps at passives_fast, while banks 2 and 3 kept 76 ps or more and the
+setup side had 155 ps or more. The 2 GHz divider now runs on Q-bar of the
+4 GHz divider, a quarter 4 GHz cycle ahead of I, in the bench and in the
+lane. The 1 GHz divider and the CMOS branch clock move with it, so the 1 GHz
+level and the des8 timing keep their place against the demux outputs.
 
-At passives_fast the 2 GHz level of banks 0 and 1 (phase 0, clocked by
-Q-bar at 4 GHz) holds 29.3 to 30.8 ps against 39.0 to 41.2 ps at tt, while
-banks 2 and 3 keep 76 ps. The 4 GHz level of each bank changes its outputs
-on its own clock edge, so this margin depends on the divider chain and not
-on the data sources of the bench. A copy of the bench that saves the
-divider and demux nodes (run at tt and passives_fast) gives the following
-times on the edges between 6 and 7.5 ns.
+With the change every demux level keeps 46.1 ps or more on both sides at
+tt, slow_cold_split and passives_fast and at slow, fast and slow_cold
+(``python3 -m hurdlerx.crossed --bench clock_demux --corner slow fast
+slow_cold`` on the same design). The 2 GHz level keeps 72.8 ps of hold or
+more, and the 4 GHz level, which did not change, sets the worst figure with
+46.1 ps of hold at slow. The bench was not rerun at fast_hot_low and
+passives_slow. Failures 1.77 gives the figures of each corner.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 60 20 20
+1.4.3 Setup of the first des8 stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   * - interval
-     - tt (ps)
-     - passives_fast (ps)
-   * - falling edge of 4 GHz I to Q of the 2 GHz divider
-     - 52.7
-     - 63.0
-   * - falling edge of 4 GHz I to falling edge of 4 GHz Q
-     - 76.1
-     - 73.5
-   * - Q-bar edge at 4 GHz to the output of the 4 GHz level
-     - 14.2
-     - 16.3
+``cmos_branch`` got 2 of the 32 bits of its late branch wrong at
+passives_fast (ss lv MOS, vdd 1.14 V, 110 °C). The replica of cml2cmos set
+the common mode of its CMOS pairs at 0.68 V there, where the PMOS pair has
+little overdrive, and the output then rose only through the PMOS mirror. Every
+1 came out longer, in the data and in clk1g alike, and the falling data edges
+reached the first-stage flop ``r1`` 61.1 ps before the rising clk1g edge
+(161.4 ps at tt). The replica diode and the sinks are now 2.7 um wide, where
+they were 1.8 um, which puts the common mode at 0.54 V at tt and at most
+0.61 V over the corners (failures 1.78).
 
-The 2 GHz sampling edge therefore comes about 10 ps later against the
-4 GHz clocks, mostly from the later Q output of the 2 GHz divider (wcs HBT
-at 110 °C). The setup side of the same level has 155 ps or more at every
-corner, so an earlier 2 GHz clock for banks 0 and 1, or a delay in their
-4 GHz outputs, would move margin from setup to hold. Neither was tried.
-
-The 1 GHz level failed its measurement at tt and passives_slow on the
-previous run. One output of bank 3 changes only four times after 3 ns, the
-last time at 8.695 ns at tt, and its next 1 GHz edge fell after the end of
-the 9 ns run. The bench now runs to 9.5 ns and takes the 1 GHz data edges
-up to 9 ns, and the level measures at every corner (173.2 to 191.0 ps of
-data after the clock edge).
-
-1.4.3 Setup of the first des8 stage at passives_fast
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``cmos_branch`` gets 2 of the 32 bits of its late branch wrong at
-passives_fast (ss lv MOS, vdd 1.14 V, 110 °C), and none of the early
-branch. A copy of the bench that saves the des8 nodes (run at tt and
-passives_fast) times all 18 rising edges of clk1g between 15 and 33 ns
-against the delayed data of the late branch. The following table gives the
-results.
+The following table compares the des8 input at passives_fast before and
+after the change, from a copy of the bench that saves the des8 nodes and
+times every edge between 15 and 33 ns.
 
 .. list-table::
    :header-rows: 1
    :widths: 60 20 20
 
-   * - figure
-     - tt (ps)
-     - passives_fast (ps)
+   * - figure at passives_fast
+     - before (ps)
+     - after (ps)
    * - setup at ``r1`` after a rising data edge
-     - 202.0
      - 170.1
+     - 174.7
    * - setup at ``r1`` after a falling data edge
-     - 161.4
      - 61.1
+     - 108.7
    * - shortest high and low of the cml2cmos output
-     - 500.6 / 457.5
      - 550.4 / 383.6
+     - 511.7 / 429.4
    * - shortest high and low after the delay cell
-     - 518.5 / 439.1
      - 574.8 / 359.3
+     - 535.5 / 405.1
 
-The data path from cml2cmos through the delay cell stretches every 1 and
-shortens every 0, so against clk1g the falling data edges arrive 100 ps
-later than at tt (the rising ones 32 ps), within 61 ps of the next rising
-edge. The bits after a 1 then read 1 again at ``r1``, the flop of the first
-stage that samples on the rising edge. The bench prints 152.7 ps of setup
-there, because it times only the first four data edges after 13 ns. The
-cmos_cml2cmos bench shows the same distortion in its duty cycle of 55.9 %
-at passives_fast. Balanced rise and fall of the cml2cmos output stage and
-of the delay cell at ss, 110 °C and 1.14 V is the likely fix, which was not
-tried. The locked slow corner has the
-same MOS section, supply and temperature, so the same fault is likely
-there, but this bench was not run at slow here.
+The bench now times the first 20 data edges of the first stage after 13 ns,
+where it timed four, so its setup figure is the worst of the run. It gets
+every bit right at every corner of the table above and at slow, fast and
+slow_cold, with 92.8 ps of setup (slow_cold_split) or more and 127.3 ps of
+hold (passives_fast) or more at the first stage (failures 1.78 gives each
+corner). The delay cell still stretches each 1 by about 24 ps at
+passives_fast. It was left as it is, because the first stage is centred
+there.
 
 1.4.4 Passes close to a limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At passives_slow the widest span across any lv MOS of cml2cmos is 1.316 V,
-4 mV inside the 1.32 V rule. The cml2cmos duty cycle reaches 54 % at
-slow_cold_split and 56 % at passives_fast, where no criterion applies.
+At passives_slow the widest span across any lv MOS of cml2cmos is 1.313 V,
+7 mV inside the 1.32 V rule, and the common mode of its CMOS pairs is
+0.490 V, 40 mV above the lower limit. The cml2cmos duty cycle lies between
+48.2 % (passives_slow) and 51.8 % (passives_fast), where no criterion
+applies.

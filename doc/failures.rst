@@ -836,3 +836,243 @@ over 1 ps of wire, and the rounding of the arrivals moved the ratio by a
 tenth. The derate is now read on the longest of the worst paths to 200
 endpoints on each side, and reads 5.00 % at both corners on the same
 database.
+
+1.77 Hold of the 2 GHz demux level
+----------------------------------
+
+With the clock sources of ``clock_demux`` starting at the common mode
+(failures 1.42), the 2 GHz level of banks 0 and 1 held 22.9 ps at tt and
+13.7 to 29.7 ps over the crossed corners, against the 30 ps of the plan's
+data-path timing, while banks 2 and 3 kept 76 ps or more (``make crossed``).
+Every bank takes Q of the 2 GHz divider, and the 4 GHz outputs of phase 0
+change about 60 ps before those of phase 1, so one 2 GHz edge samples two
+windows that are a quarter 4 GHz cycle apart. With the 2 GHz divider on the
+4 GHz I, that edge came late in the phase-0 window and early in the phase-1
+window. The 2 GHz divider now runs on Q-bar of the 4 GHz divider, a quarter
+cycle ahead of I, in the bench and in the lane. The 1 GHz divider and the
+CMOS branch clock follow it, so the 1 GHz margins and the des8 timing against
+the demux outputs are unchanged. No trim was changed.
+
+The following table gives the worst margins of the bench after the change
+(``python3 -m hurdlerx.crossed --bench clock_demux`` at each corner,
+schematics with estimated wire loads). Every run got 0 of 160 bits wrong.
+The 1 GHz figure is the time from the clock edge to the data edge, out of
+500 ps. The passives_fast run was made on the change before it was
+committed, with a comment worded differently. The bench was not rerun at
+fast_hot_low and passives_slow, where the earlier clock held 26.1 and
+29.7 ps at the 2 GHz level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - corner
+     - 4 GHz setup (ps)
+     - 4 GHz hold (ps)
+     - 2 GHz setup (ps)
+     - 2 GHz hold (ps)
+     - 1 GHz data after clock (ps)
+     - CPU (s)
+   * - tt
+     - 60.1
+     - 63.8
+     - 99.4
+     - 86.9
+     - 180.4
+     - 867
+   * - slow_cold_split
+     - 67.3
+     - 55.3
+     - 105.1
+     - 79.3
+     - 190.8
+     - 1051
+   * - passives_fast
+     - 65.9
+     - 57.4
+     - 109.7
+     - 76.3
+     - 181.4
+     - 828
+   * - slow
+     - 77.0
+     - 46.1
+     - 114.7
+     - 72.8
+     - 196.5
+     - 876
+   * - fast
+     - 47.1
+     - 77.0
+     - 91.2
+     - 96.1
+     - 169.3
+     - 773
+   * - slow_cold
+     - 67.6
+     - 54.9
+     - 105.8
+     - 78.3
+     - 191.4
+     - 1131
+
+1.78 Stretched ones out of cml2cmos at ss and 110 °C
+----------------------------------------------------
+
+``cmos_branch`` got 2 of the 32 bits of its late branch wrong at
+passives_fast, where the falling data edges at the des8 input came 61 ps
+before the rising clk1g edge at ``r1`` (``make crossed``). The replica leg of
+cml2cmos sets the common mode of the CMOS pairs one L1 half swing under the
+Vgs of its diode NMOS, so the common mode rises with the NMOS threshold and
+falls with nothing of vdd. At ss, 110 °C and vdd 1.14 V it stood at 0.68 V,
+where the PMOS pair has too little overdrive. The output node then rises only
+through the PMOS mirror of the NMOS pair, and every 1 of the data and of
+clk1g comes out longer. The clk1g duty cycle on ``cmos_cml2cmos`` went with
+the common mode less half of vdd, as the following table shows.
+
+The replica diode and the two sinks are now 2.7 um wide, where they were
+1.8 um, which lowers the common mode by 50 to 80 mV at the same currents.
+A lower common mode favours the PMOS pair, whose own edges are the fast ones,
+so the duty cycle moves little where the PMOS pair is the stronger. The
+output inverters keep their sizes, since the duty cycle is now centred on
+50 % over the corners. ``branch_input`` in the CMOS part of the lane has the
+same devices. The table gives ``cmos_cml2cmos`` before and after the change,
+each figure from a copy of the bench run by ``python3 -m hurdlerx.spice`` on
+schematics (about 2 CPU s a run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - corner
+     - common mode before (V)
+     - duty before
+     - common mode after (V)
+     - duty after
+   * - tt
+     - 0.607
+     - 0.504
+     - 0.539
+     - 0.489
+   * - slow
+     -
+     -
+     - 0.573
+     - 0.502
+   * - fast
+     -
+     -
+     - 0.515
+     - 0.486
+   * - slow_cold
+     -
+     -
+     - 0.542
+     - 0.482
+   * - slow_cold_split
+     - 0.639
+     - 0.540
+     - 0.576
+     - 0.503
+   * - fast_hot_low
+     - 0.606
+     - 0.516
+     - 0.527
+     - 0.498
+   * - passives_slow
+     - 0.551
+     - 0.492
+     - 0.490
+     - 0.482
+   * - passives_fast
+     - 0.685
+     - 0.559
+     - 0.604
+     - 0.518
+
+The before figures at slow, fast and slow_cold were not run here. A
+replica and sinks of 3.6 um went too far, with 0.452 V of common mode at
+passives_slow against the 0.45 V limit and a duty cycle of 0.474.
+
+``cmos_branch`` timed only the first four data edges after 13 ns at the
+first des8 stage, and printed 152.7 ps of setup at passives_fast where a
+later edge had 61 ps. It now takes the first 20 edges (8 for the step from
+``f1`` to ``e1``). A copy of the bench that saved the des8 nodes, run at
+passives_fast with the new cml2cmos, put the falling data edges 108.7 ps
+before the rising clk1g edge at ``r1`` (174.7 ps for the rising edges), and
+the shortest high and low at the delay cell output at 535.5 and 405.1 ps,
+where they were 574.8 and 359.3 ps. The delay cell still stretches each 1
+by about 24 ps there, which was left as it is, because the first stage is
+centred (setup and hold within 20 ps of each other at passives_fast).
+
+The following table gives ``cmos_branch`` after the change at every corner
+(``python3 -m hurdlerx.crossed --bench cmos_branch``, schematics with
+estimated wire loads). Setup and hold are the worst of both branches at the
+first stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - corner
+     - bit errors
+     - setup (ps)
+     - hold (ps)
+     - clk1g duty
+     - data common mode (V)
+     - CPU (s)
+TT178
+   * - slow_cold_split
+     - 0
+     - 92.8
+     - 182.7
+     - 0.494
+     - 0.575
+     - 515
+   * - fast_hot_low
+     - 0
+     - 195.2
+     - 147.8
+     - 0.499
+     - 0.526
+     - 434
+   * - passives_slow
+     - 0
+     - 224.5
+     - 170.4
+     - 0.480
+     - 0.489
+     - 492
+   * - passives_fast
+     - 0
+     - 108.7
+     - 127.3
+     - 0.524
+     - 0.603
+     - 517
+   * - slow
+     - 0
+     - 118.9
+     - 165.9
+     - 0.497
+     - 0.572
+     - 488
+   * - fast
+     - 0
+     - 224.1
+     - 160.3
+     - 0.484
+     - 0.515
+     - 673
+   * - slow_cold
+     - 0
+     - 105.2
+     - 200.1
+     - 0.478
+     - 0.541
+     - 478
+
+With both changes (failures 1.77 and this note) the lane at slow got 0 of
+528 CML bits and 0 of 24 branch bits wrong, with a 55.6 mV eye 0.226 UI wide
+and 9.29 pJ/bit (``signoff sim signoff/hurdlerx.toml lane --corner slow``,
+schematics with the extracted ctle_hf, 2063 CPU s).
