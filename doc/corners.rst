@@ -152,12 +152,15 @@ written.
 
 .. begin of the table written by make crossed
 
-The table below was judged again on 2026-12-21 00:24 UTC by ``python3 -m
+The table below was judged again on 2026-12-21 17:15 UTC by ``python3 -m
 hurdlerx.crossed --again``, with the current criteria, from the logs of runs
-of ``make crossed`` started from 2026-12-20 23:04 UTC to 2026-12-21 00:16
-UTC on commit 6b570e6 and commit 9d09fb3. It holds 30 runs, 9 of them
-failed, which took 4676 CPU seconds in ngspice. Every figure comes from
-schematics with estimated wire loads.
+started from 2026-12-21 14:51 UTC to 17:05 UTC on commit 6c5cd79, on commit
+6d20517 (documentation only since 6c5cd79) and, for clock_demux at
+passives_fast, on commit f062a18 with the divider change not yet committed.
+clock_demux was not run at fast_hot_low and passives_slow, which the table
+counts as failed. It holds 30 runs, 5 of them failed, which took 6477 CPU
+seconds in ngspice. Every figure comes from schematics with estimated wire
+loads.
 
 .. list-table::
    :header-rows: 1
@@ -170,27 +173,27 @@ schematics with estimated wire loads.
      - reason
    * - ctle
      - tt
-     - peaking_top_db 11.92, peaking_low_db 2.154
+     - peaking_top_db 12.19, peaking_low_db 1.787
      - pass
      -
    * - ctle
      - slow_cold_split
-     - peaking_top_db 12.08, peaking_low_db 1.92
+     - peaking_top_db 12.21, peaking_low_db 1.578
      - pass
      -
    * - ctle
      - fast_hot_low
-     - peaking_top_db 11.9, peaking_low_db 2.399
+     - peaking_top_db 12.15, peaking_low_db 1.977
      - pass
      -
    * - ctle
      - passives_slow
-     - peaking_top_db 12.77, peaking_low_db 2.371
+     - peaking_top_db 13.09, peaking_low_db 1.974
      - pass
      -
    * - ctle
      - passives_fast
-     - peaking_top_db 11.34, peaking_low_db 2.025
+     - peaking_top_db 11.48, peaking_low_db 1.65
      - pass
      -
    * - slicer_dac_steps
@@ -245,79 +248,79 @@ schematics with estimated wire loads.
      - meas failed: tq, tm; decision_errors = 8 above 0 (bench)
    * - clock_demux
      - tt
-     - bit_errors 0, bits_checked 160, ps_l1_bank0_setup (worst of 30) 60.33, ps_l2_bank1_f_hold (worst of 30) 22.9
-     - fail
-     - ps_l2_bank0_e_hold = 23.58 below 30 (data path timing); ps_l2_bank0_f_hold = 22.94 below 30 (data path timing); ps_l2_bank1_e_hold = 23.57 below 30 (data path timing); ps_l2_bank1_f_hold = 22.9 below 30 (data path timing); ps_l2_hold = 22.9 below 30 (data path timing)
+     - bit_errors 0, bits_checked 160, ps_l1_bank2_setup (worst of 30) 60.11, ps_l1_bank3_hold (worst of 30) 63.85
+     - pass
+     -
    * - clock_demux
      - slow_cold_split
-     - bit_errors 0, bits_checked 160, ps_l1_bank0_setup (worst of 30) 67.61, ps_l2_bank1_f_hold (worst of 30) 15.82
-     - fail
-     - ps_l2_bank0_e_hold = 16.42 below 30 (data path timing); ps_l2_bank0_f_hold = 15.87 below 30 (data path timing); ps_l2_bank1_e_hold = 16.42 below 30 (data path timing); ps_l2_bank1_f_hold = 15.82 below 30 (data path timing); ps_l2_hold = 15.82 below 30 (data path timing)
+     - bit_errors 0, bits_checked 160, ps_l1_bank2_setup (worst of 30) 67.33, ps_l1_bank0_hold (worst of 30) 55.32
+     - pass
+     -
    * - clock_demux
      - fast_hot_low
-     - bit_errors 0, bits_checked 160, ps_l1_bank0_setup (worst of 30) 54.74, ps_l2_bank1_f_hold (worst of 30) 26.09
+     - none
      - fail
-     - ps_l2_bank0_e_hold = 26.77 below 30 (data path timing); ps_l2_bank0_f_hold = 26.11 below 30 (data path timing); ps_l2_bank1_e_hold = 26.5 below 30 (data path timing); ps_l2_bank1_f_hold = 26.09 below 30 (data path timing); ps_l2_hold = 26.09 below 30 (data path timing)
+     - no finished run: [Errno 2] No such file or directory: '/work/wt-crossed/build/crossed/fast_hot_low/clock_demux/run.json'
    * - clock_demux
      - passives_slow
-     - bit_errors 0, bits_checked 160, ps_l1_bank0_setup (worst of 30) 58.25, ps_l2_bank1_f_hold (worst of 30) 29.69
+     - none
      - fail
-     - ps_l2_bank0_f_hold = 29.73 below 30 (data path timing); ps_l2_bank1_f_hold = 29.69 below 30 (data path timing); ps_l2_hold = 29.69 below 30 (data path timing)
+     - no finished run: [Errno 2] No such file or directory: '/work/wt-crossed/build/crossed/passives_slow/clock_demux/run.json'
    * - clock_demux
      - passives_fast
-     - bit_errors 0, bits_checked 160, ps_l1_bank0_setup (worst of 30) 65.78, ps_l2_bank1_f_hold (worst of 30) 13.68
-     - fail
-     - ps_l2_bank0_e_hold = 14.21 below 30 (data path timing); ps_l2_bank0_f_hold = 13.7 below 30 (data path timing); ps_l2_bank1_e_hold = 14.03 below 30 (data path timing); ps_l2_bank1_f_hold = 13.68 below 30 (data path timing); ps_l2_hold = 13.68 below 30 (data path timing)
+     - bit_errors 0, bits_checked 160, ps_l1_bank2_setup (worst of 30) 65.95, ps_l1_bank0_hold (worst of 30) 57.36
+     - pass
+     -
    * - cmos_cml2cmos
      - tt
-     - cmos_in_cm_v 0.6072, duty 0.5037, lv_mos_max_v 1.26
+     - cmos_in_cm_v 0.5394, duty 0.4889, lv_mos_max_v 1.257
      - pass
      -
    * - cmos_cml2cmos
      - slow_cold_split
-     - cmos_in_cm_v 0.6392, duty 0.5404, lv_mos_max_v 1.211
+     - cmos_in_cm_v 0.5757, duty 0.5028, lv_mos_max_v 1.208
      - pass
      -
    * - cmos_cml2cmos
      - fast_hot_low
-     - cmos_in_cm_v 0.6062, duty 0.5157, lv_mos_max_v 1.188
+     - cmos_in_cm_v 0.5267, duty 0.4981, lv_mos_max_v 1.185
      - pass
      -
    * - cmos_cml2cmos
      - passives_slow
-     - cmos_in_cm_v 0.551, duty 0.4916, lv_mos_max_v 1.316
+     - cmos_in_cm_v 0.4901, duty 0.4822, lv_mos_max_v 1.313
      - pass
      -
    * - cmos_cml2cmos
      - passives_fast
-     - cmos_in_cm_v 0.6845, duty 0.5591, lv_mos_max_v 1.199
+     - cmos_in_cm_v 0.6045, duty 0.5184, lv_mos_max_v 1.197
      - pass
      -
    * - cmos_branch
      - tt
-     - bit_errors 0, compared_bits 64, stage1_setup_ps 201, stage1_hold_ps 154.4
+     - bit_errors 0, compared_bits 64, stage1_setup_ps 182.1, stage1_hold_ps 163.9
      - pass
      -
    * - cmos_branch
      - slow_cold_split
-     - bit_errors 0, compared_bits 64, stage1_setup_ps 144.7, stage1_hold_ps 154.2
+     - bit_errors 0, compared_bits 64, stage1_setup_ps 92.84, stage1_hold_ps 182.7
      - pass
      -
    * - cmos_branch
      - fast_hot_low
-     - bit_errors 0, compared_bits 64, stage1_setup_ps 216.4, stage1_hold_ps 130.8
+     - bit_errors 0, compared_bits 64, stage1_setup_ps 195.2, stage1_hold_ps 147.8
      - pass
      -
    * - cmos_branch
      - passives_slow
-     - bit_errors 0, compared_bits 64, stage1_setup_ps 223.1, stage1_hold_ps 163.5
+     - bit_errors 0, compared_bits 64, stage1_setup_ps 224.5, stage1_hold_ps 170.4
      - pass
      -
    * - cmos_branch
      - passives_fast
-     - bit_errors 2, compared_bits 64, stage1_setup_ps 152.7, stage1_hold_ps 93.97
-     - fail
-     - bit_errors = 2 above 0 (bench)
+     - bit_errors 0, compared_bits 64, stage1_setup_ps 108.7, stage1_hold_ps 127.3
+     - pass
+     -
 
 .. end of the table written by make crossed
 

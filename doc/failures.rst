@@ -1021,7 +1021,13 @@ first stage.
      - clk1g duty
      - data common mode (V)
      - CPU (s)
-TT178
+   * - tt
+     - 0
+     - 182.1
+     - 163.9
+     - 0.488
+     - 0.538
+     - 429
    * - slow_cold_split
      - 0
      - 92.8
