@@ -335,3 +335,56 @@ are given below.
      - fixed
      - The interpolated crossing (``hurdlerx/pulse.py``) serves the lane, the small-signal pulse and the model, and the small-signal pulse's crossing lay within 0.19 to 0.28 ps of the transient pulse's at all four corners.
      - the recorded comparison in ``doc/profile.rst``; row eye_height at slow.
+
+7. Review of the built specification
+====================================
+
+The slice with the drawn HF stage, the routed logic, the four faults and the
+datasheet was rerun from a fresh clone with an empty HOME on an 8-core host
+and read block by block. Its findings are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - severity
+     - failing case
+     - state
+     - fix
+     - covered by
+   * - P1
+     - high
+     - A fresh clone's ``.ci/run`` took 333 CPU minutes, which its own estimate puts at 166 minutes on 2 cores, past the 120 minutes of continuous integration. The flow took 5,504 CPU s on four threads, and those threads ran beside eight single-thread benches on eight cores, so the lanes took 1,880 to 2,341 CPU s against 1,101 to 1,329.
+     - open
+     - CI_P1_FIX
+     - the CPU line and 2-core estimate of ``.ci/run``, each bench's ``cpu_s``; listed in signoff/pending (signoff_cpu_budget).
+   * - P2
+     - high
+     - The drawn stage lost the eye width: 0.228 UI at slow (row eye_width, at least 0.25) on the kept code HF 4, LF 3, whose poles are 13.7 and 24.3 GHz.
+     - open
+     - A compact redraw with the banks beside the emitters is the next piece of work on the lane.
+     - row eye_width at slow and block case ctle_pole_targets, both listed in signoff/pending.
+   * - P3
+     - medium
+     - Trim mutes ctle_lf through twin pairs, so it cancels the twins' own offset (14 to 54 mV before trim) and not the running path's.
+     - open
+     - A switch across the ctle_hf input in place of the mute comes with the compact redraw.
+     - rows slicer_offset_trimmed and slicer_offset_untrimmed, block case dac_range_offsets (signoff/pending).
+   * - P4
+     - medium
+     - make crossed got 2 of 32 branch bits wrong at passives_fast, and clock_demux held 13.7 to 29.7 ps at the 2 GHz level at four crossed corners, under 30 ps.
+     - CROSSED_STATE
+     - The 2 GHz divider runs on Q-bar of the 4 GHz divider, which centres the 2 GHz level (failures 1.77), and the cml2cmos replica and sinks are wider, which lowers the common mode of the CMOS pairs at ss and 110 °C (failures 1.78).
+     - CROSSED_COVER
+   * - P5
+     - low
+     - The model's margin scan at slow keeps the worst eye open from 5 ps before ts to 25 ps after it, so a CDR that locks at the rule's ts has 5 ps of early margin.
+     - open
+     - The CDR's vote-sum bias and bounded dither come with the CDR.
+     - the CDR rows, listed in signoff/pending until the CDR is built.
+   * - P6
+     - low
+     - ``make lane`` on a fresh clone printed nothing after the layout, because the follower's output went to a stream sent to /dev/null.
+     - fixed
+     - The follower writes to the terminal, and the target ends with the bench's figures, the run folder and the exit status of ``signoff sim``.
+     - ``make lane`` on a fresh clone of this version, whose progress lines reached the terminal while it ran.

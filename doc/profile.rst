@@ -5,14 +5,17 @@
 1. CPU time of the benches
 ==========================
 
-The sign-off runs on machines of two cores, and continuous integration stops
-after 120 minutes, so the CPU time of every bench is budgeted like power. The
-whole sign-off must take at most 120 CPU minutes on an 8-core host, and every
-bench's slowest run must stay under a third of its time-out. Every run
-converges on its first solver. The figures below are CPU seconds on the
-8-core x86_64 host of the project, measured while other runs shared it, so a
-repeated deck can differ by 20 to 40 %. Time points and Newton iterations are
-the stable measure.
+The sign-off may run on a machine of two cores, and continuous integration
+stops after 120 minutes, so the CPU time of every bench is budgeted like
+power. The whole sign-off must take at most 150 CPU minutes as ``.ci/run``
+measures it on a fresh clone of an 8-core host (170 with the CDR), the flow
+at most 30 of them, and every bench's slowest run must stay under a third of
+its time-out. Every run converges on its first solver. The figures below are
+CPU seconds on the 8-core x86_64 host of the project, measured while other
+runs shared it. The same deck takes up to 1.8 times the CPU of a quiet host
+when every core is busy (the lane at tt took 1947 CPU s beside seven other
+runs against 1101 s in the sign-off run of section 1.5), so time points and
+Newton iterations are the stable measure.
 
 1.1 Budget
 ----------
@@ -28,28 +31,48 @@ The budget of the sign-off on an 8-core host is given below.
      - CPU minutes
    * - characterisation and training, lane and model benches
      - 8
-     - 250
-     - 33
+     - 220
+     - 29
    * - lane pulse and clock delay
      - 4
      - 60
      - 4
    * - lane PRBS run
      - 4
-     - 900
-     - 60
+     - 700
+     - 47
    * - codeword run, slow
      - 1
      - 100
      - 2
    * - slicer mismatch samples
      - 20
-     - 50
-     - 17
+     - 45
+     - 15
    * - ctle and logic benches
      - 2
      - 120
      - 4
+   * - flow
+     - 1
+     - 1800
+     - 30
+   * - layout and four faults
+     -
+     -
+     - 15
+   * - sign-off of the specification
+     -
+     -
+     - 146
+
+No bench starts more threads than the cores that signoff hands it. signoff
+gives every command bench one core and sets ``OMP_NUM_THREADS`` to it, and
+every bench takes its count of parallel runs from that variable
+(``hurdlerx.threads()``), so the model and lane benches run their ngspice
+decks one at a time, Verilator builds with one job, and the flow runs
+OpenROAD on one thread. Every ngspice run sets ``num_threads=1``. A
+``signoff run -j N`` therefore never has more than N threads running.
 
 1.2 Model bench at tt before this version
 -----------------------------------------
