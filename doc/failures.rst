@@ -1164,6 +1164,6 @@ Nearly every time point of the PRBS run sits at its 3 ps step limit (6,870
 points over 20.5 ns at tt), so the run's CPU is set by that limit. A copy of
 the lane at tt with the limit at 6 ps (``python3 -m hurdlerx.lane --corner tt
 --codes 6 3 7 -1 -8 5 -1 -7 --clock-to-sample -13.7434``) stopped at
-1.231 ns with "Timestep too small" in the replica npn13G2 of one load
-branch's cml2cmos, while the supplies were still settling. The limit stays
-at 3 ps.
+1.231 ns with "Timestep too small" in the replica npn13G2 of one of the
+fifteen load branches (``xloads1l3``), while the lane was still settling.
+The limit stays at 3 ps.
