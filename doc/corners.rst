@@ -152,15 +152,13 @@ written.
 
 .. begin of the table written by make crossed
 
-The table below was judged again on 2026-12-21 17:15 UTC by ``python3 -m
+The table below was judged again on 2026-12-21 17:38 UTC by ``python3 -m
 hurdlerx.crossed --again``, with the current criteria, from the logs of runs
-started from 2026-12-21 14:51 UTC to 17:05 UTC on commit 6c5cd79, on commit
-6d20517 (documentation only since 6c5cd79) and, for clock_demux at
-passives_fast, on commit f062a18 with the divider change not yet committed.
-clock_demux was not run at fast_hot_low and passives_slow, which the table
-counts as failed. It holds 30 runs, 5 of them failed, which took 6477 CPU
-seconds in ngspice. Every figure comes from schematics with estimated wire
-loads.
+of ``make crossed`` started from 2026-12-21 14:51 UTC to 2026-12-21 17:15
+UTC on commit 0129169 and commit 6c5cd79 and commit 6d20517 and commit
+f062a18 with uncommitted changes to cells or benches. It holds 30 runs, 3 of
+them failed, which took 8469 CPU seconds in ngspice. Every figure comes from
+schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -258,14 +256,14 @@ loads.
      -
    * - clock_demux
      - fast_hot_low
-     - none
-     - fail
-     - no finished run: [Errno 2] No such file or directory: '/work/wt-crossed/build/crossed/fast_hot_low/clock_demux/run.json'
+     - bit_errors 0, bits_checked 160, ps_l1_bank3_setup (worst of 30) 54.55, ps_l1_bank0_hold (worst of 30) 69.7
+     - pass
+     -
    * - clock_demux
      - passives_slow
-     - none
-     - fail
-     - no finished run: [Errno 2] No such file or directory: '/work/wt-crossed/build/crossed/passives_slow/clock_demux/run.json'
+     - bit_errors 0, bits_checked 160, ps_l1_bank2_setup (worst of 30) 58.26, ps_l1_bank0_hold (worst of 30) 66.31
+     - pass
+     -
    * - clock_demux
      - passives_fast
      - bit_errors 0, bits_checked 160, ps_l1_bank2_setup (worst of 30) 65.95, ps_l1_bank0_hold (worst of 30) 57.36
@@ -333,10 +331,11 @@ slicer benches on the slicer with resistors in its neutralising loops
 divider (failures 1.77) and the CMOS benches on the cml2cmos with the lower
 common mode (failures 1.78). ``make crossed`` was stopped after its first 17
 runs to free the cores for the lane, and the CMOS benches were then run with
-``python3 -m hurdlerx.crossed --bench cmos_cml2cmos cmos_branch``. clock_demux
-was not rerun at fast_hot_low and passives_slow, and its passives_fast row
-comes from a run of the same change before it was committed, with a comment
-worded differently.
+``python3 -m hurdlerx.crossed --bench cmos_cml2cmos cmos_branch``, and
+clock_demux at fast_hot_low and passives_slow with ``python3 -m
+hurdlerx.crossed --bench clock_demux --corner fast_hot_low passives_slow``
+on commit 0129169. The passives_fast row of clock_demux comes from a run of
+the same change before it was committed, with a comment worded differently.
 
 ctle, slicer_dac_steps and cmos_cml2cmos pass at every corner. The two-stage
 CTLE keeps at least 9 dB of peaking at the top code and at most 3 dB at the
@@ -344,8 +343,8 @@ lowest at each of them, and thr_dac is monotonic at the supplies of every
 corner, with steps between 0.944 and 1.026 of its mean step. slicer_tran
 makes 8 wrong decisions at tt, fast_hot_low and passives_fast at DAC code 0
 (1.4.1), which is listed in ``signoff/pending``. clock_demux carries all 160
-bits and keeps 46.1 ps or more on both sides of every demux level wherever
-it ran (1.4.2), and cmos_branch gets every one of its 64 bits right (1.4.3).
+bits and keeps 46.1 ps or more on both sides of every demux level at every
+corner (1.4.2), and cmos_branch gets every one of its 64 bits right (1.4.3).
 
 1.4.1 Outer slicer thresholds at DAC code 0
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -420,8 +419,10 @@ tt, slow_cold_split and passives_fast and at slow, fast and slow_cold
 (``python3 -m hurdlerx.crossed --bench clock_demux --corner slow fast
 slow_cold`` on the same design). The 2 GHz level keeps 72.8 ps of hold or
 more, and the 4 GHz level, which did not change, sets the worst figure with
-46.1 ps of hold at slow. The bench was not rerun at fast_hot_low and
-passives_slow. Failures 1.77 gives the figures of each corner.
+46.1 ps of hold at slow. At fast_hot_low the 4 GHz level keeps 54.6 ps
+of setup and 69.7 ps of hold and the 2 GHz level 97.1 and 90.0 ps, and at
+passives_slow 58.3 and 66.3 ps and 93.3 and 93.3 ps. Failures 1.77 gives the
+figures of the other corners.
 
 1.4.3 Setup of the first des8 stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

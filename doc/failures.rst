@@ -858,9 +858,9 @@ The following table gives the worst margins of the bench after the change
 schematics with estimated wire loads). Every run got 0 of 160 bits wrong.
 The 1 GHz figure is the time from the clock edge to the data edge, out of
 500 ps. The passives_fast run was made on the change before it was
-committed, with a comment worded differently. The bench was not rerun at
-fast_hot_low and passives_slow, where the earlier clock held 26.1 and
-29.7 ps at the 2 GHz level.
+committed, with a comment worded differently. The fast_hot_low and
+passives_slow runs were made on commit 0129169, where the earlier clock had
+held 26.1 and 29.7 ps at the 2 GHz level.
 
 .. list-table::
    :header-rows: 1
@@ -894,6 +894,20 @@ fast_hot_low and passives_slow, where the earlier clock held 26.1 and
      - 76.3
      - 181.4
      - 828
+   * - fast_hot_low
+     - 54.6
+     - 69.7
+     - 97.1
+     - 90.0
+     - 173.4
+     - 1266
+   * - passives_slow
+     - 58.3
+     - 66.3
+     - 93.3
+     - 93.3
+     - 183.9
+     - 726
    * - slow
      - 77.0
      - 46.1
