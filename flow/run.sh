@@ -15,10 +15,11 @@ fail() {
     exit 1
 }
 
-# Detailed routing takes most of the flow's time, so the flow runs on four
-# threads. The count is fixed, not taken from the host, so that the run does
-# not depend on the host's core count.
-threads=4
+# signoff hands every command bench its cores in OMP_NUM_THREADS, one when
+# the variable is unset. The flow never starts more threads than that, and
+# never reads the host's core count.
+threads=${OMP_NUM_THREADS:-1}
+[[ $threads =~ ^[1-9][0-9]*$ ]] || fail "OMP_NUM_THREADS is not a thread count: $threads"
 
 # With --logs FOLDER only the report logs of an earlier run are read.
 logs=""
