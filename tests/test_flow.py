@@ -130,8 +130,13 @@ def test_report_fails_without_the_final_database(tmp_path):
     assert run.returncode != 0 and "6_final.odb is missing" in run.stdout + run.stderr
 
 
-def read_logs(folder):
-    run = subprocess.run(["bash", str(RUN), "--logs", str(folder)], capture_output=True, text=True, timeout=60)
+def read_logs(folder, threads=None):
+    env = dict(os.environ)
+    env.pop("OMP_NUM_THREADS", None)
+    if threads is not None:
+        env["OMP_NUM_THREADS"] = threads
+    run = subprocess.run(["bash", str(RUN), "--logs", str(folder)], capture_output=True, text=True, timeout=60,
+                         env=env)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
     return run.returncode, figures, run.stderr
 
@@ -189,3 +194,32 @@ def test_logs_refuse_a_missing_report(tmp_path):
     (tmp_path / "report_slow.log").write_text((CASES / "flow_report_slow.log").read_text())
     code, figures, errors = read_logs(tmp_path)
     assert code != 0 and "report_fast.log" in errors
+
+
+# ------------------------------------------------------------------------------
+# Thread count
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("threads", [None, "", "1", "4"])
+def test_thread_count_from_signoff(tmp_path, threads):
+    write_logs(tmp_path, (CASES / "flow_report_slow.log").read_text(),
+               (CASES / "flow_report_fast.log").read_text())
+    code, figures, errors = read_logs(tmp_path, threads)
+    assert code == 0, errors
+    assert figures["route_violations"] == "0"
+
+
+@pytest.mark.parametrize("threads", ["0", "four", "2.5", "-1", "08"])
+def test_thread_count_refused(tmp_path, threads):
+    write_logs(tmp_path, (CASES / "flow_report_slow.log").read_text(),
+               (CASES / "flow_report_fast.log").read_text())
+    code, figures, errors = read_logs(tmp_path, threads)
+    assert code != 0 and "OMP_NUM_THREADS" in errors
+    assert "route_violations" not in figures
+
+
+def test_flow_takes_no_fixed_thread_count():
+    text = RUN.read_text()
+    assert re.search(r"^threads=\$\{OMP_NUM_THREADS:-1\}$", text, re.M)
+    assert re.search(r"NUM_CORES=\$threads make", text)
+    assert "nproc" not in text
