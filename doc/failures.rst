@@ -837,6 +837,143 @@ tenth. The derate is now read on the longest of the worst paths to 200
 endpoints on each side, and reads 5.00 % at both corners on the same
 database.
 
+
+1.71 First routing pass took 17 CPU minutes on one thread
+---------------------------------------------------------
+
+With the flow on one thread (``OMP_NUM_THREADS=1 bash flow/run.sh``, settings
+of note 1.69), the stages before detailed routing took 472 CPU s (synthesis
+74, floorplan 14, placement 180, clock tree 91, global routing 113) on
+21,323 placed cells. The first detailed-routing pass took 996 s and left
+5,127 violations (Metal2 shorts 1,347, spacing 1,288 and rechecks 1,377,
+Metal3 rechecks 542 and shorts 222), and the second took 1,009 s and left
+1,306, of which 1,262 were shorts and spacing on Metal2. The run was
+stopped there. Every Metal2 violation of the second pass was matched to the
+cell under it. The rate per placed cell follows the cell's pins per site:
+39 % of the a221oi cells, 35 % of nand4, 21 % of a22oi and 14 % of nor4
+(five pins on six sites), 9 % of o21ai and nand3, 5 % of nand2 and nor2,
+and 2 % of the flops and inverters. Over such a cell every Metal2 track
+carries a pin, whose via pad and minimum-area stub block the track for
+about three Metal3 rows, while the global router had put 50,704 of its
+141,209 wiring units on Metal2 and left Metal4 and Metal5 at 19 % and 4 %.
+
+1.72 Expected word from the previous state missed setup
+-------------------------------------------------------
+
+The 256 flops of the expected word were first replaced by a copy of the
+generator's previous state, from which the word was expanded by XOR trees.
+In a trial with the synthesis target at the 8 ns period of the logic
+(``ABC_CLOCK_PERIOD_IN_PS = 8000``), the error count's word total missed
+setup at slow by 2.376 ns after the clock tree, because the expansion sat
+in front of the 128-symbol compare and count, and 922 s of timing repair
+left it at -1.817 ns. The word was then taken from one registered period
+of the pattern (127 flops), since bit n and bit n + 127 of the word are
+equal. Each of those flops drove compares at both ends of the word, and on
+the global routes of the next run the word total still missed setup at
+slow by 0.49 ns (-0.14 ns on the gearbox's pair flops). The expected word is
+back in its 256 flops beside the symbols, as before these trials, and the
+synthesis target stays at 4 ns.
+
+1.73 Smaller netlist routed no better
+-------------------------------------
+
+With the expected word in 127 flops and one outer count for t0 and t2 of
+each phase, the synthesised logic went from 19,754 to 18,712 cells and the
+placed block from 21,323 to 20,139. The first routing pass, on the settings
+of note 1.71, had 685 violations at half of the block against 627 at the
+same point before, and the run was stopped. A run that also left out the
+multi-input cells of note 1.71 (a221oi, a22oi, nand4, nor4, nor3, a21o and
+nand3b) synthesised 19,282 cells and was stopped before its first pass
+ended, so it gave no routing figure. Both runs were ``OMP_NUM_THREADS=1 bash
+flow/run.sh`` on scratch copies.
+
+1.74 Metal2 capacity of the global router on the counter alone
+--------------------------------------------------------------
+
+The symbol counter (3,843 placed cells, mostly adders) was taken alone
+through the flow on one thread, with the tracks, padding, density and
+utilisation of the logic, to compare settings on the first routing pass.
+Its violations and CPU are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - synthesised cells
+     - violations
+     - CPU s
+   * - Metal2 to Metal5 adjusted 0.5, 0.4, 0.15, 0.15
+     - 3,482
+     - 603
+     - 210
+   * - the same without the Via1 variants whose Metal2 pad lies across the track
+     - 3,482
+     - 603
+     - 198
+   * - adjusted 0.8, 0.5, 0.2, 0.2
+     - 3,482
+     - 487
+     - 133
+   * - adjusted 0.8, 0.5, 0.2, 0.2, multi-input cells not used
+     - 3,592
+     - 429
+     - 138
+   * - adjusted 0.9, 0.6, 0.2, 0.2
+     - 3,482
+     - 376
+     - 112
+   * - adjusted 0.95, 0.7, 0.25, 0.25
+     - 3,482
+     - 337
+     - 112
+
+Pin access never chose the removed vias, so the violations did not come
+from the via shapes. The second pass of the 0.8 run left 57 violations in
+130 s. The whole logic was then routed with 0.95 of Metal2 and 0.7 of
+Metal3 kept from the global router's wiring (0.25 of Metal4 and Metal5) and
+the multi-input cells in use, since they saved more cells than they cost in
+routing (notes 1.75 and 1.76).
+
+1.75 Word errors and error count missed setup after global routing
+------------------------------------------------------------------
+
+With the global router's adjustments of note 1.74 and the expected word in
+256 flops, timing repair after the clock tree stopped 0.054 ns short of its
+150 ps margin (142 s), and on the global routes the worst setup slack at
+slow was -0.56 ns on the word error total and -0.40 ns on the error count.
+The run was stopped in its first routing pass. The word errors were summed
+one symbol after another in the RTL, which mapped onto a chain of a dozen
+XOR cells, and the saturating count compared the count with the headroom
+before it added. The word errors and the counter's half counts were then
+summed as trees of pairs, and the count saturated on the carry of one
+33-bit sum, which gives the same counts with a shorter path (logic bench, 0
+failures of 14 cases, 164.63 us of training).
+
+1.76 Flow at one thread with Metal2 left to the pins
+----------------------------------------------------
+
+The sign-off flow bench (``signoff sim signoff/hurdlerx.toml flow --corner
+tt``, one thread) on the RTL and settings of notes 1.74 and 1.75 synthesised
+19,183 cells (2,537 flops) and placed 20,757. The stages before detailed
+routing took 618 CPU s (synthesis 74, floorplan 18, placement 197, clock tree
+210, global routing 119), and the global router put 10,415 wiring units on
+Metal2 and 100,593 on Metal4 and Metal5 (1,466 mm of wire). The first
+routing pass took 576 s, against 996 s in note 1.71, and left 3,087
+violations, of which 2,046 were rechecks and 777 were spacing and 79 shorts
+on Metal2. The second pass took 584 s and left 269 (193 spacing and 20
+shorts on Metal2, 39 shorts on Metal4). The third pass took 331 s and left
+148, and the fourth took 111 s and left none. Antenna repair then found two
+nets and inserted two diodes, and the router started again on the whole
+block, whose first pass took another 257 s and left 14 violations, and the
+second left none. A whole run of the same tree (``OMP_NUM_THREADS=1 bash
+flow/run.sh``) gave the same passes and ended with 0 violations, 20,761
+cells and a 0.60 mm² core, but with -0.150 ns of setup slack at slow on the
+word error total of the checker and -0.06 ns on the gearbox's pair flops
+(0.187 ns of hold at slow, 0.845 and 0.058 ns at fast), after 2,786 CPU s.
+It was slower than the earlier flow and missed setup, so the RTL and routing
+changes of notes 1.72 to 1.75 were not kept. The flow keeps its earlier RTL
+and settings and runs on one thread (note 1.88).
+
 1.77 Hold of the 2 GHz demux level
 ----------------------------------
 

@@ -158,7 +158,9 @@ The logic is placed and routed by the PDK's stock OpenROAD flow through
 `flow/run.sh` (`make flow`), which is the sign-off bench `flow`. It repairs
 timing at the slow and fast Liberty corners with 5 % derates, and then reads
 the detailed router's violations and the worst setup and hold slack of each
-corner, one corner a session, on parasitics from OpenRCX. The flow's LVS
+corner, one corner a session, on parasitics from OpenRCX. OpenROAD runs on
+the threads that signoff hands the flow bench (`OMP_NUM_THREADS`, one), so
+the flow never runs more threads than `signoff run -j` gives. The flow's LVS
 target fails as installed and is not run, so the routed layout is not
 compared with its netlist. `make flow-png` plots the routed block into
 `doc/logic_routed.png`.
