@@ -309,6 +309,56 @@ slow_cold the DC sweeps of the slicer characterisation fall back to gmin
 stepping at many of their points. The characterisation, the samples and the
 flow keep the whole run over its 120 CPU minutes.
 
+1.6 Flow of the logic
+---------------------
+
+The flow takes its thread count from ``OMP_NUM_THREADS``, which signoff
+sets to the one core it hands the flow bench, and passes it to every
+OpenROAD step. On one thread the flow keeps the RTL and the settings of
+failures 1.69 and 1.70, because the trials of failures 1.71 to 1.76 routed
+no faster or missed setup. A whole run on one thread (``OMP_NUM_THREADS=1
+bash flow/run.sh`` on the tree of this version, beside other runs at a load
+of 3 to 5 on 8 cores) gave the same detailed-routing passes and the same
+figures as the run on four threads. Its steps are given below, with the CPU
+from the flow's own logs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - CPU s
+     - result
+   * - synthesis
+     - 65
+     - 21,361 cells placed later, with the padding
+   * - floorplan and placement
+     - 172
+     - 45 % utilisation, place density 0.60
+   * - clock tree and timing repair
+     - 75
+     -
+   * - global routing and antenna check
+     - 89
+     -
+   * - detailed routing
+     - 2723
+     - five passes, 5,127, 1,306, 1,080, 6 and 0 violations
+   * - antenna repair and second routing
+     - 570
+     - 7 antenna violations, 12 diodes, four passes, 154, 6, 1 and 0 violations
+   * - fill, merge and reports
+     - 41
+     - 0 violations, setup and hold slack 0.050 and 0.196 ns at slow, 0.870 and 0.077 ns at fast
+   * - whole flow (``cpu_s``)
+     - 3951
+     -
+
+The flow takes 66 CPU minutes on one thread, over the 30 of the budget, and
+it is the longest single run of the sign-off, so its time-out is the 120
+minutes of continuous integration. Three detailed-routing passes of 13 to
+15 CPU minutes each take most of it, and a reroute of the whole block after
+antenna repair takes 9.5 more.
+
 1.7 Characterisation and training
 ---------------------------------
 
