@@ -349,6 +349,9 @@ from the flow's own logs.
    * - fill, merge and reports
      - 41
      - 0 violations, setup and hold slack 0.050 and 0.196 ns at slow, 0.870 and 0.077 ns at fast
+   * - pin access, and the slow and fast reports of ``run.sh``
+     - 216
+     -
    * - whole flow (``cpu_s``)
      - 3951
      -
