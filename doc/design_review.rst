@@ -373,9 +373,9 @@ and read block by block. Its findings are given below.
    * - P4
      - medium
      - make crossed got 2 of 32 branch bits wrong at passives_fast, and clock_demux held 13.7 to 29.7 ps at the 2 GHz level at four crossed corners, under 30 ps.
-     - CROSSED_STATE
+     - fixed
      - The 2 GHz divider runs on Q-bar of the 4 GHz divider, which centres the 2 GHz level (failures 1.77), and the cml2cmos replica and sinks are wider, which lowers the common mode of the CMOS pairs at ss and 110 °C (failures 1.78).
-     - CROSSED_COVER
+     - the table of ``make crossed`` in ``doc/corners.rst`` section 1.3, in which clock_demux keeps 30 ps or more at both levels and cmos_branch gets every bit right at each crossed corner; the slicer's pedestal at DAC code 0 there is a separate open case, crossed_slicer_pedestal in signoff/pending.
    * - P5
      - low
      - The model's margin scan at slow keeps the worst eye open from 5 ps before ts to 25 ps after it, so a CDR that locks at the rule's ts has 5 ps of early margin.

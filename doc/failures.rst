@@ -1318,3 +1318,25 @@ the lane at tt with the limit at 6 ps (``python3 -m hurdlerx.lane --corner tt
 1.231 ns with "Timestep too small" in the replica npn13G2 of one of the
 fifteen load branches (``xloads1l3``), while the lane was still settling.
 The limit stays at 3 ps.
+
+1.88 Flow kept on one thread, over its 30 CPU minutes
+-----------------------------------------------------
+
+After the trials of notes 1.71 to 1.76, the flow keeps the RTL and
+settings of notes 1.69 and 1.70 and runs on the one thread that signoff
+hands it. A whole run (``OMP_NUM_THREADS=1 bash flow/run.sh`` on the tree
+of this version, beside other runs at a load of 3 to 5 on 8 cores) placed
+21,361 cells on a 619,683 um² core and routed them in five passes with
+5,127, 1,306, 1,080, 6 and 0 violations. Antenna repair found 7 violations
+and inserted 12 diodes, and the router started again on the whole block,
+with four passes of 154, 6, 1 and 0 violations. It ended with 0 violations
+and setup and hold slack of 0.050 and 0.196 ns at slow and 0.870 and
+0.077 ns at fast, the figures of the four-thread runs, after 3951 CPU s
+(66 CPU minutes), of which the detailed routing took 2723 s and the reroute
+after antenna repair 570 s. This is the third recorded attempt at the
+flow's 30 CPU minutes (notes 1.71, 1.76 and this one), and it is missed by
+more than twice. The Metal2 violations of the first pass come from the pin
+density of the complex cells (note 1.71), so the next levers are the
+netlist's size and its mix of cells, which the trials of notes 1.72 to 1.75
+reached only at the cost of setup slack. The row stays in
+``signoff/pending`` (signoff_cpu_budget) with this figure.
