@@ -356,7 +356,7 @@ and read block by block. Its findings are given below.
      - high
      - A fresh clone's ``.ci/run`` took 333 CPU minutes, which its own estimate puts at 166 minutes on 2 cores, past the 120 minutes of continuous integration. The flow took 5,504 CPU s on four threads, and those threads ran beside eight single-thread benches on eight cores, so the lanes took 1,880 to 2,341 CPU s against 1,101 to 1,329.
      - open
-     - CI_P1_FIX
+     - Every bench starts no more threads than signoff hands it (``hurdlerx.threads()`` from ``OMP_NUM_THREADS``, one ngspice thread a run, the flow on one thread), so ``signoff run -j N`` never runs more than N threads. The flow keeps its RTL and settings after the trials of failures 1.71 to 1.76, and Verilator builds and deck runs were trimmed (failures 1.84 to 1.86). The fresh-clone sign-off run of this version still took 301 CPU minutes, about 150 minutes on 2 cores, with the flow at 4276 CPU s (failures 1.88 and section 1.5 of ``doc/profile.rst``).
      - the CPU line and 2-core estimate of ``.ci/run``, each bench's ``cpu_s``; listed in signoff/pending (signoff_cpu_budget).
    * - P2
      - high

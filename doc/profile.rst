@@ -13,9 +13,10 @@ at most 30 of them, and every bench's slowest run must stay under a third of
 its time-out. Every run converges on its first solver. The figures below are
 CPU seconds on the 8-core x86_64 host of the project, measured while other
 runs shared it. The same deck takes up to 1.8 times the CPU of a quiet host
-when every core is busy (the lane at tt took 1947 CPU s beside seven other
-runs against 1101 s in the sign-off run of section 1.5), so time points and
-Newton iterations are the stable measure.
+when every core is busy (the lane at tt took 1957 CPU s in the sign-off run
+of section 1.5, beside seven other runs, against 1101 s in an earlier run on
+a quieter host), so time points and Newton iterations are the stable
+measure.
 
 1.1 Budget
 ----------
@@ -250,11 +251,12 @@ transient and gmin stepping.
 --------------------------------
 
 The sign-off run of this version (``.ci/run`` on a fresh clone with an empty
-HOME, 8 cores) took 2141 s of wall time and 200 CPU minutes, which
-``.ci/run`` estimates at about 100 minutes on 2 cores, and the whole
-``.ci/run`` took 2214 s. Every bench simulates ctle_hf from its extracted
-layout. The benches took the CPU seconds below, from their own ``cpu_s``
-figures.
+HOME, 8 cores) took 5862 s of wall time and 301 CPU minutes, which
+``.ci/run`` estimates at about 150 minutes on 2 cores, and the whole
+``.ci/run`` with its tests took about 6030 s. Other simulations shared the
+host for most of the run, so its CPU figures are those of a loaded host.
+Every bench simulates ctle_hf from its extracted layout. The benches took
+the CPU seconds below, from their own ``cpu_s`` figures.
 
 .. list-table::
    :header-rows: 1
@@ -265,49 +267,48 @@ figures.
      - CPU minutes
    * - lane: characterisation and training
      - 4
-     - 314 to 458
-     - 26
+     - 439 to 632
+     - 36
    * - lane: small-signal pulse and clock run
      - 4
-     - 31 to 285
-     - 8
+     - 52 to 554
+     - 14
    * - lane: PRBS run of 20.5 ns
      - 4
-     - 646 to 899
-     - 52
+     - 1202 to 1630
+     - 97
    * - model: characterisation, training and budget
      - 4
-     - 356 to 492
-     - 29
+     - 483 to 757
+     - 41
    * - model: codeword run, slow
      - 1
-     - 5
-     - 0.1
+     - 10
+     - 0.2
    * - slicer mismatch samples
      - 20
-     - 7.1 to 111
-     - 16
-   * - flow: OpenROAD flow of the logic, four threads
+     - 10.8 to 114
+     - 17
+   * - flow: OpenROAD flow of the logic, one thread
      - 1
-     - 2929
-     - 49
+     - 4276
+     - 71
    * - the rest: ctle_hf configuration, ctle and logic benches, faults, model builds
      -
      -
-     - about 20
+     - about 25
 
-The flow took 16 minutes of wall time against its 90-minute time-out, most
-of it in three detailed-routing passes over the block and one reroute after
-antenna repair (failures 1.69). The slowest single-thread run was the lane
-at slow_cold, 1405 CPU s, against the lane bench's 90-minute time-out. Newton
-is tried before gmin stepping in the slicer bench (failures 1.58), so 11
-samples solve every trial in 7.1 to 11.5 s, and the 9 in which Newton cycles
-through the muted ctle_lf's twins take 80 to 111 s. At slow every operating
-point still goes through gmin stepping, because the kit's npn13G2 with its
-self-heating network cycles on Newton at 65 C and above, and at fast and
-slow_cold the DC sweeps of the slicer characterisation fall back to gmin
-stepping at many of their points. The characterisation, the samples and the
-flow keep the whole run over its 120 CPU minutes.
+The run is twice the budget of section 1.1. The flow is its longest single
+run, 71 CPU minutes against 30, with the detailed-routing passes of section
+1.6. The four lanes take 147 CPU minutes against 65, because the PRBS run
+sits at its 3 ps step limit at nearly every time point (failures 1.87) and
+characterisation and training take two to three times their 220 s. At slow
+every operating point goes through gmin stepping, because the kit's npn13G2
+with its self-heating network cycles on Newton at 65 C and above (failures
+1.58 and 1.81). In the slicer bench 11 samples solve every trial on Newton's
+first solve in 10.8 to 18.6 s, and the 9 in which Newton cycles through the
+muted ctle_lf's twins take 84 to 114 s. The slowest lane run, 2314 CPU s at
+slow_cold, is over a third of the lane bench's 90-minute time-out.
 
 1.6 Flow of the logic
 ---------------------

@@ -46,20 +46,20 @@ is `doc/datasheet.rst`.
 | figure | tt | slow | fast | slow_cold | limit | bench |
 |---|---|---|---|---|---|---|
 | errors, 16 CML outputs and the CMOS branch | 0 | 0 | 0 | 0 | 0 | lane (extracted) |
-| bits compared at the CML outputs | 528 | 528 | 528 | 512 | at least 254 | lane (extracted) |
-| bits compared at the CMOS branch | 16 | 16 | 16 | 16 | at least 15 | lane (extracted) |
-| worst eye height at the CTLE output, at ts | 62.4 mV | 56.7 mV | 50.9 mV | 48.5 mV | at least 30 mV at slow | lane (extracted) |
-| worst eye width at the CTLE output | 0.289 UI | 0.228 UI | 0.563 UI | 0.192 UI | at least 0.25 UI at slow (missed, pending) | lane (extracted) |
-| energy per bit, both supplies, CMOS branch counted sixteen times | 9.95 pJ/bit | 9.28 pJ/bit | 10.85 pJ/bit | 9.13 pJ/bit | at most 14 (stretch 9) at tt | lane (extracted) |
-| model against transistors, worst eye height at the transistors' ts | 4.0 % (64.9 against 62.4 mV) | 8.4 % (61.5 against 56.7 mV) | 9.6 % (55.7 against 50.9 mV) | 6.5 % (51.6 against 48.5 mV) | at most 20 % | lane (model and extracted) |
+| bits compared at the CML outputs | 528 | 528 | 528 | 528 | at least 254 | lane (extracted) |
+| bits compared at the CMOS branch | 16 | 24 | 16 | 16 | at least 15 | lane (extracted) |
+| worst eye height at the CTLE output, at ts | 61.7 mV | 55.6 mV | 50.9 mV | 49.2 mV | at least 30 mV at slow | lane (extracted) |
+| worst eye width at the CTLE output | 0.278 UI | 0.226 UI | 0.562 UI | 0.190 UI | at least 0.25 UI at slow (missed, pending) | lane (extracted) |
+| energy per bit, both supplies, CMOS branch counted sixteen times | 10.03 pJ/bit | 9.29 pJ/bit | 10.92 pJ/bit | 9.15 pJ/bit | at most 14 (stretch 9) at tt | lane (extracted) |
+| model against transistors, worst eye height at the transistors' ts | 5.2 % (64.9 against 61.7 mV) | 10.7 % (61.5 against 55.6 mV) | 9.4 % (55.7 against 50.9 mV) | 4.9 % (51.6 against 49.2 mV) | at most 20 % | lane (model and extracted) |
 | model eye at its own ts, ts difference, peak offset | 65.1 mV, -0.05 ps, -0.05 ps | 60.5 mV, -0.10 ps, 0.05 ps | 55.8 mV, 0.02 ps, 0.01 ps | 51.8 mV, -0.12 ps, 0.00 ps | none | lane (model) |
 | trained codes (HF, LF, six thresholds) | 6, 3, 7 -1 -8 5 -1 -7 | 4, 3, 10 -1 -11 10 -2 -11 | 7, 1, 5 -1 -6 4 -1 -6 | 7, 2, 7 -1 -8 5 -1 -7 | none | lane (model, lane offsets) |
 | COM-form zero and poles of the trained code | 12.4, 12.4, 50.1 GHz | 13.7, 13.7, 24.3 GHz | 12.6, 12.6, none | 9.9, 9.9, 48.2 GHz | fp1 16, fp2 25 GHz or more at slow (plan, pending) | lane (model fit) |
 | training locked, time from reset | yes, 155 us | yes, 116 us | yes, 111 us | yes, 140 us | at most 1 ms | model (model) |
 | COM and raw BER estimate | 7.1 dB, 7.0e-53 | 4.7 dB, 1.9e-32 | 8.6 dB, 1.2e-65 | 4.6 dB, 2.2e-33 | BER at most 1e-6 at slow | model (model) |
 | worst RS(544,514) codeword of 2,000,000 symbols | not run | 0 | not run | not run | at most 15 at slow | model (model) |
-| lane bench CPU (characterisation and training, pulse and clock, PRBS run) | 1101 s (296, 107, 683) | 1238 s (334, 272, 614) | 1329 s (408, 50, 852) | 1329 s (422, 32, 856) | a third of the 90-minute time-out | lane |
-| model bench CPU (characterisation and training) | 332 s (318) | 388 s (373) | 435 s (418) | 432 s (417) | a third of the 40-minute time-out | model |
+| lane bench CPU (characterisation and training, pulse and clock, PRBS run) | 1957 s (439, 153, 1365) | 2260 s (504, 554, 1202) | 2285 s (576, 88, 1621) | 2314 s (632, 52, 1630) | a third of the 90-minute time-out | lane |
+| model bench CPU (characterisation and training) | 483 s (467) | 580 s (554) | 664 s (649) | 757 s (741) | a third of the 40-minute time-out | model |
 | CTLE peaking at 8 GHz over DC, top and lowest code | | 14.41 / 2.89 dB | | | at least 9 / at most 3 dB | ctle (extracted) |
 | slicer offset after trim, worst of 20 samples (before trim) | 3.31 mV (54.2 mV) | | | | at most 8 mV after trim | slicer (extracted ctle_hf) |
 | logic bench failures, cases, reset unknowns | 0, 14, 0 | | | | 0, at least 2, 0 | logic (model) |
@@ -72,7 +72,7 @@ slicer's input noise). The HF stage was changed for its layout: the
 degeneration went from 258 to 182 ohm and the loads from 46 to 34 ohm, and
 the banks are 1.6 times larger (design failures, 1.63 to 1.65), so that the
 lowest code's peaking at slow stays under 3 dB with the stage extracted. On
-the extracted stage the eye at slow is 0.228 UI wide, under the 0.25 UI of
+the extracted stage the eye at slow is 0.226 UI wide, under the 0.25 UI of
 the specification, and the row is listed in `signoff/pending`; the schematic
 before the layout gave 0.320 UI. All 20 slicer samples are measured, since
 Newton is now tried before gmin stepping in the slicer bench (1.58). The
@@ -80,14 +80,17 @@ drawn stage signs off in `signoff/ctle_hf.toml` (DRC, LVS, extraction and its
 row, 14.41 dB at slow), and the four planted faults of both configurations
 are caught.
 
-The whole sign-off run of this version took 2141 s of wall time and 200 CPU
-minutes on 8 cores, which `.ci/run` estimates at about 100 minutes on 2
-cores, over the 120 CPU minutes of the plan's budget, and the whole `.ci/run`
-took 2214 s. The OpenROAD flow of the logic took 49 CPU minutes on four
-threads (16 minutes of wall time), the lane benches 87, the model benches
-29 and the 20 slicer samples 16, and the three faults of hurdlerx, which
-rerun the model bench and the CTLE bench at slow and the logic bench, took
-404 s of wall time (section 1.5 of `doc/profile.rst`).
+The sign-off run of this version (`.ci/run` on a fresh clone with an empty
+HOME, 8 cores, with other simulations sharing the host for most of it) took
+5862 s of wall time and 301 CPU minutes, which `.ci/run` estimates at about
+150 minutes on 2 cores. That is over the budget of 150 CPU minutes and the
+90 minutes on 2 cores that continuous integration needs, and the row
+signoff_cpu_budget of `signoff/pending` holds it open. The lane benches took
+147 CPU minutes, the model benches 41, the 20 slicer samples 17 and the
+OpenROAD flow of the logic 71 on one thread (4276 CPU s, against the 30 CPU
+minutes of the budget), and the three faults of hurdlerx took 488 s of wall
+time. The whole `.ci/run` with its 505 tests took about 6030 s (section 1.5
+of `doc/profile.rst`).
 
 Release status: `signoff run signoff/ctle_hf.toml --release`, run once
 outside CI on this version's drawn stage, ended in SIGNOFF PASS (DRC, LVS,
