@@ -5,6 +5,7 @@ char_channel: open-circuit TX differential to the receiver core nodes
 .include cells/bias.sp
 .include cells/rx_pad.sp
 .include cells/rx_term.sp
+.include cells/input_short.sp
 .include cells/ctle_hf.sp
 .include benches/channel.sp
 
@@ -46,6 +47,7 @@ xpadn   rxpadn coren vccp  vss  rx_pad
 xwpadp  corep  vss               cparasitic c=6f         ; 30 um
 xwpadn  coren  vss               cparasitic c=6f
 xterm   corep  coren vcm   vbt  vcct  vss  rx_term
+xshort  corep  coren vss   vcct  vss  input_short
 xhf     corep  coren hfp   hfn  hc2  hc1  hc0  vbt  vcch  vddh  vss  ctle_hf
 xwhp    hfp    vss               cparasitic c=20f        ; 100 um
 xwhn    hfn    vss               cparasitic c=20f

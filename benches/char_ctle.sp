@@ -5,6 +5,7 @@ char_ctle: CTLE AC at every code and output noise at the nominal code
 .include cells/bias.sp
 .include cells/rx_pad.sp
 .include cells/rx_term.sp
+.include cells/input_short.sp
 .include cells/ctle_hf.sp
 .include cells/ctle_lf.sp
 .include cells/thr_dac.sp
@@ -64,10 +65,11 @@ xpadn   padn  inn   vccp  vss  rx_pad
 xwip    inp   vss              cparasitic c=6f           ; 30 um
 xwin    inn   vss              cparasitic c=6f
 xterm   inp   inn   vcm   vbt  vcct  vss  rx_term
+xshort  inp   inn   mute  vcct  vss  input_short
 xhf     inp   inn   hfp   hfn  hc2  hc1  hc0  vbt  vcch  vddh  vss  ctle_hf
 xwhp    hfp   vss              cparasitic c=20f          ; 100 um
 xwhn    hfn   vss              cparasitic c=20f
-xlf     hfp   hfn   o0p   o0n  o1p  o1n  lc1  lc0  mute vbt  vccl  vddl  vss  ctle_lf
+xlf     hfp   hfn   o0p   o0n  o1p  o1n  lc1  lc0  vbt  vccl  vddl  vss  ctle_lf
 xw0p    o0p   vss              cparasitic c=20f          ; 100 um
 xw0n    o0n   vss              cparasitic c=20f
 xw1p    o1p   vss              cparasitic c=20f

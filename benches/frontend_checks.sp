@@ -1,10 +1,11 @@
-frontend checks: linearity, mute, pad capacitance and termination
+frontend checks: linearity, input short, pad capacitance and termination
 * ==============================================================================
-* frontend_checks.sp    linearity, mute, pad load and termination
+* frontend_checks.sp    linearity, input short, pad load and termination
 * ==============================================================================
 .include cells/bias.sp
 .include cells/rx_pad.sp
 .include cells/rx_term.sp
+.include cells/input_short.sp
 .include cells/ctle_hf.sp
 .include cells/ctle_lf.sp
 .include cells/thr_dac.sp
@@ -65,10 +66,11 @@ xpadn   padn  inn   vccp  vss  rx_pad
 xwip    inp   vss              cparasitic c=6f           ; 30 um
 xwin    inn   vss              cparasitic c=6f
 xterm   inp   inn   vcm   vbt  vcct  vss  rx_term
+xshort  inp   inn   mute  vcct  vss  input_short
 xhf     inp   inn   hfp   hfn  hc2  hc1  hc0  vbt  vcch  vddh  vss  ctle_hf
 xwhp    hfp   vss              cparasitic c=20f          ; 100 um
 xwhn    hfn   vss              cparasitic c=20f
-xlf     hfp   hfn   o0p   o0n  o1p  o1n  lc1  lc0  mute vbt  vccl  vddl  vss  ctle_lf
+xlf     hfp   hfn   o0p   o0n  o1p  o1n  lc1  lc0  vbt  vccl  vddl  vss  ctle_lf
 xw0p    o0p   vss              cparasitic c=20f          ; 100 um
 xw0n    o0n   vss              cparasitic c=20f
 xw1p    o1p   vss              cparasitic c=20f
@@ -113,6 +115,9 @@ meas dc vo_small find vout when vin=0.02
 meas dc vo_outer find vout when vin=0.385
 meas dc vo_outer_n find vout when vin=-0.385
 meas dc vo1_outer find vout1 when vin=0.385
+meas dc vi_open find vin when vtxp=0.4
+let open_in_mv = vi_open*1000
+print open_in_mv
 let gain_small = vo_small/0.02
 let outer_mv = vo_outer*1000
 let outer_n_mv = vo_outer_n*1000
@@ -121,20 +126,18 @@ let compression_pct = 100*(1 - vo_outer/(0.385*gain_small))
 print gain_small outer_mv outer_n_mv out1_outer_mv compression_pct
 
 * ------------------------------------------------------------------------------
-* Mute
+* Input short, far end driven
 * ------------------------------------------------------------------------------
 alterparam muteon=1
 reset
 dc vtxp -0.8 0.8 0.005
 let vin = v(inp,inn)
 let vout = v(o0p,o0n)
-let vcm0 = (v(o0p)+v(o0n))/2
-meas dc vm_outer find vout when vin=0.385
-meas dc vm_zero find vout when vin=0
-meas dc cm_muted find vcm0 when vin=0
-let muted_outer_mv = vm_outer*1000
-let muted_zero_mv = vm_zero*1000
-print muted_outer_mv muted_zero_mv cm_muted
+meas dc vs_in find vin when vtxp=0.4
+meas dc vs_zero find vout when vtxp=0
+let shorted_in_mv = vs_in*1000
+let shorted_zero_mv = vs_zero*1000
+print shorted_in_mv shorted_zero_mv
 
 * ------------------------------------------------------------------------------
 * 8 GHz at the top code, small and channel-loss swing

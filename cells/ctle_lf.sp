@@ -1,5 +1,5 @@
 * ==============================================================================
-* ctle_lf.sp    low-frequency shelf with two phase-group outputs and mute
+* ctle_lf.sp    low-frequency shelf with two phase-group outputs
 * ==============================================================================
 * Two pairs share the input, one per phase group, each with its own loads so
 * that no follower sits in the linear path. The loads are rsil like the
@@ -11,7 +11,7 @@
 * series emitter resistors are half their scaled value, which wins back the
 * DC gain that the emitter resistance of the two-unit pairs costs.
 
-.subckt ctle_lf inp inn out0p out0n out1p out1n code1 code0 mute vbt vcc vdd vss
+.subckt ctle_lf inp inn out0p out0n out1p out1n code1 code0 vbt vcc vdd vss
 
 * ==============================================================================
 * Phase-0 output pair
@@ -45,10 +45,6 @@ xrt0p   et0p  vss   vss        rsil w=10.7u l=30.8u
 xqt0n   e0n   vbt   et0n  vss  npn13G2 Nx=6
 xrt0n   et0n  vss   vss        rsil w=10.7u l=30.8u
 
-* mute twin
-xqw0p   out0n tw    e0p   vss  npn13G2 Nx=1              ; one unit: off in use, only its collector loads the output
-xqw0n   out0p tw    e0n   vss  npn13G2 Nx=1
-
 * ==============================================================================
 * Phase-1 output pair
 * ==============================================================================
@@ -80,25 +76,5 @@ xqt1p   e1p   vbt   et1p  vss  npn13G2 Nx=6              ; 4.55 mA
 xrt1p   et1p  vss   vss        rsil w=10.7u l=30.8u
 xqt1n   e1n   vbt   et1n  vss  npn13G2 Nx=6
 xrt1n   et1n  vss   vss        rsil w=10.7u l=30.8u
-
-* mute twin
-xqw1p   out1n tw    e1p   vss  npn13G2 Nx=1              ; one unit: off in use, only its collector loads the output
-xqw1n   out1p tw    e1n   vss  npn13G2 Nx=1
-
-* ==============================================================================
-* Mute control
-* ==============================================================================
-* The twin bases sit 0.4 V under the input common mode in normal operation.
-* Mute stops their sink, so they rise to vcc, 0.24 V above the input, and the
-* split tails flow through the twins into the same loads.
-xmin    muteb mute  vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmip    muteb mute  vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
-xrtw    vcc   tw    vss        rppd w=1u l=4.8u          ; 1.3 kohm, 0.63 V at one unit
-xrtwc   tw    ctw   vss        rppd w=1u l=3.6u          ; 1 kohm, keeps Vce of the sink under 1.6 V at fast
-xqtw    ctw   vbt   etw   vss  npn13G2 Nx=1              ; one unit
-xrtw2   etw   stw   vss        rsil w=1u l=25u           ; 180 ohm, plus the switch makes one unit
-xmtw    stw   muteb vss   vss  sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u     ; 41 ohm
-xctw    tw    vss              cap_cmim w=26u l=26u      ; 1 pF, quiet twin bases
 
 .ends ctle_lf

@@ -70,7 +70,7 @@ TIMING = "data path timing"
 OWN = "bench"
 
 BENCHES = (
-    Bench("ctle", ("bias", "rx_pad", "rx_term", "ctle_hf", "ctle_lf"),
+    Bench("ctle", ("bias", "rx_pad", "rx_term", "input_short", "ctle_hf", "ctle_lf"),
           ("peaking_top_db", "peaking_low_db"),
           (Rule("peaking_top_db", 9, None, SPEC),
            Rule("peaking_low_db", None, 3, SPEC)),

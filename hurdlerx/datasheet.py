@@ -47,10 +47,10 @@ RAILS = ("vcc", "vdd")
 
 GROUPS = {
     "bias":       "bias (reference current and vbt)",
-    "term":       "rx_pad x2, rx_term",
+    "term":       "rx_pad x2, rx_term, input_short",
     "ctle_hf":    "ctle_hf",
     "ctle_lf":    "ctle_lf",
-    "ctle":       "CTLE code and mute inputs",
+    "ctle":       "CTLE code inputs",
     "clock":      "clk_in, clk_tree",
     "slicer":     "slicer x6 with thr_dac",
     "decoder":    "gray_dec x2",

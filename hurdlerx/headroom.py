@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Level rules
 # ------------------------------------------------------------------------------
 MOS_MAX = 1.32
+MOS_HV_MAX = 3.0
 NPN_VCE_MAX = 1.6
 TAIL_MIN = 0.35
 
@@ -82,7 +83,10 @@ def check(corner, folder):
                     tails.append((volts["c"], vce, instance))
             else:
                 worst = max(abs(volts[a] - volts[b]) for a in "dgsb" for b in "dgsb")
-                stress.append((worst, instance, "MOS", MOS_MAX))
+                if model.startswith("sg13_hv_"):
+                    stress.append((worst, instance, "MOSHV", MOS_HV_MAX))
+                else:
+                    stress.append((worst, instance, "MOS", MOS_MAX))
 
     print(f"corner = {corner}")
     print("block       tails  lowest_tail_v  vce_v  device")

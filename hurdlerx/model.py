@@ -111,8 +111,23 @@ def model_figures(params, codes, folder, offsets):
     }
     for level in range(3):
         figures[f"eye{level}_height_mv"] = eyes.heights[level] * 1e3
+    figures.update(dac_reach(records, offsets, rxmodel.outer_edges(time_axis, response, ts)))
     figures.update(kept_poles(records, ctle))
     return figures, (time_axis, response, ts)
+
+
+def dac_reach(records, offsets, edges):
+    """How far the outer slicers' DAC range reaches past the outer eye edges, worst phase (mV).
+
+    The up-pedestal slicers at code 31 must sit above the top eye's upper
+    edge and the down-pedestal slicers at code -32 below the bottom eye's
+    lower edge, or the threshold search runs out of range.
+    """
+    top, bottom = edges
+    highest = budget.thresholds(records, [31] * 6, offsets)
+    lowest = budget.thresholds(records, [-32] * 6, offsets)
+    return {"dac_reach_top_mv": min(group[2] - top for group in highest) * 1e3,
+            "dac_reach_bottom_mv": min(bottom - group[0] for group in lowest) * 1e3}
 
 
 def kept_poles(records, code):

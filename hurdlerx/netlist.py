@@ -11,6 +11,8 @@ KIT_DEVICES = {
     "npn13g2": ("c", "b", "e", "bn"),
     "sg13_lv_nmos": ("d", "g", "s", "b"),
     "sg13_lv_pmos": ("d", "g", "s", "b"),
+    "sg13_hv_nmos": ("d", "g", "s", "b"),
+    "sg13_hv_pmos": ("d", "g", "s", "b"),
 }
 
 

@@ -327,6 +327,20 @@ def eye_at(time_axis, response, instant, pattern=None):
     return eye.eye(times, np.tile(wave, 3), first, UI, symbols, 0, symbols.size)
 
 
+def outer_edges(time_axis, response, instant, pattern=None):
+    """Lowest top-level sample and highest bottom-level sample at instant (V).
+
+    They are the top eye's upper edge and the bottom eye's lower edge, which
+    the threshold search must reach.
+    """
+    symbols = _pattern(pattern)
+    origin, step, wave = periodic_wave(time_axis, response, symbols)
+    per_ui = int(round(UI / step))
+    positions = (instant - origin) / step + np.arange(symbols.size) * per_ui
+    values = np.interp(np.mod(positions, wave.size), np.arange(wave.size + 1), np.append(wave, wave[0]))
+    return float(values[symbols == 3].min()), float(values[symbols == 0].max())
+
+
 def eye_scan(time_axis, response, start, pattern=None):
     """Worst eye height against sampling phase over one UI from start, and the phase of the widest."""
     symbols = _pattern(pattern)

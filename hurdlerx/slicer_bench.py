@@ -1,7 +1,7 @@
 # ==============================================================================
 # slicer_bench.py    slicer offsets before and after trim, one sample
 # ==============================================================================
-"""The slicer bench of signoff: one mismatch sample of the lane's six slicers with the CTLE muted."""
+"""The slicer bench of signoff: one mismatch sample of the lane's six slicers with the inputs shorted."""
 
 import os
 import resource
@@ -28,13 +28,13 @@ def control(vdd):
     lines += search.alter_codes([0] * 6)
     lines += [f"dc vprobe {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}", f"wrdata untrimmed.txt {' '.join(search.SWEEP_VECTORS)}"]
 
-    # trim search at the muted input, its first trial from the sweep
+    # trim search with the inputs shorted, its first trial from the sweep
     lines += search.search_lines(zero_point=search.sweep_index(SWEEP))
     return lines
 
 
 def trim(code, tried, gain, tag):
-    """Trim code by the nearest-code rule and its threshold against the muted input.
+    """Trim code by the nearest-code rule and its threshold against the CTLE output at rest.
 
     Near balance the master output is the gain times the input less the
     threshold, so each tried code's threshold follows from its master output.
@@ -50,14 +50,14 @@ def trim(code, tried, gain, tag):
 
 
 def evaluate(folder, log):
-    """Offsets of the six slicers against the muted CTLE output, before and after trim."""
+    """Offsets of the six slicers against the CTLE output at rest, before and after trim."""
     sweep = search.read_sweep(folder / "untrimmed.txt")
     found = search.search_result(log)
-    result = {"mute_input": [search.input_at_zero(sweep, phase) for phase in (0, 1)], "slicers": []}
+    result = {"rest_input": [search.input_at_zero(sweep, phase) for phase in (0, 1)], "slicers": []}
     for index in range(6):
         phase, _ = search.SLICERS[index]
         tag = search.name(index)
-        level = result["mute_input"][phase]
+        level = result["rest_input"][phase]
         pins = search.threshold(sweep, index)
         gain = search.slope_at(sweep[f"in{phase}"], sweep[f"m{tag}"], pins, GAIN_WINDOW)
         if gain <= 0:
@@ -72,7 +72,7 @@ def evaluate(folder, log):
 def report(result):
     lines = []
     for phase in (0, 1):
-        lines.append(f"mute_input_{phase}_mv = {1e3 * result['mute_input'][phase]:.4f}")
+        lines.append(f"rest_input_{phase}_mv = {1e3 * result['rest_input'][phase]:.4f}")
     for index, slicer in enumerate(result["slicers"]):
         tag = search.name(index)
         lines += [f"offset_untrimmed_{tag}_mv = {1e3 * slicer['untrimmed']:.4f}",

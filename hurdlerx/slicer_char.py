@@ -337,7 +337,7 @@ def hold(times, values, at, value, edge):
     values += [values[-1], value]
 
 
-def scan_levels(ratio, mute):
+def scan_levels(ratio, rest):
     """Per phase, a step of +-SCAN_SWING at the pins in every cycle, at one offset of SCAN_OFFSETS from the clock edge.
 
     Even cycles rise and odd cycles fall, each offset once in each direction.
@@ -346,15 +346,15 @@ def scan_levels(ratio, mute):
     plan = [(offset, direction) for offset in SCAN_OFFSETS for direction in (1, -1)]
     for phase in (0, 1):
         start = SETTLE_CYCLES * PERIOD + edge_time(phase)
-        times, values = [0.0], [(-SCAN_SWING - mute[phase]) / ratio[phase]]
+        times, values = [0.0], [(-SCAN_SWING - rest[phase]) / ratio[phase]]
         for number, (offset, direction) in enumerate(plan):
             edge = start + number * PERIOD
-            hold(times, values, edge + offset, (direction * SCAN_SWING - mute[phase]) / ratio[phase], 10e-12)
+            hold(times, values, edge + offset, (direction * SCAN_SWING - rest[phase]) / ratio[phase], 10e-12)
         levels[phase] = (times, values)
     return levels, plan
 
 
-def speed_levels(ratio, mute, thresholds, seed=1):
+def speed_levels(ratio, rest, thresholds, seed=1):
     """Per phase, random PAM4 data and test levels in turn, the test levels stepping across every threshold.
 
     thresholds[phase][level] are the DC thresholds at the pins with the
@@ -371,9 +371,9 @@ def speed_levels(ratio, mute, thresholds, seed=1):
         pins = [DATA_LEVELS[value] for value in random.integers(0, 4, SPEED_SETTLE_CYCLES)]
         for level, step in plan:
             pins += [DATA_LEVELS[random.integers(0, 4)], thresholds[phase][level] + step]
-        times, values = [0.0], [(pins[0] - mute[phase]) / ratio[phase]]
+        times, values = [0.0], [(pins[0] - rest[phase]) / ratio[phase]]
         for number, value in enumerate(pins[1:], 1):
-            hold(times, values, start + number * PERIOD, (value - mute[phase]) / ratio[phase], 20e-12)
+            hold(times, values, start + number * PERIOD, (value - rest[phase]) / ratio[phase], 20e-12)
         levels[phase] = (times, values)
     return levels, plan
 
@@ -533,7 +533,7 @@ def characterise_slicers(env, folder, seed=1, workers=None):
     zero = waves.read(runs["lane_dc"] / "zero.txt", ZERO_NAMES, scale="v-sweep")
     with_pedestal = waves.read(runs["lane_dc"] / "pedestal.txt", ZERO_NAMES, scale="v-sweep")
     sampled = search.read_sweep(runs["mismatch_dc"] / "zero.txt")
-    mute = [search.input_at_zero(zero, phase) for phase in (0, 1)]
+    rest = [search.input_at_zero(zero, phase) for phase in (0, 1)]
     ratio = [search.slope_at(zero["v-sweep"], zero[f"in{phase}"], 0.0, 0.5) for phase in (0, 1)]
     slicers = []
     for index in range(6):
@@ -541,15 +541,15 @@ def characterise_slicers(env, folder, seed=1, workers=None):
         tag = search.name(index)
         slicers.append({
             "ped": pedestal(zero, with_pedestal, index),
-            "off_lane": search.threshold(zero, index) - mute[phase],
+            "off_lane": search.threshold(zero, index) - rest[phase],
             "off_mismatch": search.threshold(sampled, index) - search.input_at_zero(sampled, phase),
             "dc_threshold": search.threshold(with_pedestal, index),
-            "preamp_gain": search.slope_at(zero[f"in{phase}"], zero[f"pre{tag}"], mute[phase], 0.02)})
+            "preamp_gain": search.slope_at(zero[f"in{phase}"], zero[f"pre{tag}"], rest[phase], 0.02)})
 
     # DAC run, noise and the clocked runs at the DC thresholds
     thresholds = [[slicers[3 * phase + level]["dc_threshold"] for level in range(3)] for phase in (0, 1)]
-    scan, scan_plan = scan_levels(ratio, mute)
-    speed, speed_plan = speed_levels(ratio, mute, thresholds, seed)
+    scan, scan_plan = scan_levels(ratio, rest)
+    speed, speed_plan = speed_levels(ratio, rest, thresholds, seed)
     logs = run_all([
         (runs["dac"], "dac", search.deck("* threshold DAC current over all codes", env, dac_lines(corner),
                                           ["let difference = 0", *dac_control(corner)]), TOOL),

@@ -16,7 +16,7 @@ SLICERS = [(phase, level) for phase in (0, 1) for level in range(3)]
 CODE_MIN = -32
 CODE_MAX = 31
 PROBE_OHMS = 6500.0
-# Probe sweep over the muted CTLE's outputs, in volts at the probe source. The
+# Probe sweep over the CTLE's outputs, in volts at the probe source. The
 # probe reaches the slicer pins at about 0.0134 of its value (the 44 ohm CTLE
 # loads against PROBE_OHMS a side), so this covers about +-97 mV at the pins
 # in steps of 0.6 mV.
@@ -139,7 +139,7 @@ def threshold(data, index, sweep="v-sweep"):
 
 
 def input_at_zero(data, phase, sweep="v-sweep"):
-    """Differential input at the slicer pins with the probe at zero, the muted CTLE's own output."""
+    """Differential input at the slicer pins with the probe at zero, the CTLE's own output at rest."""
     axis = data[sweep]
     if not axis[0] <= 0 <= axis[-1]:
         raise MeasureError("the probe sweep does not include zero")
@@ -193,7 +193,7 @@ def figures(log, names):
 
 
 # ------------------------------------------------------------------------------
-# Lane slicers with the CTLE muted
+# Lane slicers with the inputs shorted
 # ------------------------------------------------------------------------------
 
 SWEEP_VECTORS = [f"v(out{phase}p)-v(out{phase}n)" for phase in (0, 1)]
@@ -223,7 +223,8 @@ def front_lines(vcc, pedestal=False, mute=True, clocks="static", vdd=1.2, temp=2
 
     The probe drives both phase groups' outputs through PROBE_OHMS a side from a
     differential source at the outputs' common mode. At zero it draws almost
-    no current, so the slicers see the muted CTLE alone.
+    no current, so the slicers see the running CTLE alone, with its inputs
+    shorted by input_short while mute is high.
     With clocks static every master latch is held transparent, so its outputs
     follow the preamp and balance exactly at the slicer's input offset.
     """
@@ -237,7 +238,8 @@ def front_lines(vcc, pedestal=False, mute=True, clocks="static", vdd=1.2, temp=2
         "xwcorep corep vss cparasitic c=6f", "xwcoren coren vss cparasitic c=6f",
         "xhf corep coren hfp hfn hfcode hfcode hfcode vbt vcc vdd vss ctle_hf",
         "xwhfp hfp vss cparasitic c=20f", "xwhfn hfn vss cparasitic c=20f",
-        "xlf hfp hfn out0p out0n out1p out1n zero lf0 mute vbt vcc vdd vss ctle_lf",
+        "xshort corep coren mute vcc vss input_short",
+        "xlf hfp hfn out0p out0n out1p out1n zero lf0 vbt vcc vdd vss ctle_lf",
     ]
     for phase in (0, 1):
         lines += [f"xwout{phase}p out{phase}p vss cparasitic c=20f", f"xwout{phase}n out{phase}n vss cparasitic c=20f"]
@@ -273,7 +275,7 @@ def front_lines(vcc, pedestal=False, mute=True, clocks="static", vdd=1.2, temp=2
         lines += [f"xw{bit}{phase}{side} {bit}{phase}{side} vss cparasitic c=30f"
                   for bit in ("msb", "lsb") for side in "pn"]
 
-    lines += nodeset_lines(start_levels(vcc, vdd, temp, pedestal, mute, clocks))
+    lines += nodeset_lines(start_levels(vcc, vdd, temp, pedestal, clocks))
     lines.append(".option rshunt=1e10")
     return lines
 
@@ -287,7 +289,7 @@ def nodeset_lines(levels, per_line=8):
     return [" ".join([".nodeset", *items[start:start + per_line]]) for start in range(0, len(items), per_line)]
 
 
-def start_levels(vcc, vdd, temp=27.0, pedestal=False, mute=True, clocks="static"):
+def start_levels(vcc, vdd, temp=27.0, pedestal=False, clocks="static"):
     """Start levels of the bench front end, as (node, volts) pairs.
 
     The levels follow from vcc, vdd, the CML swing and one Vbe at the
@@ -301,14 +303,11 @@ def start_levels(vcc, vdd, temp=27.0, pedestal=False, mute=True, clocks="static"
     high, low = vcc, vcc - SWING
     levels = [("vbt", vbt), ("iref", 2 * vbe + 0.07), ("xbias.eref", TAIL_EMITTER)]
 
-    # CTLE outputs and the mute twins
-    twin_base = vcc - 0.04 if mute else vcc - 0.63
-    emitter = twin_base - vbe - 0.1 if mute else vcc - 0.24 - vbe - VBE_DENSE
+    # CTLE outputs
+    emitter = vcc - 0.24 - vbe - VBE_DENSE
     levels += [(f"out{phase}{side}", vcc - 0.2) for phase in (0, 1) for side in "pn"]
     levels += [("hfp", vcc - 0.24), ("hfn", vcc - 0.24)]
     levels += [(f"xlf.e{phase}{side}", emitter) for phase in (0, 1) for side in "pn"]
-    levels += [("xlf.tw", twin_base), ("xlf.ctw", twin_base if mute else twin_base - 0.5),
-               ("xlf.etw", 0.49 if mute else TAIL_EMITTER), ("xlf.stw", 0.49 if mute else 0.1)]
 
     # Static clock followers at L2 and the latch tails on them. Without these
     # the clock lines ran to -1100 V in the first iterations.
@@ -389,7 +388,7 @@ def sweep_index(sweep, value=0.0):
 
 
 def search_lines(zero_point=None):
-    """Control lines of the trim search, all six slicers side by side at the muted input.
+    """Control lines of the trim search, all six slicers side by side with the inputs shorted.
 
     Each step sets every slicer's trial code from its own offset-binary word,
     finds the operating point and keeps the trial where the output is high.

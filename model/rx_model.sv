@@ -99,8 +99,11 @@ module rx_model (
             require(code >= 0 && code < CODES, $sformatf("ctle code %0d outside 0..31", code));
             u_pulse.select(code);
 
+            // The far end idles at its common mode while the input is
+            // shorted and starts its PRBS7 when trim ends, because the
+            // pattern's residual through the switch would not average out.
             for (int i = 0; i < WORD; i++)
-                history[slot(WORD * words + i)] = levels[u_tx.next_symbol()];
+                history[slot(WORD * words + i)] = mute ? 0.0 : levels[u_tx.next_symbol()];
             words++;
 
             // v = sum of levels times h(ts + kT), with the local slope for jitter

@@ -8,7 +8,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from hurdlerx import characterise, model
+from hurdlerx import budget, characterise, model
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 ROOT = Path(__file__).resolve().parent.parent
 CODEWORD_FIGURES = ("model.worst_codeword_symbol_errors", "model.symbols")
@@ -160,3 +162,16 @@ def test_kept_poles_take_the_kept_code_lower_pole_first():
         model.kept_poles(records, 3)
     with pytest.raises(model.BenchError):
         model.kept_poles({"ctle": records["ctle"] * 2}, 16)
+
+
+def test_dac_reach_measures_past_each_outer_edge():
+    records = characterise.read_parameters(CASES / "char_params.txt")
+    highest = budget.thresholds(records, [31] * 6, "lane")
+    lowest = budget.thresholds(records, [-32] * 6, "lane")
+    reach = model.dac_reach(records, "lane", (0.10, -0.05))
+    assert reach["dac_reach_top_mv"] == pytest.approx(1e3 * (min(highest[0][2], highest[1][2]) - 0.10))
+    assert reach["dac_reach_bottom_mv"] == pytest.approx(1e3 * (-0.05 - max(lowest[0][0], lowest[1][0])))
+    assert reach["dac_reach_top_mv"] > 0 and reach["dac_reach_bottom_mv"] > 0
+    closer = model.dac_reach(records, "lane", (0.12, -0.05))
+    assert closer["dac_reach_top_mv"] == pytest.approx(reach["dac_reach_top_mv"] - 20)
+    assert closer["dac_reach_bottom_mv"] == pytest.approx(reach["dac_reach_bottom_mv"])

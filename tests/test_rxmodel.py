@@ -278,6 +278,17 @@ def test_eye_at_with_a_postcursor():
                                     abs=1e-9)
 
 
+def test_outer_edges_take_the_worst_postcursor():
+    t = np.arange(0, 1e-9, STEP)
+    h = np.where((t >= 100e-12) & (t < 100e-12 + UI), 0.2, 0.0)
+    h += np.where((t >= 100e-12 + UI) & (t < 100e-12 + 2 * UI), 0.03, 0.0)
+    top, bottom = rxmodel.outer_edges(t, h, 130e-12)
+    assert top == pytest.approx(0.17, abs=1e-9)
+    assert bottom == pytest.approx(-0.17, abs=1e-9)
+    top, bottom = rxmodel.outer_edges(t, 0.5 * h, 130e-12)
+    assert (top, bottom) == pytest.approx((0.085, -0.085), abs=1e-9)
+
+
 def test_eye_scan_finds_the_widest_phase():
     for centre in (200e-12, 231.5e-12):
         t, h = triangle(centre=centre)

@@ -166,7 +166,7 @@ def test_trim_at_the_range_end_fails():
 def result_with(untrimmed, trimmed):
     slicers = [{"untrimmed": u, "untrimmed_pins": u, "trimmed": t, "trimmed_pins": t, "trim": 0, "gain": 3.0}
                for u, t in zip(untrimmed, trimmed)]
-    return {"mute_input": [0.0, 0.0], "slicers": slicers}
+    return {"rest_input": [0.0, 0.0], "slicers": slicers}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -241,12 +241,13 @@ def test_clocked_decks_leave_the_clock_nodes_free():
     assert "xs00.mp" in names
 
 
-def test_mute_moves_the_twin_bases():
-    muted = dict(search.start_levels(2.5, 1.2))
-    running = dict(search.start_levels(2.5, 1.2, mute=False))
-    assert muted["xlf.tw"] == pytest.approx(2.46)
-    assert running["xlf.tw"] == pytest.approx(1.87)
-    assert muted["xlf.e0p"] > running["xlf.e0p"]
+def test_mute_shorts_the_ctle_input():
+    muted = search.front_lines(2.5)
+    running = search.front_lines(2.5, mute=False)
+    assert "xshort corep coren mute vcc vss input_short" in muted
+    assert "vmute mute 0 {vdd}" in muted
+    assert "vmute mute 0 {0}" in running
+    assert not [line for line in muted if line.startswith("xlf ") and " mute " in line]
 
 
 def test_pedestal_switches_are_left_free():
