@@ -136,3 +136,18 @@ whose eye is the tallest, the one training keeps, lies 0.16 to 0.24 UI wide
 for banks of 1.0 to 2.0 times the first ones at 182 ohm of degeneration
 (small-signal estimate of ``hurdlerx.ctle_estimate`` on the extracted
 netlist with its banks scaled), while lower codes are wide but shorter.
+
+2.2 Compact drawings against the schematic
+------------------------------------------
+
+Compact drawings with the banks beside the emitters were tried to win back
+the width. With floating bank switches the emitter wiring was still
+21.9 fF, and the lane at slow gave 36.2 to 37.4 mV and 0.143 to 0.150 UI on
+the extracted stage. A schematic of the same circuit gave 30.4 mV and
+0.191 UI, so the loss lay in the floating switches with their keepers, not
+in the drawing. The first schematic's grounded switches with 256 ohm of
+degeneration gave 61.0 mV and 0.315 UI on the schematic. Drawn with
+grounded switches, the one compact drawing whose lane ran at slow gave
+66.1 mV and 0.216 UI at HF 6, LF 0, narrower than the first drawing, which
+is kept. The attempts are recorded in ``doc/failures.rst`` notes 2.2 to
+2.4, and their drawings are not kept in the project.

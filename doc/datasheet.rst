@@ -35,8 +35,8 @@ The following diagram shows the blocks. Each box is one subcircuit.
 ::
 
    pad+ESD -> rx_term -> ctle_hf -> ctle_lf =+=> out0 -> slicer x3 (phase 0) -> gray_dec -> demux4 x2 -+-> 16 x 2 Gb/s CML
-   (200 fF)  (100 ohm)  (code 3b)  (code 2b, |                 (thr_dac each)                           |     |
-                                    mute)    +=> out1 -> slicer x3 (phase 1) -> gray_dec -> demux4 x2 -+     +-> cml2cmos -> des8 (one branch on
+   (200 fF)  (100 ohm)  (code 3b)  (code 2b) |                 (thr_dac each)                           |     |
+        input_short (mute)                   +=> out1 -> slicer x3 (phase 1) -> gray_dec -> demux4 x2 -+     +-> cml2cmos -> des8 (one branch on
                                                            ^                                  ^                  transistors, fifteen as loads)
    8 GHz clock -> clk_in -> clk_tree ----------------------+-> div2 (4 GHz I/Q) -> div2 (2 GHz I/Q) -> div2 (1 GHz) -> clk_buf -> cml2cmos -> cmos_div
    bias: one reference current in, one tail line (vbt) out to every block
@@ -85,7 +85,7 @@ pin                               dir   function
 ``iref``                          in    reference current, 0.5 mA
 ``hf2`` to ``hf0``                in    ctle_hf code
 ``lf1``, ``lf0``                  in    ctle_lf code
-``mute``                          in    CTLE output muted, for the offset trim
+``mute``                          in    CTLE input shorted, for the offset trim
 ``ped``                           in    +-118 mV pedestals of the outer slicers on
 ``th{p}{k}_5`` to ``th{p}{k}_0``  in    DAC code of slicer i = 3p + k, two's complement, bit 5 the sign
 ``q0`` to ``q7`` of each des8     out   eight consecutive bits of one stream, ``q0`` the earliest
@@ -225,7 +225,7 @@ code state                budget                   leaves to
 5    ``LOCKED``           31 all-zero words        ``ERROR_NO_DATA``
 ==== ==================== ======================== ===========================================
 
-``TRIM`` runs with ``mute`` high and the pedestals off. Each slicer's offset
+``TRIM`` runs with ``mute`` high, which shorts the CTLE input, and the pedestals off. The far end must idle at its common mode meanwhile, because the short's 0.6 to 1.4 kohm does not suppress a driven input. Each slicer's offset
 is found by a six-step binary search for the highest code at which the
 slicer is high for more than half of the symbols, and one more step on the
 neighbouring code, 14 steps for all six slicers. ``SYNC`` finds the PRBS7
@@ -281,7 +281,7 @@ OpenRCX and reads the worst setup and hold slack of each corner in a session
 of its own, together with the detailed router's violation count. These are
 the flow rows of section 5.1. In the sign-off run of section 5 the routed
 block holds 21,361 cells without fillers on a core of 0.62 mm² (a die of
-824 by 824 µm), and the flow took 4276 CPU s on the one thread that signoff
+824 by 824 µm), and the flow took 1963 CPU s on the one thread that signoff
 hands it. The flow's LVS target fails as installed and is not run, so the
 routed layout is not compared with its netlist here.
 

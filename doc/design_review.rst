@@ -115,7 +115,7 @@ None was simulated when it was found.
      - medium
      - The top threshold reaches 242 mV with search code 31, so a trim code of +3 leaves the upper edge of the top eye out of reach and training times out.
      - fixed
-     - The DAC step is 5.0 mV at tt (range -160.0 to +155.1 mV about the pedestal, slicer_dac bench), and the trim stores the nearest code. The mismatch run through the muted CTLE of this version gives untrimmed offsets up to 59.2 mV over 20 samples (at most 2.75 mV after trim, sign-off run), more than the 12 mV that the range was sized for, so the top eye's upper edge can run out of reach for the worst sign (signoff/pending, dac_range_offsets).
+     - The DAC step is 5.0 mV at tt (range -160.0 to +155.1 mV about the pedestal, slicer_dac bench), and the trim stores the nearest code. With the inputs shorted during trim (failures 2.1) the mismatch run gives untrimmed offsets of 8.9 to 59.9 mV over 20 samples at tt (at most 3.95 mV after trim), more than the 12 mV that the range was sized for. The DAC still reaches 121 to 246 mV past the outer eye edges over the corners with the lane's offsets, and 105 to 241 mV with the offsets of one mismatch sample, so the largest offset stays in range (figures ``dac_reach_top_mv`` and ``dac_reach_bottom_mv`` of the lane and model benches in the fresh-clone sign-off run of this version).
      - slicer bench over 20 mismatch samples (rows slicer_offset_trimmed and slicer_offset_untrimmed); logic bench cases trim_residual and trim_residual_flip.
    * - S3
      - medium
@@ -279,9 +279,9 @@ after this version.
    * - X5
      - medium
      - The mismatch run gave 10 to 59 mV of offset before trim, against the 12 mV that the DAC range was sized for.
-     - open
-     - The dominant contributor is the mute twins of ctle_lf, whose area mismatch (10 % sigma whatever the size) sets the muted output, so the muted offset is not the operating one (failures 1.50). With the operating offsets the top eye's upper edge lies 2.3 mV beyond the DAC range on one sample.
-     - row slicer_offset_trimmed and the reported untrimmed offset; listed in signoff/pending (dac_range_offsets).
+     - fixed
+     - The dominant contributor was the mute twins of ctle_lf, whose area mismatch set the muted output (failures 1.50). Trim now runs with the inputs shorted, and the DAC reaches at least 105 mV past the outer eye edges at every corner against 59.9 mV of untrimmed offset at most (failures 2.1).
+     - row slicer_offset_trimmed and the reported untrimmed offset; the lane bench's ``dac_reach_top_mv`` and ``dac_reach_bottom_mv`` at every corner.
    * - X6
      - low
      - The eye plot named tt at every corner, and pending figures quoted an older run.
@@ -327,7 +327,7 @@ are given below.
      - medium
      - The slicer samples took 76 to 162 CPU s on their DC searches, and three found no operating point under KLU.
      - fixed in part
-     - Start levels from vcc, vdd and a Vbe that follows the temperature, no fallback to the default solver (failures 1.49), and Newton's first solve is tried before gmin stepping (failures 1.58). At tt 11 of the 20 samples take about 6 CPU s, and the other 9 still fall back to gmin stepping at 50 to 79 CPU s, because Newton cycles through the muted ctle_lf's twins on those samples.
+     - Start levels from vcc, vdd and a Vbe that follows the temperature, no fallback to the default solver (failures 1.49), and Newton's first solve is tried before gmin stepping (failures 1.58). With the mute twins of ctle_lf gone (failures 2.1), the 20 samples at tt take 5.6 to 69.0 CPU s, 498 together (``signoff sim signoff/hurdlerx.toml slicer --corner tt`` on this version).
      - row slicer_offset_trimmed with all 20 samples, and the samples' ``cpu_s``.
    * - Z5
      - medium
@@ -356,20 +356,20 @@ and read block by block. Its findings are given below.
      - high
      - A fresh clone's ``.ci/run`` took 333 CPU minutes, which its own estimate puts at 166 minutes on 2 cores, past the 120 minutes of continuous integration. The flow took 5,504 CPU s on four threads, and those threads ran beside eight single-thread benches on eight cores, so the lanes took 1,880 to 2,341 CPU s against 1,101 to 1,329.
      - open
-     - Every bench starts no more threads than signoff hands it (``hurdlerx.threads()`` from ``OMP_NUM_THREADS``, one ngspice thread a run, the flow on one thread), so ``signoff run -j N`` never runs more than N threads. The flow keeps its RTL and settings after the trials of failures 1.71 to 1.76, and Verilator builds and deck runs were trimmed (failures 1.84 to 1.86). The fresh-clone sign-off run of this version still took 301 CPU minutes, about 150 minutes on 2 cores, with the flow at 4276 CPU s (failures 1.88 and section 1.5 of ``doc/profile.rst``).
-     - the CPU line and 2-core estimate of ``.ci/run``, each bench's ``cpu_s``; listed in signoff/pending (signoff_cpu_budget).
+     - Every bench starts no more threads than signoff hands it (``hurdlerx.threads()`` from ``OMP_NUM_THREADS``, one ngspice thread a run, the flow on one thread), so ``signoff run -j N`` never runs more than N threads. The flow keeps its RTL and settings after the trials of failures 1.71 to 1.76, and Verilator builds and deck runs were trimmed (failures 1.84 to 1.86). The fresh-clone sign-off run of this version, on an idle host, took 132 CPU minutes, about 66 minutes on 2 cores, with every bench's slowest run under a third of its time-out. The flow took 1963 CPU s of it, over its own 30 CPU minutes (failures 1.88 and section 1.5 of ``doc/profile.rst``).
+     - the CPU line and 2-core estimate of ``.ci/run``, each bench's ``cpu_s``; the flow's 30 CPU minutes listed in signoff/pending (signoff_cpu_budget).
    * - P2
      - high
      - The drawn stage lost the eye width: 0.228 UI at slow (row eye_width, at least 0.25) on the kept code HF 4, LF 3, whose poles are 13.7 and 24.3 GHz.
      - open
-     - A compact redraw with the banks beside the emitters is the next piece of work on the lane.
-     - row eye_width at slow and block case ctle_pole_targets, both listed in signoff/pending.
+     - Compact drawings with the banks beside the emitters were tried, three with floating bank switches and eight with grounded ones. None gave a wider eye at slow on the extracted stage, so the first drawing is kept (failures 2.2 to 2.4).
+     - row eye_width at slow and block case ctle_pole_targets, both listed in signoff/pending after the recorded attempts.
    * - P3
      - medium
      - Trim mutes ctle_lf through twin pairs, so it cancels the twins' own offset (14 to 54 mV before trim) and not the running path's.
-     - open
-     - A switch across the ctle_hf input in place of the mute comes with the compact redraw.
-     - rows slicer_offset_trimmed and slicer_offset_untrimmed, block case dac_range_offsets (signoff/pending).
+     - fixed
+     - input_short, an sg13_hv_pmos across the ctle_hf input, is on during trim and the twins are gone. The far end idles during trim in the model and logic bench (failures 2.1).
+     - rows slicer_offset_trimmed and slicer_offset_untrimmed, measured with the inputs shorted on all 20 samples; the model bench's ``dac_reach_top_mv`` and ``dac_reach_bottom_mv`` at every corner against the untrimmed offsets.
    * - P4
      - medium
      - make crossed got 2 of 32 branch bits wrong at passives_fast, and clock_demux held 13.7 to 29.7 ps at the 2 GHz level at four crossed corners, under 30 ps.
@@ -388,3 +388,50 @@ and read block by block. Its findings are given below.
      - fixed
      - The follower writes to the terminal, and the target ends with the bench's figures, the run folder and the exit status of ``signoff sim``.
      - ``make lane`` on a fresh clone of this version, whose progress lines reached the terminal while it ran.
+
+8. Review of the plan for the CDR
+=================================
+
+The plan for the CDR and for closing the specification was reviewed on the
+model pulses of a fresh run at slow and slow_cold. Its findings are given
+below. Q1 to Q4 belong to the CDR, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - severity
+     - failing case
+     - state
+     - fix
+     - covered by
+   * - Q1
+     - high
+     - At the rule's ts the pulse's toe is flat (0.35 mV at ts, 0.10 mV 6 ps earlier at slow), so a loop that drives h(-1) to zero has no force on the early side and slid 327 UI early in 1e6 symbols.
+     - open
+     - The detector balances h(1) against h(-1), whose null lies 0.7 ps after the rule's ts at slow.
+     - rows cdr_locked, cdr_ppm_errors and lane_cdr_phase, listed in signoff/pending.
+   * - Q2
+     - high
+     - A 64-step interpolator with 4 updates of latency dithers by +-3.9 ps and closes the eye on its early excursions at slow, and a code offset is undone by the loop.
+     - open
+     - 128 steps, at most 3 updates of latency, Kp about 0.4 steps and a vote-sum bias in place of the code offset.
+     - rows cdr_jtol_1mhz, cdr_jtol_40mhz and cdr_ppm_errors at slow and slow_cold, listed in signoff/pending.
+   * - Q3
+     - high
+     - A loop frozen while the thresholds are swept loses the data at 200 ppm, which moves it by 0.41 UI in one count window.
+     - open
+     - The loop stays closed after trim, with votes aided by the checker's PRBS7 copy during sweeps.
+     - the logic bench's ppm cases and row cdr_ppm_errors, listed in signoff/pending.
+   * - Q4
+     - high
+     - A binary interpolator code passes through codes half a period away at a carry or the wrap, so the dividers can slip a word.
+     - open
+     - A code bus on which every change moves one unit, retimed inside pi.
+     - the pi bench and row pi_dnl, listed in signoff/pending.
+   * - Q5
+     - high
+     - An lv NMOS can't short the ctle_hf input, which sits at 1.77 to 2.03 V, and a PRBS7 residual through the switch does not average out over a count window.
+     - fixed
+     - input_short is an sg13_hv_pmos with its well at vcc and a gate driven from 0 V to vcc, its 3.3 fF counted at the pad node, and the far end idles during trim (failures 2.1).
+     - rows slicer_offset_trimmed and eye_width, and ``make headroom``, which holds hv devices to 3.0 V.

@@ -1340,3 +1340,100 @@ density of the complex cells (note 1.71), so the next levers are the
 netlist's size and its mix of cells, which the trials of notes 1.72 to 1.75
 reached only at the cost of setup slack. The row stays in
 ``signoff/pending`` (signoff_cpu_budget) with this figure.
+
+2. Drawn stage and trim
+=======================
+
+The notes below belong to the compact redraw of ctle_hf and to the trim with
+the inputs shorted.
+
+2.1 Trim cancelled the mute twins' offset
+-----------------------------------------
+
+Trim muted ctle_lf by steering its split tails into a pair of twin
+transistors, so the slicers were trimmed against the twins' own offset, set
+by their area mismatch (14 to 54 mV before trim over the 20 samples), and
+not against the offset of the path that carries data. The twins also loaded
+both outputs with their collectors, and on 9 of the 20 slicer samples Newton
+cycled through them (note 1.58). An lv NMOS can't short the CTLE input in
+their place, because the input sits at 1.77 to 2.03 V, so a 1.2 V gate never
+turns it on and off it would see 2.03 V across gate and drain.
+
+The twins are gone. input_short, one 12/0.4 um sg13_hv_pmos with its well
+at vcc, shorts the ctle_hf input while ``mute`` is high. Its gate is pulled
+from vcc to 0.09 to 0.24 V by an hv NMOS against 50 kohm of rhigh. The
+switch has 0.58 to 1.39 kohm on and adds 3.3 fF to each pad node off
+(``benches/input_short.sp`` at fast, tt, slow_cold and slow). Against the
+25 ohm source that the termination leaves, that is no short for a driven
+input, so the far end idles at its common mode during trim in the model
+and the logic bench too, and starts its PRBS7 when ``mute`` falls. The
+slicer bench now measures behind the running CTLE with the inputs shorted.
+Over the 20 samples at tt the offsets are 8.85 to 59.9 mV before trim and
+1.12 to 3.95 mV after (``signoff sim signoff/hurdlerx.toml slicer
+--corner tt`` on this version). The samples took 5.6 to 69.0 CPU s each
+and 498 CPU s together, against 1040 with the twins. The DAC reaches 105 to
+246 mV past the outer eye edges over the corners (``dac_reach_top_mv`` and
+``dac_reach_bottom_mv`` of the lane and model benches in the fresh-clone
+sign-off run of this version), more than the largest untrimmed offset, so
+the range was not widened. ``make headroom`` holds hv devices to 3.0 V
+and found none over it at slow_cold and fast (worst 2.63 V on the gate
+NMOS at fast).
+
+2.2 Compact drawing with floating bank switches
+-----------------------------------------------
+
+A compact drawing put the banks below the degeneration resistor beside the
+axis, with switches that float between the two sides' bottom plates and
+code-gated keepers to give their nodes a DC path. The cell shrank to
+147 x 90 um (13,204 um² against 16,839), DRC and LVS were clean and the
+layout fault's patch moved with the drawing. The emitter wiring was still
+21.9 fF, most of it in the eight npn13G2 cells and their bus, and the twin
+fingers' sidewall between the two bottom plates is seen twice by a
+differential signal, so the floating switches saved junction but not
+sidewall. Three designs were drawn on it, and each missed the eye width at
+slow on the extracted stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result at slow, extracted
+   * - 1
+     - 42 um keeper twins
+     - lowest code's two-stage peaking 3.09 dB, over 3 dB
+   * - 2
+     - 46 ohm loads
+     - lane eye 37.4 mV high and 0.143 UI wide, model 62 % above it
+   * - 3
+     - 40 ohm loads
+     - 1 error on 528 bits, eye 36.2 mV and 0.150 UI; tt, fast and slow_cold without errors
+
+Lanes at slow on schematics traced the gap to the floating switches with
+their keepers, which the small-signal chain of the model misses. With
+34 ohm loads and floating switches the lane still gave 30.4 mV and
+0.191 UI with 1 error, 71 % under the model. With the grounded switches of
+the first schematic (84, 21 and 10.5 um a side, no keepers), 256 ohm of
+degeneration and 40 ohm loads it gave 61.0 mV and 0.315 UI at HF 4, LF 1
+with no error, the model within 5.6 %. These drawings are not kept in the
+project.
+
+2.3 Compact drawings with grounded switches
+-------------------------------------------
+
+The compact floor plan was then redrawn with grounded switches beside each
+bottom plate. Of eight drawings, the lane's operating point stopped at slow
+on six of the seven that were run in the lane, and the one that ran (200 ohm
+of degeneration, 84 um switches) kept HF 6, LF 0 at slow with a 66.1 mV,
+0.216 UI eye (model 74.1 mV, 0.229 UI). That is narrower than the first
+drawing's eye, so the first drawing is kept and these drawings are not in
+the project. The cause of the stopped operating points was not found.
+
+2.4 Eye width at slow left open
+-------------------------------
+
+The three attempts of note 2.2 and the drawings of note 2.3 are the
+recorded attempts on the drawn stage. None reached 0.25 UI at slow. The
+best drawn figure stays that of the first drawing, whose kept code's poles
+lie at 13.7 and 24.3 GHz against the 16 and 25 GHz of the target (notes 1.63
+to 1.65). The row eye_width stays in ``signoff/pending`` with that figure.

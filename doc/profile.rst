@@ -251,12 +251,11 @@ transient and gmin stepping.
 --------------------------------
 
 The sign-off run of this version (``.ci/run`` on a fresh clone with an empty
-HOME, 8 cores) took 5862 s of wall time and 301 CPU minutes, which
-``.ci/run`` estimates at about 150 minutes on 2 cores, and the whole
-``.ci/run`` with its tests took about 6030 s. Other simulations shared the
-host for most of the run, so its CPU figures are those of a loaded host.
-Every bench simulates ctle_hf from its extracted layout. The benches took
-the CPU seconds below, from their own ``cpu_s`` figures.
+HOME, 8 cores, nothing else running on the host) took 2653 s of wall time
+and 132 CPU minutes, which ``.ci/run`` estimates at about 66 minutes on
+2 cores, and the whole ``.ci/run`` with its tests took about 2700 s. Every
+bench simulates ctle_hf from its extracted layout. The benches took the CPU
+seconds below, from their own ``cpu_s`` figures.
 
 .. list-table::
    :header-rows: 1
@@ -267,48 +266,47 @@ the CPU seconds below, from their own ``cpu_s`` figures.
      - CPU minutes
    * - lane: characterisation and training
      - 4
-     - 439 to 632
-     - 36
+     - 198 to 283
+     - 16.6
    * - lane: small-signal pulse and clock run
      - 4
-     - 52 to 554
-     - 14
+     - 26 to 81
+     - 3.4
    * - lane: PRBS run of 20.5 ns
      - 4
-     - 1202 to 1630
-     - 97
+     - 536 to 709
+     - 42.3
    * - model: characterisation, training and budget
      - 4
-     - 483 to 757
-     - 41
+     - 208 to 332
+     - 18.7
    * - model: codeword run, slow
      - 1
-     - 10
-     - 0.2
+     - 3.4
+     - 0.1
    * - slicer mismatch samples
      - 20
-     - 10.8 to 114
-     - 17
+     - 5.5 to 68.4
+     - 8.5
    * - flow: OpenROAD flow of the logic, one thread
      - 1
-     - 4276
-     - 71
+     - 1963
+     - 32.7
    * - the rest: ctle_hf configuration, ctle and logic benches, faults, model builds
      -
      -
-     - about 25
+     - about 10
 
-The run is twice the budget of section 1.1. The flow is its longest single
-run, 71 CPU minutes against 30, with the detailed-routing passes of section
-1.6. The four lanes take 147 CPU minutes against 65, because the PRBS run
-sits at its 3 ps step limit at nearly every time point (failures 1.87) and
-characterisation and training take two to three times their 220 s. At slow
-every operating point goes through gmin stepping, because the kit's npn13G2
-with its self-heating network cycles on Newton at 65 C and above (failures
-1.58 and 1.81). In the slicer bench 11 samples solve every trial on Newton's
-first solve in 10.8 to 18.6 s, and the 9 in which Newton cycles through the
-muted ctle_lf's twins take 84 to 114 s. The slowest lane run, 2314 CPU s at
-slow_cold, is over a third of the lane bench's 90-minute time-out.
+The run is inside the budget of section 1.1, and every bench's slowest run
+is under a third of its time-out (lane 1029 CPU s at fast against 90
+minutes, model 332 s at slow_cold against 40, slicer sample 68 s against
+15, flow 1963 s against 120 minutes). The flow is the longest single run and
+is over its own 30 CPU minutes by 163 s. The sign-off run of the version
+before, with other simulations sharing the host, took 301 CPU minutes. The same
+lanes then took 1957 to 2314 CPU s and the flow 4276 CPU s, so most of the
+difference is the load of the host, not the design. The slicer samples
+dropped from 1040 to 509 CPU s together when the mute twins of ctle_lf,
+through which Newton cycled on 9 samples, were removed (failures 2.1).
 
 1.6 Flow of the logic
 ---------------------
@@ -357,9 +355,11 @@ from the flow's own logs.
      - 3951
      -
 
-The flow takes 66 CPU minutes on one thread, over the 30 of the budget, and
-it is the longest single run of the sign-off, so its time-out is the 120
-minutes of continuous integration. Three detailed-routing passes of 13 to
+The flow took 66 CPU minutes on one thread in that run, beside other runs,
+and 1963 CPU s (33 minutes) with the same figures in the sign-off run of
+section 1.5 on an idle host, over the 30 of the budget either way. It is the
+longest single run of the sign-off, so its time-out is the 120 minutes of
+continuous integration. Three detailed-routing passes of 13 to
 15 CPU minutes each take most of it, and a reroute of the whole block after
 antenna repair takes 9.5 more.
 

@@ -32,7 +32,7 @@ port            width  dir   function
 ``clk125``      1      out   control clock, ``clk250`` divided by two
 ``hf_code``     3      out   CTLE HF stage code
 ``lf_code``     2      out   CTLE LF stage code
-``mute``        1      out   CTLE muted, high during trim
+``mute``        1      out   CTLE input shorted, high during trim
 ``ped_en``      1      out   outer slicer pedestals on
 ``thr_codes``   36     out   slicer ``i`` DAC code at ``[6i+5:6i]``, two's complement
 ``word``        256    out   symbol ``n`` (0 earliest) at ``[2n+1:2n]`` as MSB, LSB
@@ -125,7 +125,7 @@ stays right when a large symbol passes a parked threshold.
 1.6 Offset trim
 ---------------
 
-Trim runs first, with ``mute`` high and the pedestals off. Pass A trims t0
+Trim runs first, with ``mute`` high and the pedestals off. ``mute`` closes input_short across the CTLE input, so the slicers see the running CTLE's own offset, and the far end idles until ``mute`` falls. Pass A trims t0
 and t1 of both phases and pass B trims t2 of both phases. Each pass is a
 six-step binary search for the highest code at which the slicer is high for
 more than 512 of 1024 symbols, and a seventh step that counts the

@@ -19,8 +19,8 @@ wire them with their estimated wire loads.
 
 ```
  pad+ESD -> rx_term -> ctle_hf -> ctle_lf =+=> out0 -> slicer x3 (phase 0) -> gray_dec -> demux4 x2 -+-> 16 x 2 Gb/s CML
- (200 fF)  (100 ohm)  (code 3b)  (code 2b, |                 (thr_dac each)                           |     |
-                                  mute)    +=> out1 -> slicer x3 (phase 1) -> gray_dec -> demux4 x2 -+     +-> cml2cmos -> des8 (one branch on
+ (200 fF)  (100 ohm)  (code 3b)  (code 2b) |                 (thr_dac each)                           |     |
+      input_short (mute)                   +=> out1 -> slicer x3 (phase 1) -> gray_dec -> demux4 x2 -+     +-> cml2cmos -> des8 (one branch on
                                                          ^                                  ^                  transistors, fifteen as loads)
  8 GHz clock -> clk_in -> clk_tree ----------------------+-> div2 (4 GHz I/Q) -> div2 (2 GHz I/Q) -> div2 (1 GHz) -> clk_buf -> cml2cmos -> cmos_div
  bias: one reference current in, one tail line (vbt) out to every block
@@ -48,20 +48,21 @@ is `doc/datasheet.rst`.
 | errors, 16 CML outputs and the CMOS branch | 0 | 0 | 0 | 0 | 0 | lane (extracted) |
 | bits compared at the CML outputs | 528 | 528 | 528 | 528 | at least 254 | lane (extracted) |
 | bits compared at the CMOS branch | 16 | 24 | 16 | 16 | at least 15 | lane (extracted) |
-| worst eye height at the CTLE output, at ts | 61.7 mV | 55.6 mV | 50.9 mV | 49.2 mV | at least 30 mV at slow | lane (extracted) |
-| worst eye width at the CTLE output | 0.278 UI | 0.226 UI | 0.562 UI | 0.190 UI | at least 0.25 UI at slow (missed, pending) | lane (extracted) |
-| energy per bit, both supplies, CMOS branch counted sixteen times | 10.03 pJ/bit | 9.29 pJ/bit | 10.92 pJ/bit | 9.15 pJ/bit | at most 14 (stretch 9) at tt | lane (extracted) |
-| model against transistors, worst eye height at the transistors' ts | 5.2 % (64.9 against 61.7 mV) | 10.7 % (61.5 against 55.6 mV) | 9.4 % (55.7 against 50.9 mV) | 4.9 % (51.6 against 49.2 mV) | at most 20 % | lane (model and extracted) |
-| model eye at its own ts, ts difference, peak offset | 65.1 mV, -0.05 ps, -0.05 ps | 60.5 mV, -0.10 ps, 0.05 ps | 55.8 mV, 0.02 ps, 0.01 ps | 51.8 mV, -0.12 ps, 0.00 ps | none | lane (model) |
-| trained codes (HF, LF, six thresholds) | 6, 3, 7 -1 -8 5 -1 -7 | 4, 3, 10 -1 -11 10 -2 -11 | 7, 1, 5 -1 -6 4 -1 -6 | 7, 2, 7 -1 -8 5 -1 -7 | none | lane (model, lane offsets) |
-| COM-form zero and poles of the trained code | 12.4, 12.4, 50.1 GHz | 13.7, 13.7, 24.3 GHz | 12.6, 12.6, none | 9.9, 9.9, 48.2 GHz | fp1 16, fp2 25 GHz or more at slow (plan, pending) | lane (model fit) |
-| training locked, time from reset | yes, 155 us | yes, 116 us | yes, 111 us | yes, 140 us | at most 1 ms | model (model) |
-| COM and raw BER estimate | 7.1 dB, 7.0e-53 | 4.7 dB, 1.9e-32 | 8.6 dB, 1.2e-65 | 4.6 dB, 2.2e-33 | BER at most 1e-6 at slow | model (model) |
+| worst eye height at the CTLE output, at ts | 61.5 mV | 55.6 mV | 50.6 mV | 49.0 mV | at least 30 mV at slow | lane (extracted) |
+| worst eye width at the CTLE output | 0.278 UI | 0.226 UI | 0.562 UI | 0.189 UI | at least 0.25 UI at slow (missed, pending) | lane (extracted) |
+| energy per bit, both supplies, CMOS branch counted sixteen times | 9.99 pJ/bit | 9.26 pJ/bit | 10.88 pJ/bit | 9.11 pJ/bit | at most 14 (stretch 9) at tt | lane (extracted) |
+| model against transistors, worst eye height at the transistors' ts | 6.1 % (65.2 against 61.5 mV) | 10.6 % (61.4 against 55.6 mV) | 9.5 % (55.4 against 50.6 mV) | 3.7 % (50.8 against 49.0 mV) | at most 20 % | lane (model and extracted) |
+| model eye at its own ts, ts difference, peak offset | 65.4 mV, -0.05 ps, -0.05 ps | 60.3 mV, -0.11 ps, 0.30 ps | 55.4 mV, 0.01 ps, 0.01 ps | 51.0 mV, -0.12 ps, 0.00 ps | none | lane (model) |
+| trained codes (HF, LF, six thresholds) | 6, 3, 7 -1 -8 5 -1 -7 | 4, 3, 10 -1 -11 9 -2 -11 | 7, 1, 5 -1 -6 4 -1 -6 | 7, 1, 7 -1 -8 5 -1 -7 | none | lane (model, lane offsets) |
+| COM-form zero and poles of the trained code | 12.4, 12.4, 51.3 GHz | 13.6, 13.6, 25.0 GHz | 12.7, 12.7, none | 9.6, 9.6, 52.4 GHz | fp1 16, fp2 25 GHz or more at slow (plan, pending) | lane (model fit) |
+| DAC reach past the top eye's upper / bottom eye's lower edge | 162 / 159 mV | 245 / 246 mV | 123 / 121 mV | 150 / 145 mV | none (block case, against the untrimmed offsets) | lane (model, lane offsets) |
+| training locked, time from reset | yes, 154 us | yes, 117 us | yes, 110 us | yes, 137 us | at most 1 ms | model (model) |
+| COM and raw BER estimate | 7.1 dB, 2.7e-48 | 3.1 dB, 4.8e-19 | 8.4 dB, 3.9e-63 | 4.4 dB, 7.3e-35 | BER at most 1e-6 at slow | model (model) |
 | worst RS(544,514) codeword of 2,000,000 symbols | not run | 0 | not run | not run | at most 15 at slow | model (model) |
-| lane bench CPU (characterisation and training, pulse and clock, PRBS run) | 1957 s (439, 153, 1365) | 2260 s (504, 554, 1202) | 2285 s (576, 88, 1621) | 2314 s (632, 52, 1630) | a third of the 90-minute time-out | lane |
-| model bench CPU (characterisation and training) | 483 s (467) | 580 s (554) | 664 s (649) | 757 s (741) | a third of the 40-minute time-out | model |
-| CTLE peaking at 8 GHz over DC, top and lowest code | | 14.41 / 2.89 dB | | | at least 9 / at most 3 dB | ctle (extracted) |
-| slicer offset after trim, worst of 20 samples (before trim) | 3.31 mV (54.2 mV) | | | | at most 8 mV after trim | slicer (extracted ctle_hf) |
+| lane bench CPU (characterisation and training, pulse and clock, PRBS run) | 850 s (198, 52, 594) | 869 s (246, 81, 536) | 1029 s (268, 45, 709) | 1014 s (283, 26, 697) | a third of the 90-minute time-out | lane |
+| model bench CPU (characterisation and training) | 208 s (201) | 279 s (271) | 302 s (295) | 332 s (325) | a third of the 40-minute time-out | model |
+| CTLE peaking at 8 GHz over DC, top and lowest code | | 14.40 / 2.89 dB | | | at least 9 / at most 3 dB | ctle (extracted) |
+| slicer offset after trim with the inputs shorted, worst of 20 samples (before trim) | 3.95 mV (59.9 mV) | | | | at most 8 mV after trim | slicer (extracted ctle_hf) |
 | logic bench failures, cases, reset unknowns | 0, 14, 0 | | | | 0, at least 2, 0 | logic (model) |
 | routed logic, worst setup / hold slack (5 % derate) | | 0.050 / 0.196 ns | 0.870 / 0.077 ns | | at least 0 ns | flow (routed layout) |
 | routed logic, detailed-route violations, cells, core area | 0, 21,361, 0.62 mm² | | | | 0 violations | flow (routed layout) |
@@ -74,23 +75,27 @@ the banks are 1.6 times larger (design failures, 1.63 to 1.65), so that the
 lowest code's peaking at slow stays under 3 dB with the stage extracted. On
 the extracted stage the eye at slow is 0.226 UI wide, under the 0.25 UI of
 the specification, and the row is listed in `signoff/pending`; the schematic
-before the layout gave 0.320 UI. All 20 slicer samples are measured, since
-Newton is now tried before gmin stepping in the slicer bench (1.58). The
+before the layout gave 0.320 UI. Compact drawings of the stage did not widen
+it (design failures, 2.2 to 2.4). Trim runs with the CTLE input shorted by
+input_short, an sg13_hv_pmos, and the far end idle, so the slicer bench
+measures the running path's offset, 8.9 to 59.9 mV before trim over the 20
+samples at tt. The DAC reaches at least 105 mV past the outer eye edges at
+every corner (lane and model benches, on the model), so that offset stays in
+range (design failures, 2.1). The
 drawn stage signs off in `signoff/ctle_hf.toml` (DRC, LVS, extraction and its
 row, 14.41 dB at slow), and the four planted faults of both configurations
 are caught.
 
 The sign-off run of this version (`.ci/run` on a fresh clone with an empty
-HOME, 8 cores, with other simulations sharing the host for most of it) took
-5862 s of wall time and 301 CPU minutes, which `.ci/run` estimates at about
-150 minutes on 2 cores. That is over the budget of 150 CPU minutes and the
-90 minutes on 2 cores that continuous integration needs, and the row
-signoff_cpu_budget of `signoff/pending` holds it open. The lane benches took
-147 CPU minutes, the model benches 41, the 20 slicer samples 17 and the
-OpenROAD flow of the logic 71 on one thread (4276 CPU s, against the 30 CPU
-minutes of the budget), and the three faults of hurdlerx took 488 s of wall
-time. The whole `.ci/run` with its 505 tests took about 6030 s (section 1.5
-of `doc/profile.rst`).
+HOME, 8 cores, with nothing else running on the host) took 2653 s of wall
+time and 132 CPU minutes, which `.ci/run` estimates at about 66 minutes on
+2 cores. That is inside the budget of 150 CPU minutes and the 90 minutes on
+2 cores. The lane benches took 63 CPU minutes, the model benches 19, the 20
+slicer samples 8.5 and the OpenROAD flow of the logic 33 on one thread
+(1963 CPU s), which is over the flow's own 30 CPU minutes, so the row
+signoff_cpu_budget of `signoff/pending` stays open for it. The three faults
+of hurdlerx took 269 s of wall time. The whole `.ci/run` with its 507 tests
+took about 2700 s (section 1.5 of `doc/profile.rst`).
 
 Release status: `signoff run signoff/ctle_hf.toml --release`, run once
 outside CI on this version's drawn stage, ended in SIGNOFF PASS (DRC, LVS,
@@ -105,14 +110,14 @@ run (extracted ctle_hf), is given below, over both supplies.
 | block group | mW | block group | mW |
 |---|---|---|---|
 | bias | 2.8 | clk_in, clk_tree | 28.4 |
-| rx_term and pads | 1.3 | div2 chain | 32.8 |
+| rx_term, pads and input_short | 1.3 | div2 chain | 32.8 |
 | ctle_hf | 24.7 | demux4 x4 | 55.6 |
-| ctle_lf | 47.5 | gray_dec x2 | 18.1 |
-| slicer x6 with DACs (2.7 from vdd) | 81.8 | CMOS branch (cml2cmos, des8; 0.6 from vdd) | 1.4 |
-| clk_buf, clock cml2cmos, cmos_div (1.5 from vdd) | 3.6 | other fifteen branches as loads | 15.7 |
+| ctle_lf | 46.2 | gray_dec x2 | 18.1 |
+| slicer x6 with DACs (2.7 from vdd) | 81.8 | CMOS branch (cml2cmos, des8; 0.7 from vdd) | 1.5 |
+| clk_buf, clock cml2cmos, cmos_div (1.6 from vdd) | 3.6 | other fifteen branches as loads (5.0 from vdd) | 17.0 |
 
-The power counted for the energy figure is 318.5 mW, which at 32 Gb/s gives
-9.95 pJ/bit. It holds every block above, with the CMOS branch counted
+The power counted for the energy figure is 319.7 mW, which at 32 Gb/s gives
+9.99 pJ/bit. It holds every block above, with the CMOS branch counted
 sixteen times in place of the fifteen load branches. The datasheet splits
 every group over vcc and vdd.
 
@@ -135,7 +140,7 @@ channel's loss is in `doc/channel_loss.png`, generated by `make channel`.
 
 The training logic in `rtl/` (top `hurdlerx_logic`) takes the sixteen des8
 streams as one 128-bit word at 250 MHz. It trims the offset of each of the
-six slicers with the CTLE muted, searches the thresholds over the 32 CTLE
+six slicers with the CTLE input shorted and the far end idle, searches the thresholds over the 32 CTLE
 codes with a PRBS7 from the far end, keeps the code with the widest worst
 eye, and delivers the restored 256-bit word at 125 MHz. The ports are listed
 below. The clocks, the sequence, the count window and the register fields
@@ -152,7 +157,7 @@ are described in `doc/registers.rst`.
 | `reg_rdata` | 32 | out | read data, one cycle after the strobe |
 | `clk125` | 1 | out | control clock, `clk250` divided by two |
 | `hf_code`, `lf_code` | 3, 2 | out | CTLE codes |
-| `mute`, `ped_en` | 1, 1 | out | CTLE muted (trim), outer pedestals on |
+| `mute`, `ped_en` | 1, 1 | out | CTLE input shorted (trim), outer pedestals on |
 | `thr_codes` | 36 | out | slicer i = 3p + k DAC code at [6i+5:6i], two's complement |
 | `word`, `word_valid` | 256, 1 | out | symbol n at [2n+1:2n] as MSB, LSB; checker in sync |
 | `locked`, `error` | 1, 1 | out | thresholds applied; training ended in a time-out or error state |
