@@ -6,8 +6,8 @@
 * neither turn on from a 1.2 V gate nor stand the input voltage when off.
 * From benches/input_short.sp at fast, tt, slow_cold and slow: on resistance
 * 0.58 to 1.39 kohm, and 3.2 to 3.4 fF at each pad node when off, drain and
-* well junctions included. The far end must be idle while the switch is on, because the
-* switch is no short against the 25 ohm source of the termination.
+* well junctions included. The far end must be idle while the switch is on,
+* because the switch is no short against the 25 ohm source of the termination.
 
 .subckt input_short inp inn mute vcc vss
 

@@ -327,6 +327,13 @@ def eye_at(time_axis, response, instant, pattern=None):
     return eye.eye(times, np.tile(wave, 3), first, UI, symbols, 0, symbols.size)
 
 
+def _sampled(origin, step, wave, count, phases):
+    """The periodic wave at each phase plus every symbol of the pattern, one row a phase."""
+    per_ui = int(round(UI / step))
+    positions = (phases[:, None] - origin) / step + np.arange(count)[None, :] * per_ui
+    return np.interp(np.mod(positions, wave.size), np.arange(wave.size + 1), np.append(wave, wave[0]))
+
+
 def outer_edges(time_axis, response, instant, pattern=None):
     """Lowest top-level sample and highest bottom-level sample at instant (V).
 
@@ -335,9 +342,7 @@ def outer_edges(time_axis, response, instant, pattern=None):
     """
     symbols = _pattern(pattern)
     origin, step, wave = periodic_wave(time_axis, response, symbols)
-    per_ui = int(round(UI / step))
-    positions = (instant - origin) / step + np.arange(symbols.size) * per_ui
-    values = np.interp(np.mod(positions, wave.size), np.arange(wave.size + 1), np.append(wave, wave[0]))
+    values = _sampled(origin, step, wave, symbols.size, np.array([instant]))[0]
     return float(values[symbols == 3].min()), float(values[symbols == 0].max())
 
 
@@ -345,12 +350,10 @@ def eye_scan(time_axis, response, start, pattern=None):
     """Worst eye height against sampling phase over one UI from start, and the phase of the widest."""
     symbols = _pattern(pattern)
     origin, step, wave = periodic_wave(time_axis, response, symbols)
-    per_ui = int(round(UI / step))
-    phases = start + np.arange(per_ui) * step
-    positions = (phases[:, None] - origin) / step + np.arange(symbols.size)[None, :] * per_ui
-    values = np.interp(np.mod(positions, wave.size), np.arange(wave.size + 1), np.append(wave, wave[0]))
+    phases = start + np.arange(int(round(UI / step))) * step
+    values = _sampled(origin, step, wave, symbols.size, phases)
 
-    worst = np.full(per_ui, np.inf)
+    worst = np.full(phases.size, np.inf)
     for level in range(3):
         upper = values[:, symbols > level].min(axis=1)
         lower = values[:, symbols <= level].max(axis=1)
