@@ -26,7 +26,7 @@ xshort     corep coren mute vcc_term vss                    input_short
 xhf        corep coren hfp hfn hf2 hf1 hf0 vbt vcc_ctle_hf vdd_ctle vss      ctle_hf
 xwhfp      hfp vss                                          cparasitic c=20f
 xwhfn      hfn vss                                          cparasitic c=20f
-xlf        hfp hfn out0p out0n out1p out1n lf1 lf0 vbt vcc_ctle_lf vdd_ctle vss ctle_lf
+xlf        hfp hfn out0p out0n out1p out1n lf1 lf0 vbt vcc_ctle_lf vss          ctle_lf
 xwout0p    out0p vss                                        cparasitic c=20f
 xwout0n    out0n vss                                        cparasitic c=20f
 xwout1p    out1p vss                                        cparasitic c=20f

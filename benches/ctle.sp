@@ -1,6 +1,6 @@
 ctle: two-stage CTLE peaking from pad to phase-0 output
 * ==============================================================================
-* ctle.sp    CTLE AC response at every HF code, pads to out0
+* ctle.sp    CTLE AC response at every code, pads to out0
 * ==============================================================================
 .include cells/bias.sp
 .include cells/rx_pad.sp
@@ -12,7 +12,7 @@ ctle: two-stage CTLE peaking from pad to phase-0 output
 .include cells/slicer.sp
 
 .param b2=0 b1=0 b0=0
-.param lfcode1=0 lfcode0=1
+.param lfcode1=0 lfcode0=0
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -25,7 +25,6 @@ vccl    vccl  0     {vcc}
 vccp    vccp  0     {vcc}
 vccs    vccs  0     {vcc}
 vddh    vddh  0     {vdd}
-vddl    vddl  0     {vdd}
 vdds    vdds  0     {vdd}
 iref    vccb  ref   0.5m
 rref    vccb  ref   100k
@@ -69,7 +68,7 @@ xshort  inp   inn   mute  vcct  vss  input_short
 xhf     inp   inn   hfp   hfn  hc2  hc1  hc0  vbt  vcch  vddh  vss  ctle_hf
 xwhp    hfp   vss              cparasitic c=20f          ; 100 um
 xwhn    hfn   vss              cparasitic c=20f
-xlf     hfp   hfn   o0p   o0n  o1p  o1n  lc1  lc0  vbt  vccl  vddl  vss  ctle_lf
+xlf     hfp   hfn   o0p   o0n  o1p  o1n  lc1  lc0  vbt  vccl  vss   ctle_lf
 xw0p    o0p   vss              cparasitic c=20f          ; 100 um
 xw0n    o0n   vss              cparasitic c=20f
 xw1p    o1p   vss              cparasitic c=20f
@@ -93,16 +92,15 @@ let i_bias_ma = -vccb#branch*1000
 let i_term_ma = -vcct#branch*1000
 let i_ctle_hf_ma = -vcch#branch*1000
 let i_ctle_lf_ma = -vccl#branch*1000
-let i_ctle_lf_vdd_ma = -vddl#branch*1000
 let vcm_v = v(vcm)
 let out0_cm_v = (v(o0p)+v(o0n))/2
 let out1_cm_v = (v(o1p)+v(o1n))/2
 let hf_cm_v = (v(hfp)+v(hfn))/2
-print i_bias_ma i_term_ma i_ctle_hf_ma i_ctle_lf_ma i_ctle_lf_vdd_ma
+print i_bias_ma i_term_ma i_ctle_hf_ma i_ctle_lf_ma
 print vcm_v hf_cm_v out0_cm_v out1_cm_v
 
 * ------------------------------------------------------------------------------
-* AC at every HF code
+* AC at every HF code with the LF stage flat (LF 0)
 * ------------------------------------------------------------------------------
 foreach bit2 0 1
   foreach bit1 0 1
@@ -121,15 +119,11 @@ foreach bit2 0 1
       meas ac gdc find total at=10e6
       meas ac hdc find hf at=10e6
       meas ac h8 find hf at=8e9
-      let lf = mag(v(o0p,o0n)/v(hfp,hfn))
-      meas ac l0 find lf at=10e6
-      meas ac l8 find lf at=8e9
       meas ac cpk max chain
       let peak_db = 20*log10(g_8g/g_lo)
       let gdc_total = gdc
       let gdc_hf = hdc
       let hf_8g_db = 20*log10(h8/hdc)
-      let lf_8g_db = 20*log10(l8/l0)
 
       * rough marks: HF stage 3 dB up, chain peak, chain back at its DC gain
       * (a failed mark prints 0)
@@ -144,14 +138,44 @@ foreach bit2 0 1
       let fz_ghz = fz_hf/1e9
       let fpeak_ghz = f_peak/1e9
       let fback_ghz = f_unity/1e9
-      echo "hf_code = $&code"
-      print gdc_total gdc_hf peak_db hf_8g_db lf_8g_db fz_ghz fpeak_ghz fback_ghz
+      echo "hf_code = $&code, lf_code = 0"
+      print gdc_total gdc_hf peak_db hf_8g_db fz_ghz fpeak_ghz fback_ghz
       if code = 0
         set peaking_low_db = "$&peak_db"
       end
-      if code = 7
-        set peaking_top_db = "$&peak_db"
-      end
+    end
+  end
+end
+
+* ------------------------------------------------------------------------------
+* AC at every LF code with the top HF code
+* ------------------------------------------------------------------------------
+* The LF stage's gain at 8 GHz over DC is its shelf depth, since the shelf's
+* upper corner lies far below 8 GHz.
+alterparam b2 = 1
+alterparam b1 = 1
+alterparam b0 = 1
+foreach lbit1 0 1
+  foreach lbit0 0 1
+    alterparam lfcode1 = $lbit1
+    alterparam lfcode0 = $lbit0
+    reset
+    ac dec 40 1e6 1e11
+    let code = 2*$lbit1 + $lbit0
+    let chain = mag(v(o0p,o0n)/v(txp,txn))
+    let lf = mag(v(o0p,o0n)/v(hfp,hfn))
+    meas ac g_lo find chain at=10e6
+    meas ac g_8g find chain at=8e9
+    meas ac l0 find lf at=10e6
+    meas ac l8 find lf at=8e9
+    let peak_db = 20*log10(g_8g/g_lo)
+    let lf_8g_db = 20*log10(l8/l0)
+    let gdc_lf = l0
+    echo "hf_code = 7, lf_code = $&code"
+    print gdc_lf lf_8g_db peak_db
+    set lf_8g_db_$&code = "$&lf_8g_db"
+    if code = 3
+      set peaking_top_db = "$&peak_db"
     end
   end
 end
@@ -161,5 +185,9 @@ end
 * ------------------------------------------------------------------------------
 echo "peaking_top_db = $peaking_top_db"
 echo "peaking_low_db = $peaking_low_db"
+echo "lf_gain_8g_db_0 = $lf_8g_db_0"
+echo "lf_gain_8g_db_1 = $lf_8g_db_1"
+echo "lf_gain_8g_db_2 = $lf_8g_db_2"
+echo "lf_gain_8g_db_3 = $lf_8g_db_3"
 .endc
 .end

@@ -26,7 +26,6 @@ vccl    vccl  0     {vcc}
 vccp    vccp  0     {vcc}
 vccs    vccs  0     {vcc}
 vddh    vddh  0     {vdd}
-vddl    vddl  0     {vdd}
 vdds    vdds  0     {vdd}
 iref    vccb  ref   0.5m
 rref    vccb  ref   100k
@@ -70,7 +69,7 @@ xshort  inp   inn   mute  vcct  vss  input_short
 xhf     inp   inn   hfp   hfn  hc2  hc1  hc0  vbt  vcch  vddh  vss  ctle_hf
 xwhp    hfp   vss              cparasitic c=20f          ; 100 um
 xwhn    hfn   vss              cparasitic c=20f
-xlf     hfp   hfn   o0p   o0n  o1p  o1n  lc1  lc0  vbt  vccl  vddl  vss  ctle_lf
+xlf     hfp   hfn   o0p   o0n  o1p  o1n  lc1  lc0  vbt  vccl  vss   ctle_lf
 xw0p    o0p   vss              cparasitic c=20f          ; 100 um
 xw0n    o0n   vss              cparasitic c=20f
 xw1p    o1p   vss              cparasitic c=20f

@@ -3,15 +3,22 @@
 * ==============================================================================
 * Two pairs share the input, one per phase group, each with its own loads so
 * that no follower sits in the linear path. The loads are rsil like the
-* shelf network, so that the gain tracks the resistor corners. The stage runs
-* at 4.55 mA a side, 2.3 times the current of a 102 ohm design, with loads
-* and shelf scaled down and capacitors up by the same factor, so the shelf
-* stays where it was. At slow the loads rise to about 62 ohm, and with three
-* preamps and the wire (about 58 fF) the output pole lies near 44 GHz. The
-* series emitter resistors are half their scaled value, which wins back the
-* DC gain that the emitter resistance of the two-unit pairs costs.
+* degeneration, so that the gain tracks the resistor corners. At slow the
+* loads rise to about 62 ohm, and with three preamps and the wire (about
+* 58 fF) the output pole lies near 44 GHz.
+*
+* The code sets the shelf depth. Each code bit switches one R + C branch
+* from each emitter to vss at the capacitor's bottom plate, so the DC gain is
+* the same at every code and code 0 is flat. Branch 1 has twice the
+* conductance and capacitance of branch 0, so every code keeps about the same
+* time constant and the shelf's upper corner stays near 0.14 GHz. The small-
+* signal eye at slow widens as that corner falls (0.286 UI at 0.29 GHz,
+* 0.296 UI at 0.14 GHz, 0.303 UI at 0.07 GHz on the kept code), and
+* 0.14 GHz holds the capacitors to 19 pF a side. Each bottom plate has a
+* rhigh path to vss, and the logic holds both bits high in reset, so that
+* no off switch is left holding its emitter's voltage after power-up.
 
-.subckt ctle_lf inp inn out0p out0n out1p out1n code1 code0 vbt vcc vdd vss
+.subckt ctle_lf inp inn out0p out0n out1p out1n code1 code0 vbt vcc vss
 
 * ==============================================================================
 * Phase-0 output pair
@@ -20,24 +27,28 @@ xrl0n   vcc   out0n vss        rsil w=4.65u l=28.5u      ; 44 ohm, common mode v
 xrl0p   vcc   out0p vss        rsil w=4.65u l=28.5u
 xq0p    out0n inp   e0p   vss  npn13G2 Nx=2              ; 2.3 mA a unit at rest, near peak fT at slow
 xq0n    out0p inn   e0n   vss  npn13G2 Nx=2
+xr0d    e0p   e0n   vss        rsil w=6.2u l=38.3u       ; 44.6 ohm, sets the DC gain
 
-* shelf network
-xr0ap   e0p   m0p   vss        rsil w=12.4u l=8.5u       ; 5.3 ohm
-xr0b    m0p   m0n   vss        rsil w=6.2u l=29.8u       ; 34 ohm, bypassed above fLF
-xr0an   m0n   e0n   vss        rsil w=12.4u l=8.5u
-xr0cp   m0p   n0p   vss        rsil w=6.2u l=32.9u       ; 38 ohm, limits the shelf depth
-xr0cn   m0n   n0n   vss        rsil w=6.2u l=32.9u
-xc0f    n0p   n0n              cap_cmim w=46.8u l=46.8u  ; 3.3 pF, 6.6 pF a side, zero at 0.44 GHz with the bank off
+* shelf branches
+xr00p   e0p   a00p  vss        rsil w=2u l=19u           ; 70 ohm, with the switch a third of the full depth
+xr00n   e0n   a00n  vss        rsil w=2u l=19u
+xc00p   a00p  b00p             cap_cmim w=66u l=66u      ; 6.6 pF
+xc00n   a00n  b00n             cap_cmim w=66u l=66u
+xm00p   b00p  code0 vss   vss  sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u   ; 56 ohm, its drain junction is what code 0 sees
+xm00n   b00n  code0 vss   vss  sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
+xr00bp  b00p  vss   vss        rhigh w=0.5u l=6u         ; 20 kohm plate to vss
+xr00bn  b00n  vss   vss        rhigh w=0.5u l=6u
 
-* fLF bank, 2.2 pF and 4.4 pF a side
-xc00p   n0p   s00p             cap_cmim w=38.1u l=38.1u
-xc00n   n0n   s00n             cap_cmim w=38.1u l=38.1u
-xc01p   n0p   s01p             cap_cmim w=54.0u l=54.0u
-xc01n   n0n   s01n             cap_cmim w=54.0u l=54.0u
-xm00p   s00p  code0 vss   vss  sg13_lv_nmos w=50u l=0.13u ng=4 ad=8.5p as=12.75p pd=51.36u ps=77.04u   ; 13 ohm
-xm00n   s00n  code0 vss   vss  sg13_lv_nmos w=50u l=0.13u ng=4 ad=8.5p as=12.75p pd=51.36u ps=77.04u
-xm01p   s01p  code1 vss   vss  sg13_lv_nmos w=100u l=0.13u ng=8 ad=17p as=21.25p pd=102.72u ps=128.4u  ; 6.5 ohm
-xm01n   s01n  code1 vss   vss  sg13_lv_nmos w=100u l=0.13u ng=8 ad=17p as=21.25p pd=102.72u ps=128.4u
+xr01p   e0p   a01p  vss        rsil w=4u l=18u           ; 33.5 ohm, twice branch 0's conductance
+xr01n   e0n   a01n  vss        rsil w=4u l=18u
+xc01pa  a01p  b01p             cap_cmim w=65u l=65u      ; 12.7 pF in two plates, each under 75 um a side
+xc01pb  a01p  b01p             cap_cmim w=65u l=65u
+xc01na  a01n  b01n             cap_cmim w=65u l=65u
+xc01nb  a01n  b01n             cap_cmim w=65u l=65u
+xm01p   b01p  code1 vss   vss  sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u   ; 28 ohm
+xm01n   b01n  code1 vss   vss  sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u
+xr01bp  b01p  vss   vss        rhigh w=0.5u l=6u
+xr01bn  b01n  vss   vss        rhigh w=0.5u l=6u
 
 * split tails
 xqt0p   e0p   vbt   et0p  vss  npn13G2 Nx=6              ; 4.55 mA
@@ -48,31 +59,35 @@ xrt0n   et0n  vss   vss        rsil w=10.7u l=30.8u
 * ==============================================================================
 * Phase-1 output pair
 * ==============================================================================
-xrl1n   vcc   out1n vss        rsil w=4.65u l=28.5u      ; 44 ohm, common mode vcc - 0.2 V at 4.55 mA
+xrl1n   vcc   out1n vss        rsil w=4.65u l=28.5u
 xrl1p   vcc   out1p vss        rsil w=4.65u l=28.5u
-xq1p    out1n inp   e1p   vss  npn13G2 Nx=2              ; 2.3 mA a unit at rest, near peak fT at slow
+xq1p    out1n inp   e1p   vss  npn13G2 Nx=2
 xq1n    out1p inn   e1n   vss  npn13G2 Nx=2
+xr1d    e1p   e1n   vss        rsil w=6.2u l=38.3u
 
-* shelf network
-xr1ap   e1p   m1p   vss        rsil w=12.4u l=8.5u       ; 5.3 ohm
-xr1b    m1p   m1n   vss        rsil w=6.2u l=29.8u       ; 34 ohm, bypassed above fLF
-xr1an   m1n   e1n   vss        rsil w=12.4u l=8.5u
-xr1cp   m1p   n1p   vss        rsil w=6.2u l=32.9u       ; 38 ohm, limits the shelf depth
-xr1cn   m1n   n1n   vss        rsil w=6.2u l=32.9u
-xc1f    n1p   n1n              cap_cmim w=46.8u l=46.8u  ; 3.3 pF, 6.6 pF a side, zero at 0.44 GHz with the bank off
+* shelf branches
+xr10p   e1p   a10p  vss        rsil w=2u l=19u
+xr10n   e1n   a10n  vss        rsil w=2u l=19u
+xc10p   a10p  b10p             cap_cmim w=66u l=66u
+xc10n   a10n  b10n             cap_cmim w=66u l=66u
+xm10p   b10p  code0 vss   vss  sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
+xm10n   b10n  code0 vss   vss  sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
+xr10bp  b10p  vss   vss        rhigh w=0.5u l=6u
+xr10bn  b10n  vss   vss        rhigh w=0.5u l=6u
 
-* fLF bank, 2.2 pF and 4.4 pF a side
-xc10p   n1p   s10p             cap_cmim w=38.1u l=38.1u
-xc10n   n1n   s10n             cap_cmim w=38.1u l=38.1u
-xc11p   n1p   s11p             cap_cmim w=54.0u l=54.0u
-xc11n   n1n   s11n             cap_cmim w=54.0u l=54.0u
-xm10p   s10p  code0 vss   vss  sg13_lv_nmos w=50u l=0.13u ng=4 ad=8.5p as=12.75p pd=51.36u ps=77.04u   ; 13 ohm
-xm10n   s10n  code0 vss   vss  sg13_lv_nmos w=50u l=0.13u ng=4 ad=8.5p as=12.75p pd=51.36u ps=77.04u
-xm11p   s11p  code1 vss   vss  sg13_lv_nmos w=100u l=0.13u ng=8 ad=17p as=21.25p pd=102.72u ps=128.4u  ; 6.5 ohm
-xm11n   s11n  code1 vss   vss  sg13_lv_nmos w=100u l=0.13u ng=8 ad=17p as=21.25p pd=102.72u ps=128.4u
+xr11p   e1p   a11p  vss        rsil w=4u l=18u
+xr11n   e1n   a11n  vss        rsil w=4u l=18u
+xc11pa  a11p  b11p             cap_cmim w=65u l=65u
+xc11pb  a11p  b11p             cap_cmim w=65u l=65u
+xc11na  a11n  b11n             cap_cmim w=65u l=65u
+xc11nb  a11n  b11n             cap_cmim w=65u l=65u
+xm11p   b11p  code1 vss   vss  sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u
+xm11n   b11n  code1 vss   vss  sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u
+xr11bp  b11p  vss   vss        rhigh w=0.5u l=6u
+xr11bn  b11n  vss   vss        rhigh w=0.5u l=6u
 
 * split tails
-xqt1p   e1p   vbt   et1p  vss  npn13G2 Nx=6              ; 4.55 mA
+xqt1p   e1p   vbt   et1p  vss  npn13G2 Nx=6
 xrt1p   et1p  vss   vss        rsil w=10.7u l=30.8u
 xqt1n   e1n   vbt   et1n  vss  npn13G2 Nx=6
 xrt1n   et1n  vss   vss        rsil w=10.7u l=30.8u

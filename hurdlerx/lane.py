@@ -36,6 +36,15 @@ LANE_STEP  = 3e-12
 CLOCK_STEP = 2e-12
 
 # ------------------------------------------------------------------------------
+# Reset
+# ------------------------------------------------------------------------------
+# The logic holds both LF bits high in reset, so every shelf branch of ctle_lf
+# is on while the supplies ramp and its bottom plate stays at vss. The lane
+# releases them once the reference current stands.
+RESET_RELEASE = 1.5e-9
+RESET_EDGE    = 20e-12
+
+# ------------------------------------------------------------------------------
 # Stand-in codes
 # ------------------------------------------------------------------------------
 # Until training exists the CTLE runs at its top HF code and middle LF code,
@@ -157,16 +166,25 @@ def checked_codes(codes=None):
             "ped": bool(codes["ped"])}
 
 
-def code_lines(codes=None):
-    """Sources of the code nets: hf*, lf*, th{p}{k}_{bit} of slicer 3p + k, ped, zero and mute."""
+def code_lines(codes=None, reset=False):
+    """Sources of the code nets: hf*, lf*, th{p}{k}_{bit} of slicer 3p + k, ped, zero and mute.
+
+    With reset the LF bits start high, as the logic holds them in reset, and
+    take their codes at RESET_RELEASE.
+    """
     codes = checked_codes(codes)
 
     def level(word, bit):
         return "{vdd}" if word >> bit & 1 else "0"
 
+    def reset_level(word, bit):
+        if not reset or word >> bit & 1:
+            return level(word, bit)
+        return f"pwl(0 {{vdd}} {RESET_RELEASE} {{vdd}} {RESET_RELEASE + RESET_EDGE} 0)"
+
     lines = ["vzero zero 0 0", f"vped ped 0 {'{vdd}' if codes['ped'] else 0}", "vmute mute 0 0"]
     lines += [f"vhf{bit} hf{bit} 0 {level(codes['hf'], bit)}" for bit in range(3)]
-    lines += [f"vlf{bit} lf{bit} 0 {level(codes['lf'], bit)}" for bit in range(2)]
+    lines += [f"vlf{bit} lf{bit} 0 {reset_level(codes['lf'], bit)}" for bit in range(2)]
     for slicer, code in enumerate(codes["thr"]):
         bus = f"th{slicer // 3}{slicer % 3}"
         lines += [f"v{bus}_{bit} {bus}_{bit} 0 {level(code & 0x3F, bit)}" for bit in range(6)]
@@ -367,7 +385,7 @@ def lane_body(symbols, phase=0.0, cm=1.9, front_only=False, vcc=2.5, ramp=False,
     sources of time, which set no breakpoints.
     """
     blocks = FRONT_BLOCKS if front_only else tuple(BLOCKS)
-    body = supply_lines(blocks, ramp) + code_lines(codes)
+    body = supply_lines(blocks, ramp) + code_lines(codes, reset=ramp)
     if symbols is None:
         body += ["vtxp txp 0 {vcc-0.6}", "vtxn txn 0 {vcc-0.6}", "vckp ckp 0 {vcc-0.6}", "vckn ckn 0 {vcc-0.6}"]
     else:

@@ -239,7 +239,7 @@ def front_lines(vcc, pedestal=False, mute=True, clocks="static", vdd=1.2, temp=2
         "xhf corep coren hfp hfn hfcode hfcode hfcode vbt vcc vdd vss ctle_hf",
         "xwhfp hfp vss cparasitic c=20f", "xwhfn hfn vss cparasitic c=20f",
         "xshort corep coren mute vcc vss input_short",
-        "xlf hfp hfn out0p out0n out1p out1n zero lf0 vbt vcc vdd vss ctle_lf",
+        "xlf hfp hfn out0p out0n out1p out1n zero lf0 vbt vcc vss ctle_lf",
     ]
     for phase in (0, 1):
         lines += [f"xwout{phase}p out{phase}p vss cparasitic c=20f", f"xwout{phase}n out{phase}n vss cparasitic c=20f"]

@@ -5,10 +5,7 @@
 # Run from the output folder with the kit's magicrc; writes ctle_hf.gds there.
 # The left half is drawn in coordinates of x < 0 and every shape and device of
 # it is mirrored about x = 0, so that the two sides of the pair match. The
-# degeneration resistor, the vbt bus and the rails cross the axis. Mirrored
-# shapes and devices are moved by $inset toward the axis as they are drawn, so
-# that the inner pair unit sits next to the end of the degeneration resistor.
-# Single rectangles, boxes and ports are given in cell coordinates.
+# degeneration resistor, the vbt bus and the rails cross the axis.
 
 units microns
 drc off
@@ -42,12 +39,12 @@ proc generate {name device parameters} {
 
 # Resistors are drawn with 'bar 0' for rule CntB.h1, and with no guard ring,
 # because the substrate is tied at the vss rail and along the switches.
-set rload  [generate rload  rsil {w 4 l 18.3 bar 0 guard 0}]
-set rdegen [generate rdegen rsil {w 1 l 25 bar 0 guard 0}]
+set rload  [generate rload  rsil {w 4 l 25.4 bar 0 guard 0}]
+set rdegen [generate rdegen rsil {w 1 l 35.9 bar 0 guard 0}]
 set rtail  [generate rtail  rsil {w 16 l 30.8 bar 0 guard 0}]
-set cap2   [generate cap2   cap_cmim {w 17.54 l 17.54}]
-set cap1   [generate cap1   cap_cmim {w 12.47 l 12.47}]
-set cap0   [generate cap0   cap_cmim {w 8.82 l 8.82}]
+set cap2   [generate cap2   cap_cmim {w 13.87 l 13.87}]
+set cap1   [generate cap1   cap_cmim {w 9.86 l 9.86}]
+set cap0   [generate cap0   cap_cmim {w 6.97 l 6.97}]
 
 # Switches: the outer diffusions go to vss and the inner ones to the bottom
 # plate, as the schematic's areas assume. Metal2 is put over the vss stripes
@@ -67,9 +64,6 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc pair {layer x1 y1 x2 y2} {
-    global inset
-    set x1 [expr {$x1 + $inset}]
-    set x2 [expr {$x2 + $inset}]
     rect $layer $x1 $y1 $x2 $y2
     rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
 }
@@ -80,8 +74,6 @@ proc place {cell x y {orientation 0}} {
 }
 
 proc place_pair {cell x y} {
-    global inset
-    set x [expr {$x + $inset}]
     place $cell $x $y 0
     place $cell [expr {-$x}] $y h
 }
@@ -105,13 +97,12 @@ proc port {name layer x1 y1 x2 y2} {
 # Floorplan
 # ------------------------------------------------------------------------------
 
-set inset     5.45
 set pitch     6.7
 set pair_y    0.0
 set tail_y    -10.0
-set load_y    15.28
+set load_y    18.83
 set tail_r_y  -31.2
-set switch_x  -100.47
+set switch_x  -96.8
 
 set units {}
 for {set k 0} {$k < 8} {incr k} {
@@ -135,9 +126,9 @@ place_pair $rtail $middle $tail_r_y
 place $rdegen 0 $pair_y 90
 
 # the banks share their inner edge, where the top plates meet the spine
-place_pair $cap2 -86.335 13.835
-place_pair $cap1 -83.8 -4.3
-place_pair $cap0 -81.975 -17.145
+place_pair $cap2 -84.5 12.0
+place_pair $cap1 -82.495 -3.0
+place_pair $cap0 -81.05 -19.0
 
 place_pair $switch2 $switch_x 11.0
 place_pair $switch1 $switch_x -2.0
@@ -169,7 +160,7 @@ foreach x $tails {
     pair m2 [expr {$x - 0.6}] -6.0 [expr {$x + 0.6}] -0.3
     pair m1 [expr {$x - 0.3}] -13.9 [expr {$x + 0.3}] [expr {$tail_y - 1.1}]
 }
-rect m1 -52.05 -14.5 52.05 -13.9
+rect m1 -57.5 -14.5 57.5 -13.9
 pair m2 -57.8 [expr {$tail_y - 0.75}] -35.8 [expr {$tail_y + 0.75}]
 pair m2 -49.8 -15.5 -43.8 $tail_y
 
@@ -177,15 +168,15 @@ pair m2 -49.8 -15.5 -43.8 $tail_y
 # Supplies and substrate tie
 # ------------------------------------------------------------------------------
 
-rect m2 -44.0 24.3 44.0 28.3
-rect m1 -93.17 -49.5 93.17 -46.6
-rect m2 -93.17 -49.5 93.17 -46.6
-rect via1 -88.17 -48.1 88.17 -47.5
+rect m2 -49.5 31.4 49.5 35.4
+rect m1 -95.0 -49.5 95.0 -46.6
+rect m2 -95.0 -49.5 95.0 -46.6
+rect via1 -90.0 -48.1 90.0 -47.5
 box values -60.0 -49.2 60.0 -48.8
 sg13g2::subconn_draw
 
 # floating pad: vdd is in the port list only
-rect m1 -47.5 27.4 -46.5 28.0
+rect m1 -53.0 34.4 -52.0 35.0
 
 # ------------------------------------------------------------------------------
 # Capacitor top plates to the emitter node
@@ -193,7 +184,7 @@ rect m1 -47.5 27.4 -46.5 28.0
 
 # The spine runs along the inner edge of the top plates, over no other metal
 # of the emitter node, and drops to the emitter bus between two banks.
-pair m6 -78.2 -20.0 -76.2 21.0
+pair m6 -78.2 -22.285 -76.2 18.735
 pair m2 -76.9 -0.4 -76.1 4.0
 foreach level {2 3 4 5} {
     via $level -77.5 3.1 -76.5 3.9
@@ -216,9 +207,9 @@ set centre(0) -15.0
 set half(2) 2.19
 set half(1) 0.66
 set half(0) 0.405
-set plate(2) -94.67
-set plate(1) -89.6
-set plate(0) -85.95
+set plate(2) -91.0
+set plate(1) -87.0
+set plate(0) -84.0
 
 foreach bit {2 1 0} {
     set y $centre($bit)
@@ -229,19 +220,19 @@ foreach bit {2 1 0} {
         set x [expr {$switch_x + $dx}]
         pair m1 [expr {$x - 0.13}] [expr {$y - 6.0}] [expr {$x + 0.13}] [expr {$y - 5.2}]
     }
-    pair m1 [expr {$left - 0.1}] [expr {$y - 6.4}] -97.17 [expr {$y - 5.6}]
+    pair m1 [expr {$left - 0.1}] [expr {$y - 6.4}] -93.5 [expr {$y - 5.6}]
     foreach level {1 2 3 4} {
-        via $level -98.07 [expr {$y - 6.3}] -97.27 [expr {$y - 5.7}]
+        via $level -94.4 [expr {$y - 6.3}] -93.6 [expr {$y - 5.7}]
     }
-    pair m5 -98.17 [expr {$y - 6.4}] $plate($bit) [expr {$y - 5.6}]
+    pair m5 -94.5 [expr {$y - 6.4}] $plate($bit) [expr {$y - 5.6}]
 
     # vss bar above the gate row, down to the vss line
     foreach dx $outer($bit) {
         set x [expr {$switch_x + $dx}]
         pair m2 [expr {$x - 0.1}] [expr {$y + 5.0}] [expr {$x + 0.1}] [expr {$y + 6.2}]
     }
-    pair m2 [expr {$left - 0.1}] [expr {$y + 5.6}] -95.77 [expr {$y + 6.2}]
-    via 1 -96.42 [expr {$y + 5.65}] -95.92 [expr {$y + 6.15}]
+    pair m2 [expr {$left - 0.1}] [expr {$y + 5.6}] -92.1 [expr {$y + 6.2}]
+    via 1 -92.75 [expr {$y + 5.65}] -92.25 [expr {$y + 6.15}]
 
     # gate out to the left
     pair m1 [expr {$left - 1.6}] [expr {$y + 5.28}] [expr {$left + 0.2}] [expr {$y + 5.47}]
@@ -249,8 +240,8 @@ foreach bit {2 1 0} {
 }
 
 # vss line of the switches, with a substrate tie along it for LU.b
-pair m1 -96.57 -46.6 -95.77 17.3
-foreach x {-91.02 90.42} {
+pair m1 -92.9 -46.6 -92.1 17.3
+foreach x {-92.8 92.2} {
     box values $x -24.0 [expr {$x + 0.6}] 16.5
     sg13g2::subconn_draw
 }
@@ -261,9 +252,9 @@ foreach x {-91.02 90.42} {
 
 # Each gate jogs out to its own vertical, the top switch to the outermost, so
 # that no vertical crosses another's jog.
-set column(2) -106.97
-set column(1) -105.97
-set column(0) -104.97
+set column(2) -103.3
+set column(1) -102.3
+set column(0) -101.3
 set bus_y(2) -54.0
 set bus_y(1) -52.5
 set bus_y(0) -51.0
@@ -274,7 +265,6 @@ foreach bit {2 1 0} {
     pair m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$left - 1.0}] [expr {$y + 0.3}]
     pair m2 [expr {$x - 0.3}] [expr {$bus_y($bit) - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     via 2 [expr {$x - 0.25}] [expr {$bus_y($bit) - 0.25}] [expr {$x + 0.25}] [expr {$bus_y($bit) + 0.25}]
-    set x [expr {$x + $inset}]
     rect m3 [expr {$x - 0.3}] [expr {$bus_y($bit) - 0.3}] [expr {-$x + 0.3}] [expr {$bus_y($bit) + 0.3}]
 }
 
@@ -282,16 +272,16 @@ foreach bit {2 1 0} {
 # Ports
 # ------------------------------------------------------------------------------
 
-port inp   m1 -41.55 -4.5 -41.15 -3.9
-port inn   m1 41.15 -4.5 41.55 -3.9
-port outn  m2 -34.55 4.2 -34.15 4.9
-port outp  m2 34.15 4.2 34.55 4.9
+port inp   m1 -47.0 -4.5 -46.6 -3.9
+port inn   m1 46.6 -4.5 47.0 -3.9
+port outn  m2 -40.0 4.2 -39.6 4.9
+port outp  m2 39.6 4.2 40.0 4.9
 port code2 m3 -0.2 -54.3 0.2 -53.7
 port code1 m3 -0.2 -52.8 0.2 -52.2
 port code0 m3 -0.2 -51.3 0.2 -50.7
 port vbt   m1 -0.2 -14.5 0.2 -13.9
-port vcc   m2 -0.2 24.3 0.2 28.3
-port vdd   m1 -47.2 27.4 -46.8 28.0
+port vcc   m2 -0.2 31.4 0.2 35.4
+port vdd   m1 -52.7 34.4 -52.3 35.0
 port vss   m1 -0.2 -49.5 0.2 -46.6
 
 # ------------------------------------------------------------------------------

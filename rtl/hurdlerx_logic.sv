@@ -268,10 +268,12 @@ module hurdlerx_logic (
     // Codes to the lane
     // ---------------------------------------------------------------------------
 
+    // Both LF bits are high in reset, so every shelf branch of ctle_lf is on
+    // and its bottom plate held at vss while the supplies come up.
     always_ff @(posedge clk125 or negedge rst125_n) begin
         if (!rst125_n) begin
             hf_code   <= NOMINAL_CODE[4:2];
-            lf_code   <= NOMINAL_CODE[1:0];
+            lf_code   <= 2'b11;
             mute      <= 1'b1;
             ped_en    <= 1'b0;
             thr_codes <= '0;
