@@ -835,6 +835,12 @@ def figures(blocks):
             f"ctle_{label}_gdc2_db": fit.gdc2_db, f"ctle_{label}_k": fit.gain,
             f"ctle_{label}_peaking_db": peaking_db(fit),
         })
+
+    # shelf of each LF code, on the fits at the top HF code
+    for lf in range(4):
+        fit = ctle_fits[4 * 7 + lf]
+        result[f"ctle_lf{lf}_gdc2_db"] = fit.gdc2_db
+        result[f"ctle_lf{lf}_flf_ghz"] = fit.flf / 1e9
     return result
 
 

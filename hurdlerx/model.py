@@ -111,7 +111,14 @@ def model_figures(params, codes, folder, offsets):
     }
     for level in range(3):
         figures[f"eye{level}_height_mv"] = eyes.heights[level] * 1e3
-    figures.update(dac_reach(records, offsets, rxmodel.outer_edges(time_axis, response, ts)))
+    # The deepest shelf raises the level at ts by about 2 dB, so the reach is
+    # also taken at the kept HF code with LF 3, and the worse of the two kept.
+    reaches = [dac_reach(records, offsets, rxmodel.outer_edges(time_axis, response, ts))]
+    if codes["lf"] != 3:
+        deep_axis, deep_response = rxmodel.pulse(params, 4 * codes["hf"] + 3, folder)
+        deep_ts = rxmodel.sampling_time(deep_axis, deep_response)
+        reaches.append(dac_reach(records, offsets, rxmodel.outer_edges(deep_axis, deep_response, deep_ts)))
+    figures.update({name: min(reach[name] for reach in reaches) for name in reaches[0]})
     figures.update(kept_poles(records, ctle))
     return figures, (time_axis, response, ts)
 

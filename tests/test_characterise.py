@@ -4,6 +4,7 @@
 
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -447,3 +448,19 @@ def test_check_fits_holds_the_chain_fit_and_not_the_com_form():
     assert len(char.check_fits(blocks_with(foot_error=0.6e-12, lobe_error=0.006))) == 2
     from types import SimpleNamespace
     assert len(char.check_fits(blocks_with(channel=SimpleNamespace(error_db=1.2, pulse_error=0.03)))) == 2
+
+
+# ------------------------------------------------------------------------------
+# Shelf figures of each LF code
+# ------------------------------------------------------------------------------
+
+def test_figures_give_each_lf_code_its_own_shelf():
+    fits = {code: char.CtleFit(**dict(CTLE, gdc2_db=-0.5 * (code % 4), flf=(0.1 + 0.01 * code) * 1e9), error_db=0.0)
+            for code in range(32)}
+    channel_fit = char.ChannelFit(3e-10, 0.05, [complex(-1e10, 0)], [complex(1e10, 0)], 0.1, 0.001)
+    chains = {code: SimpleNamespace(error_db=0.1) for code in range(32)}
+    blocks = char.Blocks(channel_fit, fits, chains, 1e-3, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+    values = char.figures(blocks)
+    for lf in range(4):
+        assert values[f"ctle_lf{lf}_gdc2_db"] == pytest.approx(-0.5 * lf)
+        assert values[f"ctle_lf{lf}_flf_ghz"] == pytest.approx(0.1 + 0.01 * (28 + lf))

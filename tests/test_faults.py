@@ -23,7 +23,7 @@ def dry_run(patch, folder):
 
 def test_every_planted_fault_has_a_patch():
     assert {Path(fault["patch"]).name for fault in faults()} >= {
-        "slicer_pedestal_polarity.patch", "ctle_lf_short_shelf.patch", "trim_sign.patch"}
+        "slicer_pedestal_polarity.patch", "ctle_lf_shelf_gate_tied.patch", "trim_sign.patch"}
 
 
 @pytest.mark.parametrize("fault", faults(), ids=lambda fault: Path(fault["patch"]).stem)
@@ -38,6 +38,6 @@ def test_patch_says_it_is_a_test_bug_and_applies(fault):
 
 def test_patch_that_no_longer_matches_fails(tmp_path):
     (tmp_path / "cells").mkdir()
-    (tmp_path / "cells" / "ctle_lf.sp").write_text("* ctle_lf with its shelf resistors redrawn\n")
-    applied = dry_run(ROOT / "tests" / "faults" / "ctle_lf_short_shelf.patch", tmp_path)
+    (tmp_path / "cells" / "ctle_lf.sp").write_text("* ctle_lf with its shelf switches redrawn\n")
+    applied = dry_run(ROOT / "tests" / "faults" / "ctle_lf_shelf_gate_tied.patch", tmp_path)
     assert applied.returncode != 0

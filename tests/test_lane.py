@@ -179,6 +179,17 @@ def test_each_slicer_gets_its_own_bus():
     assert len([node for node in levels if node.startswith("th")]) == 36
 
 
+def test_reset_holds_the_lf_bits_high_until_release():
+    codes = {"hf": 0, "lf": 2, "thr": [0] * 6, "ped": True}
+    lines = {line.split()[0]: line for line in lane.code_lines(codes, reset=True)}
+    release = lane.RESET_RELEASE
+    assert lines["vlf0"] == f"vlf0 lf0 0 pwl(0 {{vdd}} {release} {{vdd}} {release + lane.RESET_EDGE} 0)"
+    assert lines["vlf1"] == "vlf1 lf1 0 {vdd}"
+    assert [lines[f"vhf{bit}"] for bit in range(3)] == [f"vhf{bit} hf{bit} 0 0" for bit in range(3)]
+    assert lane.code_lines(codes) == [line for line in lane.code_lines(codes, reset=False)]
+    assert "pwl" not in " ".join(lane.code_lines(codes))
+
+
 def test_slicer_buses_match_the_front_netlist():
     text = (lane.ROOT / "assemblies" / "lane_front.sp").read_text()
     for slicer in range(6):

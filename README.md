@@ -255,12 +255,13 @@ make test
 
 which `.ci/run` calls after the sign-off run of every configuration. Other
 targets are `make headroom` (operating points at slow_cold and fast against
-the level rules), `make crossed` (block benches at the crossed corners, with
-the table written into `doc/corners.rst`), `make channel` (regenerates the
-channel and its loss plot), `make estimate` (small-signal eye of every CTLE
-code at `CORNER`, slow by default), `make layout-png` (the layout plot of
-ctle_hf), `make flow` and `make flow-png` (the routed logic and its plot) and
-`make signoff`.
+the level rules, and the largest terminal voltages of the lv and hv devices
+over the first nanoseconds of the lane transient from power-up),
+`make crossed` (block benches at the crossed corners, with the table written
+into `doc/corners.rst`), `make channel` (regenerates the channel and its loss
+plot), `make estimate` (small-signal eye of every CTLE code at `CORNER`,
+slow by default), `make layout-png` (the layout plot of ctle_hf), `make flow`
+and `make flow-png` (the routed logic and its plot) and `make signoff`.
 
 ## 6. Lane bench
 
