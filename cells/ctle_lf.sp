@@ -7,16 +7,18 @@
 * loads rise to about 62 ohm, and with three preamps and the wire (about
 * 58 fF) the output pole lies near 44 GHz.
 *
-* The code sets the shelf depth. Each code bit switches one R + C branch
-* from each emitter to vss at the capacitor's bottom plate, so the DC gain is
-* the same at every code and code 0 is flat. Branch 1 has twice the
+* The code sets the shelf depth. Each code bit switches one R + C branch from
+* each emitter to vss at the capacitor's bottom plate, so the DC gain is the
+* same at every code and code 0 connects no branch. Branch 1 has twice the
 * conductance and capacitance of branch 0, so every code keeps about the same
-* time constant and the shelf's upper corner stays near 0.14 GHz. The small-
-* signal eye at slow widens as that corner falls (0.286 UI at 0.29 GHz,
-* 0.296 UI at 0.14 GHz, 0.303 UI at 0.07 GHz on the kept code), and
-* 0.14 GHz holds the capacitors to 19 pF a side. Each bottom plate has a
-* rhigh path to vss, and the logic holds both bits high in reset, so that
-* no off switch is left holding its emitter's voltage after power-up.
+* time constant and the shelf's corner stays near 0.1 GHz. The slow eye widens
+* as the corner falls (0.286, 0.296 and 0.303 UI in the small-signal estimate
+* with 10, 19 and 38 pF a side at a 2 dB depth), and 15 pF a side hold its
+* cost. The full depth is 1.7 dB at slow, because a 2.0 dB shelf gave the same
+* eye on the transistors with the model 19.7 % above it, against 16.1 %. Each
+* bottom plate has a rhigh path to vss, and the logic holds both bits high in
+* reset, so that no off switch is left holding its emitter's voltage after
+* power-up.
 
 .subckt ctle_lf inp inn out0p out0n out1p out1n code1 code0 vbt vcc vss
 
@@ -30,21 +32,21 @@ xq0n    out0p inn   e0n   vss  npn13G2 Nx=2
 xr0d    e0p   e0n   vss        rsil w=6.2u l=38.3u       ; 44.6 ohm, sets the DC gain
 
 * shelf branches
-xr00p   e0p   a00p  vss        rsil w=2u l=19u           ; 70 ohm, with the switch a third of the full depth
-xr00n   e0n   a00n  vss        rsil w=2u l=19u
-xc00p   a00p  b00p             cap_cmim w=66u l=66u      ; 6.6 pF
-xc00n   a00n  b00n             cap_cmim w=66u l=66u
+xr00p   e0p   a00p  vss        rsil w=2u l=29u           ; 105 ohm, with the switch a third of the full depth
+xr00n   e0n   a00n  vss        rsil w=2u l=29u
+xc00p   a00p  b00p             cap_cmim w=59u l=59u      ; 5.3 pF
+xc00n   a00n  b00n             cap_cmim w=59u l=59u
 xm00p   b00p  code0 vss   vss  sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u   ; 56 ohm, its drain junction is what code 0 sees
 xm00n   b00n  code0 vss   vss  sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
 xr00bp  b00p  vss   vss        rhigh w=0.5u l=6u         ; 20 kohm plate to vss
 xr00bn  b00n  vss   vss        rhigh w=0.5u l=6u
 
-xr01p   e0p   a01p  vss        rsil w=4u l=18u           ; 33.5 ohm, twice branch 0's conductance
-xr01n   e0n   a01n  vss        rsil w=4u l=18u
-xc01pa  a01p  b01p             cap_cmim w=65u l=65u      ; 12.7 pF in two plates, each under 75 um a side
-xc01pb  a01p  b01p             cap_cmim w=65u l=65u
-xc01na  a01n  b01n             cap_cmim w=65u l=65u
-xc01nb  a01n  b01n             cap_cmim w=65u l=65u
+xr01p   e0p   a01p  vss        rsil w=4u l=28u           ; 51 ohm, twice branch 0's conductance
+xr01n   e0n   a01n  vss        rsil w=4u l=28u
+xc01pa  a01p  b01p             cap_cmim w=58u l=58u      ; 10.1 pF in two plates
+xc01pb  a01p  b01p             cap_cmim w=58u l=58u
+xc01na  a01n  b01n             cap_cmim w=58u l=58u
+xc01nb  a01n  b01n             cap_cmim w=58u l=58u
 xm01p   b01p  code1 vss   vss  sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u   ; 28 ohm
 xm01n   b01n  code1 vss   vss  sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u
 xr01bp  b01p  vss   vss        rhigh w=0.5u l=6u
@@ -66,21 +68,21 @@ xq1n    out1p inn   e1n   vss  npn13G2 Nx=2
 xr1d    e1p   e1n   vss        rsil w=6.2u l=38.3u
 
 * shelf branches
-xr10p   e1p   a10p  vss        rsil w=2u l=19u
-xr10n   e1n   a10n  vss        rsil w=2u l=19u
-xc10p   a10p  b10p             cap_cmim w=66u l=66u
-xc10n   a10n  b10n             cap_cmim w=66u l=66u
+xr10p   e1p   a10p  vss        rsil w=2u l=29u
+xr10n   e1n   a10n  vss        rsil w=2u l=29u
+xc10p   a10p  b10p             cap_cmim w=59u l=59u
+xc10n   a10n  b10n             cap_cmim w=59u l=59u
 xm10p   b10p  code0 vss   vss  sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
 xm10n   b10n  code0 vss   vss  sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
 xr10bp  b10p  vss   vss        rhigh w=0.5u l=6u
 xr10bn  b10n  vss   vss        rhigh w=0.5u l=6u
 
-xr11p   e1p   a11p  vss        rsil w=4u l=18u
-xr11n   e1n   a11n  vss        rsil w=4u l=18u
-xc11pa  a11p  b11p             cap_cmim w=65u l=65u
-xc11pb  a11p  b11p             cap_cmim w=65u l=65u
-xc11na  a11n  b11n             cap_cmim w=65u l=65u
-xc11nb  a11n  b11n             cap_cmim w=65u l=65u
+xr11p   e1p   a11p  vss        rsil w=4u l=28u
+xr11n   e1n   a11n  vss        rsil w=4u l=28u
+xc11pa  a11p  b11p             cap_cmim w=58u l=58u
+xc11pb  a11p  b11p             cap_cmim w=58u l=58u
+xc11na  a11n  b11n             cap_cmim w=58u l=58u
+xc11nb  a11n  b11n             cap_cmim w=58u l=58u
 xm11p   b11p  code1 vss   vss  sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u
 xm11n   b11n  code1 vss   vss  sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u
 xr11bp  b11p  vss   vss        rhigh w=0.5u l=6u

@@ -8,7 +8,7 @@ import importlib
 import os
 import re
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -488,6 +488,65 @@ def read_ctle_runs(folder):
     return frequencies, responses, product_error
 
 
+# ------------------------------------------------------------------------------
+# Shelf of each LF code
+# ------------------------------------------------------------------------------
+# The COM form of the whole chain does not separate the LF shelf from the
+# pads' and termination's own low-frequency slope, so GDC2 and fLF of each LF
+# code are fitted on the LF stage's own response, below its output pole.
+SHELF_BAND = (1e6, 2e9)
+
+
+@dataclass
+class ShelfFit:
+    gain:     float     # K, high-frequency gain
+    gdc2_db:  float
+    flf:      float     # Hz
+    error_db: float
+
+
+def fit_shelf(frequencies, response, band=SHELF_BAND):
+    """K (g2 + jf/fLF) / (1 + jf/fLF) of one LF code's stage response."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequencies.ndim != 1 or response.shape != frequencies.shape:
+        raise ValueError("need matching 1-D frequency and response arrays")
+    if not (np.isfinite(frequencies).all() and np.isfinite(response).all()):
+        raise ValueError("response holds NaN or infinite values")
+    inside = (frequencies >= band[0]) & (frequencies <= band[1])
+    if inside.sum() < 20:
+        raise ValueError("fewer than 20 points inside the shelf band")
+    f, h = frequencies[inside], response[inside]
+
+    def model(values):
+        gain, ratio, corner = np.exp(values)
+        return gain * (ratio + 1j * f / corner) / (1 + 1j * f / corner)
+
+    # magnitude alone, since the stage's output pole turns the phase well
+    # inside the band while it leaves the magnitude flat
+    def residual(values):
+        return np.log(np.abs(model(values) / h))
+
+    best = None
+    for corner in (0.03e9, 0.3e9, 3e9):
+        start = np.log([abs(h[-1]), abs(h[0] / h[-1]), corner])
+        result = least_squares(residual, start, method="lm", max_nfev=2000)
+        if best is None or result.cost < best.cost:
+            best = result
+    gain, ratio, corner = np.exp(best.x)
+    error = float(np.max(np.abs(20 * np.log10(np.abs(model(best.x) / h)))))
+    return ShelfFit(float(gain), float(20 * np.log10(ratio)), float(corner), error)
+
+
+def read_shelves(folder):
+    """Shelf fits of the four LF codes, from the LF sweep at the top HF code."""
+    shelves = {}
+    for lf in range(4):
+        axis, (_, stage) = complex_columns(Path(folder) / f"char_ctle_lf_{lf:02b}", 2)
+        shelves[lf] = fit_shelf(axis, stage)
+    return shelves
+
+
 # ==============================================================================
 # CTLE chain as poles and residues
 # ==============================================================================
@@ -744,6 +803,7 @@ class Blocks:
     lobe_error:     float         # rational chain pulse on the main lobe, of the peak, worst code
     foot_error:     float         # s, worst code, signed
     peak_error:     float         # s, worst code, signed
+    shelves:        dict = field(default_factory=dict)    # ShelfFit by LF code
 
 
 def fit_blocks(folder):
@@ -782,7 +842,7 @@ def fit_blocks(folder):
 
     noise = read_noise(folder / "char_ctle_noise.txt")
     return Blocks(channel_fit, ctle_fits, chains, noise, product_error, com_error, wide_error,
-                  lobe_error, foot_error, peak_error)
+                  lobe_error, foot_error, peak_error, read_shelves(folder))
 
 
 def check_fits(blocks):
@@ -836,11 +896,9 @@ def figures(blocks):
             f"ctle_{label}_peaking_db": peaking_db(fit),
         })
 
-    # shelf of each LF code, on the fits at the top HF code
-    for lf in range(4):
-        fit = ctle_fits[4 * 7 + lf]
-        result[f"ctle_lf{lf}_gdc2_db"] = fit.gdc2_db
-        result[f"ctle_lf{lf}_flf_ghz"] = fit.flf / 1e9
+    for lf, shelf in sorted(blocks.shelves.items()):
+        result[f"ctle_lf{lf}_gdc2_db"] = shelf.gdc2_db
+        result[f"ctle_lf{lf}_flf_ghz"] = shelf.flf / 1e9
     return result
 
 

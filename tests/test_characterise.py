@@ -451,16 +451,42 @@ def test_check_fits_holds_the_chain_fit_and_not_the_com_form():
 
 
 # ------------------------------------------------------------------------------
-# Shelf figures of each LF code
+# Shelf of each LF code
 # ------------------------------------------------------------------------------
 
+def shelf(frequencies, gain, gdc2_db, flf, pole=40e9):
+    ratio = 10 ** (gdc2_db / 20)
+    return gain * (ratio + 1j * frequencies / flf) / (1 + 1j * frequencies / flf) / (1 + 1j * frequencies / pole)
+
+
+@pytest.mark.parametrize("gdc2_db, flf", [(-2.0, 0.15e9), (-0.5, 0.6e9), (-1.0, 0.05e9)])
+def test_shelf_fit_recovers_a_known_shelf(gdc2_db, flf):
+    frequencies = np.logspace(6, 10, 161)
+    fit = char.fit_shelf(frequencies, shelf(frequencies, 1.3, gdc2_db, flf))
+    assert fit.gdc2_db == pytest.approx(gdc2_db, abs=0.02)
+    assert fit.flf == pytest.approx(flf, rel=0.03)
+    assert fit.gain == pytest.approx(1.3, rel=0.01)
+
+
+def test_shelf_fit_refuses_a_garbled_response():
+    frequencies = np.logspace(6, 10, 161)
+    response = shelf(frequencies, 1.3, -2.0, 0.15e9)
+    response[40] = np.nan
+    with pytest.raises(ValueError):
+        char.fit_shelf(frequencies, response)
+    with pytest.raises(ValueError):
+        char.fit_shelf(frequencies[:100], response[:90])
+    with pytest.raises(ValueError):
+        char.fit_shelf(np.logspace(10, 11, 50), np.ones(50, dtype=complex))
+
+
 def test_figures_give_each_lf_code_its_own_shelf():
-    fits = {code: char.CtleFit(**dict(CTLE, gdc2_db=-0.5 * (code % 4), flf=(0.1 + 0.01 * code) * 1e9), error_db=0.0)
-            for code in range(32)}
+    fits = {code: char.CtleFit(**CTLE, error_db=0.0) for code in range(32)}
     channel_fit = char.ChannelFit(3e-10, 0.05, [complex(-1e10, 0)], [complex(1e10, 0)], 0.1, 0.001)
     chains = {code: SimpleNamespace(error_db=0.1) for code in range(32)}
-    blocks = char.Blocks(channel_fit, fits, chains, 1e-3, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+    shelves = {lf: char.ShelfFit(1.2, -0.5 * lf, (0.1 + 0.01 * lf) * 1e9, 0.01) for lf in (3, 0, 2, 1)}
+    blocks = char.Blocks(channel_fit, fits, chains, 1e-3, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, shelves)
     values = char.figures(blocks)
     for lf in range(4):
         assert values[f"ctle_lf{lf}_gdc2_db"] == pytest.approx(-0.5 * lf)
-        assert values[f"ctle_lf{lf}_flf_ghz"] == pytest.approx(0.1 + 0.01 * (28 + lf))
+        assert values[f"ctle_lf{lf}_flf_ghz"] == pytest.approx(0.1 + 0.01 * lf)
