@@ -435,3 +435,62 @@ below. Q1 to Q4 belong to the CDR, which is not built yet.
      - fixed
      - input_short is an sg13_hv_pmos with its well at vcc and a gate driven from 0 V to vcc, its 3.3 fF counted at the pad node, and the far end idles during trim (failures 2.1).
      - rows slicer_offset_trimmed and eye_width, and ``make headroom``, which holds hv devices to 3.0 V.
+
+9. Review of the eye width at slow and of the CTLE's code form
+==============================================================
+
+The slice after the input short was rerun from a fresh clone and its CTLE
+bench, characterisation and drawn stage were read. The findings below were
+fixed in the plan and then in the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - severity
+     - failing case
+     - state
+     - fix
+     - covered by
+   * - R1
+     - high
+     - ctle_lf's code moved its shelf's frequency and kept its depth, so a 1.26 dB shelf stood in every code at slow, the HF stage had only about 2.1 dB for its lowest code, and the kept code's poles fell to 13.6 and 25.0 GHz with an eye 0.226 UI wide.
+     - fixed
+     - ctle_lf in the COM form, two R + C branches switched at their bottom plates, LF code 0 connecting none, 1.7 dB at LF 3 at slow, and ctle_hf back at its first drawing (failures 2.5).
+     - rows ctle_peaking_low, ctle_peaking_top and eye_width at slow on the extracted stage, the block case ctle_pole_targets, and the characterisation's ctle_lf0 to ctle_lf3 GDC2 and fLF figures.
+   * - R2
+     - medium
+     - The CTLE bench took both peaking rows at LF code 1, which moves them by the whole shelf once its depth is coded.
+     - fixed
+     - The bench takes the lowest code at HF 0, LF 0 and the top code at HF 7, LF 3, and prints the LF stage's gain at 8 GHz for each LF code.
+     - the ctle bench's peaking_low_db, peaking_top_db and lf_gain_8g_db_0 to lf_gain_8g_db_3.
+   * - R3
+     - medium
+     - The compact drawings were lost with their branch, so their figures can't be rerun.
+     - fixed
+     - Each sizing is committed on main before the next, and its failure note names the version that made its figures.
+     - failures 2.5 (versions 0d60a6f and 1676106).
+   * - R4
+     - low
+     - ctle_lf kept a vdd port that nothing inside used.
+     - fixed
+     - The port is gone from the cell, its benches and the lane assembly.
+     - the cell and its instances.
+   * - S1
+     - medium
+     - The ctle_lf fault cut the shelf resistors, which moves nothing at HF 0, LF 0 once no branch is connected there.
+     - fixed
+     - The fault ties the gates of the phase-0 larger branch's switches to vcc, so the branch is on at LF 0 (4.06 dB at the lowest code on the extracted stage at slow, against 3 dB).
+     - the fault entry on row ctle_peaking_low at slow.
+   * - S2
+     - low
+     - An off switch's bottom plate followed its emitter up after the supply ramp (1.68 V at fast), over the 1.32 V rule, and ``make headroom`` read only an operating point.
+     - fixed for ctle_lf, open for the CMOS branch
+     - Each bottom plate has a rhigh path to vss, the logic holds the LF bits high in reset, and ``make headroom`` reads every MOS device over the first 6 ns of the lane transient. That run found standard-cell flops and clock pin loads of the CMOS branch over 1.32 V every cycle (failures 2.6).
+     - ``make headroom`` at fast and slow_cold, and headroom_cmos_transient in signoff/pending.
+   * - S3
+     - low
+     - The DAC reach budget assumed one level at every LF code.
+     - fixed
+     - The model and lane benches take the reach at the kept code and at the kept HF code with LF 3, and print the worse.
+     - dac_reach_top_mv and dac_reach_bottom_mv of the lane and model benches at fast.

@@ -1437,3 +1437,77 @@ recorded attempts on the drawn stage. None reached 0.25 UI at slow. The
 best drawn figure stays that of the first drawing, whose kept code's poles
 lie at 13.7 and 24.3 GHz against the 16 and 25 GHz of the target (notes 1.63
 to 1.65). The row eye_width stays in ``signoff/pending`` with that figure.
+
+2.5 Shelf coded by its frequency, not its depth
+-----------------------------------------------
+
+The eye width at slow was lost in the code form of ctle_lf, not in the
+drawing alone. Its code switched capacitors of one R + C branch, which moved
+the shelf's frequency and kept its depth, so the shelf (1.26 dB at 8 GHz at
+slow) stood in every code, the lowest two-stage code included. The HF stage
+then had only about 2.1 dB for its lowest code, which forced the 182 ohm
+degeneration and the 1.6 times larger banks of notes 1.63 to 1.65, and every
+code's poles fell with them.
+
+ctle_lf now has the COM form. Its code switches two R + C branches from each
+emitter to vss at their capacitors' bottom plates, so LF code 0 connects no
+branch and the DC gain is the same at every code. ctle_hf is back at its
+first drawing (256 ohm, 46 ohm loads, banks of 290, 146 and 73 fF a side).
+Two sizings of the shelf were run on that drawing, each committed before the
+next. The figures are from ``signoff sim signoff/hurdlerx.toml lane ctle``
+on the extracted stage, with the shelf depth of the CTLE bench's LF stage at
+8 GHz over DC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - version
+     - shelf at LF 3, slow
+     - lowest / top code at slow
+     - kept code and poles at slow
+     - eye at slow
+     - model against transistors
+   * - 0d60a6f (70 and 33.5 ohm branches, 19.3 pF a side)
+     - 2.00 dB
+     - 2.86 / 15.29 dB
+     - HF 4, LF 3, fz = fp1 = fp2 = 20.5 GHz
+     - 64.6 mV, 0.276 UI, no error
+     - 19.7 % at slow, 1.7 % at tt, 9.3 % at fast, 1.9 % at slow_cold
+   * - 1676106 (105 and 51 ohm branches, 15.4 pF a side)
+     - 1.67 dB
+     - 2.88 / 14.98 dB
+     - HF 4, LF 3, fz = fp1 = fp2 = 20.5 GHz
+     - 64.8 mV, 0.276 UI, no error
+     - 16.1 % at slow
+
+Both meet the eye width at slow. The first put the model 19.7 % above the
+transistors at slow, against a 20 % limit, so the second is kept. The gap at
+slow is a delay, not a height: superposing the transistors' own small-signal
+pulse gives 76.5 mV at ts, as the model does, while the PRBS run reaches that
+height 1 to 2 ps after ts, on a flank of about 11 mV per ps. The kept code's
+fp2 still lies under the 25 GHz of the plan (block case ctle_pole_targets).
+The start code of training (HF 7, LF 1) keeps an eye at every corner, 25.1 mV
+at slow, 55.3 mV at tt, 47.8 mV at fast and 51.1 mV at slow_cold
+(``make estimate`` at each corner on the extracted stage with the first
+sizing).
+
+2.6 Off switches at power-up and the CMOS branch's overshoot
+------------------------------------------------------------
+
+An off switch's bottom plate had no DC path, so after the lane's supply ramp
+it followed its capacitor up to the emitter voltage (1.68 V peak at fast in
+the earlier shelf bank), over the 1.32 V rule for lv devices. Each bottom
+plate of ctle_lf now has a rhigh path to vss, and the logic holds both LF
+bits high in reset, which the lane's PRBS run follows until 1.5 ns. ``make
+headroom`` now also reads the lv and hv devices over the first 6 ns of the
+lane transient from power-up at fast and slow_cold. ctle_lf's switches hold
+at most 1.26 V there (vdd on the gate at the start), and the off plates stay
+under 0.66 V after the release.
+
+The same run found six devices over 1.32 V, all in the CMOS branch and none
+at power-up alone: the kit's standard-cell flops in des8 and cmos_div (up to
+1.517 V at fast, 1.404 V at slow_cold, where internal nodes between stacked
+clocked transistors are pushed about 0.2 V past the rails for under 1 ns
+every cycle) and the clock pin loads of 1 GHz and 500 MHz (1.352 and 1.330 V
+at fast, an overshoot of the outer node above vdd). These are not mended
+here and stand in ``signoff/pending`` as headroom_cmos_transient.
