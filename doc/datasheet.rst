@@ -171,6 +171,20 @@ port            width  dir   function
 as a generated clock on a root buffer after that flop (section 4.4). Each
 clock domain has its own reset synchroniser, and every flop is reset.
 
+2.5 CTLE codes
+--------------
+
+ctle_hf takes a 3-bit code that switches its emitter capacitor banks (4:2:1
+a side) and moves its zero, and ctle_lf takes a 2-bit code that switches two
+R + C branches (1:2) from its emitters to vss and sets its shelf depth. Both
+keep their DC gain at every code, and LF code 0 connects no branch. In reset
+the logic holds both LF bits high, so every branch is on while the supplies
+come up. The codes in the COM form are given below.
+
+.. include:: ctle_hf.rst
+   :start-after: .. part: codes
+   :end-before: .. part: codes end
+
 3. Registers
 ============
 

@@ -491,9 +491,10 @@ def read_ctle_runs(folder):
 # ------------------------------------------------------------------------------
 # Shelf of each LF code
 # ------------------------------------------------------------------------------
-# The COM form of the whole chain does not separate the LF shelf from the
-# pads' and termination's own low-frequency slope, so GDC2 and fLF of each LF
-# code are fitted on the LF stage's own response, below its output pole.
+# The COM fit of the whole chain placed GDC2 anywhere from -1 to +37 dB at
+# LF code 0 over the corners, since the chain's low-frequency part is small
+# beside its peaking, so GDC2 and fLF of each LF code are fitted on the LF
+# stage's own response, below its output pole.
 SHELF_BAND = (1e6, 2e9)
 
 
@@ -536,6 +537,51 @@ def fit_shelf(frequencies, response, band=SHELF_BAND):
     gain, ratio, corner = np.exp(best.x)
     error = float(np.max(np.abs(20 * np.log10(np.abs(model(best.x) / h)))))
     return ShelfFit(float(gain), float(20 * np.log10(ratio)), float(corner), error)
+
+
+HF_STAGE_BAND = (10e6, 40e9)
+
+
+def fit_hf_stage(frequencies, response, band=HF_STAGE_BAND):
+    """COM-form K (g + jf/fz) / ((1 + jf/fz)(1 + jf/fp2)) of one HF code's stage response, fp1 = fz.
+
+    Returns a CtleFit with no shelf (GDC2 0 dB).
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequencies.ndim != 1 or response.shape != frequencies.shape:
+        raise ValueError("need matching 1-D frequency and response arrays")
+    if not (np.isfinite(frequencies).all() and np.isfinite(response).all()):
+        raise ValueError("response holds NaN or infinite values")
+    inside = (frequencies >= band[0]) & (frequencies <= band[1])
+    if inside.sum() < 20:
+        raise ValueError("fewer than 20 points inside the HF stage band")
+    f, h = frequencies[inside], np.abs(response[inside])
+
+    def model(values):
+        gain, ratio, first, second = np.exp(values)
+        return np.abs(gain * (ratio + 1j * f / first) / ((1 + 1j * f / first) * (1 + 1j * f / second)))
+
+    best = None
+    for first in (3e9, 10e9, 30e9):
+        for second in (20e9, 60e9):
+            start = np.log([h.max(), h[0] / h.max(), first, second])
+            result = least_squares(lambda values: np.log(model(values) / h), start, method="lm", max_nfev=4000)
+            if best is None or result.cost < best.cost:
+                best = result
+    gain, ratio, first, second = np.exp(best.x)
+    error = float(np.max(np.abs(20 * np.log10(model(best.x) / h))))
+    return CtleFit(float(gain), float(20 * np.log10(ratio)), float(first), float(first), float(second), 0.0,
+                   1.0, error)
+
+
+def read_hf_stages(folder):
+    """COM-form fits of the eight HF codes, from the HF sweep's stage responses."""
+    stages = {}
+    for hf in range(8):
+        axis, (stage, _) = complex_columns(Path(folder) / f"char_ctle_hf_{hf:03b}", 2)
+        stages[hf] = fit_hf_stage(axis, stage)
+    return stages
 
 
 def read_shelves(folder):
@@ -804,6 +850,7 @@ class Blocks:
     foot_error:     float         # s, worst code, signed
     peak_error:     float         # s, worst code, signed
     shelves:        dict = field(default_factory=dict)    # ShelfFit by LF code
+    hf_stages:      dict = field(default_factory=dict)    # CtleFit of the HF stage alone by HF code
 
 
 def fit_blocks(folder):
@@ -842,7 +889,7 @@ def fit_blocks(folder):
 
     noise = read_noise(folder / "char_ctle_noise.txt")
     return Blocks(channel_fit, ctle_fits, chains, noise, product_error, com_error, wide_error,
-                  lobe_error, foot_error, peak_error, read_shelves(folder))
+                  lobe_error, foot_error, peak_error, read_shelves(folder), read_hf_stages(folder))
 
 
 def check_fits(blocks):
@@ -896,6 +943,10 @@ def figures(blocks):
             f"ctle_{label}_peaking_db": peaking_db(fit),
         })
 
+    for hf, stage in sorted(blocks.hf_stages.items()):
+        result[f"ctle_hf{hf}_fz_ghz"] = stage.fz / 1e9
+        result[f"ctle_hf{hf}_fp2_ghz"] = stage.fp2 / 1e9
+        result[f"ctle_hf{hf}_gdc_db"] = stage.gdc_db
     for lf, shelf in sorted(blocks.shelves.items()):
         result[f"ctle_lf{lf}_gdc2_db"] = shelf.gdc2_db
         result[f"ctle_lf{lf}_flf_ghz"] = shelf.flf / 1e9

@@ -480,13 +480,38 @@ def test_shelf_fit_refuses_a_garbled_response():
         char.fit_shelf(np.logspace(10, 11, 50), np.ones(50, dtype=complex))
 
 
-def test_figures_give_each_lf_code_its_own_shelf():
+@pytest.mark.parametrize("gdc_db, fz, fp2", [(-12.0, 15e9, 30e9), (-18.0, 20e9, 60e9)])
+def test_hf_stage_fit_recovers_a_known_stage(gdc_db, fz, fp2):
+    frequencies = np.logspace(7, 10.7, 149)
+    ratio = 10 ** (gdc_db / 20)
+    response = 2.5 * (ratio + 1j * frequencies / fz) / ((1 + 1j * frequencies / fz) * (1 + 1j * frequencies / fp2))
+    fit = char.fit_hf_stage(frequencies, response * np.exp(-2j * np.pi * frequencies * 3e-12))
+    assert fit.gdc_db == pytest.approx(gdc_db, abs=0.05)
+    assert fit.fz == pytest.approx(fz, rel=0.02) and fit.fp1 == fit.fz
+    assert fit.fp2 == pytest.approx(fp2, rel=0.03)
+
+
+def test_hf_stage_fit_refuses_a_garbled_response():
+    frequencies = np.logspace(7, 10.7, 149)
+    response = np.ones(149, dtype=complex)
+    response[3] = np.inf
+    with pytest.raises(ValueError):
+        char.fit_hf_stage(frequencies, response)
+    with pytest.raises(ValueError):
+        char.fit_hf_stage(frequencies, response[:100])
+
+
+def test_figures_give_each_code_its_own_stage_fit():
     fits = {code: char.CtleFit(**CTLE, error_db=0.0) for code in range(32)}
     channel_fit = char.ChannelFit(3e-10, 0.05, [complex(-1e10, 0)], [complex(1e10, 0)], 0.1, 0.001)
     chains = {code: SimpleNamespace(error_db=0.1) for code in range(32)}
     shelves = {lf: char.ShelfFit(1.2, -0.5 * lf, (0.1 + 0.01 * lf) * 1e9, 0.01) for lf in (3, 0, 2, 1)}
-    blocks = char.Blocks(channel_fit, fits, chains, 1e-3, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, shelves)
+    stages = {hf: char.CtleFit(1.0, -10.0 - hf, (10 + hf) * 1e9, (10 + hf) * 1e9, 40e9, 0.0, 1.0, 0.1) for hf in (7, 0, 3, 1, 2, 6, 5, 4)}
+    blocks = char.Blocks(channel_fit, fits, chains, 1e-3, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, shelves, stages)
     values = char.figures(blocks)
     for lf in range(4):
         assert values[f"ctle_lf{lf}_gdc2_db"] == pytest.approx(-0.5 * lf)
         assert values[f"ctle_lf{lf}_flf_ghz"] == pytest.approx(0.1 + 0.01 * lf)
+    for hf in range(8):
+        assert values[f"ctle_hf{hf}_fz_ghz"] == pytest.approx(10 + hf)
+        assert values[f"ctle_hf{hf}_gdc_db"] == pytest.approx(-10.0 - hf)

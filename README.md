@@ -48,43 +48,45 @@ is `doc/datasheet.rst`.
 | errors, 16 CML outputs and the CMOS branch | 0 | 0 | 0 | 0 | 0 | lane (extracted) |
 | bits compared at the CML outputs | 528 | 528 | 528 | 528 | at least 254 | lane (extracted) |
 | bits compared at the CMOS branch | 16 | 24 | 16 | 16 | at least 15 | lane (extracted) |
-| worst eye height at the CTLE output, at ts | 61.5 mV | 55.6 mV | 50.6 mV | 49.0 mV | at least 30 mV at slow | lane (extracted) |
-| worst eye width at the CTLE output | 0.278 UI | 0.226 UI | 0.562 UI | 0.189 UI | at least 0.25 UI at slow (missed, pending) | lane (extracted) |
-| energy per bit, both supplies, CMOS branch counted sixteen times | 9.99 pJ/bit | 9.26 pJ/bit | 10.88 pJ/bit | 9.11 pJ/bit | at most 14 (stretch 9) at tt | lane (extracted) |
-| model against transistors, worst eye height at the transistors' ts | 6.1 % (65.2 against 61.5 mV) | 10.6 % (61.4 against 55.6 mV) | 9.5 % (55.4 against 50.6 mV) | 3.7 % (50.8 against 49.0 mV) | at most 20 % | lane (model and extracted) |
-| model eye at its own ts, ts difference, peak offset | 65.4 mV, -0.05 ps, -0.05 ps | 60.3 mV, -0.11 ps, 0.30 ps | 55.4 mV, 0.01 ps, 0.01 ps | 51.0 mV, -0.12 ps, 0.00 ps | none | lane (model) |
-| trained codes (HF, LF, six thresholds) | 6, 3, 7 -1 -8 5 -1 -7 | 4, 3, 10 -1 -11 9 -2 -11 | 7, 1, 5 -1 -6 4 -1 -6 | 7, 1, 7 -1 -8 5 -1 -7 | none | lane (model, lane offsets) |
-| COM-form zero and poles of the trained code | 12.4, 12.4, 51.3 GHz | 13.6, 13.6, 25.0 GHz | 12.7, 12.7, none | 9.6, 9.6, 52.4 GHz | fp1 16, fp2 25 GHz or more at slow (plan, pending) | lane (model fit) |
-| DAC reach past the top eye's upper / bottom eye's lower edge | 162 / 159 mV | 245 / 246 mV | 123 / 121 mV | 150 / 145 mV | none (block case, against the untrimmed offsets) | lane (model, lane offsets) |
-| training locked, time from reset | yes, 154 us | yes, 117 us | yes, 110 us | yes, 137 us | at most 1 ms | model (model) |
-| COM and raw BER estimate | 7.1 dB, 2.7e-48 | 3.1 dB, 4.8e-19 | 8.4 dB, 3.9e-63 | 4.4 dB, 7.3e-35 | BER at most 1e-6 at slow | model (model) |
+| worst eye height at the CTLE output, at ts | 70.1 mV | 64.8 mV | 46.1 mV | 61.7 mV | at least 30 mV at slow | lane (extracted) |
+| worst eye width at the CTLE output | 0.545 UI | 0.276 UI | 0.563 UI | 0.316 UI | at least 0.25 UI at slow | lane (extracted) |
+| energy per bit, both supplies, CMOS branch counted sixteen times | 10.03 pJ/bit | 9.32 pJ/bit | 10.89 pJ/bit | 9.16 pJ/bit | at most 14 (stretch 9) at tt | lane (extracted) |
+| model against transistors, worst eye height at the transistors' ts | 1.5 % (69.1 against 70.1 mV) | 16.1 % (75.2 against 64.8 mV) | 12.3 % (51.8 against 46.1 mV) | 1.4 % (62.5 against 61.7 mV) | at most 20 % | lane (model and extracted) |
+| model eye at its own ts, ts difference, peak offset | 69.3 mV, -0.13 ps, -0.24 ps | 74.0 mV, -0.18 ps, 0.07 ps | 51.8 mV, -0.00 ps, 0.06 ps | 62.8 mV, -0.09 ps, -0.01 ps | none | lane (model) |
+| trained codes (HF, LF, six thresholds) | 6, 3, 7 -1 -7 5 -1 -7 | 4, 3, 9 -1 -10 9 -2 -11 | 7, 2, 5 -1 -6 4 -1 -7 | 6, 3, 7 0 -9 6 -1 -8 | none | lane (model, lane offsets) |
+| COM-form zero and poles of the trained code | 18.4, 18.4, 39.7 GHz | 20.5, 20.5, 20.5 GHz | 19.3, 19.3, 109.1 GHz | 16.7, 16.7, 37.5 GHz | fp1 16, fp2 25 GHz or more at slow (plan, fp2 pending) | lane (model fit) |
+| DAC reach past the top eye's upper / bottom eye's lower edge, worse of the kept code and its HF code at LF 3 | 160 / 155 mV | 236 / 236 mV | 125 / 121 mV | 149 / 143 mV | none (block case, against the untrimmed offsets) | lane (model, lane offsets) |
+| training locked, time from reset | yes, 153 us | yes, 131 us | yes, 98 us | yes, 154 us | at most 1 ms | model (model) |
+| COM and raw BER estimate | 7.5 dB, 7.2e-42 | 6.2 dB, 7.5e-34 | 6.6 dB, 6.7e-35 | 7.1 dB, 4.0e-48 | BER at most 1e-6 at slow | model (model) |
 | worst RS(544,514) codeword of 2,000,000 symbols | not run | 0 | not run | not run | at most 15 at slow | model (model) |
-| lane bench CPU (characterisation and training, pulse and clock, PRBS run) | 850 s (198, 52, 594) | 869 s (246, 81, 536) | 1029 s (268, 45, 709) | 1014 s (283, 26, 697) | a third of the 90-minute time-out | lane |
-| model bench CPU (characterisation and training) | 208 s (201) | 279 s (271) | 302 s (295) | 332 s (325) | a third of the 40-minute time-out | model |
-| CTLE peaking at 8 GHz over DC, top and lowest code | | 14.40 / 2.89 dB | | | at least 9 / at most 3 dB | ctle (extracted) |
-| slicer offset after trim with the inputs shorted, worst of 20 samples (before trim) | 3.95 mV (59.9 mV) | | | | at most 8 mV after trim | slicer (extracted ctle_hf) |
+| lane bench CPU (characterisation and training, pulse and clock, PRBS run) | 783 s (203, 69, 556) | 760 s (224, 61, 512) | 902 s (267, 18, 609) | 901 s (284, 18, 592) | a third of the 90-minute time-out | lane |
+| model bench CPU (characterisation and training) | 216 s (189) | 247 s (219) | 296 s (273) | 306 s (282) | a third of the 40-minute time-out | model |
+| CTLE peaking at 8 GHz over DC, top and lowest code | | 14.98 / 2.88 dB | | | at least 9 / at most 3 dB | ctle (extracted) |
+| slicer offset after trim with the inputs shorted, worst of 20 samples (before trim) | 3.50 mV (55.0 mV) | | | | at most 8 mV after trim | slicer (extracted ctle_hf) |
 | logic bench failures, cases, reset unknowns | 0, 14, 0 | | | | 0, at least 2, 0 | logic (model) |
 | routed logic, worst setup / hold slack (5 % derate) | | 0.050 / 0.196 ns | 0.870 / 0.077 ns | | at least 0 ns | flow (routed layout) |
 | routed logic, detailed-route violations, cells, core area | 0, 21,361, 0.62 mm² | | | | 0 violations | flow (routed layout) |
 
-The model assumes 0.42 ps rms of jitter and 1.16 to 1.72 mV rms of noise at
+The model assumes 0.42 ps rms of jitter and 1.19 to 1.77 mV rms of noise at
 the slicer input over the corners (CTLE output noise from `.noise` and each
-slicer's input noise). The HF stage was changed for its layout: the
-degeneration went from 258 to 182 ohm and the loads from 46 to 34 ohm, and
-the banks are 1.6 times larger (design failures, 1.63 to 1.65), so that the
-lowest code's peaking at slow stays under 3 dB with the stage extracted. On
-the extracted stage the eye at slow is 0.226 UI wide, under the 0.25 UI of
-the specification, and the row is listed in `signoff/pending`; the schematic
-before the layout gave 0.320 UI. Compact drawings of the stage did not widen
-it (design failures, 2.2 to 2.4). Trim runs with the CTLE input shorted by
+slicer's input noise). ctle_lf has the COM form: its code sets the depth of
+its shelf (0.2 to 1.7 dB at 8 GHz at slow from LF 0 to LF 3, ctle bench),
+its corner stays near 0.1 GHz, and LF code 0 connects no branch. The HF
+stage is therefore drawn at its first values (256 ohm of degeneration, 46
+ohm loads, banks of 290, 146 and 73 fF) and still peaks only 2.88 dB at the
+lowest two-stage code at slow, extracted. On the extracted stage the eye at
+slow is 0.276 UI wide and 64.8 mV high at HF 4, LF 3 (design failures, 2.5).
+An earlier ctle_lf coded its shelf's frequency, which kept the shelf in
+every code and forced a smaller degeneration with larger banks, and the eye
+at slow was then 0.226 UI wide. Trim runs with the CTLE input shorted by
 input_short, an sg13_hv_pmos, and the far end idle, so the slicer bench
-measures the running path's offset, 8.9 to 59.9 mV before trim over the 20
+measures the running path's offset, 9.3 to 55.0 mV before trim over the 20
 samples at tt. The DAC reaches at least 105 mV past the outer eye edges at
-every corner (lane and model benches, on the model), so that offset stays in
-range (design failures, 2.1). The
-drawn stage signs off in `signoff/ctle_hf.toml` (DRC, LVS, extraction and its
-row, 14.41 dB at slow), and the four planted faults of both configurations
-are caught.
+every corner, at the kept code and at its HF code with LF 3 (lane and model
+benches, on the model), so that offset stays in range (design failures,
+2.1). The drawn stage signs off in `signoff/ctle_hf.toml` (DRC, LVS,
+extraction and its row, 14.98 dB at slow), and the four planted faults of
+both configurations are caught.
 
 The sign-off run of this version (`.ci/run` on a fresh clone with an empty
 HOME, 8 cores, with nothing else running on the host) took 2653 s of wall
@@ -112,12 +114,12 @@ run (extracted ctle_hf), is given below, over both supplies.
 | bias | 2.8 | clk_in, clk_tree | 28.4 |
 | rx_term, pads and input_short | 1.3 | div2 chain | 32.8 |
 | ctle_hf | 24.7 | demux4 x4 | 55.6 |
-| ctle_lf | 46.2 | gray_dec x2 | 18.1 |
+| ctle_lf | 47.2 | gray_dec x2 | 18.1 |
 | slicer x6 with DACs (2.7 from vdd) | 81.8 | CMOS branch (cml2cmos, des8; 0.7 from vdd) | 1.5 |
-| clk_buf, clock cml2cmos, cmos_div (1.6 from vdd) | 3.6 | other fifteen branches as loads (5.0 from vdd) | 17.0 |
+| clk_buf, clock cml2cmos, cmos_div (1.6 from vdd) | 3.6 | other fifteen branches as loads (4.9 from vdd) | 16.9 |
 
-The power counted for the energy figure is 319.7 mW, which at 32 Gb/s gives
-9.99 pJ/bit. It holds every block above, with the CMOS branch counted
+The power counted for the energy figure is 320.9 mW, which at 32 Gb/s gives
+10.03 pJ/bit. It holds every block above, with the CMOS branch counted
 sixteen times in place of the fifteen load branches. The datasheet splits
 every group over vcc and vdd.
 
