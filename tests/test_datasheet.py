@@ -139,7 +139,8 @@ def test_every_lane_group_has_a_label():
 
 def test_datasheet_includes_every_generated_part(run):
     text = generate(run)
-    markers = re.findall(r":(?:start-after|end-before): (.+)", (datasheet.ROOT / "doc" / "datasheet.rst").read_text())
+    blocks = re.findall(r"\.\. include:: results\.rst\n((?:   :.+\n)+)", (datasheet.ROOT / "doc" / "datasheet.rst").read_text())
+    markers = [marker for block in blocks for marker in re.findall(r":(?:start-after|end-before): (.+)", block)]
     assert len(markers) == 8
     for marker in markers:
         assert text.count(marker) == 1
