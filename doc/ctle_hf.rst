@@ -130,16 +130,16 @@ runs the CTLE bench at slow alone.
 .. part: codes
 
 The HF stage's code moves its zero and keeps its DC gain, and the LF stage's
-code sets its shelf depth at a fixed corner. The first table gives the
-COM-form fit of each HF code on the HF stage's own response (fz tied to fp1,
-the zero at GDC times fz), and the second the shelf fit of each LF code on
-the LF stage's own response at HF 7. Both are printed by the
-characterisation (``ctle_hf*`` and ``ctle_lf*`` figures) and come from the
-lane bench at slow and fast in the sign-off run of this version on the extracted
-stage. An fp2 above the 40 GHz of the fit band is loosely set by the fit,
-and one past 200 GHz is given as not resolved. At LF code 0
-no branch is connected, and the step of 0.3 to 0.8 dB near 30 MHz that its
-fit shows stays with every branch off.
+code sets its shelf depth at a fixed corner. The first table gives the COM-
+form fit of each HF code on the HF stage's own response (fz tied to fp1, the
+zero at GDC times fz), and the second the shelf fit of each LF code on the
+LF stage's own response at HF 7. Both are printed by the characterisation
+(``ctle_hf*`` and ``ctle_lf*`` figures) and come from the lane bench at slow
+and fast in the sign-off run of this version on the extracted stage. An fp2
+above the 40 GHz of the fit band is loosely set by the fit, and one past 200
+GHz is given as not resolved. At LF code 0 no branch is connected, and the
+step of 0.3 to 0.8 dB near 30 MHz that its fit shows stays with every branch
+off.
 
 .. list-table::
    :header-rows: 1
@@ -243,12 +243,12 @@ fit shows stays with every branch off.
 -------------------------------
 
 The lane's rows at every corner were run with the extracted stage in the
-sign-off run of this version. Every corner makes no error on 528 CML bits and 16 to
-24 branch bits, and the model agrees with the transistors within 1.4 to
-16.1 %. At slow training keeps HF 4, LF 3, whose eye is 64.8 mV high and
-0.276 UI wide, against the specification's 30 mV and 0.25 UI. Its COM-form
-fit on the whole chain gives fz = fp1 = fp2 = 20.5 GHz, so fp1 meets the
-plan's 16 GHz and fp2 misses its 25 GHz (block case ctle_pole_targets in
+sign-off run of this version. Every corner makes no error on 528 CML bits
+and 16 to 24 branch bits, and the model agrees with the transistors within
+1.4 to 16.1 %. At slow training keeps HF 4, LF 3, whose eye is 64.8 mV high
+and 0.276 UI wide, against the specification's 30 mV and 0.25 UI. Its COM-
+form fit on the whole chain gives fz = fp1 = fp2 = 20.5 GHz, so fp1 meets
+the plan's 16 GHz and fp2 misses its 25 GHz (block case ctle_pole_targets in
 ``signoff/pending``). The other corners keep HF 6, LF 3 (tt and slow_cold)
 and HF 7, LF 2 (fast), with eyes of 70.1, 61.7 and 46.1 mV.
 

@@ -356,14 +356,14 @@ and read block by block. Its findings are given below.
      - high
      - A fresh clone's ``.ci/run`` took 333 CPU minutes, which its own estimate puts at 166 minutes on 2 cores, past the 120 minutes of continuous integration. The flow took 5,504 CPU s on four threads, and those threads ran beside eight single-thread benches on eight cores, so the lanes took 1,880 to 2,341 CPU s against 1,101 to 1,329.
      - open
-     - Every bench starts no more threads than signoff hands it (``hurdlerx.threads()`` from ``OMP_NUM_THREADS``, one ngspice thread a run, the flow on one thread), so ``signoff run -j N`` never runs more than N threads. The flow keeps its RTL and settings after the trials of failures 1.71 to 1.76, and Verilator builds and deck runs were trimmed (failures 1.84 to 1.86). The fresh-clone sign-off run of this version, on an idle host, took 132 CPU minutes, about 66 minutes on 2 cores, with every bench's slowest run under a third of its time-out. The flow took 1963 CPU s of it, over its own 30 CPU minutes (failures 1.88 and section 1.5 of ``doc/profile.rst``).
+     - Every bench starts no more threads than signoff hands it (``hurdlerx.threads()`` from ``OMP_NUM_THREADS``, one ngspice thread a run, the flow on one thread), so ``signoff run -j N`` never runs more than N threads. The flow keeps its RTL and settings after the trials of failures 1.71 to 1.76, and Verilator builds and deck runs were trimmed (failures 1.84 to 1.86). The fresh-clone sign-off run of this version, on an idle host, took 133 CPU minutes, about 66 minutes on 2 cores, with every bench's slowest run under a third of its time-out. The flow took 1896 CPU s of it, over its own 30 CPU minutes, and 1772 CPU s in the run of the commit before with the same routing passes (failures 1.88 and section 1.5 of ``doc/profile.rst``).
      - the CPU line and 2-core estimate of ``.ci/run``, each bench's ``cpu_s``; the flow's 30 CPU minutes listed in signoff/pending (signoff_cpu_budget).
    * - P2
      - high
      - The drawn stage lost the eye width: 0.228 UI at slow (row eye_width, at least 0.25) on the kept code HF 4, LF 3, whose poles are 13.7 and 24.3 GHz.
-     - open
-     - Compact drawings with the banks beside the emitters were tried, three with floating bank switches and eight with grounded ones. None gave a wider eye at slow on the extracted stage, so the first drawing is kept (failures 2.2 to 2.4).
-     - row eye_width at slow and block case ctle_pole_targets, both listed in signoff/pending after the recorded attempts.
+     - fixed
+     - Compact drawings with the banks beside the emitters gave no wider eye at slow (failures 2.2 to 2.4). The cause lay in ctle_lf's code form (R1 of section 9): with the shelf's depth coded, the first drawing's 256 ohm and first banks came back, and the eye at slow is 0.276 UI wide at HF 4, LF 3 (failures 2.5).
+     - row eye_width at slow, and block case ctle_pole_targets in signoff/pending, whose fp2 (20.5 GHz) is still under the plan's 25 GHz.
    * - P3
      - medium
      - Trim mutes ctle_lf through twin pairs, so it cancels the twins' own offset (14 to 54 mV before trim) and not the running path's.

@@ -1486,10 +1486,10 @@ slow is a delay, not a height: superposing the transistors' own small-signal
 pulse gives 76.5 mV at ts, as the model does, while the PRBS run reaches that
 height 1 to 2 ps after ts, on a flank of about 11 mV per ps. The kept code's
 fp2 still lies under the 25 GHz of the plan (block case ctle_pole_targets).
-The start code of training (HF 7, LF 1) keeps an eye at every corner, 25.1 mV
-at slow, 55.3 mV at tt, 47.8 mV at fast and 51.1 mV at slow_cold
-(``make estimate`` at each corner on the extracted stage with the first
-sizing).
+The start code of training (HF 7, LF 1) keeps an eye at every corner, 24.3 mV
+at slow, 54.6 mV at tt, 46.8 mV at fast and 50.5 mV at slow_cold
+(``python3 -m hurdlerx.ctle_estimate`` at each corner on the extracted stage
+with the kept sizing).
 
 2.6 Off switches at power-up and the CMOS branch's overshoot
 ------------------------------------------------------------
@@ -1500,13 +1500,14 @@ the earlier shelf bank), over the 1.32 V rule for lv devices. Each bottom
 plate of ctle_lf now has a rhigh path to vss, and the logic holds both LF
 bits high in reset, which the lane's PRBS run follows until 1.5 ns. ``make
 headroom`` now also reads the lv and hv devices over the first 6 ns of the
-lane transient from power-up at fast and slow_cold. ctle_lf's switches hold
-at most 1.26 V there (vdd on the gate at the start), and the off plates stay
-under 0.66 V after the release.
+lane transient from power-up at fast and slow_cold, with every code at zero
+after the release. On the kept sizing ctle_lf's switches hold at most
+1.26 V there, vdd on the gate of a switch at the start of the ramp, and on
+the first sizing the off plates stayed under 0.66 V after the release.
 
-The same run found six devices over 1.32 V, all in the CMOS branch and none
+The same runs found six devices over 1.32 V, all in the CMOS branch and none
 at power-up alone: the kit's standard-cell flops in des8 and cmos_div (up to
-1.517 V at fast, 1.404 V at slow_cold, where internal nodes between stacked
+1.518 V at fast, 1.404 V at slow_cold, where internal nodes between stacked
 clocked transistors are pushed about 0.2 V past the rails for under 1 ns
 every cycle) and the clock pin loads of 1 GHz and 500 MHz (1.352 and 1.330 V
 at fast, an overshoot of the outer node above vdd). These are not mended

@@ -251,9 +251,9 @@ transient and gmin stepping.
 --------------------------------
 
 The sign-off run of this version (``.ci/run`` on a fresh clone with an empty
-HOME, 8 cores, nothing else running on the host) took 2653 s of wall time
-and 132 CPU minutes, which ``.ci/run`` estimates at about 66 minutes on
-2 cores, and the whole ``.ci/run`` with its tests took about 2700 s. Every
+HOME, 8 cores, nothing else running on the host) took 2698 s of wall time
+and 133 CPU minutes, which ``.ci/run`` estimates at about 66 minutes on
+2 cores, and the whole ``.ci/run`` with its tests took about 2750 s. Every
 bench simulates ctle_hf from its extracted layout. The benches took the CPU
 seconds below, from their own ``cpu_s`` figures.
 
@@ -266,47 +266,48 @@ seconds below, from their own ``cpu_s`` figures.
      - CPU minutes
    * - lane: characterisation and training
      - 4
-     - 198 to 283
-     - 16.6
+     - 208 to 311
+     - 17.3
    * - lane: small-signal pulse and clock run
      - 4
-     - 26 to 81
-     - 3.4
+     - 19 to 72
+     - 2.9
    * - lane: PRBS run of 20.5 ns
      - 4
-     - 536 to 709
-     - 42.3
+     - 561 to 705
+     - 42.7
    * - model: characterisation, training and budget
      - 4
-     - 208 to 332
-     - 18.7
+     - 229 to 320
+     - 18.5
    * - model: codeword run, slow
      - 1
      - 3.4
      - 0.1
    * - slicer mismatch samples
      - 20
-     - 5.5 to 68.4
-     - 8.5
+     - 5.4 to 75.0
+     - 10.4
    * - flow: OpenROAD flow of the logic, one thread
      - 1
-     - 1963
-     - 32.7
+     - 1896
+     - 31.6
    * - the rest: ctle_hf configuration, ctle and logic benches, faults, model builds
      -
      -
      - about 10
 
 The run is inside the budget of section 1.1, and every bench's slowest run
-is under a third of its time-out (lane 1029 CPU s at fast against 90
-minutes, model 332 s at slow_cold against 40, slicer sample 68 s against
-15, flow 1963 s against 120 minutes). The flow is the longest single run and
-is over its own 30 CPU minutes by 163 s. The sign-off run of the version
-before, with other simulations sharing the host, took 301 CPU minutes. The same
-lanes then took 1957 to 2314 CPU s and the flow 4276 CPU s, so most of the
-difference is the load of the host, not the design. The slicer samples
-dropped from 1040 to 509 CPU s together when the mute twins of ctle_lf,
-through which Newton cycled on 9 samples, were removed (failures 2.1).
+is under a third of its time-out (lane 1020 CPU s at slow_cold against 90
+minutes, model 320 s at slow_cold against 40, slicer sample 75 s against
+15, flow 1896 s against 120 minutes). The flow is the longest single run and
+is over its own 30 CPU minutes by 96 s. The run of the commit before this
+one, with the same circuits and RTL, took 126 CPU minutes, and its flow
+went through the same detailed-routing passes with the same violation
+counts in 1772 CPU s, under its 30 minutes. The same runs differ by 4 to
+13 % between the two (the lanes 760 to 902 CPU s there against 801 to
+1020 s here), so the flow sits at its budget within the host's spread of
+CPU time.
 
 1.6 Flow of the logic
 ---------------------
@@ -356,8 +357,14 @@ from the flow's own logs.
      -
 
 The flow took 66 CPU minutes on one thread in that run, beside other runs,
-and 1963 CPU s (33 minutes) with the same figures in the sign-off run of
-section 1.5 on an idle host, over the 30 of the budget either way. It is the
+and 1963 CPU s (33 minutes) with the same figures in the sign-off run of the
+version before on an idle host, over the 30 of the budget either way. With
+the reset value of the LF code changed in the logic, the block holds 21,377
+cells and routes through five passes (5,162, 1,202, 892, 2 and 0
+violations), then three antenna violations and a reroute through four
+(50, 10, 7 and 0), with setup and hold slack of 0.108 and 0.147 ns at slow
+and 0.904 and 0.056 ns at fast. That took 1772 and 1896 CPU s in the two
+fresh-clone runs of section 1.5. It is the
 longest single run of the sign-off, so its time-out is the 120 minutes of
 continuous integration. Three detailed-routing passes of 13 to
 15 CPU minutes each take most of it, and a reroute of the whole block after

@@ -59,13 +59,13 @@ is `doc/datasheet.rst`.
 | training locked, time from reset | yes, 153 us | yes, 131 us | yes, 98 us | yes, 154 us | at most 1 ms | model (model) |
 | COM and raw BER estimate | 7.5 dB, 7.2e-42 | 6.2 dB, 7.5e-34 | 6.6 dB, 6.7e-35 | 7.1 dB, 4.0e-48 | BER at most 1e-6 at slow | model (model) |
 | worst RS(544,514) codeword of 2,000,000 symbols | not run | 0 | not run | not run | at most 15 at slow | model (model) |
-| lane bench CPU (characterisation and training, pulse and clock, PRBS run) | 783 s (203, 69, 556) | 760 s (224, 61, 512) | 902 s (267, 18, 609) | 901 s (284, 18, 592) | a third of the 90-minute time-out | lane |
-| model bench CPU (characterisation and training) | 216 s (189) | 247 s (219) | 296 s (273) | 306 s (282) | a third of the 40-minute time-out | model |
+| lane bench CPU (characterisation and training, pulse and clock, PRBS run) | 828 s (191, 72, 610) | 801 s (211, 62, 561) | 977 s (266, 19, 688) | 1020 s (289, 21, 705) | a third of the 90-minute time-out | lane |
+| model bench CPU (characterisation and training) | 229 s (201) | 263 s (234) | 300 s (276) | 320 s (295) | a third of the 40-minute time-out | model |
 | CTLE peaking at 8 GHz over DC, top and lowest code | | 14.98 / 2.88 dB | | | at least 9 / at most 3 dB | ctle (extracted) |
 | slicer offset after trim with the inputs shorted, worst of 20 samples (before trim) | 3.50 mV (55.0 mV) | | | | at most 8 mV after trim | slicer (extracted ctle_hf) |
 | logic bench failures, cases, reset unknowns | 0, 14, 0 | | | | 0, at least 2, 0 | logic (model) |
-| routed logic, worst setup / hold slack (5 % derate) | | 0.050 / 0.196 ns | 0.870 / 0.077 ns | | at least 0 ns | flow (routed layout) |
-| routed logic, detailed-route violations, cells, core area | 0, 21,361, 0.62 mm² | | | | 0 violations | flow (routed layout) |
+| routed logic, worst setup / hold slack (5 % derate) | | 0.108 / 0.147 ns | 0.904 / 0.056 ns | | at least 0 ns | flow (routed layout) |
+| routed logic, detailed-route violations, cells, core area | 0, 21,377, 0.62 mm² | | | | 0 violations | flow (routed layout) |
 
 The model assumes 0.42 ps rms of jitter and 1.19 to 1.77 mV rms of noise at
 the slicer input over the corners (CTLE output noise from `.noise` and each
@@ -89,15 +89,18 @@ extraction and its row, 14.98 dB at slow), and the four planted faults of
 both configurations are caught.
 
 The sign-off run of this version (`.ci/run` on a fresh clone with an empty
-HOME, 8 cores, with nothing else running on the host) took 2653 s of wall
-time and 132 CPU minutes, which `.ci/run` estimates at about 66 minutes on
-2 cores. That is inside the budget of 150 CPU minutes and the 90 minutes on
-2 cores. The lane benches took 63 CPU minutes, the model benches 19, the 20
-slicer samples 8.5 and the OpenROAD flow of the logic 33 on one thread
-(1963 CPU s), which is over the flow's own 30 CPU minutes, so the row
-signoff_cpu_budget of `signoff/pending` stays open for it. The three faults
-of hurdlerx took 269 s of wall time. The whole `.ci/run` with its 507 tests
-took about 2700 s (section 1.5 of `doc/profile.rst`).
+HOME, 8 cores, with nothing else running on the host) took 2698 s of wall
+time and 133 CPU minutes, which `.ci/run` estimates at about 66 minutes on 2
+cores. That is inside the budget of 150 CPU minutes and the 90 minutes on 2
+cores. The lane benches took 60 CPU minutes, the model benches 19, the 20
+slicer samples 10.4 and the OpenROAD flow of the logic 32 on one thread
+(1896 CPU s), which is over the flow's own 30 CPU minutes, so the row
+signoff_cpu_budget of `signoff/pending` stays open for it. The run of the
+commit before, with the same circuits and RTL, routed through the same
+passes in 1772 CPU s, so the flow sits at its budget within the host's
+spread of CPU time. The three faults of hurdlerx took 320 s of wall time.
+The whole `.ci/run` with its 533 tests took about 2750 s (section 1.5 of
+`doc/profile.rst`).
 
 Release status: `signoff run signoff/ctle_hf.toml --release`, run once
 outside CI on this version's drawn stage, ended in SIGNOFF PASS (DRC, LVS,
