@@ -373,6 +373,20 @@ BOUNDS = (np.log(1e6), np.log(1e13))
 DELAY_LIMIT_PS = 20.0
 
 
+def _in_band(frequencies, response, band, name):
+    """Checked arrays of a response and the mask of the band that a fit reads."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequencies.ndim != 1 or response.shape != frequencies.shape:
+        raise ValueError("need matching 1-D frequency and response arrays")
+    if not (np.isfinite(frequencies).all() and np.isfinite(response).all()):
+        raise ValueError("response holds NaN or infinite values")
+    inside = (frequencies >= band[0]) & (frequencies <= band[1])
+    if inside.sum() < 20:
+        raise ValueError(f"fewer than 20 points inside the {name} band")
+    return frequencies, response, inside
+
+
 def fit_ctle(frequencies, response, band=CHECK_BAND, start=None, weight=None):
     """COM-form parameters of one CTLE code.
 
@@ -384,15 +398,7 @@ def fit_ctle(frequencies, response, band=CHECK_BAND, start=None, weight=None):
     how much each point counts (the channel's gain, so that the fit holds
     where the signal has its energy).
     """
-    frequencies = np.asarray(frequencies, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequencies.ndim != 1 or response.shape != frequencies.shape:
-        raise ValueError("need matching 1-D frequency and response arrays")
-    if not (np.isfinite(frequencies).all() and np.isfinite(response).all()):
-        raise ValueError("response holds NaN or infinite values")
-    inside = (frequencies >= band[0]) & (frequencies <= band[1])
-    if inside.sum() < 20:
-        raise ValueError("fewer than 20 points inside the fit band")
+    frequencies, response, inside = _in_band(frequencies, response, band, "fit")
     f, h = frequencies[inside], response[inside]
     scale = np.ones(frequencies.size) if weight is None else np.asarray(weight, dtype=float)
     if scale.shape != frequencies.shape or not np.isfinite(scale).all() or (scale <= 0).any():
@@ -508,15 +514,7 @@ class ShelfFit:
 
 def fit_shelf(frequencies, response, band=SHELF_BAND):
     """K (g2 + jf/fLF) / (1 + jf/fLF) of one LF code's stage response."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequencies.ndim != 1 or response.shape != frequencies.shape:
-        raise ValueError("need matching 1-D frequency and response arrays")
-    if not (np.isfinite(frequencies).all() and np.isfinite(response).all()):
-        raise ValueError("response holds NaN or infinite values")
-    inside = (frequencies >= band[0]) & (frequencies <= band[1])
-    if inside.sum() < 20:
-        raise ValueError("fewer than 20 points inside the shelf band")
+    frequencies, response, inside = _in_band(frequencies, response, band, "shelf")
     f, h = frequencies[inside], response[inside]
 
     def model(values):
@@ -547,15 +545,7 @@ def fit_hf_stage(frequencies, response, band=HF_STAGE_BAND):
 
     Returns a CtleFit with no shelf (GDC2 0 dB).
     """
-    frequencies = np.asarray(frequencies, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequencies.ndim != 1 or response.shape != frequencies.shape:
-        raise ValueError("need matching 1-D frequency and response arrays")
-    if not (np.isfinite(frequencies).all() and np.isfinite(response).all()):
-        raise ValueError("response holds NaN or infinite values")
-    inside = (frequencies >= band[0]) & (frequencies <= band[1])
-    if inside.sum() < 20:
-        raise ValueError("fewer than 20 points inside the HF stage band")
+    frequencies, response, inside = _in_band(frequencies, response, band, "HF stage")
     f, h = frequencies[inside], np.abs(response[inside])
 
     def model(values):
@@ -575,22 +565,20 @@ def fit_hf_stage(frequencies, response, band=HF_STAGE_BAND):
                    1.0, error)
 
 
+def stage_response(path, column):
+    """Frequencies and one stage's response (0 the HF stage, 1 the LF stage) of a CTLE sweep file."""
+    axis, stages = complex_columns(Path(path), 2)
+    return axis, stages[column]
+
+
 def read_hf_stages(folder):
     """COM-form fits of the eight HF codes, from the HF sweep's stage responses."""
-    stages = {}
-    for hf in range(8):
-        axis, (stage, _) = complex_columns(Path(folder) / f"char_ctle_hf_{hf:03b}", 2)
-        stages[hf] = fit_hf_stage(axis, stage)
-    return stages
+    return {hf: fit_hf_stage(*stage_response(Path(folder) / f"char_ctle_hf_{hf:03b}", 0)) for hf in range(8)}
 
 
 def read_shelves(folder):
     """Shelf fits of the four LF codes, from the LF sweep at the top HF code."""
-    shelves = {}
-    for lf in range(4):
-        axis, (_, stage) = complex_columns(Path(folder) / f"char_ctle_lf_{lf:02b}", 2)
-        shelves[lf] = fit_shelf(axis, stage)
-    return shelves
+    return {lf: fit_shelf(*stage_response(Path(folder) / f"char_ctle_lf_{lf:02b}", 1)) for lf in range(4)}
 
 
 # ==============================================================================
