@@ -50,7 +50,7 @@ bias         ``iref vbt vcc vss``
 rx_pad       ``pad core vcc vss``
 rx_term      ``inp inn vcm vbt vcc vss``
 ctle_hf      ``inp inn outp outn code2 code1 code0 vbt vcc vdd vss``
-ctle_lf      ``inp inn out0p out0n out1p out1n code1 code0 vbt vcc vdd vss``
+ctle_lf      ``inp inn out0p out0n out1p out1n code1 code0 vbt vcc vss``
 input_short  ``inp inn mute vcc vss``
 thr_dac      ``code5 code4 code3 code2 code1 code0 ip in vbt vcc vdd vss``
 slicer       ``inp inn clkp clkn outp outn code5 code4 code3 code2 code1 code0 ped_up ped_down vbt vcc vdd vss``
