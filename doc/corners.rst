@@ -152,12 +152,10 @@ written.
 
 .. begin of the table written by make crossed
 
-The table below was judged again on 2026-12-21 17:38 UTC by ``python3 -m
-hurdlerx.crossed --again``, with the current criteria, from the logs of runs
-of ``make crossed`` started from 2026-12-21 14:51 UTC to 2026-12-21 17:15
-UTC on commit 0129169 and commit 6c5cd79 and commit 6d20517 and commit
-f062a18 with uncommitted changes to cells or benches. It holds 30 runs, 3 of
-them failed, which took 8469 CPU seconds in ngspice. Every figure comes from
+The table below was written by ``make crossed`` (``python3 -m
+hurdlerx.crossed``) on 2026-12-23 01:42 UTC, from commit 1134e48. It holds
+30 runs, 3 of them failed, with 3486 CPU seconds in ngspice and 1227 s of
+wall time at 3 runs at once on 8 cores (x86_64). Every figure comes from
 schematics with estimated wire loads.
 
 .. list-table::
@@ -171,27 +169,27 @@ schematics with estimated wire loads.
      - reason
    * - ctle
      - tt
-     - peaking_top_db 12.19, peaking_low_db 1.787
+     - peaking_top_db 12.22, peaking_low_db 1.122
      - pass
      -
    * - ctle
      - slow_cold_split
-     - peaking_top_db 12.21, peaking_low_db 1.578
+     - peaking_top_db 12.32, peaking_low_db 0.9794
      - pass
      -
    * - ctle
      - fast_hot_low
-     - peaking_top_db 12.15, peaking_low_db 1.977
+     - peaking_top_db 12.18, peaking_low_db 1.276
      - pass
      -
    * - ctle
      - passives_slow
-     - peaking_top_db 13.09, peaking_low_db 1.974
+     - peaking_top_db 13.14, peaking_low_db 1.215
      - pass
      -
    * - ctle
      - passives_fast
-     - peaking_top_db 11.48, peaking_low_db 1.65
+     - peaking_top_db 11.54, peaking_low_db 1.084
      - pass
      -
    * - slicer_dac_steps
