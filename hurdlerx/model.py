@@ -111,7 +111,7 @@ def model_figures(params, codes, folder, offsets):
     }
     for level in range(3):
         figures[f"eye{level}_height_mv"] = eyes.heights[level] * 1e3
-    # The deepest shelf raises the level at ts by about 2 dB, so the reach is
+    # The deepest shelf raises the level at ts by up to 1.7 dB, so the reach is
     # also taken at the kept HF code with LF 3, and the worse of the two kept.
     reaches = [dac_reach(records, offsets, rxmodel.outer_edges(time_axis, response, ts))]
     if codes["lf"] != 3:
