@@ -53,6 +53,29 @@ xbank1m msb1p msb1n i4p i4n q2p q2n s1m0p s1m0n s1m1p s1m1n s1m2p s1m2n s1m3p s1
 xbank1l lsb1p lsb1n i4p i4n q2p q2n s1l0p s1l0n s1l1p s1l1n s1l2p s1l2n s1l3p s1l3n vbt vcc_demux vss demux4
 
 * ------------------------------------------------------------------------------
+* Error decimators
+* ------------------------------------------------------------------------------
+* Two demux2 levels a phase on the clocks of that phase's banks, each keeping
+* its o0 output, so err0 and err1 carry the error samples of the symbols of
+* s0m0 and s1m0, a pair of adjacent symbols in every eight.
+xwe0p   e0p   vss cparasitic c=30f
+xwe0n   e0n   vss cparasitic c=30f
+xwe1p   e1p   vss cparasitic c=30f
+xwe1n   e1n   vss cparasitic c=30f
+xedec0a e0p   e0n   q4n q4p ee0p ee0n ef0p ef0n vbt vcc_error vss demux2
+xedec0b ee0p  ee0n  q2p q2n err0p err0n eg0p eg0n vbt vcc_error vss demux2 scale=0.5
+xedec1a e1p   e1n   i4p i4n ee1p ee1n ef1p ef1n vbt vcc_error vss demux2
+xedec1b ee1p  ee1n  q2p q2n err1p err1n eg1p eg1n vbt vcc_error vss demux2 scale=0.5
+xwee0p  ee0p  vss cparasitic c=10f
+xwee0n  ee0n  vss cparasitic c=10f
+xwee1p  ee1p  vss cparasitic c=10f
+xwee1n  ee1n  vss cparasitic c=10f
+xwerr0p err0p vss cparasitic c=60f
+xwerr0n err0n vss cparasitic c=60f
+xwerr1p err1p vss cparasitic c=60f
+xwerr1n err1n vss cparasitic c=60f
+
+* ------------------------------------------------------------------------------
 * Demux outputs, 300 um to each cml2cmos
 * ------------------------------------------------------------------------------
 xws0m0p s0m0p vss cparasitic c=60f

@@ -1,5 +1,5 @@
 * ==============================================================================
-* lane_cmos.sp    CMOS branch and the loads of the other fifteen
+* lane_cmos.sp    CMOS branch and the loads of the other seventeen
 * ==============================================================================
 * Top-level netlist, included after lane_back.sp.
 
@@ -30,7 +30,7 @@ xwbq6    bq6 vss cparasitic c=10f
 xwbq7    bq7 vss cparasitic c=10f
 
 * ------------------------------------------------------------------------------
-* Loads of the other fifteen branches
+* Loads of the other fifteen branches and the two error branches
 * ------------------------------------------------------------------------------
 * Each other demux output drives the followers of its own cml2cmos, so only
 * that input stage is simulated: followers, level shift, sinks, replica leg and
@@ -62,6 +62,7 @@ xmno    amp   pmir  vss   vss  sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p 
 .ends branch_input
 
 * Each shared clock carries the clock pins of the fifteen other des8 blocks
+* and the two of the error path
 * (3, 5 and 9 pins each on clk1g, clk500 and clk250), every pin as the input
 * inverter of a kit flop's clock, lumped with m set to the count.
 .subckt branch_pins clock vdd vss count=1
@@ -70,9 +71,9 @@ xp1 inner clock vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p 
 xn2 outer inner vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u m={count} ; second clock inverter
 xp2 outer inner vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u m={count} ; second clock inverter
 .ends branch_pins
-xpins1g  clk1g  vdd_loads vss branch_pins count=45
-xpins500 clk500 vdd_loads vss branch_pins count=75
-xpins250 clk250 vdd_loads vss branch_pins count=135
+xpins1g  clk1g  vdd_loads vss branch_pins count=51
+xpins500 clk500 vdd_loads vss branch_pins count=85
+xpins250 clk250 vdd_loads vss branch_pins count=153
 xloads0m1 s0m1p s0m1n vcc_loads vdd_loads vss branch_input
 xloads0m2 s0m2p s0m2n vcc_loads vdd_loads vss branch_input
 xloads0m3 s0m3p s0m3n vcc_loads vdd_loads vss branch_input
@@ -88,3 +89,7 @@ xloads1l0 s1l0p s1l0n vcc_loads vdd_loads vss branch_input
 xloads1l1 s1l1p s1l1n vcc_loads vdd_loads vss branch_input
 xloads1l2 s1l2p s1l2n vcc_loads vdd_loads vss branch_input
 xloads1l3 s1l3p s1l3n vcc_loads vdd_loads vss branch_input
+
+* error branches, one a phase
+xloade0  err0p err0n vcc_loads vdd_loads vss branch_input
+xloade1  err1p err1n vcc_loads vdd_loads vss branch_input

@@ -33,10 +33,24 @@ xwout1p    out1p vss                                        cparasitic c=20f
 xwout1n    out1n vss                                        cparasitic c=20f
 
 * ------------------------------------------------------------------------------
-* Clock input and tree
+* Clock inputs, interpolator and tree
 * ------------------------------------------------------------------------------
+* The bench sends I on ckp/ckn and Q a quarter period later on cqp/cqn. The
+* interpolator's code bus pt*/pg* comes from the bench at a fixed code, and
+* its second clk_in counts with it.
 xckin      ckp ckn ckip ckin vbt vcc_clock vss              clk_in
-xtree      ckip ckin c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n dvp dvn vbt vcc_clock vss clk_tree
+xckinq     cqp cqn ckqp ckqn vbt vcc_pi vss                 clk_in
+xwckip     ckip vss                                         cparasitic c=20f
+xwckin     ckin vss                                         cparasitic c=20f
+xwckqp     ckqp vss                                         cparasitic c=20f
+xwckqn     ckqn vss                                         cparasitic c=20f
+xpi        ckip ckin ckqp ckqn pip pin
++          pt31 pt30 pt29 pt28 pt27 pt26 pt25 pt24 pt23 pt22 pt21 pt20 pt19 pt18 pt17 pt16
++          pt15 pt14 pt13 pt12 pt11 pt10 pt9 pt8 pt7 pt6 pt5 pt4 pt3 pt2 pt1 pt0
++          pg1 pg0 vbt vcc_pi vdd_pi vss pi_core
+xwpip      pip vss                                          cparasitic c=20f
+xwpin      pin vss                                          cparasitic c=20f
+xtree      pip pin c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n c6p c6n c7p c7n dvp dvn vbt vcc_clock vss clk_tree
 xwc0p      c0p vss                                          cparasitic c=40f
 xwc0n      c0n vss                                          cparasitic c=40f
 xwc1p      c1p vss                                          cparasitic c=40f
@@ -49,6 +63,10 @@ xwc4p      c4p vss                                          cparasitic c=40f
 xwc4n      c4n vss                                          cparasitic c=40f
 xwc5p      c5p vss                                          cparasitic c=40f
 xwc5n      c5n vss                                          cparasitic c=40f
+xwc6p      c6p vss                                          cparasitic c=40f
+xwc6n      c6n vss                                          cparasitic c=40f
+xwc7p      c7p vss                                          cparasitic c=40f
+xwc7n      c7n vss                                          cparasitic c=40f
 
 * ------------------------------------------------------------------------------
 * Slicers
@@ -62,3 +80,11 @@ xs02  out0p out0n c2p c2n t02p t02n th02_5 th02_4 th02_3 th02_2 th02_1 th02_0 pe
 xs10  out1p out1n c3n c3p t10p t10n th10_5 th10_4 th10_3 th10_2 th10_1 th10_0 zero  ped  vbt vcc_slicer vdd_slicer vss slicer
 xs11  out1p out1n c4n c4p t11p t11n th11_5 th11_4 th11_3 th11_2 th11_1 th11_0 zero  zero vbt vcc_slicer vdd_slicer vss slicer
 xs12  out1p out1n c5n c5p t12p t12n th12_5 th12_4 th12_3 th12_2 th12_1 th12_0 ped   zero vbt vcc_slicer vdd_slicer vss slicer
+
+* ------------------------------------------------------------------------------
+* Error slicers
+* ------------------------------------------------------------------------------
+* One slicer a phase with the up pedestal on, its threshold at the top level
+* dLev from its own code bus te{phase}_{bit}.
+xse0  out0p out0n c6p c6n e0p e0n te0_5 te0_4 te0_3 te0_2 te0_1 te0_0 ped   zero vbt vcc_error vdd_error vss slicer
+xse1  out1p out1n c7n c7p e1p e1n te1_5 te1_4 te1_3 te1_2 te1_1 te1_0 ped   zero vbt vcc_error vdd_error vss slicer

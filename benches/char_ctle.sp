@@ -79,6 +79,9 @@ xs02    o0p   o0n   clkh  clkl  q02p  q02n  zero zero zero zero zero zero zero z
 xs10    o1p   o1n   clkl  clkh  q10p  q10n  zero zero zero zero zero zero zero zero vbt vccs vdds vss slicer
 xs11    o1p   o1n   clkl  clkh  q11p  q11n  zero zero zero zero zero zero zero zero vbt vccs vdds vss slicer
 xs12    o1p   o1n   clkl  clkh  q12p  q12n  zero zero zero zero zero zero zero zero vbt vccs vdds vss slicer
+* error slicers, the fourth preamp on each output
+xse0    o0p   o0n   clkh  clkl  qe0p  qe0n  zero zero zero zero zero zero zero zero vbt vccs vdds vss slicer
+xse1    o1p   o1n   clkl  clkh  qe1p  qe1n  zero zero zero zero zero zero zero zero vbt vccs vdds vss slicer
 
 .control
 set num_threads=1

@@ -2,13 +2,13 @@
 * clk_tree.sp    8 GHz buffer and followers for slicer and divider clocks
 * ==============================================================================
 * Every output has the same follower and roughly the same load, which keeps the
-* seven clocks in phase. Phase-1 slicers take their clock with p and n swapped
+* nine clocks in phase. Phase-1 slicers take their clock with p and n swapped
 * in the lane wiring.
 
-.subckt clk_tree inp inn c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n dp dn vbt vcc vss
+.subckt clk_tree inp inn c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n c6p c6n c7p c7n dp dn vbt vcc vss
 
 * buffer
-xqbp    bn    inp   eb    vss  npn13G2 Nx=4              ; 4 units, drives 7 follower bases a side
+xqbp    bn    inp   eb    vss  npn13G2 Nx=4              ; 4 units, drives 9 follower bases a side
 xqbn    bp    inn   eb    vss  npn13G2 Nx=4              ; 4 units
 xqbt    eb    vbt   tb    vss  npn13G2 Nx=4              ; 4-unit tail, 1.95 mA
 xrbt    tb    vss   vss        rsil w=4u l=30.8u         ; 4-unit emitter resistor
@@ -62,6 +62,22 @@ xrc5p   ec5p  vss   vss        rsil w=1u l=30.8u         ; 1-unit emitter resist
 xfc5n   vcc   bn    c5n   vss  npn13G2 Nx=1              ; follower to L2
 xtc5n   c5n   vbt   ec5n  vss  npn13G2 Nx=1              ; 1 unit pulls 60 fF down 250 mV in 30 ps
 xrc5n   ec5n  vss   vss        rsil w=1u l=30.8u         ; 1-unit emitter resistor
+
+* slicer 6 clock, error slicer of phase 0
+xfc6p   vcc   bp    c6p   vss  npn13G2 Nx=1              ; follower to L2
+xtc6p   c6p   vbt   ec6p  vss  npn13G2 Nx=1              ; 1 unit pulls 60 fF down 250 mV in 30 ps
+xrc6p   ec6p  vss   vss        rsil w=1u l=30.8u         ; 1-unit emitter resistor
+xfc6n   vcc   bn    c6n   vss  npn13G2 Nx=1              ; follower to L2
+xtc6n   c6n   vbt   ec6n  vss  npn13G2 Nx=1              ; 1 unit pulls 60 fF down 250 mV in 30 ps
+xrc6n   ec6n  vss   vss        rsil w=1u l=30.8u         ; 1-unit emitter resistor
+
+* slicer 7 clock, error slicer of phase 1
+xfc7p   vcc   bp    c7p   vss  npn13G2 Nx=1              ; follower to L2
+xtc7p   c7p   vbt   ec7p  vss  npn13G2 Nx=1              ; 1 unit pulls 60 fF down 250 mV in 30 ps
+xrc7p   ec7p  vss   vss        rsil w=1u l=30.8u         ; 1-unit emitter resistor
+xfc7n   vcc   bn    c7n   vss  npn13G2 Nx=1              ; follower to L2
+xtc7n   c7n   vbt   ec7n  vss  npn13G2 Nx=1              ; 1 unit pulls 60 fF down 250 mV in 30 ps
+xrc7n   ec7n  vss   vss        rsil w=1u l=30.8u         ; 1-unit emitter resistor
 
 * divider clock
 xfdp    vcc   bp    dp    vss  npn13G2 Nx=1              ; follower to L2

@@ -35,19 +35,30 @@ The following diagram shows the blocks. Each box is one subcircuit.
 ::
 
    pad+ESD -> rx_term -> ctle_hf -> ctle_lf =+=> out0 -> slicer x3 (phase 0) -> gray_dec -> demux4 x2 -+-> 16 x 2 Gb/s CML
-   (200 fF)  (100 ohm)  (code 3b)  (code 2b) |                 (thr_dac each)                           |     |
-        input_short (mute)                   +=> out1 -> slicer x3 (phase 1) -> gray_dec -> demux4 x2 -+     +-> cml2cmos -> des8 (one branch on
-                                                           ^                                  ^                  transistors, fifteen as loads)
-   8 GHz clock -> clk_in -> clk_tree ----------------------+-> div2 (4 GHz I/Q) -> div2 (2 GHz I/Q) -> div2 (1 GHz) -> clk_buf -> cml2cmos -> cmos_div
+   (200 fF)  (100 ohm)  (code 3b)  (code 2b) |      |          (thr_dac each)                           |     |
+        input_short (mute)                   |      +-> error slicer e0 (dLev) -> demux2 -> demux2 -> err0 (2 Gb/s)
+                                             +=> out1 -> slicer x3 (phase 1) -> gray_dec -> demux4 x2 -+     +-> cml2cmos -> des8 (one branch on
+                                                    +-> error slicer e1 (dLev) -> demux2 -> demux2 -> err1 (2 Gb/s)   transistors, seventeen as loads)
+   8 GHz I -> clk_in -+                                    ^                                  ^
+                      +-> pi (code bus) -> clk_tree -------+-> div2 (4 GHz I/Q) -> div2 (2 GHz I/Q) -> div2 (1 GHz) -> clk_buf -> cml2cmos -> cmos_div
+   8 GHz Q -> clk_in -+
    bias: one reference current in, one tail line (vbt) out to every block
 
    des8 words (128 bits, 250 MHz) -> hurdlerx_logic -> 256-bit word at 125 MHz
                                            +-> CTLE codes, mute, pedestal enable, 36 threshold code bits
 
-Only one of the sixteen cml2cmos and des8 branches is simulated on
-transistors. The other fifteen are represented by their input stages and
-clock pins as loads, and the energy figure counts the transistor branch
-sixteen times.
+The phase interpolator (``pi``) mixes two quadrature 8 GHz clocks into the
+one clock that clk_tree distributes, so the slicers, the dividers, the
+demuxes and des8 all follow the interpolated phase. One error slicer a phase
+compares the CTLE output with the top level dLev, and two demux2 levels keep
+one error sample in four of each phase for the Mueller-Muller phase detector
+of the logic. In the lane the interpolator runs at a fixed code and the
+bench places its I and Q clocks so that the sampling instant falls at ts.
+
+Only one of the eighteen cml2cmos and des8 branches (sixteen of data, two
+of the error path) is simulated on transistors. The other seventeen are
+represented by their input stages and clock pins as loads, and the energy
+figure counts the transistor branch eighteen times.
 
 2. Pins and levels
 ==================
@@ -81,13 +92,17 @@ and are driven by the training logic.
 pin                               dir   function
 ================================= ===== ==================================================================
 ``rxpadp``, ``rxpadn``            in    data pads, 100 ohm differential termination, centre tap near 1.9 V
-``ckp``, ``ckn``                  in    8 GHz differential clock, 100 ohm termination, AC coupled
+``ckp``, ``ckn``                  in    8 GHz I clock, 100 ohm termination, AC coupled
+``cqp``, ``cqn``                  in    8 GHz Q clock, a quarter period after I, as ``ckp``, ``ckn``
+``t31`` to ``t0``, ``g1``, ``g0``  in    code bus of pi (section 2.6), in the lane ``pt*`` and ``pg*`` after the register
+``clk`` of pi                     in    bus clock of pi's register, CMOS, rising edge
 ``iref``                          in    reference current, 0.5 mA
 ``hf2`` to ``hf0``                in    ctle_hf code
 ``lf1``, ``lf0``                  in    ctle_lf code
 ``mute``                          in    CTLE input shorted, for the offset trim
 ``ped``                           in    +-118 mV pedestals of the outer slicers on
 ``th{p}{k}_5`` to ``th{p}{k}_0``  in    DAC code of slicer i = 3p + k, two's complement, bit 5 the sign
+``te{p}_5`` to ``te{p}_0``        in    DAC code of the error slicer of phase ``p``, pedestal up
 ``q0`` to ``q7`` of each des8     out   eight consecutive bits of one stream, ``q0`` the earliest
 ``clk250``                        out   des8 word clock from cmos_div
 ================================= ===== ==================================================================
@@ -184,6 +199,52 @@ come up. The codes in the COM form are given below.
 .. include:: ctle_hf.rst
    :start-after: .. part: codes
    :end-before: .. part: codes end
+
+2.6 Phase interpolator and error path
+-------------------------------------
+
+The interpolator takes the I and Q clocks from two clk_in cells, each
+through a follower and an attenuator that cuts it to about 80 mVppd and
+rounds it towards a sine. Four npn13G2 pairs (I+, I-, Q+ and Q-) share rsil
+loads, and each of 32 unit sinks of 40 uA feeds one of them through its own
+switches, so the weights always sum to 32 units. A limiting stage puts the
+mixed clock back at L1 for clk_tree. Every tail also carries two units of
+idle current, which the + and - pairs of an input share and which cancels at
+the output, so that an idle pair is ready for its first unit.
+
+The code reaches the interpolator on a bus on which every change of one
+code moves exactly one unit. For code ``c`` (0 to 127, one step of 125/128 ps,
+increasing code moving the clock later) the quadrant is ``q = c >> 5`` and
+the number of units on Q is ``n = c & 31`` for even ``q`` and ``32 - (c & 31)``
+for odd ``q``. The bus is given below.
+
+=============== ================================================================
+bits            value
+=============== ================================================================
+``t31`` to ``t0``  ``t<j>`` high for ``j < n``, unit ``j`` on Q
+``g1``, ``g0``     Gray-coded quadrant ``q ^ (q >> 1)``, ``g0`` high for I-, ``g1`` high for Q-
+=============== ================================================================
+
+At a quadrant carry and at the wrap one end bit of the thermometer and one
+sign bit change together, and the sign flips on the input whose weight is
+zero, so a skew between the two moves the clock by one step at most. A
+binary code would pass through codes half a period away at a carry and
+invert the clock. A register of 34 flops inside pi retimes the bus on the
+rising edge of its ``clk``, so its bits reach the switches together, and the
+bus clock must keep running because the flops hold their state dynamically.
+After a quadrant change the next code reads within 0.6 step of its settled
+delay from 0.25 ns on (design failures 3.3).
+
+The error slicers are the slicer and thr_dac cells of the data path with
+the up pedestal on, clocked with their phase's data slicers from two more
+outputs of clk_tree. In the lane their codes put dLev half a level spacing
+above the t2 threshold of their phase. Each error slicer feeds two demux2
+levels on the clocks of that phase's banks, which keep their ``o0`` outputs,
+so ``err0`` and ``err1`` carry the error samples of the symbols of streams
+``s0m0`` and ``s1m0``, a pair of adjacent symbols in every eight. Each feeds
+one cml2cmos and des8 branch, which adds 16 bits to the word at 250 MHz. The
+lane bench compares the error samples with the received symbols: a sample
+of a symbol below the top level must read low.
 
 3. Registers
 ============

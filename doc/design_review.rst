@@ -394,7 +394,8 @@ and read block by block. Its findings are given below.
 
 The plan for the CDR and for closing the specification was reviewed on the
 model pulses of a fresh run at slow and slow_cold. Its findings are given
-below. Q1 to Q4 belong to the CDR, which is not built yet.
+below. Q1 to Q4 belong to the CDR. Its interpolator and error path are
+built, and its loop logic and model are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -414,9 +415,9 @@ below. Q1 to Q4 belong to the CDR, which is not built yet.
    * - Q2
      - high
      - A 64-step interpolator with 4 updates of latency dithers by +-3.9 ps and closes the eye on its early excursions at slow, and a code offset is undone by the loop.
-     - open
-     - 128 steps, at most 3 updates of latency, Kp about 0.4 steps and a vote-sum bias in place of the code offset.
-     - rows cdr_jtol_1mhz, cdr_jtol_40mhz and cdr_ppm_errors at slow and slow_cold, listed in signoff/pending.
+     - open in part
+     - pi has 128 steps of 0.98 ps, monotonic with DNL and INL within the rows at every corner (datasheet section 2.6). A quadrant change leaves the next code within 0.6 step of its settled delay from 0.25 ns on (failures 3.3). The latency, Kp and the vote-sum bias belong to the loop logic, which is not built yet.
+     - rows pi_dnl and pi_inl (met); rows cdr_jtol_1mhz, cdr_jtol_40mhz and cdr_ppm_errors at slow and slow_cold, listed in signoff/pending.
    * - Q3
      - high
      - A loop frozen while the thresholds are swept loses the data at 200 ppm, which moves it by 0.41 UI in one count window.
@@ -426,9 +427,9 @@ below. Q1 to Q4 belong to the CDR, which is not built yet.
    * - Q4
      - high
      - A binary interpolator code passes through codes half a period away at a carry or the wrap, so the dividers can slip a word.
-     - open
-     - A code bus on which every change moves one unit, retimed inside pi.
-     - the pi bench and row pi_dnl, listed in signoff/pending.
+     - fixed
+     - pi takes a 32-bit thermometer and a Gray-coded quadrant whose sign bit flips only on the input of zero weight, retimed by a register of 34 flops inside pi. At a carry the thermometer end bit and the sign bit change together, and either order moves the clock by one step at most.
+     - the pi bench, which crosses every carry and the wrap up and down with the bits skewed by 0.60 ns (the spread of the routed logic's code outputs at slow) and counts the 4 GHz divider's edges (divider_slips), and row pi_dnl.
    * - Q5
      - high
      - An lv NMOS can't short the ctle_hf input, which sits at 1.77 to 2.03 V, and a PRBS7 residual through the switch does not average out over a count window.

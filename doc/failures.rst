@@ -1512,3 +1512,48 @@ clocked transistors are pushed about 0.2 V past the rails for under 1 ns
 every cycle) and the clock pin loads of 1 GHz and 500 MHz (1.352 and 1.330 V
 at fast, an overshoot of the outer node above vdd). These are not mended
 here and stand in ``signoff/pending`` as headroom_cmos_transient.
+
+3. Phase interpolator and error path
+====================================
+
+3.1 Sign switches without gate drive
+------------------------------------
+
+The first pi_core sent the 32 unit sinks onto an I bus and a Q bus, and one
+4 um NMOS per bus and sign passed the bus current to the + or - pair. The
+pair tails sit near 0.73 V at tt and 0.5 V at slow_cold, so a sign switch
+had its source near 0.5 V and only vdd on its gate. At code 0 it dropped
+0.6 V at 1 mA, the unit sinks fell into the triode region, and the weights
+depended on the code: in an AC run of pi_core at tt code 16 gave 0.86 of the
+amplitude of code 0 where equal weights give 0.71, and a quadrant sweep of
+the transient deck put the error at slow between +2.0 and -2.2 steps. With
+the switches wide enough to keep the sinks saturated, the tail current held
+within 1 % from code 0 to code 16.
+
+3.2 Idle bus and idle pairs settled slowly
+------------------------------------------
+
+A shared bus that carried no unit floated up to its tail voltage, and its
+wide sign switch then had about 0.3 V of gate drive. The first unit put on
+it took about 0.5 ns to pull it down, so code 4 after code 0 read 1.6 steps
+instead of 4 at slow in a quadrant sweep with 375 ps a code. Each unit now
+chooses its pair on its own small nodes through a switch of its own, and
+every tail carries two units of idle current, which the + and - pairs of an
+input share and which cancels at the output. The first unit of a quadrant
+then settles within the first clock period.
+
+3.3 Sign lines kicked the idle tails
+------------------------------------
+
+At a quadrant change the 32 sign switches of a tail change state together,
+and their gate charge lifted the idle tails by about 0.5 V, which took about
+0.7 ns to decay through the idle current, so the code after the change read
+2 to 4 steps early for its first 0.4 ns. The sign lines are now driven in
+matched pairs (a pass gate in the complement's path stands for the true
+line's first inverter), and every tail carries a dummy device on the
+opposite line. Its width is three quarters of the 32 switches' width,
+because their far ends float: at tt half the width left the code after a
+carry 2.2 steps early and the full width 2.4 steps late in its first
+0.375 ns. At three quarters every carry and the wrap read within 0.6 step of
+their settled value from 0.25 ns after the change at every corner (transient
+deck of pi_core, codes around each boundary).

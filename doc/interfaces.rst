@@ -56,7 +56,9 @@ thr_dac      ``code5 code4 code3 code2 code1 code0 ip in vbt vcc vdd vss``
 slicer       ``inp inn clkp clkn outp outn code5 code4 code3 code2 code1 code0 ped_up ped_down vbt vcc vdd vss``
 gray_dec     ``t0p t0n t1p t1n t2p t2n msbp msbn lsbp lsbn vbt vcc vss``
 clk_in       ``ckp ckn outp outn vbt vcc vss``
-clk_tree     ``inp inn c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n dp dn vbt vcc vss``
+clk_tree     ``inp inn c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n c6p c6n c7p c7n dp dn vbt vcc vss``
+pi           ``ip in qp qn outp outn t31 .. t0 g1 g0 clk vbt vcc vdd vss``
+pi_core      ``ip in qp qn outp outn t31 .. t0 g1 g0 vbt vcc vdd vss``
 div2         ``clkp clkn ip in qp qn vbt vcc vss``
 demux2       ``dp dn clkp clkn o0p o0n o1p o1n vbt vcc vss``
 clk_buf      ``inp inn outp outn vbt vcc vss``

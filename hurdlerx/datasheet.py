@@ -16,7 +16,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 from typing import NamedTuple
 
-from hurdlerx.lane import BLOCKS, SETTLE
+from hurdlerx.lane import BLOCKS, OTHER_BRANCHES, SETTLE
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hurdlerx.limits.toml"
@@ -38,8 +38,9 @@ NETLISTS = {"schematic": "schematic", "layout": "extracted", "extracted": "extra
 # ------------------------------------------------------------------------------
 # Power groups of the lane bench
 # ------------------------------------------------------------------------------
-# The lane runs one transistor CMOS branch and fifteen input stages as loads.
-# Its energy figure drops the loads and counts the branch sixteen times.
+# The lane runs one transistor CMOS branch and seventeen input stages as loads
+# (fifteen data branches and two error branches). Its energy figure drops the
+# loads and counts the branch eighteen times.
 POWER_CORNER = "tt"
 ENERGY_ROW = "energy"
 BIT_RATE = 32e9
@@ -58,7 +59,9 @@ GROUPS = {
     "demux":      "demux4 x4",
     "branch":     "cml2cmos and des8, one branch",
     "cmos_clock": "clk_buf, clock cml2cmos, cmos_div",
-    "loads":      "fifteen branch input stages and clock pins",
+    "loads":      "seventeen branch input stages and clock pins",
+    "pi":         "pi_core and the Q clk_in",
+    "error":      "error slicer x2 with thr_dac, demux2 x4",
 }
 
 # ------------------------------------------------------------------------------
@@ -408,7 +411,7 @@ def power_rows(run):
     power = {block: figure(figures, f"power_{block}_mw", path) for block in BLOCKS}
     counted = figure(figures, "power_total_mw", path)
     energy = figure(figures, "energy_pj_per_bit", path)
-    expected = sum(power.values()) - power["loads"] + 15 * power["branch"]
+    expected = sum(power.values()) - power["loads"] + OTHER_BRANCHES * power["branch"]
     if not math.isclose(counted, expected, rel_tol=TOLERANCE):
         raise DatasheetError(f"{path}: power_total_mw {counted} against {expected:.6g} from the groups")
     if not math.isclose(energy, counted * 1e-3 / BIT_RATE * 1e12, rel_tol=TOLERANCE):
@@ -477,9 +480,10 @@ def results(run, shown_run, limits=LIMITS, pending_path=PENDING, shown_output="d
     lines += list_table([12, 40, 10, 10, 10], ["group", "blocks", "vcc mW", "vdd mW", "total mW"], power)
     lines.append("")
     lines += paragraph(
-        f"The energy figure counts {counted:.1f} mW. It holds every group above except the fifteen load "
-        f"branches, in whose place the one CMOS branch on transistors ({groups['branch']:.1f} mW) is counted "
-        f"sixteen times. At {BIT_RATE / 1e9:.0f} Gb/s this gives {energy:.2f} pJ/bit.")
+        f"The energy figure counts {counted:.1f} mW. It holds every group above except the load branches "
+        "(fifteen of the data and two of the error path), in whose place the one CMOS branch on transistors "
+        f"({groups['branch']:.1f} mW) is counted {OTHER_BRANCHES + 1} times. At {BIT_RATE / 1e9:.0f} Gb/s "
+        f"this gives {energy:.2f} pJ/bit.")
     lines += ["", ".. part: open", ""]
     lines += paragraph(
         "The open items below are the rows of ``signoff/pending`` when this file was generated. A key of the "

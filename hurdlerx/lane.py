@@ -60,11 +60,13 @@ STAND_IN_CODES = {"hf": 7, "lf": 1, "thr": [0, 0, 0, 0, 0, 0], "ped": True}
 # captured at 12.5 ns or later. With the divider start below the capture
 # edges fell at 2.35 to 3.73 ns plus whole 4 ns periods over the corners,
 # and the second whole word at 19.73 ns at the latest, so the run ends at
-# 20.5 ns.
+# 20.5 ns. The interpolator's reference and idle currents settle about
+# 2.3 ns after the supply ramp at slow, where the slicer clock still wandered
+# by 3 ps at 2 ns, so the clock run reads its edges from 2.4 ns.
 PULSE_START    = 2.0e-9
 PULSE_STOP     = 5.5e-9
-CLOCK_STOP     = 2.1e-9
-CLOCK_SETTLE   = 1.5e-9
+CLOCK_STOP     = 3.0e-9
+CLOCK_SETTLE   = 2.4e-9
 LANE_SYMBOLS   = 328
 SETTLE         = 3.0e-9
 FOOT_FRACTIONS = (0.002, 0.001, 0.005)
@@ -81,8 +83,8 @@ AC_STOP     = 60e9
 PULSE_GRID  = 0.25e-12
 CLOCK_HIGH  = 0.9          # static slicer clock levels below vcc, L2 as in clk_tree
 CLOCK_LOW   = 1.15
-CLOCK_NETS  = [f"c{index}" for index in range(6)]
-CLOCK_PARTS = ("xckin", "xtree")
+CLOCK_NETS  = [f"c{index}" for index in range(8)]
+CLOCK_PARTS = ("xckin", "xckinq", "xpi", "xtree")
 DATA_PARTS  = ("xpadp", "xpadn", "xwpadp", "xwpadn", "xterm", "xhf", "xwhfp", "xwhfn", "xlf")
 
 # ------------------------------------------------------------------------------
@@ -92,8 +94,22 @@ BLOCKS = {
     "bias": ["vcc"], "term": ["vcc"], "ctle_hf": ["vcc"], "ctle_lf": ["vcc"], "ctle": ["vdd"],
     "clock": ["vcc"], "slicer": ["vcc", "vdd"], "decoder": ["vcc"], "divider": ["vcc"],
     "demux": ["vcc"], "branch": ["vcc", "vdd"], "cmos_clock": ["vcc", "vdd"], "loads": ["vcc", "vdd"],
+    "pi": ["vcc", "vdd"], "error": ["vcc", "vdd"],
 }
-FRONT_BLOCKS = ("bias", "term", "ctle_hf", "ctle_lf", "ctle", "clock", "slicer")
+FRONT_BLOCKS = ("bias", "term", "ctle_hf", "ctle_lf", "ctle", "clock", "slicer", "pi", "error")
+
+# ------------------------------------------------------------------------------
+# Interpolator and error path
+# ------------------------------------------------------------------------------
+# The bench holds the interpolator at the middle of its first quadrant, where
+# I and Q carry equal weights and its output is smallest, and places the I and
+# Q sources around it. The error slicers sit at the top level, half a level
+# spacing above the t2 threshold of their phase, taken from the pedestal and
+# LSB of the plan (118 mV and 5 mV).
+PI_CODE        = 16
+QUADRATURE     = 1 / CLOCK / 4
+PEDESTAL_LSBS  = 118 / 5
+OTHER_BRANCHES = 17
 ASSEMBLIES = ("lane_front.sp", "demux4.sp", "lane_back.sp", "lane_cmos.sp")
 
 
@@ -188,7 +204,27 @@ def code_lines(codes=None, reset=False):
     for slicer, code in enumerate(codes["thr"]):
         bus = f"th{slicer // 3}{slicer % 3}"
         lines += [f"v{bus}_{bit} {bus}_{bit} 0 {level(code & 0x3F, bit)}" for bit in range(6)]
-    return lines
+    for phase, code in enumerate(error_codes(codes["thr"])):
+        lines += [f"vte{phase}_{bit} te{phase}_{bit} 0 {level(code & 0x3F, bit)}" for bit in range(6)]
+    return lines + pi_lines(PI_CODE)
+
+
+def error_codes(thresholds):
+    """Threshold codes of the two error slicers at the top level, from the six data codes."""
+    codes = []
+    for phase in (0, 1):
+        middle, upper = thresholds[3 * phase + 1], thresholds[3 * phase + 2]
+        code = int(round(upper + (PEDESTAL_LSBS + upper - middle) / 2))
+        codes.append(min(31, max(-32, code)))
+    return codes
+
+
+def pi_lines(code):
+    """Sources of the interpolator's retimed bus pt0..pt31, pg1 and pg0 at a code."""
+    from hurdlerx import pi_bench
+
+    levels = pi_bench.bus(code)
+    return [f"vp{name} p{name} 0 {'{vdd}' if value else 0}" for name, value in levels.items()]
 
 
 # ------------------------------------------------------------------------------
@@ -387,16 +423,19 @@ def lane_body(symbols, phase=0.0, cm=1.9, front_only=False, vcc=2.5, ramp=False,
     blocks = FRONT_BLOCKS if front_only else tuple(BLOCKS)
     body = supply_lines(blocks, ramp) + code_lines(codes, reset=ramp)
     if symbols is None:
-        body += ["vtxp txp 0 {vcc-0.6}", "vtxn txn 0 {vcc-0.6}", "vckp ckp 0 {vcc-0.6}", "vckn ckn 0 {vcc-0.6}"]
+        body += ["vtxp txp 0 {vcc-0.6}", "vtxn txn 0 {vcc-0.6}", "vckp ckp 0 {vcc-0.6}", "vckn ckn 0 {vcc-0.6}",
+                 "vcqp cqp 0 {vcc-0.6}", "vcqn cqn 0 {vcc-0.6}"]
     else:
         if ramp:
             stop = len(symbols) * UI
             signals = sources.tx_lines(symbols, UI, 0.0, cm, expression=True)
             signals += sources.clock_lines(CLOCK, phase, cm, stop=stop)
+            signals += sources.clock_lines(CLOCK, phase + QUADRATURE, cm, prefix="cq", stop=stop)
             signals = [re.sub(r"^([VB]\S+ \S+) 0 ", r"\1 ramp ", line) for line in signals]
             signals.append(f"vramp ramp 0 pwl(0 {-cm:.4g} {RAMP} 0)")
         else:
             signals = sources.tx_lines(symbols, UI, 0.0, cm) + sources.clock_lines(CLOCK, phase, cm)
+            signals += sources.clock_lines(CLOCK, phase + QUADRATURE, cm, prefix="cq")
         body += signals
     body.append("xchannel txp txn rxpadp rxpadn channel")
     files = files or (assembly_files()[:1] if front_only else assembly_files())
@@ -452,7 +491,7 @@ def transient_pulse(frequencies, gain, start, width=UI, ramp=sources.RAMP, step=
 
 def ac_lines(codes, cm):
     """Supplies, codes, static slicer clocks and the transmitter of the small-signal deck."""
-    lines = supply_lines(("bias", "term", "ctle_hf", "ctle_lf", "ctle", "slicer")) + code_lines(codes)
+    lines = supply_lines(("bias", "term", "ctle_hf", "ctle_lf", "ctle", "slicer", "pi", "error")) + code_lines(codes)
     # every slicer of phase 0 tracks, so out0 sees its slicers as while sampling
     for net in CLOCK_NETS:
         lines += [f"v{net}p {net}p 0 {{vcc-{CLOCK_LOW}}}", f"v{net}n {net}n 0 {{vcc-{CLOCK_HIGH}}}"]
@@ -563,12 +602,13 @@ def clock_run(env, folder, cm, levels, codes=None):
     """
     folder = Path(folder)
     front = front_parts(DATA_PARTS, folder, "front_clock")
-    body = supply_lines(("bias", "clock", "slicer"), ramp=True) + code_lines(codes)
+    body = supply_lines(("bias", "clock", "slicer", "pi", "error"), ramp=True) + code_lines(codes)
 
     # The run starts from zero supplies with uic, as the PRBS run does,
     # because at slow this deck found no operating point even with the
     # latches held by .ic.
     signals = sources.clock_lines(CLOCK, 0.0, cm, stop=CLOCK_STOP)
+    signals += sources.clock_lines(CLOCK, QUADRATURE, cm, prefix="cq", stop=CLOCK_STOP)
     body += [re.sub(r"^([VB]\S+ \S+) 0 ", r"\1 ramp ", line) for line in signals]
     body.append(f"vramp ramp 0 pwl(0 {-cm:.4g} {RAMP} 0)")
     body += [f"v{node} {node} 0 pwl(0 0 {RAMP} {levels[node]:.6g})" for node in ("out0p", "out0n", "out1p", "out1n")]
@@ -636,6 +676,7 @@ def lane_saves():
     saves = ["v(out0p)", "v(out0n)", "v(clk1g)", "v(clk500)", "v(clk250)"]
     saves += [f"v({stream_node(key)}{side})" for key in STREAMS for side in "pn"]
     saves += [f"v(bq{bit})" for bit in range(8)]
+    saves += [f"v(err{phase}{side})" for phase in (0, 1) for side in "pn"]
     return saves + current_vectors(BLOCKS)
 
 
@@ -713,7 +754,29 @@ def cml_streams(data, stop):
     for key in STREAMS:
         node = stream_node(key)
         streams[key] = checker.sample_differential(time_axis, data[f"v({node}p)"], data[f"v({node}n)"], times, CML_MIN_SWING)
-    return streams, window
+    return streams, window, times
+
+
+def error_path(data, times, streams):
+    """Error samples at err0 and err1 against the symbols of s0m0 and s1m0.
+
+    A sample of a symbol below the top level must read low. A top-level
+    symbol reads high when it lies above dLev, about half of them with dLev
+    at the top level. Returns the compared bits, the wrong ones and the share
+    of top-level symbols read high.
+    """
+    bits = wrong = top_count = top_high = 0
+    for phase in (0, 1):
+        samples = checker.sample_differential(data["time"], data[f"v(err{phase}p)"], data[f"v(err{phase}n)"], times,
+                                              CML_MIN_SWING)
+        top = (streams[phase, "msb", 0] == 1) & (streams[phase, "lsb", 0] == 0)
+        bits += samples.size
+        wrong += int(np.count_nonzero(samples[~top]))
+        top_count += int(np.count_nonzero(top))
+        top_high += int(np.count_nonzero(samples[top]))
+    if top_count == 0:
+        raise SystemExit("lane: no top-level symbol in the error path's samples")
+    return bits, wrong, top_high / top_count
 
 
 def branch_words(data, vdd, stop):
@@ -850,7 +913,7 @@ def read_pulse(path):
 def prbs_figures(data, stop, symbols, offsets, volts):
     """Bits, eyes and power of a PRBS7 run, with the eyes at each foot fraction's ts offset from the symbol start."""
     pattern = prbs.pattern()
-    streams, window = cml_streams(data, stop)
+    streams, window, times = cml_streams(data, stop)
     alignment = checker.check(pattern, streams)
     words = branch_words(data, volts["vdd"], stop)
     branch, dropped = check_branch(pattern, alignment, words, len(streams[BRANCH_KEY]))
@@ -867,7 +930,8 @@ def prbs_figures(data, stop, symbols, offsets, volts):
     by_rail = rail_powers(data, BLOCKS, SETTLE, stop, volts)
     power = {block: sum(by_rail[block, rail] for rail in BLOCKS[block]) for block in BLOCKS}
     total = sum(power.values())
-    counted = total - power["loads"] + 15 * power["branch"]
+    counted = total - power["loads"] + OTHER_BRANCHES * power["branch"]
+    error_bits, error_wrong, error_top_high = error_path(data, times, streams)
 
     figures = {
         "errors": alignment.errors + branch.errors,
@@ -882,6 +946,10 @@ def prbs_figures(data, stop, symbols, offsets, volts):
         "eye_width_ui": main_eye.worst_width,
         "eye_height_foot_0p1_mv": eyes[0.001].worst_height * 1e3,
         "eye_height_foot_0p5_mv": eyes[0.005].worst_height * 1e3,
+        "error_path_bits": error_bits,
+        "error_path_errors": error_wrong,
+        "error_top_high_share": error_top_high,
+        "pi_code": PI_CODE,
         "energy_pj_per_bit": counted / 32e9 * 1e12,
         "power_total_mw": counted * 1e3,
     }

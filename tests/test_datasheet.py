@@ -79,15 +79,15 @@ def test_printed_figures_keep_the_corner_order(run):
     assert table_row(text, "time from reset to lock")[1:5] == ["142.5", "135.2", "98.5", "141"]
 
 
-def test_power_counts_the_branch_sixteen_times(run):
+def test_power_counts_the_branch_for_every_branch(run):
     text = generate(run)
     assert table_row(text, "branch", exact=True)[1:] == ["cml2cmos and des8, one branch", "1.0", "0.5", "1.5"]
     assert table_row(text, "loads", exact=True)[4] == "16.0"
     assert table_row(text, "slicer", exact=True)[2:] == ["80.0", "2.0", "82.0"]
     assert table_row(text, "ctle_lf", exact=True)[2:] == ["47.0", "", "47.0"]
     joined = " ".join(text.split())
-    assert "The energy figure counts 320.5 mW." in joined
-    assert "(1.5 mW) is counted sixteen times. At 32 Gb/s this gives 10.02 pJ/bit." in joined
+    assert "The energy figure counts 365.5 mW." in joined
+    assert "(1.5 mW) is counted 18 times. At 32 Gb/s this gives 11.42 pJ/bit." in joined
 
 
 def test_open_items_come_from_the_pending_list(run):
@@ -99,7 +99,7 @@ def test_open_items_come_from_the_pending_list(run):
 def test_extracted_netlist_is_named(run):
     assert "lane bench of the same run (schematic," in " ".join(generate(run).split())
     edit(run / "spec" / "values.csv", "eye_height,slow,64.5,mV,schematic", "eye_height,slow,64.5,mV,layout")
-    edit(run / "spec" / "values.csv", "energy,tt,10.015625,pJ/bit,schematic", "energy,tt,10.015625,pJ/bit,layout")
+    edit(run / "spec" / "values.csv", "energy,tt,11.421875,pJ/bit,schematic", "energy,tt,11.421875,pJ/bit,layout")
     text = generate(run)
     assert table_row(text, "worst of the three eyes at the CTLE output, height")[6] == "extracted"
     assert "lane bench of the same run (extracted," in " ".join(text.split())
@@ -158,13 +158,13 @@ def test_main_writes_the_file(run, tmp_path):
 
 @pytest.mark.parametrize("total", ["314.0", "322.0"])
 def test_power_total_counted_otherwise_fails(run, total):
-    edit(run / "spec" / "lane" / "tt" / "command.log", "power_total_mw = 320.5", f"power_total_mw = {total}")
+    edit(run / "spec" / "lane" / "tt" / "command.log", "power_total_mw = 365.5", f"power_total_mw = {total}")
     with pytest.raises(datasheet.DatasheetError, match="power_total_mw"):
         generate(run)
 
 
 def test_energy_of_another_run_fails(run):
-    edit(run / "spec" / "values.csv", "energy,tt,10.015625", "energy,tt,20.03125")
+    edit(run / "spec" / "values.csv", "energy,tt,11.421875", "energy,tt,22.84375")
     with pytest.raises(datasheet.DatasheetError):
         generate(run)
 

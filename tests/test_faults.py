@@ -23,7 +23,8 @@ def dry_run(patch, folder):
 
 def test_every_planted_fault_has_a_patch():
     assert {Path(fault["patch"]).name for fault in faults()} >= {
-        "slicer_pedestal_polarity.patch", "ctle_lf_shelf_gate_tied.patch", "trim_sign.patch"}
+        "slicer_pedestal_polarity.patch", "ctle_lf_shelf_gate_tied.patch", "trim_sign.patch",
+        "pi_quadrant_swap.patch"}
 
 
 @pytest.mark.parametrize("fault", faults(), ids=lambda fault: Path(fault["patch"]).stem)
