@@ -1557,3 +1557,26 @@ carry 2.2 steps early and the full width 2.4 steps late in its first
 0.375 ns. At three quarters every carry and the wrap read within 0.6 step of
 their settled value from 0.25 ns after the change at every corner (transient
 deck of pi_core, codes around each boundary).
+
+3.4 Error slicers in the slicer decks
+-------------------------------------
+
+The error slicers load each ctle_lf output with a fourth preamp, so the
+characterisation's CTLE deck, the ctle bench and the slicer decks carry
+them. In the slicer decks they first took their clocks as the data slicers
+do. With static clocks their transparent masters flipped as the probe swept
+and the DC sweep of the mismatch deck stopped at slow, and on the bench's
+running clock they moved the outer slicers' thresholds at speed by 10 to
+16 mV at slow, so training kept thresholds 2 to 3 codes off and the lane at
+slow made 4 CML errors. The error slicers now hold on static clock lines of
+their own in every slicer deck, so they load the CTLE alone.
+
+3.5 Clock path settling after power-up
+--------------------------------------
+
+With the interpolator in the clock path the lane's clock run at slow failed,
+because the slicer clock still wandered by about 3 ps 1.5 to 2.1 ns after
+the supply ramp while the reference and idle currents of pi settled. It
+settles to within 0.2 ps by 2.4 ns, so the clock run now lasts 3 ns and
+reads its edges from 2.4 ns. The PRBS run compares bits from 4 ns and reads
+its eyes from 3 ns, after the clock has settled.

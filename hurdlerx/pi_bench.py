@@ -44,8 +44,10 @@ BUS_EDGE    = 20e-12
 # Time step
 # ------------------------------------------------------------------------------
 # At tt the delay table moved by at most 0.024 steps from a 2 ps to a 3 ps
-# step, and a 2 ps step agreed with 1 ps within 0.02 steps.
-MAX_STEP = 3e-12
+# step, and a 2 ps step agreed with 1 ps within 0.02 steps. A 4 ps step moved
+# it by 0.04 steps at tt and 0.09 at fast from 3 ps and DNL and INL by at most
+# 0.03 steps, for a quarter less CPU.
+MAX_STEP = 4e-12
 
 # ------------------------------------------------------------------------------
 # Code sweep
