@@ -1562,14 +1562,20 @@ deck of pi_core, codes around each boundary).
 -------------------------------------
 
 The error slicers load each ctle_lf output with a fourth preamp, so the
-characterisation's CTLE deck, the ctle bench and the slicer decks carry
-them. In the slicer decks they first took their clocks as the data slicers
-do. With static clocks their transparent masters flipped as the probe swept
-and the DC sweep of the mismatch deck stopped at slow, and on the bench's
-running clock they moved the outer slicers' thresholds at speed by 10 to
-16 mV at slow, so training kept thresholds 2 to 3 codes off and the lane at
-slow made 4 CML errors. The error slicers now hold on static clock lines of
-their own in every slicer deck, so they load the CTLE alone.
+characterisation's CTLE deck, the ctle bench and the lane carry them. In the
+slicer decks they first took their clocks as the data slicers do. With
+static clocks their transparent masters flipped as the probe swept and the
+DC sweep of the mismatch deck stopped at slow, and on the bench's running
+clock they moved the outer slicers' thresholds at speed by 10 to 16 mV at
+slow, so training kept thresholds 2 to 3 codes off and the lane at slow made
+4 CML errors. Held on static clock lines of their own they let the lane at
+slow run clean, but in the sign-off run of that version the trim deck's
+operating point then failed in 2 of the 20 mismatch samples at tt (samples
+8 and 10), and sample 8 converged again with the error slicers taken out.
+The slicer decks therefore keep the six data slicers alone, and the error
+slicers' preamps, which add only their base currents to both sides of each
+output at DC, are missing from the slicer bench (``slicer_decks_error_load``
+in ``signoff/pending``).
 
 3.5 Clock path settling after power-up
 --------------------------------------

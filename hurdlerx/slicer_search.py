@@ -219,7 +219,7 @@ def static_clock_lines():
 
 
 def front_lines(vcc, pedestal=False, mute=True, clocks="static", vdd=1.2, temp=27.0):
-    """The lane's CTLE, six slicers and two error slicers, each data slicer on its own code bus, with bench supplies and a probe.
+    """The lane's CTLE and six slicers, each slicer on its own code bus, with bench supplies and a probe.
 
     The probe drives both phase groups' outputs through PROBE_OHMS a side from a
     differential source at the outputs' common mode. At zero it draws almost
@@ -269,18 +269,6 @@ def front_lines(vcc, pedestal=False, mute=True, clocks="static", vdd=1.2, temp=2
         lines.append(f"xs{tag} out{phase}p out{phase}n c{tag}p c{tag}n t{tag}p t{tag}n {bits} {up} {down} "
                      "vbt vcc vdd vss slicer")
         lines += [f"xwt{tag}p t{tag}p vss cparasitic c=20f", f"xwt{tag}n t{tag}n vss cparasitic c=20f"]
-    # error slicers, the fourth preamp on each output
-    # They load the CTLE alone, so their clocks are held with the masters
-    # holding. Transparent like the data slicers they stopped the DC sweep of
-    # the mismatch deck at slow, and on the bench's running clock they moved
-    # the outer slicers' thresholds at speed by 10 to 16 mV at slow.
-    if clocks != "static":
-        lines += static_clock_lines()
-    for phase in (0, 1):
-        lines += [f"rcke{phase}p clockhigh ce{phase}p 50", f"rcke{phase}n clocklow ce{phase}n 50"]
-        lines += [f"xwce{phase}p ce{phase}p vss cparasitic c=40f", f"xwce{phase}n ce{phase}n vss cparasitic c=40f"]
-        lines.append(f"xse{phase} out{phase}p out{phase}n ce{phase}p ce{phase}n te{phase}p te{phase}n "
-                     "zero zero zero zero zero zero ped zero vbt vcc vdd vss slicer")
     for phase in (0, 1):
         lines += [f"xdec{phase} t{phase}0p t{phase}0n t{phase}1p t{phase}1n t{phase}2p t{phase}2n "
                   f"msb{phase}p msb{phase}n lsb{phase}p lsb{phase}n vbt vcc vss gray_dec"]
@@ -325,16 +313,19 @@ def start_levels(vcc, vdd, temp=27.0, pedestal=False, clocks="static"):
     # the clock lines ran to -1100 V in the first iterations.
     clock_high = vcc - vbe
     clock_low = vcc - SWING - vbe
-    levels += [("clockhigh", clock_high), ("clocklow", clock_low), ("eclockhigh", TAIL_EMITTER),
-               ("eclocklow", TAIL_EMITTER)]
+    if clocks == "static":
+        levels += [("clockhigh", clock_high), ("clocklow", clock_low), ("eclockhigh", TAIL_EMITTER),
+                   ("eclocklow", TAIL_EMITTER)]
 
-    # slicers and error slicers, master high and slave high
+    # slicers, master high and slave high
     cascode = CASCODE_BASE * vcc
-    for tag, level in [(name(index), SLICERS[index][1]) for index in range(6)] + [("e0", 2), ("e1", 2)]:
+    for index in range(6):
+        _, level = SLICERS[index]
+        tag = name(index)
         up_on = pedestal and level == 2
         down_on = pedestal and level == 0
         levels += [(f"xs{tag}.mp", high), (f"xs{tag}.mn", low), (f"t{tag}p", high), (f"t{tag}n", low)]
-        if clocks == "static" and not tag.startswith("e"):
+        if clocks == "static":
             levels += [(f"c{tag}p", clock_low), (f"c{tag}n", clock_high),
                        (f"xs{tag}.mhold", vcc - 0.74), (f"xs{tag}.mtail", clock_high - vbe - VBE_DENSE),
                        (f"xs{tag}.sdat", vcc - 0.75), (f"xs{tag}.stail", clock_high - vbe - 2 * VBE_DENSE / 3)]

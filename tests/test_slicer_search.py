@@ -234,20 +234,11 @@ def test_start_levels_cover_every_slicer_once():
         assert f"c{tag}p" in names
 
 
-def test_clocked_decks_leave_the_data_clock_nodes_free():
+def test_clocked_decks_leave_the_clock_nodes_free():
     names = {node for node, _ in search.start_levels(2.5, 1.2, clocks="clocked")}
+    assert "clockhigh" not in names
     assert "c00p" not in names and "xs00.mtail" not in names
     assert "xs00.mp" in names
-    assert "clockhigh" in names and "xse0.mp" in names and "ce0p" not in names
-
-
-@pytest.mark.parametrize("clocks", ["static", "clocked"])
-def test_error_slicers_hold_on_their_own_clock_lines(clocks):
-    lines = search.front_lines(2.5, clocks=clocks)
-    for phase in (0, 1):
-        assert f"rcke{phase}p clockhigh ce{phase}p 50" in lines
-        assert f"rcke{phase}n clocklow ce{phase}n 50" in lines
-    assert sum(line.startswith("vclockhigh ") for line in lines) == 1
 
 
 def test_mute_shorts_the_ctle_input():

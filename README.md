@@ -19,10 +19,13 @@ wire them with their estimated wire loads.
 
 ```
  pad+ESD -> rx_term -> ctle_hf -> ctle_lf =+=> out0 -> slicer x3 (phase 0) -> gray_dec -> demux4 x2 -+-> 16 x 2 Gb/s CML
- (200 fF)  (100 ohm)  (code 3b)  (code 2b) |                 (thr_dac each)                           |     |
-      input_short (mute)                   +=> out1 -> slicer x3 (phase 1) -> gray_dec -> demux4 x2 -+     +-> cml2cmos -> des8 (one branch on
-                                                         ^                                  ^                  transistors, fifteen as loads)
- 8 GHz clock -> clk_in -> clk_tree ----------------------+-> div2 (4 GHz I/Q) -> div2 (2 GHz I/Q) -> div2 (1 GHz) -> clk_buf -> cml2cmos -> cmos_div
+ (200 fF)  (100 ohm)  (code 3b)  (code 2b) |      |          (thr_dac each)                           |     |
+      input_short (mute)                   |      +-> error slicer e0 (dLev) -> demux2 -> demux2 -> err0 (2 Gb/s)
+                                           +=> out1 -> slicer x3 (phase 1) -> gray_dec -> demux4 x2 -+     +-> cml2cmos -> des8 (one branch on
+                                                  +-> error slicer e1 (dLev) -> demux2 -> demux2 -> err1 (2 Gb/s)   transistors, seventeen as loads)
+ 8 GHz I -> clk_in -+                                    ^                                  ^
+                    +-> pi (code bus) -> clk_tree -------+-> div2 (4 GHz I/Q) -> div2 (2 GHz I/Q) -> div2 (1 GHz) -> clk_buf -> cml2cmos -> cmos_div
+ 8 GHz Q -> clk_in -+
  bias: one reference current in, one tail line (vbt) out to every block
 ```
 
