@@ -416,7 +416,7 @@ built, and its loop logic and model are not built yet.
      - high
      - A 64-step interpolator with 4 updates of latency dithers by +-3.9 ps and closes the eye on its early excursions at slow, and a code offset is undone by the loop.
      - open in part
-     - pi has 128 steps of 0.98 ps, monotonic with DNL and INL within the rows at every corner (datasheet section 2.6). A quadrant change leaves the next code within 0.6 step of its settled delay from 0.25 ns on (failures 3.3). The latency, Kp and the vote-sum bias belong to the loop logic, which is not built yet.
+     - pi has 128 steps of 0.98 ps, monotonic with DNL and INL within the rows at every corner (datasheet section 2.6). After a quadrant change the next code moves by at most 0.73 step (fast) between its second and sixth period (failures 3.3). The latency, Kp and the vote-sum bias belong to the loop logic, which is not built yet.
      - rows pi_dnl and pi_inl (met); rows cdr_jtol_1mhz, cdr_jtol_40mhz and cdr_ppm_errors at slow and slow_cold, listed in signoff/pending.
    * - Q3
      - high

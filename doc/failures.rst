@@ -1586,3 +1586,20 @@ the supply ramp while the reference and idle currents of pi settled. It
 settles to within 0.2 ps by 2.4 ns, so the clock run now lasts 3 ns and
 reads its edges from 2.4 ns. The PRBS run compares bits from 4 ns and reads
 its eyes from 3 ns, after the clock has settled.
+
+3.6 Interpolator fault that the bench could not measure
+-------------------------------------------------------
+
+The first planted fault of pi crossed the drains of the I+ and Q+ sign
+switches in every unit cell. Two quadrants then fell onto one axis, where
+the clock vanished near codes 48 and 112, the pi bench stopped on a missing
+edge and its DNL row was not measured, which the sign-off does not count as
+a caught fault (run of 987bada). The planted fault now crosses the quadrant
+bits at the sign lines, so two quadrants take each other's place and the
+clock jumps by half a period at every carry. In the sign-off run of
+fc75ea7 the bench measured a DNL of 63.8 steps at slow and slow_cold but
+stopped at tt and fast, because its check of the long windows after a
+quadrant change wanted an edge in the second period of the window, which a
+clock that jumps by half a period can skip. That check now falls back to
+the window's first edge, and the faulted bench printed 64.0 steps at tt and
+64.2 at fast.

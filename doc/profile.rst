@@ -66,6 +66,26 @@ The budget of the sign-off on an 8-core host is given below.
      -
      -
      - 146
+   * - pi bench, 4 corners
+     - 4
+     - 60
+     - 4
+   * - CDR model runs, 4 corners
+     - 4
+     - 60
+     - 4
+   * - lane PRBS run in CDR mode, slow
+     - 1
+     - 700
+     - 12
+   * - two CDR faults
+     -
+     -
+     - 4
+   * - sign-off with the CDR
+     -
+     -
+     - 170
 
 No bench starts more threads than the cores that signoff hands it. signoff
 gives every command bench one core and sets ``OMP_NUM_THREADS`` to it, and
@@ -250,12 +270,16 @@ transient and gmin stepping.
 1.5 Sign-off run of this version
 --------------------------------
 
-The sign-off run of this version (``.ci/run`` on a fresh clone with an empty
-HOME, 8 cores, nothing else running on the host) took 2698 s of wall time
-and 133 CPU minutes, which ``.ci/run`` estimates at about 66 minutes on
-2 cores, and the whole ``.ci/run`` with its tests took about 2750 s. Every
-bench simulates ctle_hf from its extracted layout. The benches took the CPU
-seconds below, from their own ``cpu_s`` figures.
+The sign-off run of this version's circuits (``.ci/run`` on a fresh clone
+of fc75ea7 with an empty HOME, 8 cores, nothing else running on the host)
+took 54 minutes of wall time to its verdict. It ended in SIGNOFF FAIL,
+because the interpolator's fault was not caught at tt and fast: the faulted
+pi bench stopped there on a missing edge, so ``.ci/run`` printed no CPU
+line and ran no tests. The bench's measurement was mended afterwards
+(a window's first edge stands in when a clock that jumps by half a period
+skips the edge of the short window). The benches took the CPU seconds
+below, from their own ``cpu_s`` figures, and every bench simulates ctle_hf
+from its extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -266,48 +290,54 @@ seconds below, from their own ``cpu_s`` figures.
      - CPU minutes
    * - lane: characterisation and training
      - 4
-     - 208 to 311
-     - 17.3
+     - 190 to 387
+     - 20.6
    * - lane: small-signal pulse and clock run
      - 4
-     - 19 to 72
-     - 2.9
+     - 54 to 148
+     - 6.6
    * - lane: PRBS run of 20.5 ns
      - 4
-     - 561 to 705
-     - 42.7
+     - 768 to 1047
+     - 61.1
    * - model: characterisation, training and budget
      - 4
-     - 229 to 320
-     - 18.5
-   * - model: codeword run, slow
-     - 1
-     - 3.4
-     - 0.1
+     - 210 to 396
+     - 21.7
+   * - pi: code sweep and carry runs
+     - 4
+     - 171 to 218
+     - 13.2
    * - slicer mismatch samples
      - 20
-     - 5.4 to 75.0
-     - 10.4
+     - 8 to 91
+     - 12.3
    * - flow: OpenROAD flow of the logic, one thread
      - 1
-     - 1896
-     - 31.6
-   * - the rest: ctle_hf configuration, ctle and logic benches, faults, model builds
+     - 2209
+     - 36.8
+   * - faults with their own cpu_s (pi and slicer pedestal)
+     - 2
+     - 355 and 477
+     - 13.9
+   * - the rest: ctle_hf configuration, ctle and logic benches, other faults, model builds
      -
      -
      - about 10
 
-The run is inside the budget of section 1.1, and every bench's slowest run
-is under a third of its time-out (lane 1020 CPU s at slow_cold against 90
-minutes, model 320 s at slow_cold against 40, slicer sample 75 s against
-15, flow 1896 s against 120 minutes). The flow is the longest single run and
-is over its own 30 CPU minutes by 96 s. The run of the commit before this
-one, with the same circuits and RTL, took 126 CPU minutes, and its flow
-went through the same detailed-routing passes with the same violation
-counts in 1772 CPU s, under its 30 minutes. The same runs differ by 4 to
-13 % between the two (the lanes 760 to 902 CPU s there against 801 to
-1020 s here), so the flow sits at its budget within the host's spread of
-CPU time.
+The benches' own figures sum to 187 CPU minutes, over the budget of 170
+with the CDR, and the flow is over its own 30 minutes. The run of 987bada,
+with the same lane and pi circuits, summed to 171 minutes (lane PRBS runs
+631 to 847 CPU s, flow 1914 s), so the same decks took up to 24 % more CPU
+in this run. Against the version before the CDR's circuits (section 1.1's
+budget and 133 CPU minutes in all), the lane's PRBS run grew by 12 to
+23 % in the run of 987bada with the interpolator, the two error slicers, four demux2 and two more
+branch loads, its clock run lasts 3 ns instead of 2.1 ns, and the pi
+bench and its fault are new. The row signoff_cpu_budget of
+``signoff/pending`` holds these figures. Every bench's slowest run stays
+under a third of its time-out (lane 1506 CPU s at fast against 90 minutes,
+model 396 s against 40, pi 218 s against 30, slicer sample 91 s against 15,
+flow 2209 s against 120 minutes).
 
 1.6 Flow of the logic
 ---------------------

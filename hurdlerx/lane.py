@@ -113,25 +113,29 @@ OTHER_BRANCHES = 17
 ASSEMBLIES = ("lane_front.sp", "demux4.sp", "lane_back.sp", "lane_cmos.sp")
 
 
-def environment():
+def environment(tool="lane", hint="run through signoff (make lane)"):
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VCC", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        raise SystemExit(f"lane: {', '.join(missing)} not set; run through signoff (make lane) or give --corner")
+        raise SystemExit(f"{tool}: {', '.join(missing)} not set; {hint} or give --corner")
     return {name: os.environ[name] for name in names}
 
 
-def corner_environment(corner, folder):
-    """The same environment for a run outside signoff, with the header, cells and .spiceinit in folder."""
+def corner_environment(corner, folder, cells=None, tool="lane"):
+    """The same environment for a run outside signoff, with the header, cells and .spiceinit in folder.
+
+    cells is the netlist text, every leaf cell and the kit's standard cells
+    when None.
+    """
     from hurdlerx import spice
 
     corners = spice.corners()
     if corner not in corners:
-        raise SystemExit(f"lane: no corner {corner}; the corners are {', '.join(corners)}")
+        raise SystemExit(f"{tool}: no corner {corner}; the corners are {', '.join(corners)}")
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
     (folder / "header.spice").write_text(spice.header(corner))
-    (folder / "cells.spice").write_text(cell_text())
+    (folder / "cells.spice").write_text(cell_text() if cells is None else cells)
     return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str((folder / "header.spice").resolve()),
             "SIGNOFF_NETLIST": str((folder / "cells.spice").resolve()), "SIGNOFF_CORNER": corner,
             "SIGNOFF_VCC": str(corners[corner]["params"]["vcc"]), "SIGNOFF_VDD": str(corners[corner]["vdd"]),

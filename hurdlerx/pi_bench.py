@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hurdlerx import checker, lane, netlist, sources, spice, threads, waves
+from hurdlerx import checker, lane, netlist, sources, threads, waves
 
 TOOL = "pi"
 ROOT = Path(__file__).resolve().parent.parent
@@ -226,6 +226,10 @@ def boundary_moves(edges, codes, changes, period=PERIOD):
         early = edges[(edges >= start + period) & (edges < start + SWEEP_WINDOW)]
         late = edges[(edges >= start + period) & (edges < end)]
         if early.size == 0:
+            # A clock that jumps by half a period at the change can skip the
+            # short window's edge, so the window's first edge stands in.
+            early = edges[(edges >= start) & (edges < start + SWEEP_WINDOW)]
+        if early.size == 0 or late.size == 0:
             raise MeasureError(f"no output edge early in the window at {start * 1e9:.4f} ns")
         moves.append((np.mod(late[-1] - early[-1] + period / 2, period) - period / 2) / (period / CODES))
     if not moves:
@@ -483,26 +487,15 @@ def carry(env, name, boundary, step=MAX_STEP):
 # ------------------------------------------------------------------------------
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VCC", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"{TOOL}: {', '.join(missing)} not set; run through signoff or give --corner")
-    return {name: os.environ[name] for name in names}
+    return lane.environment(TOOL, "run through signoff")
 
 
 def corner_environment(corner, folder):
     """The signoff environment for a run outside it, with the header, the bench's cells and .spiceinit in folder."""
-    corners = spice.corners()
-    if corner not in corners:
-        raise SystemExit(f"{TOOL}: no corner {corner}; the corners are {', '.join(corners)}")
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.spiceinit(folder)
-    (folder / "header.spice").write_text(spice.header(corner))
-    (folder / "cells.spice").write_text("\n".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS))
-    return {"SIGNOFF_DIR": str(folder.resolve()), "SIGNOFF_HEADER": str((folder / "header.spice").resolve()),
-            "SIGNOFF_NETLIST": str((folder / "cells.spice").resolve()), "SIGNOFF_CORNER": corner,
-            "SIGNOFF_VCC": str(corners[corner]["params"]["vcc"]), "SIGNOFF_VDD": str(corners[corner]["vdd"]),
-            "SPICE_USERINIT_DIR": str(folder.resolve())}
+    cells = "\n".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS)
+    env = lane.corner_environment(corner, folder, cells, TOOL)
+    env["SIGNOFF_DIR"] = str(Path(folder).resolve())
+    return env
 
 
 def main():

@@ -280,6 +280,23 @@ def test_boundary_moves_flag_a_code_still_moving():
     assert sorted(np.round(moves, 6)) == [-0.3] + [0.0] * 7
 
 
+def test_boundary_moves_take_the_first_edge_when_the_short_edge_is_missing():
+    codes, changes = bench.sweep_schedule()
+    edges = sweep_edges(ideal(70e-12, len(codes)), changes)
+    start = changes[64]
+
+    # the edges of code 64 before one period are kept, the short window's edge is gone
+    gone = (edges >= start + PERIOD) & (edges < start + bench.SWEEP_WINDOW)
+    assert gone.sum() == 1
+    moves = bench.boundary_moves(edges[~gone], codes, changes)
+    assert np.abs(moves).max() < 1e-6
+
+    # no edge at all in the first short window of code 64
+    empty = (edges >= start) & (edges < start + bench.SWEEP_WINDOW)
+    with pytest.raises(bench.MeasureError, match="no output edge"):
+        bench.boundary_moves(edges[~empty], codes, changes)
+
+
 def test_sweep_schedule_windows():
     codes, changes = bench.sweep_schedule()
     assert codes == list(range(CODES)) + [0]

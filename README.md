@@ -50,21 +50,24 @@ is `doc/datasheet.rst`.
 |---|---|---|---|---|---|---|
 | errors, 16 CML outputs and the CMOS branch | 0 | 0 | 0 | 0 | 0 | lane (extracted) |
 | bits compared at the CML outputs | 528 | 528 | 528 | 528 | at least 254 | lane (extracted) |
-| bits compared at the CMOS branch | 16 | 24 | 16 | 16 | at least 15 | lane (extracted) |
-| worst eye height at the CTLE output, at ts | 70.1 mV | 64.8 mV | 46.1 mV | 61.7 mV | at least 30 mV at slow | lane (extracted) |
-| worst eye width at the CTLE output | 0.545 UI | 0.276 UI | 0.563 UI | 0.316 UI | at least 0.25 UI at slow | lane (extracted) |
-| energy per bit, both supplies, CMOS branch counted sixteen times | 10.03 pJ/bit | 9.32 pJ/bit | 10.89 pJ/bit | 9.16 pJ/bit | at most 14 (stretch 9) at tt | lane (extracted) |
-| model against transistors, worst eye height at the transistors' ts | 1.5 % (69.1 against 70.1 mV) | 16.1 % (75.2 against 64.8 mV) | 12.3 % (51.8 against 46.1 mV) | 1.4 % (62.5 against 61.7 mV) | at most 20 % | lane (model and extracted) |
-| model eye at its own ts, ts difference, peak offset | 69.3 mV, -0.13 ps, -0.24 ps | 74.0 mV, -0.18 ps, 0.07 ps | 51.8 mV, -0.00 ps, 0.06 ps | 62.8 mV, -0.09 ps, -0.01 ps | none | lane (model) |
-| trained codes (HF, LF, six thresholds) | 6, 3, 7 -1 -7 5 -1 -7 | 4, 3, 9 -1 -10 9 -2 -11 | 7, 2, 5 -1 -6 4 -1 -7 | 6, 3, 7 0 -9 6 -1 -8 | none | lane (model, lane offsets) |
-| COM-form zero and poles of the trained code | 18.4, 18.4, 39.7 GHz | 20.5, 20.5, 20.5 GHz | 19.3, 19.3, 109.1 GHz | 16.7, 16.7, 37.5 GHz | fp1 16, fp2 25 GHz or more at slow (plan, fp2 pending) | lane (model fit) |
-| DAC reach past the top eye's upper / bottom eye's lower edge, worse of the kept code and its HF code at LF 3 | 160 / 155 mV | 236 / 236 mV | 125 / 121 mV | 149 / 143 mV | none (block case, against the untrimmed offsets) | lane (model, lane offsets) |
+| bits compared at the CMOS branch | 16 | 16 | 16 | 16 | at least 15 | lane (extracted) |
+| worst eye height at the CTLE output, at ts | 69.6 mV | 63.4 mV | 45.6 mV | 60.8 mV | at least 30 mV at slow | lane (extracted) |
+| worst eye width at the CTLE output | 0.543 UI | 0.286 UI | 0.564 UI | 0.325 UI | at least 0.25 UI at slow | lane (extracted) |
+| energy per bit, both supplies, CMOS branch counted eighteen times | 12.28 pJ/bit | 11.41 pJ/bit | 13.30 pJ/bit | 11.24 pJ/bit | at most 14 (stretch 9) at tt | lane (extracted) |
+| model against transistors, worst eye height at the transistors' ts | 0.3 % (69.3 against 69.6 mV) | 15.5 % (73.3 against 63.4 mV) | 12.3 % (51.2 against 45.6 mV) | 3.9 % (63.1 against 60.8 mV) | at most 20 % | lane (model and extracted) |
+| model eye at its own ts, ts difference, peak offset | 69.6 mV, -0.14 ps, 0.01 ps | 71.7 mV, -0.16 ps, 0.07 ps | 51.1 mV, -0.01 ps, -0.19 ps | 63.5 mV, -0.09 ps, -0.01 ps | none | lane (model) |
+| trained codes (HF, LF, six thresholds) | 6, 3, 7 -1 -7 5 -1 -7 | 4, 3, 9 -1 -10 9 -2 -10 | 7, 2, 5 -1 -7 4 -1 -7 | 6, 3, 8 -1 -9 6 -1 -8 | none | lane (model, lane offsets) |
+| COM-form zero and poles of the trained code | 18.1, 18.1, 39.2 GHz | 20.2, 20.2, 20.2 GHz | 19.0, 19.0, 105.2 GHz | 16.5, 16.5, 37.0 GHz | fp1 16, fp2 25 GHz or more at slow (plan, fp2 pending) | lane (model fit) |
+| DAC reach past the top eye's upper / bottom eye's lower edge, worse of the kept code and its HF code at LF 3 | 160 / 155 mV | 236 / 238 mV | 125 / 121 mV | 149 / 144 mV | none (block case, against the untrimmed offsets) | lane (model, lane offsets) |
 | training locked, time from reset | yes, 153 us | yes, 131 us | yes, 98 us | yes, 154 us | at most 1 ms | model (model) |
 | COM and raw BER estimate | 7.5 dB, 7.2e-42 | 6.2 dB, 7.5e-34 | 6.6 dB, 6.7e-35 | 7.1 dB, 4.0e-48 | BER at most 1e-6 at slow | model (model) |
 | worst RS(544,514) codeword of 2,000,000 symbols | not run | 0 | not run | not run | at most 15 at slow | model (model) |
-| lane bench CPU (characterisation and training, pulse and clock, PRBS run) | 828 s (191, 72, 610) | 801 s (211, 62, 561) | 977 s (266, 19, 688) | 1020 s (289, 21, 705) | a third of the 90-minute time-out | lane |
-| model bench CPU (characterisation and training) | 229 s (201) | 263 s (234) | 300 s (276) | 320 s (295) | a third of the 40-minute time-out | model |
-| CTLE peaking at 8 GHz over DC, top and lowest code | | 14.98 / 2.88 dB | | | at least 9 / at most 3 dB | ctle (extracted) |
+| lane bench CPU (characterisation and training, pulse and clock, PRBS run) | 1181 s (191, 148, 835) | 1197 s (290, 131, 768) | 1506 s (387, 64, 1047) | 1445 s (370, 54, 1014) | a third of the 90-minute time-out | lane |
+| model bench CPU (characterisation and training) | 210 s (179) | 331 s (301) | 396 s (371) | 367 s (337) | a third of the 40-minute time-out | model |
+| phase interpolator DNL / INL, worst code | 0.13 / 0.54 steps | 0.17 / 0.18 steps | 0.30 / 1.18 steps | 0.32 / 0.47 steps | at most 0.5 / 2 steps | pi (schematic) |
+| interpolator power, carry and wrap runs (divider slips), pi bench CPU | 10.9 mW, 0 slips, 171 s | 10.0 mW, 0, 192 s | 12.0 mW, 0, 218 s | 9.9 mW, 0, 212 s | none (plan 12 mW at tt), a third of the 30-minute time-out | pi (schematic) |
+| error path bits compared, wrong (share of top-level symbols above dLev) | 66, 0 (0.13) | 66, 0 (0.19) | 66, 0 (0.24) | 66, 0 (0.41) | none | lane (extracted) |
+| CTLE peaking at 8 GHz over DC, top and lowest code | | 14.94 / 2.83 dB | | | at least 9 / at most 3 dB | ctle (extracted) |
 | slicer offset after trim with the inputs shorted, worst of 20 samples (before trim) | 3.50 mV (55.0 mV) | | | | at most 8 mV after trim | slicer (extracted ctle_hf) |
 | logic bench failures, cases, reset unknowns | 0, 14, 0 | | | | 0, at least 2, 0 | logic (model) |
 | routed logic, worst setup / hold slack (5 % derate) | | 0.108 / 0.147 ns | 0.904 / 0.056 ns | | at least 0 ns | flow (routed layout) |
@@ -73,12 +76,12 @@ is `doc/datasheet.rst`.
 The model assumes 0.42 ps rms of jitter and 1.19 to 1.77 mV rms of noise at
 the slicer input over the corners (CTLE output noise from `.noise` and each
 slicer's input noise). ctle_lf has the COM form: its code sets the depth of
-its shelf (0.2 to 1.7 dB at 8 GHz at slow from LF 0 to LF 3, ctle bench),
+its shelf (0.15 to 1.63 dB at 8 GHz at slow from LF 0 to LF 3, ctle bench),
 its corner stays near 0.1 GHz, and LF code 0 connects no branch. The HF
 stage is therefore drawn at its first values (256 ohm of degeneration, 46
-ohm loads, banks of 290, 146 and 73 fF) and still peaks only 2.88 dB at the
+ohm loads, banks of 290, 146 and 73 fF) and still peaks only 2.83 dB at the
 lowest two-stage code at slow, extracted. On the extracted stage the eye at
-slow is 0.276 UI wide and 64.8 mV high at HF 4, LF 3 (design failures, 2.5).
+slow is 0.286 UI wide and 63.4 mV high at HF 4, LF 3 (design failures, 2.5).
 An earlier ctle_lf coded its shelf's frequency, which kept the shelf in
 every code and forced a smaller degeneration with larger banks, and the eye
 at slow was then 0.226 UI wide. Trim runs with the CTLE input shorted by
@@ -88,21 +91,42 @@ samples at tt. The DAC reaches at least 105 mV past the outer eye edges at
 every corner, at the kept code and at its HF code with LF 3 (lane and model
 benches, on the model), so that offset stays in range (design failures,
 2.1). The drawn stage signs off in `signoff/ctle_hf.toml` (DRC, LVS,
-extraction and its row, 14.98 dB at slow), and the four planted faults of
-both configurations are caught.
+extraction and its row, 14.94 dB at slow), and the planted faults are
+described with the sign-off run below.
 
-The sign-off run of this version (`.ci/run` on a fresh clone with an empty
-HOME, 8 cores, with nothing else running on the host) took 2698 s of wall
-time and 133 CPU minutes, which `.ci/run` estimates at about 66 minutes on 2
-cores. That is inside the budget of 150 CPU minutes and the 90 minutes on 2
-cores. The lane benches took 60 CPU minutes, the model benches 19, the 20
-slicer samples 10.4 and the OpenROAD flow of the logic 32 on one thread
-(1896 CPU s), which is over the flow's own 30 CPU minutes, so the row
-signoff_cpu_budget of `signoff/pending` stays open for it. The run of the
-commit before, with the same circuits and RTL, routed through the same
-passes in 1772 CPU s, so the flow sits at its budget within the host's
-spread of CPU time. The three faults of hurdlerx took 320 s of wall time.
-The whole `.ci/run` with its 533 tests took about 2750 s (section 1.5 of
+The lane carries the circuits of the Mueller-Muller CDR, whose loop logic
+is not built yet. The phase interpolator pi mixes the bench's I and Q 8 GHz
+clocks, each through its own clk_in, into the one clock of clk_tree, in 128
+steps of 0.98 ps. Its code bus moves exactly one unit a code (a thermometer
+of 32 units and a Gray-coded quadrant whose sign flips on the input of zero
+weight) and is retimed by a register inside pi. The pi bench steps all 128
+codes at every corner (DNL at most 0.32 steps, INL at most 1.18 steps, fast
+the worst) and crosses every quadrant carry and the wrap with the bus bits
+skewed by 0.60 ns, with no slip of the 4 GHz divider. In the lane pi runs at
+code 16 and the bench places its I and Q clocks so that the sampling
+instant falls at ts, and every row of the specification was rerun with it.
+One error slicer a phase at the top level dLev feeds two demux2 levels that
+keep one sample in four, so the logic will take 16 more bits at 250 MHz;
+the lane compares 66 error samples at every corner with the received
+symbols and reads none wrong. Section 2.6 of the datasheet describes both.
+
+The sign-off run of this version's circuits (`.ci/run` on a fresh clone of
+fc75ea7 with an empty HOME, 8 cores, with nothing else running on the host)
+took 54 minutes of wall time and ended in SIGNOFF FAIL on one item: the
+interpolator's planted fault was measured at slow and slow_cold (DNL 63.8
+steps) but stopped the pi bench at tt and fast on a missing edge, so it
+counted as not caught, and `.ci/run` printed no CPU line and ran no tests.
+The bench now takes a window's first edge where a clock that jumps by half
+a period skips the edge it reads, and the faulted bench then printed a DNL
+of 64.0 steps at tt and 64.2 at fast (`python3 -m hurdlerx.pi_bench
+--corner C` on a patched copy), while the unfaulted bench at tt gave the
+same figures as the sign-off run. Every other item of that run passed or
+is on the pending list, and the other four faults were caught. The benches'
+own CPU figures sum to 187 CPU minutes (lane 88.8, flow 36.8 from 2209 s,
+model 21.7, pi 13.2, slicer samples 12.3, faults 13.9), and to 171 in the
+run of the commit before with the same lane and pi circuits. That is over
+the budget of 170 CPU minutes with the CDR and the flow's 30, so the row
+signoff_cpu_budget of `signoff/pending` holds it (section 1.5 of
 `doc/profile.rst`).
 
 Release status: `signoff run signoff/ctle_hf.toml --release`, run once
@@ -117,17 +141,21 @@ run (extracted ctle_hf), is given below, over both supplies.
 
 | block group | mW | block group | mW |
 |---|---|---|---|
-| bias | 2.8 | clk_in, clk_tree | 28.4 |
+| bias | 2.9 | clk_in (I), clk_tree | 33.5 |
 | rx_term, pads and input_short | 1.3 | div2 chain | 32.8 |
 | ctle_hf | 24.7 | demux4 x4 | 55.6 |
 | ctle_lf | 47.2 | gray_dec x2 | 18.1 |
 | slicer x6 with DACs (2.7 from vdd) | 81.8 | CMOS branch (cml2cmos, des8; 0.7 from vdd) | 1.5 |
-| clk_buf, clock cml2cmos, cmos_div (1.6 from vdd) | 3.6 | other fifteen branches as loads (4.9 from vdd) | 16.9 |
+| clk_buf, clock cml2cmos, cmos_div (1.6 from vdd) | 3.7 | other seventeen branches as loads (5.5 from vdd) | 19.2 |
+| pi_core and the Q clk_in (0.7 from vdd) | 16.1 | error slicer x2 with DACs, demux2 x4 (0.9 from vdd) | 47.9 |
 
-The power counted for the energy figure is 320.9 mW, which at 32 Gb/s gives
-10.03 pJ/bit. It holds every block above, with the CMOS branch counted
-sixteen times in place of the fifteen load branches. The datasheet splits
-every group over vcc and vdd.
+The power counted for the energy figure is 392.9 mW, which at 32 Gb/s gives
+12.28 pJ/bit. It holds every block above, with the CMOS branch counted
+eighteen times in place of the seventeen load branches. The CDR's circuits
+add 72.0 mW to the 320.9 mW of the version before (pi and the Q clk_in
+16.1, the error path 47.9, the two error branches 3.0 and the two more
+clk_tree followers 5.1), against the plan's budget of 70 mW. The datasheet
+splits every group over vcc and vdd.
 
 The plots below show the small-signal pulse and the eye at the CTLE output of
 the slow lane run of the same sign-off run (extracted ctle_hf), and the training
@@ -136,7 +164,10 @@ model bench of the same run). They are generated by `python3 -m
 hurdlerx.plots RUN doc/lane_eye.png` from a lane run's `lane` folder and by `python3
 -m hurdlerx.model_plots RUN doc/training_trace.png doc/margin_scan.png` from
 a model bench run folder, and each takes its corner from the run. The
-channel's loss is in `doc/channel_loss.png`, generated by `make channel`.
+channel's loss is in `doc/channel_loss.png`, generated by `make channel`, and
+the interpolator's INL at every corner in `doc/pi_inl.png`, generated by
+`python3 -m hurdlerx.pi_plot RUN doc/pi_inl.png` from the pi bench tables of
+the same run (schematic).
 
 ![pulse and eye at slow](doc/lane_eye.png)
 
@@ -284,12 +315,15 @@ four steps at each corner.
    small-signal pulse for the transmitter's 20 ps edges. The sampling
    instant ts is one UI after the interpolated crossing of 0.2 % of the peak
    before the main lobe, so that h(ts - T) = 0. The eyes for 0.1 % and 0.5 %
-   feet are printed beside it. A short clock run from a supply ramp gives
-   the delay from the clock source to the slicer clock pins.
+   feet are printed beside it. A 3 ns clock run from a supply ramp gives
+   the delay from the I clock source through clk_in, pi at its fixed code
+   16 and clk_tree to the slicer clock pins, read from 2.4 ns on, once the
+   interpolator's currents have settled.
 3. The whole lane runs 328 symbols (20.5 ns) of unbroken Gray-coded PRBS7 at
    the trained CTLE code and the six trained threshold codes, each slicer on
    its own code bus. Every clock source starts balanced at its common mode,
-   and the source is phased so that the slicers' sampling instant, the
+   the Q source runs a quarter period after the I source, and the I source
+   is phased so that the slicers' sampling instant, the
    clock crossing at the slicer plus the clock-to-sample delay from the
    characterisation, falls at ts. The supplies ramp up in 0.5 ns, the
    reference current follows from 0.5 to 1.0 ns, cmos_div starts in a set
@@ -305,7 +339,10 @@ four steps at each corner.
    two time axes aligned on the interpolated 50 % crossing of each pulse's
    rising flank. The offset of the two peaks after that alignment
    (`peak_offset_ps`), the model's eye at its own ts and the difference of
-   the two ts values are printed beside it.
+   the two ts values are printed beside it. The error samples at `err0` and
+   `err1` are compared with the received symbols of streams s0m0 and s1m0
+   (`error_path_errors`, a sample of a symbol below the top level read
+   high), and the share of top-level symbols read above dLev is printed.
 
 The small-signal pulse was compared with the transient pulse of the same
 front end (a pulse run less a baseline run) at all four corners with
@@ -313,9 +350,10 @@ front end (a pulse run less a baseline run) at all four corners with
 interpolated 0.2 % crossings agreed within 0.19 to 0.28 ps (schematic,
 `doc/profile.rst`, section 1.4).
 
-The fifteen CMOS branches that are not built from transistors are loads:
-each stream drives the input stage of its cml2cmos, and the shared clocks
-carry the clock pins of fifteen des8 blocks.
+The seventeen CMOS branches that are not built from transistors (fifteen of
+the data streams and the two of the error path) are loads: each stream
+drives the input stage of its cml2cmos, and the shared clocks carry the
+clock pins of seventeen des8 blocks.
 
 ## 7. Repository
 
@@ -331,7 +369,7 @@ The project is laid out as follows.
 | `rtl/` | training logic, one SystemVerilog module a file |
 | `tb/` | testbench tops of the logic (training harness, Icarus reset test) |
 | `model/` | real-number SystemVerilog model and its harness |
-| `hurdlerx/` | lane, model, slicer and logic benches, characterisation, budget and measurements |
+| `hurdlerx/` | lane, model, slicer, pi and logic benches, characterisation, budget and measurements |
 | `tests/` | pytest tests of the measurement code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | datasheet, interfaces, registers, drawn stage, design review, corners, profile, failures and plots |
