@@ -436,3 +436,58 @@ def test_pulse_file_without_corner_or_garbled_fails(tmp_path):
     path.write_text("# corner tt\n# ts 1e-9\n# pulse_start 0\n0 1\n1e-12 two\n")
     with pytest.raises(ValueError):
         lane.read_pulse(path)
+
+
+# ------------------------------------------------------------------------------
+# Error path and interpolator code
+# ------------------------------------------------------------------------------
+
+def test_error_codes_half_a_level_above_the_upper_threshold():
+    # phase 0: t1 -1, t2 -10, level spacing 23.6 - 9 codes, dLev at -10 + 7.3
+    # phase 1: t1 -2, t2 -8, spacing 23.6 - 6 codes, dLev at -8 + 8.8
+    assert lane.error_codes([9, -1, -10, 7, -2, -8]) == [-3, 1]
+    assert lane.error_codes([0, 0, 31, 0, 31, -32]) == [31, -32]
+
+
+def test_pi_lines_hold_the_bus_of_the_code():
+    lines = lane.pi_lines(16)
+    assert len(lines) == 34
+    high = {line.split()[1] for line in lines if "{vdd}" in line}
+    assert high == {f"pt{index}" for index in range(16)}
+
+
+def error_waveforms(samples, times):
+    time_axis = np.linspace(0, times[-1] + 1e-9, 4001)
+    data = {"time": time_axis}
+    for phase in (0, 1):
+        level = np.interp(time_axis, times, np.where(samples[phase], 0.25, -0.25), left=-0.25, right=-0.25)
+        data[f"v(err{phase}p)"] = 2.3 + level / 2
+        data[f"v(err{phase}n)"] = 2.3 - level / 2
+    return data
+
+
+def test_error_path_counts_high_samples_below_the_top_level():
+    times = np.arange(1, 9) * 0.5e-9
+    msb = np.array([1, 1, 0, 0, 1, 1, 0, 1])
+    lsb = np.array([0, 0, 1, 0, 1, 0, 0, 0])
+    streams = {(phase, "msb", 0): msb for phase in (0, 1)}
+    streams.update({(phase, "lsb", 0): lsb for phase in (0, 1)})
+    top = (msb == 1) & (lsb == 0)
+    right = [top & (np.arange(8) % 2 == 0), top & (np.arange(8) % 2 == 0)]
+    bits, wrong, share = lane.error_path(error_waveforms(right, times), times, streams)
+    assert (bits, wrong) == (16, 0)
+    assert share == pytest.approx(2 / 8)
+
+    # one level-2 symbol of phase 1 and one level-0 symbol of phase 0 read high
+    bad = [right[0].copy(), right[1].copy()]
+    bad[0][3] = True
+    bad[1][4] = True
+    assert lane.error_path(error_waveforms(bad, times), times, streams)[1] == 2
+
+
+def test_error_path_without_a_top_level_symbol_fails():
+    times = np.arange(1, 5) * 0.5e-9
+    zeros = np.zeros(4, dtype=int)
+    streams = {(phase, name, 0): zeros for phase in (0, 1) for name in ("msb", "lsb")}
+    with pytest.raises(SystemExit):
+        lane.error_path(error_waveforms([zeros.astype(bool)] * 2, times), times, streams)
