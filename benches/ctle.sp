@@ -1,6 +1,6 @@
-ctle: two-stage CTLE peaking from pad to phase-0 output
+ctle: two-stage CTLE peaking from the CTLE input to phase-0 output
 * ==============================================================================
-* ctle.sp    CTLE AC response at every code, pads to out0
+* ctle.sp    CTLE AC response at every code, input to out0
 * ==============================================================================
 .include cells/bias.sp
 .include cells/rx_pad.sp
@@ -112,21 +112,22 @@ foreach bit2 0 1
       alterparam b1 = $bit1
       alterparam b0 = $bit0
       reset
-      ac dec 40 1e6 1e11
+      ac dec 40 1e3 1e11
       let code = 4*$bit2 + 2*$bit1 + $bit0
-      let chain = mag(v(o0p,o0n)/v(txp,txn))
-      let total = mag(v(o0p,o0n)/v(inp,inn))
+      let chain = mag(v(o0p,o0n)/v(inp,inn))
       let hf = mag(v(hfp,hfn)/v(inp,inn))
-      meas ac g_lo find chain at=10e6
+      meas ac g_lo find chain at=1e3
       meas ac g_8g find chain at=8e9
-      meas ac gdc find total at=10e6
-      meas ac hdc find hf at=10e6
+      meas ac gdc find chain at=1e3
+      meas ac hdc find hf at=1e3
+      meas ac h1g find hf at=1e9
       meas ac h8 find hf at=8e9
       meas ac cpk max chain
       let peak_db = 20*log10(g_8g/g_lo)
       let gdc_total = gdc
       let gdc_hf = hdc
       let hf_8g_db = 20*log10(h8/hdc)
+      let hf_1g_db = 20*log10(h1g/hdc)
 
       * rough marks: HF stage 3 dB up, chain peak, chain back at its DC gain
       * (a failed mark prints 0)
@@ -142,7 +143,7 @@ foreach bit2 0 1
       let fpeak_ghz = f_peak/1e9
       let fback_ghz = f_unity/1e9
       echo "hf_code = $&code, lf_code = 0"
-      print gdc_total gdc_hf peak_db hf_8g_db fz_ghz fpeak_ghz fback_ghz
+      print gdc_total gdc_hf peak_db hf_8g_db hf_1g_db fz_ghz fpeak_ghz fback_ghz
       if code = 0
         set peaking_low_db = "$&peak_db"
       end
@@ -163,13 +164,13 @@ foreach lbit1 0 1
     alterparam lfcode1 = $lbit1
     alterparam lfcode0 = $lbit0
     reset
-    ac dec 40 1e6 1e11
+    ac dec 40 1e3 1e11
     let code = 2*$lbit1 + $lbit0
-    let chain = mag(v(o0p,o0n)/v(txp,txn))
+    let chain = mag(v(o0p,o0n)/v(inp,inn))
     let lf = mag(v(o0p,o0n)/v(hfp,hfn))
-    meas ac g_lo find chain at=10e6
+    meas ac g_lo find chain at=1e3
     meas ac g_8g find chain at=8e9
-    meas ac l0 find lf at=10e6
+    meas ac l0 find lf at=1e3
     meas ac l8 find lf at=8e9
     let peak_db = 20*log10(g_8g/g_lo)
     let lf_8g_db = 20*log10(l8/l0)

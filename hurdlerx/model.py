@@ -207,6 +207,50 @@ def lane_figures(env, params, codes, folder, model_pulse):
     return figures
 
 
+# At slow HF 5, LF 2 opens about as tall at ts as the codes that training
+# keeps there, within one DAC step, so the threshold search can keep it as
+# well, and the lane runs it too with thresholds at the model's eye centres.
+OTHER_CODES = {"slow": (5, 2)}
+OTHER_FIGURES = ("errors", "cml_errors", "branch_errors", "bits", "branch_bits", "eye_height_mv", "eye_width_ui",
+                 "eye0_height_mv", "eye1_height_mv", "eye2_height_mv", "eye0_width_ui", "eye1_width_ui",
+                 "eye2_width_ui", "clock_phase_ps", "pulse_cpu_s", "prbs_cpu_s")
+
+
+def centred_codes(records, centres, offsets):
+    """Codes of the six slicers, t0 to t2 of each phase, whose thresholds lie nearest the eye centres (V)."""
+    if len(centres) != 3:
+        raise BenchError(f"need the centres of three eyes, got {len(centres)}")
+    table = np.array([budget.thresholds(records, [code] * 6, offsets) for code in range(-32, 32)])
+    codes = []
+    for index in range(6):
+        phase, level = divmod(index, 3)
+        codes.append(int(np.argmin(np.abs(table[:, phase, level] - centres[level]))) - 32)
+    return codes
+
+
+def other_code_figures(env, params, hf, lf, folder, offsets):
+    """The transistor lane at HF hf, LF lf with thresholds at the model's eye centres, figures named hf{hf}lf{lf}_*.
+
+    The model's pulse comes from its build in folder/model and the lane runs
+    in folder/lane_other.
+    """
+    lane = module("lane")
+    rxmodel = module("rxmodel")
+    records = characterise.read_parameters(params)
+    time_axis, response = rxmodel.pulse(params, 4 * hf + lf, folder / "model")
+    ts = rxmodel.sampling_time(time_axis, response)
+    thresholds = centred_codes(records, rxmodel.eye_centres(time_axis, response, ts), offsets)
+    codes = {"hf": hf, "lf": lf, "thr": thresholds, "ped": True}
+    try:
+        result = lane.run(dict(os.environ, **env), folder / "lane_other", codes, records["clock_to_sample"][0][0])
+    except SystemExit as error:
+        raise BenchError(f"transistor lane at HF {hf}, LF {lf}: {error}") from None
+    prefix = f"hf{hf}lf{lf}_"
+    figures = {prefix + name: result["figures"][name] for name in OTHER_FIGURES}
+    figures.update({f"{prefix}thr{index}": code for index, code in enumerate(thresholds)})
+    return figures
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -290,6 +334,13 @@ def main(arguments):
             for name in [name for name in model if name in lane]:
                 figures[f"model_{name}"] = figures.pop(name)
             figures.update(lane)
+
+            other = OTHER_CODES.get(env["SIGNOFF_CORNER"])
+            if other:
+                say(f"transistor lane at HF {other[0]}, LF {other[1]}")
+                step = Step()
+                figures.update(other_code_figures(env, params, *other, folder, offsets))
+                figures["lane_other_cpu_s"] = step.seconds()
         elif env["SIGNOFF_CORNER"] in CODEWORD_CORNERS:
             say(f"codeword run of {SYMBOLS} symbols")
             step = Step()

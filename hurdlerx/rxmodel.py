@@ -346,6 +346,14 @@ def outer_edges(time_axis, response, instant, pattern=None):
     return float(values[symbols == 3].min()), float(values[symbols == 0].max())
 
 
+def eye_centres(time_axis, response, instant, pattern=None):
+    """Mid-point between the edges of each of the three eyes at instant (V), lowest eye first."""
+    symbols = _pattern(pattern)
+    origin, step, wave = periodic_wave(time_axis, response, symbols)
+    values = _sampled(origin, step, wave, symbols.size, np.array([instant]))[0]
+    return [float(values[symbols > level].min() + values[symbols <= level].max()) / 2 for level in range(3)]
+
+
 def eye_scan(time_axis, response, start, pattern=None):
     """Worst eye height against sampling phase over one UI from start, and the phase of the widest."""
     symbols = _pattern(pattern)

@@ -153,6 +153,40 @@ def test_unknown_argument_fails():
         model.main(["codeword"])
 
 
+def test_centred_codes_take_the_nearest_code_of_each_slicer():
+    records = characterise.read_parameters(CASES / "char_params.txt")
+    wanted = [5, -2, -7]
+    placed = budget.thresholds(records, wanted + [0, 0, 0], "lane")[0]
+    codes = model.centred_codes(records, placed, "lane")
+    assert codes[:3] == wanted
+    table = [budget.thresholds(records, [code] * 6, "lane")[1] for code in range(-32, 32)]
+    for level in range(3):
+        distances = [abs(row[level] - placed[level]) for row in table]
+        assert codes[3 + level] == distances.index(min(distances)) - 32
+
+    # the same centres in the other order, and centres beyond the range
+    swapped = model.centred_codes(records, placed[::-1], "lane")
+    assert swapped[0] > codes[0] and swapped[2] < codes[2]
+    beyond = model.centred_codes(records, [-1.0, 0.0, 1.0], "lane")
+    assert (beyond[0], beyond[2], beyond[3], beyond[5]) == (-32, 31, -32, 31)
+    with pytest.raises(model.BenchError):
+        model.centred_codes(records, placed[:2], "lane")
+
+
+def test_lane_bench_runs_the_other_code_at_slow_alone(monkeypatch, tmp_path, capsys):
+    for corner, expected in (("tt", False), ("slow", True)):
+        steps = bench(monkeypatch, tmp_path, corner)
+        monkeypatch.setattr(model, "lane_figures", lambda env, params, codes, folder, model_pulse: (
+            steps.append("lane") or {"errors": 0, "eye_width_ui": 0.29}))
+        monkeypatch.setattr(model, "other_code_figures", lambda env, params, hf, lf, folder, offsets: (
+            steps.append(f"other {hf} {lf}") or {f"hf{hf}lf{lf}_errors": 3, f"hf{hf}lf{lf}_eye_width_ui": 0.19}))
+        assert model.main(["lane"]) == 0
+        figures = printed(capsys)
+        assert ("other 5 2" in steps) == expected and "codeword" not in steps
+        assert ("hf5lf2_eye_width_ui" in figures) == expected and ("lane_other_cpu_s" in figures) == expected
+        assert figures["eye_width_ui"] == 0.29
+
+
 def test_kept_poles_take_the_kept_code_lower_pole_first():
     records = {"ctle": [[16, 1.0, -6.0, 3e9, 28.5e9, 16.1e9, 0.0, 0.3e9],
                         [29, 1.0, -6.0, 4e9, 13e9, 14e9, 0.0, 0.3e9]]}

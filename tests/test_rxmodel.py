@@ -289,6 +289,17 @@ def test_outer_edges_take_the_worst_postcursor():
     assert (top, bottom) == pytest.approx((0.085, -0.085), abs=1e-9)
 
 
+def test_eye_centres_lie_midway_between_the_edges():
+    t = np.arange(0, 1e-9, STEP)
+    h = np.where((t >= 100e-12) & (t < 100e-12 + UI), 0.2, 0.0)
+    h += np.where((t >= 100e-12 + UI) & (t < 100e-12 + 2 * UI), 0.03, 0.0)
+    # top eye from 0.35 x 0.2 + 0.03 up to 0.2 - 0.03
+    assert rxmodel.eye_centres(t, h, 130e-12) == pytest.approx([-0.135, 0.0, 0.135], abs=1e-9)
+    assert rxmodel.eye_centres(t, 0.5 * h, 130e-12) == pytest.approx([-0.0675, 0.0, 0.0675], abs=1e-9)
+    with pytest.raises(ValueError):
+        rxmodel.eye_centres(t, h, 130e-12, pattern=np.array([0, 4, 1]))
+
+
 def test_eye_scan_finds_the_widest_phase():
     for centre in (200e-12, 231.5e-12):
         t, h = triangle(centre=centre)
