@@ -48,11 +48,13 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout: build/layout/ctle_hf.gds
 
 # The folder is emptied first, because Magic would load an old ctle_hf.mag.
-build/layout/ctle_hf.gds: layout/ctle_hf.tcl
+# Magic leaves nSD and EXTBlock out of rhigh, so KLayout adds them after it.
+build/layout/ctle_hf.gds: layout/ctle_hf.tcl layout/rhigh_layers.py
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ctle_hf.tcl </dev/null >magic.log 2>&1
 	test -s $@ || { tail -n 20 build/layout/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/rhigh_layers.py $@ || { rm -f $@; exit 1; }
 
 layout-png: build/layout/ctle_hf.gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/ctle_hf_layout.png

@@ -38,6 +38,14 @@ xrtn    etn   vss   vss        rsil w=16u l=30.8u
 * large switch keeps Ron C at 2 ps for the codes used at slow; the two small
 * ones are half the size of their weight, 4.5 ps, so that their drain
 * junctions, in series with the bank when off, add little peaking at code 0.
+* The large switch floats between bank 2's two bottom plates, so that at code
+* 0 each plate carries half the junctions and gate overlap of a grounded
+* switch with the same on resistance. Its plates need a path to vss of their
+* own. The keepers clear them while code2 is high, which gives the switch its
+* full gate drive, because the supply ramp lifts them with the emitters and
+* the bleeds alone take about 6 ns to bring them back. The bleeds keep an off
+* switch from holding a plate near the emitters, past the 1.32 V that an lv
+* device may see.
 xc2p    ep    s2p              cap_cmim w=13.87u l=13.87u ; 290 fF
 xc1p    ep    s1p              cap_cmim w=9.86u l=9.86u  ; 146 fF
 xc0p    ep    s0p              cap_cmim w=6.97u l=6.97u  ; 73 fF
@@ -45,10 +53,14 @@ xc2n    en    s2n              cap_cmim w=13.87u l=13.87u
 xc1n    en    s1n              cap_cmim w=9.86u l=9.86u
 xc0n    en    s0n              cap_cmim w=6.97u l=6.97u
 
-xm2p    s2p   code2 vss   vss  sg13_lv_nmos w=84u l=0.13u ng=8 ad=14.28p as=17.85p pd=86.72u ps=108.4u   ; 8 ohm
+xm2p    s2p   code2 s2n   vss  sg13_lv_nmos w=21u l=0.13u ng=4 ad=3.57p as=5.355p pd=22.36u ps=33.54u   ; 42 um with xm2n, half a grounded 8 ohm switch, 8 ohm a side
+xm2n    s2n   code2 s2p   vss  sg13_lv_nmos w=21u l=0.13u ng=4 ad=3.57p as=5.355p pd=22.36u ps=33.54u   ; drain on s2n, so both plates carry the same junctions
+xrb2p   s2p   vss   vss        rhigh w=0.5u l=6u         ; 20 kohm, 17 at fast, over 100 times the 128 ohm of half the degeneration
+xrb2n   s2n   vss   vss        rhigh w=0.5u l=6u
+xk2p    s2p   code2 vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; keeper, 1.5 kohm clears the plates in 0.5 ns, 1 fF of junction
+xk2n    s2n   code2 vss   vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm1p    s1p   code1 vss   vss  sg13_lv_nmos w=21u l=0.13u ng=2 ad=3.57p as=7.14p pd=21.68u ps=43.36u   ; 31 ohm
 xm0p    s0p   code0 vss   vss  sg13_lv_nmos w=10.5u l=0.13u ng=1 ad=3.57p as=3.57p pd=21.68u ps=21.68u   ; 62 ohm
-xm2n    s2n   code2 vss   vss  sg13_lv_nmos w=84u l=0.13u ng=8 ad=14.28p as=17.85p pd=86.72u ps=108.4u
 xm1n    s1n   code1 vss   vss  sg13_lv_nmos w=21u l=0.13u ng=2 ad=3.57p as=7.14p pd=21.68u ps=43.36u
 xm0n    s0n   code0 vss   vss  sg13_lv_nmos w=10.5u l=0.13u ng=1 ad=3.57p as=3.57p pd=21.68u ps=21.68u
 

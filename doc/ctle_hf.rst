@@ -8,12 +8,18 @@
 ctle_hf is the one drawn block of the slice. ``layout/ctle_hf.tcl`` places
 the kit's devices in Magic (rsil, cap_cmim and sg13_lv_nmos from Magic's
 generators, npn13G2 from the kit's own cell library) and wires them, and
-``make layout`` writes ``build/layout/ctle_hf.gds``. The input pair and the
-degeneration resistor sit in the middle, the split tails below them, each
-side's capacitor bank and its switches beside its emitters and the loads
-above. The left half is drawn and mirrored about the axis, so the two sides
-of the pair match. Every npn13G2 unit is one kit cell, so the pair is drawn
-as eight units a side and each tail as four.
+``make layout`` writes ``build/layout/ctle_hf.gds``, after which a KLayout
+step adds the nSD and EXTBlock layers that Magic leaves out of rhigh. The
+input pair and the degeneration resistor sit in the middle, the split tails
+below them and the loads above. The large bank (bank 2) sits at the centre
+between the emitter bus and the vbt line, with its floating switch on the
+axis, its rhigh bleeds beside it and its keepers below. Banks 1 and 0 and
+their grounded switches sit beside each side's emitters. The left half is
+drawn and mirrored about the axis, so the two sides of the pair match. The
+floating switch's wiring is turned by 180 degrees about its centre instead,
+which gives both plates the same junctions and wires. Every npn13G2 unit is
+one kit cell, so the pair is drawn as eight units a side and each tail as
+four.
 
 .. image:: ctle_hf_layout.png
    :width: 600
@@ -30,9 +36,9 @@ the assemblies, because no block is placed yet.
 1.1 Layout figures
 ------------------
 
-The figures below come from ``signoff run signoff/ctle_hf.toml`` in the
-fresh-clone sign-off run of this version, and the net capacitances from its
-extracted netlist.
+The figures below come from ``signoff run signoff/ctle_hf.toml`` on this
+version, and the net capacitances from its extracted netlist (``signoff
+extract``), wiring alone, without the devices' junctions.
 
 .. list-table::
    :header-rows: 1
@@ -40,15 +46,15 @@ extracted netlist.
    * - figure
      - value
    * - outline
-     - 207.3 x 89.8 um
+     - 207.2 x 89.7 um
    * - area (``ctle_hf.area_um2``)
-     - 18605 um2
+     - 18586 um2
    * - wiring capacitance (``ctle_hf.wiring_fF``)
-     - 396.9 fF
+     - 368.3 fF
    * - emitter net, each side
-     - 22.4 fF, 13.2 fF of it to vss
+     - 23.1 fF, 13.9 fF of it to vss
    * - large bank's bottom plate, each side
-     - 21.8 fF, 19.1 fF of it to vss
+     - 13.9 fF, 6.5 fF of it to vss and 4.6 fF to the other plate
    * - output net, each side
      - 10.8 fF
 
@@ -57,24 +63,27 @@ extracted netlist.
 
 The stage is drawn at its first values: 256 ohm of degeneration, 46 ohm
 loads and banks of 290, 146 and 73 fF a side. At the lowest code every bank
-hangs from its emitter through its bottom plate, and the drawing adds
-wiring on each emitter and on the bottom plates, most of it the Metal1
-sidewall between the fingers of the large switch. That costs about 1.5 dB at
-the lowest code at slow. An earlier ctle_lf coded its shelf's frequency, so
-its shelf (1.26 dB at 8 GHz) stood in the lowest code too, and the drawn
-stage then peaked 3.92 dB there. ctle_lf now has the COM form, with no
-branch connected at LF code 0, and the same drawing meets the lowest code's
-3 dB (design failures, 2.5).
+hangs from its emitter through its bottom plate and its off switch, so the
+junctions, gate overlap and wiring on each bottom plate add peaking there.
+The large bank's switch therefore floats between its two plates: for the
+same 8 ohm a side when on, it puts half the junction and overlap of a
+grounded switch on each plate, and the codes from HF 4 up, where that bank is
+on, keep the response of the grounded switch within 0.03 dB at 8 GHz. The
+drawing of grounded switches peaked 3.36 dB at the lowest code at slow and
+this one peaks 2.63 dB (design failures, 2.7).
+
+The tails' self-heating still takes about 0.5 dB off the HF stage's DC gain
+at the lowest code at slow, and the input pairs of ctle_lf about 0.3 dB off
+the LF stage's. Both steps lie near 30 MHz, the thermal corner of the
+npn13G2 cells, so they are part of the peaking over DC at 1 kHz.
 
 The table below compares the schematic (no wiring inside the stage,
 estimated loads between blocks) with the extracted layout. The DC gain and
-the peaking at 8 GHz over DC are those of the CTLE bench, from the pads to
-the phase-0 slicer input, at the lowest code (HF 0, LF 0) and the top code
-(HF 7, LF 3). The zero and poles are the COM-form fit of the
-characterisation at those codes. The schematic figures come from ``signoff
-sim signoff/hurdlerx.toml model ctle --corner tt,slow --schematic`` on
-1676106, and the extracted ones from the fresh-clone sign-off run of
-this version.
+the peaking at 8 GHz over DC are those of the CTLE bench, from the CTLE
+input (the termination node) to the phase-0 slicer input with DC at 1 kHz,
+at the lowest code (HF 0, LF 0) and the top code (HF 7, LF 3). The figures
+come from ``signoff sim signoff/hurdlerx.toml ctle --corner tt,slow``, with
+and without ``--schematic``, on this version.
 
 .. list-table::
    :header-rows: 1
@@ -84,45 +93,28 @@ this version.
      - tt, extracted
      - slow, schematic
      - slow, extracted
-   * - DC gain, pads to slicer input
-     - 0.297
-     - 0.297
-     - 0.323
-     - 0.323
+   * - DC gain, CTLE input to slicer input
+     - 0.293
+     - 0.293
+     - 0.319
+     - 0.319
    * - peaking at 8 GHz, top code
-     - 12.22 dB
-     - 12.39 dB
-     - 14.88 dB
-     - 14.98 dB
+     - 12.53 dB
+     - 12.73 dB
+     - 15.25 dB
+     - 15.39 dB
    * - peaking at 8 GHz, lowest code
-     - 1.12 dB
-     - 2.00 dB
-     - 1.39 dB
-     - 2.88 dB
-   * - fz = fp1, top code
-     - 17.3 GHz
-     - 17.0 GHz
-     - 14.2 GHz
-     - 14.3 GHz
-   * - fp2, top code
-     - 42.4 GHz
-     - 38.2 GHz
-     - 21.2 GHz
-     - 19.0 GHz
-   * - fz = fp1, lowest code
-     - 44.6 GHz
-     - 37.0 GHz
-     - 27.2 GHz
-     - 24.1 GHz
+     - 1.29 dB
+     - 2.01 dB
+     - 1.35 dB
+     - 2.63 dB
 
 The drawn stage costs almost nothing at the top code, where the banks
-dominate the emitter node, and about 1.5 dB at the lowest code at slow,
+dominate the emitter node, and about 1.3 dB at the lowest code at slow,
 where the wiring and the switch fingers are most of what remains. The
 limits of the specification at slow are met on the extracted stage: at
-least 9 dB at the top code (14.98 dB) and at most 3 dB at the lowest
-(2.88 dB). The extracted figures at tt come from ``signoff sim
-signoff/hurdlerx.toml ctle --corner tt`` on 1676106, since the sign-off
-runs the CTLE bench at slow alone.
+least 9 dB at the top code (15.39 dB) and at most 3 dB at the lowest
+(2.63 dB). The COM-form fits of every code follow in section 2.1.
 
 2.1 Codes in the COM form
 -------------------------

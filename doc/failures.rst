@@ -1513,6 +1513,94 @@ every cycle) and the clock pin loads of 1 GHz and 500 MHz (1.352 and 1.330 V
 at fast, an overshoot of the outer node above vdd). These are not mended
 here and stand in ``signoff/pending`` as headroom_cmos_transient.
 
+2.7 Lowest code over 3 dB from the CTLE input
+---------------------------------------------
+
+The CTLE bench divided the slicer-input voltage by the source EMF ahead of
+the pads and read DC at 10 MHz. That took the pole of the 50 ohm source with
+the pad and ESD capacitance (about 0.45 dB at 8 GHz) off the CTLE's peaking
+and missed a gain step below 30 MHz. Read from the termination node with DC
+at 1 kHz, the lowest code peaked 3.36 dB at slow on the extracted stage,
+against at most 3 dB (run of fa92fd0). ctle_hf alone gave 3.16 dB and
+ctle_lf at LF 0 0.20 dB. With self-heating turned off in copies of the
+extracted netlist, the HF stage's rise below 1 GHz fell from 0.52 to 0.04
+dB when the tails alone were cold, and ctle_lf's from 0.21 to -0.11 dB when
+its input pairs alone were cold, so both steps are the electrothermal
+response of those devices. The rest of the HF stage's peaking at its lowest
+code came mostly from the off switch of the large bank, whose drain junction
+and gate overlap hang in series with the bank.
+
+Trials on copies of the extracted netlist at slow, with the ctle bench and
+the small-signal estimate of every code (``python3 -m hurdlerx.ctle_estimate``
+with that netlist in place of the schematic), are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - lowest code
+     - eye at slow
+   * - large switch at half width (16 ohm)
+     - 2.55 dB
+     - HF 4 codes fall to 45 to 48 mV at ts, fp1 13.8 GHz, and an HF 5 code 0.20 UI wide becomes the tallest
+   * - ctle_lf input pairs at Nx=3 or 4
+     - 3.16 or 2.96 dB
+     - the HF stage's output pole falls and an HF 5 code 0.20 UI wide becomes the tallest
+   * - degeneration 10 or 15 % lower
+     - 2.88 or 2.64 dB
+     - every code's zero rises and the tallest code at slow is 0.25 or 0.20 UI wide
+   * - tails at Nx=8, current held, or npn13G2l tails
+     - 3.56 or 3.45 dB
+     - the step falls to 0.31 dB at Nx=8, the tails' collector capacitance costs more
+   * - large bank's plates held at vdd by 20 kohm
+     - 3.13 dB
+     - unchanged
+   * - large switch floating between the two plates, 20 kohm bleeds
+     - 2.52 dB
+     - every code from HF 4 up unchanged
+
+The floating switch was drawn with the large bank moved to the centre of the
+cell. In a lane at slow with the floating switch and its bleeds alone on the
+trained code (HF 4, LF 3) the eye closed (-80 mV, 25 errors on 528 bits),
+because the supply ramp lifts the plates with the emitters and the 20 kohm
+bleeds take about 6 ns to bring them back, so the switch has too little gate
+drive while the lane settles. The small-signal estimate does not see it, as
+note 2.2 found for the earlier floating switches. A 1 um keeper from each
+plate to vss, gated by code2, clears the plates in about 0.5 ns, and the
+same lane then gave 0 errors, 63.3 mV and 0.286 UI, as the grounded switches
+did. With the keepers drawn, DRC and LVS are clean, the lowest code peaks
+2.63 dB and the top code 15.39 dB at slow on the extracted stage (``signoff
+sim signoff/hurdlerx.toml ctle --corner slow``), and the self-heating steps
+of the tails and of ctle_lf remain in those figures.
+
+2.8 HF 5 codes as tall as HF 4 at slow and a third narrower
+-----------------------------------------------------------
+
+At slow the threshold search ranks the CTLE codes by the vertical opening
+of the worst eye at ts in DAC steps (6.7 mV at slow), and keeps the first
+code that it visits among equals, which is an HF 5 code. On the transistors
+HF 5, LF 2 opened 62.8 mV at ts against 63.4 mV at the trained HF 4, LF 3, but
+only 0.195 UI wide against 0.286 (lane bench at slow, run of fa92fd0, with
+the thresholds at the model's eye centres and no error on 528 bits; with the
+thresholds 6 -2 -9 6 -1 -9 the same run made 1 error). The small-signal
+estimate on the extracted stage gives 60.4 mV and 0.203 UI at HF 5, LF 2
+against 72.6 mV and 0.303 UI at HF 4, LF 3, so the transistors take about
+9 mV off the HF 4 code's eye that the linear chain keeps. Over every trial
+of note 2.7 and the one below, the tallest code at ts at slow lies on the
+over-equalised side, 0.20 to 0.25 UI wide, unless the code grid happens to
+place an HF 4 code at the height maximum, as the present banks do. The eye
+at ts then stays flat over about a quarter of a bank step while its width
+falls by a third.
+
+Attempt 1 halved the small bank (36 fF) on a copy of the extracted netlist
+with the floating switch and keepers, so that HF 5 over-equalises less. The
+small-signal estimate put the HF 5 codes at 0.247 to 0.259 UI. In the lane
+bench at slow training then kept HF 5, LF 2 itself, and the lane gave 0
+errors, 68.5 mV and 0.235 UI, under the 0.25 UI of the eye width row, which
+the present banks meet, so the change is left out. Its second lane run, at
+the same code with centred thresholds, stopped in the held operating point
+at slow on the bias block's diode device, and was not repeated.
+
 3. Phase interpolator and error path
 ====================================
 
