@@ -100,7 +100,7 @@ pin                               dir   function
 ``hf2`` to ``hf0``                in    ctle_hf code
 ``lf1``, ``lf0``                  in    ctle_lf code
 ``mute``                          in    CTLE input shorted, for the offset trim
-``ped``                           in    +-118 mV pedestals of the outer slicers on
+``ped``                           in    pedestals of the outer slicers on, +-118 mV at tt
 ``th{p}{k}_5`` to ``th{p}{k}_0``  in    DAC code of slicer i = 3p + k, two's complement, bit 5 the sign
 ``te{p}_5`` to ``te{p}_0``        in    DAC code of the error slicer of phase ``p``, pedestal up
 ``q0`` to ``q7`` of each des8     out   eight consecutive bits of one stream, ``q0`` the earliest
@@ -108,11 +108,24 @@ pin                               dir   function
 ================================= ===== ==================================================================
 
 Each pad carries 200 fF of pad and ESD capacitance. The bench drives the
-pads from 50 ohm per side with 800 mVppd, 20 ps edges and a level mismatch
-ratio of 0.95, and the clock from 50 ohm per side with 0.4 V peak-to-peak
-per side. The slicer's threshold is 5 mV per DAC code, plus the pedestal on
-the outer slicers (t0 low, t2 high), and its output is high when the
-differential input lies above the threshold.
+pads from 50 ohm per side with 800 mVppd, 20 ps edges (20 to 80 %) and a
+level mismatch ratio of 0.95, and the clock from 50 ohm per side with 0.4 V
+peak-to-peak per side. The slicer's threshold is 5.1 mV per DAC code at tt,
+plus the pedestal of 118 mV on the outer slicers (t0 low, t2 high), and its
+output is high when the differential input lies above the threshold. Both
+scale with the preamp's load resistor. The table below gives them at each
+corner, from the slicer characterisation of the model and lane benches
+(``signoff sim signoff/hurdlerx.toml model --corner tt,fast,slow_cold`` and
+``lane --corner slow`` on fa92fd0, at DC).
+
+=========== ============== ==============
+corner      DAC step (mV)  pedestal (mV)
+=========== ============== ==============
+tt          5.14           117.6
+slow        6.71           160.5
+fast        4.17           90.0
+slow_cold   4.63           114.2
+=========== ============== ==============
 
 2.3 Levels between blocks
 -------------------------
@@ -314,6 +327,17 @@ outward from the previous centres. The code with the widest worst eye of the
 six is kept, the earlier on a tie, and ``APPLY`` writes its centres plus the
 trims. A typical search takes 128 steps at the nominal code and 10 to 25 at
 each other code.
+
+The sampling instant ts lies one UI after the interpolated crossing of 0.2 %
+of the pulse's peak at its foot, and the bench places the slicer clock so
+that the crossing at the slicer pins plus the slicers' clock-to-sample delay
+falls there. Training relies on that phase and on edges no faster than 20 ps
+from 20 to 80 % at slow, because the search starts with its full sweep at
+the nominal code (HF 7, LF 1), whose eye is small there. At slow that
+code's worst eye on the model is 25.1 mV at ts and -0.5 mV at ts + 5 ps (the
+model pulse of the lane bench's characterisation at slow on 5afec3a), and
+training was seen to fail with the phase 5 ps later and with 20 ps edges
+taken from 10 to 90 %.
 
 4.2 Errors and time-outs
 ------------------------

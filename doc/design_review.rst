@@ -495,3 +495,30 @@ fixed in the plan and then in the design.
      - fixed
      - The model and lane benches take the reach at the kept code and at the kept HF code with LF 3, and print the worse.
      - dac_reach_top_mv and dac_reach_bottom_mv of the lane and model benches at fast.
+
+10. Findings on the built slice at slow
+=======================================
+
+The two findings below were filed against the slice with the CDR circuits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - severity
+     - failing case
+     - state
+     - fix
+     - covered by
+   * - T1
+     - medium
+     - Lowest code 3.36 dB from the CTLE input.
+     - fixed
+     - Floating bank-2 switch with keepers, 2.63 dB (failures 2.7).
+     - ctle_peaking_low.
+   * - T2
+     - high
+     - HF 5, LF 2 ties the kept code at slow, 0.195 UI wide.
+     - open
+     - Attempts in failures 2.8.
+     - lane_hf5lf2_eye_width.

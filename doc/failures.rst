@@ -1592,6 +1592,20 @@ place an HF 4 code at the height maximum, as the present banks do. The eye
 at ts then stays flat over about a quarter of a bank step while its width
 falls by a third.
 
+The slicers' misreads after full-swing transitions were traced to the slicer
+clock's duty cycle in the filed case (46 % with sine sources, 55 % with
+trapezoids). Here the duty at the slicer pins stayed within 50 +- 0.2 % in a
+clock-only deck and within 50 +- 0.5 % (49.50 % at slow_cold) over 6 ns of
+the lane at every corner with both source shapes, so those figures were not
+reproduced. A differential charge on clk_in's AC coupling (1.4 pF with
+10 kohm, 14 ns) is the one mechanism found that makes such errors: 40 mV
+planted there gave 61 % at the pins, because the interpolator doubles the
+duty error of its inputs. A 0.15 ns coupling brought the lane within
+50 +- 0.37 % and left the pi bench at slow within its rows (DNL 0.16, INL 0.14
+steps), but is not taken, because the lane at HF 5, LF 2 with centred
+thresholds already makes no error and the clock_demux bench and the other
+corners of the pi bench were not rerun with it.
+
 Attempt 1 halved the small bank (36 fF) on a copy of the extracted netlist
 with the floating switch and keepers, so that HF 5 over-equalises less. The
 small-signal estimate put the HF 5 codes at 0.247 to 0.259 UI. In the lane

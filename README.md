@@ -312,7 +312,7 @@ four steps at each corner.
    thresholds, because the lane's slicers have no mismatch.
 2. An AC run of the front end (transmitter source and pads, channel, rx_pad,
    rx_term, the CTLE at the trained codes and the slicers as loads) gives the
-   small-signal pulse for the transmitter's 20 ps edges. The sampling
+   small-signal pulse for the transmitter's 20 ps edges (20 to 80 %). The sampling
    instant ts is one UI after the interpolated crossing of 0.2 % of the peak
    before the main lobe, so that h(ts - T) = 0. The eyes for 0.1 % and 0.5 %
    feet are printed beside it. A 3 ns clock run from a supply ramp gives
