@@ -1615,6 +1615,14 @@ the present banks meet, so the change is left out. Its second lane run, at
 the same code with centred thresholds, stopped in the held operating point
 at slow on the bias block's diode device, and was not repeated.
 
+Attempt 2 cut the small bank to 18 fF on a copy of the extracted netlist of
+19f3d05, so that HF 5 lies only 6 % above HF 4. In the lane bench at slow
+training kept HF 5, LF 3 (0 errors, 66.6 mV, 0.265 UI), and HF 5, LF 2 gave 0
+errors, 67.2 mV and 0.265 UI, which meets the rows. The top code fell from
+509 to 454 fF a side, though, and at fast the lane bench kept HF 7, LF 2 with
+2 errors on 528 bits and a 33.3 mV eye (model 37.6 mV), where the lane must
+be error-free, so the change is left out.
+
 3. Phase interpolator and error path
 ====================================
 
