@@ -33,11 +33,15 @@ xrtn    etn   vss   vss        rsil w=16u l=30.8u
 * ------------------------------------------------------------------------------
 * Emitter capacitor banks
 * ------------------------------------------------------------------------------
-* Binary weights 4:2:1 per side. The range spans the zero from slow, where the
-* middle codes equalise the channel, to fast, where the top code does. The
-* large switch keeps Ron C at 2 ps for the codes used at slow; the two small
-* ones are half the size of their weight, 4.5 ps, so that their drain
-* junctions, in series with the bank when off, add little peaking at code 0.
+* The range spans the zero from slow, where HF 4 equalises the channel, to
+* fast, where the top code does. The smallest bank is a sixteenth of the
+* largest, not a quarter, because at slow the eye at ts stays flat for about
+* a quarter of a large-bank step while its width falls by a third, and the
+* threshold search ranks codes by height alone. HF 5 then sits 6 % above HF
+* 4, and the middle bank holds the top code at 509 fF. The large switch keeps
+* Ron C at 2 ps for the codes used at slow; the two small ones, 6.2 and 1.1
+* ps, keep the sizes of the first drawing, so that their drain junctions, in
+* series with the bank when off, add little peaking at code 0.
 * The large switch floats between bank 2's two bottom plates, so that at code
 * 0 each plate carries half the junctions and gate overlap of a grounded
 * switch with the same on resistance. Its plates need a path to vss of their
@@ -47,11 +51,11 @@ xrtn    etn   vss   vss        rsil w=16u l=30.8u
 * switch from holding a plate near the emitters, past the 1.32 V that an lv
 * device may see.
 xc2p    ep    s2p              cap_cmim w=13.87u l=13.87u ; 290 fF
-xc1p    ep    s1p              cap_cmim w=9.86u l=9.86u  ; 146 fF
-xc0p    ep    s0p              cap_cmim w=6.97u l=6.97u  ; 73 fF
+xc1p    ep    s1p              cap_cmim w=11.56u l=11.56u ; 201 fF
+xc0p    ep    s0p              cap_cmim w=3.46u l=3.46u  ; 18 fF
 xc2n    en    s2n              cap_cmim w=13.87u l=13.87u
-xc1n    en    s1n              cap_cmim w=9.86u l=9.86u
-xc0n    en    s0n              cap_cmim w=6.97u l=6.97u
+xc1n    en    s1n              cap_cmim w=11.56u l=11.56u
+xc0n    en    s0n              cap_cmim w=3.46u l=3.46u
 
 xm2p    s2p   code2 s2n   vss  sg13_lv_nmos w=21u l=0.13u ng=4 ad=3.57p as=5.355p pd=22.36u ps=33.54u   ; 42 um with xm2n, half a grounded 8 ohm switch, 8 ohm a side
 xm2n    s2n   code2 s2p   vss  sg13_lv_nmos w=21u l=0.13u ng=4 ad=3.57p as=5.355p pd=22.36u ps=33.54u   ; drain on s2n, so both plates carry the same junctions

@@ -47,8 +47,8 @@ set rdegen [generate rdegen rsil {w 1 l 35.9 bar 0 guard 0}]
 set rtail  [generate rtail  rsil {w 16 l 30.8 bar 0 guard 0}]
 set bleed  [generate bleed  rhigh {w 0.5 l 6 bar 0 guard 0}]
 set cap2   [generate cap2   cap_cmim {w 13.87 l 13.87}]
-set cap1   [generate cap1   cap_cmim {w 9.86 l 9.86}]
-set cap0   [generate cap0   cap_cmim {w 6.97 l 6.97}]
+set cap1   [generate cap1   cap_cmim {w 11.56 l 11.56}]
+set cap0   [generate cap0   cap_cmim {w 3.46 l 3.46}]
 
 # Switches: the outer diffusions go to vss and the inner ones to the bottom
 # plate, as the schematic's areas assume. Metal2 is put over the vss stripes
@@ -156,8 +156,8 @@ place_pair $rtail $middle $tail_r_y
 place $rdegen 0 $pair_y 90
 
 # banks 1 and 0 share their inner edge, where the top plates meet the spine
-place_pair $cap1 -82.495 -3.0
-place_pair $cap0 -81.05 -19.0
+place_pair $cap1 -83.345 -4.2
+place_pair $cap0 -79.295 -19.0
 
 place_pair $switch1 $switch_x -2.0
 place_pair $switch0 $switch_x -15.0
@@ -238,7 +238,7 @@ set centre(0) -15.0
 set half(1) 0.66
 set half(0) 0.405
 set plate(1) -87.0
-set plate(0) -84.0
+set plate(0) -80.5
 
 foreach bit {1 0} {
     set y $centre($bit)
