@@ -276,7 +276,11 @@ def front_lines(vcc, pedestal=False, mute=True, clocks="static", vdd=1.2, temp=2
                   for bit in ("msb", "lsb") for side in "pn"]
 
     lines += nodeset_lines(start_levels(vcc, vdd, temp, pedestal, clocks))
-    lines.append(".option rshunt=1e10")
+
+    # The off banks' bottom plates of ctle_hf have no DC path, and with 1e10
+    # ohm on them a mismatch sample's trim deck found no operating point
+    # under KLU. 1 nA a volt moves no threshold that the bench resolves.
+    lines.append(".option rshunt=1e9")
     return lines
 
 
