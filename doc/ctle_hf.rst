@@ -50,9 +50,9 @@ extract``), wiring alone, without the devices' junctions.
    * - area (``ctle_hf.area_um2``)
      - 18586 um2
    * - wiring capacitance (``ctle_hf.wiring_fF``)
-     - 368.3 fF
+     - 368.0 fF
    * - emitter net, each side
-     - 23.1 fF, 13.9 fF of it to vss
+     - 23.0 fF, 13.9 fF of it to vss
    * - large bank's bottom plate, each side
      - 13.9 fF, 6.5 fF of it to vss and 4.6 fF to the other plate
    * - output net, each side
@@ -61,16 +61,20 @@ extract``), wiring alone, without the devices' junctions.
 2. Schematic against extracted layout
 =====================================
 
-The stage is drawn at its first values: 256 ohm of degeneration, 46 ohm
-loads and banks of 290, 146 and 73 fF a side. At the lowest code every bank
+The stage is drawn with 256 ohm of degeneration, 46 ohm loads and banks of
+290, 201 and 18 fF a side. The smallest bank is a sixteenth of the largest,
+so that HF 5 lies 6 % above HF 4 and every code that the threshold search can
+keep at slow is wide enough, and the middle bank holds the top code at 509 fF
+(design failures, 2.8). At the lowest code every bank
 hangs from its emitter through its bottom plate and its off switch, so the
 junctions, gate overlap and wiring on each bottom plate add peaking there.
 The large bank's switch therefore floats between its two plates: for the
 same 8 ohm a side when on, it puts half the junction and overlap of a
 grounded switch on each plate, and the codes from HF 4 up, where that bank is
-on, keep the response of the grounded switch within 0.03 dB at 8 GHz. The
-drawing of grounded switches peaked 3.36 dB at the lowest code at slow and
-this one peaks 2.63 dB (design failures, 2.7).
+on, keep the response of the grounded switch within 0.03 dB at 8 GHz. With
+the banks of 290, 146 and 73 fF the drawing of grounded switches peaked 3.36
+dB at the lowest code at slow and the floating switch 2.63 dB, and the
+present banks peak 2.52 dB (design failures, 2.7).
 
 The tails' self-heating still takes about 0.5 dB off the HF stage's DC gain
 at the lowest code at slow, and the input pairs of ctle_lf about 0.3 dB off
@@ -99,22 +103,22 @@ and without ``--schematic``, on this version.
      - 0.319
      - 0.319
    * - peaking at 8 GHz, top code
-     - 12.53 dB
-     - 12.73 dB
-     - 15.25 dB
-     - 15.39 dB
+     - 12.46 dB
+     - 12.66 dB
+     - 15.11 dB
+     - 15.24 dB
    * - peaking at 8 GHz, lowest code
+     - 1.25 dB
+     - 1.94 dB
      - 1.29 dB
-     - 2.01 dB
-     - 1.35 dB
-     - 2.63 dB
+     - 2.52 dB
 
 The drawn stage costs almost nothing at the top code, where the banks
-dominate the emitter node, and about 1.3 dB at the lowest code at slow,
+dominate the emitter node, and about 1.2 dB at the lowest code at slow,
 where the wiring and the switch fingers are most of what remains. The
 limits of the specification at slow are met on the extracted stage: at
-least 9 dB at the top code (15.39 dB) and at most 3 dB at the lowest
-(2.63 dB). The COM-form fits of every code follow in section 2.1.
+least 9 dB at the top code (15.24 dB) and at most 3 dB at the lowest
+(2.52 dB). The COM-form fits of every code follow in section 2.1.
 
 2.1 Codes in the COM form
 -------------------------

@@ -202,8 +202,8 @@ clock domain has its own reset synchroniser, and every flop is reset.
 2.5 CTLE codes
 --------------
 
-ctle_hf takes a 3-bit code that switches its emitter capacitor banks (4:2:1
-a side) and moves its zero, and ctle_lf takes a 2-bit code that switches two
+ctle_hf takes a 3-bit code that switches its emitter capacitor banks (290,
+201 and 18 fF a side) and moves its zero, and ctle_lf takes a 2-bit code that switches two
 R + C branches (1:2) from its emitters to vss and sets its shelf depth. Both
 keep their DC gain at every code, and LF code 0 connects no branch. In reset
 the logic holds both LF bits high, so every branch is on while the supplies

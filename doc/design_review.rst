@@ -519,6 +519,6 @@ The two findings below were filed against the slice with the CDR circuits.
    * - T2
      - high
      - HF 5, LF 2 ties the kept code at slow, 0.195 UI wide.
-     - open
-     - Attempts in failures 2.8.
+     - fixed
+     - Banks of 290, 201 and 18 fF, 0.264 UI (failures 2.8).
      - lane_hf5lf2_eye_width.

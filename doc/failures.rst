@@ -1588,9 +1588,9 @@ against 72.6 mV and 0.303 UI at HF 4, LF 3, so the transistors take about
 9 mV off the HF 4 code's eye that the linear chain keeps. Over every trial
 of note 2.7 and the one below, the tallest code at ts at slow lies on the
 over-equalised side, 0.20 to 0.25 UI wide, unless the code grid happens to
-place an HF 4 code at the height maximum, as the present banks do. The eye
-at ts then stays flat over about a quarter of a bank step while its width
-falls by a third.
+place an HF 4 code at the height maximum, as the banks of 290, 146 and 73 fF
+did. The eye at ts then stays flat over about a quarter of a bank step while
+its width falls by a third.
 
 The slicers' misreads after full-swing transitions were traced to the slicer
 clock's duty cycle in the filed case (46 % with sine sources, 55 % with
@@ -1611,7 +1611,7 @@ with the floating switch and keepers, so that HF 5 over-equalises less. The
 small-signal estimate put the HF 5 codes at 0.247 to 0.259 UI. In the lane
 bench at slow training then kept HF 5, LF 2 itself, and the lane gave 0
 errors, 68.5 mV and 0.235 UI, under the 0.25 UI of the eye width row, which
-the present banks meet, so the change is left out. Its second lane run, at
+those banks met, so the change is left out. Its second lane run, at
 the same code with centred thresholds, stopped in the held operating point
 at slow on the bias block's diode device, and was not repeated.
 
@@ -1622,6 +1622,20 @@ errors, 67.2 mV and 0.265 UI, which meets the rows. The top code fell from
 509 to 454 fF a side, though, and at fast the lane bench kept HF 7, LF 2 with
 2 errors on 528 bits and a 33.3 mV eye (model 37.6 mV), where the lane must
 be error-free, so the change is left out.
+
+Attempt 3 is kept. The banks are 290, 201 and 18 fF a side, so that HF 5
+lies 6 % above HF 4 and the middle bank holds the top code at 509 fF. In the
+fresh-clone sign-off run of 346c81c the lanes kept HF 5, LF 3 at slow (0
+errors, 66.8 mV, 0.264 UI, model 12.1 %), and HF 5, LF 2 gave 0 errors,
+67.4 mV and 0.264 UI, so its rows are met. The lowest code peaks 2.52 dB and
+the top code 15.24 dB at slow. Fast kept HF 7, LF 2 with no error (44.3 mV).
+There is no code at 436 fF any more, where tt and slow_cold kept HF 6, LF 3,
+so both now keep HF 7, LF 3 with no error but narrower eyes than before: 63.3
+mV and 0.265 UI at tt (69.7 mV and 0.544 UI on 4024e64) and 58.2 mV and 0.237
+UI at slow_cold (60.9 mV and 0.320 UI). No row holds the eye there, but the
+CDR's margin at slow_cold shrinks with it. In the same run one of the 20
+mismatch samples of the slicer bench found no operating point, which the
+slicer decks now avoid with rshunt at 1e9 ohm (acd9bdd).
 
 3. Phase interpolator and error path
 ====================================
