@@ -1637,6 +1637,27 @@ CDR's margin at slow_cold shrinks with it. In the same run one of the 20
 mismatch samples of the slicer bench found no operating point, which the
 slicer decks now avoid with rshunt at 1e9 ohm (acd9bdd).
 
+2.9 Planted pedestal fault without an operating point under KLU
+---------------------------------------------------------------
+
+In the CI run of 1d6620c the model bench of the planted pedestal fault
+stopped at slow in the characterisation's mismatch deck: under KLU the
+dynamic and true gmin stepping, the source stepping and the transient
+operating point all failed (a singular matrix at ctle_hf's s0n first, then
+the bias block's diode device), so the fault counted as not caught. In the
+run of 346c81c, with rshunt at 1e10 ohm, the same deck had converged, so the
+change to 1e9 ohm that mended slicer sample 11 moved the failure here; as in
+note 1.57, the path of gmin stepping decides which deck fails. On a copy of
+the faulted deck the default solver found the operating point at 1e9 ohm
+(27 CPU s), and on the unfaulted deck at slow of acd9bdd the two solvers
+gave the same sweep within 1e-11 V (12 CPU s under KLU, 27 without). The
+mismatch deck of the characterisation now keeps the default solver, as
+the kit's HBT operating points call for; the nominal DC deck keeps KLU (26
+against 89 CPU s). With that, the faulted model bench at slow ran through
+and missed its error rate row with 0.151, training unlocked (``signoff sim
+signoff/hurdlerx.toml model --corner slow`` on a patched copy). The slicer
+bench's trim decks still run under KLU.
+
 3. Phase interpolator and error path
 ====================================
 

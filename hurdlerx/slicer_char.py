@@ -98,8 +98,11 @@ def mismatch_header(header, folder, seed):
 # DC decks
 # ------------------------------------------------------------------------------
 
-def dc_lines(corner):
-    return search.front_lines(corner.vcc, vdd=corner.vdd, temp=corner.temp) + [".option klu"]
+def dc_lines(corner, klu=True):
+    """The front end of the DC decks. KLU solves the nominal deck two to three times
+    faster, but a mismatch sample's operating point can fail under it, so the
+    mismatch deck keeps the default solver."""
+    return search.front_lines(corner.vcc, vdd=corner.vdd, temp=corner.temp) + ([".option klu"] if klu else [])
 
 
 ZERO_NAMES = search.SWEEP_NAMES + [f"pre{search.name(index)}" for index in range(6)]
@@ -528,7 +531,8 @@ def characterise_slicers(env, folder, seed=1, workers=None):
     run_all([(runs["lane_dc"], "lane_dc", search.deck("* slicer thresholds and pedestals", env, dc_lines(corner),
                                                        lane_control(corner)), TOOL),
              (runs["mismatch_dc"], "mismatch_dc", search.deck("* slicer offsets of one mismatch sample", env,
-                                                               dc_lines(corner), mismatch_control(), header=header), TOOL)],
+                                                               dc_lines(corner, klu=False), mismatch_control(),
+                                                               header=header), TOOL)],
             workers)
     zero = waves.read(runs["lane_dc"] / "zero.txt", ZERO_NAMES, scale="v-sweep")
     with_pedestal = waves.read(runs["lane_dc"] / "pedestal.txt", ZERO_NAMES, scale="v-sweep")

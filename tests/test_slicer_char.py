@@ -279,6 +279,13 @@ def test_mismatch_header_of_a_wrong_kit_fails(tmp_path):
         char.mismatch_header(tmp_path / "missing.spice", tmp_path, 1)
 
 
+def test_mismatch_deck_keeps_the_default_solver():
+    corner = type("Corner", (), {"vcc": 2.375, "vdd": 1.14, "temp": 110.0})()
+    assert ".option klu" in char.dc_lines(corner)
+    assert ".option klu" not in char.dc_lines(corner, klu=False)
+    assert char.dc_lines(corner, klu=False) == char.dc_lines(corner)[:-1]
+
+
 def result(count=6):
     slicers = []
     for index in range(count):
