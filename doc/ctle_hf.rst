@@ -239,14 +239,17 @@ off.
 -------------------------------
 
 The lane's rows at every corner were run with the extracted stage in the
-sign-off run of this version. Every corner makes no error on 528 CML bits
-and 16 to 24 branch bits, and the model agrees with the transistors within
-1.4 to 16.1 %. At slow training keeps HF 4, LF 3, whose eye is 64.8 mV high
-and 0.276 UI wide, against the specification's 30 mV and 0.25 UI. Its COM-
-form fit on the whole chain gives fz = fp1 = fp2 = 20.5 GHz, so fp1 meets
-the plan's 16 GHz and fp2 misses its 25 GHz (block case ctle_pole_targets in
-``signoff/pending``). The other corners keep HF 6, LF 3 (tt and slow_cold)
-and HF 7, LF 2 (fast), with eyes of 70.1, 61.7 and 46.1 mV.
+sign-off run of this version (fresh clone of 5d46b61). Every corner makes
+no error on 528 CML bits and 16 branch bits, and the model agrees with the
+transistors within 3.7 to 12.3 %. At slow training keeps HF 5, LF 1, whose
+eye is 65.2 mV high and 0.261 UI wide, against the specification's 30 mV
+and 0.25 UI, and HF 5, LF 2, which ties with it in the search, gives no
+error, 67.4 mV and 0.264 UI with its thresholds at the model's eye centres.
+The COM-form fit of the kept code on the whole chain gives fz = fp1 = fp2 =
+20.6 GHz, so fp1 meets the plan's 16 GHz and fp2 misses its 25 GHz (block
+case ctle_pole_targets in ``signoff/pending``). The other corners keep HF
+7, LF 3 (tt and slow_cold) and HF 7, LF 2 (fast), with eyes of 63.3 mV and
+0.265 UI, 58.2 mV and 0.237 UI, and 44.3 mV and 0.565 UI.
 
 2.3 Compact drawings against the schematic
 ------------------------------------------

@@ -383,7 +383,7 @@ OpenRCX and reads the worst setup and hold slack of each corner in a session
 of its own, together with the detailed router's violation count. These are
 the flow rows of section 5.1. In the sign-off run of section 5 the routed
 block holds 21,377 cells without fillers on a core of 0.62 mm² (a die of
-824 by 824 µm), and the flow took 1896 CPU s on the one thread that signoff
+824 by 824 µm), and the flow took 1802 CPU s on the one thread that signoff
 hands it. The flow's LVS target fails as installed and is not run, so the
 routed layout is not compared with its netlist here.
 

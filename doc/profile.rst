@@ -271,15 +271,11 @@ transient and gmin stepping.
 --------------------------------
 
 The sign-off run of this version's circuits (``.ci/run`` on a fresh clone
-of fc75ea7 with an empty HOME, 8 cores, nothing else running on the host)
-took 54 minutes of wall time to its verdict. It ended in SIGNOFF FAIL,
-because the interpolator's fault was not caught at tt and fast: the faulted
-pi bench stopped there on a missing edge, so ``.ci/run`` printed no CPU
-line and ran no tests. The bench's measurement was mended afterwards
-(a window's first edge stands in when a clock that jumps by half a period
-skips the edge of the short window). The benches took the CPU seconds
-below, from their own ``cpu_s`` figures, and every bench simulates ctle_hf
-from its extracted layout.
+of 5d46b61 with an empty HOME, 8 cores, nothing else running on the host)
+took 3024 s of wall time to its verdict, SIGNOFF OPEN, and ``.ci/run``
+measured 212 CPU minutes, about 106 minutes on 2 cores. The benches took
+the CPU seconds below, from their own ``cpu_s`` figures, and every bench
+simulates ctle_hf from its extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -290,54 +286,60 @@ from its extracted layout.
      - CPU minutes
    * - lane: characterisation and training
      - 4
-     - 190 to 387
-     - 20.6
+     - 296 to 498
+     - 25.5
    * - lane: small-signal pulse and clock run
      - 4
-     - 54 to 148
+     - 56 to 142
      - 6.6
    * - lane: PRBS run of 20.5 ns
      - 4
-     - 768 to 1047
-     - 61.1
+     - 685 to 897
+     - 52.8
+   * - lane: second lane at slow, HF 5, LF 2 (pulse and PRBS run)
+     - 1
+     - 663
+     - 11.1
    * - model: characterisation, training and budget
      - 4
-     - 210 to 396
-     - 21.7
+     - 274 to 459
+     - 23.4
    * - pi: code sweep and carry runs
      - 4
-     - 171 to 218
-     - 13.2
+     - 152 to 182
+     - 11.3
    * - slicer mismatch samples
      - 20
-     - 8 to 91
-     - 12.3
+     - 61 to 88
+     - 24.2
    * - flow: OpenROAD flow of the logic, one thread
      - 1
-     - 2209
-     - 36.8
+     - 1802
+     - 30.0
    * - faults with their own cpu_s (pi and slicer pedestal)
-     - 2
-     - 355 and 477
-     - 13.9
+     - 5
+     - 143 to 438
+     - 18.0
    * - the rest: ctle_hf configuration, ctle and logic benches, other faults, model builds
      -
      -
-     - about 10
+     - about 9
 
-The benches' own figures sum to 187 CPU minutes, over the budget of 170
-with the CDR, and the flow is over its own 30 minutes. The run of 987bada,
-with the same lane and pi circuits, summed to 171 minutes (lane PRBS runs
-631 to 847 CPU s, flow 1914 s), so the same decks took up to 24 % more CPU
-in this run. Against the version before the CDR's circuits (section 1.1's
-budget and 133 CPU minutes in all), the lane's PRBS run grew by 12 to
-23 % in the run of 987bada with the interpolator, the two error slicers, four demux2 and two more
-branch loads, its clock run lasts 3 ns instead of 2.1 ns, and the pi
-bench and its fault are new. The row signoff_cpu_budget of
-``signoff/pending`` holds these figures. Every bench's slowest run stays
-under a third of its time-out (lane 1506 CPU s at fast against 90 minutes,
-model 396 s against 40, pi 218 s against 30, slicer sample 91 s against 15,
-flow 2209 s against 120 minutes).
+The sign-off is over its budget of 170 CPU minutes with the CDR, and the
+flow lies 2 CPU s over its own 30 minutes (row signoff_cpu_budget of
+``signoff/pending``). Against the run of 4024e64 (222 CPU minutes, lane
+PRBS runs 713 to 1069 CPU s, flow 2173 s), the lane and the flow took less
+CPU, while the slicer samples took 24.2 CPU minutes where most of them took
+6 to 18 s before: with rshunt at 1e9 ohm in the slicer decks, which mended
+an operating point lost under KLU (design failures, 2.9), every sample goes
+through gmin stepping. On copies of this run's 20 trim decks at 1e10 ohm
+without KLU, 15 samples solved in 7 to 33 CPU s and the other five took
+169 to 175 CPU s in gmin stepping, about 1000 CPU s in all against 1450, so
+the default solver was not taken for the trim decks: the slowest sample
+would double.
+Every bench's slowest run stays under a third of its time-out (lane 1792
+CPU s at slow against 120 minutes, model 459 s against 40, pi 182 s against
+30, slicer sample 88 s against 15, flow 1802 s against 120 minutes).
 
 1.6 Flow of the logic
 ---------------------
@@ -393,8 +395,9 @@ the reset value of the LF code changed in the logic, the block holds 21,377
 cells and routes through five passes (5,162, 1,202, 892, 2 and 0
 violations), then three antenna violations and a reroute through four
 (50, 10, 7 and 0), with setup and hold slack of 0.108 and 0.147 ns at slow
-and 0.904 and 0.056 ns at fast. That took 1772 and 1896 CPU s in the two
-fresh-clone runs of section 1.5. It is the
+and 0.904 and 0.056 ns at fast. That took 1802 CPU s in the fresh-clone
+run of section 1.5, and between 1772 and 2209 CPU s in the earlier
+fresh-clone runs that this file names. It is the
 longest single run of the sign-off, so its time-out is the 120 minutes of
 continuous integration. Three detailed-routing passes of 13 to
 15 CPU minutes each take most of it, and a reroute of the whole block after

@@ -20,6 +20,7 @@ from hurdlerx.lane import BLOCKS, OTHER_BRANCHES, SETTLE
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hurdlerx.limits.toml"
+CONFIG = ROOT / "signoff" / "hurdlerx.toml"
 PENDING = ROOT / "signoff" / "pending"
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -134,8 +135,13 @@ def read_limits(path):
     corners = tuple(entry["name"] for entry in data.get("corner", []))
     if TYPICAL not in corners or not data.get("spec"):
         raise DatasheetError(f"{path}: no {TYPICAL} corner or no spec rows")
+    return corners, spec_rows(path, data["spec"], corners)
+
+
+def spec_rows(path, entries, corners):
+    """Spec rows of a limits file or of the sign-off configuration."""
     specs = []
-    for entry in data["spec"]:
+    for entry in entries:
         # mismatch samples run at the typical corner unless the row names its corners
         default = (TYPICAL,) if entry.get("samples") else corners
         try:
@@ -145,7 +151,16 @@ def read_limits(path):
                               entry.get("stretch", False)))
         except KeyError as error:
             raise DatasheetError(f"{path}: a spec row lacks {error}") from None
-    return corners, specs
+    return specs
+
+
+def read_project_rows(path, corners):
+    """The project's own spec rows, which the sign-off configuration adds to the locked limits."""
+    try:
+        data = tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    return spec_rows(path, data.get("spec", []), corners)
 
 
 def read_values(path):
@@ -442,9 +457,10 @@ def same_run(values, energy, run):
 # Document
 # ------------------------------------------------------------------------------
 
-def results(run, shown_run, limits=LIMITS, pending_path=PENDING, shown_output="doc/results.rst"):
+def results(run, shown_run, limits=LIMITS, pending_path=PENDING, shown_output="doc/results.rst", config=CONFIG):
     run = Path(run)
     corners, specs = read_limits(limits)
+    specs += read_project_rows(config, corners)
     values = read_values(run / "spec" / "values.csv")
     report_path = run / "report.json"
     report = read_report(report_path)
@@ -501,9 +517,11 @@ def main(argv=None):
     parser.add_argument("output", type=Path, help="reStructuredText to write, such as doc/results.rst")
     parser.add_argument("--limits", type=Path, default=LIMITS)
     parser.add_argument("--pending", type=Path, default=PENDING)
+    parser.add_argument("--config", type=Path, default=CONFIG, help="sign-off configuration with the project's own rows")
     arguments = parser.parse_args(argv)
     try:
-        text = results(arguments.run, arguments.run, arguments.limits, arguments.pending, arguments.output)
+        text = results(arguments.run, arguments.run, arguments.limits, arguments.pending, arguments.output,
+                       arguments.config)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -51,48 +51,55 @@ is `doc/datasheet.rst`.
 | errors, 16 CML outputs and the CMOS branch | 0 | 0 | 0 | 0 | 0 | lane (extracted) |
 | bits compared at the CML outputs | 528 | 528 | 528 | 528 | at least 254 | lane (extracted) |
 | bits compared at the CMOS branch | 16 | 16 | 16 | 16 | at least 15 | lane (extracted) |
-| worst eye height at the CTLE output, at ts | 69.6 mV | 63.4 mV | 45.6 mV | 60.8 mV | at least 30 mV at slow | lane (extracted) |
-| worst eye width at the CTLE output | 0.543 UI | 0.286 UI | 0.564 UI | 0.325 UI | at least 0.25 UI at slow | lane (extracted) |
-| energy per bit, both supplies, CMOS branch counted eighteen times | 12.28 pJ/bit | 11.41 pJ/bit | 13.30 pJ/bit | 11.24 pJ/bit | at most 14 (stretch 9) at tt | lane (extracted) |
-| model against transistors, worst eye height at the transistors' ts | 0.3 % (69.3 against 69.6 mV) | 15.5 % (73.3 against 63.4 mV) | 12.3 % (51.2 against 45.6 mV) | 3.9 % (63.1 against 60.8 mV) | at most 20 % | lane (model and extracted) |
-| model eye at its own ts, ts difference, peak offset | 69.6 mV, -0.14 ps, 0.01 ps | 71.7 mV, -0.16 ps, 0.07 ps | 51.1 mV, -0.01 ps, -0.19 ps | 63.5 mV, -0.09 ps, -0.01 ps | none | lane (model) |
-| trained codes (HF, LF, six thresholds) | 6, 3, 7 -1 -7 5 -1 -7 | 4, 3, 9 -1 -10 9 -2 -10 | 7, 2, 5 -1 -7 4 -1 -7 | 6, 3, 8 -1 -9 6 -1 -8 | none | lane (model, lane offsets) |
-| COM-form zero and poles of the trained code | 18.1, 18.1, 39.2 GHz | 20.2, 20.2, 20.2 GHz | 19.0, 19.0, 105.2 GHz | 16.5, 16.5, 37.0 GHz | fp1 16, fp2 25 GHz or more at slow (plan, fp2 pending) | lane (model fit) |
-| DAC reach past the top eye's upper / bottom eye's lower edge, worse of the kept code and its HF code at LF 3 | 160 / 155 mV | 236 / 238 mV | 125 / 121 mV | 149 / 144 mV | none (block case, against the untrimmed offsets) | lane (model, lane offsets) |
-| training locked, time from reset | yes, 153 us | yes, 131 us | yes, 98 us | yes, 154 us | at most 1 ms | model (model) |
-| COM and raw BER estimate | 7.5 dB, 7.2e-42 | 6.2 dB, 7.5e-34 | 6.6 dB, 6.7e-35 | 7.1 dB, 4.0e-48 | BER at most 1e-6 at slow | model (model) |
+| worst eye height at the CTLE output, at ts | 63.3 mV | 65.2 mV | 44.3 mV | 58.2 mV | at least 30 mV at slow | lane (extracted) |
+| worst eye width at the CTLE output | 0.265 UI | 0.261 UI | 0.565 UI | 0.237 UI | at least 0.25 UI at slow | lane (extracted) |
+| lane at HF 5, LF 2 with centred thresholds: errors, bits, worst eye height and width | | 0, 528, 67.4 mV, 0.264 UI | | | 0, at least 254, 30 mV, 0.25 UI at slow | lane (extracted) |
+| energy per bit, both supplies, CMOS branch counted eighteen times | 12.28 pJ/bit | 11.37 pJ/bit | 13.30 pJ/bit | 11.24 pJ/bit | at most 14 (stretch 9) at tt | lane (extracted) |
+| model against transistors, worst eye height at the transistors' ts | 5.4 % (59.9 against 63.3 mV) | 3.7 % (67.6 against 65.2 mV) | 12.3 % (49.7 against 44.3 mV) | 5.8 % (54.9 against 58.2 mV) | at most 20 % | lane (model and extracted) |
+| model eye at its own ts, ts difference, peak offset | 59.8 mV, 0.00 ps, -0.20 ps | 67.9 mV, -0.25 ps, 0.04 ps | 49.9 mV, 0.04 ps, 0.03 ps | 55.2 mV, -0.08 ps, 0.04 ps | none | lane (model) |
+| trained codes (HF, LF, six thresholds) | 7, 3, 5 -1 -7 3 -1 -6 | 5, 1, 10 0 -12 10 -1 -12 | 7, 2, 5 -1 -7 4 -1 -7 | 7, 3, 7 -1 -8 5 -1 -7 | none | lane (model, lane offsets) |
+| COM-form zero and poles of the trained code | 15.4, 15.4, 40.8 GHz | 20.6, 20.6, 20.6 GHz | 17.9, 17.9, 123.7 GHz | 13.9, 13.9, 38.9 GHz | fp1 16, fp2 25 GHz or more at slow (plan, fp2 pending) | lane (model fit) |
+| DAC reach past the top eye's upper / bottom eye's lower edge, worse of the kept code and its HF code at LF 3 | 158 / 153 mV | 236 / 235 mV | 125 / 122 mV | 146 / 141 mV | none (block case, against the untrimmed offsets) | lane (model, lane offsets) |
+| training locked, time from reset | yes, 132 us | yes, 126 us | yes, 90 us | yes, 135 us | at most 1 ms | model (model) |
+| COM and raw BER estimate | 4.9 dB, 3.5e-32 | 6.1 dB, 9.2e-35 | 6.7 dB, 8.2e-40 | 5.1 dB, 2.1e-34 | BER at most 1e-6 at slow | model (model) |
 | worst RS(544,514) codeword of 2,000,000 symbols | not run | 0 | not run | not run | at most 15 at slow | model (model) |
-| lane bench CPU (characterisation and training, pulse and clock, PRBS run) | 1181 s (191, 148, 835) | 1197 s (290, 131, 768) | 1506 s (387, 64, 1047) | 1445 s (370, 54, 1014) | a third of the 90-minute time-out | lane |
-| model bench CPU (characterisation and training) | 210 s (179) | 331 s (301) | 396 s (371) | 367 s (337) | a third of the 40-minute time-out | model |
+| lane bench CPU (characterisation and training, pulse and clock, PRBS run, lane at HF 5, LF 2) | 1152 s (296, 142, 708) | 1792 s (301, 136, 685, 663) | 1461 s (498, 60, 897) | 1378 s (436, 56, 878) | a third of the 120-minute time-out | lane |
+| model bench CPU (of it characterisation, training) | 274 s (249, 19) | 293 s (263, 20) | 459 s (435, 18) | 379 s (353, 21) | a third of the 40-minute time-out | model |
 | phase interpolator DNL / INL, worst code | 0.13 / 0.54 steps | 0.17 / 0.18 steps | 0.30 / 1.18 steps | 0.32 / 0.47 steps | at most 0.5 / 2 steps | pi (schematic) |
-| interpolator power, carry and wrap runs (divider slips), pi bench CPU | 10.9 mW, 0 slips, 171 s | 10.0 mW, 0, 192 s | 12.0 mW, 0, 218 s | 9.9 mW, 0, 212 s | none (plan 12 mW at tt), a third of the 30-minute time-out | pi (schematic) |
-| error path bits compared, wrong (share of top-level symbols above dLev) | 66, 0 (0.13) | 66, 0 (0.19) | 66, 0 (0.24) | 66, 0 (0.41) | none | lane (extracted) |
-| CTLE peaking at 8 GHz over DC, top and lowest code | | 14.94 / 2.83 dB | | | at least 9 / at most 3 dB | ctle (extracted) |
-| slicer offset after trim with the inputs shorted, worst of 20 samples (before trim) | 3.50 mV (55.0 mV) | | | | at most 8 mV after trim | slicer (extracted ctle_hf) |
+| interpolator power, carry and wrap runs (divider slips), pi bench CPU | 10.9 mW, 0 slips, 152 s | 10.0 mW, 0, 165 s | 12.0 mW, 0, 182 s | 9.9 mW, 0, 178 s | none (plan 12 mW at tt), a third of the 30-minute time-out | pi (schematic) |
+| error path bits compared, wrong (share of top-level symbols above dLev) | 66, 0 (0.44) | 66, 0 (0.56) | 66, 0 (0.24) | 66, 0 (0.53) | none | lane (extracted) |
+| CTLE peaking at 8 GHz over DC from the CTLE input, top and lowest code | | 15.24 / 2.52 dB | | | at least 9 / at most 3 dB | ctle (extracted) |
+| slicer offset after trim with the inputs shorted, worst of 20 samples (before trim) | 3.27 mV (45.9 mV) | | | | at most 8 mV after trim | slicer (extracted ctle_hf) |
 | logic bench failures, cases, reset unknowns | 0, 14, 0 | | | | 0, at least 2, 0 | logic (model) |
 | routed logic, worst setup / hold slack (5 % derate) | | 0.108 / 0.147 ns | 0.904 / 0.056 ns | | at least 0 ns | flow (routed layout) |
 | routed logic, detailed-route violations, cells, core area | 0, 21,377, 0.62 mm² | | | | 0 violations | flow (routed layout) |
 
-The model assumes 0.42 ps rms of jitter and 1.19 to 1.77 mV rms of noise at
+The model assumes 0.42 ps rms of jitter and 1.19 to 1.75 mV rms of noise at
 the slicer input over the corners (CTLE output noise from `.noise` and each
 slicer's input noise). ctle_lf has the COM form: its code sets the depth of
 its shelf (0.15 to 1.63 dB at 8 GHz at slow from LF 0 to LF 3, ctle bench),
 its corner stays near 0.1 GHz, and LF code 0 connects no branch. The HF
-stage is therefore drawn at its first values (256 ohm of degeneration, 46
-ohm loads, banks of 290, 146 and 73 fF) and still peaks only 2.83 dB at the
-lowest two-stage code at slow, extracted. On the extracted stage the eye at
-slow is 0.286 UI wide and 63.4 mV high at HF 4, LF 3 (design failures, 2.5).
-An earlier ctle_lf coded its shelf's frequency, which kept the shelf in
-every code and forced a smaller degeneration with larger banks, and the eye
-at slow was then 0.226 UI wide. Trim runs with the CTLE input shorted by
-input_short, an sg13_hv_pmos, and the far end idle, so the slicer bench
-measures the running path's offset, 9.3 to 55.0 mV before trim over the 20
-samples at tt. The DAC reaches at least 105 mV past the outer eye edges at
-every corner, at the kept code and at its HF code with LF 3 (lane and model
-benches, on the model), so that offset stays in range (design failures,
-2.1). The drawn stage signs off in `signoff/ctle_hf.toml` (DRC, LVS,
-extraction and its row, 14.94 dB at slow), and the planted faults are
-described with the sign-off run below.
+stage keeps its first values of 256 ohm of degeneration and 46 ohm loads,
+with banks of 290, 201 and 18 fF a side. The smallest bank is a sixteenth
+of the largest, so that at slow every code that the threshold search can
+keep is wide enough: the search ranks codes by height at ts, and HF 5 lies
+only 6 % above HF 4 (design failures, 2.8). The large bank's switch floats
+between its two plates, which keeps the lowest code's peaking down (design
+failures, 2.7). Extracted, the two stages peak 2.52 dB at the lowest code
+and 15.24 dB at the top code at slow, from the CTLE input to the slicer
+input with DC at 1 kHz. At slow training keeps HF 5, LF 1, whose eye is
+65.2 mV high and 0.261 UI wide, and the lane bench also runs HF 5, LF 2,
+which ties with it in the search, with its thresholds at the model's eye
+centres: no error, 67.4 mV and 0.264 UI. tt and slow_cold keep HF 7, LF 3,
+with eyes of 0.265 and 0.237 UI; no row holds the width there. Trim runs
+with the CTLE input shorted by input_short, an sg13_hv_pmos, and the far end
+idle, so the slicer bench measures the running path's offset, 12.6 to 45.9
+mV before trim over the 20 samples at tt. The DAC reaches at least 122 mV
+past the outer eye edges at every corner, at the kept code and at its HF
+code with LF 3 (lane and model benches, on the model), so that offset stays
+in range (design failures, 2.1). The drawn stage signs off in
+`signoff/ctle_hf.toml` (DRC, LVS, extraction and its row, 15.24 dB at slow),
+and the planted faults are described with the sign-off run below.
 
 The lane carries the circuits of the Mueller-Muller CDR, whose loop logic
 is not built yet. The phase interpolator pi mixes the bench's I and Q 8 GHz
@@ -111,23 +118,18 @@ the lane compares 66 error samples at every corner with the received
 symbols and reads none wrong. Section 2.6 of the datasheet describes both.
 
 The sign-off run of this version's circuits (`.ci/run` on a fresh clone of
-fc75ea7 with an empty HOME, 8 cores, with nothing else running on the host)
-took 54 minutes of wall time and ended in SIGNOFF FAIL on one item: the
-interpolator's planted fault was measured at slow and slow_cold (DNL 63.8
-steps) but stopped the pi bench at tt and fast on a missing edge, so it
-counted as not caught, and `.ci/run` printed no CPU line and ran no tests.
-The bench now takes a window's first edge where a clock that jumps by half
-a period skips the edge it reads, and the faulted bench then printed a DNL
-of 64.0 steps at tt and 64.2 at fast (`python3 -m hurdlerx.pi_bench
---corner C` on a patched copy), while the unfaulted bench at tt gave the
-same figures as the sign-off run. Every other item of that run passed or
-is on the pending list, and the other four faults were caught. The benches'
-own CPU figures sum to 187 CPU minutes (lane 88.8, flow 36.8 from 2209 s,
-model 21.7, pi 13.2, slicer samples 12.3, faults 13.9), and to 171 in the
-run of the commit before with the same lane and pi circuits. That is over
-the budget of 170 CPU minutes with the CDR and the flow's 30, so the row
-signoff_cpu_budget of `signoff/pending` holds it (section 1.5 of
-`doc/profile.rst`).
+5d46b61 with an empty HOME, 8 cores, with nothing else running on the host)
+took 3024 s of wall time to its verdict, SIGNOFF OPEN: every item passed or
+is on the pending list, the four planted faults were caught (the pedestal
+swap with a model error rate of 0.151 at slow, the tied shelf gate with
+3.71 dB at the lowest code, the trim sign with 3 logic failures and the
+quadrant swap with a DNL of 63.8 to 64.2 steps), and the 1000 tests passed.
+`.ci/run` measured 212 CPU minutes (about 106 minutes on 2 cores), of which
+the benches' own figures give the lane 96.4 (11.1 of it the second lane at
+slow, at HF 5, LF 2), the flow 30.0 (1802 s), the slicer samples 24.2, the
+model 23.4, pi 11.3 and the faults 18.0. That is over the budget of 170 CPU
+minutes with the CDR and the flow's 30, so the row signoff_cpu_budget of
+`signoff/pending` holds it (section 1.5 of `doc/profile.rst`).
 
 Release status: `signoff run signoff/ctle_hf.toml --release`, run once
 outside CI on this version's drawn stage, ended in SIGNOFF PASS (DRC, LVS,
