@@ -409,7 +409,10 @@ short run on transistors proves no low error rate, so the error rate is an
 estimate from the model with the noise and jitter that it states. The
 tables of sections 5.1, 5.2, 6 and 8 are written by ``python3 -m
 hurdlerx.datasheet RUN doc/results.rst`` from the sign-off run in ``RUN``
-and from ``signoff/pending``, and are not edited by hand.
+and from ``signoff/pending``, and are not edited by hand. They come from the
+fresh-clone sign-off run of 5d46b61 (``.ci/run`` with an empty HOME), in
+which ctle_hf is simulated from its extracted layout and every other block
+from its schematic, and each row says which.
 
 5.1 Rows of the specification
 -----------------------------

@@ -126,12 +126,16 @@ def number(text, where):
     return value
 
 
-def read_limits(path):
-    """Corners in order and the spec rows of a limits file."""
+def read_toml(path):
     try:
-        data = tomllib.loads(read_text(path))
+        return tomllib.loads(read_text(path))
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path}: {error}") from None
+
+
+def read_limits(path):
+    """Corners in order and the spec rows of a limits file."""
+    data = read_toml(path)
     corners = tuple(entry["name"] for entry in data.get("corner", []))
     if TYPICAL not in corners or not data.get("spec"):
         raise DatasheetError(f"{path}: no {TYPICAL} corner or no spec rows")
@@ -156,11 +160,7 @@ def spec_rows(path, entries, corners):
 
 def read_project_rows(path, corners):
     """The project's own spec rows, which the sign-off configuration adds to the locked limits."""
-    try:
-        data = tomllib.loads(read_text(path))
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    return spec_rows(path, data.get("spec", []), corners)
+    return spec_rows(path, read_toml(path).get("spec", []), corners)
 
 
 def read_values(path):
